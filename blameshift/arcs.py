@@ -1,0 +1,258 @@
+"""Clock-to-Q tables, pin capacitance and minimum clock pulse width.
+
+Delay tables start from the kit's index points. Each pass simulates the midpoint of
+every interval of each axis, and a midpoint that bilinear interpolation misses by more
+than half the arc bound joins the index.
+"""
+
+import math
+from dataclasses import dataclass, field
+
+from . import BlameshiftError
+from .contour import MAY_MISS, MEASURES, NS, PS, Track, advance, deadline, run_references, verdict
+from .decks import instance, pack, points
+from .interp import bilinear
+
+FF = 1e-15
+PF = 1e-12
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class ArcError(BlameshiftError):
+    pass
+
+
+def delay_instance(context, key, index, clock_slew, load):
+    vdd, ramp = context.vdd, clock_slew / 0.6
+    settle = 2 * NS + 25 * NS * (load / PF)
+    data_ramp = 20 * PS / 0.6
+    init_fall = 0.1 * NS + ramp + 0.5 * NS
+    data_rise = init_fall + ramp + 0.3 * NS
+    edge_one = data_rise + data_ramp + 1 * NS
+    clock_fall = edge_one + ramp + settle
+    data_fall = clock_fall + ramp + 0.3 * NS
+    edge_two = data_fall + data_ramp + 1 * NS
+    stop = edge_two + ramp + settle
+    clock = points([(0, 0), (0.1 * NS, 0), (0.1 * NS + ramp, vdd), (init_fall, vdd), (init_fall + ramp, 0),
+                    (edge_one, 0), (edge_one + ramp, vdd), (clock_fall, vdd), (clock_fall + ramp, 0),
+                    (edge_two, 0), (edge_two + ramp, vdd)])
+    data = points([(0, 0), (data_rise, 0), (data_rise + data_ramp, vdd), (data_fall, vdd), (data_fall + data_ramp, 0)])
+    made = instance("delay", key, index, names=("tr50", "tr20", "tr80", "tf50", "tf80", "tf20"), may_miss=(),
+                    stop=stop, clock_slew_ps=f"{clock_slew / PS:g}", load_ff=f"{load / FF:g}", clock_points=clock,
+                    data_points=data, cell_line=context.cell_line(index), load=load, half=vdd / 2, low=0.2 * vdd,
+                    high=0.8 * vdd, rise_edge=edge_one, fall_edge=edge_two)
+    made.edges = (edge_one + ramp / 2, edge_two + ramp / 2)
+    return made
+
+
+def simulate_delays(context, pairs, tag):
+    """{(clock slew, load): {table: seconds}} for each pair."""
+    pairs = sorted(set(pairs))
+    edges = {}
+
+    def build(pair, index):
+        made = delay_instance(context, f"{context.cell}/delay/{tag}/{pair[0] / PS:g}/{pair[1] / FF:g}", index, *pair)
+        edges[pair] = made.edges
+        return made
+    decks = pack(f"{context.cell} clock-to-Q {tag}", context.head(), pairs, context.per_deck, context.step, build)
+    outcomes = context.pool.run(decks)
+    found = {}
+    for pair in pairs:
+        outcome = outcomes[f"{context.cell}/delay/{tag}/{pair[0] / PS:g}/{pair[1] / FF:g}"]
+        if outcome.error:
+            raise ArcError(f"clock-to-Q at clock slew {pair[0] / PS:g} ps, load {pair[1] / FF:g} fF failed: {outcome.error}")
+        values, (rise_edge, fall_edge) = outcome.values, edges[pair]
+        found[pair] = {"cell_rise": values["tr50"] - rise_edge, "cell_fall": values["tf50"] - fall_edge,
+                       "rise_transition": values["tr80"] - values["tr20"],
+                       "fall_transition": values["tf20"] - values["tf80"]}
+        if min(found[pair].values()) <= 0:
+            raise ArcError(f"clock-to-Q at {pair}: a delay or transition is not positive: {found[pair]}")
+    return found
+
+
+@dataclass
+class DelayTables:
+    slews: list
+    loads: list
+    values: dict
+    misses: list = field(default_factory=list)
+    passes: int = 0
+
+    def table(self, name):
+        return [[self.values[slew, load][name] for load in self.loads] for slew in self.slews]
+
+
+def misses_at(tables, point, simulated, settings):
+    """Tables whose bilinear value at point misses the simulated one by more than half the arc bound."""
+    missed = []
+    for name in TABLES:
+        guess = bilinear(tables.slews, tables.loads, tables.table(name), *point)
+        true = simulated[name]
+        if abs(guess - true) > max(settings["refine_pct"] / 100 * abs(true), settings["refine_ps"] * PS):
+            missed.append((name, guess, true))
+    return missed
+
+
+def characterize_delays(context):
+    settings = context.settings["delay"]
+    slews = [value * NS for value in settings["clock_slews_ns"]]
+    loads = [value * PF for value in settings["loads_pf"]]
+    values = simulate_delays(context, [(slew, load) for slew in slews for load in loads], "grid")
+    tables = DelayTables(slews, loads, values)
+    for number in range(settings["refine_passes"]):
+        tables.passes = number + 1
+        tables.misses = []
+        added = False
+        for axis in (0, 1):
+            index = tables.slews if axis == 0 else tables.loads
+            other = tables.loads if axis == 0 else tables.slews
+            middles = [(a + b) / 2 for a, b in zip(index, index[1:])]
+            wanted = [(middle, value) if axis == 0 else (value, middle) for middle in middles for value in other]
+            tables.values.update(simulate_delays(context, [pair for pair in wanted if pair not in tables.values],
+                                                 f"pass{number + 1}"))
+            grown = []
+            for middle in middles:
+                rows = [(middle, value) if axis == 0 else (value, middle) for value in other]
+                missed = [(row, miss) for row in rows for miss in misses_at(tables, row, tables.values[row], settings)]
+                if missed:
+                    grown.append(middle)
+                    tables.misses += missed
+            if grown:
+                added = True
+                if axis == 0:
+                    tables.slews = sorted(tables.slews + grown)
+                else:
+                    tables.loads = sorted(tables.loads + grown)
+                fill = [(slew, load) for slew in tables.slews for load in tables.loads if (slew, load) not in tables.values]
+                tables.values.update(simulate_delays(context, fill, f"pass{number + 1}fill"))
+        if not added:
+            tables.misses = []
+            break
+    return tables
+
+
+def capacitance_instance(context, key, index, pin, slew):
+    vdd, ramp = context.vdd, slew / 0.6
+    rise_start, fall_start = 1 * NS, 3 * NS
+    wave = points([(0, 0), (rise_start, 0), (rise_start + ramp, vdd), (fall_start, vdd), (fall_start + ramp, 0)])
+    still = points([(0, 0), (5 * NS, 0)])
+    clock_points, data_points = (wave, still) if pin == context.roles.clock else (still, wave)
+    source = "clk" if pin == context.roles.clock else "d"
+    return instance("capacitance", key, index, names=("qrise", "qfall"), may_miss=(), stop=5 * NS,
+                    pin=pin, slew_ps=f"{slew / PS:g}", clock_points=clock_points, data_points=data_points,
+                    cell_line=context.cell_line(index), load=context.constraint_load, source=source,
+                    rise_from=rise_start, rise_to=rise_start + ramp + 0.5 * NS,
+                    fall_from=fall_start, fall_to=fall_start + ramp + 0.5 * NS)
+
+
+def characterize_capacitance(context):
+    """{pin: (rise, fall) in farads}, charge over swing."""
+    slew = context.settings["capacitance"]["slew_ns"] * NS
+    pins = [context.roles.clock, context.roles.data]
+    decks = pack(f"{context.cell} pin capacitance", context.head(), pins, context.per_deck, context.step,
+                 lambda pin, index: capacitance_instance(context, f"{context.cell}/capacitance/{pin}", index, pin, slew))
+    outcomes = context.pool.run(decks)
+    found = {}
+    for pin in pins:
+        outcome = outcomes[f"{context.cell}/capacitance/{pin}"]
+        if outcome.error:
+            raise ArcError(f"capacitance of {pin} failed: {outcome.error}")
+        found[pin] = (abs(outcome.values["qrise"]) / context.vdd, abs(outcome.values["qfall"]) / context.vdd)
+    return found
+
+
+@dataclass
+class PulseBench:
+    """A clock pulse of width w (between its 50% points) that must capture a 1."""
+
+    context: object
+    level: str
+    clock_slew: float
+    references: dict = field(default_factory=dict)
+    edge: str = "rise"
+
+    @property
+    def vdd(self):
+        return self.context.vdd
+
+    @property
+    def clock_ramp(self):
+        return self.clock_slew / 0.6
+
+    @property
+    def far(self):
+        return 2 * NS + self.clock_ramp
+
+    @property
+    def name(self):
+        return f"{self.level}/c{self.clock_slew / PS:g}"
+
+    @property
+    def data_rise(self):
+        return 0.1 * NS + 2 * self.clock_ramp + 1.5 * NS
+
+    @property
+    def clock_mid(self):
+        if self.level == "high":
+            return self.data_rise + 1.5 * NS + self.clock_ramp / 2
+        return self.data_rise + 1 * NS + self.far + self.clock_ramp
+
+    def reference_args(self):
+        return (self.far,)
+
+    def reference_end(self):
+        return self.window_end(self.far)
+
+    def window_end(self, width):
+        tail = max(width, 0.0) if self.level == "high" else 0.0
+        return self.clock_mid + tail + self.clock_ramp + 1.5 * NS
+
+    def deadline(self, step):
+        return deadline(self, step)
+
+    def instance(self, key, index, width, deadline):
+        vdd, ramp, tc = self.vdd, self.clock_ramp, self.clock_mid
+        if self.level == "high":
+            base = points([(0, 0), (0.1 * NS, 0), (0.1 * NS + ramp, vdd), (1.1 * NS + ramp, vdd), (1.1 * NS + 2 * ramp, 0)])
+            lead_mid, trail_mid, sign = tc, tc + width, "+"
+        else:
+            base = points([(0, 0), (0.1 * NS, 0), (0.1 * NS + ramp, vdd)])
+            lead_mid, trail_mid, sign = tc - width, tc, "-"
+        data = points([(0, 0), (self.data_rise, 0), (self.data_rise + 20 * PS / 0.6, vdd)])
+        window_end = self.window_end(width)
+        return instance(
+            "pulse", key, index, names=MEASURES, may_miss=MAY_MISS,
+            stop=window_end + 10 * PS, level=self.level, width_ps=f"{width / PS:.4f}",
+            clock_slew_ps=f"{self.clock_slew / PS:g}", base_points=base, vdd=vdd,
+            lead_start=lead_mid - ramp / 2, lead_end=lead_mid + ramp / 2,
+            trail_start=trail_mid - ramp / 2, trail_end=trail_mid + ramp / 2, pulse_sign=sign,
+            data_points=data, cell_line=self.context.cell_line(index), load=self.context.pulse_load,
+            half=vdd / 2, band=0.9 * vdd, watch_from=tc - ramp / 2, deadline=min(deadline, window_end - 1 * PS), window_end=window_end)
+
+    def verdict(self, values, deadline):
+        return verdict(values, deadline, self.vdd, True)
+
+
+@dataclass
+class PulseTrack(Track):
+    def point(self, u):
+        return (self.bench.far - u,)
+
+
+def characterize_pulse(context):
+    """{(level, clock slew): (width, bisection term, note)}."""
+    slews = [value * NS for value in context.settings["pulse"]["clock_slews_ns"]]
+    context.pulse_load = context.settings["pulse"]["load_ff"] * FF
+    benches = [PulseBench(context, level, slew) for level in ("high", "low") for slew in slews]
+    run_references(context, benches, context.step, "pulse")
+    tracks = [PulseTrack(bench, f"pulse_{bench.level}", context.ray("pulse", bench.far, True, None)) for bench in benches]
+    advance(context, tracks, context.step, "full")
+    found = {}
+    for track in tracks:
+        zero, term = track.ray.zero()
+        note = getattr(track.ray, "failed", None) or ("non-monotone" if track.ray.nonmonotone else None)
+        if zero is None:
+            note = note or "no pass-fail bracket"
+        width = track.bench.far - zero if zero is not None else math.nan
+        found[track.bench.level, track.bench.clock_slew] = (width, term, note)
+    return found

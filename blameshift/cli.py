@@ -1,0 +1,100 @@
+"""The blameshift command."""
+
+import argparse
+import shlex
+import sys
+from pathlib import Path
+
+from . import BlameshiftError
+from .cache import Cache
+from .config import load
+from .context import Context, spiceinit
+from .pool import Pool
+
+NOT_BUILT = {
+    "monitor": "monitor readings are not built yet (signoff/pending: blameshift:monitor)",
+    "diff": "the diff of two runs is not built yet (signoff/pending: blameshift:diff)",
+}
+
+
+def command_characterize(arguments):
+    from .run import characterize
+    settings = load(arguments.config)
+    folder, stages, unmet = characterize(settings, arguments.config, arguments.run, arguments.cell or None,
+                                         arguments.workers, arguments.netlists)
+    total = sum(stage["transients"] for stage in stages)
+    seconds = sum(stage["seconds"] for stage in stages)
+    print(f"run {arguments.run}: {total} transients simulated in {seconds:.0f} s; results in {folder}")
+    for line in unmet:
+        print(f"unmet: {line}")
+    return 0
+
+
+def command_liberty(arguments):
+    from . import liberty, pairs
+    command = f"blameshift liberty --config {shlex.quote(arguments.config)} --run {shlex.quote(arguments.run)}"
+    written, left_out = liberty.write(arguments.run, arguments.out, command)
+    for line in left_out:
+        print(f"left out: {line}")
+    for path in written:
+        print(f"wrote {path}")
+    if arguments.no_check:
+        print("pair check not run (--no-check)")
+        return 0
+    settings = load(arguments.config)
+    pool = Pool(workers=arguments.workers, cache=Cache(), spiceinit=spiceinit(settings))
+    failed = 0
+    for path in written:
+        cell = path.stem
+        context = Context(settings, cell, pool, Path(arguments.netlists) / f"{cell}.spice")
+        for mixed in (False, True):
+            results = pairs.check(context, path, mixed)
+            kind = "mixed-slew pair" if mixed else "written pair"
+            for result in results:
+                print(f"{kind}: {cell} {result.line()}")
+            misses = [result for result in results if not result.passed]
+            print(f"{kind}s of {cell}: {len(results) - len(misses)} passed, {len(misses)} failed")
+            failed += len(misses) if not mixed else 0
+    print(f"pair check: {pool.stats.transients} transients simulated, {pool.stats.cached} from cache")
+    return 1 if failed else 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="blameshift", description="Setup-hold contours, Liberty and blame for flip-flops.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    characterize = commands.add_parser("characterize", help="characterise the cells of a configuration into a run folder")
+    characterize.add_argument("--config", default="configs/sky130hd_tt.toml")
+    characterize.add_argument("--run", required=True, help="run name; results go to build/runs/NAME")
+    characterize.add_argument("--cell", action="append", help="only this cell (repeatable)")
+    characterize.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: cores)")
+    characterize.add_argument("--netlists", default="build/extracted")
+    characterize.set_defaults(handler=command_characterize)
+
+    liberty = commands.add_parser("liberty", help="write Liberty from a run folder and simulate each written pair")
+    liberty.add_argument("--config", default="configs/sky130hd_tt.toml")
+    liberty.add_argument("--run", required=True)
+    liberty.add_argument("--out", required=True, help="folder for CELL.lib")
+    liberty.add_argument("--workers", type=int, default=None)
+    liberty.add_argument("--netlists", default="build/extracted")
+    liberty.add_argument("--no-check", action="store_true", help="write only, without the pair check")
+    liberty.set_defaults(handler=command_liberty)
+
+    for name, text in NOT_BUILT.items():
+        commands.add_parser(name, help=text).set_defaults(handler=None, text=text)
+
+    arguments = parser.parse_args(argv)
+    arguments.words = argv[1:]
+    if arguments.handler is None:
+        print(f"blameshift {arguments.command}: {arguments.text}", file=sys.stderr)
+        return 2
+    try:
+        return arguments.handler(arguments)
+    except BlameshiftError as error:
+        print(f"blameshift {arguments.command}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,61 @@
+"""What every stage of one cell's characterisation shares: kit, corner, netlist, settings and pool."""
+
+from pathlib import Path
+
+from . import config as config_module
+from . import kits, netlist
+from .contour import PS, Ray
+from .decks import fill
+
+FF = 1e-15
+NS = 1e-9
+PF = 1e-12
+
+
+class Context:
+    def __init__(self, settings, cell, pool, netlist_path):
+        self.settings = settings
+        self.kit = kits.kit(settings["kit"])
+        self.corner = self.kit.corner(settings["corner"])
+        self.cell = cell
+        self.roles = self.kit.roles(cell)
+        self.netlist = Path(netlist_path).resolve()
+        self.ports = netlist.ports(self.netlist, cell)
+        self.pool = pool
+        self.vdd = self.corner.vdd
+        sim, constraint = settings["sim"], settings["constraint"]
+        self.step = sim["max_step_ps"] * PS
+        self.per_deck = sim["instances_per_deck"]
+        self.pushout = constraint["pushout"]
+        self.constraint_load = constraint["load_ff"] * FF
+        self.seed_margin = constraint["seed_margin_ps"] * PS
+        self.bound_limit = constraint["bound_limit_ps"] * PS
+        self.constraint_clock_slews = [value * NS for value in constraint["clock_slews_ns"]]
+        self.constraint_data_slews = [value * NS for value in constraint["data_slews_ns"]]
+        self._head = None
+
+    def head(self, step=None):
+        if self._head is None:
+            self._head = fill("head", models="\n".join(self.kit.model_lines(self.corner.name)), temp=self.corner.temp,
+                              netlist=self.netlist, vdd=self.vdd)
+        return self._head
+
+    def cell_line(self, index, nets=None):
+        supplies = {pin: ("vdd" if net == "vdd" else "0") for pin, net in self.kit.supplies.items()}
+        nets = dict(nets or {self.roles.clock: f"clk{index}", self.roles.data: f"d{index}",
+                             self.roles.output: f"q{index}"}, **supplies)
+        return netlist.instance_line(str(index), self.cell, self.ports, nets)
+
+    def ray(self, kind, length, fail_known, seed):
+        constraint = self.settings["constraint"]
+        return Ray(kind, length, fail_known=fail_known, seed=seed, per_round=constraint["probes_per_round"],
+                   bracket=constraint["bracket_ps"] * PS, max_rounds=constraint["max_rounds"],
+                   term=constraint["bisection_term_ps"] * PS)
+
+
+def spiceinit(settings):
+    return "\n".join(kits.kit(settings["kit"]).spiceinit) + "\n"
+
+
+def load_settings(path):
+    return config_module.load(path)

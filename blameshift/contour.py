@@ -1,0 +1,612 @@
+"""Setup-hold contour of a flip-flop by bisection along rays, and its diagonal knee.
+
+A probe puts the leading data edge s before the clock and the trailing one h after it,
+and passes when Q switches once, within (1 + pushout) of the reference clock-to-Q, and
+stays within 10% of its new rail to the end of the window. Each ray is bisected in
+rounds of a few probes. Its point is the zero of the excess (Q crossing less deadline),
+interpolated through the three switching probes nearest the bracket.
+"""
+
+import math
+from dataclasses import dataclass, field
+
+from . import BlameshiftError
+from .decks import fill, pack, points, instance
+
+PS = 1e-12
+NS = 1e-9
+FLOOR = 0.05 * PS
+
+
+class ContourError(BlameshiftError):
+    pass
+
+
+@dataclass
+class Probe:
+    u: float
+    passed: bool
+    excess: float = None
+    glitch: bool = False
+
+
+@dataclass
+class Verdict:
+    passed: bool
+    excess: float = None
+    glitch: bool = False
+    crossing: float = None
+    settle: float = None
+
+
+MEASURES = ("tfirst", "tlast", "tsettle", "vdead", "vworst", "vend")
+MAY_MISS = ("tfirst", "tlast", "tsettle")
+
+
+def verdict(values, deadline, vdd, rising):
+    """Q must cross half supply once, and enter and stay within 10% of its new rail by the deadline.
+
+    The excess is the band entry (the last crossing of the 10% line) less the deadline,
+    so its sign agrees with the verdict wherever Q switches cleanly.
+    """
+    first, last, settle = values["tfirst"], values["tlast"], values["tsettle"]
+    if rising:
+        held = values["vworst"] >= 0.9 * vdd and values["vend"] >= 0.9 * vdd
+    else:
+        held = values["vworst"] <= 0.1 * vdd and values["vend"] <= 0.1 * vdd
+    if first is None or settle is None:
+        return Verdict(False)
+    single = last is not None and abs(last - first) < 0.01 * PS
+    excess = settle - deadline
+    return Verdict(excess <= 0 and single and held, excess, glitch=not single, crossing=first, settle=settle)
+
+
+def deadline(bench, step):
+    reference = bench.references.get(step)
+    if reference is None:
+        raise ContourError(f"no reference clock-to-Q at step {step / PS:g} ps for {bench.name}")
+    return bench.clock_mid + (1 + bench.context.pushout) * reference[1]
+
+
+def inverse_interpolate(samples):
+    """u at excess 0 through (u, excess) samples, by Lagrange interpolation in the excess."""
+    total = 0.0
+    for i, (u_i, e_i) in enumerate(samples):
+        weight = 1.0
+        for j, (_, e_j) in enumerate(samples):
+            if i != j:
+                if e_i == e_j:
+                    raise ContourError("two probes have the same excess, so the zero can't be interpolated")
+                weight *= (0.0 - e_j) / (e_i - e_j)
+        total += weight * u_i
+    return total
+
+
+class Ray:
+    """Bisection from a passing end toward a failing end, in distance u from the passing end."""
+
+    def __init__(self, kind, length, fail_known=True, seed=None, per_round=3, bracket=1 * PS, max_rounds=14,
+                 term=0.25 * PS):
+        self.kind = kind
+        self.length = length
+        self.fail_known = fail_known
+        self.seed = seed
+        self.per_round = per_round
+        self.target = bracket
+        self.term = term
+        self.max_rounds = max_rounds
+        self.probes = []
+        self.rounds = 0
+
+    def add(self, u, verdict):
+        self.probes.append(Probe(u, verdict.passed, verdict.excess, verdict.glitch))
+
+    def first_fail(self):
+        fails = [probe.u for probe in self.probes if not probe.passed]
+        if fails:
+            return min(fails)
+        return self.length if self.fail_known else None
+
+    def last_pass(self):
+        limit = self.first_fail()
+        passes = [probe.u for probe in self.probes if probe.passed and (limit is None or probe.u < limit)]
+        return max(passes) if passes else None
+
+    @property
+    def nonmonotone(self):
+        limit = self.first_fail()
+        return limit is not None and any(probe.passed and probe.u > limit for probe in self.probes)
+
+    @property
+    def bracket(self):
+        return self.last_pass(), self.first_fail()
+
+    @property
+    def done(self):
+        low, high = self.bracket
+        if self.rounds >= self.max_rounds:
+            return True
+        return (low is not None and high is not None and high - low <= self.target
+                and self.zero()[1] <= self.term)
+
+    def next_probes(self):
+        low, high = self.bracket
+        if self.rounds == 0 and self.seed is not None:
+            seeded_low, seeded_high = (max(0.0, self.seed[0]), min(self.length, self.seed[1]))
+            if seeded_high > seeded_low:
+                return [seeded_low, (seeded_low + seeded_high) / 2, seeded_high]
+        wanted = []
+        if low is None:
+            wanted.append(0.0)
+            low = 0.0
+        if high is None:
+            wanted.append(self.length)
+            high = self.length
+        room = self.per_round - len(wanted)
+        wanted += [low + (high - low) * (k + 1) / (room + 1) for k in range(room)]
+        known = {round(probe.u, 16) for probe in self.probes}
+        return [u for u in wanted if round(u, 16) not in known]
+
+    def zero(self):
+        """(u of the zero, bisection term). The term is inf where no zero can be given."""
+        low, high = self.bracket
+        if low is None or high is None:
+            return None, math.inf
+        by_u = {probe.u: probe for probe in self.probes}
+        below, above = by_u.get(low), by_u.get(high)
+        consistent = (below is not None and above is not None and below.excess is not None and above.excess is not None
+                      and below.excess <= 0 < above.excess and not above.glitch)
+        if not consistent:
+            return (low + high) / 2, max((high - low) / 2, FLOOR)
+        linear = inverse_interpolate([(low, below.excess), (high, above.excess)])
+        others = [probe for probe in self.probes if probe.excess is not None and probe.u not in (low, high)
+                  and not probe.glitch and (probe.passed == (probe.excess <= 0))]
+        if not others:
+            return linear, max((high - low) / 2, FLOOR)
+        third = min(others, key=lambda probe: min(abs(probe.u - low), abs(probe.u - high)))
+        try:
+            quadratic = inverse_interpolate([(low, below.excess), (high, above.excess), (third.u, third.excess)])
+        except ContourError:
+            return linear, max((high - low) / 2, FLOOR)
+        if not low <= quadratic <= high:
+            return linear, max(abs(quadratic - linear), (high - low) / 2, FLOOR)
+        return quadratic, max(abs(quadratic - linear), FLOOR)
+
+    def nearest(self, count=3):
+        """The switching probes nearest the zero, for the time-step rerun."""
+        zero, _ = self.zero()
+        switching = [probe for probe in self.probes if probe.excess is not None]
+        return sorted(switching, key=lambda probe: abs(probe.u - zero))[:count] if zero is not None else []
+
+
+@dataclass
+class Bench:
+    """The stimulus of one cell, D edge and slew pair, and the probes' verdicts."""
+
+    context: object
+    edge: str
+    clock_slew: float
+    lead_slew: float
+    trail_slew: float
+    reference: float = None
+    references: dict = field(default_factory=dict)
+
+    @property
+    def vdd(self):
+        return self.context.vdd
+
+    @property
+    def clock_ramp(self):
+        return self.clock_slew / 0.6
+
+    @property
+    def lead_ramp(self):
+        return self.lead_slew / 0.6
+
+    @property
+    def trail_ramp(self):
+        return self.trail_slew / 0.6
+
+    @property
+    def far(self):
+        ramp = max(self.lead_ramp, self.trail_ramp)
+        return max(2 * NS, ramp + self.clock_ramp / 2 + 1 * NS)
+
+    @property
+    def clock_mid(self):
+        init_end = 0.1 * NS + 2 * self.clock_ramp + 1 * NS
+        return init_end + 0.5 * NS + self.far + max(self.lead_ramp, self.trail_ramp) / 2
+
+    def reference_args(self):
+        return self.far, self.far
+
+    def reference_end(self):
+        return self.window_end(self.far)
+
+    def window_end(self, h):
+        return self.clock_mid + self.clock_ramp / 2 + max(h, 0.0) + self.trail_ramp / 2 + 1.5 * NS
+
+    def deadline(self, step):
+        return deadline(self, step)
+
+    @property
+    def name(self):
+        return (f"{self.edge}/c{self.clock_slew / PS:g}/d{self.lead_slew / PS:g}"
+                + (f"-{self.trail_slew / PS:g}" if self.trail_slew != self.lead_slew else ""))
+
+    def instance(self, key, index, s, h, deadline):
+        vdd, tc = self.vdd, self.clock_mid
+        ramp = self.clock_ramp
+        clock = points([(0, 0), (0.1 * NS, 0), (0.1 * NS + ramp, vdd), (1.1 * NS + ramp, vdd),
+                        (1.1 * NS + 2 * ramp, 0), (tc - ramp / 2, 0), (tc + ramp / 2, vdd)])
+        lead, trail = (0.0, vdd), (vdd, 0.0)
+        if self.edge == "fall":
+            lead, trail = (vdd, 0.0), (0.0, vdd)
+        window_end = self.window_end(h)
+        return instance(
+            "constraint", key, index, names=MEASURES, may_miss=MAY_MISS, stop=window_end + 10 * PS,
+            edge=self.edge, s_ps=f"{s / PS:.4f}", h_ps=f"{h / PS:.4f}",
+            clock_slew_ps=f"{self.clock_slew / PS:g}", watch_from=tc - ramp / 2, data_slew_ps=f"{self.lead_slew / PS:g}/{self.trail_slew / PS:g}",
+            clock_points=clock, vdd=vdd,
+            lead_from=lead[0], lead_to=lead[1],
+            lead_start=tc - s - self.lead_ramp / 2, lead_end=tc - s + self.lead_ramp / 2,
+            trail_from=trail[0], trail_to=trail[1],
+            trail_start=tc + h - self.trail_ramp / 2, trail_end=tc + h + self.trail_ramp / 2,
+            offset=vdd if self.edge == "rise" else 0.0,
+            cell_line=self.context.cell_line(index), load=self.context.constraint_load,
+            half=vdd / 2, band=0.9 * vdd if self.edge == "rise" else 0.1 * vdd,
+            sense="rise" if self.edge == "rise" else "fall",
+            deadline=min(deadline, window_end - 1 * PS), window_end=window_end,
+            worst="min" if self.edge == "rise" else "max")
+
+    def verdict(self, values, deadline):
+        return verdict(values, deadline, self.vdd, self.edge == "rise")
+
+    def peak(self, s, h):
+        """Peak of the clipped data pulse as a share of the swing, with the clock edge at time 0."""
+        def ramp(time, centre, length):
+            return min(1.0, max(0.0, (time - centre) / length + 0.5))
+        start, stop = -s - self.lead_ramp / 2, h + self.trail_ramp / 2
+        if stop <= start:
+            return 0.0
+        times = [start + (stop - start) * k / 2000 for k in range(2001)]
+        return max(max(0.0, ramp(time, -s, self.lead_ramp) - ramp(time, h, self.trail_ramp)) for time in times)
+
+
+RAYS = ("setup", "hold", "knee")
+
+
+def ray_point(kind, bench, u, origin=None):
+    """(s, h) at distance u from the passing end of a ray."""
+    far = bench.far
+    if kind == "setup":
+        return far - u, far
+    if kind == "hold":
+        return far, far - u
+    s_inf, h_inf, start = origin
+    return s_inf + start - u, h_inf + start - u
+
+
+def ray_length(kind, bench, origin=None):
+    far = bench.far
+    if kind in ("setup", "hold"):
+        return 2 * far + max(bench.lead_ramp, bench.trail_ramp) + 1 * PS
+    return origin[2]
+
+
+@dataclass
+class Track:
+    bench: object
+    kind: str
+    ray: Ray
+    origin: tuple = None
+
+    def point(self, u):
+        return ray_point(self.kind, self.bench, u, self.origin)
+
+
+def run_references(context, benches, step, tag):
+    """Clock-to-Q with both data edges far away, for each bench, at the given step."""
+    specs = [bench for bench in benches if step not in bench.references]
+    groups = {}
+    for bench in specs:
+        groups.setdefault(bench.edge, []).append(bench)
+    decks = []
+    for edge, group in sorted(groups.items()):
+        def build(bench, index):
+            return bench.instance(f"{context.cell}/reference/{tag}/{bench.name}", index, *bench.reference_args(),
+                                  bench.reference_end() - 1 * NS)
+        decks += pack(f"{context.cell} reference {edge} {tag}", context.head(step), group,
+                      context.per_deck, step, build)
+    outcomes = context.pool.run(decks)
+    for bench in specs:
+        outcome = outcomes[f"{context.cell}/reference/{tag}/{bench.name}"]
+        if outcome.error:
+            raise ContourError(f"reference run of {bench.name} failed: {outcome.error}")
+        verdict = bench.verdict(outcome.values, bench.reference_end() - 1 * NS)
+        if not verdict.passed:
+            raise ContourError(f"reference run of {bench.name}: Q did not switch cleanly once and settle")
+        bench.references[step] = (verdict.crossing - bench.clock_mid, verdict.settle - bench.clock_mid)
+
+
+def advance(context, tracks, step, tag):
+    """Runs the rounds of every track until each ray is done."""
+    while True:
+        active = [track for track in tracks if not track.ray.done]
+        if not active:
+            return
+        groups = {}
+        for track in active:
+            for u in track.ray.next_probes():
+                groups.setdefault((track.kind, track.bench.edge, track.ray.rounds), []).append((track, u))
+        decks = []
+        for (kind, edge, round_number), specs in sorted(groups.items()):
+            def build(spec, index):
+                track, u = spec
+                return track.bench.instance(probe_key(context, track, u, tag), index, *track.point(u),
+                                            track.bench.deadline(step))
+            decks += pack(f"{context.cell} {kind} {edge} round {round_number + 1} {tag}", context.head(step), specs,
+                          context.per_deck, step, build)
+        outcomes = context.pool.run(decks)
+        for track in active:
+            for u in track.ray.next_probes():
+                outcome = outcomes[probe_key(context, track, u, tag)]
+                if outcome.error:
+                    track.ray.failed = outcome.error
+                    track.ray.rounds = track.ray.max_rounds
+                    break
+                track.ray.add(u, track.bench.verdict(outcome.values, track.bench.deadline(step)))
+            track.ray.rounds += 1
+
+
+def probe_key(context, track, u, tag):
+    return f"{context.cell}/{track.kind}/{tag}/{track.bench.name}/r{track.ray.rounds}/u{u / PS:.6f}"
+
+
+def rerun(context, tracks, step):
+    """The shift of each track's zero when its nearest probes and reference run at the given step."""
+    run_references(context, [track.bench for track in tracks], step, "half")
+    specs = [(track, probe.u) for track in tracks for probe in track.ray.nearest()]
+    groups = {}
+    for track, u in specs:
+        groups.setdefault((track.kind, track.bench.edge), []).append((track, u))
+    decks = []
+    for (kind, edge), group in sorted(groups.items()):
+        def build(spec, index):
+            track, u = spec
+            return track.bench.instance(f"{context.cell}/{track.kind}/half/{track.bench.name}/u{u / PS:.6f}", index,
+                                        *track.point(u), track.bench.deadline(step))
+        decks += pack(f"{context.cell} {kind} {edge} half step", context.head(step), group, context.per_deck, step, build)
+    outcomes = context.pool.run(decks)
+    shifts = {}
+    for track in tracks:
+        nearest = track.ray.nearest()
+        full, half = [], []
+        for probe in nearest:
+            outcome = outcomes[f"{context.cell}/{track.kind}/half/{track.bench.name}/u{probe.u / PS:.6f}"]
+            verdict = None if outcome.error else track.bench.verdict(outcome.values, track.bench.deadline(step))
+            if verdict is None or verdict.excess is None:
+                full = []
+                break
+            full.append((probe.u, probe.excess))
+            half.append((probe.u, verdict.excess))
+        try:
+            shifts[id(track)] = abs(inverse_interpolate(half) - inverse_interpolate(full)) if len(full) >= 2 else math.inf
+        except ContourError:
+            shifts[id(track)] = math.inf
+    return shifts
+
+
+@dataclass
+class KneeResult:
+    bench: object
+    s_inf: float = None
+    h_inf: float = None
+    s_knee: float = None
+    h_knee: float = None
+    bounds: dict = field(default_factory=dict)
+    terms: dict = field(default_factory=dict)
+    zeros: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)
+    tracks: dict = field(default_factory=dict)
+
+    @property
+    def met(self):
+        return not self.notes
+
+    @property
+    def knee_bound(self):
+        return self.bounds.get("knee", math.inf)
+
+
+def seed_window(context, zero_u, neighbour_slew, slew):
+    margin = context.seed_margin + 0.5 * abs(slew - neighbour_slew)
+    return (zero_u - margin, zero_u + margin)
+
+
+def characterize(context):
+    """Asymptotes and diagonal knees for both D edges at every slew pair of the constraint grid.
+
+    Returns {(D edge, clock slew, setup-edge slew, hold-edge slew): KneeResult}.
+    """
+    clocks, datas = context.constraint_clock_slews, context.constraint_data_slews
+    results = {}
+    for edge in ("rise", "fall"):
+        for clock in clocks:
+            for data in datas:
+                results[edge, clock, data] = KneeResult(Bench(context, edge, clock, data, data))
+    benches = [result.bench for result in results.values()]
+    run_references(context, benches, context.step, "full")
+
+    for wave, data in enumerate(datas):
+        current = [(key, result) for key, result in results.items() if key[2] == data]
+        tracks = []
+        for (edge, clock, _), result in current:
+            bench = result.bench
+            for kind in ("setup", "hold"):
+                seed = None
+                if wave:
+                    previous = results[edge, clock, datas[wave - 1]]
+                    zero = previous.s_inf if kind == "setup" else previous.h_inf
+                    if zero is not None:
+                        seed = seed_window(context, bench.far - zero, datas[wave - 1], data)
+                track = Track(bench, kind, context.ray(kind, ray_length(kind, bench), True, seed))
+                result.tracks[kind] = track
+                tracks.append(track)
+        advance(context, tracks, context.step, "full")
+
+        knees = []
+        for (edge, clock, _), result in current:
+            bench = result.bench
+            for kind in ("setup", "hold"):
+                ray = result.tracks[kind].ray
+                zero, term = ray.zero()
+                if getattr(ray, "failed", None):
+                    result.notes.append(f"{kind} ray: {ray.failed}")
+                if ray.nonmonotone:
+                    result.notes.append(f"{kind} ray is non-monotone")
+                if zero is None:
+                    result.notes.append(f"{kind} ray found no pass-fail bracket")
+                    continue
+                s, h = ray_point(kind, bench, zero)
+                result.zeros[kind] = zero
+                result.terms[kind] = {"bisection": term}
+                if kind == "setup":
+                    result.s_inf = s
+                else:
+                    result.h_inf = h
+            if result.s_inf is None or result.h_inf is None:
+                continue
+            start = min(bench.far - result.s_inf, bench.far - result.h_inf)
+            origin = (result.s_inf, result.h_inf, start)
+            seed = None
+            if wave:
+                previous = results[edge, clock, datas[wave - 1]]
+                if previous.s_knee is not None:
+                    seed = seed_window(context, start - (previous.s_knee - previous.s_inf), datas[wave - 1], data)
+            track = Track(bench, "knee", context.ray("knee", start, False, seed), origin)
+            result.tracks["knee"] = track
+            knees.append(track)
+        advance(context, knees, context.step, "full")
+        for (_, _, _), result in current:
+            track = result.tracks.get("knee")
+            if track is None:
+                continue
+            zero, term = track.ray.zero()
+            if getattr(track.ray, "failed", None):
+                result.notes.append(f"knee ray: {track.ray.failed}")
+            if track.ray.nonmonotone:
+                result.notes.append("knee ray is non-monotone")
+            if zero is None:
+                result.notes.append("knee ray found no pass-fail bracket")
+                continue
+            result.zeros["knee"] = zero
+            result.terms["knee"] = {"bisection": term}
+            result.s_knee, result.h_knee = ray_point("knee", track.bench, zero, track.origin)
+
+    # Time-step term at the proof slew pair and the four corners; per arc, the largest stands for the rest.
+    measured = {(clocks[0], datas[0]), (clocks[0], datas[-1]), (clocks[-1], datas[0]), (clocks[-1], datas[-1]),
+                (clocks[len(clocks) // 2], datas[len(datas) // 2])}
+    tracks = [track for key, result in results.items() if key[1:] in measured
+              for track in result.tracks.values() if track.ray.zero()[0] is not None]
+    shifts = rerun(context, tracks, context.step / 2)
+    largest = {}
+    for track in tracks:
+        arc = (track.kind, track.bench.edge)
+        largest[arc] = max(largest.get(arc, 0.0), shifts[id(track)])
+    for key, result in results.items():
+        for kind, track in result.tracks.items():
+            if kind not in result.terms:
+                continue
+            shift = shifts.get(id(track)) if key[1:] in measured else largest.get((kind, key[0]), math.inf)
+            result.terms[kind]["timestep"] = shift
+            result.terms[kind]["timestep_measured"] = key[1:] in measured
+        for kind in ("setup", "hold"):
+            if kind in result.terms:
+                result.bounds[kind] = result.terms[kind]["bisection"] + result.terms[kind]["timestep"]
+        if "knee" in result.terms:
+            propagated = (result.bounds.get("setup", math.inf) + result.bounds.get("hold", math.inf)) / 2
+            result.terms["knee"]["propagated"] = propagated
+            result.bounds["knee"] = result.terms["knee"]["bisection"] + result.terms["knee"]["timestep"] + propagated
+        for kind, bound in result.bounds.items():
+            if not bound <= context.bound_limit:
+                result.notes.append(f"{kind} bound {bound / PS:.3g} ps is over {context.bound_limit / PS:g} ps")
+    found = {(edge, clock, data, data): result for (edge, clock, data), result in results.items()}
+    found.update(mixed_knees(context, results, largest))
+    return found
+
+
+def mixed_knees(context, results, largest):
+    """Knees with the setup edge at one data slew and the hold edge at another.
+
+    Static timing looks up setup at the leading edge's slew and hold at the trailing
+    edge's, so every pair of unequal slews needs its own knee. The asymptotes come from
+    the equal-slew runs, because each depends on one data edge only.
+    """
+    datas = context.constraint_data_slews
+    mixed = {}
+    for (edge, clock, data), result in list(results.items()):
+        for trail in datas:
+            if trail == data:
+                continue
+            setup, hold = result, results[edge, clock, trail]
+            knee = KneeResult(Bench(context, edge, clock, data, trail))
+            knee.s_inf, knee.h_inf = setup.s_inf, hold.h_inf
+            knee.bounds["setup"], knee.bounds["hold"] = setup.bounds.get("setup", math.inf), hold.bounds.get("hold", math.inf)
+            knee.notes = [f"setup asymptote: {note}" for note in setup.notes if note.startswith("setup")]
+            knee.notes += [f"hold asymptote: {note}" for note in hold.notes if note.startswith("hold")]
+            mixed[edge, clock, data, trail] = knee
+    run_references(context, [knee.bench for knee in mixed.values()], context.step, "full")
+    tracks = []
+    for knee in mixed.values():
+        if knee.s_inf is None or knee.h_inf is None:
+            continue
+        bench = knee.bench
+        start = min(bench.far - knee.s_inf, bench.far - knee.h_inf)
+        track = Track(bench, "knee", context.ray("knee", start, False, None), (knee.s_inf, knee.h_inf, start))
+        knee.tracks["knee"] = track
+        tracks.append(track)
+    advance(context, tracks, context.step, "mixed")
+    for key, knee in mixed.items():
+        track = knee.tracks.get("knee")
+        if track is None:
+            knee.notes.append("no knee without both asymptotes")
+            continue
+        zero, term = track.ray.zero()
+        if getattr(track.ray, "failed", None):
+            knee.notes.append(f"knee ray: {track.ray.failed}")
+        if track.ray.nonmonotone:
+            knee.notes.append("knee ray is non-monotone")
+        if zero is None:
+            knee.notes.append("knee ray found no pass-fail bracket")
+            continue
+        knee.zeros["knee"] = zero
+        knee.s_knee, knee.h_knee = ray_point("knee", track.bench, zero, track.origin)
+        propagated = (knee.bounds["setup"] + knee.bounds["hold"]) / 2
+        timestep = largest.get(("knee", key[0]), math.inf)
+        knee.terms["knee"] = {"bisection": term, "timestep": timestep, "timestep_measured": False, "propagated": propagated}
+        knee.bounds["knee"] = term + timestep + propagated
+        if not knee.bounds["knee"] <= context.bound_limit:
+            knee.notes.append(f"knee bound {knee.bounds['knee'] / PS:.3g} ps is over {context.bound_limit / PS:g} ps")
+    return mixed
+
+
+def pair_instances(context, pairs, step, tag):
+    """Simulates (bench, s, h) triples together; {index: Verdict or error text}."""
+    run_references(context, [bench for bench, _, _ in pairs], step, "full" if step == context.step else tag)
+    specs = list(enumerate(pairs))
+    groups = {}
+    for spec in specs:
+        groups.setdefault(spec[1][0].edge, []).append(spec)
+    decks = []
+    for edge, group in sorted(groups.items()):
+        def build(spec, index):
+            number, (bench, s, h) = spec
+            return bench.instance(f"{context.cell}/pair/{tag}/{number}", index, s, h, bench.deadline(step))
+        decks += pack(f"{context.cell} pairs {edge} {tag}", context.head(step), group, context.per_deck, step, build)
+    outcomes = context.pool.run(decks)
+    found = {}
+    for number, (bench, s, h) in specs:
+        outcome = outcomes[f"{context.cell}/pair/{tag}/{number}"]
+        found[number] = outcome.error or bench.verdict(outcome.values, bench.deadline(step))
+    return found

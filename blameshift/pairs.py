@@ -1,0 +1,72 @@
+"""Simulates each written setup-hold pair together, read back from the written Liberty.
+
+The rising-D contour's pair is setup_rising rise_constraint with hold_rising
+fall_constraint, at the table's own slews; mixed pairs take the setup at one data slew
+and the hold at another, with each data edge at its own slew.
+"""
+
+from dataclasses import dataclass
+
+from . import BlameshiftError
+from .contour import NS, PS, Bench, pair_instances
+from .liberty import read_constraints
+
+# Static timing checks a rising D against setup rise_constraint and the falling D that
+# ends the pulse against hold fall_constraint. This is kept apart from the writer's own
+# mapping, so a wrong writer fails here instead of agreeing with itself.
+STA_PAIRS = {"rise": ("rise_constraint", "fall_constraint"), "fall": ("fall_constraint", "rise_constraint")}
+
+
+class PairError(BlameshiftError):
+    pass
+
+
+@dataclass
+class PairResult:
+    edge: str
+    clock_slew: float
+    lead_slew: float
+    trail_slew: float
+    setup: float
+    hold: float
+    passed: bool
+    note: str = ""
+
+    def line(self):
+        verdict = "passes" if self.passed else "FAILS"
+        return (f"{self.edge} D, clock {self.clock_slew / PS:g} ps, setup edge {self.lead_slew / PS:g} ps, hold edge "
+                f"{self.trail_slew / PS:g} ps: setup {self.setup / PS:.2f} ps with hold {self.hold / PS:.2f} ps {verdict}"
+                + (f" ({self.note})" if self.note else ""))
+
+
+def pairs_from_tables(tables, mixed=False):
+    """(edge, clock, lead slew, trail slew, setup, hold) for each pair the tables allow."""
+    found = []
+    for edge, (setup_table, hold_table) in STA_PAIRS.items():
+        clocks, datas, setups = tables["setup_rising", setup_table]
+        _, _, holds = tables["hold_rising", hold_table]
+        for i, clock in enumerate(clocks):
+            for j, lead in enumerate(datas):
+                for k, trail in enumerate(datas):
+                    if (j == k) != (not mixed):
+                        continue
+                    found.append((edge, clock * NS, lead * NS, trail * NS, setups[i][j] * NS, holds[i][k] * NS))
+    return found
+
+
+def check(context, lib_path, mixed=False):
+    tables = read_constraints(lib_path, context.cell)
+    wanted = pairs_from_tables(tables, mixed)
+    triples = [(Bench(context, edge, clock, lead, trail), setup, hold) for edge, clock, lead, trail, setup, hold in wanted]
+    verdicts = pair_instances(context, triples, context.step, "mixed" if mixed else "pairs")
+    results = []
+    for number, (edge, clock, lead, trail, setup, hold) in enumerate(wanted):
+        verdict = verdicts[number]
+        if isinstance(verdict, str):
+            results.append(PairResult(edge, clock, lead, trail, setup, hold, False, verdict))
+        else:
+            note = "" if verdict.excess is None else f"excess {verdict.excess / PS:+.2f} ps"
+            if verdict.glitch:
+                note += ", Q glitches"
+            results.append(PairResult(edge, clock, lead, trail, setup, hold, verdict.passed, note.strip(", ")))
+    return results

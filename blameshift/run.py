@@ -1,0 +1,188 @@
+"""A named characterisation run: its stages, its folder under build/runs/ and the CSV tables in it."""
+
+import csv
+import hashlib
+import json
+import math
+import time
+from pathlib import Path
+
+from . import BlameshiftError, __version__, contour, arcs
+from .cache import Cache, hash_file, ngspice_version
+from .context import Context, spiceinit
+from .contour import PS
+from .pool import Pool
+
+RUNS = Path("build/runs")
+NS = 1e-9
+
+
+class RunError(BlameshiftError):
+    pass
+
+
+class Stage:
+    """Counts a stage's simulated and cached transients and its wall time."""
+
+    def __init__(self, pool, name, report):
+        self.pool, self.name, self.report = pool, name, report
+
+    def __enter__(self):
+        self.start = (self.pool.stats.transients, self.pool.stats.cached, time.monotonic())
+        return self
+
+    def __exit__(self, *exc):
+        simulated = self.pool.stats.transients - self.start[0]
+        cached = self.pool.stats.cached - self.start[1]
+        seconds = time.monotonic() - self.start[2]
+        self.report.append({"stage": self.name, "transients": simulated, "cached": cached, "seconds": round(seconds, 1)})
+        print(f"stage {self.name}: {simulated} transients simulated, {cached} from cache, {seconds:.0f} s", flush=True)
+        return False
+
+
+def write_csv(path, rows, columns):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: _cell(row.get(key)) for key in columns})
+
+
+def _cell(value):
+    if isinstance(value, float):
+        return "inf" if math.isinf(value) else ("" if math.isnan(value) else f"{value:.6g}")
+    return "" if value is None else value
+
+
+def read_csv(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def model_files(context):
+    """Every file the model lines reach, with its content hash."""
+    files = {}
+    for line in context.kit.model_lines(context.corner.name):
+        words = line.split()
+        path = Path(words[1])
+        files[str(path)] = hash_file(path)
+    files[str(context.netlist)] = hash_file(context.netlist)
+    return files
+
+
+CONSTRAINT_COLUMNS = ["cell", "edge", "clock_slew_ns", "lead_slew_ns", "trail_slew_ns", "far_ns", "reference_ps", "settle_ps",
+                      "s_inf_ps", "s_inf_bound_ps", "h_inf_ps", "h_inf_bound_ps",
+                      "s_knee_ps", "h_knee_ps", "knee_bound_ps", "knee_bisection_ps", "knee_timestep_ps",
+                      "knee_propagated_ps", "timestep_measured", "s_written_ps", "h_written_ps",
+                      "peak_share", "runt", "pessimism_ps", "status", "note"]
+CONTOUR_COLUMNS = ["cell", "edge", "clock_slew_ns", "lead_slew_ns", "trail_slew_ns", "ray", "rounds", "probes", "pass_s_ps", "pass_h_ps",
+                   "fail_s_ps", "fail_h_ps", "zero_s_ps", "zero_h_ps", "bisection_ps", "timestep_ps", "bound_ps",
+                   "nonmonotone"]
+ARC_COLUMNS = ["cell", "table", "pin", "related_pin", "index_1", "index_2", "value", "unit"]
+
+
+def constraint_rows(context, results):
+    rows, rays = [], []
+    for (edge, clock, lead, trail), result in sorted(results.items()):
+        bench = result.bench
+        row = {"cell": context.cell, "edge": edge, "clock_slew_ns": clock / NS, "lead_slew_ns": lead / NS,
+               "trail_slew_ns": trail / NS,
+               "far_ns": bench.far / NS, "reference_ps": bench.references.get(context.step, (math.nan,) * 2)[0] / PS,
+               "settle_ps": bench.references.get(context.step, (math.nan,) * 2)[1] / PS}
+        if result.s_inf is not None:
+            row.update(s_inf_ps=result.s_inf / PS, s_inf_bound_ps=result.bounds.get("setup", math.inf) / PS)
+        if result.h_inf is not None:
+            row.update(h_inf_ps=result.h_inf / PS, h_inf_bound_ps=result.bounds.get("hold", math.inf) / PS)
+        if result.s_knee is not None:
+            bound = result.knee_bound
+            terms = result.terms["knee"]
+            written_s, written_h = result.s_knee + bound, result.h_knee + bound
+            peak = bench.peak(written_s, written_h)
+            row.update(s_knee_ps=result.s_knee / PS, h_knee_ps=result.h_knee / PS, knee_bound_ps=bound / PS,
+                       knee_bisection_ps=terms["bisection"] / PS, knee_timestep_ps=terms["timestep"] / PS,
+                       knee_propagated_ps=terms["propagated"] / PS, timestep_measured=terms["timestep_measured"],
+                       s_written_ps=written_s / PS, h_written_ps=written_h / PS, peak_share=peak, runt=peak < 0.9,
+                       pessimism_ps=((written_s - result.s_inf) + (written_h - result.h_inf)) / PS)
+        row["status"] = "met" if result.met and result.s_knee is not None else "unmet"
+        row["note"] = "; ".join(result.notes)
+        rows.append(row)
+        for kind, track in result.tracks.items():
+            low, high = track.ray.bracket
+            zero = result.zeros.get(kind)
+            if kind != "knee" and lead != trail:
+                continue
+            ray_row = {"cell": context.cell, "edge": edge, "clock_slew_ns": clock / NS, "lead_slew_ns": lead / NS,
+                       "trail_slew_ns": trail / NS,
+                       "ray": kind, "rounds": track.ray.rounds, "probes": len(track.ray.probes),
+                       "nonmonotone": track.ray.nonmonotone}
+            for name, u in (("pass", low), ("fail", high), ("zero", zero)):
+                if u is not None:
+                    s, h = track.point(u)
+                    ray_row[f"{name}_s_ps"], ray_row[f"{name}_h_ps"] = s / PS, h / PS
+            terms = result.terms.get(kind, {})
+            ray_row["bisection_ps"] = terms.get("bisection", math.inf) / PS
+            ray_row["timestep_ps"] = terms.get("timestep", math.inf) / PS
+            ray_row["bound_ps"] = result.bounds.get(kind, math.inf) / PS
+            rays.append(ray_row)
+    return rows, rays
+
+
+def arc_rows(context, delays, capacitance, pulses):
+    rows = []
+    for (slew, load), values in sorted(delays.values.items()):
+        if slew not in delays.slews or load not in delays.loads:
+            continue
+        for table in arcs.TABLES:
+            rows.append({"cell": context.cell, "table": table, "pin": context.roles.output, "related_pin": context.roles.clock,
+                         "index_1": slew / NS, "index_2": load / 1e-12, "value": values[table] / NS, "unit": "ns"})
+    for pin, (rise, fall) in capacitance.items():
+        rows.append({"cell": context.cell, "table": "rise_capacitance", "pin": pin, "value": rise / 1e-12, "unit": "pF"})
+        rows.append({"cell": context.cell, "table": "fall_capacitance", "pin": pin, "value": fall / 1e-12, "unit": "pF"})
+    for (level, slew), (width, term, note) in sorted(pulses.items()):
+        if note:
+            raise RunError(f"minimum {level} pulse width at clock slew {slew / PS:g} ps: {note}")
+        rows.append({"cell": context.cell, "table": f"min_pulse_width_{level}", "pin": context.roles.clock,
+                     "related_pin": context.roles.clock, "index_1": slew / NS, "value": width / NS, "unit": "ns"})
+    return rows
+
+
+def characterize(settings, config_path, name, cells=None, workers=None, netlists="build/extracted"):
+    folder = RUNS / name
+    folder.mkdir(parents=True, exist_ok=True)
+    pool = Pool(workers=workers, cache=Cache(), spiceinit=spiceinit(settings))
+    stages, constraint_all, contour_all, arc_all, manifest_cells, unmet = [], [], [], [], [], []
+    files = {}
+    for cell in cells or settings["cells"]:
+        context = Context(settings, cell, pool, Path(netlists) / f"{cell}.spice")
+        files.update(model_files(context))
+        with Stage(pool, f"{cell} constraints", stages):
+            results = contour.characterize(context)
+        rows, rays = constraint_rows(context, results)
+        constraint_all += rows
+        contour_all += rays
+        unmet += [f"{cell} {row['edge']} D at clock {row['clock_slew_ns']:g} ns, setup edge {row['lead_slew_ns']:g} ns, "
+                  f"hold edge {row['trail_slew_ns']:g} ns: {row['note']}" for row in rows if row["status"] != "met"]
+        with Stage(pool, f"{cell} clock-to-Q", stages):
+            delays = arcs.characterize_delays(context)
+        with Stage(pool, f"{cell} capacitance", stages):
+            capacitance = arcs.characterize_capacitance(context)
+        with Stage(pool, f"{cell} pulse width", stages):
+            pulses = arcs.characterize_pulse(context)
+        arc_all += arc_rows(context, delays, capacitance, pulses)
+        manifest_cells.append({"cell": cell, "delay_slews_ns": [slew / NS for slew in delays.slews],
+                               "delay_loads_pf": [load / 1e-12 for load in delays.loads],
+                               "refinement_passes": delays.passes,
+                               "refinement_misses": [f"{row[0] / NS:g} ns, {row[1] / 1e-12:g} pF: {miss[0]}"
+                                                     for row, miss in delays.misses]})
+    write_csv(folder / "constraints.csv", constraint_all, CONSTRAINT_COLUMNS)
+    write_csv(folder / "contours.csv", contour_all, CONTOUR_COLUMNS)
+    write_csv(folder / "arcs.csv", arc_all, ARC_COLUMNS)
+    manifest = {"name": name, "kit": settings["kit"], "corner": settings["corner"], "config": str(config_path),
+                "settings": settings, "cells": manifest_cells, "model_files": files,
+                "options": ".options num_threads=1", "spiceinit": spiceinit(settings), "candidate": None,
+                "ngspice": ngspice_version(), "code_version": __version__, "stages": stages, "unmet": unmet}
+    (folder / "manifest.json").write_text(json.dumps(manifest, indent=1, sort_keys=True) + "\n")
+    return folder, stages, unmet

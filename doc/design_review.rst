@@ -1,0 +1,121 @@
+Design review table
+===================
+
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", and rows S1 to S5 are the cases of a second review that held for the plan. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
+
+A test is named by its file and function under ``tests/``. A run is one of the two that ``.ci/run`` makes. ``make sample`` characterises sky130_fd_sc_hd__dfxtp_1 at tt from a cold cache, writes ``build/lib/sky130hd_tt`` and simulates each written pair, and ``signoff run signoff/sky130hd.toml`` then judges the written library. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 32 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A wrapper that forwarded only the geometry parameters dropped sg13g2's ``pre_layout=0``. dfrbp_1's clock-to-Q moved from 187.1 to 201.5 ps with no knob applied.
+     - High
+     - Wrappers are generated from the kit model's parameter list and forward every instance parameter. A zero-size knob must reproduce the baseline exactly.
+     - Not built yet: ``blameshift:wrappers`` and ``blameshift:kit:ihp-sg13g2``.
+   * - R2
+     - dfxtp_1 has four special_nfet_01v8 devices, whose bins (0.36 to 0.42 µm wide) hold neither planned monitor geometry. That model was neither read nor given knobs.
+     - High
+     - Each model is read at its widest bin up to 4 µm at the drawn length (0.42/0.15 µm here) and gets three knobs, nine for sky130.
+     - Not built yet: ``blameshift:monitor`` and ``blameshift:wrappers``.
+   * - R3
+     - The plan paired the setup of one contour with the hold of the other. On dfrbp_1 such a pair gave 230.3 ps clock-to-Q against a 202.2 ps limit, and signoff cannot see it because it keeps the other edge far away.
+     - High
+     - The rising-D knee gives setup_rising ``rise_constraint`` and hold_rising ``fall_constraint``, and the falling-D knee the other two. Each written pair is simulated together, and a failing pair fails the command.
+     - ``tests/test_liberty.py::test_rising_knee_fills_setup_rise_and_hold_fall``, ``tests/test_liberty.py::test_falling_knee_fills_setup_fall_and_hold_rise``, ``tests/test_pairs.py`` (a pair taken from swapped edges fails), ``make sample``.
+   * - R4
+     - At sg13g2's 2.5 ns data slew a "far" edge 2 ns away still overlapped the clock, and the knee landed on a runt pulse that peaked at 0.63 V.
+     - Medium
+     - The far distance is F = max(2 ns, data ramp + half clock ramp + 1 ns), and D is the sum of two ramps clipped to the rails. A knee whose pulse peaks below 90% of the swing is flagged in ``constraints.csv`` with its pessimism.
+     - ``make sample`` (F is 4.75 ns at the 1.5 ns corner of the grid). The sg13g2 case is ``blameshift:kit:ihp-sg13g2``.
+   * - R5
+     - About 61 transients a knee, with 18 knees for dfxtp_1 and 32 for dfrbp_1, came to 90 to 170 CPU-minutes against the 35 planned.
+     - High
+     - As for R11.
+     - As for R11.
+   * - R6
+     - Both data edges in one PWL source wrote time points out of order for hold probes below h = +2.18 ns at 2.5 ns data slew. ngspice only warned, D never fell, and h∞ came out as the end of the ray.
+     - High
+     - D is two ramp sources, each in time order, summed by a behavioural source. The non-increasing PWL warning fails the job.
+     - ``tests/test_measure.py::test_nonincreasing_pwl_warning_fails``, ``make sample``.
+   * - R7
+     - At the 20 ps step gear moved a dfrbp_1 point by 2.7 ps against trap. Rerunning the bracket ends only gives verdicts, which cannot measure a shift.
+     - High
+     - The maximum step is 10 ps. The time-step term is the shift of the interpolated zero when the nearest probes and the reference are rerun at 5 ps. The diff and the gear check will share one rule (moved beyond the sum of both bounds).
+     - ``tests/test_contour.py::test_bound_just_past_limit_is_unmet``, ``make sample``. The shared rule is ``blameshift:diff`` and ``blameshift:proof:gear``.
+   * - R8
+     - A probe deep in the failing region never switches Q, so its crossing is missing, and the pool failed the whole batch deck the same way on every retry.
+     - Medium
+     - Probes also print V(Q) at the deadline and at the window end, which always exist, and the crossings are declared as measurements that may be missing. A failing batch deck is split in halves until the bad instance is found.
+     - ``tests/test_pool.py::test_declared_miss_keeps_the_batch_whole``, ``tests/test_pool.py::test_broken_instance_is_split_out``, ``tests/test_measure.py::test_undeclared_failed_measurement_fails``.
+   * - R9
+     - asap7's BSIM-CMG declares no W, so a monitor at ``W=4u`` stops with "unknown parameter (w)".
+     - Medium (next release)
+     - Monitors are given by fin count at the drawn length with a threshold current per fin, and wrappers pass only the parameters the model declares.
+     - Not built yet: ``blameshift:kit:asap7``.
+   * - R10
+     - A corner-file candidate copied into ``build/`` lost its relative includes, and ``.lib tt`` in the kit's library still read the original corner file.
+     - Medium
+     - An overlay tree holds the library file and the patched file with every relative path made absolute. The cache hasher resolves references as ngspice does, recursively.
+     - ``tests/test_cache.py::test_nested_include_enters_key``, ``tests/test_cache.py::test_sourcepath_reference``, ``tests/test_cache.py::test_including_folder_wins_over_sourcepath``. The overlay tree is not built yet and has no row in ``signoff/pending``.
+   * - R11
+     - Knees, delays, pulse widths, recovery, removal, proof work and our checks came to about 140 CPU-minutes, 70 minutes on 2 cores before signoff.
+     - High
+     - Brackets are seeded from the neighbouring data slew, the time-step term is measured at five slew pairs an arc, and knob sensitivities are linearised. The budget is about 4,300 transients (67 CPU-minutes).
+     - The stage table that ``.ci/run`` prints after ``make sample``. The linearised knobs are ``blameshift:diff``.
+   * - R12
+     - Halving the 20 ps step moved s∞ by 0.87 ps on dfxtp_1 and 1.07 ps on dfrbp_1, past the 1 ps bound of every point.
+     - High
+     - The maximum step is 10 ps, where halving moved the points 0.21 and 0.08 ps. A point whose bound is over 1 ps is left unmet.
+     - ``tests/test_contour.py::test_bound_just_past_limit_is_unmet``, ``tests/test_contour.py::test_bounds_within_limit_are_met``, ``make sample``.
+   * - R13
+     - Six rounds on a 4 ns asymptote ray leave a 0.98 ps bracket, and the knee's bound ignored the error it takes from its asymptotes.
+     - High
+     - The zero is interpolated through the three switching probes nearest the bracket, and its bisection term is the gap between the quadratic and the linear zero (at least 0.05 ps). The knee's bound adds half its asymptotes' bounds.
+     - ``tests/test_contour.py::test_zero_of_quadratic_excess``, ``tests/test_contour.py::test_third_point_is_the_nearest_to_the_bracket``, ``tests/test_contour.py::test_narrow_bracket_term_is_floored``, ``tests/test_contour.py::test_bounds_within_limit_are_met``. The direct runs are ``blameshift:check:contour_direct``.
+   * - R14
+     - On sky130 one deck of 64 instances took 102 s against 64 s for four decks of 16, because each instance's edges refine the shared time step.
+     - Medium
+     - A deck holds at most 16 instances on sky130 (``instances_per_deck``) and one on sg13g2.
+     - The stage table that ``.ci/run`` prints after ``make sample``. The sg13g2 case is ``blameshift:kit:ihp-sg13g2``.
+   * - R15
+     - Deck contents depended on the worker count and on the other cells in the run, and packing moved a reference clock-to-Q by 1.9 ps at the 20 ps step.
+     - Medium
+     - Decks are grouped by cell, ray kind, D edge and round, and their contents depend only on those and on the slew pairs they hold.
+     - ``signoff run signoff/sky130hd.toml``, whose ``[[rebuilt]]`` entry compares the build of ``make sample`` with the committed library.
+   * - S1
+     - STA looks up setup at the slew of the rising data edge and hold at the slew of the falling one. Written pairs can be unsafe where the two slews differ, and the plan checked equal slews only.
+     - High
+     - The mixed-slew pair check simulates each pair with the setup taken at one data slew and the hold at another, each data edge at its own slew. Status: measured in run sky130hd_tt. The run's outcome is given in the closing note.
+     - ``make sample`` (mixed-slew pairs).
+   * - S2
+     - The pass test sampled Q at two times only, so a glitch on Q between them could pass.
+     - High
+     - Q must cross half supply once (its first and last crossings agree) and enter the band within 10% of its new rail by the deadline, 1.1 times the reference's band-entry time. The worst V(Q) from the deadline to the window end must stay in the band.
+     - ``make sample``, where each probe and each written pair is judged this way.
+   * - S3
+     - The monitors read width bins that the flop's devices do not use, so their readings need not describe the cell.
+     - Medium
+     - Monitors will also be read at the W/L of the extracted cells, one per bin used, and those readings feed M.
+     - Not built yet: ``blameshift:monitor:bins``.
+   * - S4
+     - The knee sensitivities took the excess slope along a fixed ray, but a knob also moves the asymptotes and with them the diagonal that the knee lies on.
+     - Medium
+     - The knee response will use the excess slope in s and in h separately, together with the knob's own asymptote moves.
+     - Not built yet: ``blameshift:diff:knee_sensitivity``.
+   * - S5
+     - The plan's figures swap the constraint axes between writer and signoff. The 428.5 ps setup was measured at 500 ps data slew and 10 ps clock slew, but called too long at 500 ps clock slew and 10 ps data slew.
+     - High
+     - The constraint template states its order (index_1 is the clock slew, related_pin_transition, and index_2 the data slew, constrained_pin_transition). The too-long test is repeated before any ``[models] differs`` is declared, and its outcome is given in the closing note.
+     - ``tests/test_liberty.py::test_template_puts_clock_on_index_1``, ``signoff run signoff/sky130hd.toml``.
+
+Closing note
+------------
+
+This note gives the outcomes of run sky130hd_tt that two rows depend on: the mixed-slew pairs of S1 and the repeated too-long test of S5.

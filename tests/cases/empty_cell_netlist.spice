@@ -1,0 +1,3 @@
+* the flip-flop with its devices lost
+.subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q
+.ends sky130_fd_sc_hd__dfxtp_1

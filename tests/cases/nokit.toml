@@ -1,0 +1,37 @@
+# A configuration naming the made-up kit nokit, which the kit table does not hold.
+kit = "nokit"
+corner = "tt"
+cells = ["sky130_fd_sc_hd__dfxtp_1"]
+
+[sim]
+max_step_ps = 10
+instances_per_deck = 16
+
+[constraint]
+pushout = 0.10
+load_ff = 4.0
+probes_per_round = 3
+max_rounds = 14
+bracket_ps = 1.0
+bisection_term_ps = 0.25
+bound_limit_ps = 1.0
+seed_margin_ps = 40.0
+# index_1 is the clock (related pin) slew, index_2 the data (constrained pin) slew;
+# these are the kit's own index points.
+clock_slews_ns = [0.01, 0.5, 1.5]
+data_slews_ns = [0.01, 0.5, 1.5]
+
+[delay]
+# The kit's index points; refinement adds midpoints.
+clock_slews_ns = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
+loads_pf = [0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058]
+refine_passes = 2
+refine_pct = 2.5
+refine_ps = 1.0
+
+[pulse]
+clock_slews_ns = [0.01, 0.5, 1.5]
+load_ff = 4.0
+
+[capacitance]
+slew_ns = 0.05

@@ -1,0 +1,2 @@
+kit = "sky130hd"
+corner = "ttÿş"

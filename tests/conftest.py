@@ -1,0 +1,49 @@
+# Shared paths, the resistor-divider instance and pools kept inside tmp_path
+
+from pathlib import Path
+
+import pytest
+
+from blameshift.cache import Cache
+from blameshift.pool import Instance, Pool
+
+TESTS = Path(__file__).resolve().parent
+ROOT = TESTS.parent
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+
+@pytest.fixture
+def cases():
+    return TESTS / "cases"
+
+
+@pytest.fixture
+def cell_netlist():
+    return TESTS / "fixtures" / f"{CELL}.spice"
+
+
+@pytest.fixture
+def settings_path():
+    return ROOT / "configs" / "sky130hd_tt.toml"
+
+
+def divider_instance(index, bottom="1k", measure=None, extra=(), may_miss=()):
+    """1 V across 1k over `bottom`, with vmid read at 5 ns."""
+    body = [f"v{index} in{index} 0 1", f"r{index}a in{index} mid{index} 1k", f"r{index}b mid{index} 0 {bottom}",
+            *extra]
+    measure = measure or f".meas tran vmid{index} find v(mid{index}) at=5n"
+    return Instance(key=f"divider{index}", body="\n".join(body), measures=[measure], names=["vmid"],
+                    may_miss=frozenset(may_miss), stop=10e-9, index=index)
+
+
+@pytest.fixture
+def divider():
+    return divider_instance
+
+
+@pytest.fixture
+def make_pool(tmp_path):
+    """Pools that share one cache folder in tmp_path, so a second pool sees the first one's entries."""
+    def make(spiceinit="", workers=1):
+        return Pool(workers=workers, cache=Cache(tmp_path / "cache"), work=tmp_path / "work", spiceinit=spiceinit)
+    return make

@@ -1,0 +1,193 @@
+import math
+
+import pytest
+
+from blameshift import config, contour
+from blameshift.context import Context
+from blameshift.contour import FLOOR, NS, PS, ContourError, Ray, Verdict, inverse_interpolate
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def passed(excess):
+    return Verdict(excess <= 0, excess)
+
+
+def failed(excess=None):
+    return Verdict(False, excess)
+
+
+def ray_with(*probes, length=100 * PS, fail_known=True):
+    ray = Ray("setup", length, fail_known=fail_known)
+    for u, verdict in probes:
+        ray.add(u * PS, verdict)
+    return ray
+
+
+# bisection on a synthetic excess curve
+
+@pytest.mark.parametrize("fail_known", [True, False])
+def test_zero_of_quadratic_excess(fail_known):
+    u0, slope, curve = 123.456 * PS, 0.5, 0.5 / (1000 * PS)
+
+    def excess(u):
+        return slope * (u - u0) + curve * (u - u0) ** 2
+
+    ray = Ray("setup", 400 * PS, fail_known=fail_known, per_round=3, bracket=1 * PS, max_rounds=14)
+    while not ray.done:
+        for u in ray.next_probes():
+            ray.add(u, Verdict(excess(u) <= 0, excess(u)))
+        ray.rounds += 1
+
+    zero, term = ray.zero()
+    low, high = ray.bracket
+    assert ray.rounds < ray.max_rounds
+    assert high - low <= 1 * PS
+    assert abs(zero - 123.456 * PS) < 0.01 * PS
+    assert FLOOR <= term <= 0.5 * PS
+    assert not ray.nonmonotone
+
+
+def test_pass_beyond_fail_is_nonmonotone():
+    ray = ray_with((10, passed(-3 * PS)), (20, failed(2 * PS)), (30, passed(-1 * PS)))
+    assert ray.nonmonotone
+    assert ray.bracket == (10 * PS, 20 * PS)
+
+
+def test_passes_below_fail_are_monotone():
+    ray = ray_with((10, passed(-3 * PS)), (15, passed(-1 * PS)), (20, failed(2 * PS)))
+    assert not ray.nonmonotone
+
+
+def test_fail_side_that_never_switches_gives_midpoint():
+    ray = ray_with((10, passed(-3 * PS)), (14, failed()))
+    zero, term = ray.zero()
+    assert zero == pytest.approx(12 * PS, rel=1e-12)
+    assert term == pytest.approx(2 * PS, rel=1e-12)
+
+
+def test_glitching_fail_side_gives_midpoint():
+    ray = ray_with((10, passed(-3 * PS)), (14, Verdict(False, 1 * PS, glitch=True)))
+    assert ray.zero() == (pytest.approx(12 * PS, rel=1e-12), pytest.approx(2 * PS, rel=1e-12))
+
+
+def test_narrow_bracket_term_is_floored():
+    ray = ray_with((10, passed(-1 * PS)), (10.02, failed()))
+    assert ray.zero()[1] == FLOOR
+
+
+def test_no_pass_gives_no_zero():
+    ray = ray_with((10, failed(2 * PS)))
+    assert ray.zero() == (None, math.inf)
+
+
+def test_unknown_fail_end_gives_no_zero():
+    ray = ray_with((10, passed(-2 * PS)), fail_known=False)
+    assert ray.bracket == (10 * PS, None)
+    assert ray.zero() == (None, math.inf)
+
+
+# inverse interpolation
+
+def test_inverse_interpolate_three_points():
+    assert inverse_interpolate([(10, -1), (14, 1), (20, 2)]) == pytest.approx(32 / 3, rel=1e-12)
+
+
+def test_inverse_interpolate_two_points():
+    assert inverse_interpolate([(10, -1), (14, 3)]) == pytest.approx(11, rel=1e-12)
+
+
+def test_inverse_interpolate_equal_excess_fails():
+    with pytest.raises(ContourError, match="same excess"):
+        inverse_interpolate([(10, -1), (14, 1), (20, 1)])
+
+
+# least and greatest, probes given in both orders
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_first_fail_is_least(order):
+    probes = [(30, failed(5 * PS)), (20, failed(2 * PS))][::order]
+    ray = ray_with((10, passed(-3 * PS)), *probes)
+    assert ray.first_fail() == 20 * PS
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_last_pass_is_greatest_below_fail(order):
+    probes = [(5, passed(-4 * PS)), (12, passed(-1 * PS)), (25, passed(-2 * PS))][::order]
+    ray = ray_with(*probes, (20, failed(2 * PS)))
+    assert ray.last_pass() == 12 * PS
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_third_point_is_the_nearest_to_the_bracket(order):
+    # The quadratic through (20, 2) puts the zero at 32/3, and through (2, -3) it would be 12.5.
+    others = [(20, failed(2 * PS)), (2, passed(-3 * PS))][::order]
+    ray = ray_with((10, passed(-1 * PS)), (14, failed(1 * PS)), *others)
+    zero, term = ray.zero()
+    assert zero == pytest.approx(32 / 3 * PS, rel=1e-9)
+    assert term == pytest.approx(4 / 3 * PS, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_probes_to_zero(order):
+    others = [(20, failed(2 * PS)), (2, passed(-3 * PS))][::order]
+    ray = ray_with((10, passed(-1 * PS)), (14, failed(1 * PS)), *others)
+    assert [probe.u / PS for probe in ray.nearest(3)] == pytest.approx([10, 14, 2])
+
+
+# error bound against bound_limit_ps
+
+@pytest.fixture
+def knee_context(settings_path, cell_netlist):
+    """A real context cut down to one slew pair. Each test replaces the stages that simulate."""
+    context = Context(config.load(settings_path), CELL, None, cell_netlist)
+    context.constraint_clock_slews = [0.5 * NS]
+    context.constraint_data_slews = [0.5 * NS]
+    return context
+
+
+def characterize_with(monkeypatch, context, widths, shifts):
+    """Runs contour.characterize with each ray bracketed `widths[kind]` wide and `shifts[kind]` as its time-step term."""
+    def references(context, benches, step, tag):
+        for bench in benches:
+            bench.references.setdefault(step, 300 * PS)
+
+    def advance(context, tracks, step, tag):
+        for track in tracks:
+            middle = track.ray.length / 2
+            track.ray.add(middle, Verdict(True, -2 * PS))
+            track.ray.add(middle + widths[track.kind], Verdict(False, 2 * PS))
+
+    def rerun(context, tracks, step):
+        return {id(track): shifts[track.kind] for track in tracks}
+
+    monkeypatch.setattr(contour, "run_references", references)
+    monkeypatch.setattr(contour, "advance", advance)
+    monkeypatch.setattr(contour, "rerun", rerun)
+    return contour.characterize(context)
+
+
+def test_bound_just_past_limit_is_unmet(monkeypatch, knee_context):
+    assert knee_context.bound_limit == pytest.approx(1 * PS)
+    widths = {"setup": 0.8 * PS, "hold": 0.8 * PS, "knee": 0.1 * PS}
+    shifts = {"setup": 0.61 * PS, "hold": 0.59 * PS, "knee": 0.0}
+    results = characterize_with(monkeypatch, knee_context, widths, shifts)
+
+    assert len(results) == 2
+    for result in results.values():
+        assert result.bounds["setup"] == pytest.approx(1.01 * PS)
+        assert result.bounds["hold"] == pytest.approx(0.99 * PS)
+        assert not result.met
+        assert any(note.startswith("setup bound") for note in result.notes)
+        assert not any(note.startswith("hold") for note in result.notes)
+
+
+def test_bounds_within_limit_are_met(monkeypatch, knee_context):
+    widths = {"setup": 0.2 * PS, "hold": 0.2 * PS, "knee": 0.2 * PS}
+    shifts = {"setup": 0.1 * PS, "hold": 0.1 * PS, "knee": 0.1 * PS}
+    results = characterize_with(monkeypatch, knee_context, widths, shifts)
+
+    for result in results.values():
+        assert result.notes == []
+        assert result.met
+        assert result.knee_bound == pytest.approx(0.4 * PS)

@@ -1,0 +1,110 @@
+import shutil
+
+import pytest
+
+from blameshift.liberty import LibertyError, read_constraints, write
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+
+@pytest.fixture
+def written(cases, tmp_path):
+    paths, left_out = write(cases / "run_small", tmp_path, "blameshift liberty --run run_small")
+    assert not left_out
+    return paths[0]
+
+
+def test_rising_knee_fills_setup_rise_and_hold_fall(written):
+    tables = read_constraints(written, CELL)
+
+    clocks, datas, setup = tables["setup_rising", "rise_constraint"]
+    _, _, hold = tables["hold_rising", "fall_constraint"]
+    assert clocks == [0.01, 0.5]
+    assert datas == [0.01, 0.2, 1.5]
+    assert setup[1][2] == pytest.approx(0.224)
+    assert hold[1][2] == pytest.approx(0.074)
+
+
+def test_falling_knee_fills_setup_fall_and_hold_rise(written):
+    tables = read_constraints(written, CELL)
+
+    _, _, setup = tables["setup_rising", "fall_constraint"]
+    _, _, hold = tables["hold_rising", "rise_constraint"]
+    assert setup[0][1] == pytest.approx(1.117)
+    assert hold[0][1] == pytest.approx(0.966)
+
+
+def test_setup_is_largest_over_hold_edge_slews_in_either_order(cases, tmp_path):
+    from blameshift.liberty import constraint_tables
+    from blameshift.run import read_csv
+    rows = read_csv(cases / "run_small" / "constraints.csv")
+    tables, _ = constraint_tables(rows, CELL)
+    base = tables["setup_rising", "rise_constraint"][2][0][0]
+
+    # The largest of 0.101, 0.104 and 0.107 at the first data slew, then swap which one is largest
+    for row in rows:
+        if row["edge"] == "rise" and row["clock_slew_ns"] == "0.01" and row["lead_slew_ns"] == "0.01":
+            row["s_written_ps"] = {"0.01": "150", "0.2": "104", "1.5": "107"}[row["trail_slew_ns"]]
+    first, _ = constraint_tables(rows, CELL)
+    for row in rows:
+        if row["edge"] == "rise" and row["clock_slew_ns"] == "0.01" and row["lead_slew_ns"] == "0.01":
+            row["s_written_ps"] = {"0.01": "104", "0.2": "107", "1.5": "150"}[row["trail_slew_ns"]]
+    second, _ = constraint_tables(rows, CELL)
+
+    assert base == pytest.approx(0.107)
+    assert first["setup_rising", "rise_constraint"][2][0][0] == pytest.approx(0.150)
+    assert second["setup_rising", "rise_constraint"][2][0][0] == pytest.approx(0.150)
+
+
+def test_template_puts_clock_on_index_1(written):
+    text = written.read_text()
+    template = text[text.index('lu_table_template ("constraint_'):]
+    template = template[:template.index("}")]
+
+    assert template.index("variable_1 : related_pin_transition") < template.index("variable_2 : constrained_pin_transition")
+    assert 'index_1 ("0.01, 0.5")' in template
+    assert 'index_2 ("0.01, 0.2, 1.5")' in template
+
+
+def test_header_names_generator_and_rule(written):
+    head = written.read_text().splitlines()[:3]
+
+    assert "blameshift liberty --run run_small" in head[0]
+    assert "knee" in head[2]
+
+
+def test_unmet_knee_leaves_setup_and_hold_out(cases, tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(cases / "run_small", folder)
+    text = (folder / "constraints.csv").read_text().splitlines()
+    text[3] = text[3].replace(",met,", ",unmet,").rstrip(",") + ",knee bound 1.2 ps is over 1 ps"
+    assert ",unmet," in text[3]
+    (folder / "constraints.csv").write_text("\n".join(text) + "\n")
+
+    paths, left_out = write(folder, tmp_path / "lib", "test")
+
+    assert len(left_out) == 1 and "1.2 ps" in left_out[0]
+    assert "setup_rising" not in paths[0].read_text()
+
+
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(LibertyError, match="manifest.json"):
+        write(tmp_path / "nothing", tmp_path, "test")
+
+
+def test_garbled_table_fails_on_read_back(written):
+    text = written.read_text()
+    start = text.index("timing_type : setup_rising")
+    text = text[:start] + text[start:].replace('index_2 ("0.01, 0.2, 1.5")', 'index_2 ("0.01, 0.2")', 1)
+    written.write_text(text)
+
+    with pytest.raises(LibertyError, match="does not match its index"):
+        read_constraints(written, CELL)
+
+
+def test_missing_hold_table_fails_on_read_back(written):
+    text = written.read_text().replace("timing_type : hold_rising;", "timing_type : hold_falling;")
+    written.write_text(text)
+
+    with pytest.raises(LibertyError, match="2 of the 4"):
+        read_constraints(written, CELL)

@@ -1,0 +1,79 @@
+# blameshift
+
+blameshift characterises flip-flops at transistor level with ngspice and writes Liberty
+that OpenSTA and Yosys read. For each flop it traces the interdependent setup-hold contour
+at a fixed clock-to-Q push-out by bisection, and writes setup and hold from one stated
+point on that contour, the diagonal knee. Every number in a written library comes from
+the project's own ngspice runs on the netlist that `signoff extract` writes from the kit's
+layout. The kit's own Liberty is only read by sign-off, as an independent reference.
+
+The first cell through the flow is sky130_fd_sc_hd__dfxtp_1 at sky130hd tt
+(tt_025C_1v80, 1.8 V, 25 °C, `libs.tech/combined/sky130.lib.spice` section tt). The
+monitor readings, the diff of two runs and the other kits are not built yet; they are
+listed in `signoff/pending`.
+
+## Set-up and use
+
+Two commands set up a fresh machine and run the main job, the CI sample (dfxtp_1 at tt,
+characterised, written to `build/lib/sky130hd_tt/` and each written pair simulated):
+
+    python3 -m pip install -e ".[test]"
+    make sample
+
+One command passes the tests:
+
+    make test
+
+`make library` writes the same run into `lib/sky130hd_tt/`, which is the committed copy.
+`make signoff` runs the sign-off. The packages are numpy, scipy, pandas, matplotlib and
+pytest, all served by PyPI. ngspice 45, the sky130A PDK under `$PDK_ROOT`, OpenSTA (`sta`)
+and Yosys must be on the machine.
+
+## Sign-off
+
+The project needs the `signoff` command. `signoff run signoff/sky130hd.toml` re-simulates
+the written Liberty against ngspice (logic, delays and slews on and off the grid, the
+median against the kit's tables, the constraints, pin capacitance) and compares the
+committed library with the one CI builds. Only a last line of `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, each
+row with its reason, and is not a sign-off. CI prints that list on every run.
+
+## How a run works
+
+A run is named, and its results go to `build/runs/NAME/`: `manifest.json` (kit, corner,
+every model file with its content hash, options, settings, stages), `constraints.csv`
+(asymptotes, knees, bounds and written values), `contours.csv` (each ray's bracket,
+zero and bound) and `arcs.csv` (clock-to-Q, pin capacitance, pulse width). The settings
+per kit and corner are in `configs/`, and the SPICE templates are in `decks/`.
+
+Decks go through a job pool with a fixed number of workers, one run folder a worker and
+one thread an ngspice run. A sky130 deck holds up to 16 independent instances of the
+cell, because loading the models takes about 6 s while one flop transient takes a few
+tenths of a second. Results are cached under `build/cache/` (or `$BLAMESHIFT_CACHE`) by
+the SHA-256 of the deck text with every included file replaced by the hash of its
+content, so a changed model file misses the cache even when the deck text is the same.
+
+## Setup and hold
+
+To capture a 1, D rises s before the clock edge and falls h after it (50% points). D is
+the sum of two ramps less the supply, clipped to the rails, so a narrow pulse is the runt
+the cell would see. A probe passes when Q crosses half supply exactly once, enters the
+band within 10% of its new rail no later than 1.1 times the reference's own band entry,
+and stays in that band to the end of the window. The reference has both data edges far
+away. The boundary between passing and failing probes is the contour.
+
+The setup asymptote s_inf is the contour's s with the hold edge far away, and the hold
+asymptote h_inf is its h with the setup edge far away. The point (s_inf, h_inf) fails,
+because the two constraints depend on each other. The written point is the knee: the
+contour point on the diagonal through (s_inf, h_inf), where the flop pays the same extra
+setup as extra hold, moved out along that diagonal by its error bound (at most 1 ps). A
+data pulse that is stable from the setup value before the clock edge to the hold value
+after it is captured, so any pair on or outside the contour is safe for static timing.
+The independent asymptotes are written to `constraints.csv` beside the knee.
+
+The rising-D knee gives setup_rising `rise_constraint` and hold_rising `fall_constraint`,
+and the falling-D knee gives setup_rising `fall_constraint` and hold_rising
+`rise_constraint`. In the constraint tables index_1 is the clock slew
+(`related_pin_transition`) and index_2 the data slew (`constrained_pin_transition`).
+Each written pair is simulated together after the file is written, and the run fails if
+one does not pass.
