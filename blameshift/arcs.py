@@ -163,7 +163,7 @@ def characterize_capacitance(context):
 
 @dataclass
 class PulseBench:
-    """A clock pulse of width w (between its 50% points) that must capture a 1."""
+    """A clock pulse of width w (between its 50% points) that must capture D: a 1 for edge rise, a 0 for fall."""
 
     context: object
     level: str
@@ -185,7 +185,7 @@ class PulseBench:
 
     @property
     def name(self):
-        return f"{self.level}/c{self.clock_slew / PS:g}"
+        return f"{self.level}/{self.edge}/c{self.clock_slew / PS:g}"
 
     @property
     def data_rise(self):
@@ -218,7 +218,8 @@ class PulseBench:
         else:
             base = points([(0, 0), (0.1 * NS, 0), (0.1 * NS + ramp, vdd)])
             lead_mid, trail_mid, sign = tc - width, tc, "-"
-        data = points([(0, 0), (self.data_rise, 0), (self.data_rise + 20 * PS / 0.6, vdd)])
+        old, new = (0.0, vdd) if self.edge == "rise" else (vdd, 0.0)
+        data = points([(0, old), (self.data_rise, old), (self.data_rise + 20 * PS / 0.6, new)])
         window_end = self.window_end(width)
         return instance(
             "pulse", key, index, names=MEASURES, may_miss=MAY_MISS,
@@ -227,10 +228,11 @@ class PulseBench:
             lead_start=lead_mid - ramp / 2, lead_end=lead_mid + ramp / 2,
             trail_start=trail_mid - ramp / 2, trail_end=trail_mid + ramp / 2, pulse_sign=sign,
             data_points=data, cell_line=self.context.cell_line(index), load=self.context.pulse_load,
-            half=vdd / 2, band=0.9 * vdd, watch_from=tc - ramp / 2, deadline=min(deadline, window_end - 1 * PS), window_end=window_end)
+            half=vdd / 2, band=0.9 * vdd if self.edge == "rise" else 0.1 * vdd, sense=self.edge,
+            worst="min" if self.edge == "rise" else "max", watch_from=tc - ramp / 2, deadline=min(deadline, window_end - 1 * PS), window_end=window_end)
 
     def verdict(self, values, deadline):
-        return verdict(values, deadline, self.vdd, True)
+        return verdict(values, deadline, self.vdd, self.edge == "rise")
 
 
 @dataclass
@@ -240,19 +242,26 @@ class PulseTrack(Track):
 
 
 def characterize_pulse(context):
-    """{(level, clock slew): (width, bisection term, note)}."""
+    """{(level, clock slew): (width, bisection term, note)}, the wider of capturing a 1 and a 0."""
     slews = [value * NS for value in context.settings["pulse"]["clock_slews_ns"]]
     context.pulse_load = context.settings["pulse"]["load_ff"] * FF
-    benches = [PulseBench(context, level, slew) for level in ("high", "low") for slew in slews]
+    benches = [PulseBench(context, level, slew, edge=edge) for level in ("high", "low") for slew in slews
+               for edge in ("rise", "fall")]
     run_references(context, benches, context.step, "pulse")
     tracks = [PulseTrack(bench, f"pulse_{bench.level}", context.ray("pulse", bench.far, True, None)) for bench in benches]
     advance(context, tracks, context.step, "full")
-    found = {}
+    widths = {}
     for track in tracks:
         zero, term = track.ray.zero()
         note = getattr(track.ray, "failed", None) or ("non-monotone" if track.ray.nonmonotone else None)
         if zero is None:
             note = note or "no pass-fail bracket"
-        width = track.bench.far - zero if zero is not None else math.nan
-        found[track.bench.level, track.bench.clock_slew] = (width, term, note)
+        width = track.bench.far - zero + term if zero is not None else math.nan
+        widths.setdefault((track.bench.level, track.bench.clock_slew), []).append((width, term, note))
+
+    # The written width is the wider of capturing a 1 and a 0; any unmet ray leaves the point unmet.
+    found = {}
+    for key, choices in widths.items():
+        unmet = [choice for choice in choices if choice[2]]
+        found[key] = unmet[0] if unmet else max(choices, key=lambda choice: choice[0])
     return found

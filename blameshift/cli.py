@@ -54,7 +54,7 @@ def command_liberty(arguments):
                 print(f"{kind}: {cell} {result.line()}")
             misses = [result for result in results if not result.passed]
             print(f"{kind}s of {cell}: {len(results) - len(misses)} passed, {len(misses)} failed")
-            failed += len(misses) if not mixed else 0
+            failed += len(misses)
     print(f"pair check: {pool.stats.transients} transients simulated, {pool.stats.cached} from cache")
     return 1 if failed else 0
 

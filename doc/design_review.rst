@@ -90,15 +90,15 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - Decks are grouped by cell, ray kind, D edge and round, and their contents depend only on those and on the slew pairs they hold.
      - ``signoff run signoff/sky130hd.toml``, whose ``[[rebuilt]]`` entry compares the build of ``make sample`` with the committed library.
    * - S1
-     - STA looks up setup at the slew of the rising data edge and hold at the slew of the falling one. Written pairs can be unsafe where the two slews differ, and the plan checked equal slews only.
+     - STA looks up setup at the slew of the rising data edge and hold at the slew of the falling one. Written pairs can be unsafe where the two slews differ, and the plan checked equal slews only. With equal-slew knees, 18 of the 36 unequal-slew pairs of dfxtp_1 failed (run sky130hd_tt), every one with the hold edge slower than the setup edge.
      - High
-     - The mixed-slew pair check simulates each pair with the setup taken at one data slew and the hold at another, each data edge at its own slew. Status: measured in run sky130hd_tt. The run's outcome is given in the closing note.
-     - ``make sample`` (mixed-slew pairs).
+     - A knee is found for every pair of data-edge slews, with the asymptotes taken from the equal-slew runs. Setup at a data slew is the largest knee s over every hold-edge slew, and hold the largest knee h over every setup-edge slew. Every pair that STA can form from the tables, at equal and unequal slews, is simulated together, and a failing pair fails ``blameshift liberty``.
+     - ``tests/test_liberty.py::test_setup_is_largest_over_hold_edge_slews_in_either_order``, ``make sample`` (all 36 unequal-slew pairs pass in run sky130hd_tt).
    * - S2
      - The pass test sampled Q at two times only, so a glitch on Q between them could pass.
      - High
-     - Q must cross half supply once (its first and last crossings agree) and enter the band within 10% of its new rail by the deadline, 1.1 times the reference's band-entry time. The worst V(Q) from the deadline to the window end must stay in the band.
-     - ``make sample``, where each probe and each written pair is judged this way.
+     - Q must cross half supply once (its first and last crossings agree) and enter the band within 10% of its new rail by the deadline, 1.1 times the reference's band-entry time. The worst V(Q) from the deadline to the window end must stay in the band. The excess is the band entry less the deadline, so its sign agrees with the verdict and the bisection still interpolates a zero where a glitch sets the boundary.
+     - ``tests/test_verdict.py`` (a second half-supply crossing, a late band entry and a dip after the deadline each fail), ``make sample``.
    * - S3
      - The monitors read width bins that the flop's devices do not use, so their readings need not describe the cell.
      - Medium
@@ -112,10 +112,5 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - S5
      - The plan's figures swap the constraint axes between writer and signoff. The 428.5 ps setup was measured at 500 ps data slew and 10 ps clock slew, but called too long at 500 ps clock slew and 10 ps data slew.
      - High
-     - The constraint template states its order (index_1 is the clock slew, related_pin_transition, and index_2 the data slew, constrained_pin_transition). The too-long test is repeated before any ``[models] differs`` is declared, and its outcome is given in the closing note.
-     - ``tests/test_liberty.py::test_template_puts_clock_on_index_1``, ``signoff run signoff/sky130hd.toml``.
-
-Closing note
-------------
-
-This note gives the outcomes of run sky130hd_tt that two rows depend on: the mixed-slew pairs of S1 and the repeated too-long test of S5.
+     - The constraint template states its order (index_1 is the clock slew, related_pin_transition, and index_2 the data slew, constrained_pin_transition). OpenSTA looks up unequal clock and data slews at the entries the writer meant. signoff was run before any ``[models] differs`` was declared, and it read the entries at the same slews as the writer. It found the knees too long against its one-sided test (setup 656.2 ps at 10 ps clock and 500 ps data works at 459.4 ps), which is the difference of definition, so ``differs`` was declared after that run.
+     - ``tests/test_liberty.py::test_template_puts_clock_on_index_1``, ``tests/test_sta.py::test_opensta_reads_clock_on_index_1``, ``signoff run signoff/sky130hd.toml``.

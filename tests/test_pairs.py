@@ -60,3 +60,23 @@ def test_knee_against_second_simulation(context, knees, edge):
 
     assert verdicts[0].passed
     assert not verdicts[1].passed
+
+
+@pytest.fixture
+def asymptotes(cases):
+    with open(cases / "run_knee" / "constraints.csv") as handle:
+        return {row["edge"]: (float(row["s_inf_ps"]) * PS, float(row["h_inf_ps"]) * PS) for row in csv.DictReader(handle)}
+
+
+def test_asymptotes_against_second_simulation(context, asymptotes):
+    """With the other edge far away, 2 ps outside each asymptote passes and 2 ps inside fails."""
+    slew = 10 * PS
+    bench = Bench(context, "rise", slew, slew, slew)
+    setup, hold = asymptotes["rise"]
+    far = bench.far
+
+    verdicts = pair_instances(context, [(bench, setup + 2 * PS, far), (bench, setup - 2 * PS, far),
+                                        (bench, far, hold + 2 * PS), (bench, far, hold - 2 * PS)],
+                              context.step, "asymptotes")
+
+    assert [verdicts[number].passed for number in range(4)] == [True, False, True, False]

@@ -51,3 +51,19 @@ def test_q_never_switching_fails_without_excess():
 
     assert not found.passed
     assert found.excess is None
+
+
+def test_peak_share_by_hand():
+    from types import SimpleNamespace
+    from blameshift.contour import Bench
+    context = SimpleNamespace(vdd=VDD)
+
+    # Equal 500 ps slews make 833.3 ps ramps; s + h = 416.7 ps leaves a pulse at half the swing
+    equal = Bench(context, "rise", 10 * PS, 500 * PS, 500 * PS)
+    # The 16.7 ps rise centred at -100 ps ends at -91.7 ps, when the 833.3 ps fall centred at
+    # +200 ps (so begun at -216.7 ps) has gone 125 ps, 15% of the swing, so D peaks at 0.85
+    mixed = Bench(context, "rise", 10 * PS, 10 * PS, 500 * PS)
+
+    assert equal.peak(208.33 * PS, 208.33 * PS) == pytest.approx(0.5, abs=2e-3)
+    assert equal.peak(500 * PS, 500 * PS) == pytest.approx(1.0)
+    assert mixed.peak(100 * PS, 200 * PS) == pytest.approx(0.85, abs=2e-3)

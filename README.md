@@ -60,20 +60,37 @@ the sum of two ramps less the supply, clipped to the rails, so a narrow pulse is
 the cell would see. A probe passes when Q crosses half supply exactly once, enters the
 band within 10% of its new rail no later than 1.1 times the reference's own band entry,
 and stays in that band to the end of the window. The reference has both data edges far
-away. The boundary between passing and failing probes is the contour.
+away. The boundary between passing and failing probes is the contour, and each contour
+point carries an error bound of at most 1 ps (bisection, time step and, for a knee, half
+its asymptotes' bounds).
 
 The setup asymptote s_inf is the contour's s with the hold edge far away, and the hold
 asymptote h_inf is its h with the setup edge far away. The point (s_inf, h_inf) fails,
-because the two constraints depend on each other. The written point is the knee: the
-contour point on the diagonal through (s_inf, h_inf), where the flop pays the same extra
-setup as extra hold, moved out along that diagonal by its error bound (at most 1 ps). A
-data pulse that is stable from the setup value before the clock edge to the hold value
-after it is captured, so any pair on or outside the contour is safe for static timing.
-The independent asymptotes are written to `constraints.csv` beside the knee.
+because the two constraints depend on each other. The knee is the contour point on the
+diagonal through (s_inf, h_inf), where the flop pays the same extra setup as extra hold,
+moved out along that diagonal by its bound. A knee is found for every clock slew and every
+pair of slews of the two data edges, because static timing looks up setup at the slew of
+the leading data edge and hold at the slew of the trailing one.
 
-The rising-D knee gives setup_rising `rise_constraint` and hold_rising `fall_constraint`,
-and the falling-D knee gives setup_rising `fall_constraint` and hold_rising
+The written rule is:
+
+- setup at a clock slew and data slew is the largest knee s over every slew of the hold edge,
+- hold at a clock slew and data slew is the largest knee h over every slew of the setup edge.
+
+A data pulse that is stable from the setup value before the clock edge to the hold value
+after it is then captured whatever the slews of its two edges. The rule is pessimistic
+where the two edges' slews differ most. At 10 ps clock and data slews the rising-D knee
+alone is 102.4 ps setup, but a 1.5 ns hold edge needs 431.3 ps, so 432.0 ps is written
+(run sky130hd_tt). The asymptotes and every knee stand in `constraints.csv`. Because the
+values are not the one-sided limits, `signoff/sky130hd.toml` declares them in
+`[models] differs`, and sign-off still checks that each is long enough.
+
+The rising-D knees give setup_rising `rise_constraint` and hold_rising `fall_constraint`,
+and the falling-D knees give setup_rising `fall_constraint` and hold_rising
 `rise_constraint`. In the constraint tables index_1 is the clock slew
 (`related_pin_transition`) and index_2 the data slew (`constrained_pin_transition`).
-Each written pair is simulated together after the file is written, and the run fails if
-one does not pass.
+After the file is written, each pair that static timing can form from it, at equal and at
+unequal data slews, is simulated together, and the command fails if one does not pass.
+
+The minimum pulse width of CLK is the narrower pulse that still captures, bisected for
+capturing a 1 and a 0, and the wider of the two is written.
