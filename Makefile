@@ -6,7 +6,7 @@ CELLS ?= sky130_fd_sc_hd__dfxtp_1
 WORKERS ?=
 WORKER_FLAG = $(if $(WORKERS),--workers $(WORKERS),)
 
-.PHONY: setup extract characterize liberty library sample test signoff clean
+.PHONY: setup extract characterize library sample report test signoff clean
 
 setup:
 	$(PYTHON) -m pip install -e ".[test]"
@@ -24,6 +24,10 @@ sample: characterize
 # Committed library: the same run written into lib/.
 library: characterize
 	$(PYTHON) -m blameshift.cli liberty --config $(CONFIG) --run $(RUN) --out lib/sky130hd_tt $(WORKER_FLAG)
+
+# Short report of the run for doc/, generated from its run folder.
+report:
+	$(PYTHON) -m blameshift.report build/runs/$(RUN) > doc/$(RUN).md
 
 test:
 	$(PYTHON) -m pytest -q tests

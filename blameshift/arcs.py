@@ -9,7 +9,7 @@ import math
 from dataclasses import dataclass, field
 
 from . import BlameshiftError
-from .contour import MAY_MISS, MEASURES, NS, PS, Track, advance, deadline, run_references, verdict
+from .contour import MAY_MISS, MEASURES, NS, PS, Stimulus, Track, advance, rerun, run_references, verdict
 from .decks import instance, pack, points
 from .interp import bilinear
 
@@ -54,7 +54,8 @@ def simulate_delays(context, pairs, tag):
         made = delay_instance(context, f"{context.cell}/delay/{tag}/{pair[0] / PS:g}/{pair[1] / FF:g}", index, *pair)
         edges[pair] = made.edges
         return made
-    decks = pack(f"{context.cell} clock-to-Q {tag}", context.head(), pairs, context.per_deck, context.step, build)
+    step = context.settings["delay"]["max_step_ps"] * PS
+    decks = pack(f"{context.cell} clock-to-Q {tag}", context.head(), pairs, context.per_deck, step, build)
     outcomes = context.pool.run(decks)
     found = {}
     for pair in pairs:
@@ -162,7 +163,7 @@ def characterize_capacitance(context):
 
 
 @dataclass
-class PulseBench:
+class PulseBench(Stimulus):
     """A clock pulse of width w (between its 50% points) that must capture D: a 1 for edge rise, a 0 for fall."""
 
     context: object
@@ -170,14 +171,6 @@ class PulseBench:
     clock_slew: float
     references: dict = field(default_factory=dict)
     edge: str = "rise"
-
-    @property
-    def vdd(self):
-        return self.context.vdd
-
-    @property
-    def clock_ramp(self):
-        return self.clock_slew / 0.6
 
     @property
     def far(self):
@@ -206,9 +199,6 @@ class PulseBench:
     def window_end(self, width):
         tail = max(width, 0.0) if self.level == "high" else 0.0
         return self.clock_mid + tail + self.clock_ramp + 1.5 * NS
-
-    def deadline(self, step):
-        return deadline(self, step)
 
     def instance(self, key, index, width, deadline):
         vdd, ramp, tc = self.vdd, self.clock_ramp, self.clock_mid
@@ -242,7 +232,10 @@ class PulseTrack(Track):
 
 
 def characterize_pulse(context):
-    """{(level, clock slew): (width, bisection term, note)}, the wider of capturing a 1 and a 0."""
+    """{(level, clock slew): (width, bisection term, note)}, the wider of capturing a 1 and a 0.
+
+    Each width is the zero of its ray moved out by its bound (bisection and time-step terms).
+    """
     slews = [value * NS for value in context.settings["pulse"]["clock_slews_ns"]]
     context.pulse_load = context.settings["pulse"]["load_ff"] * FF
     benches = [PulseBench(context, level, slew, edge=edge) for level in ("high", "low") for slew in slews
@@ -250,18 +243,22 @@ def characterize_pulse(context):
     run_references(context, benches, context.step, "pulse")
     tracks = [PulseTrack(bench, f"pulse_{bench.level}", context.ray("pulse", bench.far, True, None)) for bench in benches]
     advance(context, tracks, context.step, "full")
+    shifts = rerun(context, [track for track in tracks if track.ray.zero()[0] is not None], context.step / 2)
     widths = {}
     for track in tracks:
-        zero, term = track.ray.zero()
-        note = getattr(track.ray, "failed", None) or ("non-monotone" if track.ray.nonmonotone else None)
-        if zero is None:
-            note = note or "no pass-fail bracket"
-        width = track.bench.far - zero + term if zero is not None else math.nan
+        notes = []
+        zero, term = track.ray.finish(notes)
+        bound = term + shifts.get(id(track), math.inf)
+        if not bound <= context.bound_limit:
+            notes.append(f"pulse bound {bound / PS:.3g} ps is over {context.bound_limit / PS:g} ps")
+        note = "; ".join(notes)
+        width = track.bench.far - zero + bound if zero is not None else math.nan
         widths.setdefault((track.bench.level, track.bench.clock_slew), []).append((width, term, note))
 
-    # The written width is the wider of capturing a 1 and a 0; any unmet ray leaves the point unmet.
-    found = {}
-    for key, choices in widths.items():
-        unmet = [choice for choice in choices if choice[2]]
-        found[key] = unmet[0] if unmet else max(choices, key=lambda choice: choice[0])
-    return found
+    return {key: wider(choices) for key, choices in widths.items()}
+
+
+def wider(choices):
+    """The widest (width, term, note) of capturing a 1 and a 0; an unmet one wins, so the point stays unmet."""
+    unmet = [choice for choice in choices if choice[2]]
+    return unmet[0] if unmet else max(choices, key=lambda choice: choice[0])

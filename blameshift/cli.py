@@ -14,6 +14,7 @@ from .pool import Pool
 NOT_BUILT = {
     "monitor": "monitor readings are not built yet (signoff/pending: blameshift:monitor)",
     "diff": "the diff of two runs is not built yet (signoff/pending: blameshift:diff)",
+    "check": "the own accuracy checks are not built yet (signoff/pending: blameshift:check:*)",
 }
 
 
@@ -32,6 +33,7 @@ def command_characterize(arguments):
 
 def command_liberty(arguments):
     from . import liberty, pairs
+    from .run import RUNS, read_csv
     command = f"blameshift liberty --config {shlex.quote(arguments.config)} --run {shlex.quote(arguments.run)}"
     written, left_out = liberty.write(arguments.run, arguments.out, command)
     for line in left_out:
@@ -43,6 +45,8 @@ def command_liberty(arguments):
         return 0
     settings = load(arguments.config)
     pool = Pool(workers=arguments.workers, cache=Cache(), spiceinit=spiceinit(settings))
+    folder = Path(arguments.run) if Path(arguments.run).is_dir() else RUNS / arguments.run
+    rows = read_csv(folder / "constraints.csv")
     failed = 0
     for path in written:
         cell = path.stem
@@ -55,6 +59,11 @@ def command_liberty(arguments):
             misses = [result for result in results if not result.passed]
             print(f"{kind}s of {cell}: {len(results) - len(misses)} passed, {len(misses)} failed")
             failed += len(misses)
+        count, problems = pairs.tight(context, path, rows)
+        for line in problems:
+            print(f"entry: {cell} {line}")
+        print(f"table entries of {cell} against their own knees: {count - len(problems)} tight, {len(problems)} not")
+        failed += len(problems)
     print(f"pair check: {pool.stats.transients} transients simulated, {pool.stats.cached} from cache")
     return 1 if failed else 0
 
@@ -85,7 +94,6 @@ def main(argv=None):
         commands.add_parser(name, help=text).set_defaults(handler=None, text=text)
 
     arguments = parser.parse_args(argv)
-    arguments.words = argv[1:]
     if arguments.handler is None:
         print(f"blameshift {arguments.command}: {arguments.text}", file=sys.stderr)
         return 2

@@ -15,7 +15,8 @@ SECTIONS = {
     "constraint": {"pushout": float, "load_ff": float, "probes_per_round": int, "max_rounds": int,
                    "bracket_ps": float, "bisection_term_ps": float, "bound_limit_ps": float, "seed_margin_ps": float,
                    "clock_slews_ns": list, "data_slews_ns": list},
-    "delay": {"clock_slews_ns": list, "loads_pf": list, "refine_passes": int, "refine_pct": float, "refine_ps": float},
+    "delay": {"clock_slews_ns": list, "loads_pf": list, "refine_passes": int, "refine_pct": float, "refine_ps": float,
+              "max_step_ps": float},
     "pulse": {"clock_slews_ns": list, "load_ff": float},
     "capacitance": {"slew_ns": float},
 }

@@ -1,17 +1,17 @@
 """Setup-hold contour of a flip-flop by bisection along rays, and its diagonal knee.
 
-A probe puts the leading data edge s before the clock and the trailing one h after it,
-and passes when Q switches once, within (1 + pushout) of the reference clock-to-Q, and
-stays within 10% of its new rail to the end of the window. Each ray is bisected in
-rounds of a few probes. Its point is the zero of the excess (Q crossing less deadline),
-interpolated through the three switching probes nearest the bracket.
+A probe puts the leading data edge s before the clock and the trailing one h after it.
+It passes when Q crosses half supply once and enters the band within 10% of its new rail
+no later than the reference's band entry plus the push-out share of its clock-to-Q, then
+stays there to the end of the window. Each ray is bisected in rounds of a few probes, and its point is the zero
+of the excess (band entry less deadline) through the three switching probes nearest it.
 """
 
 import math
 from dataclasses import dataclass, field
 
 from . import BlameshiftError
-from .decks import fill, pack, points, instance
+from .decks import instance, pack, points
 
 PS = 1e-12
 NS = 1e-9
@@ -44,7 +44,7 @@ MAY_MISS = ("tfirst", "tlast", "tsettle")
 
 
 def verdict(values, deadline, vdd, rising):
-    """Q must cross half supply once, and enter and stay within 10% of its new rail by the deadline.
+    """Q must cross half supply once, and enter and stay within 10% of its new rail from the deadline on.
 
     The excess is the band entry (the last crossing of the 10% line) less the deadline,
     so its sign agrees with the verdict wherever Q switches cleanly.
@@ -62,10 +62,12 @@ def verdict(values, deadline, vdd, rising):
 
 
 def deadline(bench, step):
+    """The reference's band entry plus the push-out share of its clock-to-Q (50% to 50%)."""
     reference = bench.references.get(step)
     if reference is None:
         raise ContourError(f"no reference clock-to-Q at step {step / PS:g} ps for {bench.name}")
-    return bench.clock_mid + (1 + bench.context.pushout) * reference[1]
+    crossing, settle = reference
+    return bench.clock_mid + settle + bench.context.pushout * crossing
 
 
 def inverse_interpolate(samples):
@@ -97,6 +99,7 @@ class Ray:
         self.max_rounds = max_rounds
         self.probes = []
         self.rounds = 0
+        self.failed = None
 
     def add(self, u, verdict):
         self.probes.append(Probe(u, verdict.passed, verdict.excess, verdict.glitch))
@@ -147,17 +150,24 @@ class Ray:
         known = {round(probe.u, 16) for probe in self.probes}
         return [u for u in wanted if round(u, 16) not in known]
 
+    @property
+    def abrupt(self):
+        """True where the bracket ends give no excess that agrees with their verdicts, so no zero can be interpolated."""
+        low, high = self.bracket
+        by_u = {probe.u: probe for probe in self.probes}
+        below, above = by_u.get(low), by_u.get(high)
+        return not (below is not None and above is not None and below.excess is not None and above.excess is not None
+                    and below.excess <= 0 < above.excess and not above.glitch)
+
     def zero(self):
         """(u of the zero, bisection term). The term is inf where no zero can be given."""
         low, high = self.bracket
         if low is None or high is None:
             return None, math.inf
-        by_u = {probe.u: probe for probe in self.probes}
-        below, above = by_u.get(low), by_u.get(high)
-        consistent = (below is not None and above is not None and below.excess is not None and above.excess is not None
-                      and below.excess <= 0 < above.excess and not above.glitch)
-        if not consistent:
+        if self.abrupt:
             return (low + high) / 2, max((high - low) / 2, FLOOR)
+        by_u = {probe.u: probe for probe in self.probes}
+        below, above = by_u[low], by_u[high]
         linear = inverse_interpolate([(low, below.excess), (high, above.excess)])
         others = [probe for probe in self.probes if probe.excess is not None and probe.u not in (low, high)
                   and not probe.glitch and (probe.passed == (probe.excess <= 0))]
@@ -172,24 +182,30 @@ class Ray:
             return linear, max(abs(quadratic - linear), (high - low) / 2, FLOOR)
         return quadratic, max(abs(quadratic - linear), FLOOR)
 
+    def finish(self, notes):
+        """The zero and bisection term, with a note in notes for each reason the ray is in doubt."""
+        zero, term = self.zero()
+        if self.failed:
+            notes.append(f"{self.kind} ray: {self.failed}")
+        if self.nonmonotone:
+            notes.append(f"{self.kind} ray is non-monotone")
+        if zero is None:
+            notes.append(f"{self.kind} ray found no pass-fail bracket")
+        return zero, term
+
     def nearest(self, count=3):
-        """The switching probes nearest the zero, for the time-step rerun."""
+        """The probes that the time-step rerun repeats: the bracket ends of an abrupt ray, else the switching
+        probes nearest the zero."""
         zero, _ = self.zero()
+        if zero is not None and self.abrupt:
+            low, high = self.bracket
+            return [probe for probe in self.probes if probe.u in (low, high)][:2]
         switching = [probe for probe in self.probes if probe.excess is not None]
         return sorted(switching, key=lambda probe: abs(probe.u - zero))[:count] if zero is not None else []
 
 
-@dataclass
-class Bench:
-    """The stimulus of one cell, D edge and slew pair, and the probes' verdicts."""
-
-    context: object
-    edge: str
-    clock_slew: float
-    lead_slew: float
-    trail_slew: float
-    reference: float = None
-    references: dict = field(default_factory=dict)
+class Stimulus:
+    """What every probe bench shares: the supply and the clock ramp (slew over 0.6, as the kit's 20-80% slews)."""
 
     @property
     def vdd(self):
@@ -198,6 +214,21 @@ class Bench:
     @property
     def clock_ramp(self):
         return self.clock_slew / 0.6
+
+    def deadline(self, step):
+        return deadline(self, step)
+
+
+@dataclass
+class Bench(Stimulus):
+    """The stimulus of one cell, D edge and slew pair, and the probes' verdicts."""
+
+    context: object
+    edge: str
+    clock_slew: float
+    lead_slew: float
+    trail_slew: float
+    references: dict = field(default_factory=dict)
 
     @property
     def lead_ramp(self):
@@ -225,9 +256,6 @@ class Bench:
 
     def window_end(self, h):
         return self.clock_mid + self.clock_ramp / 2 + max(h, 0.0) + self.trail_ramp / 2 + 1.5 * NS
-
-    def deadline(self, step):
-        return deadline(self, step)
 
     @property
     def name(self):
@@ -323,10 +351,10 @@ def run_references(context, benches, step, tag):
         outcome = outcomes[f"{context.cell}/reference/{tag}/{bench.name}"]
         if outcome.error:
             raise ContourError(f"reference run of {bench.name} failed: {outcome.error}")
-        verdict = bench.verdict(outcome.values, bench.reference_end() - 1 * NS)
-        if not verdict.passed:
+        found = bench.verdict(outcome.values, bench.reference_end() - 1 * NS)
+        if not found.passed:
             raise ContourError(f"reference run of {bench.name}: Q did not switch cleanly once and settle")
-        bench.references[step] = (verdict.crossing - bench.clock_mid, verdict.settle - bench.clock_mid)
+        bench.references[step] = (found.crossing - bench.clock_mid, found.settle - bench.clock_mid)
 
 
 def advance(context, tracks, step, tag):
@@ -382,14 +410,23 @@ def rerun(context, tracks, step):
     for track in tracks:
         nearest = track.ray.nearest()
         full, half = [], []
+        if track.ray.abrupt:
+            # Bracket ends that keep their verdicts at half the step bound the shift by the bracket.
+            verdicts = [outcomes[f"{context.cell}/{track.kind}/half/{track.bench.name}/u{probe.u / PS:.6f}"]
+                        for probe in nearest]
+            kept = all(not outcome.error and track.bench.verdict(outcome.values, track.bench.deadline(step)).passed
+                       == probe.passed for outcome, probe in zip(verdicts, nearest))
+            low, high = track.ray.bracket
+            shifts[id(track)] = high - low if kept and len(nearest) == 2 else math.inf
+            continue
         for probe in nearest:
             outcome = outcomes[f"{context.cell}/{track.kind}/half/{track.bench.name}/u{probe.u / PS:.6f}"]
-            verdict = None if outcome.error else track.bench.verdict(outcome.values, track.bench.deadline(step))
-            if verdict is None or verdict.excess is None:
+            found = None if outcome.error else track.bench.verdict(outcome.values, track.bench.deadline(step))
+            if found is None or found.excess is None:
                 full = []
                 break
             full.append((probe.u, probe.excess))
-            half.append((probe.u, verdict.excess))
+            half.append((probe.u, found.excess))
         try:
             shifts[id(track)] = abs(inverse_interpolate(half) - inverse_interpolate(full)) if len(full) >= 2 else math.inf
         except ContourError:
@@ -417,6 +454,15 @@ class KneeResult:
     @property
     def knee_bound(self):
         return self.bounds.get("knee", math.inf)
+
+
+def stand_ins(tracks, shifts):
+    """{(ray kind, D edge): the largest measured time-step shift}, which stands for that arc's other points."""
+    largest = {}
+    for track in tracks:
+        arc = (track.kind, track.bench.edge)
+        largest[arc] = max(largest.get(arc, 0.0), shifts[id(track)])
+    return largest
 
 
 def seed_window(context, zero_u, neighbour_slew, slew):
@@ -459,14 +505,8 @@ def characterize(context):
         for (edge, clock, _), result in current:
             bench = result.bench
             for kind in ("setup", "hold"):
-                ray = result.tracks[kind].ray
-                zero, term = ray.zero()
-                if getattr(ray, "failed", None):
-                    result.notes.append(f"{kind} ray: {ray.failed}")
-                if ray.nonmonotone:
-                    result.notes.append(f"{kind} ray is non-monotone")
+                zero, term = result.tracks[kind].ray.finish(result.notes)
                 if zero is None:
-                    result.notes.append(f"{kind} ray found no pass-fail bracket")
                     continue
                 s, h = ray_point(kind, bench, zero)
                 result.zeros[kind] = zero
@@ -492,13 +532,8 @@ def characterize(context):
             track = result.tracks.get("knee")
             if track is None:
                 continue
-            zero, term = track.ray.zero()
-            if getattr(track.ray, "failed", None):
-                result.notes.append(f"knee ray: {track.ray.failed}")
-            if track.ray.nonmonotone:
-                result.notes.append("knee ray is non-monotone")
+            zero, term = track.ray.finish(result.notes)
             if zero is None:
-                result.notes.append("knee ray found no pass-fail bracket")
                 continue
             result.zeros["knee"] = zero
             result.terms["knee"] = {"bisection": term}
@@ -510,10 +545,7 @@ def characterize(context):
     tracks = [track for key, result in results.items() if key[1:] in measured
               for track in result.tracks.values() if track.ray.zero()[0] is not None]
     shifts = rerun(context, tracks, context.step / 2)
-    largest = {}
-    for track in tracks:
-        arc = (track.kind, track.bench.edge)
-        largest[arc] = max(largest.get(arc, 0.0), shifts[id(track)])
+    largest = stand_ins(tracks, shifts)
     for key, result in results.items():
         for kind, track in result.tracks.items():
             if kind not in result.terms:
@@ -567,24 +599,32 @@ def mixed_knees(context, results, largest):
         knee.tracks["knee"] = track
         tracks.append(track)
     advance(context, tracks, context.step, "mixed")
+
+    # Time-step term at the extreme clocks with the most unequal edges; per D edge, the largest stands for the rest.
+    clocks = context.constraint_clock_slews
+    corners = {(clock, lead, trail) for clock in (clocks[0], clocks[-1])
+               for lead, trail in ((datas[0], datas[-1]), (datas[-1], datas[0]))}
+    measured = [knee.tracks["knee"] for key, knee in mixed.items() if key[1:] in corners and "knee" in knee.tracks
+                and knee.tracks["knee"].ray.zero()[0] is not None]
+    shifts = rerun(context, measured, context.step / 2)
+    mixed_largest = stand_ins(measured, shifts)
     for key, knee in mixed.items():
         track = knee.tracks.get("knee")
         if track is None:
             knee.notes.append("no knee without both asymptotes")
             continue
-        zero, term = track.ray.zero()
-        if getattr(track.ray, "failed", None):
-            knee.notes.append(f"knee ray: {track.ray.failed}")
-        if track.ray.nonmonotone:
-            knee.notes.append("knee ray is non-monotone")
+        zero, term = track.ray.finish(knee.notes)
         if zero is None:
-            knee.notes.append("knee ray found no pass-fail bracket")
             continue
         knee.zeros["knee"] = zero
         knee.s_knee, knee.h_knee = ray_point("knee", track.bench, zero, track.origin)
         propagated = (knee.bounds["setup"] + knee.bounds["hold"]) / 2
-        timestep = largest.get(("knee", key[0]), math.inf)
-        knee.terms["knee"] = {"bisection": term, "timestep": timestep, "timestep_measured": False, "propagated": propagated}
+        own = key[1:] in corners
+        if own:
+            timestep = shifts[id(track)]
+        else:
+            timestep = max(largest.get(("knee", key[0]), math.inf), mixed_largest.get(("knee", key[0]), math.inf))
+        knee.terms["knee"] = {"bisection": term, "timestep": timestep, "timestep_measured": own, "propagated": propagated}
         knee.bounds["knee"] = term + timestep + propagated
         if not knee.bounds["knee"] <= context.bound_limit:
             knee.notes.append(f"knee bound {knee.bounds['knee'] / PS:.3g} ps is over {context.bound_limit / PS:g} ps")

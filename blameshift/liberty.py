@@ -14,8 +14,8 @@ from . import BlameshiftError
 from .kits import kit as kit_named
 from .run import RUNS, read_csv
 
-KNEE_RULE = ("setup and hold come from the setup-hold contour at 10% push-out of Q's entry into the band within 10% "
-             "of its new rail. At each clock slew and pair of data-edge slews the knee is the contour point on the "
+KNEE_RULE = ("setup and hold come from the setup-hold contour at a push-out of 10% of the clock-to-Q on Q's entry into "
+             "the band within 10% of its new rail. At each clock slew and pair of data-edge slews the knee is the contour point on the "
              "diagonal through the independent asymptotes (s - s_inf = h - h_inf), moved out along that diagonal by "
              "its error bound. Setup at a data slew is the largest knee s over every hold-edge slew, and hold the "
              "largest knee h over every setup-edge slew, so a data pulse that is stable from the setup value before "
@@ -176,7 +176,7 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command):
         "  slew_lower_threshold_pct_fall : 20;",
         "  slew_upper_threshold_pct_fall : 80;",
         "  slew_derate_from_library : 1;",
-        "  default_max_transition : 1.5;",
+        f"  default_max_transition : {max(slews):.6g};",
         f"  voltage_map (VPWR, {vdd:g});",
         f"  voltage_map (VPB, {vdd:g});",
         "  voltage_map (VGND, 0);",
@@ -225,6 +225,7 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command):
         f"    pin (\"{roles.clock}\") {{",
         "      direction : input;",
         "      clock : true;",
+        f"      max_transition : {max(high_slews):.6g};",
         "      related_power_pin : \"VPWR\";",
         "      related_ground_pin : \"VGND\";",
         f"      capacitance : {(clock_rise + clock_fall) / 2:.6g};",
@@ -239,9 +240,11 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command):
         "    }",
     ]
     data_rise, data_fall = capacitance(roles.data)
+    data_limit = max(next(iter(constraints.values()))[1]) if constraints else max(slews)
     lines += [
         f"    pin (\"{roles.data}\") {{",
         "      direction : input;",
+        f"      max_transition : {data_limit:.6g};",
         "      related_power_pin : \"VPWR\";",
         "      related_ground_pin : \"VGND\";",
         f"      capacitance : {(data_rise + data_fall) / 2:.6g};",

@@ -70,3 +70,48 @@ def check(context, lib_path, mixed=False):
                 note += ", Q glitches"
             results.append(PairResult(edge, clock, lead, trail, setup, hold, verdict.passed, note.strip(", ")))
     return results
+
+
+def setting_knees(rows, cell):
+    """{(timing_type, table, clock, data slew): the constraints.csv row whose knee sets that entry}."""
+    found = {}
+    for edge, (setup_table, hold_table) in STA_PAIRS.items():
+        mine = [row for row in rows if row["cell"] == cell and row["edge"] == edge]
+        for row in mine:
+            clock = float(row["clock_slew_ns"])
+            for timing_type, table, slew, column in (("setup_rising", setup_table, float(row["lead_slew_ns"]), "s_written_ps"),
+                                                     ("hold_rising", hold_table, float(row["trail_slew_ns"]), "h_written_ps")):
+                key = (timing_type, table, clock, slew)
+                if key not in found or float(row[column]) > float(found[key][column]):
+                    found[key] = row
+    return found
+
+
+def tight(context, lib_path, rows):
+    """Each table entry must equal the knee that sets it, and that knee pulled 2 ps in must fail.
+
+    The written pair only shows that an entry is long enough. Pulling the setting knee in
+    along the diagonal past its bound shows that it is not longer than its own contour,
+    so a factor of 2 or a knee from the wrong edge is caught.
+    """
+    tables = read_constraints(lib_path, context.cell)
+    setting = setting_knees(rows, context.cell)
+    problems, triples, keys = [], [], []
+    for (timing_type, table, clock, slew), row in sorted(setting.items()):
+        clocks, datas, values = tables[timing_type, table]
+        column = "s_written_ps" if timing_type == "setup_rising" else "h_written_ps"
+        written = values[clocks.index(clock)][datas.index(slew)] * NS
+        knee = float(row[column]) * PS
+        if abs(written - knee) > 1e-5 * max(abs(knee), 1 * NS):
+            problems.append(f"{timing_type} {table} at clock {clock:g} ns, data {slew:g} ns is {written / PS:.2f} ps, "
+                            f"but its knee gives {knee / PS:.2f} ps")
+        bench = Bench(context, row["edge"], clock * NS, float(row["lead_slew_ns"]) * NS, float(row["trail_slew_ns"]) * NS)
+        triples.append((bench, float(row["s_written_ps"]) * PS - 2 * PS, float(row["h_written_ps"]) * PS - 2 * PS))
+        keys.append((timing_type, table, clock, slew))
+    verdicts = pair_instances(context, triples, context.step, "tight")
+    for number, key in enumerate(keys):
+        verdict = verdicts[number]
+        if isinstance(verdict, str) or verdict.passed:
+            problems.append(f"{key[0]} {key[1]} at clock {key[2]:g} ns, data {key[3]:g} ns: its knee pulled 2 ps in "
+                            + ("passes, so the entry is longer than its contour" if not isinstance(verdict, str) else f"did not run: {verdict}"))
+    return len(keys), problems

@@ -1,7 +1,6 @@
 """A named characterisation run: its stages, its folder under build/runs/ and the CSV tables in it."""
 
 import csv
-import hashlib
 import json
 import math
 import time

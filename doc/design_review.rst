@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", and rows S1 to S5 are the cases of a second review that held for the plan. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
 
 A test is named by its file and function under ``tests/``. A run is one of the two that ``.ci/run`` makes. ``make sample`` characterises sky130_fd_sc_hd__dfxtp_1 at tt from a cold cache, writes ``build/lib/sky130hd_tt`` and simulates each written pair, and ``signoff run signoff/sky130hd.toml`` then judges the written library. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
 
@@ -90,7 +90,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - Decks are grouped by cell, ray kind, D edge and round, and their contents depend only on those and on the slew pairs they hold.
      - ``signoff run signoff/sky130hd.toml``, whose ``[[rebuilt]]`` entry compares the build of ``make sample`` with the committed library.
    * - S1
-     - STA looks up setup at the slew of the rising data edge and hold at the slew of the falling one. Written pairs can be unsafe where the two slews differ, and the plan checked equal slews only. With equal-slew knees, 18 of the 36 unequal-slew pairs of dfxtp_1 failed (run sky130hd_tt), every one with the hold edge slower than the setup edge.
+     - STA looks up setup at the slew of the rising data edge and hold at the slew of the falling one. Written pairs can be unsafe where the two slews differ, and the plan checked equal slews only. With equal-slew knees, 18 of the 36 unequal-slew pairs of dfxtp_1 failed (run sky130hd_tt as first made, before the deadline rule of C8), every one with the hold edge slower than the setup edge.
      - High
      - A knee is found for every pair of data-edge slews, with the asymptotes taken from the equal-slew runs. Setup at a data slew is the largest knee s over every hold-edge slew, and hold the largest knee h over every setup-edge slew. Every pair that STA can form from the tables, at equal and unequal slews, is simulated together, and a failing pair fails ``blameshift liberty``.
      - ``tests/test_liberty.py::test_setup_is_largest_over_hold_edge_slews_in_either_order``, ``make sample`` (all 36 unequal-slew pairs pass in run sky130hd_tt).
@@ -112,5 +112,50 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - S5
      - The plan's figures swap the constraint axes between writer and signoff. The 428.5 ps setup was measured at 500 ps data slew and 10 ps clock slew, but called too long at 500 ps clock slew and 10 ps data slew.
      - High
-     - The constraint template states its order (index_1 is the clock slew, related_pin_transition, and index_2 the data slew, constrained_pin_transition). OpenSTA looks up unequal clock and data slews at the entries the writer meant. signoff was run before any ``[models] differs`` was declared, and it read the entries at the same slews as the writer. It found the knees too long against its one-sided test (setup 656.2 ps at 10 ps clock and 500 ps data works at 459.4 ps), which is the difference of definition, so ``differs`` was declared after that run.
+     - The constraint template states its order (index_1 is the clock slew, related_pin_transition, and index_2 the data slew, constrained_pin_transition). OpenSTA looks up unequal clock and data slews at the entries the writer meant. signoff was run before any ``[models] differs`` was declared, and it read the entries at the same slews as the writer. In that first signoff run it found the knees too long against its one-sided test (setup 656.2 ps at 10 ps clock and 500 ps data works at 459.4 ps), which is the difference of definition, so ``differs`` was declared after that run.
      - ``tests/test_liberty.py::test_template_puts_clock_on_index_1``, ``tests/test_sta.py::test_opensta_reads_clock_on_index_1``, ``signoff run signoff/sky130hd.toml``.
+   * - C1
+     - A probe can fail while its excess is negative, when Q enters the band early and then sags out of it or crosses half supply twice. Interpolating through such a probe puts the zero on the failing side.
+     - High
+     - A probe whose verdict disagrees with the sign of its excess is left out of the interpolation, and where a bracket end disagrees the zero is the bracket's midpoint with half the bracket as its bisection term. An unmet knee leaves every table that takes a largest value over it out of the Liberty.
+     - ``tests/test_verdict.py::test_failing_probe_with_negative_excess_gives_midpoint``, ``tests/test_liberty.py::test_unmet_knee_leaves_setup_and_hold_out``.
+   * - C2
+     - With the largest-knee rule most written pairs lie well outside their contour, so the pair check alone can pass a swapped or doubled entry.
+     - High
+     - Every table entry is compared with the knee that sets it, and that knee pulled 2 ps in along the diagonal must fail. ``blameshift liberty`` fails otherwise. The pair test case holds an unequal-slew knee, so the entries it writes are set by different slew pairs.
+     - ``tests/test_pairs.py``, ``make sample`` (table entries against their own knees).
+   * - C3
+     - The tables are shown safe only at grid slews, and beyond the last index point OpenSTA extrapolates setup along one edge's slew only.
+     - Medium
+     - CLK and D carry ``max_transition`` of 1.5 ns, the last index point. The off-grid check is stated one-sided against the largest-knee rule.
+     - Not built yet: ``blameshift:check:constraint_offgrid``.
+   * - C4
+     - The largest-knee rule is pessimistic at fast slews (429.7 ps of setup written at 10 ps clock and data slews against a 104.4 ps knee, run sky130hd_tt), and signoff's too-much test flags such entries.
+     - Medium
+     - The rule is stated in the Liberty header, the README and ``[models] differs``. No other point choice is built, because the largest-knee rule is the one the pair check proves safe. A point chosen along each unequal contour to shrink the growth is a later improvement.
+     - ``signoff run signoff/sky130hd.toml`` (setup and hold checked as long enough).
+   * - C5
+     - The minimum pulse width might cover one polarity at one clock slew, and at 1.5 ns clock slew a short pulse is a runt that never opens the master.
+     - Medium
+     - Already built: high and low pulses, each for capturing a 1 and a 0, at every CLK slew of the index, with the pulse made of two clipped ramps. The written width now carries its time-step term as well as its bisection term.
+     - ``make sample``, ``signoff run signoff/sky130hd.toml`` (pulse items).
+   * - C6
+     - The unequal-slew knees, the wider pair check and two pulse polarities push dfxtp_1 past the architecture's library line of about 1,000 transients.
+     - Medium
+     - The counts are printed per stage in CI and given in the closing note. The 14-round cap stays, because every loop bound is a count. The sg13g2 sample is not built, so its share is still to be costed.
+     - The stage table that ``.ci/run`` prints.
+   * - C7
+     - The table axes could still be swapped without any check noticing.
+     - Medium
+     - As for S5.
+     - As for S5.
+   * - C8
+     - With the deadline at 1.1 times the reference's band entry, the 50% clock-to-Q could grow by 11.8% rather than 10%.
+     - Low
+     - The deadline is the reference's band entry plus 10% of the reference's 50% clock-to-Q. A dip out of the band that stays above half supply before the deadline is still allowed, as signoff's half-swing rule allows it.
+     - ``make sample``.
+   * - C9
+     - The time-step term of the unequal-slew knees, which set most written entries, was borrowed from equal-slew knees.
+     - Low
+     - It is measured at the extreme clock slews with the most unequal edges (10 ps with 1.5 ns, both ways), and per D edge the largest of these and of the equal-slew knees stands for the rest.
+     - ``make sample`` (``timestep_measured`` in ``constraints.csv``).

@@ -7,7 +7,8 @@ from blameshift.config import load
 from blameshift.context import Context, spiceinit
 from blameshift.contour import PS, Bench, pair_instances
 from blameshift.liberty import write
-from blameshift.pairs import check
+from blameshift.pairs import check, tight
+from blameshift.run import read_csv
 from blameshift.pool import Pool
 
 from conftest import CELL, ROOT
@@ -22,20 +23,53 @@ def context(tmp_path, cell_netlist):
     return Context(settings, CELL, pool, cell_netlist)
 
 
+FAST, SLOW = 10 * PS, 1500 * PS
+
+
+def rows_at(cases, lead, trail):
+    with open(cases / "run_knee" / "constraints.csv") as handle:
+        return {row["edge"]: row for row in csv.DictReader(handle)
+                if float(row["lead_slew_ns"]) * 1e-9 == pytest.approx(lead) and float(row["trail_slew_ns"]) * 1e-9 == pytest.approx(trail)}
+
+
 @pytest.fixture
 def knees(cases):
-    with open(cases / "run_knee" / "constraints.csv") as handle:
-        return {row["edge"]: (float(row["s_written_ps"]) * PS, float(row["h_written_ps"]) * PS) for row in csv.DictReader(handle)}
+    return {edge: (float(row["s_written_ps"]) * PS, float(row["h_written_ps"]) * PS)
+            for edge, row in rows_at(cases, FAST, FAST).items()}
 
 
-def test_written_pairs_pass(context, cases, tmp_path):
+@pytest.fixture
+def written(cases, tmp_path):
     paths, left_out = write(cases / "run_knee", tmp_path, "test")
-
-    results = check(context, paths[0])
-
     assert not left_out
-    assert len(results) == 2
+    return paths[0]
+
+
+def test_written_pairs_pass(context, written):
+    results = check(context, written) + check(context, written, mixed=True)
+
+    assert len(results) == 8
     assert all(result.passed for result in results), [result.line() for result in results]
+
+
+def test_entries_are_tight(context, cases, written):
+    count, problems = tight(context, written, read_csv(cases / "run_knee" / "constraints.csv"))
+
+    assert count == 8
+    assert not problems
+
+
+def test_doubled_entry_is_not_tight(context, cases, written):
+    text = written.read_text()
+    start = text.index("timing_type : setup_rising")
+    values = text.index("values (", start)
+    first = text.index('"', values) + 1
+    end = text.index(",", first)
+    written.write_text(text[:first] + f"{2 * float(text[first:end]):.6g}" + text[end:])
+
+    _, problems = tight(context, written, read_csv(cases / "run_knee" / "constraints.csv"))
+
+    assert any("but its knee gives" in problem for problem in problems)
 
 
 def test_pair_from_swapped_edges_fails(context, knees):
@@ -48,15 +82,15 @@ def test_pair_from_swapped_edges_fails(context, knees):
     assert not all(verdict.passed for verdict in verdicts.values())
 
 
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_knee_against_second_simulation(context, knees, edge):
-    """The written pair passes, and the same point pulled 2 ps in along the diagonal fails."""
-    slew = 10 * PS
-    bench = Bench(context, edge, slew, slew, slew)
-    setup, hold = knees[edge]
+@pytest.mark.parametrize("edge, trail", [("rise", FAST), ("fall", FAST), ("rise", SLOW)])
+def test_knee_against_second_simulation(context, cases, edge, trail):
+    """The written knee passes, and the same point pulled 2 ps in along the diagonal fails."""
+    row = rows_at(cases, FAST, trail)[edge]
+    bench = Bench(context, edge, FAST, FAST, trail)
+    setup, hold = float(row["s_written_ps"]) * PS, float(row["h_written_ps"]) * PS
 
     verdicts = pair_instances(context, [(bench, setup, hold), (bench, setup - 2 * PS, hold - 2 * PS)],
-                              context.step, f"second {edge}")
+                              context.step, f"second {edge} {trail / PS:g}")
 
     assert verdicts[0].passed
     assert not verdicts[1].passed
@@ -64,8 +98,7 @@ def test_knee_against_second_simulation(context, knees, edge):
 
 @pytest.fixture
 def asymptotes(cases):
-    with open(cases / "run_knee" / "constraints.csv") as handle:
-        return {row["edge"]: (float(row["s_inf_ps"]) * PS, float(row["h_inf_ps"]) * PS) for row in csv.DictReader(handle)}
+    return {edge: (float(row["s_inf_ps"]) * PS, float(row["h_inf_ps"]) * PS) for edge, row in rows_at(cases, FAST, FAST).items()}
 
 
 def test_asymptotes_against_second_simulation(context, asymptotes):

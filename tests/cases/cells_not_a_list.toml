@@ -28,6 +28,7 @@ loads_pf = [0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.
 refine_passes = 2
 refine_pct = 2.5
 refine_ps = 1.0
+max_step_ps = 2.0
 
 [pulse]
 clock_slews_ns = [0.01, 0.5, 1.5]

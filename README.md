@@ -14,20 +14,27 @@ listed in `signoff/pending`.
 
 ## Set-up and use
 
-Two commands set up a fresh machine and run the main job, the CI sample (dfxtp_1 at tt,
-characterised, written to `build/lib/sky130hd_tt/` and each written pair simulated):
+Two commands set up a fresh machine (ngspice 45, the sky130A PDK under `$PDK_ROOT`,
+OpenSTA as `sta`, Yosys and `signoff` are expected to be installed already):
 
+    apt-get update && apt-get install -y patch make rsync
     python3 -m pip install -e ".[test]"
+
+One command runs the main job, the CI sample: dfxtp_1 at tt characterised into
+`build/runs/sky130hd_tt/`, written to `build/lib/sky130hd_tt/`, and every pair and
+entry of the written tables simulated:
+
     make sample
 
 One command passes the tests:
 
     make test
 
-`make library` writes the same run into `lib/sky130hd_tt/`, which is the committed copy.
-`make signoff` runs the sign-off. The packages are numpy, scipy, pandas, matplotlib and
-pytest, all served by PyPI. ngspice 45, the sky130A PDK under `$PDK_ROOT`, OpenSTA (`sta`)
-and Yosys must be on the machine.
+`make library` writes the same run into `lib/sky130hd_tt/`, which is the committed copy,
+`make report` writes its short report to `doc/`, and `make signoff` runs the sign-off.
+The package needs only Python 3.11's standard library so far, and the tests need pytest
+from PyPI. numpy, scipy, pandas and matplotlib are all served by PyPI and will be added as
+dependencies with the first code that imports them (the diff's contour plots).
 
 ## Sign-off
 
@@ -58,9 +65,9 @@ content, so a changed model file misses the cache even when the deck text is the
 To capture a 1, D rises s before the clock edge and falls h after it (50% points). D is
 the sum of two ramps less the supply, clipped to the rails, so a narrow pulse is the runt
 the cell would see. A probe passes when Q crosses half supply exactly once, enters the
-band within 10% of its new rail no later than 1.1 times the reference's own band entry,
-and stays in that band to the end of the window. The reference has both data edges far
-away. The boundary between passing and failing probes is the contour, and each contour
+band within 10% of its new rail no later than the reference's own band entry plus 10% of
+the reference's clock-to-Q, and stays in that band to the end of the window. The
+reference has both data edges far away. The boundary between passing and failing probes is the contour, and each contour
 point carries an error bound of at most 1 ps (bisection, time step and, for a knee, half
 its asymptotes' bounds).
 
@@ -80,7 +87,7 @@ The written rule is:
 A data pulse that is stable from the setup value before the clock edge to the hold value
 after it is then captured whatever the slews of its two edges. The rule is pessimistic
 where the two edges' slews differ most. At 10 ps clock and data slews the rising-D knee
-alone is 102.4 ps setup, but a 1.5 ns hold edge needs 431.3 ps, so 432.0 ps is written
+alone is 104.4 ps setup, but a 1.5 ns hold edge needs 429.1 ps, so 429.7 ps is written
 (run sky130hd_tt). The asymptotes and every knee stand in `constraints.csv`. Because the
 values are not the one-sided limits, `signoff/sky130hd.toml` declares them in
 `[models] differs`, and sign-off still checks that each is long enough.
@@ -92,5 +99,8 @@ and the falling-D knees give setup_rising `fall_constraint` and hold_rising
 After the file is written, each pair that static timing can form from it, at equal and at
 unequal data slews, is simulated together, and the command fails if one does not pass.
 
-The minimum pulse width of CLK is the narrower pulse that still captures, bisected for
-capturing a 1 and a 0, and the wider of the two is written.
+The minimum pulse width of CLK (high and low, at each clock slew) is the narrowest pulse
+that still captures by the same rule, bisected for capturing a 1 and a 0, and the wider of
+the two is written with its bound added. Each setup and hold entry is also compared with
+the knee that sets it: it must equal that knee, and the knee pulled 2 ps in along the
+diagonal must fail, so an entry is shown to be no longer than its own contour needs.

@@ -1,0 +1,112 @@
+# Method
+
+This page describes the characterisation method as it is built, where it differs from
+the blameshift architecture. Everything not named here follows the architecture, in
+particular its sections "Setup-hold contour", "Liberty constraint point" and "Decks and
+the job pool". The figures come from run sky130hd_tt (sky130_fd_sc_hd__dfxtp_1 at tt,
+ngspice 45), unless another run is named.
+
+## Pass rule
+
+A probe passes when all of these hold:
+
+- Q crosses half supply exactly once after the clock ramp starts (its first and last
+  50% crossings are the same crossing),
+- Q enters the band within 10% of its new rail no later than the deadline,
+- the worst V(Q) from the deadline to the end of the window, and V(Q) at the end of
+  the window, lie in that band.
+
+The deadline is the clock's 50% point plus the reference's own band entry plus 10% of
+the reference's clock-to-Q (50% to 50%). The reference is the same stimulus with both
+data edges far away. The excess is the band entry (the last crossing of the band's edge)
+less the deadline, so the allowed push-out is 10% of the clock-to-Q that Liberty states.
+
+The architecture measured the push-out on the 50% crossing and asked for the band only
+from the deadline on. On dfxtp_1 at 4 fF the rising Q of the reference enters the band
+54 ps after its 50% crossing, later than 1.1 times the 300.6 ps clock-to-Q, so the
+reference itself failed that rule. Near the contour the 50% crossing also stayed early
+while the tail of Q slowed, so the verdict and the sign of the excess disagreed and no
+zero could be interpolated. With the band entry as the timed event both problems go away.
+A glitch that leaves the band after the deadline moves the last band crossing late, so it
+fails through the excess as well as through the worst V(Q).
+
+With this rule the rising-D figures at 10 ps clock slew agree with the architecture's
+quick measurement to a fraction of a picosecond:
+
+| Data slew | s_inf | h_inf | knee s | knee h |
+|---|---|---|---|---|
+| 10 ps | 70.5 ps | -36.3 ps | 104.4 ps | -2.4 ps |
+| 500 ps | 180.5 ps | -241.7 ps | 428.3 ps | 6.1 ps |
+
+A probe whose verdict disagrees with the sign of its excess (Q enters the band early and
+then leaves it for good, or crosses half supply twice) is left out of the interpolation.
+Where a bracket end disagrees, or the first fail never switches, the ray is abrupt: its
+point is the bracket's midpoint and its bisection term half the bracket.
+
+## Knees at unequal data slews
+
+Static timing looks up setup at the slew of the leading data edge and hold at the slew of
+the trailing one, independently. With knees at equal slews only, 18 of the 36 pairs that
+the written dfxtp_1 tables allowed at unequal slews failed when simulated (run
+sky130hd_tt as first made, with the earlier deadline), every one with a hold edge slower
+than its setup edge.
+
+A knee is therefore found for every clock slew and every ordered pair of data-edge slews.
+The setup asymptote depends on the leading edge only and the hold asymptote on the
+trailing edge only, so both come from the equal-slew runs. Only the knee ray runs again,
+from (s_inf at the leading slew, h_inf at the trailing slew) along (1, 1).
+
+The written values are:
+
+| Table | Value at (clock slew, data slew) |
+|---|---|
+| setup_rising rise_constraint | largest rising-D knee s + bound over every hold-edge slew, setup edge at the data slew |
+| hold_rising fall_constraint | largest rising-D knee h + bound over every setup-edge slew, hold edge at the data slew |
+| setup_rising fall_constraint | as setup rise_constraint, for the falling-D knees |
+| hold_rising rise_constraint | as hold fall_constraint, for the falling-D knees |
+
+Any pair that static timing forms from these tables is then at or outside the knee of its
+own slews in both s and h, so it lies in the passing region. The cost is pessimism where
+the slews differ most: at 10 ps clock and data slews the rising-D knee alone is 104.4 ps
+of setup, and 429.7 ps is written because a 1.5 ns hold edge needs it.
+
+After writing, `blameshift liberty` makes two checks and fails if either finds a fault:
+
+- every pair that static timing can form from the tables (18 at equal and 36 at unequal
+  data slews for dfxtp_1) is simulated together and must pass,
+- every table entry must equal the knee that sets it, and that knee pulled 2 ps in along
+  the diagonal must fail, so no entry is longer than its own contour needs.
+
+## Error bound
+
+A ray stops when its bracket is under 1 ps and its linear and quadratic zeros agree
+within 0.25 ps, or after 14 rounds. The second condition was added because a steep excess
+near the knee had left a bisection term of 0.8 ps in a bracket under 1 ps.
+
+The time-step term is the shift of the zero when the nearest probes and the reference
+run again at 5 ps. An abrupt ray reruns its two bracket ends instead, and if both keep
+their verdicts the shift is bounded by the bracket. The term is measured at the proof
+slew pair and the four corner pairs, and for unequal-slew knees at the extreme clock
+slews with a 10 ps edge against a 1.5 ns one, both ways round. Per arc (ray kind and D
+edge) the largest measured value stands for the other points.
+
+## Clock-to-Q tables
+
+The clock-to-Q decks run at a maximum step of 2 ps. Q's fastest edges last about 20 ps,
+and at 10 ps their 20 to 80% time read 2 ps long against runs at 2 ps and 0.5 ps, while
+the delays moved by under 0.3 ps.
+
+## Minimum pulse width
+
+The high and low clock pulses are bisected at every clock slew of the index, each for
+capturing a 1 and a 0, and the wider of the two is written with its bound (bisection and
+time-step terms) added. With only the 1 captured, sign-off found that dfxtp_1 still lost a
+0 with a 197.8 ps low pulse against 188.3 ps written, in the first signoff run.
+
+## Cost
+
+Run sky130hd_tt from a cold cache simulated 1,961 constraint transients (asymptotes and
+knees at equal slews, 36 unequal-slew knees a D edge, time-step reruns), 292 pulse-width
+transients and the clock-to-Q grid with its refinement, and the checks after writing
+simulated 126 more. That is well above the architecture's dfxtp_1 library line of about
+1,000 transients, mainly because of the unequal-slew knees.
