@@ -33,7 +33,7 @@ def command_characterize(arguments):
 
 def command_liberty(arguments):
     from . import liberty, pairs
-    from .run import RUNS, read_csv
+    from .run import folder_of, read_csv
     command = f"blameshift liberty --config {shlex.quote(arguments.config)} --run {shlex.quote(arguments.run)}"
     written, left_out = liberty.write(arguments.run, arguments.out, command)
     for line in left_out:
@@ -45,8 +45,7 @@ def command_liberty(arguments):
         return 0
     settings = load(arguments.config)
     pool = Pool(workers=arguments.workers, cache=Cache(), spiceinit=spiceinit(settings))
-    folder = Path(arguments.run) if Path(arguments.run).is_dir() else RUNS / arguments.run
-    rows = read_csv(folder / "constraints.csv")
+    rows = read_csv(folder_of(arguments.run) / "constraints.csv")
     failed = 0
     for path in written:
         cell = path.stem

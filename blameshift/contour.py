@@ -3,8 +3,9 @@
 A probe puts the leading data edge s before the clock and the trailing one h after it.
 It passes when Q crosses half supply once and enters the band within 10% of its new rail
 no later than the reference's band entry plus the push-out share of its clock-to-Q, then
-stays there to the end of the window. Each ray is bisected in rounds of a few probes, and its point is the zero
-of the excess (band entry less deadline) through the three switching probes nearest it.
+stays there to the end of the window. Each ray is bisected in rounds of a few probes, and
+its point is the zero of the excess (band entry less deadline) through the three
+switching probes nearest it.
 """
 
 import math

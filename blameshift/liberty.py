@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import BlameshiftError
 from .kits import kit as kit_named
-from .run import RUNS, read_csv
+from .run import folder_of, read_csv
 
 KNEE_RULE = ("setup and hold come from the setup-hold contour at a push-out of 10% of the clock-to-Q on Q's entry into "
              "the band within 10% of its new rail. At each clock slew and pair of data-edge slews the knee is the contour point on the "
@@ -86,7 +86,7 @@ def constraint_tables(rows, cell):
 
 def write(run, out, command):
     """Writes out/CELL.lib for every cell of the run; returns the paths and the arcs left out."""
-    folder = RUNS / run if not Path(run).is_dir() else Path(run)
+    folder = folder_of(run)
     manifest_path = folder / "manifest.json"
     if not manifest_path.is_file():
         raise LibertyError(f"run folder {folder} has no manifest.json")

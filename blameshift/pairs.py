@@ -96,7 +96,7 @@ def tight(context, lib_path, rows):
     """
     tables = read_constraints(lib_path, context.cell)
     setting = setting_knees(rows, context.cell)
-    problems, triples, keys = [], [], []
+    problems, triples, keys, simulated = [], [], [], {}
     for (timing_type, table, clock, slew), row in sorted(setting.items()):
         clocks, datas, values = tables[timing_type, table]
         column = "s_written_ps" if timing_type == "setup_rising" else "h_written_ps"
@@ -105,11 +105,14 @@ def tight(context, lib_path, rows):
         if abs(written - knee) > 1e-5 * max(abs(knee), 1 * NS):
             problems.append(f"{timing_type} {table} at clock {clock:g} ns, data {slew:g} ns is {written / PS:.2f} ps, "
                             f"but its knee gives {knee / PS:.2f} ps")
-        bench = Bench(context, row["edge"], clock * NS, float(row["lead_slew_ns"]) * NS, float(row["trail_slew_ns"]) * NS)
-        triples.append((bench, float(row["s_written_ps"]) * PS - 2 * PS, float(row["h_written_ps"]) * PS - 2 * PS))
-        keys.append((timing_type, table, clock, slew))
+        # A knee that sets both a setup and a hold entry is simulated once.
+        if id(row) not in simulated:
+            simulated[id(row)] = len(triples)
+            bench = Bench(context, row["edge"], clock * NS, float(row["lead_slew_ns"]) * NS, float(row["trail_slew_ns"]) * NS)
+            triples.append((bench, float(row["s_written_ps"]) * PS - 2 * PS, float(row["h_written_ps"]) * PS - 2 * PS))
+        keys.append(((timing_type, table, clock, slew), simulated[id(row)]))
     verdicts = pair_instances(context, triples, context.step, "tight")
-    for number, key in enumerate(keys):
+    for key, number in keys:
         verdict = verdicts[number]
         if isinstance(verdict, str) or verdict.passed:
             problems.append(f"{key[0]} {key[1]} at clock {key[2]:g} ns, data {key[3]:g} ns: its knee pulled 2 ps in "

@@ -39,6 +39,11 @@ class Stage:
         return False
 
 
+def folder_of(run):
+    """A run's folder: the path itself where it is a folder, else build/runs/RUN."""
+    return Path(run) if Path(run).is_dir() else RUNS / run
+
+
 def write_csv(path, rows, columns):
     with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
 
 A test is named by its file and function under ``tests/``. A run is one of the two that ``.ci/run`` makes. ``make sample`` characterises sky130_fd_sc_hd__dfxtp_1 at tt from a cold cache, writes ``build/lib/sky130hd_tt`` and simulates each written pair, and ``signoff run signoff/sky130hd.toml`` then judges the written library. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
 
