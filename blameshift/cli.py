@@ -12,7 +12,6 @@ from .context import Context, spiceinit
 from .pool import Pool
 
 NOT_BUILT = {
-    "monitor": "monitor readings are not built yet (signoff/pending: blameshift:monitor)",
     "diff": "the diff of two runs is not built yet (signoff/pending: blameshift:diff)",
     "check": "the own accuracy checks are not built yet (signoff/pending: blameshift:check:*)",
 }
@@ -67,6 +66,25 @@ def command_liberty(arguments):
     return 1 if failed else 0
 
 
+def command_monitor(arguments):
+    from . import kits, monitor
+    from .candidate import load as load_candidate
+    from .run import RUNS
+    kit = kits.kit(arguments.kit)
+    kit.corner(arguments.corner)
+    candidates = [load_candidate(path) for path in arguments.candidate or []]
+    if arguments.run:
+        name = arguments.run
+    elif arguments.document:
+        name = "document"
+    else:
+        name = "_".join([kit.name, arguments.corner] + [candidate.name for candidate in candidates])
+    path, rows, stats = monitor.run(kit, arguments.corner, candidates, arguments.document, RUNS / name, arguments.workers)
+    print(f"monitor {name}: {len(rows)} readings from {stats.decks} deck(s) simulated and "
+          f"{stats.cached} sweep(s) from cache, {stats.seconds:.1f} s in ngspice; wrote {path}")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="blameshift", description="Setup-hold contours, Liberty and blame for flip-flops.")
@@ -88,6 +106,17 @@ def main(argv=None):
     liberty.add_argument("--netlists", default="build/extracted")
     liberty.add_argument("--no-check", action="store_true", help="write only, without the pair check")
     liberty.set_defaults(handler=command_liberty)
+
+    monitor = commands.add_parser("monitor", help="read the kit's monitor NMOS and PMOS into a run folder")
+    monitor.add_argument("--kit", required=True)
+    monitor.add_argument("--corner", required=True)
+    monitor.add_argument("--candidate", action="append",
+                         help="a candidate TOML file; repeatable only with --document")
+    monitor.add_argument("--document", action="store_true",
+                         help='the bench of "Which Parameter Bent the Curve" (4/0.3 nfet_01v8, 27 C), for the corner and each candidate')
+    monitor.add_argument("--run", help="run name; results go to build/runs/NAME (default KIT_CORNER[_CANDIDATE], or document)")
+    monitor.add_argument("--workers", type=int, default=None)
+    monitor.set_defaults(handler=command_monitor)
 
     for name, text in NOT_BUILT.items():
         commands.add_parser(name, help=text).set_defaults(handler=None, text=text)

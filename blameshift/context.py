@@ -6,6 +6,7 @@ from . import config as config_module
 from . import kits, netlist
 from .contour import PS, Ray
 from .decks import fill
+from .modelset import ModelSet
 
 FF = 1e-15
 NS = 1e-9
@@ -13,10 +14,15 @@ PF = 1e-12
 
 
 class Context:
-    def __init__(self, settings, cell, pool, netlist_path):
+    def __init__(self, settings, cell, pool, netlist_path, modelset=None):
         self.settings = settings
         self.kit = kits.kit(settings["kit"])
         self.corner = self.kit.corner(settings["corner"])
+        self.modelset = modelset or ModelSet(self.kit, self.corner.name)
+        if self.modelset.wrappers():
+            # The extracted netlist still names the kit's devices, so a wrapper would never be reached.
+            raise kits.KitError("knob candidates need the cell netlist renamed to the wrappers, which is not built yet "
+                                "(signoff/pending: blameshift:candidates:cells)")
         self.cell = cell
         self.roles = self.kit.roles(cell)
         self.netlist = Path(netlist_path).resolve()
@@ -36,7 +42,7 @@ class Context:
 
     def head(self, step=None):
         if self._head is None:
-            self._head = fill("head", models="\n".join(self.kit.model_lines(self.corner.name)), temp=self.corner.temp,
+            self._head = fill("head", models=self.modelset.text(), temp=self.corner.temp,
                               netlist=self.netlist, vdd=self.vdd)
         return self._head
 
@@ -54,7 +60,7 @@ class Context:
 
 
 def spiceinit(settings):
-    return "\n".join(kits.kit(settings["kit"]).spiceinit) + "\n"
+    return kits.kit(settings["kit"]).spiceinit_text()
 
 
 def load_settings(path):

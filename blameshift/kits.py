@@ -29,6 +29,14 @@ class CellRoles:
 
 
 @dataclass(frozen=True)
+class MonitorDevice:
+    model: str
+    polarity: str
+    drawn_length_um: float
+    extra: str = ""
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str
     signoff_kit: str
@@ -37,6 +45,11 @@ class Kit:
     supplies: dict
     lef_path: str
     cells: dict = field(default_factory=dict)
+    nominal_vdd: float = 0.0
+    monitors: tuple = ()
+    # Instance lengths and widths: sky130 scales plain numbers to um, sg13g2 takes metres.
+    length_suffix: str = ""
+    grid_um: float = 0.005
 
     def lef(self):
         root = os.environ.get("PDK_ROOT")
@@ -55,10 +68,26 @@ class Kit:
         return self.cells[cell]
 
     def model_lines(self, corner):
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise KitError("PDK_ROOT is not set, so the kit's models can't be found")
-        return [line.replace("$PDK_ROOT", root) for line in self.corner(corner).models]
+        return [_pdk(line, "models") for line in self.corner(corner).models]
+
+    def spiceinit_text(self):
+        return "\n".join(_pdk(line, ".spiceinit") for line in self.spiceinit) + "\n"
+
+    def monitor(self, model):
+        for device in self.monitors:
+            if device.model == model:
+                return device
+        raise KitError(f"kit {self.name} has no monitor device {model!r}; it has "
+                       f"{', '.join(device.model for device in self.monitors)}")
+
+
+def _pdk(line, what):
+    if "$PDK_ROOT" not in line:
+        return line
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError(f"PDK_ROOT is not set, so the kit's {what} can't be found")
+    return line.replace("$PDK_ROOT", root)
 
 
 KITS = {
@@ -76,6 +105,32 @@ KITS = {
         cells={
             "sky130_fd_sc_hd__dfxtp_1": CellRoles(clock="CLK", data="D", output="Q"),
         },
+        nominal_vdd=1.8,
+        monitors=(
+            MonitorDevice("sky130_fd_pr__nfet_01v8", "n", 0.15),
+            MonitorDevice("sky130_fd_pr__special_nfet_01v8", "n", 0.15),
+            MonitorDevice("sky130_fd_pr__pfet_01v8_hvt", "p", 0.15),
+        ),
+    ),
+    "sg13g2": Kit(
+        name="sg13g2",
+        signoff_kit="ihp-sg13g2",
+        corners={
+            "typ": Corner("typ", "typ_1p20V_25C", 1.2, 25.0,
+                          (".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",)),
+        },
+        # The kit's own .spiceinit loads these four; the PSP models need psp103.
+        spiceinit=tuple(f"osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi'"
+                        for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")),
+        supplies={"VDD": "vdd", "VSS": "0"},
+        lef_path="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+        nominal_vdd=1.2,
+        # The extracted cells carry pre_layout=0, so the monitors are read that way too.
+        monitors=(
+            MonitorDevice("sg13_lv_nmos", "n", 0.13, "pre_layout=0"),
+            MonitorDevice("sg13_lv_pmos", "p", 0.13, "pre_layout=0"),
+        ),
+        length_suffix="u",
     ),
 }
 

@@ -5,6 +5,7 @@ transient line. A failing deck of several instances is split in halves until the
 failing instance is found; that instance comes back as an error and the others go on.
 """
 
+import fcntl
 import os
 import subprocess
 import threading
@@ -87,16 +88,30 @@ class Pool:
         self.stats = Stats()
         self._free = list(range(self.workers))
         self._free_lock = threading.Lock()
+        self._locks = {}
 
     def _folder(self):
         with self._free_lock:
             index = self._free.pop()
         folder = self.work / f"w{index}"
         folder.mkdir(parents=True, exist_ok=True)
+
+        # Two processes on one work folder would overwrite each other's deck, so the second one stops.
+        lock = open(folder / ".lock", "w")
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except OSError:
+            lock.close()
+            self._release(index)
+            raise PoolError(f"{folder} is in use by another process; give each run its own work folder")
+        self._locks[index] = lock
         (folder / ".spiceinit").write_text(self.spiceinit)
         return index, folder
 
     def _release(self, index):
+        lock = self._locks.pop(index, None)
+        if lock is not None:
+            lock.close()
         with self._free_lock:
             self._free.append(index)
 
@@ -131,13 +146,19 @@ class Pool:
         finally:
             self._release(index)
 
+    def run_text(self, text, count, parse):
+        """parse(output) of one deck text. The output is cached only once it has parsed."""
+        output, key, cached = self.simulate(text, count)
+        result = parse(output)
+        if not cached:
+            self.cache.put(key, output)
+        return result
+
     def _run_deck(self, deck, instances):
-        text = deck.text(instances)
+        def parse(output):
+            return {instance.key: Outcome(values=instance.values(output)) for instance in instances}
         try:
-            output, key, cached = self.simulate(text, len(instances))
-            results = {}
-            for instance in instances:
-                results[instance.key] = Outcome(values=instance.values(output))
+            return self.run_text(deck.text(instances), len(instances), parse)
         except (PoolError, MeasureError) as error:
             if len(instances) == 1:
                 return {instances[0].key: Outcome(error=str(error))}
@@ -145,19 +166,23 @@ class Pool:
             results = self._run_deck(deck, instances[:half])
             results.update(self._run_deck(deck, instances[half:]))
             return results
-        if not cached:
-            self.cache.put(key, output)
-        return results
 
-    def run(self, decks):
-        """{instance key: Outcome} over all decks."""
+    def _map(self, function, items):
         executor = self.executor or ThreadPoolExecutor(max_workers=self.workers)
         try:
-            futures = [executor.submit(self._run_deck, deck, deck.instances) for deck in decks]
-            results = {}
-            for future in futures:
-                results.update(future.result())
-            return results
+            futures = [executor.submit(function, *item) for item in items]
+            return [future.result() for future in futures]
         finally:
             if self.executor is None:
                 executor.shutdown()
+
+    def run(self, decks):
+        """{instance key: Outcome} over all decks."""
+        results = {}
+        for part in self._map(self._run_deck, [(deck, deck.instances) for deck in decks]):
+            results.update(part)
+        return results
+
+    def run_texts(self, jobs):
+        """parse(output) of each (text, count, parse), run side by side; a failure raises."""
+        return self._map(self.run_text, jobs)

@@ -44,6 +44,14 @@ def folder_of(run):
     return Path(run) if Path(run).is_dir() else RUNS / run
 
 
+def record(folder, key, entry):
+    """Sets one key of a run's manifest.json and keeps the others."""
+    path = Path(folder) / "manifest.json"
+    manifest = json.loads(path.read_text()) if path.is_file() else {}
+    manifest[key] = entry
+    path.write_text(json.dumps(manifest, indent=1, sort_keys=True) + "\n")
+
+
 def write_csv(path, rows, columns):
     with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
@@ -68,11 +76,7 @@ def read_csv(path):
 
 def model_files(context):
     """Every file the model lines reach, with its content hash."""
-    files = {}
-    for line in context.kit.model_lines(context.corner.name):
-        words = line.split()
-        path = Path(words[1])
-        files[str(path)] = hash_file(path)
+    files = context.modelset.files()
     files[str(context.netlist)] = hash_file(context.netlist)
     return files
 
@@ -188,5 +192,10 @@ def characterize(settings, config_path, name, cells=None, workers=None, netlists
                 "settings": settings, "cells": manifest_cells, "model_files": files,
                 "options": ".options num_threads=1", "spiceinit": spiceinit(settings), "candidate": None,
                 "ngspice": ngspice_version(), "code_version": __version__, "stages": stages, "unmet": unmet}
-    (folder / "manifest.json").write_text(json.dumps(manifest, indent=1, sort_keys=True) + "\n")
+    earlier = folder / "manifest.json"
+    if earlier.is_file():
+        # The monitor readings of the same run are made by their own command.
+        kept = {key: value for key, value in json.loads(earlier.read_text()).items() if key in ("monitor", "document")}
+        manifest.update(kept)
+    earlier.write_text(json.dumps(manifest, indent=1, sort_keys=True) + "\n")
     return folder, stages, unmet

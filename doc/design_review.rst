@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
 
 A test is named by its file and function under ``tests/``. A run is one of the two that ``.ci/run`` makes. ``make sample`` characterises sky130_fd_sc_hd__dfxtp_1 at tt from a cold cache, writes ``build/lib/sky130hd_tt`` and simulates each written pair, and ``signoff run signoff/sky130hd.toml`` then judges the written library. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
 
@@ -18,12 +18,12 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - A wrapper that forwarded only the geometry parameters dropped sg13g2's ``pre_layout=0``. dfrbp_1's clock-to-Q moved from 187.1 to 201.5 ps with no knob applied.
      - High
      - Wrappers are generated from the kit model's parameter list and forward every instance parameter. A zero-size knob must reproduce the baseline exactly.
-     - Not built yet: ``blameshift:wrappers`` and ``blameshift:kit:ihp-sg13g2``.
+     - ``tests/test_monitor.py::test_zero_size_wrapper_reproduces_the_reading`` (both kits, sg13g2 at ``pre_layout=0``), ``tests/test_monitor.py::test_wrapper_carries_pre_layout`` (gate charge, because ``pre_layout`` does not move the DC readings), ``tests/test_modelset.py``. The cell decks are ``blameshift:candidates:cells``.
    * - R2
      - dfxtp_1 has four special_nfet_01v8 devices, whose bins (0.36 to 0.42 µm wide) hold neither planned monitor geometry. That model was neither read nor given knobs.
      - High
-     - Each model is read at its widest bin up to 4 µm at the drawn length (0.42/0.15 µm here) and gets three knobs, nine for sky130.
-     - Not built yet: ``blameshift:monitor`` and ``blameshift:wrappers``.
+     - Each model is read at its widest bin up to 4 µm at the drawn length (0.42/0.15 µm here) and gets three knobs, nine for sky130. As built it is read at 0.415/0.15 µm (row M2).
+     - ``tests/test_monitor.py::test_monitor_geometries_follow_the_bins``, ``make sample`` (monitor readings, ``doc/monitors.md``). The nine knobs are ``blameshift:diff``.
    * - R3
      - The plan paired the setup of one contour with the hold of the other. On dfrbp_1 such a pair gave 230.3 ps clock-to-Q against a 202.2 ps limit, and signoff cannot see it because it keeps the other edge far away.
      - High
@@ -63,7 +63,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - A corner-file candidate copied into ``build/`` lost its relative includes, and ``.lib tt`` in the kit's library still read the original corner file.
      - Medium
      - An overlay tree holds the library file and the patched file with every relative path made absolute. The cache hasher resolves references as ngspice does, recursively.
-     - ``tests/test_cache.py::test_nested_include_enters_key``, ``tests/test_cache.py::test_sourcepath_reference``, ``tests/test_cache.py::test_including_folder_wins_over_sourcepath``. The overlay tree is not built yet and has no row in ``signoff/pending``.
+     - ``tests/test_cache.py::test_nested_include_enters_key``, ``tests/test_cache.py::test_sourcepath_reference``, ``tests/test_cache.py::test_including_folder_wins_over_sourcepath``, ``tests/test_modelset.py`` (overlay of a file two includes deep, and a replacement off the chain fails), ``tests/test_monitor.py::test_corner_file_two_includes_deep_moves_only_its_model``.
    * - R11
      - Knees, delays, pulse widths, recovery, removal, proof work and our checks came to about 140 CPU-minutes, 70 minutes on 2 cores before signoff.
      - High
@@ -159,3 +159,33 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - Low
      - It is measured at the extreme clock slews with the most unequal edges (10 ps with 1.5 ns, both ways), and per D edge the largest of these and of the equal-slew knees stands for the rest.
      - ``make sample`` (``timestep_measured`` in ``constraints.csv``).
+   * - M1
+     - Two blameshift processes in one checkout shared ``build/work/w0``. One wrote its deck over the other's before ngspice read it, so the sg13g2 gate-shift candidate read the baseline, and that output was cached under the candidate's key.
+     - High
+     - Each worker folder is held by an exclusive ``flock`` while a deck runs in it, and a second process that finds it held fails at once naming the folder.
+     - ``tests/test_pool.py::test_work_folder_held_elsewhere_stops_the_pool``.
+   * - M2
+     - ngspice takes a bin as lmin <= L < lmax and wmin <= W < wmax, so special_nfet_01v8 at 0.42/0.15 µm, the upper edge of its widest bin, stops with "could not find a valid modelname".
+     - Medium
+     - The widest drawable width of the widest bin is used, one 5 nm grid step below its upper edge (0.415 µm). A geometry that no bin takes fails before any deck is written, naming the model and the size.
+     - ``tests/test_monitor.py::test_monitor_geometries_follow_the_bins``, ``tests/test_monitor.py::test_geometry_without_a_bin_fails_naming_model_and_geometry``.
+   * - M3
+     - ``pre_layout`` changes only sg13g2's overlap and charge parameters, so the DC threshold of a wrapper that dropped it moves by under 1 nV (4/0.13 µm NMOS), and the zero-knob test alone cannot see the drop.
+     - Medium
+     - A separate test compares the gate charge of a plain and a wrapped device, both at ``pre_layout=0``, and checks that ``pre_layout=1`` differs.
+     - ``tests/test_monitor.py::test_wrapper_carries_pre_layout``.
+   * - M4
+     - The sky130 library labels section sf "Slow N/Fast P", but its parameter file lowers nfet_01v8's threshold (sw_vth0 = -0.027 V) and raises pfet_01v8_hvt's. A model drop tested against the label would be judged wrong.
+     - Low
+     - The model-drop test expects the shift that the kit's own parameter file and delvto expression give at 4/0.3 µm (-34.9 mV for the NMOS, +56.4 mV for the PMOS magnitude), within 1 mV. The sf report of the diff will read it the same way.
+     - ``tests/test_monitor.py::test_model_drop_to_sf_moves_thresholds_by_the_kits_delvto``.
+   * - M5
+     - A candidate's knob size could be a unit slip (20 for 20 mV) or NaN, which passes a plain limit test and reaches the wrapper as ``shift=nan``.
+     - Medium
+     - Each knob kind has a largest size (0.2 V, 0.5 and 0.2), a size must be a finite number, and every load error names the file and line.
+     - ``tests/test_candidate.py``.
+   * - M6
+     - The document's examples 2 and 3 are paired with our candidates by their order on the command line, so two candidates given the other way round would be reported under the wrong example.
+     - Low
+     - ``blameshift monitor --document`` checks that the candidates carry the gate shift of 20 mV and then the coupling of 0.02 on nfet_01v8, and fails otherwise.
+     - ``tests/test_monitor.py::test_document_candidates_in_the_wrong_order_fail``.

@@ -12,7 +12,7 @@ def test_known_kit():
 
 
 def test_unknown_kit_is_named():
-    with pytest.raises(KitError, match="unknown kit 'nokit'; the kits are sky130hd"):
+    with pytest.raises(KitError, match="unknown kit 'nokit'; the kits are sg13g2, sky130hd"):
         kits.kit("nokit")
 
 

@@ -1,8 +1,9 @@
+import fcntl
 from pathlib import Path
 
 import pytest
 
-from blameshift.pool import Deck
+from blameshift.pool import Deck, PoolError
 
 BROKEN = {
     "measurement": {"measure": ".meas tran vmid2 when v(mid2)=5 rise=1"},
@@ -70,3 +71,15 @@ def test_decks_run_on_two_workers(make_pool, divider):
     assert {key: outcome.values["vmid"] for key, outcome in outcomes.items()} == pytest.approx(
         {"divider0": 0.5, "divider1": 2 / 3, "divider2": 0.75, "divider3": 0.8})
     assert (pool.stats.decks, pool.stats.transients) == (4, 4)
+
+
+
+def test_work_folder_held_elsewhere_stops_the_pool(make_pool, tmp_path):
+    # flock conflicts between two opens even in one process, as between two blameshift runs.
+    folder = tmp_path / "work" / "w0"
+    folder.mkdir(parents=True)
+    with open(folder / ".lock", "w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        with pytest.raises(PoolError, match="w0 is in use by another process"):
+            make_pool().simulate("* nothing\n.end\n", 1)
+    assert make_pool().simulate("* one resistor\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n", 1)[2] is False

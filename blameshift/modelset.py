@@ -1,0 +1,396 @@
+"""The model set of a run: the kit corner's model lines, or a candidate's change of them.
+
+We walk the include chain of the corner as ngspice reads it (sections of a .lib file,
+references from the including file's folder, then sourcepath) to find each device's
+subcircuit, its bins and its parameter list. A corner-file candidate gets an overlay tree
+in build/: every file on the chain above a replaced file is rewritten with absolute
+references, so the replacement is read however deep it stands. Knob candidates wrap
+each listed device in a subcircuit generated from the kit's own parameter list.
+"""
+
+import hashlib
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import BlameshiftError
+from .cache import _reference, hash_file, resolve
+
+OVERLAYS = Path("build/overlay")
+
+_SECTION = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.I)
+_END_SECTION = re.compile(r"^\s*\.endl\b", re.I)
+_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+_PARAMETER = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^{}]*\}|'[^']*'|\"[^\"]*\"|[^\s=]+)")
+
+
+class ModelSetError(BlameshiftError):
+    pass
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (4.2e-7, 0.35u, 3meg)."""
+    match = _NUMBER.match(text.strip())
+    if not match:
+        raise ModelSetError(f"{text!r} is not a number")
+    suffix = match[2].lower()
+    scale = next((factor for name, factor in sorted(_SCALE.items(), key=lambda item: -len(item[0]))
+                  if suffix.startswith(name)), 1.0)
+    return float(match[1]) * scale
+
+
+@dataclass
+class Source:
+    """One file read on the chain, in one section (None: the whole file outside sections)."""
+    path: Path
+    section: str
+    lines: list
+    # (line number in the file, reference match, target path, target section)
+    references: list = field(default_factory=list)
+    _logical: list = None
+
+    @property
+    def logical(self):
+        if self._logical is None:
+            self._logical = _logical(self.lines)
+        return self._logical
+
+
+def _selected(text, section):
+    """(line number, line) of the lines that ngspice reads for a section, or outside every section."""
+    chosen, current = [], None
+    for number, line in enumerate(text.splitlines()):
+        opening = _SECTION.match(line)
+        if opening and not _reference(line):
+            current = opening[1].lower()
+            continue
+        if _END_SECTION.match(line):
+            current = None
+            continue
+        if (section is None and current is None) or (section is not None and current == section.lower()):
+            chosen.append((number, line))
+    return chosen
+
+
+def _target(match, folder, sourcepath, where):
+    name = match[4]
+    path = resolve(name, folder, sourcepath)
+    if path is None:
+        raise ModelSetError(f"{where}: {match[2]} names {name}, which is not found from {folder}")
+    section = match[5].split()[0] if match[2].lower() == ".lib" and match[5].split() else None
+    return path.resolve(), section
+
+
+def top_references(lines, sourcepath=()):
+    """(path, section) of each model line; an absolute name is expected in a model line."""
+    found = []
+    for line in lines:
+        match = _reference(line)
+        if not match or match[2].lower() in ("osdi", "pre_osdi"):
+            raise ModelSetError(f"model line {line!r} names no library or file")
+        found.append(_target(match, Path.cwd(), sourcepath, "model lines"))
+    return found
+
+
+def walk(lines, sourcepath=()):
+    """{(path, section): Source} of every file the model lines read, in reading order."""
+    sources = {}
+
+    def visit(path, section):
+        if (path, section) in sources:
+            return
+        if not path.is_file():
+            raise ModelSetError(f"{path} is missing")
+        chosen = _selected(path.read_text(errors="replace"), section)
+        if section is not None and not chosen:
+            raise ModelSetError(f"{path} has no section {section}")
+        source = sources[path, section] = Source(path, section, chosen)
+        for number, line in chosen:
+            match = _reference(line)
+            if match and match[2].lower() not in ("osdi", "pre_osdi"):
+                target = _target(match, path.parent, sourcepath, f"{path}:{number + 1}")
+                source.references.append((number, match, *target))
+                visit(*target)
+
+    for target in top_references(lines, sourcepath):
+        visit(*target)
+    return sources
+
+
+def _logical(lines):
+    """SPICE lines with their + continuations joined, comments dropped: (first line number, text)."""
+    joined = []
+    for number, line in lines:
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and joined:
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:])
+        else:
+            joined.append((number, stripped))
+    return joined
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    path: Path
+    nodes: list
+    header: str
+    parameters: dict
+    local: list
+    devices: list
+
+
+def subcircuit(sources, name):
+    """The kit's .subckt NAME on the chain, with its parameters as ngspice takes them."""
+    for source in sources.values():
+        lines = source.logical
+        for start, (number, text) in enumerate(lines):
+            words = text.split()
+            if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != name:
+                continue
+            body, depth, local = [], 0, []
+            for _, line in lines[start + 1:]:
+                lowered = line.lower()
+                if lowered.startswith(".ends"):
+                    break
+                if lowered.startswith(".if"):
+                    depth += 1
+                elif lowered.startswith(".endif"):
+                    depth -= 1
+                elif lowered.startswith(".param") and depth == 0:
+                    local.append(line[len(".param"):].strip())
+                body.append(line)
+            else:
+                raise ModelSetError(f"{source.path}: .subckt {name} has no .ends")
+            header_words = text.split(None, 2)
+            rest = header_words[2] if len(header_words) > 2 else ""
+            head_parameters = _parameters(rest)
+            first = _PARAMETER.search(rest)
+            nodes = (rest[:first.start()] if first else rest).split()
+            parameters = dict(head_parameters)
+            for statement in local:
+                parameters.update(_parameters(statement))
+            devices = [line.split()[5] for line in body
+                       if line[:1].lower() in "mn" and len(line.split()) > 5]
+            return Subcircuit(name, source.path, nodes, rest, parameters, local, devices)
+    raise ModelSetError(f".subckt {name} is not defined on the model chain")
+
+
+def _parameters(text):
+    return {match[1]: match[2] for match in _PARAMETER.finditer(text)}
+
+
+@dataclass(frozen=True)
+class Bin:
+    card: str
+    lmin: float
+    lmax: float
+    wmin: float
+    wmax: float
+
+    # ngspice takes lmin <= L < lmax and the same for W; the slack only absorbs rounding.
+    def admits_length(self, length):
+        return self.lmin * (1 - 1e-9) <= length < self.lmax * (1 - 1e-9)
+
+    def admits(self, length, width):
+        return self.admits_length(length) and self.wmin * (1 - 1e-9) <= width < self.wmax * (1 - 1e-9)
+
+
+def bins(sources, device):
+    """The bins of a subcircuit's inner model, or None when its card is not binned."""
+    cards = {}
+    for source in sources.values():
+        for _, text in source.logical:
+            words = text.split()
+            if len(words) >= 3 and words[0].lower() == ".model":
+                cards[words[1].lower()] = " ".join(words[2:])
+    found, unbinned = [], False
+    for inner in device.devices:
+        inner = inner.lower()
+        if inner in cards:
+            unbinned = True
+        for card, text in cards.items():
+            if card.startswith(inner + ".") and card[len(inner) + 1:].isdigit():
+                values = {key.lower(): value for key, value in _parameters(text).items()}
+                try:
+                    found.append(Bin(card, *(spice_number(values[key]) for key in ("lmin", "lmax", "wmin", "wmax"))))
+                except KeyError as error:
+                    raise ModelSetError(f"model card {card} of {device.name} has no {error.args[0]}") from None
+    if not found and not unbinned:
+        raise ModelSetError(f"no model card of {device.name} ({', '.join(device.devices)}) is on the model chain")
+    return None if unbinned and not found else found
+
+
+def overlay(lines, replaces, sourcepath=(), root=OVERLAYS):
+    """Model lines that read each replaced kit file from its candidate file, however deep it stands.
+
+    Each file on the chain above a replacement is rewritten into root with every reference
+    absolute, and the replacement itself is rewritten the same way from its kit file's folder.
+    """
+    sources = walk(lines, sourcepath)
+    on_chain = {source.path for source in sources.values()}
+    for kit_file in replaces:
+        if Path(kit_file).resolve() not in on_chain:
+            raise ModelSetError(f"the candidate replaces {kit_file}, which the model chain never reads")
+    replaced = {Path(kit).resolve(): Path(new).resolve() for kit, new in replaces.items()}
+
+    # A file is rewritten when a replaced file lies below it on the chain.
+    above = {}
+
+    def reaches(path):
+        if path in above:
+            return above[path]
+        above[path] = path in replaced
+        for source in sources.values():
+            if source.path == path:
+                for _, _, target, _ in source.references:
+                    if reaches(target):
+                        above[path] = True
+        return above[path]
+
+    digest = hashlib.sha256("\n".join(lines + [f"{kit}={hashlib.sha256(new.read_bytes()).hexdigest()}" for kit, new in sorted(replaced.items())])
+                            .encode()).hexdigest()[:16]
+    folder = root / digest
+    written = {}
+
+    def rewritten(path):
+        if not reaches(path):
+            return path
+        if path in written:
+            return written[path]
+        target = (folder / f"{len(written):03d}_{path.name}").resolve()
+        written[path] = target
+        text = (replaced.get(path) or path).read_text(errors="replace")
+        out = []
+        for number, line in enumerate(text.splitlines()):
+            match = _reference(line)
+            if match and match[2].lower() not in ("osdi", "pre_osdi"):
+                named, _ = _target(match, path.parent, sourcepath, f"{path}:{number + 1}")
+                line = f"{match[1]}{match[2]}{match[3]}{rewritten(named.resolve())}{match[5]}"
+            out.append(line)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        body = "\n".join(out) + "\n"
+        if not target.is_file() or target.read_text() != body:
+            target.write_text(body)
+        return target
+
+    result = []
+    for line in lines:
+        match = _reference(line)
+        if match and match[2].lower() not in ("osdi", "pre_osdi"):
+            named, _ = _target(match, Path.cwd(), sourcepath, "model lines")
+            line = f"{match[1]}{match[2]}{match[3]}{rewritten(named)}{match[5]}"
+        result.append(line)
+    return result
+
+
+KNOB_PARAMETERS = {"gate_shift": "shift", "drive_scale": "scale", "coupling": "couple"}
+
+
+def wrapper(device, polarity, knobs):
+    """A subcircuit around the kit's device with the given {knob kind: size}.
+
+    Every parameter of the kit's device is declared with the kit's default and passed on,
+    so a knob of size zero leaves the device exactly as the kit has it. Sizes are threshold
+    magnitudes: for a PMOS the gate shift and the coupling take the other sign.
+    """
+    if len(device.nodes) != 4:
+        raise ModelSetError(f".subckt {device.name} has nodes {device.nodes}; a MOS wrapper needs d g s b")
+    unknown = set(knobs) - set(KNOB_PARAMETERS)
+    if unknown:
+        raise ModelSetError(f"unknown knob {', '.join(sorted(unknown))}")
+    clash = set(KNOB_PARAMETERS.values()) & set(device.parameters)
+    if clash:
+        raise ModelSetError(f".subckt {device.name} already has parameter(s) {', '.join(sorted(clash))}")
+    sign = 1 if polarity == "n" else -1
+    d, g, s, b = device.nodes
+    name = wrapper_name(device.name)
+    sizes = " ".join(f"{KNOB_PARAMETERS[kind]}={size:.9g}" for kind, size in sorted(knobs.items()))
+    lines = [f"* {device.name} with {', '.join(sorted(knobs))}, generated from its parameter list in {device.path.name}",
+             f".subckt {name} {device.header} {sizes}"]
+    lines += [f".param {statement}" for statement in device.local]
+    gate, drain = g, d
+    if "gate_shift" in knobs:
+        lines.append(f"vshift gshift {gate} {{{-sign}*shift}}")
+        gate = "gshift"
+    if "coupling" in knobs:
+        lines.append(f"bcouple gcouple {gate} v={{{sign}*couple}}*abs(v({d})-v({s}))")
+        gate = "gcouple"
+    if "drive_scale" in knobs:
+        lines.append(f"vsense {d} dsense 0")
+        lines.append(f"fscale {d} {s} vsense {{scale}}")
+        drain = "dsense"
+    forwarded = " ".join(f"{key}={{{key}}}" for key in device.parameters)
+    lines.append(f"xinner {drain} {gate} {s} {b} {device.name} {forwarded}")
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def wrapper_name(model):
+    return f"{model}__knobs"
+
+
+class ModelSet:
+    """Everything that decides device behaviour in a deck: model lines, options and wrappers."""
+
+    def __init__(self, kit, corner, candidate=None, overlays=OVERLAYS):
+        self.kit, self.corner, self.candidate = kit, kit.corner(corner), candidate
+        if candidate is not None and candidate.kit != kit.name:
+            raise ModelSetError(f"candidate {candidate.name} is for kit {candidate.kit}, not {kit.name}")
+        lines = kit.model_lines(corner)
+        if candidate is not None and candidate.library is not None:
+            path, section = candidate.library
+            lines = [f".lib {path} {section}"]
+        if candidate is not None and candidate.replaces:
+            lines = overlay(lines, candidate.replaces, root=overlays)
+        self.lines = lines
+        self._sources = None
+
+    @property
+    def sources(self):
+        if self._sources is None:
+            self._sources = walk(self.lines)
+        return self._sources
+
+    def subcircuit(self, model):
+        return subcircuit(self.sources, model)
+
+    def bins(self, model):
+        return bins(self.sources, self.subcircuit(model))
+
+    def knobs(self, model):
+        """{knob kind: size} that the candidate puts on a model."""
+        if self.candidate is None:
+            return {}
+        return {knob.kind: knob.size for knob in self.candidate.knobs if model in knob.models}
+
+    def device(self, model):
+        """The subcircuit name a deck instantiates for a kit model."""
+        return wrapper_name(model) if self.knobs(model) else model
+
+    def options(self):
+        return self.candidate.options if self.candidate is not None else ""
+
+    def wrappers(self):
+        models = sorted({model for knob in (self.candidate.knobs if self.candidate else ()) for model in knob.models})
+        return [wrapper(self.subcircuit(model), self.kit.monitor(model).polarity, self.knobs(model)) for model in models]
+
+    def files(self):
+        """Each model file and candidate file with its content hash (references followed)."""
+        found = {str(path): hash_file(path) for path, _ in top_references(self.lines)}
+        if self.candidate is not None:
+            found[str(self.candidate.path)] = hash_file(self.candidate.path)
+            for new in self.candidate.replaces.values():
+                found[str(new)] = hash_file(new)
+        return found
+
+    def text(self):
+        """The lines every deck of this model set starts with."""
+        lines = list(self.lines)
+        if self.options():
+            lines.append(f".options {self.options()}")
+        lines += self.wrappers()
+        return "\n".join(lines)

@@ -1,0 +1,3 @@
+# A description and nothing else.
+kit = "sky130hd"
+description = "the tt corner as the kit has it"

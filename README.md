@@ -9,8 +9,9 @@ layout. The kit's own Liberty is only read by sign-off, as an independent refere
 
 The first cell through the flow is sky130_fd_sc_hd__dfxtp_1 at sky130hd tt
 (tt_025C_1v80, 1.8 V, 25 °C, `libs.tech/combined/sky130.lib.spice` section tt). The
-monitor readings, the diff of two runs and the other kits are not built yet; they are
-listed in `signoff/pending`.
+monitor transistors of sky130hd and sg13g2 (typ_1p20V_25C, 1.2 V, 25 °C,
+`cornerMOSlv.lib` section mos_tt with PSP through OSDI) are read as well. The diff of
+two runs and the sg13g2 cells are not built yet; they are listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -21,8 +22,8 @@ OpenSTA as `sta`, Yosys and `signoff` are expected to be installed already):
     python3 -m pip install -e ".[test]"
 
 One command runs the main job, the CI sample: dfxtp_1 at tt characterised into
-`build/runs/sky130hd_tt/`, written to `build/lib/sky130hd_tt/`, and every pair and
-entry of the written tables simulated:
+`build/runs/sky130hd_tt/`, the monitor readings of both kits, written to
+`build/lib/sky130hd_tt/`, and every pair and entry of the written tables simulated:
 
     make sample
 
@@ -31,7 +32,8 @@ One command passes the tests:
     make test
 
 `make library` writes the same run into `lib/sky130hd_tt/`, which is the committed copy,
-`make report` writes its short report to `doc/`, and `make signoff` runs the sign-off.
+`make report` writes its short report and `doc/monitors.md` to `doc/`, and `make signoff`
+runs the sign-off.
 The package needs only Python 3.11's standard library so far, and the tests need pytest
 from PyPI. numpy, scipy, pandas and matplotlib are all served by PyPI and will be added as
 dependencies with the first code that imports them (the diff's contour plots).
@@ -104,3 +106,25 @@ that still captures by the same rule, bisected for capturing a 1 and a 0, and th
 the two is written with its bound added. Each setup and hold entry is also compared with
 the knee that sets it: it must equal that knee, and the knee pulled 2 ps in along the
 diagonal must fail, so an entry is shown to be no longer than its own contour needs.
+
+## Monitor readings and candidates
+
+`blameshift monitor --kit KIT --corner CORNER` reads every MOS model that the kit's
+first-release cells use, the way "Which Parameter Bent the Curve" reads its monitor
+transistor, into `build/runs/KIT_CORNER/monitors.csv`:
+
+| Quantity | Reading |
+|---|---|
+| threshold | V_GS at 0.25 µA per µm of width, V_DS = 0.1 V |
+| current factor | the largest dI_D/dV_GS from 0 V to the nominal supply, V_DS = 0.1 V |
+| DIBL | threshold shift from V_DS = 0.1 V to the nominal supply, per volt |
+
+A candidate is a TOML file (examples in `tests/cases/candidates/`) that changes the model
+set: another library or section, kit files replaced wherever they stand on the include
+chain, extra ngspice options, or knobs on named models (a gate shift in volts, a drive
+scale as a fraction of the channel current, a drain-gate coupling k). `--candidate FILE`
+reads the candidate's model set instead of the corner's. The knobs live in wrappers
+generated from each kit model's own parameter list, and a knob of size zero reproduces the
+kit's device exactly. `doc/monitors.md` holds the readings of both kits and the document's
+three examples recomputed.
+

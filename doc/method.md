@@ -110,3 +110,50 @@ knees at equal slews, 36 unequal-slew knees a D edge, time-step reruns), 292 pul
 transients and the clock-to-Q grid with its refinement, and the checks after writing
 simulated 126 more. That is well above the architecture's dfxtp_1 library line of about
 1,000 transients, mainly because of the unequal-slew knees.
+
+## Monitor readings
+
+`blameshift monitor` writes one deck per model set. Its gate source sweeps from 0 V to the
+kit's nominal supply in 1 mV steps, every model and size sits on it twice (V_DS = 0.1 V
+and the nominal supply), and a `.control` block prints the drain currents to 12 digits.
+Python reads the threshold, the current factor and DIBL from them, so the reading can be
+tested on a hand-made sweep. A crossing outside the sweep, or at its last point, fails
+rather than returning an end of the sweep. sky130hd needs one deck of 10 sweeps and sg13g2
+one of 8, and the decks go through the same pool and cache as the cell decks.
+
+Where this differs from the architecture:
+
+- special_nfet_01v8 is read at 0.415/0.15 µm. Its widest bin is 0.39 to 0.42 µm, and
+  ngspice excludes the upper edge of a bin, so 0.42 µm stops the run. The cells draw the
+  device at 0.36 µm, which lies in the other bin (`blameshift:monitor:bins`).
+- The sg13g2 devices are read with `pre_layout=0`, as the extracted cells carry them.
+  The flag moves the overlap and charge parameters only. On the 4/0.13 µm NMOS the
+  threshold at V_DS = 0.1 V with and without it differs by under 1 nV.
+- DIBL is computed from the two thresholds as printed (to 1 µV), so it can be redone by
+  hand from the table to its last digit.
+
+The bench of "Which Parameter Bent the Curve" is run by `blameshift monitor --document`
+at 27 °C on the 4/0.3 µm nfet_01v8, with the gate-shift and coupling candidates standing
+for its second and third examples. Every figure agrees with the document within one unit
+of its last printed digit (`doc/monitors.md`, run document).
+
+## Candidates and wrappers
+
+A candidate is a TOML file with the kit it is for and any of these changes:
+
+| Key | Change |
+|---|---|
+| `[library]` path, section | another library file or section in place of the corner's |
+| `[[replace]]` kit_file, file | a kit file read from the candidate's file, wherever it stands on the include chain |
+| `options` | one line of ngspice options, such as `method=gear` |
+| `[[knob]]` kind, models, size | `gate_shift` (V), `drive_scale` (fraction of the channel current) or `coupling` (k) on the named models |
+
+For `[[replace]]` the model set walks the corner's include chain as ngspice reads it and
+writes every file above the replaced one into `build/overlay/`, with each reference made
+absolute. A kit file that the chain never reads fails the run, so a patch that cannot
+reach the simulator is never reported as "nothing moved". Knob sizes are threshold
+magnitudes, so on a PMOS the gate source and the coupling take the other sign. A wrapper
+declares every parameter of the kit's subcircuit (its `.subckt` line and the `.param`
+lines of its body) with the kit's own default and passes each one on, and it holds only
+the sources of the knobs that the candidate uses. Two processes must not share a worker
+folder, so each worker folder is locked while a deck runs in it.
