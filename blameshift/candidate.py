@@ -14,6 +14,12 @@ from . import kits
 KNOB_LIMITS = {"gate_shift": 0.2, "drive_scale": 0.5, "coupling": 0.2}
 TOP_KEYS = {"kit", "description", "options", "library", "replace", "knob"}
 
+# Simulator options of ngspice 45 that can change a result. ngspice takes any other name
+# without a word, so a misspelt option would pass as "nothing moved".
+OPTIONS = {"abstol", "bypass", "chgtol", "gmin", "gminsteps", "gshunt", "itl1", "itl2", "itl4", "klu", "maxord",
+           "method", "noopiter", "pivrel", "pivtol", "reltol", "rshunt", "sparse", "srcsteps", "trtol", "vntol", "xmu"}
+METHODS = {"trap", "trapezoidal", "gear"}
+
 
 class CandidateError(BlameshiftError):
     pass
@@ -92,6 +98,12 @@ def load(path):
     options = data.get("options", "")
     if not isinstance(options, str) or "\n" in options or options.lstrip().startswith("."):
         fail("options is one line of ngspice option text, such as \"method=gear\"", "options")
+    for word in re.sub(r"\s*=\s*", "=", options).split():
+        name, _, value = word.partition("=")
+        if name.lower() not in OPTIONS:
+            fail(f"option {name!r} is not one that a candidate may set; they are {', '.join(sorted(OPTIONS))}", "options")
+        if name.lower() == "method" and value.lower() not in METHODS:
+            fail(f"method must be one of {', '.join(sorted(METHODS))}, not {value!r}", "options")
 
     library = None
     if "library" in data:

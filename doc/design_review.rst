@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
 
 A test is named by its file and function under ``tests/``. A run is one of the two that ``.ci/run`` makes. ``make sample`` characterises sky130_fd_sc_hd__dfxtp_1 at tt from a cold cache, writes ``build/lib/sky130hd_tt`` and simulates each written pair, and ``signoff run signoff/sky130hd.toml`` then judges the written library. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
 
@@ -170,7 +170,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - The widest drawable width of the widest bin is used, one 5 nm grid step below its upper edge (0.415 µm). A geometry that no bin takes fails before any deck is written, naming the model and the size.
      - ``tests/test_monitor.py::test_monitor_geometries_follow_the_bins``, ``tests/test_monitor.py::test_geometry_without_a_bin_fails_naming_model_and_geometry``.
    * - M3
-     - ``pre_layout`` changes only sg13g2's overlap and charge parameters, so the DC threshold of a wrapper that dropped it moves by under 1 nV (4/0.13 µm NMOS), and the zero-knob test alone cannot see the drop.
+     - ``pre_layout`` changes only sg13g2's overlap and charge parameters, so the DC readings of a wrapper that dropped it hardly move (row V1), and the zero-knob test alone cannot see the drop.
      - Medium
      - A separate test compares the gate charge of a plain and a wrapped device, both at ``pre_layout=0``, and checks that ``pre_layout=1`` differs.
      - ``tests/test_monitor.py::test_wrapper_carries_pre_layout``.
@@ -189,3 +189,33 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - Low
      - ``blameshift monitor --document`` checks that the candidates carry the gate shift of 20 mV and then the coupling of 0.02 on nfet_01v8, and fails otherwise.
      - ``tests/test_monitor.py::test_document_candidates_in_the_wrong_order_fail``.
+   * - V1
+     - A wrapper that drops ``pre_layout`` reads the same DC figures to every printed digit, so the zero-size monitor test cannot catch R1. In transient a zero-size wrapper with all three sources moved a four-stage inverter chain at dfrbp_1's sizes from 77.19787 to 77.19854 ps, so "exactly" cannot hold in a cell deck.
+     - High
+     - The wrapper is held to the gate charge of the plain device at ``pre_layout=0`` (row M3). A wrapper holds only the sources of the knobs its candidate uses. The cell-deck test will state its transient tolerance.
+     - ``tests/test_monitor.py::test_wrapper_carries_pre_layout``. The cell decks are ``blameshift:candidates:cells``.
+   * - V2
+     - The readings at the drawn length use bins that the flops never draw. A vth0 raised by 30 mV in nshort_model.48, the bin of dfxtp_1's 0.42/0.15 µm nfet_01v8, moved the 0.42/0.15 threshold by 30.6 mV and none of the 4/0.3, 4/0.15 or 0.415/0.15 readings.
+     - High
+     - Monitors are also to be read at one drawn size of every bin that the extracted cells use, and those readings feed M. The issue fixed the geometries of this first build, so this stays open.
+     - Not built yet: ``blameshift:monitor:bins``.
+   * - V3
+     - ngspice takes a misspelt option (``methd=gear``) without a word, so an option candidate that never reaches the simulator would report nothing moved.
+     - Medium
+     - A candidate may set only the simulator options that can change a result, by name, and ``method`` only to trap, trapezoidal or gear. Knob models must be monitor devices of the candidate's kit, so a short or foreign model name fails at load.
+     - ``tests/test_candidate.py::test_bad_candidate_names_the_line`` (misspelt option, unknown method, unknown model).
+   * - V4
+     - The drive-scale source copies the whole drain terminal current, so in a transient it also scales the drain's charging current, and no test covered the knob. In DC a 10% scale reads as a threshold 3.5 to 5.7 mV lower, because the threshold is taken at a fixed current.
+     - Medium
+     - The DC signature is tested on both kits and polarities: the current factor rises by 10.0%, the threshold falls by 2 to 8 mV and DIBL moves by under 0.5 mV/V. Its use in cell transients (the F source against the model's own mobility factor) is settled with the cell decks.
+     - ``tests/test_monitor.py::test_drive_scale_raises_the_current_factor``. The transient use is ``blameshift:candidates:cells``.
+   * - V5
+     - Two corner-file candidates writing one overlay folder could rewrite each other's library copy while decks are queued, and a replacement's own relative includes would resolve from the candidate's folder.
+     - Medium
+     - Already built so: each overlay lives in a folder named by a hash of the model lines and of every replacement's content, and a replacement's references are resolved from the folder of the kit file it replaces. The cache key hashes every file a deck reaches.
+     - ``tests/test_modelset.py::test_two_replacements_get_their_own_overlays``, ``tests/test_modelset.py::test_overlay_references_are_absolute``.
+   * - V6
+     - The document's current at V_GS = V_DS = 0.9 V needs a drain bias that the monitor deck does not have.
+     - Low
+     - Already built so: ``--document`` adds a third sweep at V_DS = 0.9 V on the 4/0.3 µm device and reads the current at 0.9 V.
+     - ``make sample`` (``doc/monitors.md``, run document).

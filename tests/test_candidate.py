@@ -48,6 +48,8 @@ def test_garbled_toml_names_the_line():
     ("replace_without_kit_file", 7, r"kit file .*__tt_vth0\.pm3\.spice is missing"),
     ("replace_without_file", 7, r"candidate file .*bad/sky130_fd_pr__special_nfet_01v8__tt_vth0\.pm3\.spice is missing"),
     ("library_without_path", 7, r"library .*sky130_ff\.lib\.spice is missing"),
+    ("misspelt_option", 4, "option 'methd' is not one that a candidate may set"),
+    ("unknown_method", 4, "method must be one of gear, trap, trapezoidal, not 'euler'"),
 ])
 def test_bad_candidate_names_the_line(name, line, message):
     with pytest.raises(CandidateError, match=rf"{name}\.toml:{line}: {message}"):

@@ -136,6 +136,16 @@ def test_overlay_is_deterministic(tmp_path):
     assert overlay([f".lib {TOP} tt"], {DEEP: SLOW}, root=tmp_path) == first
 
 
+def test_two_replacements_get_their_own_overlays(tmp_path):
+    # A second candidate must never rewrite the files that the first one's decks read.
+    other = tmp_path / "mosn_other.spice"
+    other.write_text(SLOW.read_text() + "* another candidate\n")
+    first = overlay([f".lib {TOP} tt"], {DEEP: SLOW}, root=tmp_path / "overlay")
+    second = overlay([f".lib {TOP} tt"], {DEEP: other}, root=tmp_path / "overlay")
+    assert first != second
+    assert Path(first[0].split()[1]).parent != Path(second[0].split()[1]).parent
+
+
 # knob wrappers
 
 def test_wrapper_forwards_every_parameter(tt):

@@ -197,6 +197,17 @@ def test_coupling_moves_dibl(read, kit_name):
 
 
 @pytest.mark.ngspice
+@pytest.mark.parametrize("kit_name", ["sky130hd", "sg13g2"])
+def test_drive_scale_raises_the_current_factor(read, kit_name):
+    base, moved = read(kit_name, [None, f"{kit_name}_drive_0p1"])
+    for key in base:
+        assert float(moved[key]["current_factor_us"]) == pytest.approx(1.1 * float(base[key]["current_factor_us"]), rel=1e-4)
+    # 10% more current at a fixed threshold current reads as a threshold a few mV lower.
+    assert all(-0.008 < lower < -0.002 for lower in shifts(base, moved, "vt_lin_v").values())
+    assert shifts(base, moved, "dibl_mv_per_v") == pytest.approx({key: 0.0 for key in base}, abs=0.5)
+
+
+@pytest.mark.ngspice
 def test_corner_file_two_includes_deep_moves_only_its_model(read):
     base, moved = read("sky130hd", [None, "special_nfet_vth0"])
     lifted = shifts(base, moved, "vt_lin_v")

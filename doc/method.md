@@ -127,8 +127,8 @@ Where this differs from the architecture:
   ngspice excludes the upper edge of a bin, so 0.42 µm stops the run. The cells draw the
   device at 0.36 µm, which lies in the other bin (`blameshift:monitor:bins`).
 - The sg13g2 devices are read with `pre_layout=0`, as the extracted cells carry them.
-  The flag moves the overlap and charge parameters only. On the 4/0.13 µm NMOS the
-  threshold at V_DS = 0.1 V with and without it differs by under 1 nV.
+  The flag moves the overlap and charge parameters only, so the DC readings hardly see
+  it, and a gate-charge test holds the wrappers to it instead.
 - DIBL is computed from the two thresholds as printed (to 1 µV), so it can be redone by
   hand from the table to its last digit.
 
@@ -145,7 +145,7 @@ A candidate is a TOML file with the kit it is for and any of these changes:
 |---|---|
 | `[library]` path, section | another library file or section in place of the corner's |
 | `[[replace]]` kit_file, file | a kit file read from the candidate's file, wherever it stands on the include chain |
-| `options` | one line of ngspice options, such as `method=gear` |
+| `options` | ngspice simulator options that can change a result, such as `method=gear`, each checked by name because ngspice takes a misspelt one silently |
 | `[[knob]]` kind, models, size | `gate_shift` (V), `drive_scale` (fraction of the channel current) or `coupling` (k) on the named models |
 
 For `[[replace]]` the model set walks the corner's include chain as ngspice reads it and
