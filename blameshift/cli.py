@@ -79,7 +79,7 @@ def command_monitor(arguments):
         name = "document"
     else:
         name = "_".join([kit.name, arguments.corner] + [candidate.name for candidate in candidates])
-    path, rows, stats = monitor.run(kit, arguments.corner, candidates, arguments.document, RUNS / name, arguments.workers)
+    path, rows, stats = monitor.run(kit, arguments.corner, RUNS / name, candidates, arguments.document, arguments.workers)
     print(f"monitor {name}: {len(rows)} readings from {stats.decks} deck(s) simulated and "
           f"{stats.cached} sweep(s) from cache, {stats.seconds:.1f} s in ngspice; wrote {path}")
     return 0

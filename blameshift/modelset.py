@@ -11,6 +11,7 @@ each listed device in a subcircuit generated from the kit's own parameter list.
 import hashlib
 import re
 from dataclasses import dataclass, field
+from functools import cached_property
 from pathlib import Path
 
 from . import BlameshiftError
@@ -48,13 +49,10 @@ class Source:
     lines: list
     # (line number in the file, reference match, target path, target section)
     references: list = field(default_factory=list)
-    _logical: list = None
 
-    @property
+    @cached_property
     def logical(self):
-        if self._logical is None:
-            self._logical = _logical(self.lines)
-        return self._logical
+        return _logical(self.lines)
 
 
 def _selected(text, section):
@@ -347,19 +345,20 @@ class ModelSet:
         if candidate is not None and candidate.replaces:
             lines = overlay(lines, candidate.replaces, root=overlays)
         self.lines = lines
-        self._sources = None
+        self._bins = {}
 
-    @property
+    @cached_property
     def sources(self):
-        if self._sources is None:
-            self._sources = walk(self.lines)
-        return self._sources
+        return walk(self.lines)
 
     def subcircuit(self, model):
         return subcircuit(self.sources, model)
 
     def bins(self, model):
-        return bins(self.sources, self.subcircuit(model))
+        # The bins are asked for several times a model, and each search reads every card.
+        if model not in self._bins:
+            self._bins[model] = bins(self.sources, self.subcircuit(model))
+        return self._bins[model]
 
     def knobs(self, model):
         """{knob kind: size} that the candidate puts on a model."""

@@ -271,7 +271,7 @@ def check_document(modelsets):
                            + ", then ".join(f"{kind} of {size:g} on {DOCUMENT_MODEL}" for kind, size in wanted))
 
 
-def run(kit, corner, candidates=(), document=False, folder=None, workers=None):
+def run(kit, corner, folder, candidates=(), document=False, workers=None):
     """Reads one model set (the corner, or one candidate) into folder/monitors.csv, or with
     document=True the document's bench for the corner and each candidate into document.csv."""
     if not document and len(candidates) > 1:

@@ -328,5 +328,5 @@ def test_document_candidates_in_the_wrong_order_fail(tmp_path):
     kit = kits.kit("sky130hd")
     swapped = [load(CANDIDATES / "nmos_coupling_0p02.toml"), load(CANDIDATES / "nmos_vth_plus_20mv.toml")]
     with pytest.raises(MonitorError, match="gate_shift of 0.02 on sky130_fd_pr__nfet_01v8, then coupling of 0.02"):
-        monitor.run(kit, "tt", swapped, document=True, folder=tmp_path / "document")
+        monitor.run(kit, "tt", tmp_path / "document", swapped, document=True)
     assert not (tmp_path / "document").exists()
