@@ -8,7 +8,7 @@ than half the arc bound joins the index.
 import math
 from dataclasses import dataclass, field
 
-from . import BlameshiftError
+from . import BlameshiftError, progress
 from .contour import MAY_MISS, MEASURES, NS, PS, Stimulus, Track, advance, rerun, run_references, verdict
 from .decks import instance, pack, points
 from .interp import bilinear
@@ -18,13 +18,17 @@ PF = 1e-12
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
+# Q settles within 1 ns plus 25 ns a pF of load before the next clock edge.
+SETTLE_BASE = 1 * NS
+
+
 class ArcError(BlameshiftError):
     pass
 
 
 def delay_instance(context, key, index, clock_slew, load):
     vdd, ramp = context.vdd, clock_slew / 0.6
-    settle = 2 * NS + 25 * NS * (load / PF)
+    settle = SETTLE_BASE + 25 * NS * (load / PF)
     data_ramp = 20 * PS / 0.6
     init_fall = 0.1 * NS + ramp + 0.5 * NS
     data_rise = init_fall + ramp + 0.3 * NS
@@ -55,7 +59,7 @@ def simulate_delays(context, pairs, tag):
         edges[pair] = made.edges
         return made
     step = context.settings["delay"]["max_step_ps"] * PS
-    decks = pack(f"{context.cell} clock-to-Q {tag}", context.head(), pairs, context.per_deck, step, build)
+    decks = pack(f"{context.cell} clock-to-Q {tag}", context.head(), pairs, context.per_deck, step, build, "clock-to-Q")
     outcomes = context.pool.run(decks)
     found = {}
     for pair in pairs:
@@ -126,6 +130,8 @@ def characterize_delays(context):
                     tables.loads = sorted(tables.loads + grown)
                 fill = [(slew, load) for slew in tables.slews for load in tables.loads if (slew, load) not in tables.values]
                 tables.values.update(simulate_delays(context, fill, f"pass{number + 1}fill"))
+        progress.report(f"{context.cell} clock-to-Q refinement", number + 1, len({row for row, _ in tables.misses}),
+                        "points", context.pool.stats.transients)
         if not added:
             tables.misses = []
             break
@@ -151,7 +157,8 @@ def characterize_capacitance(context):
     slew = context.settings["capacitance"]["slew_ns"] * NS
     pins = [context.roles.clock, context.roles.data]
     decks = pack(f"{context.cell} pin capacitance", context.head(), pins, context.per_deck, context.step,
-                 lambda pin, index: capacitance_instance(context, f"{context.cell}/capacitance/{pin}", index, pin, slew))
+                 lambda pin, index: capacitance_instance(context, f"{context.cell}/capacitance/{pin}", index, pin, slew),
+                 "capacitance")
     outcomes = context.pool.run(decks)
     found = {}
     for pin in pins:
@@ -166,6 +173,7 @@ def characterize_capacitance(context):
 class PulseBench(Stimulus):
     """A clock pulse of width w (between its 50% points) that must capture D: a 1 for edge rise, a 0 for fall."""
 
+    deck_kind = "pulse"
     context: object
     level: str
     clock_slew: float
@@ -241,8 +249,26 @@ def characterize_pulse(context):
     benches = [PulseBench(context, level, slew, edge=edge) for level in ("high", "low") for slew in slews
                for edge in ("rise", "fall")]
     run_references(context, benches, context.step, "pulse")
-    tracks = [PulseTrack(bench, f"pulse_{bench.level}", context.ray("pulse", bench.far, True, None)) for bench in benches]
-    advance(context, tracks, context.step, "full")
+
+    # The first clock slew's widths are the guesses for the other slews'.
+    def report(round_number, open_count):
+        progress.report(f"{context.cell} pulse width", round_number, open_count, "pulses", context.pool.stats.transients)
+
+    tracks, first = [], {}
+    for wave in ([bench for bench in benches if bench.clock_slew == slews[0]],
+                 [bench for bench in benches if bench.clock_slew != slews[0]]):
+        wave_tracks = []
+        for bench in wave:
+            width = first.get((bench.level, bench.edge))
+            guess = None if width is None else bench.far - width
+            wave_tracks.append(PulseTrack(bench, f"pulse_{bench.level}", context.ray("pulse", bench.far, True, guess)))
+        advance(context, wave_tracks, context.step, "full", report)
+        for track in wave_tracks:
+            zero = track.ray.zero()[0]
+            if zero is not None and track.bench.clock_slew == slews[0]:
+                first[track.bench.level, track.bench.edge] = track.bench.far - zero
+        tracks += wave_tracks
+
     shifts = rerun(context, [track for track in tracks if track.ray.zero()[0] is not None], context.step / 2)
     widths = {}
     for track in tracks:

@@ -1,6 +1,7 @@
 """The blameshift command."""
 
 import argparse
+import json
 import shlex
 import sys
 from pathlib import Path
@@ -32,7 +33,7 @@ def command_characterize(arguments):
 
 def command_liberty(arguments):
     from . import liberty, pairs
-    from .run import folder_of, read_csv
+    from .run import Stage, folder_of, read_csv
     command = f"blameshift liberty --config {shlex.quote(arguments.config)} --run {shlex.quote(arguments.run)}"
     written, left_out = liberty.write(arguments.run, arguments.out, command)
     for line in left_out:
@@ -44,26 +45,68 @@ def command_liberty(arguments):
         return 0
     settings = load(arguments.config)
     pool = Pool(workers=arguments.workers, cache=Cache(), spiceinit=spiceinit(settings))
-    rows = read_csv(folder_of(arguments.run) / "constraints.csv")
-    failed = 0
+    folder = folder_of(arguments.run)
+    rows = read_csv(folder / "constraints.csv")
+    failed, stages = 0, []
     for path in written:
         cell = path.stem
         context = Context(settings, cell, pool, Path(arguments.netlists) / f"{cell}.spice")
         for mixed in (False, True):
-            results = pairs.check(context, path, mixed)
             kind = "mixed-slew pair" if mixed else "written pair"
+            with Stage(pool, f"{cell} {kind}s", stages):
+                results = pairs.check(context, path, mixed)
             for result in results:
                 print(f"{kind}: {cell} {result.line()}")
             misses = [result for result in results if not result.passed]
             print(f"{kind}s of {cell}: {len(results) - len(misses)} passed, {len(misses)} failed")
             failed += len(misses)
-        count, problems = pairs.tight(context, path, rows)
+        with Stage(pool, f"{cell} table entries", stages):
+            count, problems = pairs.tight(context, path, rows)
         for line in problems:
             print(f"entry: {cell} {line}")
         print(f"table entries of {cell} against their own knees: {count - len(problems)} tight, {len(problems)} not")
         failed += len(problems)
+    (folder / "checks.json").write_text(json.dumps({"name": f"{arguments.run} checks", "stages": stages}, indent=1) + "\n")
     print(f"pair check: {pool.stats.transients} transients simulated, {pool.stats.cached} from cache")
     return 1 if failed else 0
+
+
+def command_equivalence(arguments):
+    from . import equivalence
+    from .run import folder_of, record, write_csv
+    folder = folder_of(arguments.run)
+    manifest_path = folder / "manifest.json"
+    if not manifest_path.is_file():
+        raise BlameshiftError(f"{manifest_path} is missing; run blameshift characterize first")
+    manifest = json.loads(manifest_path.read_text())
+    pool = Pool(workers=arguments.workers, cache=Cache(), spiceinit=manifest["spiceinit"])
+    rows = []
+    for cell in [entry["cell"] for entry in manifest["cells"]]:
+        samples = folder / "samples" / cell
+        subset_lines = _read(samples / "models.txt").rstrip("\n")
+        full_lines = _read(samples / "models_full.txt").rstrip("\n")
+        if subset_lines == full_lines:
+            raise BlameshiftError(f"{cell}: the run read no model subset, so there is nothing to compare")
+        for kind in equivalence.KINDS:
+            text = _read(samples / f"{kind.replace(' ', '_')}.sp")
+            row = dict(cell=cell, **equivalence.check(pool, kind, text, subset_lines, full_lines))
+            largest = "" if row["largest"] is None else f", largest difference {row['largest']:.3g}"
+            print(f"{cell} {kind}: {row['measurements']} measurements, {row['status']}{largest}"
+                  + (f" ({row['note']})" if row["note"] else ""))
+            rows.append(row)
+    write_csv(folder / "equivalence.csv", rows, ["cell", "kind", "measurements", "largest", "full_cpu_seconds", "status", "note"])
+    record(folder, "equivalence", {"rows": rows, "cpu_seconds": round(pool.stats.cpu_seconds, 1),
+                                   "decks": pool.stats.decks, "cached": pool.stats.cached})
+    failed = [row for row in rows if row["status"] != "equal"]
+    print(f"equivalence of the model subset: {len(rows) - len(failed)} of {len(rows)} decks equal, "
+          f"{pool.stats.decks} decks simulated in {pool.stats.cpu_seconds:.0f} CPU-s")
+    return 1 if failed else 0
+
+
+def _read(path):
+    if not path.is_file():
+        raise BlameshiftError(f"{path} is missing")
+    return path.read_text()
 
 
 def command_monitor(arguments):
@@ -106,6 +149,12 @@ def main(argv=None):
     liberty.add_argument("--netlists", default="build/extracted")
     liberty.add_argument("--no-check", action="store_true", help="write only, without the pair check")
     liberty.set_defaults(handler=command_liberty)
+
+    equivalence = commands.add_parser("equivalence",
+                                      help="rerun a run's sample decks with the whole corner section in place of its model subset")
+    equivalence.add_argument("--run", required=True)
+    equivalence.add_argument("--workers", type=int, default=None)
+    equivalence.set_defaults(handler=command_equivalence)
 
     monitor = commands.add_parser("monitor", help="read the kit's monitor NMOS and PMOS into a run folder")
     monitor.add_argument("--kit", required=True)

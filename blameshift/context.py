@@ -18,14 +18,14 @@ class Context:
         self.settings = settings
         self.kit = kits.kit(settings["kit"])
         self.corner = self.kit.corner(settings["corner"])
-        self.modelset = modelset or ModelSet(self.kit, self.corner.name)
+        self.netlist = Path(netlist_path).resolve()
+        self.modelset = modelset or ModelSet(self.kit, self.corner.name, netlists=[(str(self.netlist), _text(self.netlist))])
         if self.modelset.wrappers():
             # The extracted netlist still names the kit's devices, so a wrapper would never be reached.
             raise kits.KitError("knob candidates need the cell netlist renamed to the wrappers, which is not built yet "
                                 "(signoff/pending: blameshift:candidates:cells)")
         self.cell = cell
         self.roles = self.kit.roles(cell)
-        self.netlist = Path(netlist_path).resolve()
         self.ports = netlist.ports(self.netlist, cell)
         self.pool = pool
         self.vdd = self.corner.vdd
@@ -34,7 +34,6 @@ class Context:
         self.per_deck = sim["instances_per_deck"]
         self.pushout = constraint["pushout"]
         self.constraint_load = constraint["load_ff"] * FF
-        self.seed_margin = constraint["seed_margin_ps"] * PS
         self.bound_limit = constraint["bound_limit_ps"] * PS
         self.constraint_clock_slews = [value * NS for value in constraint["clock_slews_ns"]]
         self.constraint_data_slews = [value * NS for value in constraint["data_slews_ns"]]
@@ -52,11 +51,18 @@ class Context:
                              self.roles.output: f"q{index}"}, **supplies)
         return netlist.instance_line(str(index), self.cell, self.ports, nets)
 
-    def ray(self, kind, length, fail_known, seed):
+    def ray(self, kind, length, fail_known, guess):
         constraint = self.settings["constraint"]
-        return Ray(kind, length, fail_known=fail_known, seed=seed, per_round=constraint["probes_per_round"],
+        return Ray(kind, length, fail_known=fail_known, guess=guess, step=constraint["search_step_ps"] * PS,
+                   per_round=constraint["probes_per_round"],
                    bracket=constraint["bracket_ps"] * PS, max_rounds=constraint["max_rounds"],
                    term=constraint["bisection_term_ps"] * PS)
+
+
+def _text(path):
+    if not path.is_file():
+        raise kits.KitError(f"cell netlist {path} is missing")
+    return path.read_text(errors="replace")
 
 
 def spiceinit(settings):

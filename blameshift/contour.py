@@ -1,17 +1,17 @@
-"""Setup-hold contour of a flip-flop by bisection along rays, and its diagonal knee.
+"""Setup-hold contour of a flip-flop by a search along rays, and its diagonal knee.
 
 A probe puts the leading data edge s before the clock and the trailing one h after it.
 It passes when Q crosses half supply once and enters the band within 10% of its new rail
 no later than the reference's band entry plus the push-out share of its clock-to-Q, then
-stays there to the end of the window. Each ray is bisected in rounds of a few probes, and
-its point is the zero of the excess (band entry less deadline) through the three
-switching probes nearest it.
+stays there to the end of the window. Each ray is searched one probe a round, from a guess
+taken from the slew pairs already done, and its point is the zero of the excess (band
+entry less deadline) through the three switching probes nearest it.
 """
 
 import math
 from dataclasses import dataclass, field
 
-from . import BlameshiftError
+from . import BlameshiftError, progress
 from .decks import instance, pack, points
 
 PS = 1e-12
@@ -86,14 +86,23 @@ def inverse_interpolate(samples):
 
 
 class Ray:
-    """Bisection from a passing end toward a failing end, in distance u from the passing end."""
+    """Search for the pass-fail boundary along a ray, in distance u from the passing end.
 
-    def __init__(self, kind, length, fail_known=True, seed=None, per_round=3, bracket=1 * PS, max_rounds=14,
-                 term=0.25 * PS):
+    Without a bracket the search halves the unknown stretch, or walks out from a guess of
+    the zero in steps that double. Once both ends are known, a probe goes where the excess
+    of the switching probes puts the zero (inverse interpolation, kept inside the bracket),
+    or to the midpoint where the fail end never switched.
+    """
+
+    def __init__(self, kind, length, fail_known=True, guess=None, step=40 * PS, per_round=1, bracket=1 * PS,
+                 max_rounds=24, term=0.25 * PS):
+        if per_round < 1:
+            raise ContourError(f"a ray needs at least one probe a round, not {per_round}")
         self.kind = kind
         self.length = length
         self.fail_known = fail_known
-        self.seed = seed
+        self.guess = guess
+        self.step = step
         self.per_round = per_round
         self.target = bracket
         self.term = term
@@ -134,22 +143,94 @@ class Ray:
                 and self.zero()[1] <= self.term)
 
     def next_probes(self):
-        low, high = self.bracket
-        if self.rounds == 0 and self.seed is not None:
-            seeded_low, seeded_high = (max(0.0, self.seed[0]), min(self.length, self.seed[1]))
-            if seeded_high > seeded_low:
-                return [seeded_low, (seeded_low + seeded_high) / 2, seeded_high]
-        wanted = []
-        if low is None:
-            wanted.append(0.0)
-            low = 0.0
-        if high is None:
-            wanted.append(self.length)
-            high = self.length
-        room = self.per_round - len(wanted)
-        wanted += [low + (high - low) * (k + 1) / (room + 1) for k in range(room)]
         known = {round(probe.u, 16) for probe in self.probes}
-        return [u for u in wanted if round(u, 16) not in known]
+        wanted = []
+        for u in self._wanted():
+            u = min(max(u, 0.0), self.length)
+            if round(u, 16) not in known and u not in wanted:
+                wanted.append(u)
+        return wanted
+
+    def _wanted(self):
+        count = self.per_round
+        passes = [probe.u for probe in self.probes if probe.passed]
+        fails = [probe.u for probe in self.probes if not probe.passed]
+
+        # first round
+        if not self.probes:
+            if self.guess is not None:
+                offsets = [0.0] + [sign * self.step * 2 ** k for k in range(count) for sign in (-1, +1)]
+                return [self.guess + offset for offset in offsets[:count]]
+            return self._split(0.0, self.length, count)
+
+        # only fails: walk or halve toward the passing end, which is probed itself once it is near
+        if not passes:
+            nearest = min(fails)
+            if self.guess is not None:
+                steps = sum(1 for u in fails if u <= self.guess + self.step)
+                wanted = self._walk(nearest, max(steps - 1, 0), -1, count)
+            else:
+                wanted = self._split(0.0, nearest, count)
+            return [0.0 if u <= max(self.target, nearest / 16) else u for u in wanted]
+
+        # only passes: walk or halve toward the failing end
+        low, high = self.bracket
+        if not fails:
+            farthest = max(passes)
+            top = self.length
+            if self.guess is not None:
+                steps = sum(1 for u in passes if u >= self.guess - self.step)
+                wanted = [min(u, (farthest + top) / 2) if self.fail_known else u
+                          for u in self._walk(farthest, max(steps - 1, 0), +1, count)]
+            else:
+                wanted = self._split(farthest, top, count)
+            if not self.fail_known:
+                wanted = [top if u >= top - max(self.target, (top - farthest) / 16) else u for u in wanted]
+            return wanted
+
+        # bracketed
+        estimate = self._estimate()
+        if estimate is None:
+            return self._split(low, high, count)
+        zero, spread = estimate
+        width = high - low
+        if count == 1:
+            margin = width / 16 if spread > 2 * PS and width > 4 * PS else min(self.target / 8, width / 4)
+            return [min(max(zero, low + margin), high - margin)]
+        spacing = min(max(spread, self.target / 4), width / (count + 1))
+        picks = [zero + (k - (count - 1) / 2) * spacing for k in range(count)]
+        margin = min(spacing / 2, width / (2 * count + 2))
+        return [min(max(u, low + margin), high - margin) for u in picks]
+
+    def _walk(self, start, steps, sign, count):
+        """count probes from start, each step twice the one before."""
+        found, u = [], start
+        for k in range(count):
+            u += sign * self.step * 2 ** (steps + k)
+            found.append(u)
+        return found
+
+    @staticmethod
+    def _split(low, high, count):
+        return [low + (high - low) * (k + 1) / (count + 1) for k in range(count)]
+
+    def _estimate(self):
+        """(u, spread) of the zero that the next probes aim at, or None where only halving is left."""
+        low, high = self.bracket
+        if not self.abrupt:
+            return self.zero()
+
+        # A fail end that never switched leaves the passes' rising excess, extrapolated to zero.
+        passes = sorted((probe for probe in self.probes if probe.passed and probe.excess is not None and probe.u <= low),
+                        key=lambda probe: probe.u)
+        if len(passes) < 2:
+            return None
+        before, last = passes[-2], passes[-1]
+        floor = min(probe.excess for probe in passes)
+        if not (last.excess > before.excess and last.excess > floor / 2):
+            return None
+        zero = last.u - (last.u - before.u) * last.excess / (last.excess - before.excess)
+        return (zero, zero - low) if low < zero < high else None
 
     @property
     def abrupt(self):
@@ -194,9 +275,9 @@ class Ray:
             notes.append(f"{self.kind} ray found no pass-fail bracket")
         return zero, term
 
-    def nearest(self, count=3):
+    def nearest(self, count=2):
         """The probes that the time-step rerun repeats: the bracket ends of an abrupt ray, else the switching
-        probes nearest the zero."""
+        probes nearest the zero (two, because a third moved no measured term by more than 0.02 ps)."""
         zero, _ = self.zero()
         if zero is not None and self.abrupt:
             low, high = self.bracket
@@ -207,6 +288,8 @@ class Ray:
 
 class Stimulus:
     """What every probe bench shares: the supply and the clock ramp (slew over 0.6, as the kit's 20-80% slews)."""
+
+    deck_kind = "constraint"
 
     @property
     def vdd(self):
@@ -346,7 +429,7 @@ def run_references(context, benches, step, tag):
             return bench.instance(f"{context.cell}/reference/{tag}/{bench.name}", index, *bench.reference_args(),
                                   bench.reference_end() - 1 * NS)
         decks += pack(f"{context.cell} reference {edge} {tag}", context.head(step), group,
-                      context.per_deck, step, build)
+                      context.per_deck, step, build, group[0].deck_kind)
     outcomes = context.pool.run(decks)
     for bench in specs:
         outcome = outcomes[f"{context.cell}/reference/{tag}/{bench.name}"]
@@ -358,10 +441,12 @@ def run_references(context, benches, step, tag):
         bench.references[step] = (found.crossing - bench.clock_mid, found.settle - bench.clock_mid)
 
 
-def advance(context, tracks, step, tag):
+def advance(context, tracks, step, tag, report=None):
     """Runs the rounds of every track until each ray is done."""
     while True:
         active = [track for track in tracks if not track.ray.done]
+        if report is not None:
+            report(max((track.ray.rounds for track in tracks), default=0), len(active))
         if not active:
             return
         groups = {}
@@ -375,7 +460,7 @@ def advance(context, tracks, step, tag):
                 return track.bench.instance(probe_key(context, track, u, tag), index, *track.point(u),
                                             track.bench.deadline(step))
             decks += pack(f"{context.cell} {kind} {edge} round {round_number + 1} {tag}", context.head(step), specs,
-                          context.per_deck, step, build)
+                          context.per_deck, step, build, specs[0][0].bench.deck_kind)
         outcomes = context.pool.run(decks)
         for track in active:
             for u in track.ray.next_probes():
@@ -405,7 +490,8 @@ def rerun(context, tracks, step):
             track, u = spec
             return track.bench.instance(f"{context.cell}/{track.kind}/half/{track.bench.name}/u{u / PS:.6f}", index,
                                         *track.point(u), track.bench.deadline(step))
-        decks += pack(f"{context.cell} {kind} {edge} half step", context.head(step), group, context.per_deck, step, build)
+        decks += pack(f"{context.cell} {kind} {edge} half step", context.head(step), group, context.per_deck, step, build,
+                      group[0][0].bench.deck_kind)
     outcomes = context.pool.run(decks)
     shifts = {}
     for track in tracks:
@@ -466,9 +552,42 @@ def stand_ins(tracks, shifts):
     return largest
 
 
-def seed_window(context, zero_u, neighbour_slew, slew):
-    margin = context.seed_margin + 0.5 * abs(slew - neighbour_slew)
-    return (zero_u - margin, zero_u + margin)
+def guess(values, clocks, datas, clock, lead, trail):
+    """A neighbour's figure (s_inf, h_inf or the knee's distance from its corner) moved as the first clock's moved.
+
+    values maps (clock, lead slew, trail slew) to a figure already found. The contour shifts
+    with the data slews almost equally at every clock slew, so the first clock's shift
+    between the two slew pairs stands for the others'.
+    """
+    first = clocks[0]
+    if lead != trail:
+        here = values.get((clock, trail, trail))
+        if clock == first:
+            return here
+        base, low, high = values.get((first, lead, trail)), values.get((first, trail, trail)), here
+    else:
+        index = datas.index(lead)
+        if clock == first:
+            return values.get((first, datas[index - 1], datas[index - 1])) if index else None
+        if not index:
+            return values.get((first, lead, lead))
+        previous = datas[index - 1]
+        base, low, high = (values.get((clock, previous, previous)), values.get((first, previous, previous)),
+                           values.get((first, lead, lead)))
+    if None in (base, low, high):
+        return None
+    return base + high - low
+
+
+def _waves(clocks, keys):
+    """The first clock's keys, then the other clocks' keys, so each wave can guess from the one before."""
+    return [[key for key in keys if key[1] == clocks[0]], [key for key in keys if key[1] != clocks[0]]]
+
+
+def _progress(context, stage):
+    def report(round_number, open_count):
+        progress.report(f"{context.cell} {stage}", round_number, open_count, "rays", context.pool.stats.transients)
+    return report
 
 
 def characterize(context):
@@ -485,60 +604,62 @@ def characterize(context):
     benches = [result.bench for result in results.values()]
     run_references(context, benches, context.step, "full")
 
-    for wave, data in enumerate(datas):
-        current = [(key, result) for key, result in results.items() if key[2] == data]
-        tracks = []
-        for (edge, clock, _), result in current:
-            bench = result.bench
-            for kind in ("setup", "hold"):
-                seed = None
-                if wave:
-                    previous = results[edge, clock, datas[wave - 1]]
-                    zero = previous.s_inf if kind == "setup" else previous.h_inf
-                    if zero is not None:
-                        seed = seed_window(context, bench.far - zero, datas[wave - 1], data)
-                track = Track(bench, kind, context.ray(kind, ray_length(kind, bench), True, seed))
-                result.tracks[kind] = track
-                tracks.append(track)
-        advance(context, tracks, context.step, "full")
+    # Figures found so far, for the guesses: {(edge, kind): {(clock, lead, trail): figure}}
+    found = {}
+    report = _progress(context, "constraints")
+    for data in datas:
+        for wave in _waves(clocks, [key for key in results if key[2] == data]):
+            tracks = []
+            for key in wave:
+                edge, clock, _ = key
+                result = results[key]
+                bench = result.bench
+                for kind in ("setup", "hold"):
+                    figure = guess(found.get((edge, kind), {}), clocks, datas, clock, data, data)
+                    start = None if figure is None else bench.far - figure
+                    track = Track(bench, kind, context.ray(kind, ray_length(kind, bench), True, start))
+                    result.tracks[kind] = track
+                    tracks.append(track)
+            advance(context, tracks, context.step, "full", report)
 
-        knees = []
-        for (edge, clock, _), result in current:
-            bench = result.bench
-            for kind in ("setup", "hold"):
-                zero, term = result.tracks[kind].ray.finish(result.notes)
+            knees = []
+            for key in wave:
+                edge, clock, _ = key
+                result = results[key]
+                bench = result.bench
+                for kind in ("setup", "hold"):
+                    zero, term = result.tracks[kind].ray.finish(result.notes)
+                    if zero is None:
+                        continue
+                    s, h = ray_point(kind, bench, zero)
+                    result.zeros[kind] = zero
+                    result.terms[kind] = {"bisection": term}
+                    if kind == "setup":
+                        result.s_inf = s
+                    else:
+                        result.h_inf = h
+                    found.setdefault((edge, kind), {})[clock, data, data] = s if kind == "setup" else h
+                if result.s_inf is None or result.h_inf is None:
+                    continue
+                start = min(bench.far - result.s_inf, bench.far - result.h_inf)
+                figure = guess(found.get((edge, "knee"), {}), clocks, datas, clock, data, data)
+                track = Track(bench, "knee", context.ray("knee", start, False, None if figure is None else start - figure),
+                              (result.s_inf, result.h_inf, start))
+                result.tracks["knee"] = track
+                knees.append(track)
+            advance(context, knees, context.step, "full", report)
+            for key in wave:
+                result = results[key]
+                track = result.tracks.get("knee")
+                if track is None:
+                    continue
+                zero, term = track.ray.finish(result.notes)
                 if zero is None:
                     continue
-                s, h = ray_point(kind, bench, zero)
-                result.zeros[kind] = zero
-                result.terms[kind] = {"bisection": term}
-                if kind == "setup":
-                    result.s_inf = s
-                else:
-                    result.h_inf = h
-            if result.s_inf is None or result.h_inf is None:
-                continue
-            start = min(bench.far - result.s_inf, bench.far - result.h_inf)
-            origin = (result.s_inf, result.h_inf, start)
-            seed = None
-            if wave:
-                previous = results[edge, clock, datas[wave - 1]]
-                if previous.s_knee is not None:
-                    seed = seed_window(context, start - (previous.s_knee - previous.s_inf), datas[wave - 1], data)
-            track = Track(bench, "knee", context.ray("knee", start, False, seed), origin)
-            result.tracks["knee"] = track
-            knees.append(track)
-        advance(context, knees, context.step, "full")
-        for (_, _, _), result in current:
-            track = result.tracks.get("knee")
-            if track is None:
-                continue
-            zero, term = track.ray.finish(result.notes)
-            if zero is None:
-                continue
-            result.zeros["knee"] = zero
-            result.terms["knee"] = {"bisection": term}
-            result.s_knee, result.h_knee = ray_point("knee", track.bench, zero, track.origin)
+                result.zeros["knee"] = zero
+                result.terms["knee"] = {"bisection": term}
+                result.s_knee, result.h_knee = ray_point("knee", track.bench, zero, track.origin)
+                found.setdefault((key[0], "knee"), {})[key[1], data, data] = result.s_knee - result.s_inf
 
     # Time-step term at the proof slew pair and the four corners; per arc, the largest stands for the rest.
     measured = {(clocks[0], datas[0]), (clocks[0], datas[-1]), (clocks[-1], datas[0]), (clocks[-1], datas[-1]),
@@ -564,19 +685,23 @@ def characterize(context):
         for kind, bound in result.bounds.items():
             if not bound <= context.bound_limit:
                 result.notes.append(f"{kind} bound {bound / PS:.3g} ps is over {context.bound_limit / PS:g} ps")
-    found = {(edge, clock, data, data): result for (edge, clock, data), result in results.items()}
-    found.update(mixed_knees(context, results, largest))
-    return found
+    knees = {(edge, kind): values for (edge, kind), values in found.items() if kind == "knee"}
+    everything = {(edge, clock, data, data): result for (edge, clock, data), result in results.items()}
+    everything.update(mixed_knees(context, results, largest, knees))
+    return everything
 
 
-def mixed_knees(context, results, largest):
+def mixed_knees(context, results, largest, knees=None):
     """Knees with the setup edge at one data slew and the hold edge at another.
 
     Static timing looks up setup at the leading edge's slew and hold at the trailing
     edge's, so every pair of unequal slews needs its own knee. The asymptotes come from
-    the equal-slew runs, because each depends on one data edge only.
+    the equal-slew runs, because each depends on one data edge only. knees holds the
+    equal-slew knees' distances from their corners, {(edge, "knee"): {(clock, lead, trail): d}},
+    from which each ray's first probe is guessed.
     """
-    datas = context.constraint_data_slews
+    clocks, datas = context.constraint_clock_slews, context.constraint_data_slews
+    found = {key: dict(values) for key, values in (knees or {}).items()}
     mixed = {}
     for (edge, clock, data), result in list(results.items()):
         for trail in datas:
@@ -590,19 +715,30 @@ def mixed_knees(context, results, largest):
             knee.notes += [f"hold asymptote: {note}" for note in hold.notes if note.startswith("hold")]
             mixed[edge, clock, data, trail] = knee
     run_references(context, [knee.bench for knee in mixed.values()], context.step, "full")
-    tracks = []
-    for knee in mixed.values():
-        if knee.s_inf is None or knee.h_inf is None:
-            continue
-        bench = knee.bench
-        start = min(bench.far - knee.s_inf, bench.far - knee.h_inf)
-        track = Track(bench, "knee", context.ray("knee", start, False, None), (knee.s_inf, knee.h_inf, start))
-        knee.tracks["knee"] = track
-        tracks.append(track)
-    advance(context, tracks, context.step, "mixed")
+    report = _progress(context, "mixed knees")
+    for wave in _waves(clocks, list(mixed)):
+        tracks = []
+        for key in wave:
+            knee = mixed[key]
+            if knee.s_inf is None or knee.h_inf is None:
+                continue
+            edge, clock, lead, trail = key
+            bench = knee.bench
+            start = min(bench.far - knee.s_inf, bench.far - knee.h_inf)
+            figure = guess(found.get((edge, "knee"), {}), clocks, datas, clock, lead, trail)
+            track = Track(bench, "knee", context.ray("knee", start, False, None if figure is None else start - figure),
+                          (knee.s_inf, knee.h_inf, start))
+            knee.tracks["knee"] = track
+            tracks.append(track)
+        advance(context, tracks, context.step, "mixed", report)
+        for key in wave:
+            track = mixed[key].tracks.get("knee")
+            zero = track.ray.zero()[0] if track is not None else None
+            if zero is not None:
+                s, _ = ray_point("knee", track.bench, zero, track.origin)
+                found.setdefault((key[0], "knee"), {})[key[1:]] = s - mixed[key].s_inf
 
     # Time-step term at the extreme clocks with the most unequal edges; per D edge, the largest stands for the rest.
-    clocks = context.constraint_clock_slews
     corners = {(clock, lead, trail) for clock in (clocks[0], clocks[-1])
                for lead, trail in ((datas[0], datas[-1]), (datas[-1], datas[0]))}
     measured = [knee.tracks["knee"] for key, knee in mixed.items() if key[1:] in corners and "knee" in knee.tracks
@@ -644,7 +780,8 @@ def pair_instances(context, pairs, step, tag):
         def build(spec, index):
             number, (bench, s, h) = spec
             return bench.instance(f"{context.cell}/pair/{tag}/{number}", index, s, h, bench.deadline(step))
-        decks += pack(f"{context.cell} pairs {edge} {tag}", context.head(step), group, context.per_deck, step, build)
+        decks += pack(f"{context.cell} pairs {edge} {tag}", context.head(step), group, context.per_deck, step, build,
+                      "constraint")
     outcomes = context.pool.run(decks)
     found = {}
     for number, (bench, s, h) in specs:

@@ -50,11 +50,11 @@ def instance(template_name, key, index, names, may_miss, stop, **fields):
                     may_miss=frozenset(may_miss), stop=stop, index=index)
 
 
-def pack(title, head, specs, size, step, build):
+def pack(title, head, specs, size, step, build, kind=""):
     """Decks of at most size instances, in the order given; build(spec, index) makes each instance."""
     decks = []
     for number, start in enumerate(range(0, len(specs), size)):
         chunk = specs[start:start + size]
-        decks.append(Deck(title=f"{title} part {number + 1}", head=head, step=step,
+        decks.append(Deck(title=f"{title} part {number + 1}", head=head, step=step, kind=kind,
                           instances=[build(spec, index) for index, spec in enumerate(chunk)]))
     return decks

@@ -50,6 +50,8 @@ class Kit:
     # Instance lengths and widths: sky130 scales plain numbers to um, sg13g2 takes metres.
     length_suffix: str = ""
     grid_um: float = 0.005
+    # Read a model subset for the netlists in place of the whole corner section.
+    subset: bool = False
 
     def lef(self):
         root = os.environ.get("PDK_ROOT")
@@ -111,6 +113,8 @@ KITS = {
             MonitorDevice("sky130_fd_pr__special_nfet_01v8", "n", 0.15),
             MonitorDevice("sky130_fd_pr__pfet_01v8_hvt", "p", 0.15),
         ),
+        # The corner section reads every device of the kit, about 8 s a deck.
+        subset=True,
     ),
     "sg13g2": Kit(
         name="sg13g2",

@@ -332,9 +332,15 @@ def wrapper_name(model):
 
 
 class ModelSet:
-    """Everything that decides device behaviour in a deck: model lines, options and wrappers."""
+    """Everything that decides device behaviour in a deck: model lines, options and wrappers.
 
-    def __init__(self, kit, corner, candidate=None, overlays=OVERLAYS):
+    Given the netlists a deck will call, a kit that loads slowly reads a model subset
+    written for them instead of its whole corner section (blameshift.subset).
+    """
+
+    def __init__(self, kit, corner, candidate=None, overlays=OVERLAYS, netlists=None, subsets=None):
+        from . import subset as subset_module
+
         self.kit, self.corner, self.candidate = kit, kit.corner(corner), candidate
         if candidate is not None and candidate.kit != kit.name:
             raise ModelSetError(f"candidate {candidate.name} is for kit {candidate.kit}, not {kit.name}")
@@ -342,14 +348,19 @@ class ModelSet:
         if candidate is not None and candidate.library is not None:
             path, section = candidate.library
             lines = [f".lib {path} {section}"]
-        if candidate is not None and candidate.replaces:
-            lines = overlay(lines, candidate.replaces, root=overlays)
-        self.lines = lines
+        replaces = candidate.replaces if candidate is not None else {}
+        self.subset = None
+        if kit.subset and netlists is not None:
+            self.subset = subset_module.generate(lines, netlists, replaces, root=subsets or subset_module.SUBSETS)
+        if replaces:
+            lines = overlay(lines, replaces, root=overlays)
+        self.chain = lines
+        self.lines = [self.subset.line()] if self.subset is not None else lines
         self._bins = {}
 
     @cached_property
     def sources(self):
-        return walk(self.lines)
+        return walk(self.chain)
 
     def subcircuit(self, model):
         return subcircuit(self.sources, model)
@@ -379,16 +390,24 @@ class ModelSet:
 
     def files(self):
         """Each model file and candidate file with its content hash (references followed)."""
-        found = {str(path): hash_file(path) for path, _ in top_references(self.lines)}
+        found = {str(path): hash_file(path) for path, _ in top_references(self.chain)}
         if self.candidate is not None:
             found[str(self.candidate.path)] = hash_file(self.candidate.path)
             for new in self.candidate.replaces.values():
                 found[str(new)] = hash_file(new)
         return found
 
-    def text(self):
-        """The lines every deck of this model set starts with."""
-        lines = list(self.lines)
+    def record(self):
+        """The manifest's entry for the subset: its file, hash and the files it came from."""
+        if self.subset is None:
+            return None
+        return {"path": str(self.subset.path), "sha256": self.subset.digest, "blocks": list(self.subset.blocks),
+                "sources": [{"path": source.path, "section": source.section, "sha256": source.sha256, "used": source.used}
+                            for source in self.subset.sources]}
+
+    def text(self, full=False):
+        """The lines every deck of this model set starts with; full reads the whole corner section."""
+        lines = list(self.chain if full else self.lines)
         if self.options():
             lines.append(f".options {self.options()}")
         lines += self.wrappers()

@@ -271,14 +271,20 @@ def check_document(modelsets):
                            + ", then ".join(f"{kind} of {size:g} on {DOCUMENT_MODEL}" for kind, size in wanted))
 
 
+def model_set(kit, corner, candidate=None, **options):
+    """The model set of the monitor decks, whose only devices are the kit's monitor models."""
+    devices = [("monitor devices", " ".join(device.model for device in kit.monitors))]
+    return ModelSet(kit, corner, candidate, netlists=devices, **options)
+
+
 def run(kit, corner, folder, candidates=(), document=False, workers=None):
     """Reads one model set (the corner, or one candidate) into folder/monitors.csv, or with
     document=True the document's bench for the corner and each candidate into document.csv."""
     if not document and len(candidates) > 1:
         raise MonitorError("one run folder holds one model set, so give at most one candidate")
-    modelsets = [ModelSet(kit, corner, candidate) for candidate in candidates]
+    modelsets = [model_set(kit, corner, candidate) for candidate in candidates]
     if document or not candidates:
-        modelsets.insert(0, ModelSet(kit, corner))
+        modelsets.insert(0, model_set(kit, corner))
     pool = Pool(workers=workers, cache=Cache(), spiceinit=kit.spiceinit_text())
     if document:
         check_document(modelsets)
@@ -292,6 +298,7 @@ def run(kit, corner, folder, candidates=(), document=False, workers=None):
     record(folder, "monitor" if not document else "document", {
         "kit": kit.name, "corner": corner, "candidates": [candidate.name for candidate in candidates],
         "model_files": {key: value for modelset in modelsets for key, value in modelset.files().items()},
+        "model_subsets": [modelset.record() for modelset in modelsets],
         "ngspice": ngspice_version(), "code_version": __version__,
         "decks": pool.stats.decks, "sweeps": pool.stats.transients, "cached": pool.stats.cached,
         "seconds": round(pool.stats.seconds, 1)})

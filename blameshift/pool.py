@@ -3,10 +3,14 @@
 A deck is a head (model set and options), a list of independent instances and a
 transient line. A failing deck of several instances is split in halves until the
 failing instance is found; that instance comes back as an error and the others go on.
+Each ngspice process is reaped by its pid, and we add its CPU time to the pool's totals
+and to the tally of its kind of deck.
 """
 
 import fcntl
 import os
+import re
+import signal
 import subprocess
 import threading
 import time
@@ -19,6 +23,7 @@ from .cache import Cache, deck_key
 from .measure import MeasureError, parse
 
 WATCHDOG_SECONDS = 900
+ERROR_LINE = re.compile(r"^(error|fatal)\b|could not find a valid modelname|unknown subckt|unable to open|timestep too small", re.I)
 
 
 @dataclass
@@ -45,6 +50,7 @@ class Deck:
     instances: list
     step: float = 10e-12
     print_step: float = 1e-12
+    kind: str = ""
 
     def text(self, instances=None):
         instances = self.instances if instances is None else instances
@@ -71,11 +77,79 @@ class Stats:
     cached: int = 0
     decks: int = 0
     seconds: float = 0.0
+    cpu_seconds: float = 0.0
+    kinds: dict = field(default_factory=dict)
     lock: threading.Lock = field(default_factory=threading.Lock)
+
+    def add_run(self, kind, count, seconds, cpu_seconds):
+        with self.lock:
+            self.transients += count
+            self.decks += 1
+            self.seconds += seconds
+            self.cpu_seconds += cpu_seconds
+            tally = self.kinds.setdefault(kind or "other", [0, 0, 0.0])
+            tally[0] += 1
+            tally[1] += count
+            tally[2] += cpu_seconds
 
 
 class PoolError(BlameshiftError):
     pass
+
+
+def _reap(process):
+    """Waits for one ngspice run under the watchdog: (exit code, CPU-seconds, killed by the watchdog)."""
+    guard = threading.Lock()
+    state = {"exited": False, "killed": False}
+
+    # Signal the pid directly, because Popen.kill polls and could reap the child before wait4 reads its usage.
+    def kill():
+        with guard:
+            if not state["exited"]:
+                os.kill(process.pid, signal.SIGKILL)
+                state["killed"] = True
+
+    timer = threading.Timer(WATCHDOG_SECONDS, kill)
+    timer.daemon = True
+    timer.start()
+    try:
+        # Wait without reaping first. The child stays a zombie until wait4, which keeps its pid from being reused
+        # while the watchdog may still signal it.
+        os.waitid(os.P_PID, process.pid, os.WEXITED | os.WNOWAIT)
+        with guard:
+            state["exited"] = True
+    finally:
+        timer.cancel()
+
+    # Usage of this child alone, since RUSAGE_CHILDREN mixes every worker's runs.
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    killed = state["killed"] and process.returncode == -signal.SIGKILL
+    return process.returncode, usage.ru_utime + usage.ru_stime, killed
+
+
+LATE_STOPS = (0.37, 0.71)
+_TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I | re.M)
+_TOO_SMALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+
+
+def _stopped_at_the_end(text, output):
+    """True where ngspice gave up on a step too small at the stop time of the deck's .tran line."""
+    tran, failed = _TRAN.search(text), _TOO_SMALL.search(output)
+    if not tran or not failed:
+        return False
+    try:
+        stop, at = float(tran[2]), float(failed[1])
+    except ValueError:
+        return False
+    return abs(at - stop) <= 1e-6 * stop
+
+
+def _later_stop(text, fraction):
+    """The deck with its .tran stop moved fraction of a maximum step later."""
+    tran = _TRAN.search(text)
+    stop = float(tran[2]) + fraction * float(tran[4])
+    return text[:tran.start()] + f".tran {tran[1]} {stop:.9g} {tran[3]} {tran[4]}" + text[tran.end():]
 
 
 class Pool:
@@ -86,6 +160,7 @@ class Pool:
         self.spiceinit = spiceinit
         self.executor = executor
         self.stats = Stats()
+        self.samples = {}
         self._free = list(range(self.workers))
         self._free_lock = threading.Lock()
         self._locks = {}
@@ -115,7 +190,7 @@ class Pool:
         with self._free_lock:
             self._free.append(index)
 
-    def simulate(self, text, count):
+    def simulate(self, text, count, kind=""):
         """Raw output of one deck text, from the cache or from ngspice. A failed run raises."""
         # ngspice resolves a relative reference from the deck's own folder, so the key must too.
         index, folder = self._folder()
@@ -126,29 +201,44 @@ class Pool:
                 with self.stats.lock:
                     self.stats.cached += count
                 return cached, key, True
-            (folder / "deck.sp").write_text(text)
-            started = time.monotonic()
-            environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
-            try:
-                done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                      timeout=WATCHDOG_SECONDS, env=environment)
-            except subprocess.TimeoutExpired:
-                raise PoolError(f"ngspice hung past the {WATCHDOG_SECONDS} s watchdog and was killed")
-            with self.stats.lock:
-                self.stats.transients += count
-                self.stats.decks += 1
-                self.stats.seconds += time.monotonic() - started
-            output = done.stdout + done.stderr
-            if done.returncode != 0:
-                tail = " | ".join(line for line in output.splitlines()[-4:] if line.strip())
-                raise PoolError(f"ngspice exited with {done.returncode}: {tail[:200]}")
+            code, output = self._ngspice(folder, text, count, kind)
+
+            # ngspice 45 stops some runs with "Timestep too small" at their very stop time, after a long
+            # stretch at the maximum step. Every measurement lies before the stop, so such a run is made
+            # again with the stop moved a fraction of a step later, at most twice.
+            run = text
+            for fraction in LATE_STOPS:
+                if code == 0 or not _stopped_at_the_end(run, output):
+                    break
+                run = _later_stop(text, fraction)
+                code, output = self._ngspice(folder, run, count, kind)
+            if code != 0:
+                # ngspice ends with generic lines, so the first error line it printed goes in front.
+                lines = [line.strip() for line in output.splitlines() if line.strip()]
+                first = next((line for line in lines if ERROR_LINE.search(line)), None)
+                tail = " | ".join(([first] if first else []) + [line for line in lines[-4:] if line != first])
+                raise PoolError(f"ngspice exited with {code}: {tail[:300]}")
             return output, key, False
         finally:
             self._release(index)
 
-    def run_text(self, text, count, parse):
+    def _ngspice(self, folder, text, count, kind):
+        """(exit code, output) of one ngspice run of text in folder, counted in the pool's statistics."""
+        (folder / "deck.sp").write_text(text)
+        started = time.monotonic()
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
+        with open(folder / "ngspice.out", "w") as out, open(folder / "ngspice.err", "w") as err:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out, stderr=err,
+                                       env=environment)
+            code, cpu_seconds, killed = _reap(process)
+        self.stats.add_run(kind, count, time.monotonic() - started, cpu_seconds)
+        if killed:
+            raise PoolError(f"ngspice hung past the {WATCHDOG_SECONDS} s watchdog and was killed")
+        return code, (folder / "ngspice.out").read_text() + (folder / "ngspice.err").read_text()
+
+    def run_text(self, text, count, parse, kind=""):
         """parse(output) of one deck text. The output is cached only once it has parsed."""
-        output, key, cached = self.simulate(text, count)
+        output, key, cached = self.simulate(text, count, kind)
         result = parse(output)
         if not cached:
             self.cache.put(key, output)
@@ -158,7 +248,7 @@ class Pool:
         def parse(output):
             return {instance.key: Outcome(values=instance.values(output)) for instance in instances}
         try:
-            return self.run_text(deck.text(instances), len(instances), parse)
+            return self.run_text(deck.text(instances), len(instances), parse, deck.kind)
         except (PoolError, MeasureError) as error:
             if len(instances) == 1:
                 return {instances[0].key: Outcome(error=str(error))}
@@ -178,11 +268,15 @@ class Pool:
 
     def run(self, decks):
         """{instance key: Outcome} over all decks."""
+        # The first deck of each kind is kept for the subset's equivalence check.
+        for deck in decks:
+            if deck.kind and deck.kind not in self.samples:
+                self.samples[deck.kind] = deck.text()
         results = {}
         for part in self._map(self._run_deck, [(deck, deck.instances) for deck in decks]):
             results.update(part)
         return results
 
     def run_texts(self, jobs):
-        """parse(output) of each (text, count, parse), run side by side; a failure raises."""
+        """parse(output) of each (text, count, parse[, kind]), run side by side; a failure raises."""
         return self._map(self.run_text, jobs)

@@ -21,21 +21,28 @@ class RunError(BlameshiftError):
 
 
 class Stage:
-    """Counts a stage's simulated and cached transients and its wall time."""
+    """Counts a stage's decks, simulated and cached transients, ngspice CPU time and wall time."""
 
     def __init__(self, pool, name, report):
         self.pool, self.name, self.report = pool, name, report
 
+    def _counts(self):
+        stats = self.pool.stats
+        with stats.lock:
+            return stats.decks, stats.transients, stats.cached, stats.cpu_seconds
+
     def __enter__(self):
-        self.start = (self.pool.stats.transients, self.pool.stats.cached, time.monotonic())
+        self.start = self._counts()
+        self.started = time.monotonic()
         return self
 
     def __exit__(self, *exc):
-        simulated = self.pool.stats.transients - self.start[0]
-        cached = self.pool.stats.cached - self.start[1]
-        seconds = time.monotonic() - self.start[2]
-        self.report.append({"stage": self.name, "transients": simulated, "cached": cached, "seconds": round(seconds, 1)})
-        print(f"stage {self.name}: {simulated} transients simulated, {cached} from cache, {seconds:.0f} s", flush=True)
+        decks, simulated, cached, cpu_seconds = (now - before for now, before in zip(self._counts(), self.start))
+        seconds = time.monotonic() - self.started
+        self.report.append({"stage": self.name, "decks": decks, "transients": simulated, "cached": cached,
+                            "cpu_seconds": round(cpu_seconds, 1), "seconds": round(seconds, 1)})
+        print(f"stage {self.name}: {simulated} transients in {decks} decks ({cached} from cache), "
+              f"{cpu_seconds:.0f} CPU-s of ngspice, {seconds:.0f} s wall", flush=True)
         return False
 
 
@@ -157,6 +164,17 @@ def arc_rows(context, delays, capacitance, pulses):
     return rows
 
 
+def write_samples(folder, context, samples):
+    """The first deck of each kind, with the model lines it holds and the corner section's, for the equivalence check."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.sp"):
+        old.unlink()
+    (folder / "models.txt").write_text(context.modelset.text() + "\n")
+    (folder / "models_full.txt").write_text(context.modelset.text(full=True) + "\n")
+    for kind, text in samples.items():
+        (folder / f"{kind.replace(' ', '_')}.sp").write_text(text)
+
+
 def characterize(settings, config_path, name, cells=None, workers=None, netlists="build/extracted"):
     folder = RUNS / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -166,6 +184,7 @@ def characterize(settings, config_path, name, cells=None, workers=None, netlists
     for cell in cells or settings["cells"]:
         context = Context(settings, cell, pool, Path(netlists) / f"{cell}.spice")
         files.update(model_files(context))
+        pool.samples = {}
         with Stage(pool, f"{cell} constraints", stages):
             results = contour.characterize(context)
         rows, rays = constraint_rows(context, results)
@@ -180,7 +199,8 @@ def characterize(settings, config_path, name, cells=None, workers=None, netlists
         with Stage(pool, f"{cell} pulse width", stages):
             pulses = arcs.characterize_pulse(context)
         arc_all += arc_rows(context, delays, capacitance, pulses)
-        manifest_cells.append({"cell": cell, "delay_slews_ns": [slew / NS for slew in delays.slews],
+        write_samples(folder / "samples" / cell, context, pool.samples)
+        manifest_cells.append({"cell": cell, "model_subset": context.modelset.record(), "delay_slews_ns": [slew / NS for slew in delays.slews],
                                "delay_loads_pf": [load / 1e-12 for load in delays.loads],
                                "refinement_passes": delays.passes,
                                "refinement_misses": [f"{row[0] / NS:g} ns, {row[1] / 1e-12:g} pF: {miss[0]}"
@@ -191,7 +211,9 @@ def characterize(settings, config_path, name, cells=None, workers=None, netlists
     manifest = {"name": name, "kit": settings["kit"], "corner": settings["corner"], "config": str(config_path),
                 "settings": settings, "cells": manifest_cells, "model_files": files,
                 "options": ".options num_threads=1", "spiceinit": spiceinit(settings), "candidate": None,
-                "ngspice": ngspice_version(), "code_version": __version__, "stages": stages, "unmet": unmet}
+                "ngspice": ngspice_version(), "code_version": __version__, "stages": stages, "unmet": unmet,
+                "deck_kinds": {kind: {"decks": decks, "transients": count, "cpu_seconds": round(cpu, 2)}
+                               for kind, (decks, count, cpu) in sorted(pool.stats.kinds.items())}}
     earlier = folder / "manifest.json"
     if earlier.is_file():
         # The monitor readings of the same run are made by their own command.

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 and D4 are two findings of the second round of "Design review of the architecture", on the model subset and the budgets, in our words and with that review's figures. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
 
 A test is named by its file and function under ``tests/``. A run is one of the two that ``.ci/run`` makes. ``make sample`` characterises sky130_fd_sc_hd__dfxtp_1 at tt from a cold cache, writes ``build/lib/sky130hd_tt`` and simulates each written pair, and ``signoff run signoff/sky130hd.toml`` then judges the written library. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
 
@@ -82,7 +82,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - R14
      - On sky130 one deck of 64 instances took 102 s against 64 s for four decks of 16, because each instance's edges refine the shared time step.
      - Medium
-     - A deck holds at most 16 instances on sky130 (``instances_per_deck``) and one on sg13g2.
+     - A deck holds one instance on both kits (``instances_per_deck``). On sky130 the first build packed up to 16, while reading the whole corner section cost about 8 s a deck. With the model subset one probe a deck cost the least CPU time, measured against two and four (row D4 and "Method", section "Search along a ray").
      - The stage table that ``.ci/run`` prints after ``make sample``. The sg13g2 case is ``blameshift:kit:ihp-sg13g2``.
    * - R15
      - Deck contents depended on the worker count and on the other cells in the run, and packing moved a reference clock-to-Q by 1.9 ps at the 20 ps step.
@@ -219,3 +219,13 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - Low
      - Already built so: ``--document`` adds a third sweep at V_DS = 0.9 V on the 4/0.3 µm device and reads the current at 0.9 V.
      - ``make sample`` (``doc/monitors.md``, run document).
+   * - D1
+     - The special_nfet_01v8 model file is read through ``corners/tt.spice``, two includes below the library. A candidate that only overlaid the library file and the patched file left that include pointing at the kit's copy, so the candidate's decks equalled the baseline's, came from the cache, and the diff would report that nothing moved.
+     - High
+     - The model subset is written from the chain as ngspice reads it, and each kit file that a candidate names is read from the candidate's file wherever it stands on the chain. A named file that the chain never reads, or none of whose lines reaches the subset, fails the run. The content hash of the subset is part of every deck's key.
+     - ``tests/test_subset.py::test_replacement_two_includes_deep``, ``tests/test_subset.py::test_sky130_candidate_two_includes_deep_changes_the_subset`` (``special_nfet_vth0.toml``), ``tests/test_subset.py::test_replacement_off_the_chain_fails``, ``tests/test_subset.py::test_sky130_candidate_off_the_chain_fails`` (``off_chain.toml``), ``tests/test_subset.py::test_replacement_that_never_reaches_the_subset_fails``.
+   * - D4
+     - The budget priced a constraint probe at 0.3 CPU-s, below the plan's own measurement of 0.53 s for a single-instance probe with the subset, and did not price clock-to-Q at its 2 ps step.
+     - Medium
+     - The pool counts each ngspice run's own CPU time by deck kind, ``.ci/run`` prints it per stage and per kind, and the budget table of "Method" now holds the measured figures of run sky130hd_tt: D4FIGURES
+     - ``make sample`` and the stage and deck-kind tables that ``.ci/run`` prints. ``tests/test_pool.py::test_ngspice_run_counts_its_own_cpu_time``, ``tests/test_pool.py::test_kinds_are_tallied_apart``, ``tests/test_stages.py``.

@@ -1,11 +1,8 @@
-import subprocess
 from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
 
 from blameshift import cache as cache_module
-from blameshift import pool as pool_module
 from blameshift.cache import Cache, CacheError, deck_key
 from blameshift.pool import Deck
 
@@ -196,17 +193,3 @@ def test_failed_run_leaves_no_entry(tmp_path, make_pool, divider):
     assert cache_entries(tmp_path / "cache") == []
     assert (pool.stats.decks, pool.stats.cached) == (2, 0)
 
-
-@pytest.mark.ngspice
-def test_garbled_output_fails_the_job(tmp_path, monkeypatch, make_pool, divider):
-    garbled = subprocess.CompletedProcess(["ngspice"], 0, stdout="\n  Measurements for Transient Analysis\n\n"
-                                          "vmid0               =  5.0000e-", stderr="")
-    runner = SimpleNamespace(run=lambda *args, **kwargs: garbled, TimeoutExpired=subprocess.TimeoutExpired)
-    monkeypatch.setattr(pool_module, "subprocess", runner)
-    deck = Deck("divider", "", [divider(0)], step=0.1e-9, print_step=0.1e-9)
-    pool = make_pool()
-
-    outcome = pool.run([deck])["divider0"]
-    assert outcome.values is None
-    assert "vmid0" in outcome.error
-    assert cache_entries(tmp_path / "cache") == []

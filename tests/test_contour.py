@@ -152,7 +152,7 @@ def characterize_with(monkeypatch, context, widths, shifts):
         for bench in benches:
             bench.references.setdefault(step, 300 * PS)
 
-    def advance(context, tracks, step, tag):
+    def advance(context, tracks, step, tag, report=None):
         for track in tracks:
             middle = track.ray.length / 2
             track.ray.add(middle, Verdict(True, -2 * PS))
@@ -191,3 +191,141 @@ def test_bounds_within_limit_are_met(monkeypatch, knee_context):
         assert result.notes == []
         assert result.met
         assert result.knee_bound == pytest.approx(0.4 * PS)
+
+
+# zero-seeking steps on synthetic excess curves
+
+def run_ray(excess, length=400 * PS, per_round=1, guess=None, fail_known=True, max_rounds=40):
+    """Runs a ray to its end on excess(u), which gives None where Q never switches."""
+    ray = Ray("setup", length, fail_known=fail_known, guess=guess, per_round=per_round, max_rounds=max_rounds)
+    while not ray.done:
+        for u in ray.next_probes():
+            value = excess(u)
+            ray.add(u, Verdict(value is not None and value <= 0, value))
+        ray.rounds += 1
+    return ray
+
+
+def kept_and_honest(ray, u0):
+    zero, term = ray.zero()
+    low, high = ray.bracket
+    assert ray.rounds < ray.max_rounds
+    assert low <= u0 <= high
+    assert high - low <= 1 * PS
+    assert abs(zero - u0) <= term
+    assert not ray.nonmonotone
+
+
+@pytest.mark.parametrize("per_round", [1, 3])
+@pytest.mark.parametrize("guess", [None, 180 * PS, 260 * PS])
+def test_kink_at_the_zero(per_round, guess):
+    u0 = 211.37 * PS
+
+    def excess(u):
+        return 0.4 * (u - u0) if u < u0 else 9.0 * (u - u0)
+    kept_and_honest(run_ray(excess, per_round=per_round, guess=guess), u0)
+
+
+@pytest.mark.parametrize("per_round", [1, 3])
+@pytest.mark.parametrize("guess", [None, 150 * PS, 300 * PS])
+def test_flat_stretch_before_the_zero(per_round, guess):
+    u0 = 233.3 * PS
+
+    def excess(u):
+        if u > u0 + 6 * PS:
+            return None
+        return max(-30 * PS, 2.5 * (u - u0))
+    ray = run_ray(excess, per_round=per_round, guess=guess)
+    kept_and_honest(ray, u0)
+    if per_round == 1:
+        assert len(ray.probes) <= 16
+
+
+@pytest.mark.parametrize("per_round", [1, 3])
+def test_zero_in_the_last_interval(per_round):
+    length = 400 * PS
+    u0 = length - 0.3 * PS
+
+    def excess(u):
+        return 3.0 * (u - u0)
+    kept_and_honest(run_ray(excess, length=length, per_round=per_round), u0)
+
+
+@pytest.mark.parametrize("per_round", [1, 3])
+def test_zero_in_the_first_interval(per_round):
+    u0 = 0.4 * PS
+
+    def excess(u):
+        return None if u > u0 + 3 * PS else 3.0 * (u - u0)
+    kept_and_honest(run_ray(excess, per_round=per_round), u0)
+
+
+def test_guess_walk_doubles_toward_the_pass():
+    ray = Ray("knee", 2000 * PS, fail_known=False, guess=1500 * PS, step=40 * PS)
+    assert ray.next_probes() == [1500 * PS]
+    ray.add(1500 * PS, failed())
+    ray.rounds += 1
+    assert ray.next_probes() == [pytest.approx(1460 * PS)]
+    ray.add(1460 * PS, failed())
+    assert ray.next_probes() == [pytest.approx(1380 * PS)]
+
+
+def test_guess_walk_doubles_toward_the_fail():
+    ray = Ray("knee", 2000 * PS, fail_known=False, guess=500 * PS, step=40 * PS)
+    ray.add(500 * PS, passed(-30 * PS))
+    assert ray.next_probes() == [pytest.approx(540 * PS)]
+    ray.add(540 * PS, passed(-30 * PS))
+    assert ray.next_probes() == [pytest.approx(620 * PS)]
+
+
+def test_walk_reaches_the_unknown_end_itself():
+    ray = Ray("knee", 100 * PS, fail_known=False, guess=60 * PS, step=40 * PS)
+    ray.add(60 * PS, passed(-30 * PS))
+    assert ray.next_probes() == [100 * PS]
+
+
+def test_no_pass_walks_to_the_start_of_the_ray():
+    ray = Ray("setup", 400 * PS, guess=30 * PS, step=40 * PS)
+    ray.add(30 * PS, failed())
+    assert ray.next_probes() == [0.0]
+
+
+def test_probe_stays_inside_the_bracket():
+    # The excess of the two ends puts the zero at 10.2; the probe keeps 1/16 of the bracket from each end.
+    ray = ray_with((10, passed(-0.1 * PS)), (14, failed(1.9 * PS)), (30, failed(10 * PS)))
+    ray.per_round = 1
+    (u,) = ray.next_probes()
+    assert 10 * PS < u < 14 * PS
+    low, high = ray.bracket
+    assert (low, high) == (10 * PS, 14 * PS)
+
+
+def test_no_probe_a_round_is_refused():
+    with pytest.raises(ContourError, match="at least one probe"):
+        Ray("setup", 100 * PS, per_round=0)
+
+
+# guesses from the slew pairs already done
+
+CLOCKS, DATAS = [1, 2, 3], [10, 20, 30]
+
+
+def test_guess_at_the_first_pair_is_none():
+    assert contour.guess({}, CLOCKS, DATAS, 1, 10, 10) is None
+
+
+def test_guess_takes_the_first_clocks_shift():
+    values = {(2, 10, 10): 100.0, (1, 10, 10): 50.0, (1, 20, 20): 80.0}
+    assert contour.guess(values, CLOCKS, DATAS, 2, 20, 20) == pytest.approx(130.0)
+
+
+@pytest.mark.parametrize("first, other", [(50.0, 70.0), (70.0, 50.0)])
+def test_guess_for_unequal_slews_moves_with_the_hold_edge(first, other):
+    values = {(1, 10, 30): 40.0, (1, 30, 30): first, (3, 30, 30): other}
+    assert contour.guess(values, CLOCKS, DATAS, 3, 10, 30) == pytest.approx(40.0 + other - first)
+    assert contour.guess(values, CLOCKS, DATAS, 1, 10, 30) == first
+
+
+def test_guess_with_a_missing_neighbour_is_none():
+    values = {(2, 10, 10): 100.0, (1, 20, 20): 80.0}
+    assert contour.guess(values, CLOCKS, DATAS, 2, 20, 20) is None

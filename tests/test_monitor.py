@@ -30,8 +30,8 @@ def read(tmp_path_factory):
         if missing:
             pool = Pool(workers=len(missing), cache=Cache(folder / "cache"), work=folder / "work",
                         spiceinit=kit.spiceinit_text())
-            sets = [ModelSet(kit, corner, load(CANDIDATES / f"{name}.toml") if name else None, overlays=folder / "overlay")
-                    for name in missing]
+            sets = [monitor.model_set(kit, corner, load(CANDIDATES / f"{name}.toml") if name else None,
+                                      overlays=folder / "overlay", subsets=folder / "subset") for name in missing]
             rows = monitor.read(pool, sets)
             for name in missing:
                 done[kit_name, name] = {(row["model"], row["w_um"], row["l_um"]): row
@@ -265,7 +265,7 @@ print {names}
 def second_look(kit_name, model, w_um, l_um, gates):
     """Drain magnitude at V_DS = 0.1 V for each |V_GS| in gates, by .op on separate instances."""
     kit = kits.kit(kit_name)
-    modelset = ModelSet(kit, CORNERS[kit_name])
+    modelset = monitor.model_set(kit, CORNERS[kit_name])
     device = kit.monitor(model)
     size = f"w={w_um:g}{kit.length_suffix} l={l_um:g}{kit.length_suffix} {device.extra}"
     devices, lets = [], []

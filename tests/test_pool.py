@@ -1,8 +1,11 @@
 import fcntl
+import os
+import time
 from pathlib import Path
 
 import pytest
 
+from blameshift import pool as pool_module
 from blameshift.pool import Deck, PoolError
 
 BROKEN = {
@@ -83,3 +86,130 @@ def test_work_folder_held_elsewhere_stops_the_pool(make_pool, tmp_path):
         with pytest.raises(PoolError, match="w0 is in use by another process"):
             make_pool().simulate("* nothing\n.end\n", 1)
     assert make_pool().simulate("* one resistor\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n", 1)[2] is False
+
+
+# CPU time, decks and kinds
+
+@pytest.mark.ngspice
+def test_ngspice_run_counts_its_own_cpu_time(make_pool, divider):
+    pool = make_pool()
+    deck = Deck("divider", "", [divider(0)], step=0.1e-9, print_step=0.1e-9, kind="reference")
+    pool.run([deck])
+    assert (pool.stats.decks, pool.stats.transients) == (1, 1)
+    assert pool.stats.cpu_seconds > 0
+    assert pool.stats.seconds > 0
+    spent = pool.stats.cpu_seconds
+
+    pool.run([deck])
+    assert (pool.stats.decks, pool.stats.cached, pool.stats.cpu_seconds) == (1, 1, spent)
+
+
+@pytest.mark.ngspice
+def test_kinds_are_tallied_apart(make_pool, divider):
+    pool = make_pool()
+    pool.run([Deck("two dividers", "", [divider(0), divider(1, bottom="2k")], step=0.1e-9, print_step=0.1e-9,
+                   kind="probe"),
+              Deck("one divider", "", [divider(2, bottom="3k")], step=0.1e-9, print_step=0.1e-9, kind="reference"),
+              Deck("unnamed divider", "", [divider(3, bottom="4k")], step=0.1e-9, print_step=0.1e-9)])
+
+    assert sorted(pool.stats.kinds) == ["other", "probe", "reference"]
+    assert [pool.stats.kinds[kind][:2] for kind in ("probe", "reference", "other")] == [[1, 2], [1, 1], [1, 1]]
+    assert all(tally[2] > 0 for tally in pool.stats.kinds.values())
+    assert sum(tally[2] for tally in pool.stats.kinds.values()) == pytest.approx(pool.stats.cpu_seconds)
+
+
+# failed and hung runs
+
+@pytest.mark.ngspice
+def test_failed_run_raises_with_exit_code_and_is_counted(make_pool):
+    pool = make_pool()
+    with pytest.raises(PoolError, match="ngspice exited with 1: "):
+        pool.simulate("* bad stop time\nv1 a 0 1\nr1 a 0 1k\n.tran 1n zz\n.end\n", 1, "probe")
+    assert pool.stats.decks == 1
+    assert pool.stats.kinds["probe"][:2] == [1, 1]
+    assert pool.stats.cpu_seconds > 0
+
+
+@pytest.mark.ngspice
+def test_watchdog_kills_a_hung_run(make_pool, monkeypatch):
+    # A 1 ms transient at a 1 fs maximum step runs for hours.
+    monkeypatch.setattr(pool_module, "WATCHDOG_SECONDS", 1)
+    pool = make_pool()
+    started = time.monotonic()
+    with pytest.raises(PoolError, match="hung past the 1 s watchdog and was killed"):
+        pool.simulate("* long transient\nv1 a 0 sin(0 1 1g)\nr1 a 0 1k\n.tran 1f 1m 0 1f\n"
+                      ".meas tran va find v(a) at=1m\n.end\n", 1)
+    assert time.monotonic() - started < 5
+    assert pool.stats.decks == 1
+    assert 0 < pool.stats.cpu_seconds < 2
+
+
+def test_garbled_output_of_a_stand_in_ngspice_fails_the_job(tmp_path, monkeypatch, make_pool, divider):
+    # The stand-in on PATH is a real child process, so it is reaped and timed like ngspice.
+    stand_in = tmp_path / "bin" / "ngspice"
+    stand_in.parent.mkdir()
+    stand_in.write_text("#!/bin/sh\n"
+                        "if [ \"$1\" = -v ]; then echo '** ngspice-45 : stand-in'; exit 0; fi\n"
+                        "printf '\\n  Measurements for Transient Analysis\\n\\nvmid0               =  5.0000e-'\n")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stand_in.parent}:{os.environ['PATH']}")
+    pool = make_pool()
+
+    outcome = pool.run([Deck("divider", "", [divider(0)], step=0.1e-9, print_step=0.1e-9)])["divider0"]
+    assert outcome.values is None
+    assert "vmid0" in outcome.error
+    assert cache_entries(tmp_path / "cache") == []
+    assert pool.stats.decks == 1
+
+
+# runs that ngspice stops at their very stop time
+
+TRAN = ".tran 1e-12 2.0794e-08 0 2e-12"
+
+
+@pytest.mark.parametrize("at, expected", [("2.0794e-08", True), ("2.0700e-08", False)])
+def test_only_a_step_too_small_at_the_stop_is_retried(at, expected):
+    output = f'doAnalyses: TRAN:  Timestep too small; time = {at}, timestep = 2.5e-24: trouble with node "vd0#branch"'
+    assert pool_module._stopped_at_the_end(f"* deck\n{TRAN}\n.end\n", output) is expected
+
+
+def test_later_stop_moves_only_the_stop():
+    text = pool_module._later_stop(f"* deck\n{TRAN}\n.end\n", 0.37)
+    assert text == "* deck\n.tran 1e-12 2.079474e-08 0 2e-12\n.end\n"
+
+
+def test_stand_in_that_fails_at_the_stop_is_run_again(tmp_path, monkeypatch, make_pool, divider):
+    # A stand-in ngspice that fails at the stop time unless the deck's stop was moved.
+    script = tmp_path / "bin" / "ngspice"
+    script.parent.mkdir()
+    script.write_text("#!/bin/sh\n"
+                      "[ \"$1\" = -v ] && { echo '** ngspice-45 : stand-in'; exit 0; }\n"
+                      "if grep -q '^.tran 1e-10 1e-08 0 1e-10$' \"$2\"; then\n"
+                      "  echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-08, timestep = 2.5e-24'; exit 1\n"
+                      "fi\n"
+                      "echo 'vmid0 = 5.000000e-01'\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{script.parent}:{os.environ['PATH']}")
+    pool = make_pool()
+    deck = Deck("divider", "", [divider(0)], step=0.1e-9, print_step=0.1e-9)
+
+    outcome = pool.run([deck])["divider0"]
+    assert outcome.values == {"vmid": 0.5}
+    assert pool.stats.decks == 2
+
+
+def test_run_that_keeps_failing_at_its_stop_fails(tmp_path, monkeypatch, make_pool, divider):
+    script = tmp_path / "bin" / "ngspice"
+    script.parent.mkdir()
+    script.write_text("#!/bin/sh\n"
+                      "[ \"$1\" = -v ] && { echo '** ngspice-45 : stand-in'; exit 0; }\n"
+                      "stop=$(awk '/^.tran/ {print $3}' \"$2\")\n"
+                      "echo \"doAnalyses: TRAN:  Timestep too small; time = $stop, timestep = 2.5e-24\"; exit 1\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{script.parent}:{os.environ['PATH']}")
+    pool = make_pool()
+    deck = Deck("divider", "", [divider(0)], step=0.1e-9, print_step=0.1e-9)
+
+    outcome = pool.run([deck])["divider0"]
+    assert "Timestep too small" in outcome.error
+    assert pool.stats.decks == 1 + len(pool_module.LATE_STOPS)

@@ -114,7 +114,7 @@ def test_abrupt_ray_reruns_its_bracket_ends():
     assert ray.zero()[0] == pytest.approx(40.2 * PS)
 
 
-def test_switching_ray_reruns_nearest_three():
+def test_switching_ray_reruns_nearest_two():
     from blameshift.contour import Ray, Verdict
 
     ray = Ray("setup", 100 * PS)
@@ -122,4 +122,4 @@ def test_switching_ray_reruns_nearest_three():
         ray.add(u * PS, Verdict(excess <= 0, excess * PS))
 
     assert not ray.abrupt
-    assert sorted(round(probe.u / PS, 1) for probe in ray.nearest()) == [9.0, 10.0, 10.5]
+    assert sorted(round(probe.u / PS, 1) for probe in ray.nearest()) == [10.0, 10.5]

@@ -1,0 +1,119 @@
+"""Compares the values two runs write into Liberty, each constraint entry against the sum of its two bounds.
+
+A setup or hold entry is the largest written knee over the other edge's slews, so its bound
+is the bound of the knee that set it, in each run. Delays, transitions, capacitances and
+pulse widths carry no bound in arcs.csv, so their largest differences are printed for reading.
+
+    python3 -m blameshift.compare OLD_RUN NEW_RUN
+"""
+
+import sys
+from pathlib import Path
+
+from . import BlameshiftError
+from .liberty import PAIRING
+from .run import read_csv
+
+
+class CompareError(BlameshiftError):
+    pass
+
+
+def _number(row, column, where):
+    try:
+        return float(row[column])
+    except (KeyError, TypeError, ValueError):
+        raise CompareError(f"{where}: {column} is {row.get(column)!r}, not a number") from None
+
+
+def entries(rows, where):
+    """{(table, cell, clock, data slew): (written ps, bound ps)} of every setup and hold entry."""
+    knees = {}
+    for row in rows:
+        if row.get("status") != "met":
+            raise CompareError(f"{where}: the knee {row.get('edge')} {row.get('clock_slew_ns')}/{row.get('lead_slew_ns')}/"
+                               f"{row.get('trail_slew_ns')} ns is {row.get('status')}, so its run wrote no table")
+        if "cell" not in row or "edge" not in row:
+            raise CompareError(f"{where}: constraints.csv has no cell or edge column")
+        key = (row["cell"], row["edge"], *(_number(row, column, where) for column in
+                                           ("clock_slew_ns", "lead_slew_ns", "trail_slew_ns")))
+        knees[key] = (_number(row, "s_written_ps", where), _number(row, "h_written_ps", where),
+                      _number(row, "knee_bound_ps", where))
+    if not knees:
+        raise CompareError(f"{where} has no knee")
+    found = {}
+    for (cell, edge, clock, lead, trail), (s, h, bound) in knees.items():
+        if edge not in PAIRING:
+            raise CompareError(f"{where}: a knee has D edge {edge!r}, not rise or fall")
+        setup_table, hold_table = PAIRING[edge]
+        for table, data, value in ((f"setup {setup_table}", lead, s), (f"hold {hold_table}", trail, h)):
+            key = (table, cell, clock, data)
+            if key not in found or value > found[key][0]:
+                found[key] = (value, bound)
+    return found
+
+
+def compare(old_rows, new_rows, old_name="old", new_name="new"):
+    """[(table, entries, largest difference ps, its allowed ps, entries over)] and the rows that are over."""
+    old, new = entries(old_rows, old_name), entries(new_rows, new_name)
+    if set(old) != set(new):
+        raise CompareError(f"the runs write different entries: {sorted(set(old) ^ set(new))[:3]}")
+    tables = {}
+    for key in sorted(old):
+        (a, bound_a), (b, bound_b) = old[key], new[key]
+        tables.setdefault(key[0], []).append((abs(b - a), bound_a + bound_b, key))
+    summary, over = [], []
+    for table, differences in tables.items():
+        largest = max(differences, key=lambda item: item[0])
+        outside = [item for item in differences if item[0] > item[1]]
+        over += outside
+        summary.append((table, len(differences), largest[0], largest[1], len(outside)))
+    return summary, over
+
+
+def arcs(old_rows, new_rows, old_name="old", new_name="new"):
+    """{table: (entries, largest relative difference, largest absolute difference)} of arcs.csv."""
+    def keyed(rows, where):
+        try:
+            return {(row["cell"], row["table"], row["pin"], row["related_pin"], row["index_1"], row["index_2"]):
+                    _number(row, "value", where) for row in rows}
+        except KeyError as error:
+            raise CompareError(f"{where}: arcs.csv has no column {error.args[0]}") from None
+    old, new = keyed(old_rows, old_name), keyed(new_rows, new_name)
+    if set(old) != set(new):
+        raise CompareError(f"arcs.csv of the two runs hold different points: {sorted(set(old) ^ set(new))[:3]}")
+    tables = {}
+    for key in old:
+        a, b = old[key], new[key]
+        relative = abs(b - a) / abs(a) if a else (0.0 if b == a else float("inf"))
+        tables.setdefault(key[1], []).append((relative, abs(b - a)))
+    return {table: (len(values), max(value[0] for value in values), max(value[1] for value in values))
+            for table, values in tables.items()}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python3 -m blameshift.compare OLD_RUN NEW_RUN", file=sys.stderr)
+        return 2
+    old, new = map(Path, argv)
+    try:
+        summary, over = compare(read_csv(old / "constraints.csv"), read_csv(new / "constraints.csv"), str(old), str(new))
+        delays = arcs(read_csv(old / "arcs.csv"), read_csv(new / "arcs.csv"), str(old), str(new))
+    except BlameshiftError as error:
+        print(f"compare: {error}", file=sys.stderr)
+        return 1
+    print(f"written values of {new} against {old}")
+    print(f"{'table':34s} {'entries':>7s} {'largest ps':>11s} {'allowed ps':>11s} {'over':>5s}")
+    for table, count, largest, allowed, outside in summary:
+        print(f"{table:34s} {count:7d} {largest:11.3f} {allowed:11.3f} {outside:5d}")
+    for table, (count, relative, absolute) in sorted(delays.items()):
+        print(f"{table:34s} {count:7d} {'':>11s} {'':>11s} {'':>5s}  largest {relative * 100:.3f}% ({absolute:.5g})")
+    for difference, allowed, key in over:
+        print(f"over: {key[0]} {key[1]} clock {key[2]:g} ns, data {key[3]:g} ns moved {difference:.3f} ps, "
+              f"more than the sum of its bounds {allowed:.3f} ps")
+    return 1 if over else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@
 
 blameshift characterises flip-flops at transistor level with ngspice and writes Liberty
 that OpenSTA and Yosys read. For each flop it traces the interdependent setup-hold contour
-at a fixed clock-to-Q push-out by bisection, and writes setup and hold from one stated
+at a fixed clock-to-Q push-out by a search along rays, and writes setup and hold from one stated
 point on that contour, the diagonal knee. Every number in a written library comes from
 the project's own ngspice runs on the netlist that `signoff extract` writes from the kit's
 layout. The kit's own Liberty is only read by sign-off, as an independent reference.
@@ -50,15 +50,25 @@ row with its reason, and is not a sign-off. CI prints that list on every run.
 ## How a run works
 
 A run is named, and its results go to `build/runs/NAME/`: `manifest.json` (kit, corner,
-every model file with its content hash, options, settings, stages), `constraints.csv`
+every model file with its content hash, the model subset and the files it came from,
+options, settings, stages and the CPU time of each kind of deck), `constraints.csv`
 (asymptotes, knees, bounds and written values), `contours.csv` (each ray's bracket,
-zero and bound) and `arcs.csv` (clock-to-Q, pin capacitance, pulse width). The settings
-per kit and corner are in `configs/`, and the SPICE templates are in `decks/`.
+zero and bound), `arcs.csv` (clock-to-Q, pin capacitance, pulse width) and `samples/`
+(the first deck of each kind). The settings per kit and corner are in `configs/`, and the
+SPICE templates are in `decks/`. A long run prints a progress line per round on stderr.
+
+The sky130 corner section defines every device of the kit and takes about 8 s to read, so
+each run writes a model subset for its netlist into `build/subset/`: the corner's
+parameters and options and only the subcircuits the cell reaches.
+`blameshift equivalence --run NAME` runs the run's first deck of each kind (constraint
+probe, clock-to-Q, pulse, capacitance) again with the whole corner section, and every
+measurement must agree within 0.01 fs. sg13g2's PSP models load quickly through OSDI, so
+that kit reads its corner section as it is.
 
 Decks go through a job pool with a fixed number of workers, one run folder a worker and
-one thread an ngspice run. A sky130 deck holds up to 16 independent instances of the
-cell, because loading the models takes about 6 s while one flop transient takes a few
-tenths of a second. Results are cached under `build/cache/` (or `$BLAMESHIFT_CACHE`) by
+one thread an ngspice run, and the pool counts each run's own CPU time.
+`python3 -m blameshift.stages MANIFEST` prints the decks, transients, CPU-seconds and wall
+time of each stage. Results are cached under `build/cache/` (or `$BLAMESHIFT_CACHE`) by
 the SHA-256 of the deck text with every included file replaced by the hash of its
 content, so a changed model file misses the cache even when the deck text is the same.
 
@@ -102,7 +112,7 @@ After the file is written, each pair that static timing can form from it, at equ
 unequal data slews, is simulated together, and the command fails if one does not pass.
 
 The minimum pulse width of CLK (high and low, at each clock slew) is the narrowest pulse
-that still captures by the same rule, bisected for capturing a 1 and a 0, and the wider of
+that still captures by the same rule, searched for capturing a 1 and a 0, and the wider of
 the two is written with its bound added. Each setup and hold entry is also compared with
 the knee that sets it: it must equal that knee, and the knee pulled 2 ps in along the
 diagonal must fail, so an entry is shown to be no longer than its own contour needs.

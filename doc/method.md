@@ -77,18 +77,74 @@ After writing, `blameshift liberty` makes two checks and fails if either finds a
 - every table entry must equal the knee that sets it, and that knee pulled 2 ps in along
   the diagonal must fail, so no entry is longer than its own contour needs.
 
+## Search along a ray
+
+A ray is searched one probe a round. Its first probe goes where the zero is guessed to be,
+and the search walks out from there in steps of 40 ps that double each time, until a pass
+and a fail bracket the zero. A ray with no guess halves its unknown stretch instead. Inside
+the bracket the next probe goes to the zero of the excess through the switching probes
+(inverse interpolation through the three nearest, or the two bracket ends), kept 1/16 of
+the bracket away from either end while the estimate is rough. Where the failing end never
+switched, the rising excess of the last two passes is extrapolated to zero if it has left
+its flat level, and otherwise the bracket is halved. Every probe lies inside the bracket,
+so the bracket is kept whatever the estimate.
+
+The guesses come from the slew pairs already done. The contour moves with the data slews
+by almost the same amount at every clock slew, so at each data slew the first clock slew
+runs first, from the figure at the data slew before, and the other clock slews then take
+their own figure at the data slew before plus the first clock's move. Unequal-slew knees
+start from the equal-slew knee of their hold edge, moved in the same way. In run
+sky130hd_tt of commit 46fff59 a ray took 18 to 21 probes in rounds of three; the median ray
+now takes RAYMEDIAN probes and the longest RAYMAX.
+
+A deck holds one probe, so each instance refines only its own time step. At the 10 ps
+maximum step of the first build, decks of one probe moved zeros by up to 1.64 ps against
+the sixteen-probe decks of commit 46fff59 (the hold asymptote of rising D at 1.5 ns clock
+and 10 ps data slews), and the time-step term reached 1.09 ps, so 30 knees were over their
+1 ps bound. The constraint and pulse decks therefore run at 5 ps. There the largest zero
+moved by 0.86 ps against commit 46fff59 and the largest time-step term was 0.33 ps (two
+study runs of the constraint stage alone). Packing two or four probes a deck at 5 ps cost
+16% and 26% more CPU time than one probe a deck, in the same study.
+
 ## Error bound
 
 A ray stops when its bracket is under 1 ps and its linear and quadratic zeros agree
-within 0.25 ps, or after 14 rounds. The second condition was added because a steep excess
+within 0.25 ps, or after 24 rounds. The second condition was added because a steep excess
 near the knee had left a bisection term of 0.8 ps in a bracket under 1 ps.
 
-The time-step term is the shift of the zero when the nearest probes and the reference
-run again at 5 ps. An abrupt ray reruns its two bracket ends instead, and if both keep
+The time-step term is the shift of the zero when the two switching probes nearest it and
+the reference run again at half the maximum step (2.5 ps). An abrupt ray reruns its two bracket ends instead, and if both keep
 their verdicts the shift is bounded by the bracket. The term is measured at the proof
 slew pair and the four corner pairs, and for unequal-slew knees at the extreme clock
 slews with a 10 ps edge against a 1.5 ns one, both ways round. Per arc (ray kind and D
 edge) the largest measured value stands for the other points.
+
+## Model subset
+
+The sky130 corner section reads every device of the kit (`models_fet.spice` alone is 2 MB),
+and reading it took about 8 s of every deck. A run therefore writes a model subset for its
+kit, corner and netlist into `build/subset/`, named by its content hash and never
+committed. The chain is read as ngspice reads it, every `.include` and `.lib` is expanded
+where it stands, and the file keeps every top-level statement (the corner's `.param` lines,
+its parameter files and the options of `models_global.spice`) but only the `.subckt` and
+`.model` blocks that the netlist names, directly or through other kept blocks. For
+dfxtp_1 at tt it holds nfet_01v8, special_nfet_01v8 and pfet_01v8_hvt with all their bins.
+A device that the netlist calls and the chain does not define fails the run with its name.
+
+A candidate names each kit file it replaces, and its file is read in that file's place
+wherever it stands on the chain, however deep. A named file that the chain never reads, or
+none of whose lines reaches the subset, fails the run, so a patch that never reaches the
+simulator cannot pass for one that moved nothing. The subset's hash is part of every deck
+key, and `manifest.json` records it with each file it came from.
+
+`blameshift equivalence --run NAME` runs the first deck of each kind that the run
+simulated (constraint probe, clock-to-Q, pulse, capacitance) again with the whole corner
+section in place of the subset. Every measurement must agree within 0.01 fs, or the same
+number in volts, so in practice the printed digits must be equal. EQUIVALENCE
+
+sg13g2 needs no subset. Its PSP models load through OSDI in a fraction of a second (its
+monitor deck of eight sweeps ran in 0.7 s in run sg13g2_typ), so that kit reads its corner
+section as it is.
 
 ## Clock-to-Q tables
 
@@ -98,7 +154,7 @@ the delays moved by under 0.3 ps.
 
 ## Minimum pulse width
 
-The high and low clock pulses are bisected at every clock slew of the index, each for
+The high and low clock pulses are searched at every clock slew of the index, each for
 capturing a 1 and a 0, and the wider of the two is written with its bound (bisection and
 time-step terms) added. With only the 1 captured, sign-off found that dfxtp_1 still lost a
 0 with a 197.8 ps low pulse against 188.3 ps written, in the first signoff run.
