@@ -185,13 +185,17 @@ class Cache:
         return None
 
     def put(self, key, text):
-        path = self.path(key)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        # The pool's threads share one process id, so the thread goes into the temporary name too.
-        temporary = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
-        try:
-            temporary.write_text(text)
-            os.replace(temporary, path)
-        except BaseException:
-            temporary.unlink(missing_ok=True)
-            raise
+        write_atomic(self.path(key), text.encode())
+
+
+def write_atomic(path, data):
+    """Writes bytes under a temporary name in the same folder, then renames it into place."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    # The pool's threads share one process id, so the thread goes into the temporary name too.
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+    try:
+        temporary.write_bytes(data)
+        os.replace(temporary, path)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise

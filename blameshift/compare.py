@@ -15,6 +15,10 @@ from .liberty import PAIRING
 from .run import read_csv
 
 
+# arcs.csv units to the printed ones (ps and fF)
+SCALES = {"ns": 1000.0, "pF": 1000.0}
+
+
 class CompareError(BlameshiftError):
     pass
 
@@ -76,7 +80,7 @@ def arcs(old_rows, new_rows, old_name="old", new_name="new"):
     def keyed(rows, where):
         try:
             return {(row["cell"], row["table"], row["pin"], row["related_pin"], row["index_1"], row["index_2"]):
-                    _number(row, "value", where) for row in rows}
+                    _number(row, "value", where) * SCALES.get(row.get("unit"), 1.0) for row in rows}
         except KeyError as error:
             raise CompareError(f"{where}: arcs.csv has no column {error.args[0]}") from None
     old, new = keyed(old_rows, old_name), keyed(new_rows, new_name)
@@ -108,7 +112,8 @@ def main(argv=None):
     for table, count, largest, allowed, outside in summary:
         print(f"{table:34s} {count:7d} {largest:11.3f} {allowed:11.3f} {outside:5d}")
     for table, (count, relative, absolute) in sorted(delays.items()):
-        print(f"{table:34s} {count:7d} {'':>11s} {'':>11s} {'':>5s}  largest {relative * 100:.3f}% ({absolute:.5g})")
+        unit = "fF" if table.endswith("capacitance") else "ps"
+        print(f"{table:34s} {count:7d} {'':>11s} {'':>11s} {'':>5s}  largest {relative * 100:.3f}% ({absolute:.3g} {unit})")
     for difference, allowed, key in over:
         print(f"over: {key[0]} {key[1]} clock {key[2]:g} ns, data {key[3]:g} ns moved {difference:.3f} ps, "
               f"more than the sum of its bounds {allowed:.3f} ps")

@@ -579,6 +579,15 @@ def guess(values, clocks, datas, clock, lead, trail):
     return base + high - low
 
 
+def knee_track(context, bench, s_inf, h_inf, knees, clock):
+    """The diagonal ray from the corner (s_inf, h_inf), its first probe guessed from the knees found so far."""
+    start = min(bench.far - s_inf, bench.far - h_inf)
+    figure = guess(knees, context.constraint_clock_slews, context.constraint_data_slews, clock,
+                   bench.lead_slew, bench.trail_slew)
+    return Track(bench, "knee", context.ray("knee", start, False, None if figure is None else start - figure),
+                 (s_inf, h_inf, start))
+
+
 def _waves(clocks, keys):
     """The first clock's keys, then the other clocks' keys, so each wave can guess from the one before."""
     return [[key for key in keys if key[1] == clocks[0]], [key for key in keys if key[1] != clocks[0]]]
@@ -641,10 +650,7 @@ def characterize(context):
                     found.setdefault((edge, kind), {})[clock, data, data] = s if kind == "setup" else h
                 if result.s_inf is None or result.h_inf is None:
                     continue
-                start = min(bench.far - result.s_inf, bench.far - result.h_inf)
-                figure = guess(found.get((edge, "knee"), {}), clocks, datas, clock, data, data)
-                track = Track(bench, "knee", context.ray("knee", start, False, None if figure is None else start - figure),
-                              (result.s_inf, result.h_inf, start))
+                track = knee_track(context, bench, result.s_inf, result.h_inf, found.get((edge, "knee"), {}), clock)
                 result.tracks["knee"] = track
                 knees.append(track)
             advance(context, knees, context.step, "full", report)
@@ -722,12 +728,7 @@ def mixed_knees(context, results, largest, knees=None):
             knee = mixed[key]
             if knee.s_inf is None or knee.h_inf is None:
                 continue
-            edge, clock, lead, trail = key
-            bench = knee.bench
-            start = min(bench.far - knee.s_inf, bench.far - knee.h_inf)
-            figure = guess(found.get((edge, "knee"), {}), clocks, datas, clock, lead, trail)
-            track = Track(bench, "knee", context.ray("knee", start, False, None if figure is None else start - figure),
-                          (knee.s_inf, knee.h_inf, start))
+            track = knee_track(context, knee.bench, knee.s_inf, knee.h_inf, found.get((key[0], "knee"), {}), key[1])
             knee.tracks["knee"] = track
             tracks.append(track)
         advance(context, tracks, context.step, "mixed", report)

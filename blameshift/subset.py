@@ -8,13 +8,11 @@ the kit file it replaces.
 """
 
 import hashlib
-import os
 import re
-import threading
 from dataclasses import dataclass
 from pathlib import Path
 
-from .cache import _reference
+from .cache import _reference, write_atomic
 from .modelset import ModelSetError, _logical, _selected, _target, top_references
 
 SUBSETS = Path("build/subset")
@@ -296,12 +294,4 @@ def generate(lines, netlists, replaces=None, sourcepath=(), root=SUBSETS):
 def _write(path, data):
     if path.is_file() and path.read_bytes() == data:
         return
-    path.parent.mkdir(parents=True, exist_ok=True)
-    # The pool's threads share one process id, so the thread goes into the temporary name too.
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
-    try:
-        temporary.write_bytes(data)
-        os.replace(temporary, path)
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
+    write_atomic(path, data)

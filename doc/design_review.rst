@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 and D4 are two findings of the second round of "Design review of the architecture", on the model subset and the budgets, in our words and with that review's figures. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 and D4 are two findings of the second round of "Design review of the architecture", on the model subset and the budgets, in our words and with that review's figures. Rows B1 to B3 are cases met while the model subset and the search along a ray were built. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
 
 A test is named by its file and function under ``tests/``. A run is one of the two that ``.ci/run`` makes. ``make sample`` characterises sky130_fd_sc_hd__dfxtp_1 at tt from a cold cache, writes ``build/lib/sky130hd_tt`` and simulates each written pair, and ``signoff run signoff/sky130hd.toml`` then judges the written library. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
 
@@ -227,5 +227,20 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - D4
      - The budget priced a constraint probe at 0.3 CPU-s, below the plan's own measurement of 0.53 s for a single-instance probe with the subset, and did not price clock-to-Q at its 2 ps step.
      - Medium
-     - The pool counts each ngspice run's own CPU time by deck kind, ``.ci/run`` prints it per stage and per kind, and the budget table of "Method" now holds the measured figures of run sky130hd_tt: D4FIGURES
+     - The pool counts each ngspice run's own CPU time by deck kind, ``.ci/run`` prints it per stage and per kind, and the budget table of "Method" holds the measured figures of run sky130hd_tt of the committed library: 0.99 CPU-s a constraint probe at the 5 ps step, 1.69 CPU-s a clock-to-Q transient at 2 ps and 1.05 CPU-s a pulse-width probe, 24.0 CPU-minutes for the dfxtp_1 sample with its checks.
      - ``make sample`` and the stage and deck-kind tables that ``.ci/run`` prints. ``tests/test_pool.py::test_ngspice_run_counts_its_own_cpu_time``, ``tests/test_pool.py::test_kinds_are_tallied_apart``, ``tests/test_stages.py``.
+   * - B1
+     - With the model subset and one probe a deck, the 10 ps maximum step moved zeros by up to 1.64 ps against the sixteen-probe decks of commit 46fff59, and the time-step term reached 1.09 ps, so 30 of the 54 knees of dfxtp_1 were over their 1 ps bound (a study run of the constraint stage alone).
+     - High
+     - The constraint and pulse decks run at a 5 ps maximum step. In the study the largest time-step term fell to 0.33 ps and every written knee of dfxtp_1 stayed within the sum of its bound and the bound of commit 46fff59.
+     - ``make sample`` (every bound at most 1 ps, or the knee is unmet and left out), ``python3 -m blameshift.compare`` in ``.ci/run`` against ``tests/fixtures/sky130hd_tt_46fff59``.
+   * - B2
+     - ngspice 45 stopped some single-instance clock-to-Q decks at a 2 ps maximum step with "Timestep too small" at their very stop time, after several nanoseconds at the maximum step. Moving the stop to a whole number of steps, or half a step past one, did not avoid it on every deck of the 13 by 13 grid.
+     - Medium
+     - A run that stops so at the stop time of its ``.tran`` line is made again with the stop 0.37, then 0.71, of a maximum step later, and fails if it stops there again. Every measurement lies before the first stop time. A failure at any other time is not retried.
+     - ``tests/test_pool.py::test_stand_in_that_fails_at_the_stop_is_run_again``, ``tests/test_pool.py::test_run_that_keeps_failing_at_its_stop_fails``, ``tests/test_pool.py::test_only_a_step_too_small_at_the_stop_is_retried``.
+   * - B3
+     - A mixed-slew knee ray had no guess and took 21 probes at the median in run sky130hd_tt of commit 46fff59, and probes placed by the excess alone (regula falsi) could leave one end of the bracket in place for many rounds.
+     - Medium
+     - Each ray's first probe is guessed from the slew pairs already done, and a probe placed from the excess stays 1/16 of the bracket from either end while the estimate is rough, so the bracket shrinks by at least that much a round.
+     - ``tests/test_contour.py`` (kink, flat stretch, zeros in the first and last interval, with and without a guess), the probe counts that ``.ci/run`` prints.

@@ -153,14 +153,14 @@ def test_write_killed_before_rename_leaves_no_entry(tmp_path, monkeypatch):
 
 
 def test_write_failing_midway_leaves_no_entry(tmp_path, monkeypatch):
-    write_text = Path.write_text
+    write_bytes = Path.write_bytes
 
-    def half(self, text, *args, **kwargs):
-        write_text(self, text[:len(text) // 2], *args, **kwargs)
+    def half(self, data):
+        write_bytes(self, data[:len(data) // 2])
         raise OSError(28, "No space left on device")
 
     cache = Cache(tmp_path)
-    monkeypatch.setattr(Path, "write_text", half)
+    monkeypatch.setattr(Path, "write_bytes", half)
     with pytest.raises(OSError):
         cache.put(KEY, OUTPUT)
     monkeypatch.undo()

@@ -121,8 +121,9 @@ def test_largest_relative_difference_per_table(first, second):
 
     found = arcs(old, new)
 
-    assert found["cell_rise"] == (2, pytest.approx(0.02), pytest.approx(max(0.3 * first, 0.4 * second)))
-    assert found["rise_transition"] == (1, pytest.approx(0.01), pytest.approx(0.0005))
+    # Differences in ps, from values in ns.
+    assert found["cell_rise"] == (2, pytest.approx(0.02), pytest.approx(1000 * max(0.3 * first, 0.4 * second)))
+    assert found["rise_transition"] == (1, pytest.approx(0.01), pytest.approx(0.5))
 
 
 def test_arcs_at_different_points_fail():

@@ -144,15 +144,18 @@ def test_watchdog_kills_a_hung_run(make_pool, monkeypatch):
     assert 0 < pool.stats.cpu_seconds < 2
 
 
+def stand_in(tmp_path, monkeypatch, body):
+    """An ngspice on PATH that runs the shell lines of body on the deck. It is a real child process,
+    so it is reaped and timed like ngspice."""
+    script = tmp_path / "bin" / "ngspice"
+    script.parent.mkdir()
+    script.write_text("#!/bin/sh\n[ \"$1\" = -v ] && { echo '** ngspice-45 : stand-in'; exit 0; }\n" + body)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{script.parent}:{os.environ['PATH']}")
+
+
 def test_garbled_output_of_a_stand_in_ngspice_fails_the_job(tmp_path, monkeypatch, make_pool, divider):
-    # The stand-in on PATH is a real child process, so it is reaped and timed like ngspice.
-    stand_in = tmp_path / "bin" / "ngspice"
-    stand_in.parent.mkdir()
-    stand_in.write_text("#!/bin/sh\n"
-                        "if [ \"$1\" = -v ]; then echo '** ngspice-45 : stand-in'; exit 0; fi\n"
-                        "printf '\\n  Measurements for Transient Analysis\\n\\nvmid0               =  5.0000e-'\n")
-    stand_in.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{stand_in.parent}:{os.environ['PATH']}")
+    stand_in(tmp_path, monkeypatch, "printf '\\n  Measurements for Transient Analysis\\n\\nvmid0               =  5.0000e-'\n")
     pool = make_pool()
 
     outcome = pool.run([Deck("divider", "", [divider(0)], step=0.1e-9, print_step=0.1e-9)])["divider0"]
@@ -179,17 +182,11 @@ def test_later_stop_moves_only_the_stop():
 
 
 def test_stand_in_that_fails_at_the_stop_is_run_again(tmp_path, monkeypatch, make_pool, divider):
-    # A stand-in ngspice that fails at the stop time unless the deck's stop was moved.
-    script = tmp_path / "bin" / "ngspice"
-    script.parent.mkdir()
-    script.write_text("#!/bin/sh\n"
-                      "[ \"$1\" = -v ] && { echo '** ngspice-45 : stand-in'; exit 0; }\n"
-                      "if grep -q '^.tran 1e-10 1e-08 0 1e-10$' \"$2\"; then\n"
-                      "  echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-08, timestep = 2.5e-24'; exit 1\n"
-                      "fi\n"
-                      "echo 'vmid0 = 5.000000e-01'\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{script.parent}:{os.environ['PATH']}")
+    # It fails at the stop time unless the deck's stop was moved.
+    stand_in(tmp_path, monkeypatch, "if grep -q '^.tran 1e-10 1e-08 0 1e-10$' \"$2\"; then\n"
+                                    "  echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-08, timestep = 2.5e-24'; exit 1\n"
+                                    "fi\n"
+                                    "echo 'vmid0 = 5.000000e-01'\n")
     pool = make_pool()
     deck = Deck("divider", "", [divider(0)], step=0.1e-9, print_step=0.1e-9)
 
@@ -199,14 +196,8 @@ def test_stand_in_that_fails_at_the_stop_is_run_again(tmp_path, monkeypatch, mak
 
 
 def test_run_that_keeps_failing_at_its_stop_fails(tmp_path, monkeypatch, make_pool, divider):
-    script = tmp_path / "bin" / "ngspice"
-    script.parent.mkdir()
-    script.write_text("#!/bin/sh\n"
-                      "[ \"$1\" = -v ] && { echo '** ngspice-45 : stand-in'; exit 0; }\n"
-                      "stop=$(awk '/^.tran/ {print $3}' \"$2\")\n"
-                      "echo \"doAnalyses: TRAN:  Timestep too small; time = $stop, timestep = 2.5e-24\"; exit 1\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{script.parent}:{os.environ['PATH']}")
+    stand_in(tmp_path, monkeypatch, "stop=$(awk '/^.tran/ {print $3}' \"$2\")\n"
+                                    "echo \"doAnalyses: TRAN:  Timestep too small; time = $stop, timestep = 2.5e-24\"; exit 1\n")
     pool = make_pool()
     deck = Deck("divider", "", [divider(0)], step=0.1e-9, print_step=0.1e-9)
 

@@ -94,17 +94,27 @@ by almost the same amount at every clock slew, so at each data slew the first cl
 runs first, from the figure at the data slew before, and the other clock slews then take
 their own figure at the data slew before plus the first clock's move. Unequal-slew knees
 start from the equal-slew knee of their hold edge, moved in the same way. In run
-sky130hd_tt of commit 46fff59 a ray took 18 to 21 probes in rounds of three; the median ray
-now takes RAYMEDIAN probes and the longest RAYMAX.
+sky130hd_tt of commit 46fff59 a ray took 18 to 21 probes in rounds of three. In run
+sky130hd_tt of the committed library the median ray took 8 probes and the longest 14:
+
+| Ray | Rays | Median probes | Largest |
+|---|---|---|---|
+| setup asymptote | 18 | 7 | 14 |
+| hold asymptote | 18 | 8 | 12 |
+| knee, equal slews | 18 | 8.5 | 14 |
+| knee, unequal slews | 36 | 7.5 | 12 |
 
 A deck holds one probe, so each instance refines only its own time step. At the 10 ps
 maximum step of the first build, decks of one probe moved zeros by up to 1.64 ps against
 the sixteen-probe decks of commit 46fff59 (the hold asymptote of rising D at 1.5 ns clock
 and 10 ps data slews), and the time-step term reached 1.09 ps, so 30 knees were over their
 1 ps bound. The constraint and pulse decks therefore run at 5 ps. There the largest zero
-moved by 0.86 ps against commit 46fff59 and the largest time-step term was 0.33 ps (two
-study runs of the constraint stage alone). Packing two or four probes a deck at 5 ps cost
-16% and 26% more CPU time than one probe a deck, in the same study.
+moved by 0.86 ps against commit 46fff59 and the largest time-step term was 0.33 ps. Packing
+two or four probes a deck at 5 ps cost 16% and 26% more CPU time than one probe a deck.
+These figures come from `studies/constraint_stage.py`, which runs the constraint stage
+alone (studies e1, e5, e52 and e54: one probe a deck at 10 and 5 ps, two and four at 5 ps,
+two studies at a time on 8 cores). They were made while this method was built, when each
+time-step rerun still repeated three probes, and the script was committed after them.
 
 ## Error bound
 
@@ -113,8 +123,8 @@ within 0.25 ps, or after 24 rounds. The second condition was added because a ste
 near the knee had left a bisection term of 0.8 ps in a bracket under 1 ps.
 
 The time-step term is the shift of the zero when the two switching probes nearest it and
-the reference run again at half the maximum step (2.5 ps). An abrupt ray reruns its two bracket ends instead, and if both keep
-their verdicts the shift is bounded by the bracket. The term is measured at the proof
+the reference run again at half the maximum step (2.5 ps). An abrupt ray reruns its two
+bracket ends instead, and if both keep their verdicts the shift is bounded by the bracket. The term is measured at the proof
 slew pair and the four corner pairs, and for unequal-slew knees at the extreme clock
 slews with a 10 ps edge against a 1.5 ns one, both ways round. Per arc (ray kind and D
 edge) the largest measured value stands for the other points.
@@ -140,7 +150,10 @@ key, and `manifest.json` records it with each file it came from.
 `blameshift equivalence --run NAME` runs the first deck of each kind that the run
 simulated (constraint probe, clock-to-Q, pulse, capacitance) again with the whole corner
 section in place of the subset. Every measurement must agree within 0.01 fs, or the same
-number in volts, so in practice the printed digits must be equal. EQUIVALENCE
+number in volts, so in practice the printed digits must be equal. In run sky130hd_tt of
+the committed library all four decks printed the same digits both ways, and with the whole
+section they cost 9.1 to 10.9 CPU-s each, against 1.0 CPU-s for a constraint probe read
+with the subset.
 
 sg13g2 needs no subset. Its PSP models load through OSDI in a fraction of a second (its
 monitor deck of eight sweeps ran in 0.7 s in run sg13g2_typ), so that kit reads its corner
@@ -159,13 +172,25 @@ capturing a 1 and a 0, and the wider of the two is written with its bound (bisec
 time-step terms) added. With only the 1 captured, sign-off found that dfxtp_1 still lost a
 0 with a 197.8 ps low pulse against 188.3 ps written, in the first signoff run.
 
-## Cost
+## Budget
 
-Run sky130hd_tt from a cold cache simulated 1,961 constraint transients (asymptotes and
-knees at equal slews, 36 unequal-slew knees a D edge, time-step reruns), 292 pulse-width
-transients and the clock-to-Q grid with its refinement, and the checks after writing
-simulated 126 more. That is well above the architecture's dfxtp_1 library line of about
-1,000 transients, mainly because of the unequal-slew knees.
+The pool counts the CPU time of each ngspice run from the process's own resource usage,
+and `.ci/run` prints it per stage and per kind of deck. The figures below are from run
+sky130hd_tt of the committed library (`make library` from a cold cache on 8 workers, every
+deck holding one instance):
+
+| Deck kind | Maximum step | Decks | CPU-s | CPU-s a transient |
+|---|---|---|---|---|
+| constraint probe, with references and time-step reruns | 5 ps (2.5 ps in reruns) | 900 | 895 | 0.99 |
+| clock-to-Q | 2 ps | 134 | 227 | 1.69 |
+| pulse width | 5 ps (2.5 ps in reruns) | 204 | 213 | 1.05 |
+| pin capacitance | 5 ps | 2 | 1 | 0.53 |
+| written pairs, mixed-slew pairs and table entries | 5 ps | 105 | 103 | 0.98 |
+
+That is 1,345 transients and 1,439 CPU-s (24.0 CPU-minutes) for the dfxtp_1 sample, against
+2,388 transients and about 131 CPU-minutes in the first build. The figures replace the
+architecture's planned unit costs (0.53 s a constraint probe, twice that for clock-to-Q).
+On 2 cores the sample's ngspice time would be about 12 minutes of wall time.
 
 ## Monitor readings
 
