@@ -240,7 +240,7 @@ class PulseTrack(Track):
 
 
 def characterize_pulse(context):
-    """{(level, clock slew): (width, bisection term, note)}, the wider of capturing a 1 and a 0.
+    """{(level, clock slew): (width, bound, note)}, the wider of capturing a 1 and a 0.
 
     Each width is the zero of its ray moved out by its bound (bisection and time-step terms).
     """
@@ -279,12 +279,12 @@ def characterize_pulse(context):
             notes.append(f"pulse bound {bound / PS:.3g} ps is over {context.bound_limit / PS:g} ps")
         note = "; ".join(notes)
         width = track.bench.far - zero + bound if zero is not None else math.nan
-        widths.setdefault((track.bench.level, track.bench.clock_slew), []).append((width, term, note))
+        widths.setdefault((track.bench.level, track.bench.clock_slew), []).append((width, bound, note))
 
     return {key: wider(choices) for key, choices in widths.items()}
 
 
 def wider(choices):
-    """The widest (width, term, note) of capturing a 1 and a 0; an unmet one wins, so the point stays unmet."""
+    """The widest (width, bound, note) of capturing a 1 and a 0; an unmet one wins, so the point stays unmet."""
     unmet = [choice for choice in choices if choice[2]]
     return unmet[0] if unmet else max(choices, key=lambda choice: choice[0])

@@ -17,7 +17,7 @@ from pathlib import Path
 
 from . import BlameshiftError
 
-_REFERENCE = re.compile(r"^(\s*)(\.include|\.inc|\.lib|osdi|pre_osdi)(\s+)(\S+)(.*)$", re.I)
+_REFERENCE = re.compile(r"^(\s*)(\.include|\.incl|\.inc|\.lib|osdi|pre_osdi)(\s+)(\S+)(.*)$", re.I)
 
 
 class CacheError(BlameshiftError):
@@ -159,12 +159,13 @@ def sourcepath_of(spiceinit):
     return found
 
 
-def deck_key(text, spiceinit, folder="."):
-    """The cache key of a deck run in folder with the given .spiceinit text."""
+def deck_key(text, spiceinit, folder=".", environment=None):
+    """The cache key of a deck run in folder with the given .spiceinit text and environment settings."""
     sourcepath = sourcepath_of(spiceinit)
     body = hash_text(text, folder, sourcepath)
     init = hash_text(spiceinit, folder, sourcepath)
-    return hashlib.sha256(f"{body}\n{init}\n{ngspice_version()}".encode()).hexdigest()
+    settings = " ".join(f"{name}={value}" for name, value in sorted((environment or {}).items()))
+    return hashlib.sha256(f"{body}\n{init}\n{ngspice_version()}\n{settings}".encode()).hexdigest()
 
 
 class Cache:

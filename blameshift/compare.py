@@ -76,11 +76,17 @@ def compare(old_rows, new_rows, old_name="old", new_name="new"):
 
 
 def arcs(old_rows, new_rows, old_name="old", new_name="new"):
-    """{table: (entries, largest relative difference, largest absolute difference)} of arcs.csv."""
+    """{table: (entries, largest relative difference, largest absolute difference, bound sum there or None,
+    entries over the sum of their bounds)} of arcs.csv. Only rows with a bound in both runs are judged."""
     def keyed(rows, where):
         try:
-            return {(row["cell"], row["table"], row["pin"], row["related_pin"], row["index_1"], row["index_2"]):
-                    _number(row, "value", where) * SCALES.get(row.get("unit"), 1.0) for row in rows}
+            found = {}
+            for row in rows:
+                scale = SCALES.get(row.get("unit"), 1.0)
+                bound = _number(row, "bound", where) * scale if row.get("bound") not in (None, "") else None
+                found[row["cell"], row["table"], row["pin"], row["related_pin"], row["index_1"], row["index_2"]] = (
+                    _number(row, "value", where) * scale, bound)
+            return found
         except KeyError as error:
             raise CompareError(f"{where}: arcs.csv has no column {error.args[0]}") from None
     old, new = keyed(old_rows, old_name), keyed(new_rows, new_name)
@@ -88,11 +94,16 @@ def arcs(old_rows, new_rows, old_name="old", new_name="new"):
         raise CompareError(f"arcs.csv of the two runs hold different points: {sorted(set(old) ^ set(new))[:3]}")
     tables = {}
     for key in old:
-        a, b = old[key], new[key]
+        (a, bound_a), (b, bound_b) = old[key], new[key]
         relative = abs(b - a) / abs(a) if a else (0.0 if b == a else float("inf"))
-        tables.setdefault(key[1], []).append((relative, abs(b - a)))
-    return {table: (len(values), max(value[0] for value in values), max(value[1] for value in values))
-            for table, values in tables.items()}
+        allowed = bound_a + bound_b if bound_a is not None and bound_b is not None else None
+        tables.setdefault(key[1], []).append((relative, abs(b - a), allowed))
+    found = {}
+    for table, values in tables.items():
+        largest = max(values, key=lambda value: value[1])
+        over = sum(1 for value in values if value[2] is not None and value[1] > value[2])
+        found[table] = (len(values), max(value[0] for value in values), largest[1], largest[2], over)
+    return found
 
 
 def main(argv=None):
@@ -108,16 +119,25 @@ def main(argv=None):
         print(f"compare: {error}", file=sys.stderr)
         return 1
     print(f"written values of {new} against {old}")
+    failed = []
     print(f"{'table':34s} {'entries':>7s} {'largest ps':>11s} {'allowed ps':>11s} {'over':>5s}")
     for table, count, largest, allowed, outside in summary:
         print(f"{table:34s} {count:7d} {largest:11.3f} {allowed:11.3f} {outside:5d}")
-    for table, (count, relative, absolute) in sorted(delays.items()):
+    for table, (count, relative, absolute, allowed, outside) in sorted(delays.items()):
         unit = "fF" if table.endswith("capacitance") else "ps"
-        print(f"{table:34s} {count:7d} {'':>11s} {'':>11s} {'':>5s}  largest {relative * 100:.3f}% ({absolute:.3g} {unit})")
+        if allowed is None:
+            print(f"{table:34s} {count:7d} {'':>11s} {'':>11s} {'':>5s}  largest {relative * 100:.3f}% "
+                  f"({absolute:.3g} {unit}), not judged: a run has no bound")
+        else:
+            print(f"{table:34s} {count:7d} {absolute:11.3f} {allowed:11.3f} {outside:5d}")
+        if outside:
+            failed.append(f"over: {table}: {outside} entries moved more than the sum of their two bounds")
     for difference, allowed, key in over:
         print(f"over: {key[0]} {key[1]} clock {key[2]:g} ns, data {key[3]:g} ns moved {difference:.3f} ps, "
               f"more than the sum of its bounds {allowed:.3f} ps")
-    return 1 if over else 0
+    for line in failed:
+        print(line)
+    return 1 if over or failed else 0
 
 
 if __name__ == "__main__":

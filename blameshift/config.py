@@ -13,7 +13,7 @@ class ConfigError(BlameshiftError):
 SECTIONS = {
     "sim": {"max_step_ps": float, "instances_per_deck": int},
     "constraint": {"pushout": float, "load_ff": float, "probes_per_round": int, "max_rounds": int,
-                   "bracket_ps": float, "bisection_term_ps": float, "bound_limit_ps": float, "search_step_ps": float,
+                   "bracket_ps": float, "bisection_term_ps": float, "bound_limit_ps": float, "search_step_ps": float, "near_step_ps": float,
                    "clock_slews_ns": list, "data_slews_ns": list},
     "delay": {"clock_slews_ns": list, "loads_pf": list, "refine_passes": int, "refine_pct": float, "refine_ps": float,
               "max_step_ps": float},

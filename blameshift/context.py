@@ -51,9 +51,11 @@ class Context:
                              self.roles.output: f"q{index}"}, **supplies)
         return netlist.instance_line(str(index), self.cell, self.ports, nets)
 
-    def ray(self, kind, length, fail_known, guess):
+    def ray(self, kind, length, fail_known, guess, near=False):
+        """A ray whose walk from its guess starts at the near step where the guess carries another clock's move."""
         constraint = self.settings["constraint"]
-        return Ray(kind, length, fail_known=fail_known, guess=guess, step=constraint["search_step_ps"] * PS,
+        step = constraint["near_step_ps" if near else "search_step_ps"] * PS
+        return Ray(kind, length, fail_known=fail_known, guess=guess, step=step,
                    per_round=constraint["probes_per_round"],
                    bracket=constraint["bracket_ps"] * PS, max_rounds=constraint["max_rounds"],
                    term=constraint["bisection_term_ps"] * PS)

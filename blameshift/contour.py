@@ -242,27 +242,35 @@ class Ray:
                     and below.excess <= 0 < above.excess and not above.glitch)
 
     def zero(self):
-        """(u of the zero, bisection term). The term is inf where no zero can be given."""
+        """(u of the zero, bisection term). The term is inf where no zero can be given.
+
+        The zero lies inside the bracket, so the term is never more than the distance from the
+        point given to the far end of the bracket, even where the excess steps across zero.
+        """
         low, high = self.bracket
         if low is None or high is None:
             return None, math.inf
+
+        def within(zero, term):
+            return zero, max(min(term, max(zero - low, high - zero)), FLOOR)
+
         if self.abrupt:
-            return (low + high) / 2, max((high - low) / 2, FLOOR)
+            return within((low + high) / 2, (high - low) / 2)
         by_u = {probe.u: probe for probe in self.probes}
         below, above = by_u[low], by_u[high]
         linear = inverse_interpolate([(low, below.excess), (high, above.excess)])
         others = [probe for probe in self.probes if probe.excess is not None and probe.u not in (low, high)
                   and not probe.glitch and (probe.passed == (probe.excess <= 0))]
         if not others:
-            return linear, max((high - low) / 2, FLOOR)
+            return within(linear, (high - low) / 2)
         third = min(others, key=lambda probe: min(abs(probe.u - low), abs(probe.u - high)))
         try:
             quadratic = inverse_interpolate([(low, below.excess), (high, above.excess), (third.u, third.excess)])
         except ContourError:
-            return linear, max((high - low) / 2, FLOOR)
+            return within(linear, (high - low) / 2)
         if not low <= quadratic <= high:
-            return linear, max(abs(quadratic - linear), (high - low) / 2, FLOOR)
-        return quadratic, max(abs(quadratic - linear), FLOOR)
+            return within(linear, max(abs(quadratic - linear), (high - low) / 2))
+        return within(quadratic, abs(quadratic - linear))
 
     def finish(self, notes):
         """The zero and bisection term, with a note in notes for each reason the ray is in doubt."""
@@ -429,7 +437,7 @@ def run_references(context, benches, step, tag):
             return bench.instance(f"{context.cell}/reference/{tag}/{bench.name}", index, *bench.reference_args(),
                                   bench.reference_end() - 1 * NS)
         decks += pack(f"{context.cell} reference {edge} {tag}", context.head(step), group,
-                      context.per_deck, step, build, group[0].deck_kind)
+                      context.per_deck, step, build, f"{group[0].deck_kind} reference")
     outcomes = context.pool.run(decks)
     for bench in specs:
         outcome = outcomes[f"{context.cell}/reference/{tag}/{bench.name}"]
@@ -584,7 +592,8 @@ def knee_track(context, bench, s_inf, h_inf, knees, clock):
     start = min(bench.far - s_inf, bench.far - h_inf)
     figure = guess(knees, context.constraint_clock_slews, context.constraint_data_slews, clock,
                    bench.lead_slew, bench.trail_slew)
-    return Track(bench, "knee", context.ray("knee", start, False, None if figure is None else start - figure),
+    near = clock != context.constraint_clock_slews[0]
+    return Track(bench, "knee", context.ray("knee", start, False, None if figure is None else start - figure, near),
                  (s_inf, h_inf, start))
 
 
@@ -626,7 +635,7 @@ def characterize(context):
                 for kind in ("setup", "hold"):
                     figure = guess(found.get((edge, kind), {}), clocks, datas, clock, data, data)
                     start = None if figure is None else bench.far - figure
-                    track = Track(bench, kind, context.ray(kind, ray_length(kind, bench), True, start))
+                    track = Track(bench, kind, context.ray(kind, ray_length(kind, bench), True, start, clock != clocks[0]))
                     result.tracks[kind] = track
                     tracks.append(track)
             advance(context, tracks, context.step, "full", report)

@@ -128,6 +128,10 @@ def _reap(process):
     return process.returncode, usage.ru_utime + usage.ru_stime, killed
 
 
+# ngspice prints a .meas time to six digits by default, 0.1 ps at 10 ns, which is coarse against
+# the zero's 0.05 ps floor and the subset check's 0.01 fs, so every run prints twelve.
+ENVIRONMENT = {"NGSPICE_MEAS_PRECISION": "12"}
+
 LATE_STOPS = (0.37, 0.71)
 _TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I | re.M)
 _TOO_SMALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
@@ -195,7 +199,7 @@ class Pool:
         # ngspice resolves a relative reference from the deck's own folder, so the key must too.
         index, folder = self._folder()
         try:
-            key = deck_key(text, self.spiceinit, folder)
+            key = deck_key(text, self.spiceinit, folder, ENVIRONMENT)
             cached = self.cache.get(key)
             if cached is not None:
                 with self.stats.lock:
@@ -226,7 +230,7 @@ class Pool:
         """(exit code, output) of one ngspice run of text in folder, counted in the pool's statistics."""
         (folder / "deck.sp").write_text(text)
         started = time.monotonic()
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1", **ENVIRONMENT)
         with open(folder / "ngspice.out", "w") as out, open(folder / "ngspice.err", "w") as err:
             process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out, stderr=err,
                                        env=environment)
@@ -268,9 +272,10 @@ class Pool:
 
     def run(self, decks):
         """{instance key: Outcome} over all decks."""
-        # The first deck of each kind is kept for the subset's equivalence check.
+        # The last deck of each kind is kept for the subset's equivalence check. A search ends with
+        # its probes nearest the contour, where a model difference shows most.
         for deck in decks:
-            if deck.kind and deck.kind not in self.samples:
+            if deck.kind:
                 self.samples[deck.kind] = deck.text()
         results = {}
         for part in self._map(self._run_deck, [(deck, deck.instances) for deck in decks]):

@@ -96,7 +96,7 @@ CONSTRAINT_COLUMNS = ["cell", "edge", "clock_slew_ns", "lead_slew_ns", "trail_sl
 CONTOUR_COLUMNS = ["cell", "edge", "clock_slew_ns", "lead_slew_ns", "trail_slew_ns", "ray", "rounds", "probes", "pass_s_ps", "pass_h_ps",
                    "fail_s_ps", "fail_h_ps", "zero_s_ps", "zero_h_ps", "bisection_ps", "timestep_ps", "bound_ps",
                    "nonmonotone"]
-ARC_COLUMNS = ["cell", "table", "pin", "related_pin", "index_1", "index_2", "value", "unit"]
+ARC_COLUMNS = ["cell", "table", "pin", "related_pin", "index_1", "index_2", "value", "unit", "bound"]
 
 
 def constraint_rows(context, results):
@@ -156,16 +156,17 @@ def arc_rows(context, delays, capacitance, pulses):
     for pin, (rise, fall) in capacitance.items():
         rows.append({"cell": context.cell, "table": "rise_capacitance", "pin": pin, "value": rise / 1e-12, "unit": "pF"})
         rows.append({"cell": context.cell, "table": "fall_capacitance", "pin": pin, "value": fall / 1e-12, "unit": "pF"})
-    for (level, slew), (width, term, note) in sorted(pulses.items()):
+    for (level, slew), (width, bound, note) in sorted(pulses.items()):
         if note:
             raise RunError(f"minimum {level} pulse width at clock slew {slew / PS:g} ps: {note}")
         rows.append({"cell": context.cell, "table": f"min_pulse_width_{level}", "pin": context.roles.clock,
-                     "related_pin": context.roles.clock, "index_1": slew / NS, "value": width / NS, "unit": "ns"})
+                     "related_pin": context.roles.clock, "index_1": slew / NS, "value": width / NS, "unit": "ns",
+                     "bound": bound / NS})
     return rows
 
 
 def write_samples(folder, context, samples):
-    """The first deck of each kind, with the model lines it holds and the corner section's, for the equivalence check."""
+    """The last deck of each kind, with the model lines it holds and the corner section's, for the equivalence check."""
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.sp"):
         old.unlink()

@@ -55,8 +55,11 @@ def _row(label, decks, transients, cached, cpu_seconds, seconds, width):
             f"{share:>15s}")
 
 
-def table(paths):
-    """Lines of the stage table over every manifest, then their total and the CPU time of the whole run."""
+def table(paths, cpu_bar_minutes=None):
+    """Lines of the stage table over every manifest, then their total and the CPU time of the whole run.
+
+    A CPU bar is printed with the total, as met or over; it is a budget, so it fails nothing.
+    """
     runs = [load(path) for path in paths]
     rows = []
     for run, stages in runs:
@@ -71,6 +74,10 @@ def table(paths):
     lines += [_row(*row, width) for row in rows]
     lines.append(_row("total", *totals, width))
     lines.append(f"ngspice CPU time: {totals[3]:.0f} CPU-s, {totals[3] / 60:.1f} CPU-minutes")
+    if cpu_bar_minutes is not None:
+        verdict = "met" if totals[3] <= cpu_bar_minutes * 60 else "over"
+        lines.append(f"against the budget of {cpu_bar_minutes:g} CPU-minutes: {verdict}; on 2 cores about "
+                     f"{totals[3] / 120:.1f} minutes of ngspice")
     return lines
 
 
@@ -94,8 +101,11 @@ def kinds(path):
     return lines
 
 
-def probes(path):
-    """Lines of the probe counts per ray kind in a run's contours.csv: rays, median and largest."""
+def probes(path, median_limit=None):
+    """Lines of the probe counts per ray kind in a run's contours.csv: rays, median and largest.
+
+    With a limit, a median ray over it raises after the lines are made (StagesError carries them).
+    """
     import csv
     import statistics
 
@@ -121,22 +131,42 @@ def probes(path):
         lines.append(f"{kind:20s} {len(values):5d} {statistics.median(values):13g} {max(values):8d}")
     every = [value for values in counts.values() for value in values]
     lines.append(f"{'every ray':20s} {len(every):5d} {statistics.median(every):13g} {max(every):8d}")
+    if median_limit is not None:
+        median = statistics.median(every)
+        verdict = "met" if median <= median_limit else "missed"
+        lines.append(f"median ray: {median:g} probes against a limit of {median_limit:g}, {verdict}")
+        if median > median_limit:
+            raise StagesError("\n".join(lines))
     return lines
 
 
+USAGE = ("usage: python3 -m blameshift.stages [--cpu-bar MINUTES] MANIFEST [MANIFEST ...]\n"
+         "       python3 -m blameshift.stages --kinds MANIFEST\n"
+         "       python3 -m blameshift.stages --probes CONTOURS_CSV [--median-limit N]")
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    try:
+        options = {}
+        for flag in ("--cpu-bar", "--median-limit"):
+            if flag in argv:
+                at = argv.index(flag)
+                options[flag] = float(argv[at + 1])
+                del argv[at:at + 2]
+    except (IndexError, ValueError):
+        print(USAGE, file=sys.stderr)
+        return 2
     if not argv or (argv[0] in ("--kinds", "--probes") and len(argv) != 2):
-        print("usage: python3 -m blameshift.stages MANIFEST [MANIFEST ...] | --kinds MANIFEST | --probes CONTOURS_CSV",
-              file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         if argv[0] == "--kinds":
             lines = kinds(argv[1])
         elif argv[0] == "--probes":
-            lines = probes(argv[1])
+            lines = probes(argv[1], options.get("--median-limit"))
         else:
-            lines = table(argv)
+            lines = table(argv, options.get("--cpu-bar"))
     except StagesError as error:
         print(f"blameshift.stages: {error}", file=sys.stderr)
         return 1

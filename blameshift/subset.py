@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .cache import _reference, write_atomic
-from .modelset import ModelSetError, _logical, _selected, _target, top_references
+from .modelset import _SECTION, ModelSetError, _logical, _selected, _target, top_references
 
 SUBSETS = Path("build/subset")
 
@@ -67,6 +67,7 @@ class _Chain:
         self.keys = {}
         self.sources = []
         self.replaced = {}
+        self.children = {}
         self.reading = []
         self.statements = []
         self.blocks = []
@@ -91,6 +92,8 @@ class _Chain:
         source = self.keys[key]
         if actual != path:
             self.replaced.setdefault(path, set()).add(source)
+        if self.reading:
+            self.children.setdefault(self.keys[self.reading[-1]], set()).add(source)
 
         self.reading.append(key)
         pending = None
@@ -127,7 +130,10 @@ class _Chain:
             self._texts[path] = (hashlib.sha256(data).hexdigest(), data.decode(errors="replace"))
         key = (path, section.lower() if section else None)
         if key not in self._selections:
-            chosen = _selected(self._texts[path][1], section)
+            text = self._texts[path][1]
+            if section is None and any(_SECTION.match(line) and not _reference(line) for line in text.splitlines()):
+                raise SubsetError(f"{where}: {path} has .lib sections but is read whole, which ngspice refuses")
+            chosen = _selected(text, section)
             if section is not None and not chosen:
                 raise SubsetError(f"{where}: {path} has no section {section}")
             self._selections[key] = chosen
@@ -169,6 +175,14 @@ class _Chain:
             self.blocks[statement.block][1].append(statement)
         self.statements.append(statement)
 
+    def used(self, source, seen=None):
+        """True where a source, or a file it reads, gives the subset at least one statement."""
+        seen = set() if seen is None else seen
+        if source in seen:
+            return False
+        seen.add(source)
+        return self.sources[source][3] or any(self.used(child, seen) for child in self.children.get(source, ()))
+
     def close(self):
         if self.depth:
             name = self.blocks[self.opening.block][0]
@@ -205,7 +219,7 @@ def _called(words):
 
 
 def _calls(text):
-    """(line number, device, name called) of each X and M line."""
+    """(line number, device, name called) of each X, M and D line."""
     for number, statement in _logical(enumerate(text.splitlines())):
         words = statement.split()
         kind = words[0][:1].lower()
@@ -215,6 +229,8 @@ def _calls(text):
                 yield number + 1, words[0], name.lower()
         elif kind == "m" and len(words) > 5:
             yield number + 1, words[0], _model_name(words[5])
+        elif kind == "d" and len(words) > 3:
+            yield number + 1, words[0], _model_name(words[3])
 
 
 def _defined(text):
@@ -268,8 +284,8 @@ def generate(lines, netlists, replaces=None, sourcepath=(), root=SUBSETS):
 
     # A patch that never reaches the simulator would pass as "nothing moved".
     for kit, sources in sorted(chain.replaced.items()):
-        if not any(chain.sources[source][3] for source in sources):
-            raise SubsetError(f"the candidate replaces {given[kit]}, but none of its lines reaches the subset")
+        if not any(chain.used(source) for source in sources):
+            raise SubsetError(f"the candidate replaces {given[kit]}, but nothing it reads reaches the subset")
     unread = sorted(set(given) - set(chain.replaced))
     if unread:
         raise SubsetError(f"the candidate replaces {given[unread[0]]}, which the model chain never reads")

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 and D4 are two findings of the second round of "Design review of the architecture", on the model subset and the budgets, in our words and with that review's figures. Rows B1 to B3 are cases met while the model subset and the search along a ray were built. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 and D4 are two findings of the second round of "Design review of the architecture", on the model subset and the budgets, in our words and with that review's figures. Rows B1 to B3 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
 
 A test is named by its file and function under ``tests/``. A run is one of the two that ``.ci/run`` makes. ``make sample`` characterises sky130_fd_sc_hd__dfxtp_1 at tt from a cold cache, writes ``build/lib/sky130hd_tt`` and simulates each written pair, and ``signoff run signoff/sky130hd.toml`` then judges the written library. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
 
@@ -130,7 +130,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - CLK and D carry ``max_transition`` of 1.5 ns, the last index point. The off-grid check is stated one-sided against the largest-knee rule.
      - Not built yet: ``blameshift:check:constraint_offgrid``.
    * - C4
-     - The largest-knee rule is pessimistic at fast slews (429.7 ps of setup written at 10 ps clock and data slews against a 104.4 ps knee, run sky130hd_tt), and signoff's too-much test flags such entries.
+     - The largest-knee rule is pessimistic at fast slews (429.7 ps of setup written at 10 ps clock and data slews against a 104.4 ps knee, run sky130hd_tt of commit 46fff59), and signoff's too-much test flags such entries.
      - Medium
      - The rule is stated in the Liberty header, the README and ``[models] differs``. No other point choice is built, because the largest-knee rule is the one the pair check proves safe. A point chosen along each unequal contour to shrink the growth is a later improvement.
      - ``signoff run signoff/sky130hd.toml`` (setup and hold checked as long enough).
@@ -244,3 +244,48 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - Medium
      - Each ray's first probe is guessed from the slew pairs already done, and a probe placed from the excess stays 1/16 of the bracket from either end while the estimate is rough, so the bracket shrinks by at least that much a round.
      - ``tests/test_contour.py`` (kink, flat stretch, zeros in the first and last interval, with and without a guess), the probe counts that ``.ci/run`` prints.
+   * - E1
+     - With a step in the excess the quadratic zero fell outside the bracket and the bisection term stayed at the gap to the linear zero, so a ray whose bracket had closed to 0.0001 ps ran its 24 rounds and ended unmet (terms of 1 to 240 ps on 24 synthetic steps). Where the quadratic lands inside the bracket, the error can also exceed the term (0.342 ps against 0.05 ps).
+     - Medium
+     - The term is capped by the distance from the zero given to the far end of the bracket, which holds the zero. In our rerun of the reviewer's 135 step cases no ray reached the round limit. In 13 of them the error still exceeded the term, by up to 0.29 ps, and that case stays in as a listed miss. Smooth excess curves kept their error within the term in the reviewer's 1,008 cases.
+     - ``tests/test_contour.py::test_step_in_the_excess_ends_within_the_rounds``, ``tests/test_contour.py::test_term_is_never_more_than_the_far_end_of_the_bracket``. Listed miss: ``tests/test_contour.py::test_step_with_slope_gives_an_honest_term`` (strict xfail).
+   * - E2
+     - The constraint deck that the equivalence check compared was always a reference run (s = h = 2 ns). A vth0 raised by 20 µV moved its crossing by 12.8 fs and a probe next to the contour by 61 fs.
+     - Medium
+     - References are their own kind of deck, and the pool keeps the last deck of each kind. For the constraint and pulse kinds that is a time-step rerun of a probe next to a zero.
+     - ``tests/test_pool.py::test_sample_is_the_last_deck_of_its_kind``, ``.ci/run`` (equivalence step).
+   * - E3
+     - ngspice printed ``.meas`` times to six digits, 10 fs at 5 ns, so the 0.01 fs tolerance could not be resolved and a difference of a few femtoseconds would pass as equal.
+     - Medium
+     - Every ngspice run is made with ``NGSPICE_MEAS_PRECISION=12``, which is part of the cache key. This also sharpens every excess the search interpolates.
+     - ``tests/test_pool.py::test_times_print_to_twelve_digits``, ``tests/test_cache.py::test_environment_settings_enter_key``.
+   * - E4
+     - A candidate file that only includes other files gives no statement of its own, so it failed as a patch that never reaches the subset, although what it includes does.
+     - Medium
+     - A replaced file counts as reaching the subset when it, or any file it reads, gives a kept statement.
+     - ``tests/test_subset.py::test_replacement_that_only_includes_counts_through_what_it_reads``, ``tests/test_subset.py::test_replacement_that_never_reaches_the_subset_fails``.
+   * - E5
+     - The median-ray and CPU bars were printed but nothing failed when they were missed, and the method page still held placeholders.
+     - Medium
+     - ``.ci/run`` fails when the median ray takes more than 12 probes. The ngspice CPU time of the CI sample is printed against its 25 CPU-minute budget as met or over without failing CI, because it depends on the machine. The page's figures come from the run of the committed library.
+     - ``tests/test_stages.py::test_median_ray_against_its_limit``, ``tests/test_stages.py::test_cpu_bar_is_printed_met_or_over``.
+   * - E6
+     - Pulse widths are written with their bound, but ``arcs.csv`` kept no bound, so the comparison with an earlier run could only print their differences (0.77 ps for the low pulse against commit 46fff59).
+     - Low
+     - ``arcs.csv`` now holds each pulse width's bound, and ``blameshift.compare`` judges a pulse width against the sum of its two bounds where both runs have one. The run of commit 46fff59 has none, so its pulse widths are still only printed.
+     - ``tests/test_compare.py::test_pulse_width_against_the_sum_of_its_bounds``.
+   * - E7
+     - The first step of the walk from a guess was 40 ps whatever the guess. The other clock slews' guesses were 1 to 23 ps off in run sky130hd_tt, the first clock's 39 to 331 ps, and on synthetic curves a guess within 5 ps took a median of 7 probes with the 40 ps step against 5 with 8 ps.
+     - Low
+     - The first step is 40 ps at the first clock slew and 10 ps at the others (``near_step_ps``).
+     - The probe counts that ``.ci/run`` prints.
+   * - E8
+     - The time-step term measured at five slew pairs stands for the others, with thin margins: 0.251 ps measured against a 0.261 ps stand-in, and the measured terms vary about 30 times across pairs.
+     - Low
+     - No change. In the reviewer's 12 reruns at stand-in pairs every term came out within its stand-in. Measuring every point is the cost the architecture's rule avoids, and the margin is named here so that a later change of step or packing measures again.
+     - The reviewer's reruns only, and no test of ours.
+   * - E9
+     - The subset reader checked only X and M lines for missing devices, did not know ``.incl``, and dropped the sections of a library file that another file includes whole, where ngspice stops with an error.
+     - Low
+     - D lines are checked too, ``.incl`` is read as a reference (and enters the cache key), and a file with ``.lib`` sections that is read whole fails.
+     - ``tests/test_subset.py::test_missing_diode_model_is_named``, ``tests/test_cache.py::test_incl_enters_key``, ``tests/test_subset.py::test_library_with_sections_read_whole_fails``.

@@ -193,3 +193,22 @@ def test_failed_run_leaves_no_entry(tmp_path, make_pool, divider):
     assert cache_entries(tmp_path / "cache") == []
     assert (pool.stats.decks, pool.stats.cached) == (2, 0)
 
+
+
+@pytest.mark.ngspice
+def test_environment_settings_enter_key(tmp_path):
+    (tmp_path / "params.inc").write_text(".param rtop=1k rbot=1k\n")
+    text = DECK.format(include="params.inc")
+    twelve = deck_key(text, "", tmp_path, {"NGSPICE_MEAS_PRECISION": "12"})
+    assert twelve != deck_key(text, "", tmp_path)
+    assert twelve != deck_key(text, "", tmp_path, {"NGSPICE_MEAS_PRECISION": "6"})
+
+
+@pytest.mark.ngspice
+def test_incl_enters_key(tmp_path):
+    params = tmp_path / "params.inc"
+    params.write_text(".param rtop=1k rbot=1k\n")
+    text = DECK.format(include="params.inc").replace(".include", ".incl")
+    before = deck_key(text, "", tmp_path)
+    params.write_text(".param rtop=1k rbot=3k\n")
+    assert deck_key(text, "", tmp_path) != before

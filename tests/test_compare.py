@@ -121,9 +121,17 @@ def test_largest_relative_difference_per_table(first, second):
 
     found = arcs(old, new)
 
-    # Differences in ps, from values in ns.
-    assert found["cell_rise"] == (2, pytest.approx(0.02), pytest.approx(1000 * max(0.3 * first, 0.4 * second)))
-    assert found["rise_transition"] == (1, pytest.approx(0.01), pytest.approx(0.5))
+    # Differences in ps, from values in ns; rows without a bound are not judged.
+    assert found["cell_rise"] == (2, pytest.approx(0.02), pytest.approx(1000 * max(0.3 * first, 0.4 * second)), None, 0)
+    assert found["rise_transition"] == (1, pytest.approx(0.01), pytest.approx(0.5), None, 0)
+
+
+@pytest.mark.parametrize("shift, over", [(0.00049, 0), (0.00051, 1)])
+def test_pulse_width_against_the_sum_of_its_bounds(shift, over):
+    # Bounds of 0.2 and 0.3 ps allow 0.5 ps.
+    old = [dict(arc("min_pulse_width_high", "", 0.15), bound="0.0002")]
+    new = [dict(arc("min_pulse_width_high", "", 0.15 + shift), bound="0.0003")]
+    assert arcs(old, new)["min_pulse_width_high"][3:] == (pytest.approx(0.5), over)
 
 
 def test_arcs_at_different_points_fail():

@@ -329,3 +329,41 @@ def test_guess_for_unequal_slews_moves_with_the_hold_edge(first, other):
 def test_guess_with_a_missing_neighbour_is_none():
     values = {(2, 10, 10): 100.0, (1, 20, 20): 80.0}
     assert contour.guess(values, CLOCKS, DATAS, 2, 20, 20) is None
+
+
+# a step in the excess, as a glitch that touches the band edge makes
+
+def step_excess(u0, below, above, slope=1.0):
+    def excess(u):
+        return min(below, below + slope * (u - u0)) if u < u0 else above + slope * (u - u0)
+    return excess
+
+
+@pytest.mark.parametrize("below, above", [(-2 * PS, 2 * PS), (-20 * PS, 30 * PS)])
+def test_step_in_the_excess_ends_within_the_rounds(below, above):
+    u0 = 211.37 * PS
+    ray = run_ray(step_excess(u0, below, above), max_rounds=24)
+    zero, term = ray.zero()
+    low, high = ray.bracket
+    assert ray.rounds < ray.max_rounds
+    assert low <= u0 <= high
+    assert term <= max(zero - low, high - zero, FLOOR)
+
+
+def test_term_is_never_more_than_the_far_end_of_the_bracket():
+    # The quadratic through (12, 40) lies outside the bracket, and its gap to the linear zero is large.
+    ray = ray_with((10, passed(-1 * PS)), (10.1, failed(1 * PS)), (12, failed(40 * PS)))
+    zero, term = ray.zero()
+    assert zero == pytest.approx(10.05 * PS)
+    assert term == pytest.approx(0.05 * PS)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with a step in the excess the quadratic zero can land inside "
+                                       "the bracket but off the true zero by more than |quadratic - linear|, so the "
+                                       "bisection term understates the error")
+def test_step_with_slope_gives_an_honest_term():
+    u0 = 1900 * PS
+    ray = run_ray(step_excess(u0, -0.5 * PS, 3 * PS, slope=3.0), length=4000 * PS, guess=u0 + 13.1 * PS,
+                  max_rounds=24)
+    zero, term = ray.zero()
+    assert abs(zero - u0) <= term

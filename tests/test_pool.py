@@ -204,3 +204,23 @@ def test_run_that_keeps_failing_at_its_stop_fails(tmp_path, monkeypatch, make_po
     outcome = pool.run([deck])["divider0"]
     assert "Timestep too small" in outcome.error
     assert pool.stats.decks == 1 + len(pool_module.LATE_STOPS)
+
+
+@pytest.mark.ngspice
+def test_times_print_to_twelve_digits(make_pool):
+    text = ("* rc\nv1 in 0 pwl(0 0 1n 1)\nr1 in mid 1k\nc1 mid 0 1p\n.tran 1p 5n\n"
+            ".meas tran tmid when v(mid)=0.3\n.end\n")
+    output, _, _ = make_pool().simulate(text, 1)
+    (line,) = [line for line in output.splitlines() if line.startswith("tmid")]
+    mantissa = line.split("=")[1].split("e")[0].strip()
+    assert len(mantissa.replace(".", "")) >= 12
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sample_is_the_last_deck_of_its_kind(make_pool, divider, order):
+    decks = [Deck(f"divider {bottom}", "", [divider(0, bottom=bottom)], step=0.1e-9, print_step=0.1e-9, kind="probe")
+             for bottom in ("1k", "3k")][::order]
+    pool = make_pool()
+    pool.run(decks[:1])
+    pool.run(decks[1:])
+    assert pool.samples["probe"] == decks[1].text()

@@ -146,3 +146,18 @@ def test_probe_counts_give_median_and_largest(tmp_path, order):
 @pytest.mark.parametrize("rows", [[], ["setup,0.01,0.01,many"]])
 def test_probe_counts_without_rays_fail(tmp_path, rows):
     assert stages.main(["--probes", str(contours(tmp_path, rows))]) == 1
+
+
+@pytest.mark.parametrize("limit, code", [(8, 0), (7.5, 1)])
+def test_median_ray_against_its_limit(tmp_path, limit, code):
+    path = contours(tmp_path, ["setup,0.01,0.01,7", "setup,0.5,0.5,14", "hold,0.01,0.01,9", "knee,0.01,0.5,5"])
+    assert stages.main(["--probes", str(path), "--median-limit", str(limit)]) == code
+
+
+@pytest.mark.parametrize("bar, verdict", [(0.2, "met"), (0.19, "over")])
+def test_cpu_bar_is_printed_met_or_over(tmp_path, capsys, bar, verdict):
+    path = tmp_path / "manifest.json"
+    path.write_text(json.dumps({"stages": [{"stage": "a", "decks": 1, "transients": 2, "cached": 0,
+                                            "cpu_seconds": 12.0, "seconds": 3.0}]}))
+    assert stages.main(["--cpu-bar", str(bar), str(path)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1].startswith(f"against the budget of {bar:g} CPU-minutes: {verdict}")

@@ -61,9 +61,20 @@ def test_missing_device_is_named(make):
         make([broken])
 
 
+def test_missing_diode_model_is_named(make):
+    broken = ("diode.spice", "x1 in out vdd 0 inv\nd1 out 0 nodiode area=1\n")
+    with pytest.raises(ModelSetError, match=r"netlist diode\.spice:2: d1 calls nodiode, which the model chain does not define"):
+        make([broken])
+
+
 def test_top_level_condition_fails(make):
     with pytest.raises(SubsetError, match=r"conditional\.spice:3: \.if at the top level"):
         make(lines=[f".include {LIBRARY / 'conditional.spice'}"])
+
+
+def test_library_with_sections_read_whole_fails(make):
+    with pytest.raises(SubsetError, match=r"sections_included\.spice:2: \S*models\.lib has \.lib sections but is read whole"):
+        make(lines=[f".include {LIBRARY / 'sections_included.spice'}"])
 
 
 # replaced kit files
@@ -84,8 +95,15 @@ def test_replacement_off_the_chain_fails(make):
 
 
 def test_replacement_that_never_reaches_the_subset_fails(make):
-    with pytest.raises(SubsetError, match=r"replaces \S*tt/mosn_tt\.spice, but none of its lines reaches the subset"):
+    with pytest.raises(SubsetError, match=r"replaces \S*tt/mosn_tt\.spice, but nothing it reads reaches the subset"):
         make([("pmos.spice", "x1 d g vdd vdd mosp\n")], replaces={DEEP: SLOW})
+
+
+def test_replacement_that_only_includes_counts_through_what_it_reads(make):
+    # The replacement's .include resolves from the kit file's folder, tt/.
+    corner = make(replaces={LIBRARY / "tt" / "corner.spice": LIBRARY / "replacement" / "corner_includes_only.spice"})
+    text = corner.path.read_text()
+    assert ".param corner_dvth" not in text and "+ vth0=0.45" in text
 
 
 # output file

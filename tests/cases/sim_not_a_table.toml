@@ -14,6 +14,7 @@ bracket_ps = 1.0
 bisection_term_ps = 0.25
 bound_limit_ps = 1.0
 search_step_ps = 40.0
+near_step_ps = 10.0
 # index_1 is the clock (related pin) slew, index_2 the data (constrained pin) slew;
 # these are the kit's own index points.
 clock_slews_ns = [0.01, 0.5, 1.5]

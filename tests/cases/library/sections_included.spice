@@ -1,0 +1,2 @@
+* includes a two-section library whole, which ngspice refuses
+.include models.lib

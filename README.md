@@ -54,13 +54,13 @@ every model file with its content hash, the model subset and the files it came f
 options, settings, stages and the CPU time of each kind of deck), `constraints.csv`
 (asymptotes, knees, bounds and written values), `contours.csv` (each ray's bracket,
 zero and bound), `arcs.csv` (clock-to-Q, pin capacitance, pulse width) and `samples/`
-(the first deck of each kind). The settings per kit and corner are in `configs/`, and the
+(the last deck of each kind). The settings per kit and corner are in `configs/`, and the
 SPICE templates are in `decks/`. A long run prints a progress line per round on stderr.
 
 The sky130 corner section defines every device of the kit and takes about 8 s to read, so
 each run writes a model subset for its netlist into `build/subset/`: the corner's
 parameters and options and only the subcircuits the cell reaches.
-`blameshift equivalence --run NAME` runs the run's first deck of each kind (constraint
+`blameshift equivalence --run NAME` runs the run's last deck of each kind (constraint
 probe, clock-to-Q, pulse, capacitance) again with the whole corner section, and every
 measurement must agree within 0.01 fs. sg13g2's PSP models load quickly through OSDI, so
 that kit reads its corner section as it is.
@@ -99,7 +99,7 @@ The written rule is:
 A data pulse that is stable from the setup value before the clock edge to the hold value
 after it is then captured whatever the slews of its two edges. The rule is pessimistic
 where the two edges' slews differ most. At 10 ps clock and data slews the rising-D knee
-alone is 104.4 ps setup, but a 1.5 ns hold edge needs 429.1 ps, so 429.7 ps is written
+alone is 104.1 ps setup, but a 1.5 ns hold edge needs 428.5 ps, so 428.9 ps is written
 (run sky130hd_tt). The asymptotes and every knee stand in `constraints.csv`. Because the
 values are not the one-sided limits, `signoff/sky130hd.toml` declares them in
 `[models] differs`, and sign-off still checks that each is long enough.

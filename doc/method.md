@@ -35,8 +35,8 @@ quick measurement to a fraction of a picosecond:
 
 | Data slew | s_inf | h_inf | knee s | knee h |
 |---|---|---|---|---|
-| 10 ps | 70.5 ps | -36.3 ps | 104.4 ps | -2.4 ps |
-| 500 ps | 180.5 ps | -241.7 ps | 428.3 ps | 6.1 ps |
+| 10 ps | 70.5 ps | -35.9 ps | 104.1 ps | -2.4 ps |
+| 500 ps | 180.8 ps | -241.2 ps | 428.2 ps | 6.3 ps |
 
 A probe whose verdict disagrees with the sign of its excess (Q enters the band early and
 then leaves it for good, or crosses half supply twice) is left out of the interpolation.
@@ -67,8 +67,8 @@ The written values are:
 
 Any pair that static timing forms from these tables is then at or outside the knee of its
 own slews in both s and h, so it lies in the passing region. The cost is pessimism where
-the slews differ most: at 10 ps clock and data slews the rising-D knee alone is 104.4 ps
-of setup, and 429.7 ps is written because a 1.5 ns hold edge needs it.
+the slews differ most: at 10 ps clock and data slews the rising-D knee alone is 104.1 ps
+of setup, and 428.9 ps is written because a 1.5 ns hold edge needs it.
 
 After writing, `blameshift liberty` makes two checks and fails if either finds a fault:
 
@@ -80,9 +80,11 @@ After writing, `blameshift liberty` makes two checks and fails if either finds a
 ## Search along a ray
 
 A ray is searched one probe a round. Its first probe goes where the zero is guessed to be,
-and the search walks out from there in steps of 40 ps that double each time, until a pass
-and a fail bracket the zero. A ray with no guess halves its unknown stretch instead. Inside
-the bracket the next probe goes to the zero of the excess through the switching probes
+and the search walks out from there in steps that double each time, until a pass and a
+fail bracket the zero. The first step is 40 ps at the first clock slew and 10 ps at the
+others, whose guesses are closer (see below). A ray with no guess halves its unknown
+stretch instead. Inside the bracket the next probe goes to the zero of the excess through
+the switching probes
 (inverse interpolation through the three nearest, or the two bracket ends), kept 1/16 of
 the bracket away from either end while the estimate is rough. Where the failing end never
 switched, the rising excess of the last two passes is extrapolated to zero if it has left
@@ -114,13 +116,18 @@ two or four probes a deck at 5 ps cost 16% and 26% more CPU time than one probe 
 These figures come from `studies/constraint_stage.py`, which runs the constraint stage
 alone (studies e1, e5, e52 and e54: one probe a deck at 10 and 5 ps, two and four at 5 ps,
 two studies at a time on 8 cores). They were made while this method was built, when each
-time-step rerun still repeated three probes, and the script was committed after them.
+time-step rerun still repeated three probes, times were printed to six digits and every
+walk began with 40 ps, and the script was committed after them.
 
 ## Error bound
 
-A ray stops when its bracket is under 1 ps and its linear and quadratic zeros agree
-within 0.25 ps, or after 24 rounds. The second condition was added because a steep excess
-near the knee had left a bisection term of 0.8 ps in a bracket under 1 ps.
+A ray stops when its bracket is under 1 ps and its bisection term is at most 0.25 ps, or
+after 24 rounds. The bisection term is the gap between the linear and the quadratic zero,
+at least 0.05 ps. The zero lies inside the bracket, so the term is never more than the
+distance from the zero given to the far end of the bracket. Without that cap a step in the
+excess, as a glitch that touches the band's edge makes, kept the term large in a bracket of
+0.0001 ps until the round limit. The term was added to the stopping rule because a steep
+excess near the knee had left a bisection term of 0.8 ps in a bracket under 1 ps.
 
 The time-step term is the shift of the zero when the two switching probes nearest it and
 the reference run again at half the maximum step (2.5 ps). An abrupt ray reruns its two
@@ -147,10 +154,14 @@ none of whose lines reaches the subset, fails the run, so a patch that never rea
 simulator cannot pass for one that moved nothing. The subset's hash is part of every deck
 key, and `manifest.json` records it with each file it came from.
 
-`blameshift equivalence --run NAME` runs the first deck of each kind that the run
+`blameshift equivalence --run NAME` runs the last deck of each kind that the run
 simulated (constraint probe, clock-to-Q, pulse, capacitance) again with the whole corner
-section in place of the subset. Every measurement must agree within 0.01 fs, or the same
-number in volts, so in practice the printed digits must be equal. In run sky130hd_tt of
+section in place of the subset. A search ends with its probes nearest the contour, so the
+last constraint and pulse decks are the time-step reruns of probes next to a zero, where a
+model difference shows most. Every measurement must agree within 0.01 fs, or the same
+number in volts. Every ngspice run prints its `.meas` times to twelve digits
+(`NGSPICE_MEAS_PRECISION`, which is part of the cache key), so a time near 10 ns resolves
+to 0.01 fs; by default it would print six, 0.1 ps there. In run sky130hd_tt of
 the committed library all four decks printed the same digits both ways, and with the whole
 section they cost 9.1 to 10.9 CPU-s each, against 1.0 CPU-s for a constraint probe read
 with the subset.

@@ -10,15 +10,15 @@ Asymptotes and knees with both data edges at the same slew:
 | D edge | clock | data | s_inf | h_inf | knee s | knee h | bound | peak |
 |---|---|---|---|---|---|---|---|---|
 | fall | 0.01 | 0.01 | 113.1 | -31.7 | 164.1 | 19.3 | 0.22 | 1.00 |
-| fall | 0.01 | 0.5 | 335.1 | -126.7 | 530.4 | 68.6 | 0.41 | 0.72 |
-| fall | 0.01 | 1.5 | 666.4 | -165.4 | 1176.7 | 344.9 | 0.26 | 0.61 |
-| fall | 0.5 | 0.01 | 7.2 | 24.5 | 85.9 | 103.2 | 0.50 | 1.00 |
+| fall | 0.01 | 0.5 | 335.1 | -126.7 | 530.4 | 68.6 | 0.39 | 0.72 |
+| fall | 0.01 | 1.5 | 666.4 | -165.3 | 1176.7 | 344.9 | 0.25 | 0.61 |
+| fall | 0.5 | 0.01 | 7.2 | 24.5 | 85.9 | 103.1 | 0.49 | 1.00 |
 | fall | 0.5 | 0.5 | 224.2 | -64.5 | 445.0 | 156.2 | 0.14 | 0.72 |
-| fall | 0.5 | 1.5 | 551.3 | -102.1 | 1089.1 | 435.8 | 0.52 | 0.61 |
-| fall | 1.5 | 0.01 | -63.2 | 25.2 | 54.1 | 142.5 | 0.41 | 1.00 |
-| fall | 1.5 | 0.5 | 152.5 | -61.6 | 408.8 | 194.7 | 0.43 | 0.73 |
-| fall | 1.5 | 1.5 | 475.1 | -99.2 | 1052.3 | 478.1 | 0.12 | 0.61 |
-| rise | 0.01 | 0.01 | 70.5 | -35.9 | 104.1 | -2.4 | 0.27 | 1.00 |
+| fall | 0.5 | 1.5 | 551.3 | -102.1 | 1089.2 | 435.8 | 0.50 | 0.61 |
+| fall | 1.5 | 0.01 | -63.2 | 25.2 | 54.1 | 142.5 | 0.39 | 1.00 |
+| fall | 1.5 | 0.5 | 152.5 | -61.6 | 408.8 | 194.7 | 0.40 | 0.73 |
+| fall | 1.5 | 1.5 | 475.1 | -99.2 | 1052.1 | 477.9 | 0.27 | 0.61 |
+| rise | 0.01 | 0.01 | 70.5 | -35.9 | 104.1 | -2.4 | 0.28 | 1.00 |
 | rise | 0.01 | 0.5 | 180.8 | -241.2 | 428.2 | 6.3 | 0.39 | 0.52 |
 | rise | 0.01 | 1.5 | 251.6 | -507.5 | 966.2 | 207.2 | 0.21 | 0.47 |
 | rise | 0.5 | 0.01 | -0.8 | 65.4 | 23.5 | 89.7 | 0.39 | 1.00 |
@@ -26,24 +26,24 @@ Asymptotes and knees with both data edges at the same slew:
 | rise | 0.5 | 1.5 | 152.3 | -429.9 | 874.7 | 292.4 | 0.39 | 0.47 |
 | rise | 1.5 | 0.01 | -7.5 | 127.9 | 14.5 | 149.9 | 0.39 | 1.00 |
 | rise | 1.5 | 0.5 | 84.6 | -79.2 | 298.0 | 134.2 | 0.39 | 0.52 |
-| rise | 1.5 | 1.5 | 133.4 | -368.5 | 834.1 | 332.2 | 0.13 | 0.47 |
+| rise | 1.5 | 1.5 | 133.4 | -368.6 | 834.1 | 332.1 | 0.17 | 0.47 |
 
 Written values (the largest knee over the other data edge's slews, plus its bound):
 
 | table | clock | data 0.01 | data 0.5 | data 1.5 |
 |---|---|---|---|---|
-| hold_rising fall_constraint | 0.01 | 7.8 | 67.0 | 207.4 |
-| hold_rising fall_constraint | 0.5 | 105.0 | 162.1 | 292.8 |
-| hold_rising fall_constraint | 1.5 | 163.8 | 206.1 | 332.3 |
-| hold_rising rise_constraint | 0.01 | 19.6 | 102.0 | 345.2 |
-| hold_rising rise_constraint | 0.5 | 104.6 | 186.1 | 436.3 |
-| hold_rising rise_constraint | 1.5 | 144.2 | 226.3 | 478.2 |
-| setup_rising fall_constraint | 0.01 | 492.7 | 752.3 | 1176.9 |
-| setup_rising fall_constraint | 0.5 | 410.7 | 667.2 | 1089.7 |
-| setup_rising fall_constraint | 1.5 | 377.1 | 632.1 | 1052.5 |
-| setup_rising rise_constraint | 0.01 | 428.9 | 653.6 | 966.4 |
-| setup_rising rise_constraint | 0.5 | 345.9 | 565.3 | 875.1 |
-| setup_rising rise_constraint | 1.5 | 310.8 | 530.7 | 834.2 |
+| hold_rising fall_constraint | 0.01 | 7.8 | 67.1 | 207.4 |
+| hold_rising fall_constraint | 0.5 | 105.1 | 162.2 | 292.8 |
+| hold_rising fall_constraint | 1.5 | 163.8 | 206.2 | 332.3 |
+| hold_rising rise_constraint | 0.01 | 19.6 | 102.1 | 345.2 |
+| hold_rising rise_constraint | 0.5 | 104.7 | 186.2 | 436.3 |
+| hold_rising rise_constraint | 1.5 | 144.3 | 226.4 | 478.1 |
+| setup_rising fall_constraint | 0.01 | 492.7 | 752.4 | 1176.9 |
+| setup_rising fall_constraint | 0.5 | 410.7 | 667.3 | 1089.6 |
+| setup_rising fall_constraint | 1.5 | 377.0 | 632.2 | 1052.4 |
+| setup_rising rise_constraint | 0.01 | 428.9 | 653.7 | 966.5 |
+| setup_rising rise_constraint | 0.5 | 345.9 | 565.4 | 875.1 |
+| setup_rising rise_constraint | 1.5 | 310.8 | 530.8 | 834.3 |
 
 Delay grid after refinement: 7 clock slews by 7 loads after 1 midpoint pass; 0 midpoints still missed half the arc bound after the last pass.
 
@@ -53,7 +53,7 @@ Transients each stage needs, whether simulated in this run or read from the cach
 
 | stage | transients |
 |---|---|
-| sky130_fd_sc_hd__dfxtp_1 constraints | 900 |
+| sky130_fd_sc_hd__dfxtp_1 constraints | 850 |
 | sky130_fd_sc_hd__dfxtp_1 clock-to-Q | 134 |
 | sky130_fd_sc_hd__dfxtp_1 capacitance | 2 |
 | sky130_fd_sc_hd__dfxtp_1 pulse width | 204 |
