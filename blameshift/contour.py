@@ -284,8 +284,8 @@ class Ray:
         return zero, term
 
     def nearest(self, count=2):
-        """The probes that the time-step rerun repeats: the bracket ends of an abrupt ray, else the switching
-        probes nearest the zero (two, because a third moved no measured term by more than 0.02 ps)."""
+        """The probes that the time-step rerun repeats: the bracket ends of an abrupt ray, else the two
+        switching probes nearest the zero."""
         zero, _ = self.zero()
         if zero is not None and self.abrupt:
             low, high = self.bracket

@@ -227,7 +227,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - D4
      - The budget priced a constraint probe at 0.3 CPU-s, below the plan's own measurement of 0.53 s for a single-instance probe with the subset, and did not price clock-to-Q at its 2 ps step.
      - Medium
-     - The pool counts each ngspice run's own CPU time by deck kind, ``.ci/run`` prints it per stage and per kind, and the budget table of "Method" holds the measured figures of run sky130hd_tt of the committed library: 0.99 CPU-s a constraint probe at the 5 ps step, 1.69 CPU-s a clock-to-Q transient at 2 ps and 1.05 CPU-s a pulse-width probe, 24.0 CPU-minutes for the dfxtp_1 sample with its checks.
+     - The pool counts each ngspice run's own CPU time by deck kind, ``.ci/run`` prints it per stage and per kind, and the budget table of "Method" holds the measured figures of run sky130hd_tt in the CI at commit 559ab5c: 0.90 CPU-s a constraint probe at the 5 ps step, 1.46 CPU-s a clock-to-Q transient at 2 ps and 0.97 CPU-s a pulse-width probe, 21.5 CPU-minutes for the dfxtp_1 sample with its checks.
      - ``make sample`` and the stage and deck-kind tables that ``.ci/run`` prints. ``tests/test_pool.py::test_ngspice_run_counts_its_own_cpu_time``, ``tests/test_pool.py::test_kinds_are_tallied_apart``, ``tests/test_stages.py``.
    * - B1
      - With the model subset and one probe a deck, the 10 ps maximum step moved zeros by up to 1.64 ps against the sixteen-probe decks of commit 46fff59, and the time-step term reached 1.09 ps, so 30 of the 54 knees of dfxtp_1 were over their 1 ps bound (a study run of the constraint stage alone).
@@ -267,7 +267,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - E5
      - The median-ray and CPU bars were printed but nothing failed when they were missed, and the method page still held placeholders.
      - Medium
-     - ``.ci/run`` fails when the median ray takes more than 12 probes. The ngspice CPU time of the CI sample is printed against its 25 CPU-minute budget as met or over without failing CI, because it depends on the machine. The page's figures come from the run of the committed library.
+     - ``.ci/run`` fails when the median ray takes more than 12 probes. The ngspice CPU time of the CI sample is printed against its 25 CPU-minute budget as met or over without failing CI, because it depends on the machine. The page's figures come from a clean-clone CI run.
      - ``tests/test_stages.py::test_median_ray_against_its_limit``, ``tests/test_stages.py::test_cpu_bar_is_printed_met_or_over``.
    * - E6
      - Pulse widths are written with their bound, but ``arcs.csv`` kept no bound, so the comparison with an earlier run could only print their differences (0.77 ps for the low pulse against commit 46fff59).

@@ -97,14 +97,15 @@ runs first, from the figure at the data slew before, and the other clock slews t
 their own figure at the data slew before plus the first clock's move. Unequal-slew knees
 start from the equal-slew knee of their hold edge, moved in the same way. In run
 sky130hd_tt of commit 46fff59 a ray took 18 to 21 probes in rounds of three. In run
-sky130hd_tt of the committed library the median ray took 8 probes and the longest 14:
+sky130hd_tt of the clean-clone CI at commit 559ab5c the median ray took 7 probes and the
+longest 14:
 
 | Ray | Rays | Median probes | Largest |
 |---|---|---|---|
-| setup asymptote | 18 | 7 | 14 |
-| hold asymptote | 18 | 8 | 12 |
-| knee, equal slews | 18 | 8.5 | 14 |
-| knee, unequal slews | 36 | 7.5 | 12 |
+| setup asymptote | 18 | 7.5 | 14 |
+| hold asymptote | 18 | 7 | 13 |
+| knee, equal slews | 18 | 7 | 14 |
+| knee, unequal slews | 36 | 6.5 | 13 |
 
 A deck holds one probe, so each instance refines only its own time step. At the 10 ps
 maximum step of the first build, decks of one probe moved zeros by up to 1.64 ps against
@@ -131,7 +132,10 @@ excess near the knee had left a bisection term of 0.8 ps in a bracket under 1 ps
 
 The time-step term is the shift of the zero when the two switching probes nearest it and
 the reference run again at half the maximum step (2.5 ps). An abrupt ray reruns its two
-bracket ends instead, and if both keep their verdicts the shift is bounded by the bracket. The term is measured at the proof
+bracket ends instead, and if both keep their verdicts the shift is bounded by the bracket.
+The rerun repeated three probes at first. With two, the four largest measured terms moved
+by at most 0.026 ps (the constraint stage run again from its cache with each count, while
+this method was built), and the rerun costs a third less. The term is measured at the proof
 slew pair and the four corner pairs, and for unequal-slew knees at the extreme clock
 slews with a 10 ps edge against a 1.5 ns one, both ways round. Per arc (ray kind and D
 edge) the largest measured value stands for the other points.
@@ -161,9 +165,9 @@ last constraint and pulse decks are the time-step reruns of probes next to a zer
 model difference shows most. Every measurement must agree within 0.01 fs, or the same
 number in volts. Every ngspice run prints its `.meas` times to twelve digits
 (`NGSPICE_MEAS_PRECISION`, which is part of the cache key), so a time near 10 ns resolves
-to 0.01 fs; by default it would print six, 0.1 ps there. In run sky130hd_tt of
-the committed library all four decks printed the same digits both ways, and with the whole
-section they cost 9.1 to 10.9 CPU-s each, against 1.0 CPU-s for a constraint probe read
+to 0.01 fs; by default it would print six, 0.1 ps there. In run sky130hd_tt of the CI at
+commit 559ab5c all four decks printed the same twelve digits both ways. With the whole
+section they cost 9.7 to 11.4 CPU-s each, against 0.90 CPU-s for a constraint probe read
 with the subset.
 
 sg13g2 needs no subset. Its PSP models load through OSDI in a fraction of a second (its
@@ -187,21 +191,23 @@ time-step terms) added. With only the 1 captured, sign-off found that dfxtp_1 st
 
 The pool counts the CPU time of each ngspice run from the process's own resource usage,
 and `.ci/run` prints it per stage and per kind of deck. The figures below are from run
-sky130hd_tt of the committed library (`make library` from a cold cache on 8 workers, every
-deck holding one instance):
+sky130hd_tt of the clean-clone CI at commit 559ab5c (a cold cache on 8 workers, every deck
+holding one instance):
 
 | Deck kind | Maximum step | Decks | CPU-s | CPU-s a transient |
 |---|---|---|---|---|
-| constraint probe, with references and time-step reruns | 5 ps (2.5 ps in reruns) | 900 | 895 | 0.99 |
-| clock-to-Q | 2 ps | 134 | 227 | 1.69 |
-| pulse width | 5 ps (2.5 ps in reruns) | 204 | 213 | 1.05 |
-| pin capacitance | 5 ps | 2 | 1 | 0.53 |
-| written pairs, mixed-slew pairs and table entries | 5 ps | 105 | 103 | 0.98 |
+| constraint probe, with the time-step reruns | 5 ps (2.5 ps in reruns) | 758 | 685.5 | 0.90 |
+| constraint reference | 5 ps (2.5 ps in reruns) | 92 | 113.1 | 1.23 |
+| clock-to-Q | 2 ps | 134 | 195.6 | 1.46 |
+| pulse-width probe, with the time-step reruns | 5 ps (2.5 ps in reruns) | 180 | 173.9 | 0.97 |
+| pulse-width reference | 5 ps (2.5 ps in reruns) | 24 | 30.6 | 1.28 |
+| pin capacitance | 5 ps | 2 | 1.2 | 0.60 |
+| written pairs, mixed-slew pairs and table entries | 5 ps | 105 | 92.1 | 0.88 |
 
-That is 1,345 transients and 1,439 CPU-s (24.0 CPU-minutes) for the dfxtp_1 sample, against
-2,388 transients and about 131 CPU-minutes in the first build. The figures replace the
-architecture's planned unit costs (0.53 s a constraint probe, twice that for clock-to-Q).
-On 2 cores the sample's ngspice time would be about 12 minutes of wall time.
+That is 1,295 transients and 1,292 CPU-s (21.5 CPU-minutes) for the dfxtp_1 sample with its
+checks, against 2,388 transients and about 131 CPU-minutes in the first build. The figures
+replace the architecture's planned unit costs (0.53 s a constraint probe, twice that for
+clock-to-Q). On 2 cores the sample's ngspice time would be about 11 minutes of wall time.
 
 ## Monitor readings
 
