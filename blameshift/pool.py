@@ -176,9 +176,11 @@ class Pool:
         folder.mkdir(parents=True, exist_ok=True)
 
         # Two processes on one work folder would overwrite each other's deck, so the second one stops.
+        # The lock is a POSIX record lock: a flock lock is shared with every child forked while it is
+        # held, so a worker thread that forks ngspice could keep another thread's folder locked.
         lock = open(folder / ".lock", "w")
         try:
-            fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            fcntl.lockf(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
         except OSError:
             lock.close()
             self._release(index)

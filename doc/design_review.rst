@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 and D4 are two findings of the second round of "Design review of the architecture", on the model subset and the budgets, in our words and with that review's figures. Rows B1 to B3 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 and D4 are two findings of the second round of "Design review of the architecture", on the model subset and the budgets, in our words and with that review's figures. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
 
 A test is named by its file and function under ``tests/``. A run is one of the two that ``.ci/run`` makes. ``make sample`` characterises sky130_fd_sc_hd__dfxtp_1 at tt from a cold cache, writes ``build/lib/sky130hd_tt`` and simulates each written pair, and ``signoff run signoff/sky130hd.toml`` then judges the written library. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
 
@@ -162,7 +162,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - M1
      - Two blameshift processes in one checkout shared ``build/work/w0``. One wrote its deck over the other's before ngspice read it, so the sg13g2 gate-shift candidate read the baseline, and that output was cached under the candidate's key.
      - High
-     - Each worker folder is held by an exclusive ``flock`` while a deck runs in it, and a second process that finds it held fails at once naming the folder.
+     - Each worker folder is held by an exclusive lock while a deck runs in it, and a second process that finds it held fails at once naming the folder. The lock is a POSIX record lock since row B4.
      - ``tests/test_pool.py::test_work_folder_held_elsewhere_stops_the_pool``.
    * - M2
      - ngspice takes a bin as lmin <= L < lmax and wmin <= W < wmax, so special_nfet_01v8 at 0.42/0.15 µm, the upper edge of its widest bin, stops with "could not find a valid modelname".
@@ -244,6 +244,11 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - Medium
      - Each ray's first probe is guessed from the slew pairs already done, and a probe placed from the excess stays 1/16 of the bracket from either end while the estimate is rough, so the bracket shrinks by at least that much a round.
      - ``tests/test_contour.py`` (kink, flat stretch, zeros in the first and last interval, with and without a guess), the probe counts that ``.ci/run`` prints.
+   * - B4
+     - With one instance a deck the pool locks and unlocks each work folder about a thousand times a run. A ``flock`` lock is shared with every child forked while it is held, so when one thread forked ngspice while another thread held a folder, the child kept that folder locked for a moment after the thread let it go, and the next thread to take the folder stopped with "in use by another process". It stopped ``make library`` once and a clean-clone CI run at commit 41e7eeb once, and in a study 6 of 600 short runs failed so.
+     - High
+     - The folder lock is a POSIX record lock (``lockf``), which a forked child does not hold. Another process is still refused.
+     - ``tests/test_pool.py::test_one_process_reuses_its_folders`` (200 short runs on 8 workers), ``tests/test_pool.py::test_work_folder_held_elsewhere_stops_the_pool`` (the lock held by a second process).
    * - E1
      - With a step in the excess the quadratic zero fell outside the bracket and the bisection term stayed at the gap to the linear zero, so a ray whose bracket had closed to 0.0001 ps ran its 24 rounds and ended unmet (terms of 1 to 240 ps on 24 synthetic steps). Where the quadratic lands inside the bracket, the error can also exceed the term (0.342 ps against 0.05 ps).
      - Medium

@@ -1,5 +1,6 @@
-import fcntl
 import os
+import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -78,14 +79,31 @@ def test_decks_run_on_two_workers(make_pool, divider):
 
 
 def test_work_folder_held_elsewhere_stops_the_pool(make_pool, tmp_path):
-    # flock conflicts between two opens even in one process, as between two blameshift runs.
     folder = tmp_path / "work" / "w0"
     folder.mkdir(parents=True)
-    with open(folder / ".lock", "w") as held:
-        fcntl.flock(held, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    holder = subprocess.Popen([sys.executable, "-c", "import fcntl, sys, time\n"
+                               "lock = open(sys.argv[1], 'w')\n"
+                               "fcntl.lockf(lock, fcntl.LOCK_EX)\n"
+                               "print('held', flush=True)\n"
+                               "time.sleep(60)\n", str(folder / ".lock")], stdout=subprocess.PIPE, text=True)
+    try:
+        assert holder.stdout.readline().strip() == "held"
         with pytest.raises(PoolError, match="w0 is in use by another process"):
             make_pool().simulate("* nothing\n.end\n", 1)
+    finally:
+        holder.kill()
+        holder.wait()
     assert make_pool().simulate("* one resistor\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n", 1)[2] is False
+
+
+def test_one_process_reuses_its_folders(make_pool, divider):
+    # Many short runs hand each folder from thread to thread while other threads fork ngspice. With a
+    # flock lock this failed 6 of 600 such runs, because a forked child held a copy of the lock.
+    pool = make_pool(workers=8)
+    decks = [Deck(f"divider {index}", "", [divider(index)], step=0.1e-9, print_step=0.1e-9) for index in range(200)]
+    outcomes = pool.run(decks)
+    assert len(outcomes) == 200
+    assert all(outcome.error is None for outcome in outcomes.values())
 
 
 # CPU time, decks and kinds
