@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from . import BlameshiftError
-from .liberty import PAIRING
+from .pairs import STA_PAIRS, setting_knees
 from .run import read_csv
 
 
@@ -31,29 +31,28 @@ def _number(row, column, where):
 
 
 def entries(rows, where):
-    """{(table, cell, clock, data slew): (written ps, bound ps)} of every setup and hold entry."""
-    knees = {}
+    """{(table, cell, clock, data slew): (written ps, bound ps)} of every setup and hold entry.
+
+    The knee that sets each entry is the one the table-entry check uses (pairs.setting_knees).
+    """
     for row in rows:
         if row.get("status") != "met":
             raise CompareError(f"{where}: the knee {row.get('edge')} {row.get('clock_slew_ns')}/{row.get('lead_slew_ns')}/"
                                f"{row.get('trail_slew_ns')} ns is {row.get('status')}, so its run wrote no table")
         if "cell" not in row or "edge" not in row:
             raise CompareError(f"{where}: constraints.csv has no cell or edge column")
-        key = (row["cell"], row["edge"], *(_number(row, column, where) for column in
-                                           ("clock_slew_ns", "lead_slew_ns", "trail_slew_ns")))
-        knees[key] = (_number(row, "s_written_ps", where), _number(row, "h_written_ps", where),
-                      _number(row, "knee_bound_ps", where))
-    if not knees:
+        if row["edge"] not in STA_PAIRS:
+            raise CompareError(f"{where}: a knee has D edge {row['edge']!r}, not rise or fall")
+        for column in ("clock_slew_ns", "lead_slew_ns", "trail_slew_ns", "s_written_ps", "h_written_ps", "knee_bound_ps"):
+            _number(row, column, where)
+    if not rows:
         raise CompareError(f"{where} has no knee")
     found = {}
-    for (cell, edge, clock, lead, trail), (s, h, bound) in knees.items():
-        if edge not in PAIRING:
-            raise CompareError(f"{where}: a knee has D edge {edge!r}, not rise or fall")
-        setup_table, hold_table = PAIRING[edge]
-        for table, data, value in ((f"setup {setup_table}", lead, s), (f"hold {hold_table}", trail, h)):
-            key = (table, cell, clock, data)
-            if key not in found or value > found[key][0]:
-                found[key] = (value, bound)
+    for cell in sorted({row["cell"] for row in rows}):
+        for (timing_type, table, clock, data), row in setting_knees(rows, cell).items():
+            column = "s_written_ps" if timing_type == "setup_rising" else "h_written_ps"
+            label = f"{'setup' if timing_type == 'setup_rising' else 'hold'} {table}"
+            found[label, cell, clock, data] = (float(row[column]), float(row["knee_bound_ps"]))
     return found
 
 

@@ -1,6 +1,8 @@
 """Prints the stage table of one or more run manifests, with ngspice CPU time and wall time."""
 
+import csv
 import json
+import statistics
 import sys
 from pathlib import Path
 
@@ -106,9 +108,6 @@ def probes(path, median_limit=None):
 
     With a limit, a median ray over it raises after the lines are made (StagesError carries them).
     """
-    import csv
-    import statistics
-
     path = Path(path)
     try:
         with open(path, newline="") as handle:

@@ -57,7 +57,7 @@ zero and bound), `arcs.csv` (clock-to-Q, pin capacitance, pulse width) and `samp
 (the last deck of each kind). The settings per kit and corner are in `configs/`, and the
 SPICE templates are in `decks/`. A long run prints a progress line per round on stderr.
 
-The sky130 corner section defines every device of the kit and takes about 8 s to read, so
+The sky130 corner section defines every device of the kit and takes most of a deck's time to read, so
 each run writes a model subset for its netlist into `build/subset/`: the corner's
 parameters and options and only the subcircuits the cell reaches.
 `blameshift equivalence --run NAME` runs the run's last deck of each kind (constraint

@@ -143,7 +143,7 @@ edge) the largest measured value stands for the other points.
 ## Model subset
 
 The sky130 corner section reads every device of the kit (`models_fet.spice` alone is 2 MB),
-and reading it took about 8 s of every deck. A run therefore writes a model subset for its
+and reading it took most of every deck's time (see the equivalence figures below). A run therefore writes a model subset for its
 kit, corner and netlist into `build/subset/`, named by its content hash and never
 committed. The chain is read as ngspice reads it, every `.include` and `.lib` is expanded
 where it stands, and the file keeps every top-level statement (the corner's `.param` lines,
