@@ -6,7 +6,7 @@ CELLS ?= sky130_fd_sc_hd__dfxtp_1
 WORKERS ?=
 WORKER_FLAG = $(if $(WORKERS),--workers $(WORKERS),)
 
-.PHONY: setup extract characterize monitors library sample report test signoff clean
+.PHONY: setup extract characterize monitors library sample report test signoff clean proof proof-gear blame-sf
 
 setup:
 	$(PYTHON) -m pip install -e ".[test]"
@@ -40,6 +40,33 @@ library: characterize
 report: monitors
 	$(PYTHON) -m blameshift.report build/runs/$(RUN) > doc/$(RUN).md
 	cp build/doc/monitors.md doc/monitors.md
+
+# Proof work at the proof slew pair. The baseline's whole contour comes first, then gear against
+# it; the sensitivities, then the threshold and coupling candidates, each traced from the
+# baseline's zeros and diffed against what it must show.
+PROOF = $(RUN)_proof
+PROOF_CASES = tests/cases/proof
+proof: proof-gear
+	$(PYTHON) -m blameshift.cli sensitivity --config $(CONFIG) --run $(PROOF) --pending signoff/pending $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --proof-only --no-branches --base $(PROOF) \
+	  --candidate $(CANDIDATES)/nmos_vth_plus_20mv.toml --run proof_threshold $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli diff $(PROOF) proof_threshold --expect $(PROOF_CASES)/threshold.toml
+	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --proof-only --no-branches --base $(PROOF) \
+	  --candidate $(CANDIDATES)/nmos_coupling_0p02.toml --run proof_coupling $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli diff $(PROOF) proof_coupling --expect $(PROOF_CASES)/coupling.toml
+
+proof-gear:
+	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --proof-only --run $(PROOF) $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --proof-only --base $(PROOF) \
+	  --candidate $(CANDIDATES)/gear.toml --run proof_gear $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli diff $(PROOF) proof_gear --expect $(PROOF_CASES)/gear.toml
+
+# A real model drop for reading, not a pass mark: the sf section of the same library against tt.
+blame-sf:
+	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --proof-only --base $(PROOF) \
+	  --candidate $(CANDIDATES)/sky130hd_sf.toml --run $(RUN)_sf_proof $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli diff $(PROOF) $(RUN)_sf_proof --out build/doc/blame_sf
+	cp build/doc/blame_sf/report.md doc/blame_tt_sf.md
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -13,16 +13,20 @@ from .context import Context, spiceinit
 from .pool import Pool
 
 NOT_BUILT = {
-    "diff": "the diff of two runs is not built yet (signoff/pending: blameshift:diff)",
     "check": "the own accuracy checks are not built yet (signoff/pending: blameshift:check:*)",
 }
 
 
 def command_characterize(arguments):
+    from .candidate import load as load_candidate
     from .run import characterize
     settings = load(arguments.config)
+    candidate = load_candidate(arguments.candidate) if arguments.candidate else None
+    if arguments.base and not arguments.proof_only:
+        raise BlameshiftError("--base seeds the whole contour at the proof slew pair, so it needs --proof-only")
     folder, stages, unmet = characterize(settings, arguments.config, arguments.run, arguments.cell or None,
-                                         arguments.workers, arguments.netlists)
+                                         arguments.workers, arguments.netlists, candidate, arguments.proof_only,
+                                         arguments.base, not arguments.no_branches)
     total = sum(stage["transients"] for stage in stages)
     seconds = sum(stage["seconds"] for stage in stages)
     print(f"run {arguments.run}: {total} transients simulated in {seconds:.0f} s; results in {folder}")
@@ -109,6 +113,36 @@ def _read(path):
     return path.read_text()
 
 
+def command_sensitivity(arguments):
+    from . import pending, sensitivity
+    settings = load(arguments.config)
+    knobs, response, checks = sensitivity.run(settings, arguments.config, arguments.run, arguments.workers,
+                                              arguments.netlists)
+    listed = {key for _, key, _ in pending.rows(arguments.pending)} if arguments.pending else set()
+    failed = 0
+    for row in checks:
+        key = f"blameshift:sensitivity_check:{row['cell']}/{row['edge']}/{row['figure']}"
+        verdict = row["status"]
+        if row["status"] != "agrees":
+            verdict += ", a listed miss" if key in listed else ", not listed in the pending list"
+            failed += key not in listed
+        elif key in listed:
+            verdict += f", but {key} still stands on the pending list"
+            failed += 1
+        print(f"check {row['cell']} {row['edge']} {row['figure']} under {row['knob']}: J predicts {row['predicted_ps']:+.3f} ps, "
+              f"the search found {row['measured_ps']:+.3f} ps, difference {row['difference_ps']:+.3f} ps against the bound "
+              f"{row['bound_ps']:.3f} ps: {verdict}")
+    differing = [row for row in checks if row["status"] != "agrees"]
+    print(f"sensitivities of {arguments.run}: {len(knobs)} knob readings, {len(response)} responses; "
+          f"{len(checks) - len(differing)} of {len(checks)} predictions agree with the full search")
+    return 1 if failed else 0
+
+
+def command_diff(arguments):
+    from . import blame
+    return blame.command(arguments.base, arguments.candidate, arguments.out, arguments.expect)
+
+
 def command_monitor(arguments):
     from . import kits, monitor
     from .candidate import load as load_candidate
@@ -139,6 +173,12 @@ def main(argv=None):
     characterize.add_argument("--cell", action="append", help="only this cell (repeatable)")
     characterize.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: cores)")
     characterize.add_argument("--netlists", default="build/extracted")
+    characterize.add_argument("--candidate", help="a candidate TOML file whose model set replaces the kit corner's")
+    characterize.add_argument("--proof-only", action="store_true",
+                              help="only the proof slew pair (the middle of the constraint grid), with its whole contour")
+    characterize.add_argument("--no-branches", action="store_true",
+                              help="with --proof-only, the asymptotes and knees without the branch rays")
+    characterize.add_argument("--base", help="a proof-only run whose zeros and branch lines the rays start from")
     characterize.set_defaults(handler=command_characterize)
 
     liberty = commands.add_parser("liberty", help="write Liberty from a run folder and simulate each written pair")
@@ -155,6 +195,21 @@ def main(argv=None):
     equivalence.add_argument("--run", required=True)
     equivalence.add_argument("--workers", type=int, default=None)
     equivalence.set_defaults(handler=command_equivalence)
+
+    sensitivity = commands.add_parser("sensitivity", help="knob matrix M and contour response R of a proof-only baseline run")
+    sensitivity.add_argument("--config", default="configs/sky130hd_tt.toml")
+    sensitivity.add_argument("--run", required=True)
+    sensitivity.add_argument("--workers", type=int, default=None)
+    sensitivity.add_argument("--netlists", default="build/extracted")
+    sensitivity.add_argument("--pending", help="the pending list; a check that differs must stand on it by its key")
+    sensitivity.set_defaults(handler=command_sensitivity)
+
+    diff = commands.add_parser("diff", help="every contour move of a candidate run beside the device quantities that moved")
+    diff.add_argument("base", help="baseline run (name or folder); its sensitivities give the shares")
+    diff.add_argument("candidate", help="candidate run (name or folder)")
+    diff.add_argument("--out", help="folder for diff.csv, quantities.csv, report.md and contours.png (default: the candidate's)")
+    diff.add_argument("--expect", help="a TOML file of what the diff must show; any miss fails the command")
+    diff.set_defaults(handler=command_diff)
 
     monitor = commands.add_parser("monitor", help="read the kit's monitor NMOS and PMOS into a run folder")
     monitor.add_argument("--kit", required=True)

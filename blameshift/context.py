@@ -14,19 +14,21 @@ PF = 1e-12
 
 
 class Context:
-    def __init__(self, settings, cell, pool, netlist_path, modelset=None):
+    def __init__(self, settings, cell, pool, netlist_path, candidate=None):
         self.settings = settings
         self.kit = kits.kit(settings["kit"])
         self.corner = self.kit.corner(settings["corner"])
-        self.netlist = Path(netlist_path).resolve()
-        self.modelset = modelset or ModelSet(self.kit, self.corner.name, netlists=[(str(self.netlist), _text(self.netlist))])
-        if self.modelset.wrappers():
-            # The extracted netlist still names the kit's devices, so a wrapper would never be reached.
-            raise kits.KitError("knob candidates need the cell netlist renamed to the wrappers, which is not built yet "
-                                "(signoff/pending: blameshift:candidates:cells)")
+        self.extracted = Path(netlist_path).resolve()
+        self.candidate = candidate
+        self.modelset = ModelSet(self.kit, self.corner.name, candidate,
+                                 netlists=[(str(self.extracted), _text(self.extracted))])
         self.cell = cell
         self.roles = self.kit.roles(cell)
-        self.ports = netlist.ports(self.netlist, cell)
+        self.ports = netlist.ports(self.extracted, cell)
+
+        # Knob candidates: the decks call each wrapped model by its wrapper's name.
+        wrapped = {model: self.modelset.device(model) for model in self.modelset.knobbed()}
+        self.netlist = netlist.renamed(self.extracted, wrapped) if wrapped else self.extracted
         self.pool = pool
         self.vdd = self.corner.vdd
         sim, constraint = settings["sim"], settings["constraint"]
@@ -37,6 +39,9 @@ class Context:
         self.bound_limit = constraint["bound_limit_ps"] * PS
         self.constraint_clock_slews = [value * NS for value in constraint["clock_slews_ns"]]
         self.constraint_data_slews = [value * NS for value in constraint["data_slews_ns"]]
+        # The middle of the constraint grid, where whole contours and sensitivities are traced
+        self.proof_pair = (self.constraint_clock_slews[len(self.constraint_clock_slews) // 2],
+                           self.constraint_data_slews[len(self.constraint_data_slews) // 2])
         self._head = None
 
     def head(self, step=None):

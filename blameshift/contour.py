@@ -272,6 +272,14 @@ class Ray:
             return within(linear, max(abs(quadratic - linear), (high - low) / 2))
         return within(quadratic, abs(quadratic - linear))
 
+    def slope(self):
+        """d(excess)/du at the zero, from the bracket ends, or None where the ray has no zero to interpolate."""
+        low, high = self.bracket
+        if low is None or high is None or self.abrupt:
+            return None
+        by_u = {probe.u: probe for probe in self.probes}
+        return (by_u[high].excess - by_u[low].excess) / (high - low)
+
     def finish(self, notes):
         """The zero and bisection term, with a note in notes for each reason the ray is in doubt."""
         zero, term = self.zero()
@@ -395,6 +403,14 @@ class Bench(Stimulus):
 
 RAYS = ("setup", "hold", "knee")
 
+# Branch rays of the whole contour at the proof slew pair: a setup-branch ray finds s at a
+# fixed h, a hold-branch ray h at a fixed s. The line sits this many knee distances from
+# its asymptote, where the knee lies one knee distance from both. On dfxtp_1 the contour
+# meets its asymptotes about 2.5 knee distances out (run sky130hd_tt_proof), so the lines
+# stay inside the bend.
+BRANCHES = {"setup_branch_1": 1.5, "setup_branch_2": 2.0, "hold_branch_1": 1.5, "hold_branch_2": 2.0}
+MEETS = 2.5
+
 
 def ray_point(kind, bench, u, origin=None):
     """(s, h) at distance u from the passing end of a ray."""
@@ -403,15 +419,37 @@ def ray_point(kind, bench, u, origin=None):
         return far - u, far
     if kind == "hold":
         return far, far - u
+    if kind.startswith("setup_branch"):
+        return far - u, origin
+    if kind.startswith("hold_branch"):
+        return origin, far - u
     s_inf, h_inf, start = origin
     return s_inf + start - u, h_inf + start - u
 
 
 def ray_length(kind, bench, origin=None):
     far = bench.far
-    if kind in ("setup", "hold"):
-        return 2 * far + max(bench.lead_ramp, bench.trail_ramp) + 1 * PS
-    return origin[2]
+    if kind == "knee":
+        return origin[2]
+    return 2 * far + max(bench.lead_ramp, bench.trail_ramp) + 1 * PS
+
+
+def branch_lines(s_inf, h_inf, s_knee):
+    """{branch ray: its fixed h (setup branch) or s (hold branch)}, rounded to 0.01 ps so that a CSV keeps it exactly."""
+    distance = s_knee - s_inf
+    lines = {}
+    for kind, multiple in BRANCHES.items():
+        line = (h_inf if kind.startswith("setup") else s_inf) + multiple * distance
+        lines[kind] = round(line / PS, 2) * PS
+    return lines
+
+
+def branch_guess(kind, s_inf, h_inf, s_knee, line):
+    """The branch's free coordinate on a straight line from the knee to where the contour meets its asymptote."""
+    distance = s_knee - s_inf
+    corner = h_inf if kind.startswith("setup") else s_inf
+    share = min(max((MEETS - (line - corner) / distance) / (MEETS - 1), 0.0), 1.0) if distance > 0 else 0.0
+    return (s_inf if kind.startswith("setup") else h_inf) + share * distance
 
 
 @dataclass
@@ -587,12 +625,16 @@ def guess(values, clocks, datas, clock, lead, trail):
     return base + high - low
 
 
-def knee_track(context, bench, s_inf, h_inf, knees, clock):
-    """The diagonal ray from the corner (s_inf, h_inf), its first probe guessed from the knees found so far."""
+def knee_track(context, bench, s_inf, h_inf, knees, clock, seed=None):
+    """The diagonal ray from the corner (s_inf, h_inf), its first probe guessed from the knees found so far,
+    or from seed, a baseline knee's distance from its corner."""
     start = min(bench.far - s_inf, bench.far - h_inf)
-    figure = guess(knees, context.constraint_clock_slews, context.constraint_data_slews, clock,
-                   bench.lead_slew, bench.trail_slew)
-    near = clock != context.constraint_clock_slews[0]
+    if seed is None:
+        figure = guess(knees, context.constraint_clock_slews, context.constraint_data_slews, clock,
+                       bench.lead_slew, bench.trail_slew)
+        near = clock != context.constraint_clock_slews[0]
+    else:
+        figure, near = seed, True
     return Track(bench, "knee", context.ray("knee", start, False, None if figure is None else start - figure, near),
                  (s_inf, h_inf, start))
 
@@ -608,17 +650,27 @@ def _progress(context, stage):
     return report
 
 
-def characterize(context):
-    """Asymptotes and diagonal knees for both D edges at every slew pair of the constraint grid.
+@dataclass
+class Seeds:
+    """A baseline's zeros at the proof slew pair, {(D edge, ray kind): (s, h)}, and its branch lines,
+    {(D edge, branch kind): line}. A candidate's rays start from them and trace the same branch lines."""
+    points: dict
+    lines: dict
+
+
+def characterize(context, proof_only=False, seeds=None, whole=True):
+    """Asymptotes and diagonal knees for both D edges at every slew pair of the constraint grid, or with
+    proof_only at the proof slew pair alone, where whole adds the branch rays of the whole contour.
 
     Returns {(D edge, clock slew, setup-edge slew, hold-edge slew): KneeResult}.
     """
     clocks, datas = context.constraint_clock_slews, context.constraint_data_slews
+    proof = context.proof_pair
+    pairs = [proof] if proof_only else [(clock, data) for clock in clocks for data in datas]
     results = {}
     for edge in ("rise", "fall"):
-        for clock in clocks:
-            for data in datas:
-                results[edge, clock, data] = KneeResult(Bench(context, edge, clock, data, data))
+        for clock, data in pairs:
+            results[edge, clock, data] = KneeResult(Bench(context, edge, clock, data, data))
     benches = [result.bench for result in results.values()]
     run_references(context, benches, context.step, "full")
 
@@ -633,9 +685,13 @@ def characterize(context):
                 result = results[key]
                 bench = result.bench
                 for kind in ("setup", "hold"):
-                    figure = guess(found.get((edge, kind), {}), clocks, datas, clock, data, data)
+                    if seeds is not None and (edge, kind) in seeds.points:
+                        figure, near = seeds.points[edge, kind][0 if kind == "setup" else 1], True
+                    else:
+                        figure = guess(found.get((edge, kind), {}), clocks, datas, clock, data, data)
+                        near = clock != clocks[0]
                     start = None if figure is None else bench.far - figure
-                    track = Track(bench, kind, context.ray(kind, ray_length(kind, bench), True, start, clock != clocks[0]))
+                    track = Track(bench, kind, context.ray(kind, ray_length(kind, bench), True, start, near))
                     result.tracks[kind] = track
                     tracks.append(track)
             advance(context, tracks, context.step, "full", report)
@@ -659,7 +715,10 @@ def characterize(context):
                     found.setdefault((edge, kind), {})[clock, data, data] = s if kind == "setup" else h
                 if result.s_inf is None or result.h_inf is None:
                     continue
-                track = knee_track(context, bench, result.s_inf, result.h_inf, found.get((edge, "knee"), {}), clock)
+                seed = None
+                if seeds is not None and all((edge, kind) in seeds.points for kind in ("setup", "knee")):
+                    seed = seeds.points[edge, "knee"][0] - seeds.points[edge, "setup"][0]
+                track = knee_track(context, bench, result.s_inf, result.h_inf, found.get((edge, "knee"), {}), clock, seed)
                 result.tracks["knee"] = track
                 knees.append(track)
             advance(context, knees, context.step, "full", report)
@@ -676,9 +735,11 @@ def characterize(context):
                 result.s_knee, result.h_knee = ray_point("knee", track.bench, zero, track.origin)
                 found.setdefault((key[0], "knee"), {})[key[1], data, data] = result.s_knee - result.s_inf
 
+    if proof_only and whole:
+        branches(context, [results[edge, *proof] for edge in ("rise", "fall")], seeds)
+
     # Time-step term at the proof slew pair and the four corners; per arc, the largest stands for the rest.
-    measured = {(clocks[0], datas[0]), (clocks[0], datas[-1]), (clocks[-1], datas[0]), (clocks[-1], datas[-1]),
-                (clocks[len(clocks) // 2], datas[len(datas) // 2])}
+    measured = {(clocks[0], datas[0]), (clocks[0], datas[-1]), (clocks[-1], datas[0]), (clocks[-1], datas[-1]), proof}
     tracks = [track for key, result in results.items() if key[1:] in measured
               for track in result.tracks.values() if track.ray.zero()[0] is not None]
     shifts = rerun(context, tracks, context.step / 2)
@@ -690,7 +751,7 @@ def characterize(context):
             shift = shifts.get(id(track)) if key[1:] in measured else largest.get((kind, key[0]), math.inf)
             result.terms[kind]["timestep"] = shift
             result.terms[kind]["timestep_measured"] = key[1:] in measured
-        for kind in ("setup", "hold"):
+        for kind in ("setup", "hold", *BRANCHES):
             if kind in result.terms:
                 result.bounds[kind] = result.terms[kind]["bisection"] + result.terms[kind]["timestep"]
         if "knee" in result.terms:
@@ -700,10 +761,46 @@ def characterize(context):
         for kind, bound in result.bounds.items():
             if not bound <= context.bound_limit:
                 result.notes.append(f"{kind} bound {bound / PS:.3g} ps is over {context.bound_limit / PS:g} ps")
-    knees = {(edge, kind): values for (edge, kind), values in found.items() if kind == "knee"}
     everything = {(edge, clock, data, data): result for (edge, clock, data), result in results.items()}
-    everything.update(mixed_knees(context, results, largest, knees))
+    if not proof_only:
+        knees = {(edge, kind): values for (edge, kind), values in found.items() if kind == "knee"}
+        everything.update(mixed_knees(context, results, largest, knees))
     return everything
+
+
+def branches(context, results, seeds=None):
+    """The branch rays of the whole contour for results that have a knee, on the seeds' lines where given."""
+    tracks = []
+    for result in results:
+        bench = result.bench
+        if result.s_knee is None:
+            continue
+        if seeds is not None:
+            lines = {kind: line for (edge, kind), line in seeds.lines.items() if edge == bench.edge}
+            if set(lines) != set(BRANCHES):
+                result.notes.append("the baseline has no branch lines for this edge")
+                continue
+        else:
+            lines = branch_lines(result.s_inf, result.h_inf, result.s_knee)
+        for kind, line in lines.items():
+            point = seeds.points.get((bench.edge, kind)) if seeds is not None else None
+            if point is not None:
+                figure = point[0 if kind.startswith("setup") else 1]
+            else:
+                figure = branch_guess(kind, result.s_inf, result.h_inf, result.s_knee, line)
+            track = Track(bench, kind, context.ray(kind, ray_length(kind, bench), True, bench.far - figure, True), line)
+            result.tracks[kind] = track
+            tracks.append(track)
+    advance(context, tracks, context.step, "full", _progress(context, "branches"))
+    for result in results:
+        for kind in BRANCHES:
+            track = result.tracks.get(kind)
+            if track is None:
+                continue
+            zero, term = track.ray.finish(result.notes)
+            if zero is not None:
+                result.zeros[kind] = zero
+                result.terms[kind] = {"bisection": term}
 
 
 def mixed_knees(context, results, largest, knees=None):

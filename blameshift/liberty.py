@@ -91,6 +91,8 @@ def write(run, out, command):
     if not manifest_path.is_file():
         raise LibertyError(f"run folder {folder} has no manifest.json")
     manifest = json.loads(manifest_path.read_text())
+    if manifest.get("proof_only"):
+        raise LibertyError(f"run {folder} traced the proof slew pair alone, so it has no tables to write")
     kit = kit_named(manifest["kit"])
     corner = kit.corner(manifest["corner"])
     constraints = read_csv(folder / "constraints.csv")

@@ -384,9 +384,13 @@ class ModelSet:
     def options(self):
         return self.candidate.options if self.candidate is not None else ""
 
+    def knobbed(self):
+        """The kit models that the candidate's knobs wrap."""
+        return sorted({model for knob in (self.candidate.knobs if self.candidate else ()) for model in knob.models})
+
     def wrappers(self):
-        models = sorted({model for knob in (self.candidate.knobs if self.candidate else ()) for model in knob.models})
-        return [wrapper(self.subcircuit(model), self.kit.monitor(model).polarity, self.knobs(model)) for model in models]
+        return [wrapper(self.subcircuit(model), self.kit.monitor(model).polarity, self.knobs(model))
+                for model in self.knobbed()]
 
     def files(self):
         """Each model file and candidate file with its content hash (references followed)."""

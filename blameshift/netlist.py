@@ -1,9 +1,11 @@
 """Reads the extracted cell netlist that `signoff extract` writes."""
 
+import hashlib
 import re
 from pathlib import Path
 
 from . import BlameshiftError
+from .cache import write_atomic
 
 
 class NetlistError(BlameshiftError):
@@ -42,3 +44,36 @@ def instance_line(name, cell, port_names, nets):
     if missing:
         raise NetlistError(f"no net for port(s) {', '.join(missing)} of {cell}")
     return f"x{name} " + " ".join(nets[port] for port in port_names) + f" {cell}"
+
+
+RENAMED = Path("build/netlists")
+
+
+def renamed(path, names, root=RENAMED):
+    """A copy of the netlist whose device lines call each model in names by its new name, written under its content hash.
+
+    A device line's model is the last word before its first parameter, so net names that
+    happen to equal a model name are left alone.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"netlist {path} is missing")
+    lines, changed = [], 0
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if words and words[0][:1].lower() == "x":
+            head = [word for word in words if "=" not in word]
+            if len(head) >= 3 and head[-1] in names:
+                position = len(head) - 1
+                words[position] = names[head[-1]]
+                line = " ".join(words)
+                changed += 1
+        lines.append(line)
+    if not changed:
+        raise NetlistError(f"netlist {path} calls none of {', '.join(sorted(names))}")
+    text = "\n".join(lines) + "\n"
+    digest = hashlib.sha256(text.encode()).hexdigest()[:16]
+    target = (root / digest / path.name).resolve()
+    if not target.is_file():
+        write_atomic(target, text.encode())
+    return target

@@ -6,7 +6,7 @@ import math
 import time
 from pathlib import Path
 
-from . import BlameshiftError, __version__, contour, arcs
+from . import BlameshiftError, __version__, arcs, contour, kits
 from .cache import Cache, hash_file, ngspice_version
 from .context import Context, spiceinit
 from .contour import PS
@@ -93,9 +93,9 @@ CONSTRAINT_COLUMNS = ["cell", "edge", "clock_slew_ns", "lead_slew_ns", "trail_sl
                       "s_knee_ps", "h_knee_ps", "knee_bound_ps", "knee_bisection_ps", "knee_timestep_ps",
                       "knee_propagated_ps", "timestep_measured", "s_written_ps", "h_written_ps",
                       "peak_share", "runt", "pessimism_ps", "status", "note"]
-CONTOUR_COLUMNS = ["cell", "edge", "clock_slew_ns", "lead_slew_ns", "trail_slew_ns", "ray", "rounds", "probes", "pass_s_ps", "pass_h_ps",
-                   "fail_s_ps", "fail_h_ps", "zero_s_ps", "zero_h_ps", "bisection_ps", "timestep_ps", "bound_ps",
-                   "nonmonotone"]
+CONTOUR_COLUMNS = ["cell", "edge", "clock_slew_ns", "lead_slew_ns", "trail_slew_ns", "ray", "line_ps", "rounds", "probes",
+                   "pass_s_ps", "pass_h_ps", "fail_s_ps", "fail_h_ps", "zero_s_ps", "zero_h_ps", "excess_slope",
+                   "bisection_ps", "timestep_ps", "bound_ps", "nonmonotone"]
 ARC_COLUMNS = ["cell", "table", "pin", "related_pin", "index_1", "index_2", "value", "unit", "bound"]
 
 
@@ -132,7 +132,9 @@ def constraint_rows(context, results):
             ray_row = {"cell": context.cell, "edge": edge, "clock_slew_ns": clock / NS, "lead_slew_ns": lead / NS,
                        "trail_slew_ns": trail / NS,
                        "ray": kind, "rounds": track.ray.rounds, "probes": len(track.ray.probes),
-                       "nonmonotone": track.ray.nonmonotone}
+                       "nonmonotone": track.ray.nonmonotone, "excess_slope": track.ray.slope()}
+            if kind in contour.BRANCHES:
+                ray_row["line_ps"] = round(track.origin / PS, 2)
             for name, u in (("pass", low), ("fail", high), ("zero", zero)):
                 if u is not None:
                     s, h = track.point(u)
@@ -176,42 +178,96 @@ def write_samples(folder, context, samples):
         (folder / f"{kind.replace(' ', '_')}.sp").write_text(text)
 
 
-def characterize(settings, config_path, name, cells=None, workers=None, netlists="build/extracted"):
+# Files that later commands add to a run folder, removed when the run is made again
+DERIVED = ("knobs.csv", "response.csv", "sensitivity_check.csv", "sensitivity.json", "diff.csv", "quantities.csv", "report.md", "contours.png",
+           "checks.json", "equivalence.csv")
+
+
+def seeds(folder, cell):
+    """The zeros and branch lines of a run's whole contour at its proof slew pair, for a candidate to start from."""
+    rows = [row for row in read_csv(Path(folder) / "contours.csv") if row["cell"] == cell]
+    points, lines = {}, {}
+    def number(row, key):
+        try:
+            return float(row[key]) * PS
+        except ValueError:
+            raise RunError(f"{folder}/contours.csv: {key} of the {row['edge']} {row['ray']} ray of {cell} is "
+                           f"{row[key]!r}, not a number") from None
+
+    for row in rows:
+        if row["ray"] not in ("setup", "hold", "knee", *contour.BRANCHES):
+            continue
+        if row["ray"] in contour.BRANCHES:
+            if not row["line_ps"]:
+                raise RunError(f"{folder}/contours.csv: branch ray {row['ray']} of {cell} has no line")
+            lines[row["edge"], row["ray"]] = number(row, "line_ps")
+        if row["zero_s_ps"] and row["zero_h_ps"]:
+            points[row["edge"], row["ray"]] = (number(row, "zero_s_ps"), number(row, "zero_h_ps"))
+    if not lines:
+        raise RunError(f"{folder} has no whole contour of {cell}; make it with characterize --proof-only")
+    return contour.Seeds(points, lines)
+
+
+def characterize(settings, config_path, name, cells=None, workers=None, netlists="build/extracted", candidate=None,
+                 proof_only=False, base=None, whole=True):
+    """Characterises cells into build/runs/NAME with the kit's corner or a candidate's model set.
+
+    With proof_only only the proof slew pair is traced, with the branch rays of its whole contour
+    unless whole is False; base names a run whose zeros and branch lines the rays start from.
+    """
+    from . import monitor
+
     folder = RUNS / name
     folder.mkdir(parents=True, exist_ok=True)
+    for derived in DERIVED:
+        (folder / derived).unlink(missing_ok=True)
     pool = Pool(workers=workers, cache=Cache(), spiceinit=spiceinit(settings))
     stages, constraint_all, contour_all, arc_all, manifest_cells, unmet = [], [], [], [], [], []
     files = {}
     for cell in cells or settings["cells"]:
-        context = Context(settings, cell, pool, Path(netlists) / f"{cell}.spice")
+        context = Context(settings, cell, pool, Path(netlists) / f"{cell}.spice", candidate)
         files.update(model_files(context))
         pool.samples = {}
         with Stage(pool, f"{cell} constraints", stages):
-            results = contour.characterize(context)
+            results = contour.characterize(context, proof_only, seeds(folder_of(base), cell) if base else None, whole)
         rows, rays = constraint_rows(context, results)
         constraint_all += rows
         contour_all += rays
         unmet += [f"{cell} {row['edge']} D at clock {row['clock_slew_ns']:g} ns, setup edge {row['lead_slew_ns']:g} ns, "
                   f"hold edge {row['trail_slew_ns']:g} ns: {row['note']}" for row in rows if row["status"] != "met"]
-        with Stage(pool, f"{cell} clock-to-Q", stages):
-            delays = arcs.characterize_delays(context)
-        with Stage(pool, f"{cell} capacitance", stages):
-            capacitance = arcs.characterize_capacitance(context)
-        with Stage(pool, f"{cell} pulse width", stages):
-            pulses = arcs.characterize_pulse(context)
-        arc_all += arc_rows(context, delays, capacitance, pulses)
+        entry = {"cell": cell, "model_subset": context.modelset.record()}
+        if not proof_only:
+            with Stage(pool, f"{cell} clock-to-Q", stages):
+                delays = arcs.characterize_delays(context)
+            with Stage(pool, f"{cell} capacitance", stages):
+                capacitance = arcs.characterize_capacitance(context)
+            with Stage(pool, f"{cell} pulse width", stages):
+                pulses = arcs.characterize_pulse(context)
+            arc_all += arc_rows(context, delays, capacitance, pulses)
+            entry.update({"delay_slews_ns": [slew / NS for slew in delays.slews],
+                          "delay_loads_pf": [load / 1e-12 for load in delays.loads],
+                          "refinement_passes": delays.passes,
+                          "refinement_misses": [f"{row[0] / NS:g} ns, {row[1] / 1e-12:g} pF: {miss[0]}"
+                                                for row, miss in delays.misses]})
         write_samples(folder / "samples" / cell, context, pool.samples)
-        manifest_cells.append({"cell": cell, "model_subset": context.modelset.record(), "delay_slews_ns": [slew / NS for slew in delays.slews],
-                               "delay_loads_pf": [load / 1e-12 for load in delays.loads],
-                               "refinement_passes": delays.passes,
-                               "refinement_misses": [f"{row[0] / NS:g} ns, {row[1] / 1e-12:g} pF: {miss[0]}"
-                                                     for row, miss in delays.misses]})
+        manifest_cells.append(entry)
+
+    # Monitor readings of the same model set
+    kit = kits.kit(settings["kit"])
+    with Stage(pool, "monitors", stages):
+        monitor_rows = monitor.read(pool, [monitor.model_set(kit, settings["corner"], candidate)])
+    write_csv(folder / "monitors.csv", monitor_rows, monitor.COLUMNS)
+
     write_csv(folder / "constraints.csv", constraint_all, CONSTRAINT_COLUMNS)
     write_csv(folder / "contours.csv", contour_all, CONTOUR_COLUMNS)
     write_csv(folder / "arcs.csv", arc_all, ARC_COLUMNS)
+    if candidate is not None:
+        files[str(candidate.path)] = hash_file(candidate.path)
     manifest = {"name": name, "kit": settings["kit"], "corner": settings["corner"], "config": str(config_path),
                 "settings": settings, "cells": manifest_cells, "model_files": files,
-                "options": ".options num_threads=1", "spiceinit": spiceinit(settings), "candidate": None,
+                "options": ".options num_threads=1" + (f" {candidate.options}" if candidate and candidate.options else ""),
+                "spiceinit": spiceinit(settings), "candidate": candidate_record(candidate),
+                "proof_only": proof_only, "branches": proof_only and whole, "base": str(base) if base else None,
                 "ngspice": ngspice_version(), "code_version": __version__, "stages": stages, "unmet": unmet,
                 "deck_kinds": {kind: {"decks": decks, "transients": count, "cpu_seconds": round(cpu, 2)}
                                for kind, (decks, count, cpu) in sorted(pool.stats.kinds.items())}}
@@ -222,3 +278,13 @@ def characterize(settings, config_path, name, cells=None, workers=None, netlists
         manifest.update(kept)
     earlier.write_text(json.dumps(manifest, indent=1, sort_keys=True) + "\n")
     return folder, stages, unmet
+
+
+def candidate_record(candidate):
+    if candidate is None:
+        return None
+    return {"name": candidate.name, "path": str(candidate.path), "sha256": hash_file(candidate.path),
+            "description": candidate.description, "options": candidate.options,
+            "library": list(candidate.library) if candidate.library else None,
+            "replaces": {str(kit): str(new) for kit, new in (candidate.replaces or {}).items()},
+            "knobs": [{"kind": knob.kind, "models": list(knob.models), "size": knob.size} for knob in candidate.knobs]}

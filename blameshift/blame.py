@@ -1,0 +1,756 @@
+"""The diff of two run folders, with every contour move set beside the device quantities that moved.
+
+We pair the figures of both runs point by point and call a point moved when it shifted by more than
+the sum of its two bounds. Where the baseline folder holds knob sensitivities, we turn them into
+J = R M^-1 and give each moved quantity its share J Δq of the move, and the largest share is blamed.
+"""
+
+import csv
+import json
+import math
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+from . import BlameshiftError
+from .cache import CacheError, hash_file
+from .run import folder_of, read_csv, write_csv
+
+
+class BlameError(BlameshiftError):
+    pass
+
+
+# Quantity kinds: monitors.csv column, unit of the change, resolution
+KINDS = {
+    "threshold": ("vt_lin_v", "mV", 1.0),
+    "current_factor": ("current_factor_us", "%", 0.5),
+    "dibl": ("dibl_mv_per_v", "mV/V", 1.0),
+}
+READING_UNITS = {"threshold": "mV", "current_factor": "µS", "dibl": "mV/V"}
+
+# Constraint figures: value column, bound column
+FIGURES = {
+    "s_inf": ("s_inf_ps", "s_inf_bound_ps"),
+    "h_inf": ("h_inf_ps", "h_inf_bound_ps"),
+    "s_knee": ("s_knee_ps", "knee_bound_ps"),
+    "h_knee": ("h_knee_ps", "knee_bound_ps"),
+}
+BRANCH = re.compile(r"(setup|hold)_branch_([1-9][0-9]*)")
+LINE_TOLERANCE_PS = 0.005
+CONDITION_LIMIT = 100.0
+
+SLEWS = ("clock_slew_ns", "lead_slew_ns", "trail_slew_ns")
+POINT = ("cell", "edge") + SLEWS
+CONSTRAINT_COLUMNS = POINT + tuple(column for pair in FIGURES.values() for column in pair) + ("status",)
+CONTOUR_COLUMNS = POINT + ("ray", "line_ps", "zero_s_ps", "zero_h_ps", "bound_ps")
+MONITOR_COLUMNS = ("model", "w_um", "l_um") + tuple(column for column, _, _ in KINDS.values())
+KNOB_COLUMNS = ("knob", "quantity", "change")
+RESPONSE_COLUMNS = POINT + ("figure", "knob", "move_ps")
+MANIFEST_KEYS = ("kit", "corner", "name", "settings", "model_files", "candidate", "cells")
+
+DIFF_COLUMNS = ["cell", "arc", "edge", "clock_slew_ns", "lead_slew_ns", "trail_slew_ns", "figure", "base_ps", "cand_ps",
+                "move_ps", "bound_ps", "status", "shares", "explained_ps", "residual_ps", "blamed"]
+QUANTITY_COLUMNS = ["quantity", "unit", "base", "cand", "change", "moved"]
+EXPECT_KEYS = {"blamed", "least_moved", "all_met", "explained", "change"}
+
+# Differences of values printed to six digits carry float noise near a resolution or bound,
+# so they are rounded to this many decimals before any strict comparison.
+DECIMALS = 9
+
+
+@dataclass
+class Entry:
+    value: float | None
+    bound: float | None
+    met: bool
+    line: float | None = None
+
+
+@dataclass
+class Run:
+    folder: Path
+    manifest: dict
+    cells: list
+    figures: dict                     # {(point, figure): Entry}
+    readings: dict                    # {quantity: value in its reading unit}
+    geometry: dict                    # {model: (w_um, l_um)}
+
+    @property
+    def name(self):
+        return self.manifest["name"]
+
+
+@dataclass
+class Diff:
+    base: Run
+    cand: Run
+    quantities: list
+    rows: list
+    condition: float | None = None
+    unpaired: list = field(default_factory=list)
+
+
+# Reading a run folder
+
+def _number(text, where, column, empty=False):
+    """A float, or None for an empty cell where empty is allowed."""
+    text = (text or "").strip()
+    if not text:
+        if empty:
+            return None
+        raise BlameError(f"{where}: {column} is empty")
+    try:
+        return float(text)
+    except ValueError:
+        raise BlameError(f"{where}: {column} is {text!r}, not a number") from None
+
+
+def _slew(text, where, column):
+    value = _number(text, where, column)
+    if not math.isfinite(value):
+        raise BlameError(f"{where}: {column} is {text!r}, not a slew")
+    return f"{value:.6g}"
+
+
+def _table(path, columns):
+    if not path.is_file():
+        raise BlameError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        header = next(csv.reader(handle), None)
+    if header is None:
+        raise BlameError(f"{path} is empty, not even a header")
+    missing = [column for column in columns if column not in header]
+    if missing:
+        raise BlameError(f"{path} has no column {', '.join(missing)}")
+    return read_csv(path)
+
+
+def _point(row, where):
+    if row["edge"] not in ("rise", "fall"):
+        raise BlameError(f"{where}: edge is {row['edge']!r}, not rise or fall")
+    if not row["cell"]:
+        raise BlameError(f"{where}: cell is empty")
+    return (row["cell"], row["edge"]) + tuple(_slew(row[column], where, column) for column in SLEWS)
+
+
+def _manifest(folder):
+    path = folder / "manifest.json"
+    if not path.is_file():
+        raise BlameError(f"{path} is missing")
+    try:
+        manifest = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise BlameError(f"{path} can't be read: {error}") from None
+    if not isinstance(manifest, dict):
+        raise BlameError(f"{path} holds no JSON object")
+    missing = [key for key in MANIFEST_KEYS if key not in manifest]
+    if missing:
+        raise BlameError(f"{path} has no {', '.join(missing)}")
+    if not isinstance(manifest["settings"], dict):
+        raise BlameError(f"{path}: settings is not a table")
+    if not isinstance(manifest["model_files"], dict):
+        raise BlameError(f"{path}: model_files is not a table of file hashes")
+    cells = manifest["cells"]
+    if not isinstance(cells, list) or not all(isinstance(entry, dict) and "cell" in entry for entry in cells):
+        raise BlameError(f"{path}: cells is not a list of objects with a cell")
+    candidate = manifest["candidate"]
+    if candidate is not None and not (isinstance(candidate, dict) and "name" in candidate and "description" in candidate):
+        raise BlameError(f"{path}: candidate is neither null nor an object with name and description")
+    return manifest
+
+
+def _constraints(folder, cells, figures):
+    path = folder / "constraints.csv"
+    statuses = {}
+    for number, row in enumerate(_table(path, CONSTRAINT_COLUMNS), start=2):
+        where = f"{path} line {number}"
+        point = _point(row, where)
+        if point[0] not in cells:
+            raise BlameError(f"{where}: cell {point[0]} is not among the manifest's cells")
+        if point in statuses:
+            raise BlameError(f"{where}: the point is in constraints.csv twice")
+        if row["status"] not in ("met", "unmet"):
+            raise BlameError(f"{where}: status is {row['status']!r}, not met or unmet")
+        statuses[point] = row["status"] == "met"
+        for figure, (column, bound_column) in FIGURES.items():
+            value = _number(row[column], where, column, empty=True)
+            bound = _number(row[bound_column], where, bound_column, empty=True)
+            figures[point, figure] = _entry(value, bound, statuses[point])
+    return statuses
+
+
+def _entry(value, bound, met, line=None):
+    # An infinite value or bound is how write_csv records a zero or bound that was not found.
+    found = value is not None and bound is not None and math.isfinite(value) and math.isfinite(bound)
+    return Entry(value if found else None, bound if found else None, met and found, line)
+
+
+def _contours(folder, statuses, figures):
+    path = folder / "contours.csv"
+    for number, row in enumerate(_table(path, CONTOUR_COLUMNS), start=2):
+        match = BRANCH.fullmatch(row["ray"])
+        if not match:
+            continue
+        where = f"{path} line {number}"
+        point = _point(row, where)
+        if point not in statuses:
+            raise BlameError(f"{where}: ray {row['ray']} has no row of its point in constraints.csv")
+        if (point, row["ray"]) in figures:
+            raise BlameError(f"{where}: ray {row['ray']} is in contours.csv twice")
+        line = _number(row["line_ps"], where, "line_ps")
+        if not math.isfinite(line):
+            raise BlameError(f"{where}: line_ps is {row['line_ps']!r}, not a line")
+        column = "zero_s_ps" if match[1] == "setup" else "zero_h_ps"
+        value = _number(row[column], where, column, empty=True)
+        bound = _number(row["bound_ps"], where, "bound_ps", empty=True)
+        figures[point, row["ray"]] = _entry(value, bound, statuses[point], line)
+
+
+def _monitors(folder):
+    """Each model's quantities at its drawn length, the widest row there."""
+    path = folder / "monitors.csv"
+    chosen = {}
+    for number, row in enumerate(_table(path, MONITOR_COLUMNS), start=2):
+        where = f"{path} line {number}"
+        if not row["model"]:
+            raise BlameError(f"{where}: model is empty")
+        numbers = {column: _number(row[column], where, column) for column in MONITOR_COLUMNS[1:]}
+        bad = [column for column, value in numbers.items() if not math.isfinite(value)]
+        if bad:
+            raise BlameError(f"{where}: {bad[0]} is {row[bad[0]]!r}, not a reading")
+        place = (-numbers["l_um"], numbers["w_um"])
+        earlier = chosen.get(row["model"])
+        if earlier is not None and earlier[0] == place:
+            raise BlameError(f"{where}: {row['model']} is read twice at {numbers['w_um']:g}/{numbers['l_um']:g} um")
+        if earlier is None or place > earlier[0]:
+            chosen[row["model"]] = (place, numbers)
+    if not chosen:
+        raise BlameError(f"{path} holds no reading")
+    readings, geometry = {}, {}
+    for model, (_, numbers) in sorted(chosen.items()):
+        geometry[model] = (numbers["w_um"], numbers["l_um"])
+        for kind, (column, _, _) in KINDS.items():
+            readings[f"{model}:{kind}"] = numbers[column] * (1000.0 if kind == "threshold" else 1.0)
+        if numbers["current_factor_us"] <= 0:
+            raise BlameError(f"{path}: {model} has a current factor of {numbers['current_factor_us']:g} uS, "
+                             "so its relative change can't be taken")
+    return readings, geometry
+
+
+def load(folder):
+    """A run folder's manifest, figures and monitor readings; anything missing or garbled fails."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise BlameError(f"run folder {folder} is missing")
+    manifest = _manifest(folder)
+    cells = [entry["cell"] for entry in manifest["cells"]]
+    figures = {}
+    statuses = _constraints(folder, set(cells), figures)
+    _contours(folder, statuses, figures)
+    readings, geometry = _monitors(folder)
+    return Run(folder, manifest, cells, figures, readings, geometry)
+
+
+# Refusals
+
+def _first_difference(base, cand, path=()):
+    """The dotted key path where two settings first differ, or None."""
+    if isinstance(base, dict) and isinstance(cand, dict):
+        for key in sorted(set(base) | set(cand), key=str):
+            if key not in base or key not in cand:
+                return ".".join(map(str, path + (key,)))
+            found = _first_difference(base[key], cand[key], path + (key,))
+            if found:
+                return found
+        return None
+    if base != cand:
+        return ".".join(map(str, path)) or "settings"
+    return None
+
+
+def _check_pair(base, cand):
+    for key in ("kit", "corner"):
+        if base.manifest[key] != cand.manifest[key]:
+            raise BlameError(f"runs of different kits (or corners) can't be diffed: {base.name} is {key} "
+                             f"{base.manifest[key]!r}, {cand.name} is {cand.manifest[key]!r}")
+    differs = _first_difference(base.manifest["settings"], cand.manifest["settings"])
+    if differs:
+        raise BlameError(f"the runs were made with different settings, first at {differs}")
+    for run in (base, cand):
+        for name, recorded in sorted(run.manifest["model_files"].items()):
+            if not Path(name).is_file():
+                raise BlameError(f"model file {name} of run {run.name} is gone")
+            try:
+                now = hash_file(name)
+            except (OSError, CacheError) as error:
+                raise BlameError(f"model file {name} of run {run.name} can't be hashed: {error}") from None
+            if now != recorded:
+                raise BlameError(f"model file {name} has changed since run {run.name} recorded it")
+    if set(base.readings) != set(cand.readings):
+        only = sorted(set(base.readings) ^ set(cand.readings))
+        raise BlameError(f"the runs read different models or quantities, for example {only[0]}")
+    for model, place in base.geometry.items():
+        if cand.geometry[model] != place:
+            raise BlameError(f"{model} is read at {place[0]:g}/{place[1]:g} um in {base.name} and at "
+                             f"{cand.geometry[model][0]:g}/{cand.geometry[model][1]:g} um in {cand.name}")
+
+
+# Quantities
+
+def _kind(quantity):
+    return quantity.rsplit(":", 1)[1]
+
+
+def change_of(quantity, base, cand):
+    """Change in the quantity's own unit: mV, % of the baseline current factor, or mV/V."""
+    if _kind(quantity) == "current_factor":
+        return round(100.0 * (cand / base - 1.0), DECIMALS)
+    return round(cand - base, DECIMALS)
+
+
+def moved_quantity(quantity, change):
+    return abs(change) > KINDS[_kind(quantity)][2]
+
+
+def _quantities(base, cand):
+    rows = []
+    for quantity in sorted(base.readings):
+        change = change_of(quantity, base.readings[quantity], cand.readings[quantity])
+        rows.append({"quantity": quantity, "unit": KINDS[_kind(quantity)][1], "base": base.readings[quantity],
+                     "cand": cand.readings[quantity], "change": change, "moved": moved_quantity(quantity, change)})
+    return rows
+
+
+# Sensitivities
+
+def sensitivity(matrix, quantities, responses):
+    """{figure: row of J}, where matrix[k][q] is knob k's change of quantity q and responses[figure]
+    holds the figure's move under each knob, in the matrix's row order. A knob's move is the sum
+    of J times its quantity changes, so each row j solves matrix j = moves.
+
+    Returns (J rows, condition number of M with each quantity column scaled by its resolution).
+    """
+    matrix = numpy.asarray(matrix, dtype=float)
+    count = len(quantities)
+    if matrix.shape != (count, count):
+        raise BlameError(f"the knob matrix M is {matrix.shape[0]} by {matrix.shape[1]}, not square over "
+                         f"its {count} quantities")
+    scaled = matrix / numpy.array([KINDS[_kind(quantity)][2] for quantity in quantities])
+    singular = numpy.linalg.svd(scaled, compute_uv=False)
+    condition = math.inf if singular[-1] == 0 else float(singular[0] / singular[-1])
+    if not condition <= CONDITION_LIMIT:
+        raise BlameError(f"the knob matrix M is singular or nearly so (condition number {condition:.4g} with each "
+                         f"quantity scaled by its resolution, limit {CONDITION_LIMIT:g}), so its shares would be noise")
+    rows = {}
+    for figure, moves in responses.items():
+        rows[figure] = dict(zip(quantities, numpy.linalg.solve(matrix, numpy.asarray(moves, dtype=float))))
+    return rows, condition
+
+
+def _sensitivities(base):
+    """(J rows keyed by (point, figure), condition), or ({}, None) where the baseline has no knobs."""
+    knobs_path, response_path = base.folder / "knobs.csv", base.folder / "response.csv"
+    if not knobs_path.exists() and not response_path.exists():
+        return {}, None
+    for path in (knobs_path, response_path):
+        if not path.is_file():
+            raise BlameError(f"{path} is missing, while its partner file is there")
+
+    changes = {}
+    for number, row in enumerate(_table(knobs_path, KNOB_COLUMNS), start=2):
+        where = f"{knobs_path} line {number}"
+        key = (row["knob"], row["quantity"])
+        for name in key:
+            if name not in base.readings:
+                raise BlameError(f"{where}: {name} is not a quantity of run {base.name}")
+        if key in changes:
+            raise BlameError(f"{where}: knob {key[0]} has two rows for {key[1]}")
+        changes[key] = _number(row["change"], where, "change")
+        if not math.isfinite(changes[key]):
+            raise BlameError(f"{where}: change is {row['change']!r}, not a number")
+    if not changes:
+        raise BlameError(f"{knobs_path} holds no knob")
+    knobs = sorted({knob for knob, _ in changes})
+    quantities = sorted({quantity for _, quantity in changes})
+    if knobs != quantities:
+        raise BlameError(f"{knobs_path}: the knobs {', '.join(knobs)} do not aim at the quantities "
+                         f"{', '.join(quantities)}, so M is not square")
+    for knob in knobs:
+        for quantity in quantities:
+            if (knob, quantity) not in changes:
+                raise BlameError(f"{knobs_path}: knob {knob} has no row for {quantity}")
+    matrix = [[changes[knob, quantity] for quantity in quantities] for knob in knobs]
+
+    moves = {}
+    for number, row in enumerate(_table(response_path, RESPONSE_COLUMNS), start=2):
+        where = f"{response_path} line {number}"
+        point = _point(row, where)
+        if row["figure"] not in FIGURES and not BRANCH.fullmatch(row["figure"]):
+            raise BlameError(f"{where}: figure {row['figure']!r} is none of {', '.join(FIGURES)} or a branch ray")
+        if row["knob"] not in knobs:
+            raise BlameError(f"{where}: knob {row['knob']} is not in knobs.csv")
+        found = moves.setdefault((point, row["figure"]), {})
+        if row["knob"] in found:
+            raise BlameError(f"{where}: {row['figure']} has two rows for knob {row['knob']}")
+        found[row["knob"]] = _number(row["move_ps"], where, "move_ps")
+        if not math.isfinite(found[row["knob"]]):
+            raise BlameError(f"{where}: move_ps is {row['move_ps']!r}, not a number")
+    responses = {}
+    for (point, figure), found in moves.items():
+        missing = [knob for knob in knobs if knob not in found]
+        if missing:
+            raise BlameError(f"{response_path}: {figure} at {_label(point)} has no row for knob {missing[0]}")
+        responses[point, figure] = [found[knob] for knob in knobs]
+    return sensitivity(matrix, quantities, responses)
+
+
+# Attribution
+
+def attribute(move, bound, changes, row):
+    """(status, shares, explained, residual, blamed) of one point.
+
+    move and bound are None for an unmet point, changes holds the moved quantities only, and row is the
+    figure's row of J, or None without sensitivities. Shares are [(quantity, ps)], largest first.
+    """
+    if move is None:
+        return "unmet", [], None, None, "unmet"
+    moved = round(abs(move), DECIMALS) > round(bound, DECIMALS)
+    status = "moved" if moved else "not moved"
+    if row is None:
+        blamed = ("no sensitivity" if changes else "unexplained") if moved else "none"
+        return status, [], None, None, blamed
+    missing = [quantity for quantity in changes if quantity not in row]
+    if missing:
+        raise BlameError(f"{missing[0]} moved, but the baseline has no knob for it, so its share can't be found")
+    shares = sorted(((quantity, row[quantity] * change) for quantity, change in changes.items()),
+                    key=lambda share: (-abs(share[1]), share[0]))
+    explained = sum(share for _, share in shares)
+    if not moved:
+        blamed = "none"
+    elif not shares:
+        blamed = "unexplained"
+    elif len(shares) > 1 and round(abs(shares[0][1]) - abs(shares[1][1]), DECIMALS) <= round(bound, DECIMALS):
+        blamed = f"tie: {shares[0][0]}, {shares[1][0]}"
+    else:
+        blamed = shares[0][0]
+    return status, shares, explained, move - explained, blamed
+
+
+def _arc(figure):
+    return "setup_rising" if figure.startswith("s") else "hold_rising"
+
+
+def _figure_order(figure):
+    if figure in FIGURES:
+        return (0, list(FIGURES).index(figure), 0)
+    match = BRANCH.fullmatch(figure)
+    return (1, 0 if match[1] == "setup" else 1, int(match[2]))
+
+
+def _point_order(cells, point):
+    cell = cells.index(point[0]) if point[0] in cells else len(cells)
+    return (cell, point[0], point[1], *map(float, point[2:]))
+
+
+def _order(cells):
+    return lambda key: (*_point_order(cells, key[0]), _figure_order(key[1]))
+
+
+def _label(point):
+    return f"{point[0]} {point[1]} D, clock {point[2]} ns, setup edge {point[3]} ns, hold edge {point[4]} ns"
+
+
+def _row_label(row):
+    return f"{_label(tuple(row[column] for column in POINT))}, {row['figure']}"
+
+
+def diff(base_folder, cand_folder):
+    """Every common point of two runs with its move, status, shares and blamed quantity."""
+    base, cand = load(base_folder), load(cand_folder)
+    _check_pair(base, cand)
+
+    common = sorted(set(base.figures) & set(cand.figures), key=_order(base.cells))
+    for key in common:
+        lines = base.figures[key].line, cand.figures[key].line
+        if lines[0] is not None and abs(lines[0] - lines[1]) > LINE_TOLERANCE_PS:
+            raise BlameError(f"{key[1]} at {_label(key[0])} lies on line {lines[0]:g} ps in {base.name} and on "
+                             f"{lines[1]:g} ps in {cand.name}, so the runs traced different rays")
+    if not common:
+        raise BlameError(f"runs {base.name} and {cand.name} have no point in common")
+    unpaired = sorted(set(base.figures) ^ set(cand.figures), key=_order(base.cells))
+
+    quantities = _quantities(base, cand)
+    changes = {row["quantity"]: row["change"] for row in quantities if row["moved"]}
+    rows_of_j, condition = _sensitivities(base)
+
+    rows = []
+    for point, figure in common:
+        old, new = base.figures[point, figure], cand.figures[point, figure]
+        both = old.value is not None and new.value is not None
+        met = old.met and new.met
+        move = new.value - old.value if both else None
+        bound = old.bound + new.bound if both else None
+        status, shares, explained, residual, blamed = attribute(
+            move if met else None, bound, changes, rows_of_j.get((point, figure)))
+        rows.append({"cell": point[0], "arc": _arc(figure), "edge": point[1], "clock_slew_ns": point[2],
+                     "lead_slew_ns": point[3], "trail_slew_ns": point[4], "figure": figure,
+                     "base_ps": old.value, "cand_ps": new.value, "move_ps": move, "bound_ps": bound, "status": status,
+                     "shares": "; ".join(f"{quantity}={share:+.3f}" for quantity, share in shares),
+                     "explained_ps": explained, "residual_ps": residual, "blamed": blamed,
+                     "blamed_share_ps": dict(shares).get(blamed)})
+    return Diff(base, cand, quantities, rows, condition, unpaired)
+
+
+# Output
+
+def _ps(value, sign=False):
+    if value is None:
+        return ""
+    return f"{value:+.3f}" if sign else f"{value:.3f}"
+
+
+def point_line(row):
+    """One point as the report and the command print it."""
+    text = f"{_row_label(row)} ({row['arc']}): {row['status']}"
+    if row["move_ps"] is not None:
+        text += f", move {_ps(row['move_ps'], True)} ps, bound {_ps(row['bound_ps'])} ps"
+    if row["shares"]:
+        text += f", shares {row['shares']}"
+    if row["residual_ps"] is not None:
+        text += f", residual {_ps(row['residual_ps'], True)} ps"
+    return text + f", blamed {row['blamed']}"
+
+
+def _reading(row):
+    kind = _kind(row["quantity"])
+    return f"{row['base']:.3f}", f"{row['cand']:.3f}", READING_UNITS[kind]
+
+
+def report(result):
+    base, cand = result.base, result.cand
+    lines = [f"<!-- Generated by `blameshift diff {base.name} {cand.name}`; do not edit. -->",
+             f"# Run {cand.name} against run {base.name}", ""]
+    candidate = cand.manifest["candidate"]
+    if candidate is None:
+        lines.append(f"Run {cand.name} carries no candidate, so it is a second baseline of "
+                     f"{cand.manifest['kit']} {cand.manifest['corner']}.")
+    else:
+        lines += [f"Run {cand.name} carries candidate {candidate['name']} on {cand.manifest['kit']} "
+                  f"{cand.manifest['corner']}, which is described as follows.", "", f"> {candidate['description']}"]
+    if base.manifest["candidate"] is not None:
+        lines += ["", f"Note that the baseline run {base.name} itself carries candidate {base.manifest['candidate']['name']}."]
+
+    counts = {status: sum(row["status"] == status for row in result.rows) for status in ("moved", "not moved", "unmet")}
+    lines += ["", f"Of {len(result.rows)} points in both runs, {counts['moved']} moved by more than the sum of their "
+              f"two bounds, {counts['not moved']} did not and {counts['unmet']} are unmet in a run. "
+              + (f"{len(result.unpaired)} points are in one run only and are not compared. " if result.unpaired else "")
+              + ("Shares come from the baseline's knob sensitivities, whose matrix M has a condition number of "
+                 f"{result.condition:.3g} with each quantity scaled by its resolution."
+                 if result.condition is not None else
+                 "The baseline holds no knob sensitivities, so no point has shares."), ""]
+
+    lines += ["## Quantities", "",
+              "The readings are taken at each model's drawn length, at the widest width read there. "
+              "A quantity moved when its change is past its resolution.", "",
+              "| Quantity | Base | Candidate | Unit | Change | Resolution | Moved |", "|---|---|---|---|---|---|---|"]
+    for row in result.quantities:
+        old, new, unit = _reading(row)
+        resolution = KINDS[_kind(row["quantity"])][2]
+        lines.append(f"| {row['quantity']} | {old} | {new} | {unit} | {row['change']:+.3f} {row['unit']} | "
+                     f"{resolution:g} {row['unit']} | {'yes' if row['moved'] else 'no'} |")
+
+    groups = {}
+    for row in result.rows:
+        groups.setdefault((row["cell"], row["edge"]), []).append(row)
+    for (cell, edge), rows in groups.items():
+        lines += ["", f"## {cell}, {edge} D", "",
+                  "Slews are in ns (clock / setup edge / hold edge), moves and shares in ps.", "",
+                  "| Slews | Figure | Arc | Move | Bound | Status | Shares | Residual | Blamed |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for row in rows:
+            lines.append(f"| {row['clock_slew_ns']} / {row['lead_slew_ns']} / {row['trail_slew_ns']} | {row['figure']} | "
+                         f"{row['arc']} | {_ps(row['move_ps'], True)} | {_ps(row['bound_ps'])} | {row['status']} | "
+                         f"{row['shares']} | {_ps(row['residual_ps'], True)} | {row['blamed']} |")
+    return "\n".join(lines) + "\n"
+
+
+COLOURS = {"base": "tab:blue", "cand": "tab:orange"}
+
+
+def _contour(run, point):
+    """(setup branch, knee, hold branch) points in ps and the asymptotes (s_inf, h_inf) of one point."""
+    setup, hold = [], []
+    for (where, figure), found in run.figures.items():
+        if where != point or found.value is None or found.line is None:
+            continue
+        if figure.startswith("setup"):
+            setup.append((found.value, found.line))
+        else:
+            hold.append((found.line, found.value))
+    knee = run.figures.get((point, "s_knee")), run.figures.get((point, "h_knee"))
+    knee = (knee[0].value, knee[1].value) if all(item and item.value is not None for item in knee) else None
+    asymptotes = tuple(getattr(run.figures.get((point, name)), "value", None) for name in ("s_inf", "h_inf"))
+    return sorted(setup, key=lambda xy: -xy[1]), knee, sorted(hold), asymptotes
+
+
+def plot(result, path):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    points = sorted({point for run in (result.base, result.cand) for (point, _), found in run.figures.items()
+                     if found.line is not None}, key=lambda point: _point_order(result.base.cells, point))
+    columns = min(3, max(1, len(points)))
+    rows = max(1, math.ceil(len(points) / columns))
+    figure = Figure(figsize=(5.0 * columns, 4.0 * rows))
+    FigureCanvasAgg(figure)
+    if not points:
+        axes = figure.add_subplot(1, 1, 1)
+        axes.text(0.5, 0.5, "neither run has branch rays", ha="center", va="center")
+        axes.set_axis_off()
+    for number, point in enumerate(points, start=1):
+        axes = figure.add_subplot(rows, columns, number)
+        for tag, run in (("base", result.base), ("cand", result.cand)):
+            colour = COLOURS[tag]
+            setup, knee, hold, (s_inf, h_inf) = _contour(run, point)
+            trace = setup + ([knee] if knee else []) + hold
+            if trace:
+                axes.plot(*zip(*trace), "o-", color=colour, markersize=3, linewidth=1, label=f"{tag} {run.name}")
+            if knee:
+                axes.plot(*knee, "*", color=colour, markersize=12)
+            if s_inf is not None:
+                axes.axvline(s_inf, color=colour, linestyle="--", linewidth=0.8)
+            if h_inf is not None:
+                axes.axhline(h_inf, color=colour, linestyle="--", linewidth=0.8)
+        axes.set_title(f"{point[0]}\n{point[1]} D, slews {point[2]} / {point[3]} / {point[4]} ns", fontsize=8)
+        axes.set_xlabel("setup s (ps)")
+        axes.set_ylabel("hold h (ps)")
+        axes.grid(True, linewidth=0.3)
+        axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100, metadata={"Software": None})
+
+
+def write(result, out_folder):
+    """diff.csv, quantities.csv, report.md and contours.png in out_folder; returns their paths."""
+    out = Path(out_folder)
+    out.mkdir(parents=True, exist_ok=True)
+    paths = [out / "diff.csv", out / "quantities.csv", out / "report.md", out / "contours.png"]
+    write_csv(paths[0], result.rows, DIFF_COLUMNS)
+    write_csv(paths[1], [dict(row, moved="yes" if row["moved"] else "no") for row in result.quantities],
+              QUANTITY_COLUMNS)
+    paths[2].write_text(report(result))
+    plot(result, paths[3])
+    return paths
+
+
+# Expectations
+
+def _expectation(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BlameError(f"expectation {path} is missing")
+    try:
+        expect = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise BlameError(f"expectation {path} can't be read: {error}") from None
+    unknown = sorted(set(expect) - EXPECT_KEYS)
+    if unknown:
+        raise BlameError(f"expectation {path}: unknown key {unknown[0]!r}")
+    if expect.get("blamed") not in (*KINDS, "none"):
+        raise BlameError(f"expectation {path}: blamed must be one of {', '.join(KINDS)} or none, "
+                         f"not {expect.get('blamed')!r}")
+    least = expect.get("least_moved", 0)
+    if isinstance(least, bool) or not isinstance(least, int) or least < 0:
+        raise BlameError(f"expectation {path}: least_moved must be a count, not {least!r}")
+    for key in ("all_met", "explained"):
+        if not isinstance(expect.get(key, False), bool):
+            raise BlameError(f"expectation {path}: {key} must be true or false")
+    changes = expect.get("change", [])
+    if not isinstance(changes, list):
+        raise BlameError(f"expectation {path}: change must be an array of tables ([[change]])")
+    for entry in changes:
+        if not isinstance(entry, dict) or set(entry) != {"quantity", "value", "within"}:
+            raise BlameError(f"expectation {path}: each [[change]] needs exactly quantity, value and within")
+        numbers = [entry["value"], entry["within"]]
+        if not isinstance(entry["quantity"], str) or any(isinstance(value, bool) or not isinstance(value, (int, float))
+                                                         for value in numbers) or entry["within"] < 0:
+            raise BlameError(f"expectation {path}: [[change]] of {entry['quantity']!r} needs a name, a value and "
+                             "a tolerance of zero or more")
+    return expect
+
+
+def _unmet_points(run):
+    found = {}
+    for (point, figure), entry in run.figures.items():
+        if not entry.met:
+            found.setdefault(point, []).append(figure)
+    return found
+
+
+def judge(result, expect_path):
+    """One line per unmet expectation of the TOML file at expect_path; an empty list when all are met."""
+    expect = _expectation(expect_path)
+    failed = []
+    kind = expect["blamed"]
+    for row in result.rows:
+        where = _row_label(row)
+        if row["status"] == "unmet":
+            # An unmet point is never taken as one that did not move.
+            failed.append(f"{where}: expected a point met in both runs so its move can be judged, found it unmet")
+        elif row["status"] == "moved" and kind == "none":
+            failed.append(f"{where}: expected no move, found {_ps(row['move_ps'], True)} ps against a bound of "
+                          f"{_ps(row['bound_ps'])} ps")
+        elif row["status"] == "moved" and not re.fullmatch(rf"[^:]+:{kind}", row["blamed"]):
+            failed.append(f"{where}: expected the blame on a {kind}, found {row['blamed']}")
+        elif row["status"] == "moved" and expect.get("explained", False) and kind != "none":
+            # The blame stands only where the blamed share outweighs what no share explains.
+            share = row["blamed_share_ps"]
+            if not abs(row["residual_ps"]) < abs(share):
+                failed.append(f"{where}: expected a residual smaller than the blamed share, found "
+                              f"{_ps(row['residual_ps'], True)} ps against {_ps(share, True)} ps")
+    if kind == "none":
+        for row in result.quantities:
+            if row["moved"]:
+                failed.append(f"{row['quantity']}: expected no quantity to move, found a change of "
+                              f"{row['change']:+.3f} {row['unit']}")
+
+    moved = sum(row["status"] == "moved" for row in result.rows)
+    least = expect.get("least_moved", 0)
+    if moved < least:
+        failed.append(f"moved points: expected at least {least}, found {moved}")
+
+    if expect.get("all_met", False):
+        for run in (result.base, result.cand):
+            for point, figures in sorted(_unmet_points(run).items(), key=lambda item: _point_order(run.cells, item[0])):
+                failed.append(f"{_label(point)} in run {run.name}: expected every point met, found "
+                              f"{', '.join(sorted(figures, key=_figure_order))} unmet")
+
+    changes = {row["quantity"]: row for row in result.quantities}
+    for entry in expect.get("change", []):
+        row = changes.get(entry["quantity"])
+        if row is None:
+            raise BlameError(f"expectation {expect_path}: the runs have no quantity {entry['quantity']}")
+        if not abs(row["change"] - entry["value"]) <= entry["within"]:
+            failed.append(f"{entry['quantity']}: expected a change of {entry['value']:+g} {row['unit']} within "
+                          f"{entry['within']:g}, found {row['change']:+.3f} {row['unit']}")
+    return failed
+
+
+def command(base, cand, out=None, expect=None):
+    """blameshift diff BASE CAND: writes the diff into out (the candidate's folder by default),
+    prints each point and each unmet expectation, and returns 1 when an expectation is unmet.
+    A refusal is raised as BlameError for the command line to print."""
+    base_folder, cand_folder = folder_of(base), folder_of(cand)
+    result = diff(base_folder, cand_folder)
+    failed = judge(result, expect) if expect is not None else []
+    paths = write(result, Path(out) if out is not None else cand_folder)
+    for row in result.rows:
+        print(point_line(row))
+    for line in failed:
+        print(f"unmet expectation: {line}")
+    print(f"wrote {', '.join(str(path) for path in paths)}")
+    return 1 if failed else 0

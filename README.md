@@ -10,8 +10,9 @@ layout. The kit's own Liberty is only read by sign-off, as an independent refere
 The first cell through the flow is sky130_fd_sc_hd__dfxtp_1 at sky130hd tt
 (tt_025C_1v80, 1.8 V, 25 °C, `libs.tech/combined/sky130.lib.spice` section tt). The
 monitor transistors of sky130hd and sg13g2 (typ_1p20V_25C, 1.2 V, 25 °C,
-`cornerMOSlv.lib` section mos_tt with PSP through OSDI) are read as well. The diff of
-two runs and the sg13g2 cells are not built yet; they are listed in `signoff/pending`.
+`cornerMOSlv.lib` section mos_tt with PSP through OSDI) are read as well. A diff of two
+runs puts every contour move of dfxtp_1 beside the device quantities that moved. The
+sg13g2 cells are not built yet and are listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -32,11 +33,9 @@ One command passes the tests:
     make test
 
 `make library` writes the same run into `lib/sky130hd_tt/`, which is the committed copy,
-`make report` writes its short report and `doc/monitors.md` to `doc/`, and `make signoff`
-runs the sign-off.
-The package needs only Python 3.11's standard library so far, and the tests need pytest
-from PyPI. numpy, scipy, pandas and matplotlib are all served by PyPI and will be added as
-dependencies with the first code that imports them (the diff's contour plots).
+`make report` writes its short report and `doc/monitors.md` to `doc/`, `make proof` runs
+the three proof cases of the diff (below), and `make signoff` runs the sign-off. The
+package needs numpy and matplotlib from PyPI, and the tests need pytest.
 
 ## Sign-off
 
@@ -138,3 +137,25 @@ generated from each kit model's own parameter list, and a knob of size zero repr
 kit's device exactly. `doc/monitors.md` holds the readings of both kits and the document's
 three examples recomputed.
 
+
+## Blame
+
+`blameshift characterize --proof-only --run BASE` traces the whole contour of each cell at
+the proof slew pair (the middle of the constraint grid): asymptotes, knee and four branch
+rays a D edge. `blameshift sensitivity --run BASE` then measures the sensitivities there:
+nine knobs on sky130hd (threshold, current factor and DIBL of nfet_01v8,
+special_nfet_01v8 and pfet_01v8_hvt), their monitor readings M and the contour response R,
+with one knob searched again in full as a check. A candidate is traced from the
+baseline's zeros with
+
+    blameshift characterize --proof-only --candidate FILE --base BASE --run CAND
+    blameshift diff BASE CAND
+
+and the diff writes `report.md`, `diff.csv`, `quantities.csv` and `contours.png` into the
+candidate's folder. A point moved when its change is past the sum of its two bounds, and a
+quantity when its change is past 1 mV, 0.5% or 1 mV/V. Each moved quantity gets the share
+J Δq of a point's move with J = R M⁻¹, the largest share is blamed, and the residual is
+printed beside it. `make proof` runs the three proof cases (NMOS threshold +20 mV blamed on
+the threshold, NMOS drain-gate coupling 0.02 blamed on DIBL, gear moving no point), and
+`doc/blame_tt_sf.md` is the report of the sf section against tt (`make blame-sf`).
+`doc/method.md` gives the method and its figures.

@@ -255,3 +255,108 @@ declares every parameter of the kit's subcircuit (its `.subckt` line and the `.p
 lines of its body) with the kit's own default and passes each one on, and it holds only
 the sources of the knobs that the candidate uses. Two processes must not share a worker
 folder, so each worker folder is locked while a deck runs in it.
+
+A knob candidate reaches the cell decks through a renamed copy of the extracted netlist,
+written under its content hash in `build/netlists/`, in which every device line of a
+knobbed model calls its wrapper. The model subset is still cut for the kit's own names,
+because the wrappers call the kit's subcircuits. A zero-size wrapper in a cell deck is held
+to a stated transient tolerance rather than to every digit (row V1).
+
+## Whole contour at the proof slew pair
+
+`blameshift characterize --proof-only` traces the proof slew pair alone (the middle of the
+constraint grid, 0.5 ns clock and data slews on sky130hd) and adds four branch rays a D
+edge to its asymptotes and knee. A setup-branch ray searches s at a fixed h, and a
+hold-branch ray h at a fixed s. Their lines lie 1.5 and 2 knee distances from the
+asymptote (the knee lies one knee distance from both), rounded to 0.01 ps, so a candidate
+can trace the very same lines. At 0.5 ns slews the contour of dfxtp_1 is far from an L.
+It runs almost straight from the setup branch to the hold branch, and reaches its
+asymptotes between two and four knee distances out. Lines at two and four knee distances
+put the outer branch points on the asymptotes, so they were moved in.
+
+A candidate run names its baseline with `--base`. Its rays then start from the baseline's
+zeros with the 10 ps first step, its knee starts from the baseline's knee distance, and it
+traces the baseline's branch lines. `--no-branches` leaves the branch rays out, for the
+candidates whose knees and asymptotes are all that is judged. The run folder also holds
+`monitors.csv` of its own model set, so a diff can read the device quantities of both.
+
+## Sensitivities
+
+`blameshift sensitivity --run BASE` measures the sensitivities of a proof-only baseline.
+Each monitor model gets three knobs, written as candidate files into the run folder:
+
+| Quantity | Knob | Size |
+|---|---|---|
+| threshold | gate shift | 1 mV |
+| current factor | drive scale | 0.5% |
+| DIBL | drain-gate coupling | 0.001 (1 mV/V) |
+
+M holds the monitor readings of each knob less the baseline's, taken at each model's drawn
+length. R comes from one probe a knob at each baseline zero and one reference clock-to-Q a
+knob and D edge. The change of the excess there, divided by the ray's excess slope (the
+secant of its bracket ends, in `contours.csv`), is the move of an asymptote or branch
+point. A knob also moves both asymptotes, and with them the diagonal that the knee lies
+on, so the knee's move is solved from the excess change at the knee, the slope along the
+knee ray split into its s and h parts by the contour's direction there (the chord between
+the two inner branch points), and the knob's own asymptote moves. With
+E_s ds + E_h dh = -ΔE and ds - dh = Δs_inf - Δh_inf this gives
+ds = (ΔE - E_h (Δs_inf - Δh_inf)) / g, where g is the excess slope along the knee ray.
+The sensitivity of a figure to each quantity is J = R M⁻¹, and the diff refuses an M whose
+condition number is over 100 with each quantity scaled by its resolution.
+
+The knobs are one tenth of the architecture's 10 mV, 5% and 10 mV/V. The pass rule puts
+the zero in the steep part of the excess, close to the point where the flop no longer
+captures. Along the falling-D knee ray of run sky130hd_tt_proof the excess runs as below
+(`studies/excess_curve.py`), far from linear beyond a few tenths of a picosecond.
+
+| Offset toward passing (ps) | +10 | +2 | +0.5 | +0.25 | 0 | -0.25 | -0.5 | -1 |
+|---|---|---|---|---|---|---|---|---|
+| Excess (ps) | -42.96 | -34.39 | -17.58 | -9.98 | +0.50 | +16.44 | +44.99 | Q never switched |
+
+While this stage was built, the 10 mV PMOS threshold knob left Q unswitched at the
+falling-D hold-branch zero, so its move could not be read at all. At a tenth of the size
+the largest move is 0.86 ps, and in a run of that time the 1 mV nfet_01v8 threshold knob,
+searched in full, agreed with its linear prediction at all 16 figures within the bound
+sum. The contour moves smoothly with the device quantities, so J taken at the small knobs
+serves larger changes to first order.
+
+One knob is searched again in full at ten times its size (the 10 mV nfet_01v8 threshold,
+whole contour from the baseline's zeros), and J Δq of its measured quantity changes must
+match each searched move within the two runs' bound sum. That check compares a J entry
+with a second simulation at moves of 0.06 to 4.8 ps, so it would see a factor of two or a
+swapped sign wherever the move is past twice the bound sum (12 of the 16 figures). In run
+sky130hd_tt_proof 14 of 16 predictions agree. The two that do not are listed misses in
+`signoff/pending` (falling-D setup_branch_1, 0.176 ps apart against 0.131 ps, and rising-D
+s_inf, 0.150 ps against 0.122 ps), the second-order part of a knob ten times the size at
+which J was taken. The check first caught a transposed M in the diff's solve of J,
+which had passed a unit test built from the same wrong formula (row G2).
+
+## Blame and the diff
+
+`blameshift diff BASE CAND` pairs the two runs' figures (s_inf, h_inf, the knee's s and h,
+and the branch rays) point by point and refuses runs of different kits, corners or
+settings, a model file whose hash no longer matches its manifest, and branch rays traced on
+different lines. A point moved when its change is past the sum of its two bounds. An
+unmet point is never taken as not moved. A quantity moved past 1 mV, 0.5% or 1 mV/V. Each
+moved quantity gets the share J Δq of a point's move, the largest share is blamed, two
+shares closer than the point's bound sum are a tie, and the residual is the move less the
+shares. The report (`report.md`), `diff.csv`, `quantities.csv` and `contours.png` go into
+the candidate's folder. `doc/blame_tt_sf.md` is the report of the sf section against tt,
+for reading.
+
+## Proof cases
+
+`make proof` runs the three proof cases on dfxtp_1 at the proof slew pair, and `.ci/run`
+runs it from a cold cache. Each case is a candidate, a diff against the baseline and an
+expectation file in `tests/cases/proof/`:
+
+| Case | Candidate | Traced | Must show |
+|---|---|---|---|
+| threshold | gate shift +20 mV on nfet_01v8 and special_nfet_01v8 | asymptotes and knees | every moved point blamed on a threshold, each blamed share larger than the residual, both NMOS thresholds +20 ± 1 mV, their current factors within 0.5% |
+| coupling | drain-gate coupling 0.02 on both NMOS models | asymptotes and knees | every moved point blamed on DIBL, each blamed share larger than the residual, both NMOS DIBL +20 ± 1 mV/V |
+| gear | `.options method=gear` | whole contours | no point moved, none unmet, no quantity moved |
+
+The rule that a blamed share must outweigh the residual is what makes a swapped J visible.
+With the threshold and DIBL columns of M swapped, every moved point is still blamed on a
+quantity of the right kind, because only that kind moved, but the residuals become twice
+the blamed shares.
