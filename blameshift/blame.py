@@ -501,7 +501,7 @@ def diff(base_folder, cand_folder):
                      "base_ps": old.value, "cand_ps": new.value, "move_ps": move, "bound_ps": bound, "status": status,
                      "shares": "; ".join(f"{quantity}={share:+.3f}" for quantity, share in shares),
                      "explained_ps": explained, "residual_ps": residual, "blamed": blamed,
-                     "blamed_share_ps": dict(shares).get(blamed)})
+                     "blamed_share_ps": shares[0][1] if shares else None})
     return Diff(base, cand, quantities, rows, condition, unpaired)
 
 
@@ -691,6 +691,12 @@ def _unmet_points(run):
     return found
 
 
+def _of_kind(blamed, kind):
+    """True where the blamed quantity, or every quantity of a tie, is of the kind."""
+    names = blamed[len("tie: "):].split(", ") if blamed.startswith("tie: ") else [blamed]
+    return all(re.fullmatch(rf"[^:]+:{kind}", name) for name in names)
+
+
 def judge(result, expect_path):
     """One line per unmet expectation of the TOML file at expect_path; an empty list when all are met."""
     expect = _expectation(expect_path)
@@ -704,12 +710,12 @@ def judge(result, expect_path):
         elif row["status"] == "moved" and kind == "none":
             failed.append(f"{where}: expected no move, found {_ps(row['move_ps'], True)} ps against a bound of "
                           f"{_ps(row['bound_ps'])} ps")
-        elif row["status"] == "moved" and not re.fullmatch(rf"[^:]+:{kind}", row["blamed"]):
+        elif row["status"] == "moved" and not _of_kind(row["blamed"], kind):
             failed.append(f"{where}: expected the blame on a {kind}, found {row['blamed']}")
         elif row["status"] == "moved" and expect.get("explained", False) and kind != "none":
             # The blame stands only where the blamed share outweighs what no share explains.
             share = row["blamed_share_ps"]
-            if not abs(row["residual_ps"]) < abs(share):
+            if share is None or not abs(row["residual_ps"]) < abs(share):
                 failed.append(f"{where}: expected a residual smaller than the blamed share, found "
                               f"{_ps(row['residual_ps'], True)} ps against {_ps(share, True)} ps")
     if kind == "none":

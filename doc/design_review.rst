@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 and D4 are two findings of the second round of "Design review of the architecture", on the model subset and the budgets, in our words and with that review's figures. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 and D4 are two findings of the second round of "Design review of the architecture", on the model subset and the budgets, in our words and with that review's figures. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
 
 A test is named by its file and function under ``tests/``. A run is one of the two that ``.ci/run`` makes. ``make sample`` characterises sky130_fd_sc_hd__dfxtp_1 at tt from a cold cache, writes ``build/lib/sky130hd_tt`` and simulates each written pair, and ``signoff run signoff/sky130hd.toml`` then judges the written library. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
 
@@ -18,12 +18,12 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - A wrapper that forwarded only the geometry parameters dropped sg13g2's ``pre_layout=0``. dfrbp_1's clock-to-Q moved from 187.1 to 201.5 ps with no knob applied.
      - High
      - Wrappers are generated from the kit model's parameter list and forward every instance parameter. A zero-size knob must reproduce the baseline exactly.
-     - ``tests/test_monitor.py::test_zero_size_wrapper_reproduces_the_reading`` (both kits, sg13g2 at ``pre_layout=0``), ``tests/test_monitor.py::test_wrapper_carries_pre_layout`` (gate charge, because ``pre_layout`` does not move the DC readings), ``tests/test_modelset.py``. The cell decks are ``blameshift:candidates:cells``.
+     - ``tests/test_monitor.py::test_zero_size_wrapper_reproduces_the_reading`` (both kits, sg13g2 at ``pre_layout=0``), ``tests/test_monitor.py::test_wrapper_carries_pre_layout`` (gate charge, because ``pre_layout`` does not move the DC readings), ``tests/test_modelset.py``, and in a cell deck ``tests/test_renamed.py::test_zero_size_knobs_reproduce_the_plain_cell`` (0.01 ps).
    * - R2
      - dfxtp_1 has four special_nfet_01v8 devices, whose bins (0.36 to 0.42 µm wide) hold neither planned monitor geometry. That model was neither read nor given knobs.
      - High
      - Each model is read at its widest bin up to 4 µm at the drawn length (0.42/0.15 µm here) and gets three knobs, nine for sky130. As built it is read at 0.415/0.15 µm (row M2).
-     - ``tests/test_monitor.py::test_monitor_geometries_follow_the_bins``, ``make sample`` (monitor readings, ``doc/monitors.md``). The nine knobs are ``blameshift:diff``.
+     - ``tests/test_monitor.py::test_monitor_geometries_follow_the_bins``, ``make sample`` (monitor readings, ``doc/monitors.md``), and the nine knobs in ``make proof`` (``blameshift sensitivity``).
    * - R3
      - The plan paired the setup of one contour with the hold of the other. On dfrbp_1 such a pair gave 230.3 ps clock-to-Q against a 202.2 ps limit, and signoff cannot see it because it keeps the other edge far away.
      - High
@@ -48,7 +48,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - At the 20 ps step gear moved a dfrbp_1 point by 2.7 ps against trap. Rerunning the bracket ends only gives verdicts, which cannot measure a shift.
      - High
      - The maximum step is 10 ps. The time-step term is the shift of the interpolated zero when the nearest probes and the reference are rerun at 5 ps. The diff and the gear check will share one rule (moved beyond the sum of both bounds).
-     - ``tests/test_contour.py::test_bound_just_past_limit_is_unmet``, ``make sample``. The shared rule is ``blameshift:diff`` and ``blameshift:proof:gear``.
+     - ``tests/test_contour.py::test_bound_just_past_limit_is_unmet``, ``make sample``, and the gear case of ``make proof`` with the rule of ``blameshift diff``, which the fault ``step_40ps`` breaks.
    * - R8
      - A probe deep in the failing region never switches Q, so its crossing is missing, and the pool failed the whole batch deck the same way on every retry.
      - Medium
@@ -68,7 +68,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - Knees, delays, pulse widths, recovery, removal, proof work and our checks came to about 140 CPU-minutes, 70 minutes on 2 cores before signoff.
      - High
      - Brackets are seeded from the neighbouring data slew, the time-step term is measured at five slew pairs an arc, and knob sensitivities are linearised. The budget is about 4,300 transients (67 CPU-minutes).
-     - The stage table that ``.ci/run`` prints after ``make sample``. The linearised knobs are ``blameshift:diff``.
+     - The stage tables that ``.ci/run`` prints after ``make sample`` and ``make proof``.
    * - R12
      - Halving the 20 ps step moved s∞ by 0.87 ps on dfxtp_1 and 1.07 ps on dfrbp_1, past the 1 ps bound of every point.
      - High
@@ -107,8 +107,8 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - S4
      - The knee sensitivities took the excess slope along a fixed ray, but a knob also moves the asymptotes and with them the diagonal that the knee lies on.
      - Medium
-     - The knee response will use the excess slope in s and in h separately, together with the knob's own asymptote moves.
-     - Not built yet: ``blameshift:diff:knee_sensitivity``.
+     - The knee response uses the excess slope in s and in h separately, split by the chord between the two inner branch points, together with the knob's own asymptote moves.
+     - ``tests/test_sensitivity.py::test_knee_move_with_both_asymptotes_moving``, ``tests/test_sensitivity.py::test_knee_slides_along_the_contour_when_only_s_inf_moves``, and the full search of the check knob in ``make proof``.
    * - S5
      - The plan's figures swap the constraint axes between writer and signoff. The 428.5 ps setup was measured at 500 ps data slew and 10 ps clock slew, but called too long at 500 ps clock slew and 10 ps data slew.
      - High
@@ -192,8 +192,8 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - V1
      - A wrapper that drops ``pre_layout`` reads the same DC figures to every printed digit, so the zero-size monitor test cannot catch R1. In transient a zero-size wrapper with all three sources moved a four-stage inverter chain at dfrbp_1's sizes from 77.19787 to 77.19854 ps, so "exactly" cannot hold in a cell deck.
      - High
-     - The wrapper is held to the gate charge of the plain device at ``pre_layout=0`` (row M3). A wrapper holds only the sources of the knobs its candidate uses. The cell-deck test will state its transient tolerance.
-     - ``tests/test_monitor.py::test_wrapper_carries_pre_layout``. The cell decks are ``blameshift:candidates:cells``.
+     - The wrapper is held to the gate charge of the plain device at ``pre_layout=0`` (row M3). A wrapper holds only the sources of the knobs its candidate uses. The cell-deck test holds a zero-size wrapper to 0.01 ps of clock-to-Q (0.0012 ps seen on rising D at 0.5 ns slews).
+     - ``tests/test_monitor.py::test_wrapper_carries_pre_layout``, ``tests/test_renamed.py::test_zero_size_knobs_reproduce_the_plain_cell``.
    * - V2
      - The readings at the drawn length use bins that the flops never draw. A vth0 raised by 30 mV in nshort_model.48, the bin of dfxtp_1's 0.42/0.15 µm nfet_01v8, moved the 0.42/0.15 threshold by 30.6 mV and none of the 4/0.3, 4/0.15 or 0.415/0.15 readings.
      - High
@@ -208,7 +208,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - The drive-scale source copies the whole drain terminal current, so in a transient it also scales the drain's charging current, and no test covered the knob. In DC a 10% scale reads as a threshold 3.5 to 5.7 mV lower, because the threshold is taken at a fixed current.
      - Medium
      - The DC signature is tested on both kits and polarities: the current factor rises by 10.0%, the threshold falls by 2 to 8 mV and DIBL moves by under 0.5 mV/V. Its use in cell transients (the F source against the model's own mobility factor) is settled with the cell decks.
-     - ``tests/test_monitor.py::test_drive_scale_raises_the_current_factor``. The transient use is ``blameshift:candidates:cells``.
+     - ``tests/test_monitor.py::test_drive_scale_raises_the_current_factor``. The transient use stays open as ``blameshift:knob:drive_scale``.
    * - V5
      - Two corner-file candidates writing one overlay folder could rewrite each other's library copy while decks are queued, and a replacement's own relative includes would resolve from the candidate's folder.
      - Medium
@@ -294,3 +294,89 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - Low
      - D lines are checked too, ``.incl`` is read as a reference (and enters the cache key), and a file with ``.lib`` sections that is read whole fails.
      - ``tests/test_subset.py::test_missing_diode_model_is_named``, ``tests/test_cache.py::test_incl_enters_key``, ``tests/test_subset.py::test_library_with_sections_read_whole_fails``.
+   * - G1
+     - The pass rule puts each zero in the steep part of the excess. Along the falling-D knee ray of run sky130hd_tt_proof the excess goes from -9.98 ps at 0.25 ps on the passing side to +44.99 ps at 0.5 ps on the failing side, and Q never switches 1 ps in. With the architecture's 10 mV knobs, the PMOS threshold knob left Q unswitched at the falling-D hold-branch zero, so its move could not be read.
+     - High
+     - The knobs are one tenth of the architecture's sizes (1 mV, 0.5%, 1 mV/V), where the largest move is 0.86 ps. J serves larger changes to first order, and the 10 mV nfet_01v8 threshold knob is searched in full against J Δq. Two of its 16 figures differ past the bound sum by second-order amounts.
+     - The sensitivity check in ``make proof``, with the listed misses ``blameshift:sensitivity_check:*``. ``studies/excess_curve.py`` made the excess figures.
+   * - G2
+     - The diff solved the transpose of M for J. The unit test's hand calculation used the same formula, so it passed, and none of the 16 predictions of the check knob came within its bound (rising-D h_inf: J Δq gave +1.578 ps, the full search +4.281 ps).
+     - High
+     - Each row of J solves M j = r, because a knob's move is the sum of J times its own quantity changes. The hand calculation is worked from that statement.
+     - ``tests/test_blame.py::test_sensitivity_by_hand_on_two_by_two``, the sensitivity check in ``make proof``.
+   * - G3
+     - With the threshold and DIBL columns of M swapped, every moved point of the threshold case is still blamed on a threshold, because only thresholds moved. The blamed kind alone cannot see a wrong J.
+     - High
+     - A proof case also requires each blamed share to be larger than the residual. With the swap the residuals are about twice the blamed shares (falling-D s_inf of the threshold case: -16.2 ps against +8.5 ps).
+     - Faults ``m_columns_swapped_threshold`` and ``m_columns_swapped_coupling`` in ``signoff run``.
+   * - G4
+     - Branch lines at two and four knee distances from the asymptotes put the outer points of the 0.5 ns contour on the asymptotes themselves (224.237 ps against s_inf = 224.238 ps on falling D), because the contour there is nearly straight from one branch to the other.
+     - Low
+     - The lines lie at 1.5 and 2 knee distances, inside the bend.
+     - ``tests/test_branches.py::test_branch_lines_by_hand``, ``make proof`` (``contours.png``).
+   * - G5
+     - A proof-only or candidate run whose rays started on their own guesses would trace other branch lines than the baseline, and its points could not be paired.
+     - Medium
+     - A candidate names its baseline with ``--base``, traces the baseline's branch lines and starts from its zeros. The diff refuses branch rays on lines more than 0.005 ps apart, and ``blameshift liberty`` refuses a proof-only run.
+     - ``tests/test_blame.py::test_branch_ray_on_another_line_fails``, ``tests/test_branches.py::test_seeds_read_back_in_seconds``, ``tests/test_liberty.py::test_proof_only_run_is_refused``.
+   * - G6
+     - J has a first-order bias. Fully searched NMOS threshold moves scale linearly from 5 to 40 mV (falling-D s_inf scaled to 20 mV: -7.60, -7.34 and -7.28 ps), yet J Δq misses them by about the same share at every size (falling-D s_inf +12, +9 and +8%, falling-D h_knee +18, +17 and +16%, rising-D s_inf -9, -12 and -13%). The residual passes the bound sum at 5 of 8 points of the threshold case.
+     - High
+     - None yet. A second probe per knob and ray, on the knob's own excess curve, was tried and moved the check's figures by up to 0.1 ps without settling the bias, so it was not kept. R is to come from a short search from each baseline zero with central differences.
+     - Open as ``blameshift:sensitivity:bias``. The proof cases print the residual at every point.
+   * - G7
+     - At 1 mV, 8 of the 144 responses change the excess by more than 10 ps, past the range where the excess is linear (the PMOS threshold knob +19.6 ps at the falling-D knee). Under a PMOS threshold candidate of +20 mV the falling-D h_knee moved +0.623 ps against a share of +2.572 ps.
+     - High
+     - As G6. The knob sizes are recorded in the method page as a departure from the architecture.
+     - Open as ``blameshift:sensitivity:bias``.
+   * - G8
+     - M and Δq are read at 4 µm wide monitors, while the cell's devices are 0.36 to 1 µm wide. Between tt and sf the nfet_01v8 threshold moves -42 mV at 4/0.15 µm but -81 mV at 0.65 µm and -114 mV at 0.42 µm, and its current factor +0.40% at 4 µm but +5.45% at 0.42 µm. In the sf report the residual is 50 to 65% of every move.
+     - High for real model drops
+     - Read M and Δq at each bin the cell uses (row V2). Knob candidates cannot show it, because a wrapper moves every geometry alike.
+     - Open as ``blameshift:monitor:bins``. ``doc/blame_tt_sf.md`` says it is for reading.
+   * - G9
+     - The rule that a blamed share must outweigh the residual cannot catch a J that is too large. With the threshold column of J doubled the threshold case passes, and so does the coupling case with the DIBL column doubled. Halving J is caught at one or two points.
+     - High
+     - None yet. A residual limit tight enough to catch a factor of two fails the present proof cases through G6, so it waits for J's bias to be settled. The factor of two is caught by the sensitivity check wherever the move is past twice the bound sum.
+     - Open as ``blameshift:proof:j_scale``. The sensitivity check in ``make proof``.
+   * - G10
+     - Only the nfet_01v8 threshold column of J is checked against a full search. With the current-factor column's sign flipped, both proof cases still pass, and no proof case exercises the PMOS or current-factor columns (drive-scale 0.1 run: residuals up to 68% of the move).
+     - Medium
+     - One knob of each kind and the PMOS threshold are to be searched in full, with a drive-scale proof case.
+     - Open as ``blameshift:sensitivity:check_columns``.
+   * - G11
+     - Where two shares oppose, the larger is blamed although both dwarf the move (drive-scale 0.1 run, rising-D h_inf: move -0.946 ps, nfet current factor -8.480 ps against pfet current factor +8.041 ps).
+     - Medium
+     - Such a point is to be reported as opposing, naming both.
+     - Open as ``blameshift:diff:opposing_shares``.
+   * - G12
+     - A tie between two quantities of the expected kind (nfet_01v8 and special_nfet_01v8 thresholds) failed a proof case, because the judge matched one name only.
+     - Low
+     - A tie passes when every tied quantity is of the expected kind, and the residual rule takes the larger tied share.
+     - ``tests/test_blame.py::test_tie_of_one_kind_is_of_that_kind``.
+   * - G13
+     - The gear check has little power. Gear moves points by at most 0.165 ps, 0.52 of the bound sum, yet systematically (every s figure +0.06 to +0.09 ps, every h figure -0.08 to -0.17 ps). ``trtol=50`` reproduces within 0.010 ps, so the bound sums are 10 to 40 times the rerun noise. The only positive control is the 40 ps fault.
+     - Medium
+     - None here. The bound is the one the architecture sets for every contour point, and the diff's rule is the gear check's rule. A positive control at 10 ps is to be added.
+     - Open as ``blameshift:proof:gear_control``. Fault ``step_40ps``.
+   * - G14
+     - The two check misses stand in ``signoff/pending``, and the architecture says an accuracy check never stands there.
+     - Medium
+     - No change. The accuracy gates that may never be pending are the kit median, the unseen points and the timed paths. The sensitivity check tests our own method, and a failing case of our own stays in as a listed miss, which the command fails on as soon as it is not listed or no longer fails.
+     - ``blameshift sensitivity --pending signoff/pending`` in ``make proof``.
+   * - G15
+     - Quantities that did not move get no share, so their part of a move lands in the residual (the sf nfet current factor, +0.40% at 4 µm). A gate-shift-free candidate can also read as a threshold move, because the threshold is taken at a fixed current (drive 0.1: -4.3 mV, coupling 0.02: -2 mV).
+     - Low
+     - No change. A change under its resolution is not blamed, and the residual shows what is left. The cross-readings are in M, so J takes them out of the shares.
+     - ``tests/test_blame.py``, the coupling case (threshold -2 mV moved, blame on DIBL).
+   * - G16
+     - The knee formula with the chord as the contour's direction holds. The chord weight is 0.474 (falling D) and 0.476 (rising D), a local fit through three points gives 0.469, at most 0.03 ps at the 20 mV moves. The chord is the baseline's, so it will not hold for asymptote moves of about 100 ps (sf).
+     - Low
+     - No change here. The knee's error is inherited from the asymptotes (G6).
+     - ``tests/test_sensitivity.py::test_knee_takes_the_asymptote_moves_and_the_branch_tangent``.
+   * - G17
+     - The threshold and coupling candidates use the same wrappers as the knobs, so the proof cases test the superposition of wrapper responses. A real vth0 or bin change is never proved.
+     - Medium
+     - A ``[[replace]]`` vth0 candidate is to be a fourth proof case once the monitors read the cells' bins.
+     - Open as ``blameshift:proof:replace_case``.
+

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from blameshift.blame import (DIFF_COLUMNS, BlameError, attribute, change_of, command, diff, judge, moved_quantity,
+from blameshift.blame import (DIFF_COLUMNS, BlameError, _of_kind, attribute, change_of, command, diff, judge, moved_quantity,
                               sensitivity, write)
 from blameshift.cache import hash_file
 from blameshift.run import read_csv, write_csv
@@ -312,6 +312,23 @@ def test_judge_dibl_run(tmp_path, dibl_pair, text, failed):
     result = diff(*dibl_pair)
     assert row_of(result, "s_knee")["blamed"] == DIBL
     assert len(judge(result, expect(tmp_path, text))) == failed
+
+
+@pytest.mark.parametrize("s_knee, failed", [(115, 0), (140, 1)])
+def test_judge_explained_needs_a_residual_under_the_blamed_share(tmp_path, make_run, s_knee, failed):
+    # The threshold share is +11.22 ps and the DIBL share -3.05 ps, so a 15 ps move leaves 6.83 ps and a 40 ps one 31.83 ps.
+    base = make_run("base", knob_rows=knobs(), response_rows=response())
+    cand = make_run("cand", rows=[constraint(s_knee_ps=s_knee)], monitor=monitors("0.620000", "30.000"))
+    found = judge(diff(base, cand), expect(tmp_path, 'blamed = "threshold"\nexplained = true'))
+    assert len(found) == failed
+    assert all("expected a residual smaller than the blamed share" in line for line in found)
+
+
+@pytest.mark.parametrize("blamed, passed", [("tie: A:threshold, B:threshold", True), ("tie: A:threshold, B:dibl", False),
+                                            ("tie: A:dibl, B:threshold", False), ("A:dibl", False),
+                                            ("unexplained", False)])
+def test_tie_of_one_kind_is_of_that_kind(blamed, passed):
+    assert _of_kind(blamed, "threshold") is passed
 
 
 def test_judge_none_passes_on_an_unmoved_run(tmp_path, make_run):

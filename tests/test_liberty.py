@@ -1,3 +1,4 @@
+import json
 import shutil
 
 import pytest
@@ -85,6 +86,17 @@ def test_unmet_knee_leaves_setup_and_hold_out(cases, tmp_path):
 
     assert len(left_out) == 1 and "1.2 ps" in left_out[0]
     assert "setup_rising" not in paths[0].read_text()
+
+
+def test_proof_only_run_is_refused(cases, tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(cases / "run_small", folder)
+    manifest = json.loads((folder / "manifest.json").read_text())
+    manifest["proof_only"] = True
+    (folder / "manifest.json").write_text(json.dumps(manifest))
+
+    with pytest.raises(LibertyError, match="proof slew pair alone"):
+        write(folder, tmp_path / "lib", "test")
 
 
 def test_missing_run_folder_fails(tmp_path):

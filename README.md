@@ -133,8 +133,9 @@ set: another library or section, kit files replaced wherever they stand on the i
 chain, extra ngspice options, or knobs on named models (a gate shift in volts, a drive
 scale as a fraction of the channel current, a drain-gate coupling k). `--candidate FILE`
 reads the candidate's model set instead of the corner's. The knobs live in wrappers
-generated from each kit model's own parameter list, and a knob of size zero reproduces the
-kit's device exactly. `doc/monitors.md` holds the readings of both kits and the document's
+generated from each kit model's own parameter list. A knob of size zero reproduces the
+kit's device exactly in the monitor decks and within 0.01 ps of clock-to-Q in a cell deck,
+whose device lines call the wrappers through a renamed copy of the extracted netlist. `doc/monitors.md` holds the readings of both kits and the document's
 three examples recomputed.
 
 

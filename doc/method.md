@@ -209,6 +209,12 @@ checks, against 2,388 transients and about 131 CPU-minutes in the first build. T
 replace the architecture's planned unit costs (0.53 s a constraint probe, twice that for
 clock-to-Q). On 2 cores the sample's ngspice time would be about 11 minutes of wall time.
 
+The proof stage (`make proof`: the proof-only baseline, gear, the sensitivities with the
+check knob's full search, and the threshold and coupling candidates) took 786 transients
+and 604 CPU-s (10.1 CPU-minutes) in the clean-clone CI at commit 78e5f2e, against the
+architecture's 800 transients and 7 CPU-minutes. The transients are as planned, but a
+constraint probe at the 5 ps step costs 0.85 to 1.07 CPU-s against the planned 0.53.
+
 ## Monitor readings
 
 `blameshift monitor` writes one deck per model set. Its gate source sweeps from 0 V to the
@@ -292,7 +298,8 @@ Each monitor model gets three knobs, written as candidate files into the run fol
 | DIBL | drain-gate coupling | 0.001 (1 mV/V) |
 
 M holds the monitor readings of each knob less the baseline's, taken at each model's drawn
-length. R comes from one probe a knob at each baseline zero and one reference clock-to-Q a
+length and the widest width read there (4 µm for nfet_01v8 and pfet_01v8_hvt, 0.415 µm for
+special_nfet_01v8), not at the cell's own widths (row G8). R comes from one probe a knob at each baseline zero and one reference clock-to-Q a
 knob and D edge. The change of the excess there, divided by the ray's excess slope (the
 secant of its bracket ends, in `contours.csv`), is the move of an asymptote or branch
 point. A knob also moves both asymptotes, and with them the diagonal that the knee lies
@@ -307,7 +314,8 @@ condition number is over 100 with each quantity scaled by its resolution.
 The knobs are one tenth of the architecture's 10 mV, 5% and 10 mV/V. The pass rule puts
 the zero in the steep part of the excess, close to the point where the flop no longer
 captures. Along the falling-D knee ray of run sky130hd_tt_proof the excess runs as below
-(`studies/excess_curve.py`), far from linear beyond a few tenths of a picosecond.
+(`studies/excess_curve.py`), far from linear beyond a few tenths of a picosecond. Even at
+1 mV the PMOS threshold knob changes the excess at that knee by 19.6 ps (row G7).
 
 | Offset toward passing (ps) | +10 | +2 | +0.5 | +0.25 | 0 | -0.25 | -0.5 | -1 |
 |---|---|---|---|---|---|---|---|---|
@@ -327,8 +335,9 @@ with a second simulation at moves of 0.06 to 4.8 ps, so it would see a factor of
 swapped sign wherever the move is past twice the bound sum (12 of the 16 figures). In run
 sky130hd_tt_proof 14 of 16 predictions agree. The two that do not are listed misses in
 `signoff/pending` (falling-D setup_branch_1, 0.176 ps apart against 0.131 ps, and rising-D
-s_inf, 0.150 ps against 0.122 ps), the second-order part of a knob ten times the size at
-which J was taken. The check first caught a transposed M in the diff's solve of J,
+s_inf, 0.150 ps against 0.122 ps). Their cause is not settled. Full searches at 5, 20 and
+40 mV scale linearly, so part of it is a bias of J taken at 1 mV (rows G6 and G7,
+`blameshift:sensitivity:bias`). The check first caught a transposed M in the diff's solve of J,
 which had passed a unit test built from the same wrong formula (row G2).
 
 ## Blame and the diff
@@ -359,4 +368,5 @@ expectation file in `tests/cases/proof/`:
 The rule that a blamed share must outweigh the residual is what makes a swapped J visible.
 With the threshold and DIBL columns of M swapped, every moved point is still blamed on a
 quantity of the right kind, because only that kind moved, but the residuals become twice
-the blamed shares.
+the blamed shares. The rule cannot see a J that is too large, which only the sensitivity
+check does (row G9).
