@@ -56,6 +56,8 @@ DIFF_COLUMNS = ["cell", "arc", "edge", "clock_slew_ns", "lead_slew_ns", "trail_s
                 "move_ps", "bound_ps", "status", "shares", "explained_ps", "residual_ps", "blamed"]
 QUANTITY_COLUMNS = ["quantity", "unit", "base", "cand", "change", "moved"]
 EXPECT_KEYS = {"blamed", "least_moved", "all_met", "explained", "change"}
+# With explained = true the residual of a moved point may be its bound sum or this share of its move.
+EXPLAINED = 0.10
 
 # Differences of values printed to six digits carry float noise near a resolution or bound,
 # so they are rounded to this many decimals before any strict comparison.
@@ -500,8 +502,7 @@ def diff(base_folder, cand_folder):
                      "lead_slew_ns": point[3], "trail_slew_ns": point[4], "figure": figure,
                      "base_ps": old.value, "cand_ps": new.value, "move_ps": move, "bound_ps": bound, "status": status,
                      "shares": "; ".join(f"{quantity}={share:+.3f}" for quantity, share in shares),
-                     "explained_ps": explained, "residual_ps": residual, "blamed": blamed,
-                     "blamed_share_ps": shares[0][1] if shares else None})
+                     "explained_ps": explained, "residual_ps": residual, "blamed": blamed})
     return Diff(base, cand, quantities, rows, condition, unpaired)
 
 
@@ -713,11 +714,11 @@ def judge(result, expect_path):
         elif row["status"] == "moved" and not _of_kind(row["blamed"], kind):
             failed.append(f"{where}: expected the blame on a {kind}, found {row['blamed']}")
         elif row["status"] == "moved" and expect.get("explained", False) and kind != "none":
-            # The blame stands only where the blamed share outweighs what no share explains.
-            share = row["blamed_share_ps"]
-            if share is None or not abs(row["residual_ps"]) < abs(share):
-                failed.append(f"{where}: expected a residual smaller than the blamed share, found "
-                              f"{_ps(row['residual_ps'], True)} ps against {_ps(share, True)} ps")
+            # The shares must account for the move, so a J too large or too small is seen as well as a wrong one.
+            limit = max(row["bound_ps"], EXPLAINED * abs(row["move_ps"]))
+            if row["residual_ps"] is None or not round(abs(row["residual_ps"]), DECIMALS) <= round(limit, DECIMALS):
+                failed.append(f"{where}: expected a residual within {_ps(limit)} ps (the bound sum or "
+                              f"{EXPLAINED:.0%} of the move), found {_ps(row['residual_ps'], True)} ps")
     if kind == "none":
         for row in result.quantities:
             if row["moved"]:

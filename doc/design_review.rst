@@ -297,8 +297,8 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - G1
      - The pass rule puts each zero in the steep part of the excess. Along the falling-D knee ray of run sky130hd_tt_proof the excess goes from -9.98 ps at 0.25 ps on the passing side to +44.99 ps at 0.5 ps on the failing side, and Q never switches 1 ps in. With the architecture's 10 mV knobs, the PMOS threshold knob left Q unswitched at the falling-D hold-branch zero, so its move could not be read.
      - High
-     - The knobs are one tenth of the architecture's sizes (1 mV, 0.5%, 1 mV/V), where the largest move is 0.86 ps. J serves larger changes to first order, and the 10 mV nfet_01v8 threshold knob is searched in full against J Δq. Two of its 16 figures differ past the bound sum by second-order amounts.
-     - The sensitivity check in ``make proof``, with the listed misses ``blameshift:sensitivity_check:*``. ``studies/excess_curve.py`` made the excess figures.
+     - Knobs of ±2 mV, ±1% and ±2 mV/V, applied up and down at the asymptote and knee zeros, with a second probe where the first puts the knob's zero (rows G6 and G7). J serves larger changes to first order, and the 10 mV nfet_01v8 threshold knob is searched in full against J Δq.
+     - The sensitivity check in ``make proof`` (8 of 8 figures agree). ``studies/excess_curve.py`` made the excess figures.
    * - G2
      - The diff solved the transpose of M for J. The unit test's hand calculation used the same formula, so it passed, and none of the 16 predictions of the check knob came within its bound (rising-D h_inf: J Δq gave +1.578 ps, the full search +4.281 ps).
      - High
@@ -307,7 +307,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - G3
      - With the threshold and DIBL columns of M swapped, every moved point of the threshold case is still blamed on a threshold, because only thresholds moved. The blamed kind alone cannot see a wrong J.
      - High
-     - A proof case also requires each blamed share to be larger than the residual. With the swap the residuals are about twice the blamed shares (falling-D s_inf of the threshold case: -16.2 ps against +8.5 ps).
+     - A proof case also holds each moved point's residual to its bound sum or 10% of its move, whichever is larger (row G9). With the swap the residuals are about twice the blamed shares.
      - Faults ``m_columns_swapped_threshold`` and ``m_columns_swapped_coupling`` in ``signoff run``.
    * - G4
      - Branch lines at two and four knee distances from the asymptotes put the outer points of the 0.5 ns contour on the asymptotes themselves (224.237 ps against s_inf = 224.238 ps on falling D), because the contour there is nearly straight from one branch to the other.
@@ -320,25 +320,25 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - A candidate names its baseline with ``--base``, traces the baseline's branch lines and starts from its zeros. The diff refuses branch rays on lines more than 0.005 ps apart, and ``blameshift liberty`` refuses a proof-only run.
      - ``tests/test_blame.py::test_branch_ray_on_another_line_fails``, ``tests/test_branches.py::test_seeds_read_back_in_seconds``, ``tests/test_liberty.py::test_proof_only_run_is_refused``.
    * - G6
-     - J has a first-order bias. Fully searched NMOS threshold moves scale linearly from 5 to 40 mV (falling-D s_inf scaled to 20 mV: -7.60, -7.34 and -7.28 ps), yet J Δq misses them by about the same share at every size (falling-D s_inf +12, +9 and +8%, falling-D h_knee +18, +17 and +16%, rising-D s_inf -9, -12 and -13%). The residual passes the bound sum at 5 of 8 points of the threshold case.
+     - J had a first-order bias. Fully searched NMOS threshold moves scale linearly from 5 to 40 mV (falling-D s_inf scaled to 20 mV: -7.60, -7.34 and -7.28 ps), yet J Δq from one-way 1 mV knobs missed them by about the same share at every size (falling-D s_inf +12, +9 and +8%, falling-D h_knee +18, +17 and +16%, rising-D s_inf -9, -12 and -13%). The residual passed the bound sum at 5 of 8 points of the threshold case.
      - High
-     - None yet. A second probe per knob and ray, on the knob's own excess curve, was tried and moved the check's figures by up to 0.1 ps without settling the bias, so it was not kept. R is to come from a short search from each baseline zero with central differences.
-     - Open as ``blameshift:sensitivity:bias``. The proof cases print the residual at every point.
+     - Each knob is applied up and down and half the difference is taken, which cancels the even terms and the wrapper's own offset, and each knob's zero is the secant through two probes of its own. At ±2 mV the residuals of the threshold and coupling cases are at most 0.6 ps and 8% of the move, and the 10 mV check knob agrees at 8 of 8 figures. A second probe alone, on one-way 1 mV knobs, moved J by about 2% and was not enough.
+     - The sensitivity check and the threshold and coupling cases of ``make proof``, ``tests/test_sensitivity.py::test_secant_follows_the_bending_excess``.
    * - G7
-     - At 1 mV, 8 of the 144 responses change the excess by more than 10 ps, past the range where the excess is linear (the PMOS threshold knob +19.6 ps at the falling-D knee). Under a PMOS threshold candidate of +20 mV the falling-D h_knee moved +0.623 ps against a share of +2.572 ps.
+     - At 1 mV, 8 of the 144 responses changed the excess by more than 10 ps, past the range where the excess is linear (the PMOS threshold knob +19.6 ps at the falling-D knee). Under a PMOS threshold candidate of +20 mV the falling-D h_knee moved +0.623 ps against a share of +2.572 ps.
      - High
-     - As G6. The knob sizes are recorded in the method page as a departure from the architecture.
-     - Open as ``blameshift:sensitivity:bias``.
+     - As G6. Knobs of ±5 mV left Q unswitched at the falling-D knee under the PMOS current factor knob turned down, so ±2 mV is used, and the two probes follow the bend. The knob sizes are recorded in the method page as a departure from the architecture. No PMOS candidate is a proof case yet (row G10).
+     - The sensitivity check in ``make proof``; ``blameshift:sensitivity:check_columns``.
    * - G8
      - M and Δq are read at 4 µm wide monitors, while the cell's devices are 0.36 to 1 µm wide. Between tt and sf the nfet_01v8 threshold moves -42 mV at 4/0.15 µm but -81 mV at 0.65 µm and -114 mV at 0.42 µm, and its current factor +0.40% at 4 µm but +5.45% at 0.42 µm. In the sf report the residual is 50 to 65% of every move.
      - High for real model drops
      - Read M and Δq at each bin the cell uses (row V2). Knob candidates cannot show it, because a wrapper moves every geometry alike.
      - Open as ``blameshift:monitor:bins``. ``doc/blame_tt_sf.md`` says it is for reading.
    * - G9
-     - The rule that a blamed share must outweigh the residual cannot catch a J that is too large. With the threshold column of J doubled the threshold case passes, and so does the coupling case with the DIBL column doubled. Halving J is caught at one or two points.
+     - The rule that a blamed share must outweigh the residual could not catch a J that is too large. With the threshold column of J doubled the threshold case passed, and so did the coupling case with the DIBL column doubled. Halving J was caught at one or two points.
      - High
-     - None yet. A residual limit tight enough to catch a factor of two fails the present proof cases through G6, so it waits for J's bias to be settled. The factor of two is caught by the sensitivity check wherever the move is past twice the bound sum.
-     - Open as ``blameshift:proof:j_scale``. The sensitivity check in ``make proof``.
+     - With ``explained = true`` a moved point's residual may be its bound sum or 10% of its move, whichever is larger. The threshold and coupling cases meet it (largest residual 0.594 ps on a 10.84 ps move, and 7.7% of the move on rising-D s_inf of the coupling case), and a doubled threshold column of J fails it at every moved point.
+     - Fault ``j_column_doubled``, ``tests/test_blame.py::test_judge_explained_holds_the_residual_to_the_bound_or_a_tenth``.
    * - G10
      - Only the nfet_01v8 threshold column of J is checked against a full search. With the current-factor column's sign flipped, both proof cases still pass, and no proof case exercises the PMOS or current-factor columns (drive-scale 0.1 run: residuals up to 68% of the move).
      - Medium
@@ -360,9 +360,9 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - None here. The bound is the one the architecture sets for every contour point, and the diff's rule is the gear check's rule. A positive control at 10 ps is to be added.
      - Open as ``blameshift:proof:gear_control``. Fault ``step_40ps``.
    * - G14
-     - The two check misses stand in ``signoff/pending``, and the architecture says an accuracy check never stands there.
+     - The two check misses of the first scheme stood in ``signoff/pending``, and the architecture says an accuracy check never stands there.
      - Medium
-     - No change. The accuracy gates that may never be pending are the kit median, the unseen points and the timed paths. The sensitivity check tests our own method, and a failing case of our own stays in as a listed miss, which the command fails on as soon as it is not listed or no longer fails.
+     - With the scheme of row G6 no check miss stands there. The accuracy gates that may never be pending are the kit median, the unseen points and the timed paths. The sensitivity check tests our own method, so a failing case of it would stay in as a listed miss, which the command fails on as soon as it is not listed or no longer fails.
      - ``blameshift sensitivity --pending signoff/pending`` in ``make proof``.
    * - G15
      - Quantities that did not move get no share, so their part of a move lands in the residual (the sf nfet current factor, +0.40% at 4 µm). A gate-shift-free candidate can also read as a threshold move, because the threshold is taken at a fixed current (drive 0.1: -4.3 mV, coupling 0.02: -2 mV).

@@ -314,14 +314,17 @@ def test_judge_dibl_run(tmp_path, dibl_pair, text, failed):
     assert len(judge(result, expect(tmp_path, text))) == failed
 
 
-@pytest.mark.parametrize("s_knee, failed", [(115, 0), (140, 1)])
-def test_judge_explained_needs_a_residual_under_the_blamed_share(tmp_path, make_run, s_knee, failed):
-    # The threshold share is +11.22 ps and the DIBL share -3.05 ps, so a 15 ps move leaves 6.83 ps and a 40 ps one 31.83 ps.
+@pytest.mark.parametrize("threshold, s_knee, failed", [
+    ("0.620000", 109.0, 0), ("0.620000", 109.2, 1),   # residual 0.829 or 1.029 ps against the bound sum of 1 ps
+    ("0.640000", 121.0, 0), ("0.640000", 121.6, 1),   # residual 1.610 or 2.210 ps against 10% of the move
+])
+def test_judge_explained_holds_the_residual_to_the_bound_or_a_tenth(tmp_path, make_run, threshold, s_knee, failed):
+    # Threshold +20 mV gives shares of +11.22 and -3.05 ps, +40 mV +22.44 and -3.05 ps.
     base = make_run("base", knob_rows=knobs(), response_rows=response())
-    cand = make_run("cand", rows=[constraint(s_knee_ps=s_knee)], monitor=monitors("0.620000", "30.000"))
+    cand = make_run("cand", rows=[constraint(s_knee_ps=s_knee)], monitor=monitors(threshold, "30.000"))
     found = judge(diff(base, cand), expect(tmp_path, 'blamed = "threshold"\nexplained = true'))
     assert len(found) == failed
-    assert all("expected a residual smaller than the blamed share" in line for line in found)
+    assert all("expected a residual within" in line for line in found)
 
 
 @pytest.mark.parametrize("blamed, passed", [("tie: A:threshold, B:threshold", True), ("tie: A:threshold, B:dibl", False),

@@ -3,8 +3,8 @@ import pytest
 from blameshift import kits
 from blameshift.candidate import Knob
 from blameshift.contour import BRANCHES, PS
-from blameshift.sensitivity import (KNOBS, SensitivityError, changes, knee_move, knob_candidate, knob_candidates,
-                                    measured_moves, quantities, response)
+from blameshift.sensitivity import (KNOBS, SensitivityError, changes, first_places, knee_move, knob_candidate,
+                                    knob_candidates, measured_moves, quantities, ray_moves, response)
 
 NFET, SPECIAL, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 EDGES = ("rise", "fall")
@@ -85,34 +85,57 @@ def excesses():
     return base, knob
 
 
-def test_each_ray_moves_its_figure_by_delta_over_slope():
-    moves = response(ray_rows(), *excesses())
+def test_one_probe_moves_each_zero_by_the_excess_change_over_the_slope():
+    moves = ray_moves(ray_rows(), *excesses())
 
-    expected = {"s_inf": 4.0, "h_inf": 1.0, "setup_branch_1": 0.5, "setup_branch_2": 0.25, "hold_branch_1": -0.5,
-                "hold_branch_2": 0.4}
+    expected = {"setup": 4.0, "hold": 1.0, "knee": 4.0, "setup_branch_1": 0.5, "setup_branch_2": 0.25,
+                "hold_branch_1": -0.5, "hold_branch_2": 0.4}
     for edge, sign in (("rise", 1), ("fall", -1)):
-        for figure, move in expected.items():
-            assert moves[edge, figure][0] == picoseconds(sign * move), (edge, figure)
-    assert moves["rise", "s_inf"][1:] == (picoseconds(2), 0.5)
-    assert moves["fall", "h_inf"][1:] == (picoseconds(-0.25), 0.25)
+        for ray, move in expected.items():
+            assert moves[edge, ray] == picoseconds(sign * move), (edge, ray)
+
+
+def test_secant_follows_the_bending_excess():
+    # The knob's excess is 2 - 2x - 0.5x^2 ps at x ps toward passing, on a ray of slope 2, so one probe
+    # puts its zero at 1 ps, the second probe reads -0.5 ps there, and the secant gives 0.8 ps
+    # (the true zero is 0.828 ps).
+    rays = {("rise", "setup"): {"excess_slope": "2"}}
+    first = {("rise", "setup"): 2 * PS}
+    places = first_places(rays, first)
+    assert places["rise", "setup"] == picoseconds(1.0)
+
+    moves = ray_moves(rays, {("rise", "setup"): 0.0}, first, {("rise", "setup"): (places["rise", "setup"], -0.5 * PS)})
+
+    assert moves["rise", "setup"] == picoseconds(0.8)
+
+
+def test_secant_takes_the_baseline_zero_off():
+    rays = {("fall", "hold"): {"excess_slope": "4"}}
+    moves = ray_moves(rays, {("fall", "hold"): 0.4 * PS}, {("fall", "hold"): 2 * PS},
+                      {("fall", "hold"): (0.5 * PS, 0.0)})
+    assert moves["fall", "hold"] == picoseconds(0.5 - 0.1)
 
 
 def test_knee_takes_the_asymptote_moves_and_the_branch_tangent():
-    moves = response(ray_rows(), *excesses())
+    moves = {(edge, ray): sign * move * PS for edge, sign in (("rise", 1), ("fall", -1))
+             for ray, move in (("setup", 4.0), ("hold", 1.0), ("knee", 4.0))}
 
-    # As in test_knee_move_with_both_asymptotes_moving, and all three changes flip sign on the fall edge.
-    assert moves["rise", "s_knee"] == (picoseconds(4.75), picoseconds(2), 0.5)
-    assert moves["rise", "h_knee"][0] == picoseconds(1.75)
-    assert moves["fall", "s_knee"][0] == picoseconds(-4.75)
-    assert moves["fall", "h_knee"][0] == picoseconds(-1.75)
-    assert len(moves) == 2 * (4 + len(BRANCHES))
+    found = response(ray_rows(), moves)
+
+    # As in test_knee_move_with_both_asymptotes_moving, and all three moves flip sign on the fall edge.
+    assert found["rise", "s_inf"] == picoseconds(4.0) and found["rise", "h_inf"] == picoseconds(1.0)
+    assert found["rise", "s_knee"] == picoseconds(4.75)
+    assert found["rise", "h_knee"] == picoseconds(1.75)
+    assert found["fall", "s_knee"] == picoseconds(-4.75)
+    assert found["fall", "h_knee"] == picoseconds(-1.75)
+    assert len(found) == 2 * 4
 
 
 def test_branch_points_the_wrong_way_round_fail():
     rays = ray_rows({("fall", "setup_branch_1"): {"zero_s_ps": "100", "zero_h_ps": "-40"},
                      ("fall", "hold_branch_1"): {"zero_s_ps": "80", "zero_h_ps": "20"}})
     with pytest.raises(SensitivityError, match="do not describe"):
-        response(rays, *excesses())
+        response(rays, ray_moves(rays, *excesses()))
 
 
 @pytest.mark.parametrize("ray", ["hold", "knee", "hold_branch_2"])
@@ -124,13 +147,13 @@ def test_empty_or_garbled_excess_slope_fails(ray, slope):
     else:
         rays["fall", ray]["excess_slope"] = slope
     with pytest.raises(SensitivityError, match="excess_slope"):
-        response(rays, *excesses())
+        ray_moves(rays, *excesses())
 
 
 @pytest.mark.parametrize("slope", ["0", "-0.5"])
 def test_setup_slope_of_the_wrong_sense_fails(slope):
-    with pytest.raises(SensitivityError):
-        response(ray_rows({("rise", "setup"): {"excess_slope": slope}}), *excesses())
+    with pytest.raises(SensitivityError, match="must grow"):
+        ray_moves(ray_rows({("rise", "setup"): {"excess_slope": slope}}), *excesses())
 
 
 # monitor quantities
@@ -240,8 +263,8 @@ def test_measured_moves_take_the_named_cell():
 
 # knob candidates
 
-# 1 mV of threshold, 0.5% of current and 1 mV/V of DIBL
-SIZES = {"threshold": ("gate_shift", 0.001), "current_factor": ("drive_scale", 0.005), "dibl": ("coupling", 0.001)}
+# 2 mV of threshold, 1% of current and 2 mV/V of DIBL, each up and down
+SIZES = {"threshold": ("gate_shift", 0.002), "current_factor": ("drive_scale", 0.01), "dibl": ("coupling", 0.002)}
 
 
 def test_knob_candidates_of_sky130hd(tmp_path):
@@ -251,22 +274,24 @@ def test_knob_candidates_of_sky130hd(tmp_path):
     models = [NFET, SPECIAL, PFET]
     assert [device.model for device in kit.monitors] == models
     assert [quantity for quantity, _, _ in KNOBS] == list(SIZES)
-    assert sorted(candidates) == sorted(f"{model}:{quantity}" for model in models for quantity in SIZES)
+    assert sorted(candidates) == sorted((f"{model}:{quantity}", sign) for model in models for quantity in SIZES
+                                        for sign in ("up", "down"))
     for model in models:
         for quantity, (kind, size) in SIZES.items():
-            candidate = candidates[f"{model}:{quantity}"]
-            assert candidate.kit == "sky130hd"
-            assert candidate.knobs == (Knob(kind, (model,), size),)
-            assert candidate.path == (tmp_path / "knobs" / f"{model}__{quantity}.toml").resolve()
-    assert len(list((tmp_path / "knobs").iterdir())) == 9
+            for sign, factor in (("up", 1), ("down", -1)):
+                candidate = candidates[f"{model}:{quantity}", sign]
+                assert candidate.kit == "sky130hd"
+                assert candidate.knobs == (Knob(kind, (model,), factor * size),)
+                assert candidate.path == (tmp_path / "knobs" / f"{model}__{quantity}_{sign}.toml").resolve()
+    assert len(list((tmp_path / "knobs").iterdir())) == 18
 
 
-def test_scaled_knob_is_ten_times_the_size(tmp_path):
+def test_check_knob_takes_its_own_size(tmp_path):
     kit = kits.kit("sky130hd")
     plain = knob_candidate(kit, tmp_path, NFET, "threshold")
-    scaled = knob_candidate(kit, tmp_path, NFET, "threshold", scale=10)
+    check = knob_candidate(kit, tmp_path, NFET, "threshold", 0.010, "_check")
 
-    assert scaled.knobs == (Knob("gate_shift", (NFET,), pytest.approx(0.01)),)
-    assert scaled.knobs[0].size == pytest.approx(10 * plain.knobs[0].size)
-    assert scaled.path.name == f"{NFET}__threshold_x10.toml"
-    assert scaled.name != plain.name
+    assert plain.knobs == (Knob("gate_shift", (NFET,), 0.002),)
+    assert check.knobs == (Knob("gate_shift", (NFET,), 0.010),)
+    assert check.path.name == f"{NFET}__threshold_check.toml"
+    assert check.name != plain.name

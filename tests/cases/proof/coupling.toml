@@ -1,5 +1,5 @@
 # NMOS drain-gate coupling 0.02 (nmos_coupling_0p02): every moved point is blamed on DIBL,
-# each blamed share outweighs the residual, and DIBL reads 20 mV/V higher on both NMOS models.
+# each residual is within the bound sum or 10% of the move, and DIBL reads 20 mV/V higher on both NMOS models.
 blamed = "dibl"
 least_moved = 1
 all_met = true

@@ -1,5 +1,5 @@
 # NMOS threshold +20 mV (nmos_vth_plus_20mv): every moved point is blamed on a threshold,
-# each blamed share outweighs the residual, the NMOS thresholds read 20 mV higher and their
+# each residual is within the bound sum or 10% of the move, the NMOS thresholds read 20 mV higher and their
 # current factors are unchanged.
 blamed = "threshold"
 least_moved = 1

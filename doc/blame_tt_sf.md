@@ -29,14 +29,14 @@ Slews are in ns (clock / setup edge / hold edge), moves and shares in ps.
 
 | Slews | Figure | Arc | Move | Bound | Status | Shares | Residual | Blamed |
 |---|---|---|---|---|---|---|---|---|
-| 0.5 / 0.5 / 0.5 | s_inf | setup_rising | +128.074 | 0.157 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+34.217; sky130_fd_pr__nfet_01v8:threshold=+14.194; sky130_fd_pr__special_nfet_01v8:current_factor=+2.750; sky130_fd_pr__special_nfet_01v8:dibl=+0.161; sky130_fd_pr__special_nfet_01v8:threshold=-0.117 | +76.870 | sky130_fd_pr__pfet_01v8_hvt:threshold |
-| 0.5 / 0.5 / 0.5 | h_inf | hold_rising | +25.983 | 0.134 | moved | sky130_fd_pr__special_nfet_01v8:threshold=+17.439; sky130_fd_pr__special_nfet_01v8:current_factor=+4.531; sky130_fd_pr__nfet_01v8:threshold=-1.826; sky130_fd_pr__pfet_01v8_hvt:threshold=-1.479; sky130_fd_pr__special_nfet_01v8:dibl=+0.603 | +6.715 | sky130_fd_pr__special_nfet_01v8:threshold |
-| 0.5 / 0.5 / 0.5 | s_knee | setup_rising | +87.792 | 0.383 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+45.333; sky130_fd_pr__special_nfet_01v8:threshold=-8.940; sky130_fd_pr__nfet_01v8:threshold=+7.770; sky130_fd_pr__special_nfet_01v8:current_factor=-0.730; sky130_fd_pr__special_nfet_01v8:dibl=-0.217 | +44.576 | sky130_fd_pr__pfet_01v8_hvt:threshold |
-| 0.5 / 0.5 / 0.5 | h_knee | hold_rising | -14.300 | 0.383 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+9.637; sky130_fd_pr__special_nfet_01v8:threshold=+8.615; sky130_fd_pr__nfet_01v8:threshold=-8.250; sky130_fd_pr__special_nfet_01v8:current_factor=+1.052; sky130_fd_pr__special_nfet_01v8:dibl=+0.226 | -25.580 | sky130_fd_pr__pfet_01v8_hvt:threshold |
-| 0.5 / 0.5 / 0.5 | setup_branch_1 | setup_rising | +87.351 | 0.152 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+47.449; sky130_fd_pr__nfet_01v8:threshold=+2.576; sky130_fd_pr__special_nfet_01v8:threshold=+1.816; sky130_fd_pr__special_nfet_01v8:current_factor=-1.021; sky130_fd_pr__special_nfet_01v8:dibl=-0.159 | +36.691 | sky130_fd_pr__pfet_01v8_hvt:threshold |
-| 0.5 / 0.5 / 0.5 | setup_branch_2 | setup_rising | +100.301 | 0.158 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+39.630; sky130_fd_pr__nfet_01v8:threshold=+4.388; sky130_fd_pr__special_nfet_01v8:current_factor=+1.147; sky130_fd_pr__special_nfet_01v8:threshold=+0.313; sky130_fd_pr__special_nfet_01v8:dibl=+0.065 | +54.758 | sky130_fd_pr__pfet_01v8_hvt:threshold |
-| 0.5 / 0.5 / 0.5 | hold_branch_1 | hold_rising | +69.146 | 0.150 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+40.205; sky130_fd_pr__special_nfet_01v8:threshold=+2.975; sky130_fd_pr__special_nfet_01v8:current_factor=+0.835; sky130_fd_pr__nfet_01v8:threshold=-0.434; sky130_fd_pr__special_nfet_01v8:dibl=+0.086 | +25.478 | sky130_fd_pr__pfet_01v8_hvt:threshold |
-| 0.5 / 0.5 / 0.5 | hold_branch_2 | hold_rising | +56.189 | 0.133 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+18.985; sky130_fd_pr__special_nfet_01v8:threshold=+7.661; sky130_fd_pr__special_nfet_01v8:current_factor=+2.085; sky130_fd_pr__nfet_01v8:threshold=-0.664; sky130_fd_pr__special_nfet_01v8:dibl=+0.255 | +27.867 | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | s_inf | setup_rising | +128.074 | 0.157 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+35.769; sky130_fd_pr__nfet_01v8:threshold=+15.017; sky130_fd_pr__special_nfet_01v8:current_factor=+2.193; sky130_fd_pr__special_nfet_01v8:threshold=+0.818; sky130_fd_pr__special_nfet_01v8:dibl=+0.090 | +74.186 | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | h_inf | hold_rising | +25.983 | 0.134 | moved | sky130_fd_pr__special_nfet_01v8:threshold=+16.340; sky130_fd_pr__special_nfet_01v8:current_factor=+4.790; sky130_fd_pr__nfet_01v8:threshold=-1.858; sky130_fd_pr__pfet_01v8_hvt:threshold=-1.495; sky130_fd_pr__special_nfet_01v8:dibl=+0.622 | +7.585 | sky130_fd_pr__special_nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | s_knee | setup_rising | +87.792 | 0.383 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+46.754; sky130_fd_pr__nfet_01v8:threshold=+8.178; sky130_fd_pr__special_nfet_01v8:threshold=-7.964; sky130_fd_pr__special_nfet_01v8:current_factor=-1.141; sky130_fd_pr__special_nfet_01v8:dibl=-0.265 | +42.231 | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | h_knee | hold_rising | -14.300 | 0.383 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+9.491; sky130_fd_pr__nfet_01v8:threshold=-8.697; sky130_fd_pr__special_nfet_01v8:threshold=+7.557; sky130_fd_pr__special_nfet_01v8:current_factor=+1.456; sky130_fd_pr__special_nfet_01v8:dibl=+0.266 | -24.373 | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | setup_branch_1 | setup_rising | +87.351 | 0.152 | moved |  |  | no sensitivity |
+| 0.5 / 0.5 / 0.5 | setup_branch_2 | setup_rising | +100.301 | 0.158 | moved |  |  | no sensitivity |
+| 0.5 / 0.5 / 0.5 | hold_branch_1 | hold_rising | +69.146 | 0.150 | moved |  |  | no sensitivity |
+| 0.5 / 0.5 / 0.5 | hold_branch_2 | hold_rising | +56.189 | 0.133 | moved |  |  | no sensitivity |
 
 ## sky130_fd_sc_hd__dfxtp_1, rise D
 
@@ -44,11 +44,11 @@ Slews are in ns (clock / setup edge / hold edge), moves and shares in ps.
 
 | Slews | Figure | Arc | Move | Bound | Status | Shares | Residual | Blamed |
 |---|---|---|---|---|---|---|---|---|
-| 0.5 / 0.5 / 0.5 | s_inf | setup_rising | -40.165 | 0.127 | moved | sky130_fd_pr__special_nfet_01v8:threshold=-18.189; sky130_fd_pr__special_nfet_01v8:current_factor=-6.983; sky130_fd_pr__pfet_01v8_hvt:threshold=+5.307; sky130_fd_pr__special_nfet_01v8:dibl=-0.396; sky130_fd_pr__nfet_01v8:threshold=-0.163 | -19.741 | sky130_fd_pr__special_nfet_01v8:threshold |
-| 0.5 / 0.5 / 0.5 | h_inf | hold_rising | -130.484 | 0.306 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=-25.447; sky130_fd_pr__nfet_01v8:threshold=-18.942; sky130_fd_pr__special_nfet_01v8:current_factor=-3.002; sky130_fd_pr__special_nfet_01v8:threshold=-2.992; sky130_fd_pr__special_nfet_01v8:dibl=-0.108 | -79.992 | sky130_fd_pr__pfet_01v8_hvt:threshold |
-| 0.5 / 0.5 / 0.5 | s_knee | setup_rising | +12.269 | 0.325 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+14.528; sky130_fd_pr__special_nfet_01v8:threshold=-8.845; sky130_fd_pr__special_nfet_01v8:current_factor=-2.581; sky130_fd_pr__nfet_01v8:threshold=+0.513; sky130_fd_pr__special_nfet_01v8:dibl=-0.160 | +8.814 | sky130_fd_pr__pfet_01v8_hvt:threshold |
-| 0.5 / 0.5 / 0.5 | h_knee | hold_rising | -78.050 | 0.325 | moved | sky130_fd_pr__nfet_01v8:threshold=-18.266; sky130_fd_pr__pfet_01v8_hvt:threshold=-16.226; sky130_fd_pr__special_nfet_01v8:threshold=+6.352; sky130_fd_pr__special_nfet_01v8:current_factor=+1.399; sky130_fd_pr__special_nfet_01v8:dibl=+0.127 | -51.436 | sky130_fd_pr__nfet_01v8:threshold |
-| 0.5 / 0.5 / 0.5 | setup_branch_1 | setup_rising | -54.951 | 0.140 | moved | sky130_fd_pr__nfet_01v8:threshold=-13.974; sky130_fd_pr__special_nfet_01v8:threshold=-4.608; sky130_fd_pr__special_nfet_01v8:current_factor=-1.481; sky130_fd_pr__pfet_01v8_hvt:threshold=+1.113; sky130_fd_pr__special_nfet_01v8:dibl=-0.070 | -35.931 | sky130_fd_pr__nfet_01v8:threshold |
-| 0.5 / 0.5 / 0.5 | setup_branch_2 | setup_rising | -51.563 | 0.141 | moved | sky130_fd_pr__nfet_01v8:threshold=-11.593; sky130_fd_pr__special_nfet_01v8:threshold=-7.784; sky130_fd_pr__pfet_01v8_hvt:threshold=+2.748; sky130_fd_pr__special_nfet_01v8:current_factor=-2.482; sky130_fd_pr__special_nfet_01v8:dibl=-0.139 | -32.314 | sky130_fd_pr__nfet_01v8:threshold |
-| 0.5 / 0.5 / 0.5 | hold_branch_1 | hold_rising | -67.588 | 0.153 | moved | sky130_fd_pr__nfet_01v8:threshold=-19.326; sky130_fd_pr__pfet_01v8_hvt:threshold=-3.879; sky130_fd_pr__special_nfet_01v8:threshold=-1.697; sky130_fd_pr__special_nfet_01v8:current_factor=-1.395; sky130_fd_pr__special_nfet_01v8:dibl=-0.036 | -41.255 | sky130_fd_pr__nfet_01v8:threshold |
-| 0.5 / 0.5 / 0.5 | hold_branch_2 | hold_rising | -79.502 | 0.150 | moved | sky130_fd_pr__nfet_01v8:threshold=-20.469; sky130_fd_pr__pfet_01v8_hvt:threshold=-8.730; sky130_fd_pr__special_nfet_01v8:current_factor=-1.614; sky130_fd_pr__special_nfet_01v8:threshold=-1.579; sky130_fd_pr__special_nfet_01v8:dibl=-0.046 | -47.065 | sky130_fd_pr__nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | s_inf | setup_rising | -40.165 | 0.127 | moved | sky130_fd_pr__special_nfet_01v8:threshold=-18.256; sky130_fd_pr__special_nfet_01v8:current_factor=-7.067; sky130_fd_pr__pfet_01v8_hvt:threshold=+5.427; sky130_fd_pr__special_nfet_01v8:dibl=-0.401; sky130_fd_pr__nfet_01v8:threshold=+0.160 | -20.027 | sky130_fd_pr__special_nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | h_inf | hold_rising | -130.484 | 0.306 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=-26.499; sky130_fd_pr__nfet_01v8:threshold=-18.744; sky130_fd_pr__special_nfet_01v8:current_factor=-3.049; sky130_fd_pr__special_nfet_01v8:threshold=-3.032; sky130_fd_pr__special_nfet_01v8:dibl=-0.106 | -79.054 | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | s_knee | setup_rising | +12.269 | 0.325 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+15.088; sky130_fd_pr__special_nfet_01v8:threshold=-8.845; sky130_fd_pr__special_nfet_01v8:current_factor=-2.588; sky130_fd_pr__nfet_01v8:threshold=+0.316; sky130_fd_pr__special_nfet_01v8:dibl=-0.163 | +8.461 | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | h_knee | hold_rising | -78.050 | 0.325 | moved | sky130_fd_pr__nfet_01v8:threshold=-18.589; sky130_fd_pr__pfet_01v8_hvt:threshold=-16.839; sky130_fd_pr__special_nfet_01v8:threshold=+6.379; sky130_fd_pr__special_nfet_01v8:current_factor=+1.430; sky130_fd_pr__special_nfet_01v8:dibl=+0.133 | -50.565 | sky130_fd_pr__nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | setup_branch_1 | setup_rising | -54.951 | 0.140 | moved |  |  | no sensitivity |
+| 0.5 / 0.5 / 0.5 | setup_branch_2 | setup_rising | -51.563 | 0.141 | moved |  |  | no sensitivity |
+| 0.5 / 0.5 / 0.5 | hold_branch_1 | hold_rising | -67.588 | 0.153 | moved |  |  | no sensitivity |
+| 0.5 / 0.5 / 0.5 | hold_branch_2 | hold_rising | -79.502 | 0.150 | moved |  |  | no sensitivity |

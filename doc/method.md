@@ -289,56 +289,62 @@ candidates whose knees and asymptotes are all that is judged. The run folder als
 ## Sensitivities
 
 `blameshift sensitivity --run BASE` measures the sensitivities of a proof-only baseline.
-Each monitor model gets three knobs, written as candidate files into the run folder:
+Each monitor model gets three knobs, each applied up and down, written as candidate files
+into the run folder:
 
 | Quantity | Knob | Size |
 |---|---|---|
-| threshold | gate shift | 1 mV |
-| current factor | drive scale | 0.5% |
-| DIBL | drain-gate coupling | 0.001 (1 mV/V) |
+| threshold | gate shift | ±2 mV |
+| current factor | drive scale | ±1% |
+| DIBL | drain-gate coupling | ±0.002 (±2 mV/V) |
 
-M holds the monitor readings of each knob less the baseline's, taken at each model's drawn
-length and the widest width read there (4 µm for nfet_01v8 and pfet_01v8_hvt, 0.415 µm for
-special_nfet_01v8), not at the cell's own widths (row G8). R comes from one probe a knob at each baseline zero and one reference clock-to-Q a
-knob and D edge. The change of the excess there, divided by the ray's excess slope (the
-secant of its bracket ends, in `contours.csv`), is the move of an asymptote or branch
-point. A knob also moves both asymptotes, and with them the diagonal that the knee lies
-on, so the knee's move is solved from the excess change at the knee, the slope along the
-knee ray split into its s and h parts by the contour's direction there (the chord between
-the two inner branch points), and the knob's own asymptote moves. With
-E_s ds + E_h dh = -ΔE and ds - dh = Δs_inf - Δh_inf this gives
-ds = (ΔE - E_h (Δs_inf - Δh_inf)) / g, where g is the excess slope along the knee ray.
-The sensitivity of a figure to each quantity is J = R M⁻¹, and the diff refuses an M whose
-condition number is over 100 with each quantity scaled by its resolution.
+M holds half the difference of each knob's up and down monitor readings, taken at each
+model's drawn length and the widest width read there (4 µm for nfet_01v8 and
+pfet_01v8_hvt, 0.415 µm for special_nfet_01v8), not at the cell's own widths (row G8).
 
-The knobs are one tenth of the architecture's 10 mV, 5% and 10 mV/V. The pass rule puts
-the zero in the steep part of the excess, close to the point where the flop no longer
-captures. Along the falling-D knee ray of run sky130hd_tt_proof the excess runs as below
-(`studies/excess_curve.py`), far from linear beyond a few tenths of a picosecond. Even at
-1 mV the PMOS threshold knob changes the excess at that knee by 19.6 ps (row G7).
+R needs no new search. For each knob, sign and D edge the reference clock-to-Q is run once,
+and each asymptote and knee zero of the baseline gets one probe. Its excess over the ray's
+slope (the secant of the bracket ends, in `contours.csv`) puts the knob's zero, and a second
+probe goes there. The secant through the knob's own two probes gives its zero, which follows
+the excess where it bends. Half the difference of the up and down moves is the response, so
+the terms of even order and the wrapper's own offset cancel. A knob also moves both
+asymptotes, and with them the diagonal that the knee lies on, so the knee's move is solved
+from its move along the fixed knee ray, the slope there split into its s and h parts by the
+contour's direction (the chord between the two inner branch points), and the knob's own
+asymptote moves. With E_s ds + E_h dh = -ΔE and ds - dh = Δs_inf - Δh_inf this gives
+ds = (ΔE - E_h (Δs_inf - Δh_inf)) / g, where g is the excess slope along the knee ray. The
+branch rays get no response, so the diff gives their moves without shares. The sensitivity
+of a figure to each quantity is J = R M⁻¹, and the diff refuses an M whose condition number
+is over 100 with each quantity scaled by its resolution.
+
+The knob sizes and the two probes come from the shape of the excess. The pass rule puts the
+zero in its steep part, close to the point where the flop no longer captures. Along the
+falling-D knee ray of run sky130hd_tt_proof the excess runs as below
+(`studies/excess_curve.py`), far from linear beyond a few tenths of a picosecond.
 
 | Offset toward passing (ps) | +10 | +2 | +0.5 | +0.25 | 0 | -0.25 | -0.5 | -1 |
 |---|---|---|---|---|---|---|---|---|
 | Excess (ps) | -42.96 | -34.39 | -17.58 | -9.98 | +0.50 | +16.44 | +44.99 | Q never switched |
 
-While this stage was built, the 10 mV PMOS threshold knob left Q unswitched at the
-falling-D hold-branch zero, so its move could not be read at all. At a tenth of the size
-the largest move is 0.86 ps, and in a run of that time the 1 mV nfet_01v8 threshold knob,
-searched in full, agreed with its linear prediction at all 16 figures within the bound
-sum. The contour moves smoothly with the device quantities, so J taken at the small knobs
-serves larger changes to first order.
+While this stage was built, three other schemes were run and dropped:
 
-One knob is searched again in full at ten times its size (the 10 mV nfet_01v8 threshold,
-whole contour from the baseline's zeros), and J Δq of its measured quantity changes must
-match each searched move within the two runs' bound sum. That check compares a J entry
-with a second simulation at moves of 0.06 to 4.8 ps, so it would see a factor of two or a
-swapped sign wherever the move is past twice the bound sum (12 of the 16 figures). In run
-sky130hd_tt_proof 14 of 16 predictions agree. The two that do not are listed misses in
-`signoff/pending` (falling-D setup_branch_1, 0.176 ps apart against 0.131 ps, and rising-D
-s_inf, 0.150 ps against 0.122 ps). Their cause is not settled. Full searches at 5, 20 and
-40 mV scale linearly, so part of it is a bias of J taken at 1 mV (rows G6 and G7,
-`blameshift:sensitivity:bias`). The check first caught a transposed M in the diff's solve of J,
-which had passed a unit test built from the same wrong formula (row G2).
+| Knobs | Response | Outcome |
+|---|---|---|
+| 10 mV, 5%, 10 mV/V, one way | one probe a ray | Q never switched at the falling-D hold-branch zero under the PMOS threshold knob |
+| 1 mV, 0.5%, 1 mV/V, one way | one probe a ray | J Δq missed the searched moves of the proof candidates by up to 17% (threshold) and 27% (coupling), rows G6 and G7 |
+| 5 mV, 2.5%, 5 mV/V, up and down | two probes a ray | Q never switched at the falling-D knee under the PMOS current factor knob turned down |
+
+With the scheme in use, J Δq of the proof candidates is within 0.6 ps of every searched
+move, at most 8% of it (run sky130hd_tt_proof against runs proof_threshold and
+proof_coupling).
+
+One knob is searched again in full at 10 mV (the nfet_01v8 threshold, asymptotes and knees
+from the baseline's zeros), and J Δq of its measured quantity changes must match each
+searched move within the two runs' bound sum. All 8 figures agree, the largest difference
+being 0.136 ps against 0.228 ps (rising-D h_inf). The moves are 0.06 to 4.3 ps, so the check
+would see a factor of two or a swapped sign at the 6 figures whose move is past twice the
+bound sum. The check first caught a transposed M in the diff's solve of J, which had passed
+a unit test built from the same wrong formula (row G2).
 
 ## Blame and the diff
 
@@ -361,12 +367,13 @@ expectation file in `tests/cases/proof/`:
 
 | Case | Candidate | Traced | Must show |
 |---|---|---|---|
-| threshold | gate shift +20 mV on nfet_01v8 and special_nfet_01v8 | asymptotes and knees | every moved point blamed on a threshold, each blamed share larger than the residual, both NMOS thresholds +20 ± 1 mV, their current factors within 0.5% |
-| coupling | drain-gate coupling 0.02 on both NMOS models | asymptotes and knees | every moved point blamed on DIBL, each blamed share larger than the residual, both NMOS DIBL +20 ± 1 mV/V |
+| threshold | gate shift +20 mV on nfet_01v8 and special_nfet_01v8 | asymptotes and knees | every moved point blamed on a threshold and explained (below), both NMOS thresholds +20 ± 1 mV, their current factors within 0.5% |
+| coupling | drain-gate coupling 0.02 on both NMOS models | asymptotes and knees | every moved point blamed on DIBL and explained, both NMOS DIBL +20 ± 1 mV/V |
 | gear | `.options method=gear` | whole contours | no point moved, none unmet, no quantity moved |
 
-The rule that a blamed share must outweigh the residual is what makes a swapped J visible.
-With the threshold and DIBL columns of M swapped, every moved point is still blamed on a
-quantity of the right kind, because only that kind moved, but the residuals become twice
-the blamed shares. The rule cannot see a J that is too large, which only the sensitivity
-check does (row G9).
+With `explained = true` a moved point's residual may be its bound sum or 10% of its move,
+whichever is larger. That is what makes a wrong J visible. With the threshold and DIBL
+columns of M swapped, every moved point is still blamed on a quantity of the right kind,
+because only that kind moved, but the residuals grow to twice the blamed shares, and with
+the threshold column of J doubled the residuals are as large as the moves (faults
+`m_columns_swapped_*` and `j_column_doubled`).
