@@ -435,6 +435,10 @@ def attribute(move, bound, changes, row):
         blamed = "none"
     elif not shares:
         blamed = "unexplained"
+    elif (len(shares) > 1 and shares[0][1] * shares[1][1] < 0
+          and min(abs(shares[0][1]), abs(shares[1][1])) > abs(move)):
+        # Two shares that cancel, each larger than the move itself, blame neither.
+        blamed = f"opposing: {shares[0][0]}, {shares[1][0]}"
     elif len(shares) > 1 and round(abs(shares[0][1]) - abs(shares[1][1]), DECIMALS) <= round(bound, DECIMALS):
         blamed = f"tie: {shares[0][0]}, {shares[1][0]}"
     else:

@@ -347,8 +347,8 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - G11
      - Where two shares oppose, the larger is blamed although both dwarf the move (drive-scale 0.1 run, rising-D h_inf: move -0.946 ps, nfet current factor -8.480 ps against pfet current factor +8.041 ps).
      - Medium
-     - Such a point is to be reported as opposing, naming both.
-     - Open as ``blameshift:diff:opposing_shares``.
+     - Where the two largest shares have opposite signs and each is larger than the move, the point is blamed ``opposing: A, B`` and a proof case fails on it.
+     - ``tests/test_blame.py::test_opposing_shares_larger_than_the_move_blame_neither``.
    * - G12
      - A tie between two quantities of the expected kind (nfet_01v8 and special_nfet_01v8 thresholds) failed a proof case, because the judge matched one name only.
      - Low

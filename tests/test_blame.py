@@ -113,6 +113,18 @@ def test_shares_within_the_bound_sum_tie(bound, blamed):
     assert attribute(9.5, bound, {"A:dibl": 10.0, "B:dibl": 9.0}, {"A:dibl": 0.5, "B:dibl": 0.5})[4] == blamed
 
 
+@pytest.mark.parametrize("row, blamed", [
+    ({"A:current_factor": 0.9, "B:current_factor": -0.85}, "opposing: A:current_factor, B:current_factor"),
+    ({"A:current_factor": -0.85, "B:current_factor": 0.9}, "opposing: B:current_factor, A:current_factor"),
+    ({"A:current_factor": 0.9, "B:current_factor": -0.096}, "opposing: A:current_factor, B:current_factor"),
+    ({"A:current_factor": 0.9, "B:current_factor": -0.094}, "A:current_factor"),  # B's share is under the move
+])
+def test_opposing_shares_larger_than_the_move_blame_neither(row, blamed):
+    # Shares of 9 ps against -8.5, -0.96 or -0.94 ps on a move of 0.95 ps
+    changes = {"A:current_factor": 10.0, "B:current_factor": 10.0}
+    assert attribute(0.95, 0.25, changes, row)[4] == blamed
+
+
 @pytest.mark.parametrize("move, status", [(1.001, "moved"), (-1.001, "moved"), (1.0, "not moved"), (0.999, "not moved")])
 def test_move_against_the_bound_sum(move, status):
     assert attribute(move, 1.0, {}, {})[0] == status

@@ -354,8 +354,9 @@ settings, a model file whose hash no longer matches its manifest, and branch ray
 different lines. A point moved when its change is past the sum of its two bounds. An
 unmet point is never taken as not moved. A quantity moved past 1 mV, 0.5% or 1 mV/V. Each
 moved quantity gets the share J Δq of a point's move, the largest share is blamed, two
-shares closer than the point's bound sum are a tie, and the residual is the move less the
-shares. The report (`report.md`), `diff.csv`, `quantities.csv` and `contours.png` go into
+shares closer than the point's bound sum are a tie, two shares of opposite sign that are
+each larger than the move are opposing and blame neither, and the residual is the move less
+the shares. The report (`report.md`), `diff.csv`, `quantities.csv` and `contours.png` go into
 the candidate's folder. `doc/blame_tt_sf.md` is the report of the sf section against tt,
 for reading.
 
