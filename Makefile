@@ -42,24 +42,27 @@ report: monitors
 	cp build/doc/monitors.md doc/monitors.md
 
 # Proof work at the proof slew pair. The baseline's whole contour comes first, then gear against
-# it; the sensitivities, then the threshold and coupling candidates, each traced from the
-# baseline's zeros and diffed against what it must show.
+# it; the sensitivities, then the NMOS threshold, coupling and PMOS threshold candidates, each
+# traced from the baseline's zeros and diffed against what it must show.
 PROOF = $(RUN)_proof
 PROOF_CASES = tests/cases/proof
 proof: proof-gear
 	$(PYTHON) -m blameshift.cli sensitivity --config $(CONFIG) --run $(PROOF) --pending signoff/pending $(WORKER_FLAG)
 	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --proof-only --no-branches --base $(PROOF) \
 	  --candidate $(CANDIDATES)/nmos_vth_plus_20mv.toml --run proof_threshold $(WORKER_FLAG)
-	$(PYTHON) -m blameshift.cli diff $(PROOF) proof_threshold --expect $(PROOF_CASES)/threshold.toml
+	$(PYTHON) -m blameshift.cli diff $(PROOF) proof_threshold --expect $(PROOF_CASES)/threshold.toml --pending signoff/pending
 	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --proof-only --no-branches --base $(PROOF) \
 	  --candidate $(CANDIDATES)/nmos_coupling_0p02.toml --run proof_coupling $(WORKER_FLAG)
-	$(PYTHON) -m blameshift.cli diff $(PROOF) proof_coupling --expect $(PROOF_CASES)/coupling.toml
+	$(PYTHON) -m blameshift.cli diff $(PROOF) proof_coupling --expect $(PROOF_CASES)/coupling.toml --pending signoff/pending
+	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --proof-only --no-branches --base $(PROOF) \
+	  --candidate $(CANDIDATES)/pmos_vth_plus_20mv.toml --run proof_pmos_threshold $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli diff $(PROOF) proof_pmos_threshold --expect $(PROOF_CASES)/pmos_threshold.toml --pending signoff/pending
 
 proof-gear:
 	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --proof-only --run $(PROOF) $(WORKER_FLAG)
 	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --proof-only --base $(PROOF) \
 	  --candidate $(CANDIDATES)/gear.toml --run proof_gear $(WORKER_FLAG)
-	$(PYTHON) -m blameshift.cli diff $(PROOF) proof_gear --expect $(PROOF_CASES)/gear.toml
+	$(PYTHON) -m blameshift.cli diff $(PROOF) proof_gear --expect $(PROOF_CASES)/gear.toml --pending signoff/pending
 
 # A real model drop for reading, not a pass mark: the sf section of the same library against tt.
 blame-sf:

@@ -53,7 +53,7 @@ RESPONSE_COLUMNS = POINT + ("figure", "knob", "move_ps")
 MANIFEST_KEYS = ("kit", "corner", "name", "settings", "model_files", "candidate", "cells")
 
 DIFF_COLUMNS = ["cell", "arc", "edge", "clock_slew_ns", "lead_slew_ns", "trail_slew_ns", "figure", "base_ps", "cand_ps",
-                "move_ps", "bound_ps", "status", "shares", "explained_ps", "residual_ps", "blamed"]
+                "move_ps", "bound_ps", "status", "shares", "explained_ps", "residual_ps", "explained", "blamed"]
 QUANTITY_COLUMNS = ["quantity", "unit", "base", "cand", "change", "moved"]
 EXPECT_KEYS = {"blamed", "least_moved", "all_met", "explained", "change"}
 # With explained = true the residual of a moved point may be its bound sum or this share of its move.
@@ -446,6 +446,14 @@ def attribute(move, bound, changes, row):
     return status, shares, explained, move - explained, blamed
 
 
+def explained_by_shares(status, move, bound, residual):
+    """yes or no for a moved point with shares: its residual is within its bound sum or a tenth of its move."""
+    if status != "moved" or residual is None:
+        return ""
+    limit = max(bound, EXPLAINED * abs(move))
+    return "yes" if round(abs(residual), DECIMALS) <= round(limit, DECIMALS) else "no"
+
+
 def _arc(figure):
     return "setup_rising" if figure.startswith("s") else "hold_rising"
 
@@ -506,7 +514,8 @@ def diff(base_folder, cand_folder):
                      "lead_slew_ns": point[3], "trail_slew_ns": point[4], "figure": figure,
                      "base_ps": old.value, "cand_ps": new.value, "move_ps": move, "bound_ps": bound, "status": status,
                      "shares": "; ".join(f"{quantity}={share:+.3f}" for quantity, share in shares),
-                     "explained_ps": explained, "residual_ps": residual, "blamed": blamed})
+                     "explained_ps": explained, "residual_ps": residual,
+                     "explained": explained_by_shares(status, move, bound, residual), "blamed": blamed})
     return Diff(base, cand, quantities, rows, condition, unpaired)
 
 
@@ -527,6 +536,8 @@ def point_line(row):
         text += f", shares {row['shares']}"
     if row["residual_ps"] is not None:
         text += f", residual {_ps(row['residual_ps'], True)} ps"
+    if row["explained"]:
+        text += f", explained {row['explained']}"
     return text + f", blamed {row['blamed']}"
 
 
@@ -556,7 +567,14 @@ def report(result):
               + ("Shares come from the baseline's knob sensitivities, whose matrix M has a condition number of "
                  f"{result.condition:.3g} with each quantity scaled by its resolution."
                  if result.condition is not None else
-                 "The baseline holds no knob sensitivities, so no point has shares."), ""]
+                 "The baseline holds no knob sensitivities, so no point has shares.")]
+    judged = [row for row in result.rows if row["explained"]]
+    if judged:
+        unexplained = sum(row["explained"] == "no" for row in judged)
+        lines += ["", f"Of the {len(judged)} moved points with shares, {len(judged) - unexplained} are explained by them "
+                  f"(residual within the bound sum or {EXPLAINED:.0%} of the move) and {unexplained} are not. "
+                  "The blame of a point that is not explained is a lead, not a finding."]
+    lines += [""]
 
     lines += ["## Quantities", "",
               "The readings are taken at each model's drawn length, at the widest width read there. "
@@ -574,12 +592,12 @@ def report(result):
     for (cell, edge), rows in groups.items():
         lines += ["", f"## {cell}, {edge} D", "",
                   "Slews are in ns (clock / setup edge / hold edge), moves and shares in ps.", "",
-                  "| Slews | Figure | Arc | Move | Bound | Status | Shares | Residual | Blamed |",
-                  "|---|---|---|---|---|---|---|---|---|"]
+                  "| Slews | Figure | Arc | Move | Bound | Status | Shares | Residual | Explained | Blamed |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
         for row in rows:
             lines.append(f"| {row['clock_slew_ns']} / {row['lead_slew_ns']} / {row['trail_slew_ns']} | {row['figure']} | "
                          f"{row['arc']} | {_ps(row['move_ps'], True)} | {_ps(row['bound_ps'])} | {row['status']} | "
-                         f"{row['shares']} | {_ps(row['residual_ps'], True)} | {row['blamed']} |")
+                         f"{row['shares']} | {_ps(row['residual_ps'], True)} | {row['explained']} | {row['blamed']} |")
     return "\n".join(lines) + "\n"
 
 
@@ -704,41 +722,47 @@ def _of_kind(blamed, kind):
 
 def judge(result, expect_path):
     """One line per unmet expectation of the TOML file at expect_path; an empty list when all are met."""
+    return [line for _, line in misses(result, expect_path)]
+
+
+def misses(result, expect_path):
+    """(key, line) of each unmet expectation. The key of a point's miss is CELL/EDGE/FIGURE, by which a
+    pending row can list it; a miss of a quantity or of a whole run has no key and can't be listed."""
     expect = _expectation(expect_path)
-    failed = []
+    found = []
     kind = expect["blamed"]
     for row in result.rows:
         where = _row_label(row)
+        key = f"{row['cell']}/{row['edge']}/{row['figure']}"
         if row["status"] == "unmet":
             # An unmet point is never taken as one that did not move.
-            failed.append(f"{where}: expected a point met in both runs so its move can be judged, found it unmet")
+            found.append((key, f"{where}: expected a point met in both runs so its move can be judged, found it unmet"))
         elif row["status"] == "moved" and kind == "none":
-            failed.append(f"{where}: expected no move, found {_ps(row['move_ps'], True)} ps against a bound of "
-                          f"{_ps(row['bound_ps'])} ps")
+            found.append((key, f"{where}: expected no move, found {_ps(row['move_ps'], True)} ps against a bound of "
+                               f"{_ps(row['bound_ps'])} ps"))
         elif row["status"] == "moved" and not _of_kind(row["blamed"], kind):
-            failed.append(f"{where}: expected the blame on a {kind}, found {row['blamed']}")
-        elif row["status"] == "moved" and expect.get("explained", False) and kind != "none":
+            found.append((key, f"{where}: expected the blame on a {kind}, found {row['blamed']}"))
+        elif row["status"] == "moved" and expect.get("explained", False) and row["explained"] != "yes":
             # The shares must account for the move, so a J too large or too small is seen as well as a wrong one.
             limit = max(row["bound_ps"], EXPLAINED * abs(row["move_ps"]))
-            if row["residual_ps"] is None or not round(abs(row["residual_ps"]), DECIMALS) <= round(limit, DECIMALS):
-                failed.append(f"{where}: expected a residual within {_ps(limit)} ps (the bound sum or "
-                              f"{EXPLAINED:.0%} of the move), found {_ps(row['residual_ps'], True)} ps")
+            found.append((key, f"{where}: expected a residual within {_ps(limit)} ps (the bound sum or "
+                               f"{EXPLAINED:.0%} of the move), found {_ps(row['residual_ps'], True)} ps"))
     if kind == "none":
         for row in result.quantities:
             if row["moved"]:
-                failed.append(f"{row['quantity']}: expected no quantity to move, found a change of "
-                              f"{row['change']:+.3f} {row['unit']}")
+                found.append((None, f"{row['quantity']}: expected no quantity to move, found a change of "
+                                    f"{row['change']:+.3f} {row['unit']}"))
 
     moved = sum(row["status"] == "moved" for row in result.rows)
     least = expect.get("least_moved", 0)
     if moved < least:
-        failed.append(f"moved points: expected at least {least}, found {moved}")
+        found.append((None, f"moved points: expected at least {least}, found {moved}"))
 
     if expect.get("all_met", False):
         for run in (result.base, result.cand):
             for point, figures in sorted(_unmet_points(run).items(), key=lambda item: _point_order(run.cells, item[0])):
-                failed.append(f"{_label(point)} in run {run.name}: expected every point met, found "
-                              f"{', '.join(sorted(figures, key=_figure_order))} unmet")
+                found.append((None, f"{_label(point)} in run {run.name}: expected every point met, found "
+                                    f"{', '.join(sorted(figures, key=_figure_order))} unmet"))
 
     changes = {row["quantity"]: row for row in result.quantities}
     for entry in expect.get("change", []):
@@ -746,22 +770,37 @@ def judge(result, expect_path):
         if row is None:
             raise BlameError(f"expectation {expect_path}: the runs have no quantity {entry['quantity']}")
         if not abs(row["change"] - entry["value"]) <= entry["within"]:
-            failed.append(f"{entry['quantity']}: expected a change of {entry['value']:+g} {row['unit']} within "
-                          f"{entry['within']:g}, found {row['change']:+.3f} {row['unit']}")
-    return failed
+            found.append((None, f"{entry['quantity']}: expected a change of {entry['value']:+g} {row['unit']} within "
+                                f"{entry['within']:g}, found {row['change']:+.3f} {row['unit']}"))
+    return found
 
 
-def command(base, cand, out=None, expect=None):
+def command(base, cand, out=None, expect=None, pending=None):
     """blameshift diff BASE CAND: writes the diff into out (the candidate's folder by default),
     prints each point and each unmet expectation, and returns 1 when an expectation is unmet.
+
+    With pending, a point's miss whose key stands there as blameshift:proof:CASE:KEY (CASE being
+    the expectation file's name) is a listed miss, and a listed key that no longer misses fails.
     A refusal is raised as BlameError for the command line to print."""
+    from . import pending as pending_list
+
     base_folder, cand_folder = folder_of(base), folder_of(cand)
     result = diff(base_folder, cand_folder)
-    failed = judge(result, expect) if expect is not None else []
+    found = misses(result, expect) if expect is not None else []
     paths = write(result, Path(out) if out is not None else cand_folder)
+    prefix = f"blameshift:proof:{Path(expect).stem}:" if expect is not None else None
+    listed = {key[len(prefix):] for _, key, _ in pending_list.rows(pending) if key.startswith(prefix)} if pending else set()
     for row in result.rows:
         print(point_line(row))
-    for line in failed:
-        print(f"unmet expectation: {line}")
+    failed = 0
+    for key, line in found:
+        if key is not None and key in listed:
+            print(f"listed miss: {line}")
+        else:
+            print(f"unmet expectation: {line}")
+            failed += 1
+    for key in sorted(listed - {key for key, _ in found}):
+        print(f"unmet expectation: {prefix}{key} stands on the pending list, but that point meets its expectation")
+        failed += 1
     print(f"wrote {', '.join(str(path) for path in paths)}")
     return 1 if failed else 0

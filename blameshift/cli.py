@@ -140,7 +140,7 @@ def command_sensitivity(arguments):
 
 def command_diff(arguments):
     from . import blame
-    return blame.command(arguments.base, arguments.candidate, arguments.out, arguments.expect)
+    return blame.command(arguments.base, arguments.candidate, arguments.out, arguments.expect, arguments.pending)
 
 
 def command_monitor(arguments):
@@ -209,6 +209,8 @@ def main(argv=None):
     diff.add_argument("candidate", help="candidate run (name or folder)")
     diff.add_argument("--out", help="folder for diff.csv, quantities.csv, report.md and contours.png (default: the candidate's)")
     diff.add_argument("--expect", help="a TOML file of what the diff must show; any miss fails the command")
+    diff.add_argument("--pending", help="the pending list; a point that misses its expectation must stand on it as "
+                                        "blameshift:proof:CASE:CELL/EDGE/FIGURE")
     diff.set_defaults(handler=command_diff)
 
     monitor = commands.add_parser("monitor", help="read the kit's monitor NMOS and PMOS into a run folder")

@@ -30,6 +30,9 @@ SIGNS = {"up": 1, "down": -1}
 # The knob searched again in full, at 10 mV, for each kit
 CHECK_KNOB = {"sky130hd": ("sky130_fd_pr__nfet_01v8", "threshold"), "sg13g2": ("sg13_lv_nmos", "threshold")}
 CHECK_SIZE = 0.010
+# Probes a knob takes on one ray at the most, and how close in time its last one must put the zero
+PROBES = 4
+SETTLED = 0.01e-12
 RAYS = ("setup", "hold", "knee")
 FIGURES = ("s_inf", "h_inf", "s_knee", "h_knee")
 RESPONSE_COLUMNS = ["cell", "edge", "clock_slew_ns", "lead_slew_ns", "trail_slew_ns", "figure", "knob", "move_ps"]
@@ -186,22 +189,44 @@ def first_places(rays, knob_excess):
     return {key: excess / _slope(rays, *key) for key, excess in knob_excess.items()}
 
 
-def ray_moves(rays, base_excess, first, second=None):
-    """{(edge, ray): seconds} that each zero moves toward passing under one knob.
+def knob_zero(samples, slope):
+    """Seconds toward passing where one knob's excess crosses zero, from its probes [(place, excess)] on one ray.
 
-    first holds the knob's excess at the baseline zeros. With second = {(edge, ray): (place,
-    excess)}, the knob's zero is the secant through its own two probes, which follows the
-    excess where it bends; without it, the first excess over the baseline's slope.
+    One probe gives the excess over the baseline's slope, two the secant through them, and more
+    the inverse quadratic through the three with the least excess, which follows the excess
+    where it bends hardest.
     """
-    moves = {}
-    for key, excess in first.items():
+    if len(samples) == 1:
+        return samples[0][1] / slope
+    nearest = sorted(samples, key=lambda sample: abs(sample[1]))[:3]
+    try:
+        return contour.inverse_interpolate(nearest)
+    except contour.ContourError:
+        (place, excess), (other, later) = nearest[:2]
+        if excess == later:
+            raise SensitivityError(f"two probes of a knob read the same excess {excess / PS:g} ps, so its zero "
+                                   "can't be found") from None
+        return place - excess * (other - place) / (later - excess)
+
+
+def next_places(rays, samples):
+    """{(edge, ray): the next probe's place} of the rays whose latest zero is still more than
+    SETTLED off by the baseline's slope."""
+    found = {}
+    for key, taken in samples.items():
         slope = _slope(rays, *key)
-        knob_zero = excess / slope
-        if second is not None:
-            place, later = second[key]
-            if place != 0 and later != excess:
-                knob_zero = place * excess / (excess - later)
-        moves[key] = knob_zero - base_excess[key] / slope
+        if abs(taken[-1][1]) / slope > SETTLED:
+            found[key] = knob_zero(taken, slope)
+    return found
+
+
+def ray_moves(rays, base_excess, samples):
+    """{(edge, ray): seconds} that each zero moves toward passing under one knob, from the knob's probes
+    {(edge, ray): [(place, excess)]} and the baseline's excess at its own zeros."""
+    moves = {}
+    for key, taken in samples.items():
+        slope = _slope(rays, *key)
+        moves[key] = knob_zero(taken, slope) - base_excess[key] / slope
     return moves
 
 
@@ -310,11 +335,16 @@ def run(settings, config_path, name, workers=None, netlists="build/extracted"):
                 halves = []
                 for sign in SIGNS:
                     context = Context(settings, cell, pool, netlist, candidates[knob, sign])
-                    first = excess_at_zeros(context, probed, f"{knob}/{sign}")
-                    places = first_places(rays, first)
-                    second = excess_at_zeros(context, probed, f"{knob}/{sign}", places)
-                    halves.append(response(rays, ray_moves(rays, base_excess, first,
-                                                           {key: (places[key], second[key]) for key in second})))
+                    samples = {key: [(0.0, excess)]
+                               for key, excess in excess_at_zeros(context, probed, f"{knob}/{sign}").items()}
+                    for _ in range(PROBES - 1):
+                        places = next_places(rays, samples)
+                        if not places:
+                            break
+                        chosen = {key: probed[key] for key in places}
+                        for key, excess in excess_at_zeros(context, chosen, f"{knob}/{sign}", places).items():
+                            samples[key].append((places[key], excess))
+                    halves.append(response(rays, ray_moves(rays, base_excess, samples)))
                 predicted[knob] = {key: (halves[0][key] - halves[1][key]) / 2 for key in halves[0]}
         clock, data = base_context.proof_pair
         for knob in names:

@@ -379,4 +379,64 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - Medium
      - A ``[[replace]]`` vth0 candidate is to be a fourth proof case once the monitors read the cells' bins.
      - Open as ``blameshift:proof:replace_case``.
+   * - H1
+     - With two probes a zero, J's PMOS threshold column put the falling-D knee 2.93 ps from its corner for +20 mV, against 1.04 ps searched. The residuals grew with the knob and changed sign (-0.57, -1.00, -2.02 and +2.21 ps at +5, +10, +20 and -20 mV), so the slope was wrong, not the curvature. Under the PMOS knob the knee's excess runs from +60 to -19 ps between two probes 1.2 ps apart.
+     - High
+     - Further probes go where the knob's probes put its zero, by the inverse quadratic through the three of least excess, until the zero is settled within 0.01 ps, up to four a ray. At +20 mV the falling-D knee's residuals fell to -0.029 and +0.056 ps. A PMOS threshold proof case was added.
+     - The PMOS threshold case of ``make proof`` (one listed miss, ``blameshift:proof:pmos_threshold:*``), ``tests/test_sensitivity.py::test_three_probes_take_the_inverse_quadratic``, ``tests/test_sensitivity.py::test_next_probe_goes_only_where_the_zero_is_not_settled``.
+   * - H2
+     - A share that pushes against the move can be blamed. Under a PMOS drive of -10% the falling-D h_knee moved -1.973 ps with the PMOS current factor's share at +1.748 ps and a residual of -4.549 ps.
+     - High
+     - Every moved point with shares is marked explained or not (residual within its bound sum or 10% of its move), in ``diff.csv``, in the printed line and in the report, which counts the points that are not. The blame of such a point is a lead, not a finding.
+     - ``tests/test_blame.py::test_explained_by_the_bound_sum_or_a_tenth_of_the_move``.
+   * - H3
+     - The residual rule ran only under ``--expect``, so an ordinary diff named a blamed quantity for a point whose residual was 74 ps of a 128 ps move (``doc/blame_tt_sf.md``).
+     - Medium
+     - As H2.
+     - ``doc/blame_tt_sf.md`` (regenerated), ``tests/test_blame.py::test_explained_by_the_bound_sum_or_a_tenth_of_the_move``.
+   * - H4
+     - The 10% limit scales with the move, not with the shares. Where shares oppose, a J right to 10% can fail it (opposed candidate, falling-D h_knee: shares +4.099, -2.533 and -1.190 ps on a +2.434 ps move), and below twice the bound sum a J off by a factor of two passes.
+     - Medium
+     - No change. The proof cases are one-kind candidates, whose shares do not oppose, and the smallest move they judge is 4.8 times its bound sum. The sensitivity check sees a factor of two at 6 of its 8 figures.
+     - The proof cases in ``make proof``.
+   * - H5
+     - The opposing rule turns on whether the smaller share exceeds the move. In the opposed candidate rising-D s_inf is opposing and rising-D s_knee blames the PMOS on similar shares.
+     - Medium
+     - No change. The rule marks the clearest case only, and the explained mark (H2) covers the rest.
+     - ``tests/test_blame.py::test_opposing_shares_larger_than_the_move_blame_neither``.
+   * - H6
+     - The tie tolerance is the point's bound sum (0.11 to 0.40 ps), while the errors of J's shares reached about 2 ps (H1), so a largest-share verdict between two close shares could be taken as decisive.
+     - Medium
+     - No change yet. With H1 fixed the residuals of the proof cases are under 0.6 ps. A tolerance from a per-column uncertainty of J waits for more check knobs.
+     - ``blameshift:sensitivity:check_columns``.
+   * - H7
+     - A pure drive change reads as a threshold move too, because the threshold is taken at a fixed current. NMOS drive -5% reads both NMOS thresholds +2.32 mV, and the threshold takes 27% of the rising-D h_knee's shares.
+     - Medium
+     - No change. M holds the cross term, so the shares add up to the move, and the report shows which quantities moved. A drive-scale proof case waits for ``blameshift:knob:drive_scale``.
+     - ``blameshift:knob:drive_scale``.
+   * - H8
+     - The check knob covers one column of J (the nfet_01v8 threshold, the model of the threshold case) and 6 independent numbers. A PMOS check at 10 mV would have failed with the two-probe scheme.
+     - Medium
+     - The PMOS threshold column is now proved by its own case (H1). More check knobs stay open.
+     - ``blameshift:sensitivity:check_columns``.
+   * - H9
+     - The three knobs of one model move the contour in nearly the same pattern (\|cos\| 0.93 to 0.99, R of rank 6 for 9 knobs), so which quantity of a model is blamed follows the monitor readings, and the residual can only catch a magnitude error.
+     - Medium
+     - Stated in the method page.
+     - The method page, section "Sensitivities".
+   * - H10
+     - The branch rays get no shares, so half of the whole contour is never attributed, and no proof case attributes a branch point.
+     - Medium
+     - Open. The branch points are diffed without shares.
+     - ``blameshift:diff:branch_shares``.
+   * - H11
+     - The texts disagreed with the runs. The architecture and the work order give knobs of 10 mV, 5% and 10 mV/V, one way with one probe, and "all 8 figures agree" implied 8 independent checks.
+     - Low
+     - The method page records the knob sizes and the probes as a departure from the architecture, and says the check has 6 independent numbers.
+     - The method page, section "Sensitivities".
+   * - H12
+     - Nothing guards the PMOS knob's sign. The monitor reads through the same wrapper as the cell, so a flipped PMOS gate source would flip M and R together and leave J and the blame as they are.
+     - Low
+     - No change. The PMOS threshold case requires the PMOS threshold magnitude to read +20 mV, which a flipped source fails, and the monitor tests read the gate shift on both polarities.
+     - The PMOS threshold case of ``make proof``, ``tests/test_monitor.py``.
 

@@ -2,8 +2,8 @@ import json
 
 import pytest
 
-from blameshift.blame import (DIFF_COLUMNS, BlameError, _of_kind, attribute, change_of, command, diff, judge, moved_quantity,
-                              sensitivity, write)
+from blameshift.blame import (DIFF_COLUMNS, BlameError, _of_kind, attribute, change_of, command, diff,
+                              explained_by_shares, judge, moved_quantity, sensitivity, write)
 from blameshift.cache import hash_file
 from blameshift.run import read_csv, write_csv
 
@@ -123,6 +123,15 @@ def test_opposing_shares_larger_than_the_move_blame_neither(row, blamed):
     # Shares of 9 ps against -8.5, -0.96 or -0.94 ps on a move of 0.95 ps
     changes = {"A:current_factor": 10.0, "B:current_factor": 10.0}
     assert attribute(0.95, 0.25, changes, row)[4] == blamed
+
+
+@pytest.mark.parametrize("status, move, residual, explained", [
+    ("moved", 9.0, 1.0, "yes"), ("moved", 9.0, 1.001, "no"),          # the bound sum of 1 ps sets the limit
+    ("moved", -20.0, -2.0, "yes"), ("moved", -20.0, 2.001, "no"),     # a tenth of the move does
+    ("moved", 9.0, None, ""), ("not moved", 0.5, 0.1, ""),
+])
+def test_explained_by_the_bound_sum_or_a_tenth_of_the_move(status, move, residual, explained):
+    assert explained_by_shares(status, move, 1.0, residual) == explained
 
 
 @pytest.mark.parametrize("move, status", [(1.001, "moved"), (-1.001, "moved"), (1.0, "not moved"), (0.999, "not moved")])
@@ -386,6 +395,25 @@ def test_contours_png_is_reproducible(tmp_path, threshold_pair):
     first, second = (write(result, tmp_path / name)[3].read_bytes() for name in ("one", "two"))
     assert first.startswith(b"\x89PNG\r\n\x1a\n")
     assert first == second
+
+
+@pytest.mark.parametrize("rows, code, printed", [
+    ([], 1, "unmet expectation: "),                                                       # not listed
+    ([f"blameshift:proof:expect:{CELL}/rise/s_knee  not met: a listed miss"], 0, "listed miss: "),
+    ([f"blameshift:proof:expect:{CELL}/rise/s_knee  not met", f"blameshift:proof:expect:{CELL}/rise/h_knee  not met"],
+     1, "h_knee stands on the pending list, but that point meets its expectation"),        # a row under which nothing fails
+    ([f"blameshift:proof:other:{CELL}/rise/s_knee  not met"], 1, "unmet expectation: "),  # another case's row
+])
+def test_command_takes_listed_misses_from_the_pending_list(tmp_path, threshold_pair, capsys, rows, code, printed):
+    pending = tmp_path / "pending"
+    pending.write_text("".join(f"{row}\n" for row in rows))
+    assert command(*threshold_pair, expect=expect(tmp_path, 'blamed = "dibl"'), pending=pending) == code
+    assert printed in capsys.readouterr().out
+
+
+def test_command_without_a_pending_list_file_fails(tmp_path, threshold_pair):
+    with pytest.raises(SystemExit, match="pending list .* is missing"):
+        command(*threshold_pair, expect=expect(tmp_path, 'blamed = "dibl"'), pending=tmp_path / "nothing")
 
 
 def test_command_prints_points_and_unmet_expectations(tmp_path, threshold_pair, capsys):

@@ -4,7 +4,8 @@ from blameshift import kits
 from blameshift.candidate import Knob
 from blameshift.contour import BRANCHES, PS
 from blameshift.sensitivity import (KNOBS, SensitivityError, changes, first_places, knee_move, knob_candidate,
-                                    knob_candidates, measured_moves, quantities, ray_moves, response)
+                                    knob_candidates, knob_zero, measured_moves, next_places, quantities, ray_moves,
+                                    response)
 
 NFET, SPECIAL, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 EDGES = ("rise", "fall")
@@ -85,8 +86,14 @@ def excesses():
     return base, knob
 
 
+def one_probe(rays):
+    base, knob = excesses()
+    return ray_moves(rays, base, {key: [(0.0, excess)] for key, excess in knob.items()})
+
+
 def test_one_probe_moves_each_zero_by_the_excess_change_over_the_slope():
-    moves = ray_moves(ray_rows(), *excesses())
+    base, knob = excesses()
+    moves = ray_moves(ray_rows(), base, {key: [(0.0, excess)] for key, excess in knob.items()})
 
     expected = {"setup": 4.0, "hold": 1.0, "knee": 4.0, "setup_branch_1": 0.5, "setup_branch_2": 0.25,
                 "hold_branch_1": -0.5, "hold_branch_2": 0.4}
@@ -95,24 +102,49 @@ def test_one_probe_moves_each_zero_by_the_excess_change_over_the_slope():
             assert moves[edge, ray] == picoseconds(sign * move), (edge, ray)
 
 
-def test_secant_follows_the_bending_excess():
-    # The knob's excess is 2 - 2x - 0.5x^2 ps at x ps toward passing, on a ray of slope 2, so one probe
-    # puts its zero at 1 ps, the second probe reads -0.5 ps there, and the secant gives 0.8 ps
-    # (the true zero is 0.828 ps).
+# The knob's excess is 2 - 2x - 0.5x^2 ps at x ps toward passing, on a ray of slope 2. One probe
+# puts its zero at 1 ps, a second reads -0.5 ps there and its secant gives 0.8 ps, and a third
+# there reads 0.08 ps, so the inverse quadratic through the three gives 0.82874 ps (the true zero
+# is 0.82843 ps).
+def bending(x):
+    return (2 - 2 * x - 0.5 * x * x) * PS
+
+
+def test_two_probes_take_the_secant():
     rays = {("rise", "setup"): {"excess_slope": "2"}}
-    first = {("rise", "setup"): 2 * PS}
-    places = first_places(rays, first)
+    first = {("rise", "setup"): [(0.0, bending(0))]}
+    places = first_places(rays, {key: taken[0][1] for key, taken in first.items()})
     assert places["rise", "setup"] == picoseconds(1.0)
 
-    moves = ray_moves(rays, {("rise", "setup"): 0.0}, first, {("rise", "setup"): (places["rise", "setup"], -0.5 * PS)})
+    moves = ray_moves(rays, {("rise", "setup"): 0.0}, {("rise", "setup"): [(0.0, bending(0)), (1.0 * PS, bending(1))]})
 
     assert moves["rise", "setup"] == picoseconds(0.8)
 
 
+def test_three_probes_take_the_inverse_quadratic():
+    samples = [(0.0, bending(0)), (1.0 * PS, bending(1)), (0.8 * PS, bending(0.8))]
+    assert knob_zero(samples, 2.0) == picoseconds(0.8287356322)
+
+
+def test_next_probe_goes_only_where_the_zero_is_not_settled():
+    rays = {("rise", "setup"): {"excess_slope": "2"}, ("rise", "hold"): {"excess_slope": "2"}}
+    samples = {("rise", "setup"): [(0.0, bending(0)), (1.0 * PS, bending(1))],
+               ("rise", "hold"): [(0.0, 0.019 * PS)]}   # 0.0095 ps off, inside the 0.01 ps
+    places = next_places(rays, samples)
+    assert list(places) == [("rise", "setup")]
+    assert places["rise", "setup"] == picoseconds(0.8)
+    samples["rise", "hold"] = [(0.0, 0.021 * PS)]        # 0.0105 ps off
+    assert ("rise", "hold") in next_places(rays, samples)
+
+
+def test_probes_of_equal_excess_fail():
+    with pytest.raises(SensitivityError, match="same excess"):
+        knob_zero([(0.0, 1.0 * PS), (1.0 * PS, 1.0 * PS)], 2.0)
+
+
 def test_secant_takes_the_baseline_zero_off():
     rays = {("fall", "hold"): {"excess_slope": "4"}}
-    moves = ray_moves(rays, {("fall", "hold"): 0.4 * PS}, {("fall", "hold"): 2 * PS},
-                      {("fall", "hold"): (0.5 * PS, 0.0)})
+    moves = ray_moves(rays, {("fall", "hold"): 0.4 * PS}, {("fall", "hold"): [(0.0, 2 * PS), (0.5 * PS, 0.0)]})
     assert moves["fall", "hold"] == picoseconds(0.5 - 0.1)
 
 
@@ -135,7 +167,7 @@ def test_branch_points_the_wrong_way_round_fail():
     rays = ray_rows({("fall", "setup_branch_1"): {"zero_s_ps": "100", "zero_h_ps": "-40"},
                      ("fall", "hold_branch_1"): {"zero_s_ps": "80", "zero_h_ps": "20"}})
     with pytest.raises(SensitivityError, match="do not describe"):
-        response(rays, ray_moves(rays, *excesses()))
+        response(rays, one_probe(rays))
 
 
 @pytest.mark.parametrize("ray", ["hold", "knee", "hold_branch_2"])
@@ -147,13 +179,13 @@ def test_empty_or_garbled_excess_slope_fails(ray, slope):
     else:
         rays["fall", ray]["excess_slope"] = slope
     with pytest.raises(SensitivityError, match="excess_slope"):
-        ray_moves(rays, *excesses())
+        one_probe(rays)
 
 
 @pytest.mark.parametrize("slope", ["0", "-0.5"])
 def test_setup_slope_of_the_wrong_sense_fails(slope):
     with pytest.raises(SensitivityError, match="must grow"):
-        ray_moves(ray_rows({("rise", "setup"): {"excess_slope": slope}}), *excesses())
+        one_probe(ray_rows({("rise", "setup"): {"excess_slope": slope}}))
 
 
 # monitor quantities

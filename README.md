@@ -156,7 +156,9 @@ and the diff writes `report.md`, `diff.csv`, `quantities.csv` and `contours.png`
 candidate's folder. A point moved when its change is past the sum of its two bounds, and a
 quantity when its change is past 1 mV, 0.5% or 1 mV/V. Each moved quantity gets the share
 J Δq of a point's move with J = R M⁻¹, the largest share is blamed, and the residual is
-printed beside it. `make proof` runs the three proof cases (NMOS threshold +20 mV blamed on
-the threshold, NMOS drain-gate coupling 0.02 blamed on DIBL, gear moving no point), and
-`doc/blame_tt_sf.md` is the report of the sf section against tt (`make blame-sf`).
-`doc/method.md` gives the method and its figures.
+printed beside it. A point is explained when its residual is within its bound sum or 10% of
+its move. `make proof` runs the proof cases (NMOS threshold +20 mV blamed on the threshold,
+NMOS drain-gate coupling 0.02 blamed on DIBL, PMOS threshold +20 mV blamed on the threshold,
+gear moving no point), each judged by `blameshift diff --expect` against a file in
+`tests/cases/proof/`. `doc/blame_tt_sf.md` is the report of the sf section against tt
+(`make blame-sf`), for reading. `doc/method.md` gives the method and its figures.

@@ -7,6 +7,8 @@ Run sky130hd_tt_sf_proof carries candidate sky130hd_sf on sky130hd tt, which is 
 
 Of 16 points in both runs, 16 moved by more than the sum of their two bounds, 0 did not and 0 are unmet in a run. Shares come from the baseline's knob sensitivities, whose matrix M has a condition number of 1.38 with each quantity scaled by its resolution.
 
+Of the 8 moved points with shares, 0 are explained by them (residual within the bound sum or 10% of the move) and 8 are not. The blame of a point that is not explained is a lead, not a finding.
+
 ## Quantities
 
 The readings are taken at each model's drawn length, at the widest width read there. A quantity moved when its change is past its resolution.
@@ -27,28 +29,28 @@ The readings are taken at each model's drawn length, at the widest width read th
 
 Slews are in ns (clock / setup edge / hold edge), moves and shares in ps.
 
-| Slews | Figure | Arc | Move | Bound | Status | Shares | Residual | Blamed |
-|---|---|---|---|---|---|---|---|---|
-| 0.5 / 0.5 / 0.5 | s_inf | setup_rising | +128.074 | 0.157 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+35.769; sky130_fd_pr__nfet_01v8:threshold=+15.017; sky130_fd_pr__special_nfet_01v8:current_factor=+2.193; sky130_fd_pr__special_nfet_01v8:threshold=+0.818; sky130_fd_pr__special_nfet_01v8:dibl=+0.090 | +74.186 | sky130_fd_pr__pfet_01v8_hvt:threshold |
-| 0.5 / 0.5 / 0.5 | h_inf | hold_rising | +25.983 | 0.134 | moved | sky130_fd_pr__special_nfet_01v8:threshold=+16.340; sky130_fd_pr__special_nfet_01v8:current_factor=+4.790; sky130_fd_pr__nfet_01v8:threshold=-1.858; sky130_fd_pr__pfet_01v8_hvt:threshold=-1.495; sky130_fd_pr__special_nfet_01v8:dibl=+0.622 | +7.585 | sky130_fd_pr__special_nfet_01v8:threshold |
-| 0.5 / 0.5 / 0.5 | s_knee | setup_rising | +87.792 | 0.383 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+46.754; sky130_fd_pr__nfet_01v8:threshold=+8.178; sky130_fd_pr__special_nfet_01v8:threshold=-7.964; sky130_fd_pr__special_nfet_01v8:current_factor=-1.141; sky130_fd_pr__special_nfet_01v8:dibl=-0.265 | +42.231 | sky130_fd_pr__pfet_01v8_hvt:threshold |
-| 0.5 / 0.5 / 0.5 | h_knee | hold_rising | -14.300 | 0.383 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+9.491; sky130_fd_pr__nfet_01v8:threshold=-8.697; sky130_fd_pr__special_nfet_01v8:threshold=+7.557; sky130_fd_pr__special_nfet_01v8:current_factor=+1.456; sky130_fd_pr__special_nfet_01v8:dibl=+0.266 | -24.373 | sky130_fd_pr__pfet_01v8_hvt:threshold |
-| 0.5 / 0.5 / 0.5 | setup_branch_1 | setup_rising | +87.351 | 0.152 | moved |  |  | no sensitivity |
-| 0.5 / 0.5 / 0.5 | setup_branch_2 | setup_rising | +100.301 | 0.158 | moved |  |  | no sensitivity |
-| 0.5 / 0.5 / 0.5 | hold_branch_1 | hold_rising | +69.146 | 0.150 | moved |  |  | no sensitivity |
-| 0.5 / 0.5 / 0.5 | hold_branch_2 | hold_rising | +56.189 | 0.133 | moved |  |  | no sensitivity |
+| Slews | Figure | Arc | Move | Bound | Status | Shares | Residual | Explained | Blamed |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.5 / 0.5 / 0.5 | s_inf | setup_rising | +128.074 | 0.157 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+35.683; sky130_fd_pr__nfet_01v8:threshold=+15.044; sky130_fd_pr__special_nfet_01v8:current_factor=+2.194; sky130_fd_pr__special_nfet_01v8:threshold=+0.816; sky130_fd_pr__special_nfet_01v8:dibl=+0.090 | +74.247 | no | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | h_inf | hold_rising | +25.983 | 0.134 | moved | sky130_fd_pr__special_nfet_01v8:threshold=+16.340; sky130_fd_pr__special_nfet_01v8:current_factor=+4.770; sky130_fd_pr__nfet_01v8:threshold=-1.851; sky130_fd_pr__pfet_01v8_hvt:threshold=-1.495; sky130_fd_pr__special_nfet_01v8:dibl=+0.620 | +7.599 | no | sky130_fd_pr__special_nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | s_knee | setup_rising | +87.792 | 0.383 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+39.302; sky130_fd_pr__nfet_01v8:threshold=+8.186; sky130_fd_pr__special_nfet_01v8:threshold=-7.966; sky130_fd_pr__special_nfet_01v8:current_factor=-1.120; sky130_fd_pr__special_nfet_01v8:dibl=-0.265 | +49.655 | no | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | h_knee | hold_rising | -14.300 | 0.383 | moved | sky130_fd_pr__nfet_01v8:threshold=-8.709; sky130_fd_pr__special_nfet_01v8:threshold=+7.558; sky130_fd_pr__pfet_01v8_hvt:threshold=+2.124; sky130_fd_pr__special_nfet_01v8:current_factor=+1.457; sky130_fd_pr__special_nfet_01v8:dibl=+0.265 | -16.994 | no | sky130_fd_pr__nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | setup_branch_1 | setup_rising | +87.351 | 0.152 | moved |  |  |  | no sensitivity |
+| 0.5 / 0.5 / 0.5 | setup_branch_2 | setup_rising | +100.301 | 0.158 | moved |  |  |  | no sensitivity |
+| 0.5 / 0.5 / 0.5 | hold_branch_1 | hold_rising | +69.146 | 0.150 | moved |  |  |  | no sensitivity |
+| 0.5 / 0.5 / 0.5 | hold_branch_2 | hold_rising | +56.189 | 0.133 | moved |  |  |  | no sensitivity |
 
 ## sky130_fd_sc_hd__dfxtp_1, rise D
 
 Slews are in ns (clock / setup edge / hold edge), moves and shares in ps.
 
-| Slews | Figure | Arc | Move | Bound | Status | Shares | Residual | Blamed |
-|---|---|---|---|---|---|---|---|---|
-| 0.5 / 0.5 / 0.5 | s_inf | setup_rising | -40.165 | 0.127 | moved | sky130_fd_pr__special_nfet_01v8:threshold=-18.256; sky130_fd_pr__special_nfet_01v8:current_factor=-7.067; sky130_fd_pr__pfet_01v8_hvt:threshold=+5.427; sky130_fd_pr__special_nfet_01v8:dibl=-0.401; sky130_fd_pr__nfet_01v8:threshold=+0.160 | -20.027 | sky130_fd_pr__special_nfet_01v8:threshold |
-| 0.5 / 0.5 / 0.5 | h_inf | hold_rising | -130.484 | 0.306 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=-26.499; sky130_fd_pr__nfet_01v8:threshold=-18.744; sky130_fd_pr__special_nfet_01v8:current_factor=-3.049; sky130_fd_pr__special_nfet_01v8:threshold=-3.032; sky130_fd_pr__special_nfet_01v8:dibl=-0.106 | -79.054 | sky130_fd_pr__pfet_01v8_hvt:threshold |
-| 0.5 / 0.5 / 0.5 | s_knee | setup_rising | +12.269 | 0.325 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+15.088; sky130_fd_pr__special_nfet_01v8:threshold=-8.845; sky130_fd_pr__special_nfet_01v8:current_factor=-2.588; sky130_fd_pr__nfet_01v8:threshold=+0.316; sky130_fd_pr__special_nfet_01v8:dibl=-0.163 | +8.461 | sky130_fd_pr__pfet_01v8_hvt:threshold |
-| 0.5 / 0.5 / 0.5 | h_knee | hold_rising | -78.050 | 0.325 | moved | sky130_fd_pr__nfet_01v8:threshold=-18.589; sky130_fd_pr__pfet_01v8_hvt:threshold=-16.839; sky130_fd_pr__special_nfet_01v8:threshold=+6.379; sky130_fd_pr__special_nfet_01v8:current_factor=+1.430; sky130_fd_pr__special_nfet_01v8:dibl=+0.133 | -50.565 | sky130_fd_pr__nfet_01v8:threshold |
-| 0.5 / 0.5 / 0.5 | setup_branch_1 | setup_rising | -54.951 | 0.140 | moved |  |  | no sensitivity |
-| 0.5 / 0.5 / 0.5 | setup_branch_2 | setup_rising | -51.563 | 0.141 | moved |  |  | no sensitivity |
-| 0.5 / 0.5 / 0.5 | hold_branch_1 | hold_rising | -67.588 | 0.153 | moved |  |  | no sensitivity |
-| 0.5 / 0.5 / 0.5 | hold_branch_2 | hold_rising | -79.502 | 0.150 | moved |  |  | no sensitivity |
+| Slews | Figure | Arc | Move | Bound | Status | Shares | Residual | Explained | Blamed |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.5 / 0.5 / 0.5 | s_inf | setup_rising | -40.165 | 0.127 | moved | sky130_fd_pr__special_nfet_01v8:threshold=-18.256; sky130_fd_pr__special_nfet_01v8:current_factor=-7.067; sky130_fd_pr__pfet_01v8_hvt:threshold=+5.399; sky130_fd_pr__special_nfet_01v8:dibl=-0.401; sky130_fd_pr__nfet_01v8:threshold=+0.163 | -20.002 | no | sky130_fd_pr__special_nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | h_inf | hold_rising | -130.484 | 0.306 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=-26.550; sky130_fd_pr__nfet_01v8:threshold=-18.741; sky130_fd_pr__special_nfet_01v8:current_factor=-3.049; sky130_fd_pr__special_nfet_01v8:threshold=-3.032; sky130_fd_pr__special_nfet_01v8:dibl=-0.106 | -79.006 | no | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | s_knee | setup_rising | +12.269 | 0.325 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+15.096; sky130_fd_pr__special_nfet_01v8:threshold=-8.845; sky130_fd_pr__special_nfet_01v8:current_factor=-2.588; sky130_fd_pr__nfet_01v8:threshold=+0.332; sky130_fd_pr__special_nfet_01v8:dibl=-0.163 | +8.437 | no | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | h_knee | hold_rising | -78.050 | 0.325 | moved | sky130_fd_pr__nfet_01v8:threshold=-18.572; sky130_fd_pr__pfet_01v8_hvt:threshold=-16.853; sky130_fd_pr__special_nfet_01v8:threshold=+6.379; sky130_fd_pr__special_nfet_01v8:current_factor=+1.430; sky130_fd_pr__special_nfet_01v8:dibl=+0.132 | -50.567 | no | sky130_fd_pr__nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | setup_branch_1 | setup_rising | -54.951 | 0.140 | moved |  |  |  | no sensitivity |
+| 0.5 / 0.5 / 0.5 | setup_branch_2 | setup_rising | -51.563 | 0.141 | moved |  |  |  | no sensitivity |
+| 0.5 / 0.5 / 0.5 | hold_branch_1 | hold_rising | -67.588 | 0.153 | moved |  |  |  | no sensitivity |
+| 0.5 / 0.5 / 0.5 | hold_branch_2 | hold_rising | -79.502 | 0.150 | moved |  |  |  | no sensitivity |

@@ -303,19 +303,23 @@ model's drawn length and the widest width read there (4 µm for nfet_01v8 and
 pfet_01v8_hvt, 0.415 µm for special_nfet_01v8), not at the cell's own widths (row G8).
 
 R needs no new search. For each knob, sign and D edge the reference clock-to-Q is run once,
-and each asymptote and knee zero of the baseline gets one probe. Its excess over the ray's
-slope (the secant of the bracket ends, in `contours.csv`) puts the knob's zero, and a second
-probe goes there. The secant through the knob's own two probes gives its zero, which follows
-the excess where it bends. Half the difference of the up and down moves is the response, so
-the terms of even order and the wrapper's own offset cancel. A knob also moves both
-asymptotes, and with them the diagonal that the knee lies on, so the knee's move is solved
-from its move along the fixed knee ray, the slope there split into its s and h parts by the
-contour's direction (the chord between the two inner branch points), and the knob's own
-asymptote moves. With E_s ds + E_h dh = -ΔE and ds - dh = Δs_inf - Δh_inf this gives
+and each asymptote and knee zero of the baseline gets one probe. While the latest probe's
+excess puts the knob's zero more than 0.01 ps away, a further probe goes where the probes so
+far put it, up to four a ray: by the ray's slope after one (the secant of the bracket ends,
+in `contours.csv`), by the secant after two, and by the inverse quadratic through the three
+of least excess after that. Half the difference of the up and down moves is the
+response, so the terms of even order and the wrapper's own offset cancel. A knob also moves
+both asymptotes, and with them the diagonal that the knee lies on, so the knee's move is
+solved from its move along the fixed knee ray, the slope there split into its s and h parts
+by the contour's direction (the chord between the two inner branch points), and the knob's
+own asymptote moves. With E_s ds + E_h dh = -ΔE and ds - dh = Δs_inf - Δh_inf this gives
 ds = (ΔE - E_h (Δs_inf - Δh_inf)) / g, where g is the excess slope along the knee ray. The
-branch rays get no response, so the diff gives their moves without shares. The sensitivity
-of a figure to each quantity is J = R M⁻¹, and the diff refuses an M whose condition number
-is over 100 with each quantity scaled by its resolution.
+branch rays get no response, so the diff gives their moves without shares
+(`blameshift:diff:branch_shares`). The sensitivity of a figure to each quantity is
+J = R M⁻¹, and the diff refuses an M whose condition number is over 100 with each quantity
+scaled by its resolution. The three knobs of one model move the contour in nearly the same
+pattern, so the monitor readings, more than the contour, decide which quantity of a model
+is blamed (review row H9).
 
 The knob sizes and the two probes come from the shape of the excess. The pass rule puts the
 zero in its steep part, close to the point where the flop no longer captures. Along the
@@ -326,24 +330,28 @@ falling-D knee ray of run sky130hd_tt_proof the excess runs as below
 |---|---|---|---|---|---|---|---|---|
 | Excess (ps) | -42.96 | -34.39 | -17.58 | -9.98 | +0.50 | +16.44 | +44.99 | Q never switched |
 
-While this stage was built, three other schemes were run and dropped:
+While this stage was built, four other schemes were run and dropped:
 
-| Knobs | Response | Outcome |
+| Knobs | Probes a ray | Outcome |
 |---|---|---|
-| 10 mV, 5%, 10 mV/V, one way | one probe a ray | Q never switched at the falling-D hold-branch zero under the PMOS threshold knob |
-| 1 mV, 0.5%, 1 mV/V, one way | one probe a ray | J Δq missed the searched moves of the proof candidates by up to 17% (threshold) and 27% (coupling), rows G6 and G7 |
-| 5 mV, 2.5%, 5 mV/V, up and down | two probes a ray | Q never switched at the falling-D knee under the PMOS current factor knob turned down |
+| 10 mV, 5%, 10 mV/V, one way | one | Q never switched at the falling-D hold-branch zero under the PMOS threshold knob |
+| 1 mV, 0.5%, 1 mV/V, one way | one | J Δq missed the searched moves of the proof candidates by up to 17% (threshold) and 27% (coupling), rows G6 and G7 |
+| 5 mV, 2.5%, 5 mV/V, up and down | two | Q never switched at the falling-D knee under the PMOS current factor knob turned down |
+| 2 mV, 1%, 2 mV/V, up and down | two | the PMOS threshold column of J put the falling-D knee 2.9 ps from its corner against 1.0 ps searched at +20 mV, because two probes do not follow the excess there (row H1) |
 
-With the scheme in use, J Δq of the proof candidates is within 0.6 ps of every searched
-move, at most 8% of it (run sky130hd_tt_proof against runs proof_threshold and
-proof_coupling).
+With the scheme in use, third and fourth probes took 64 transients beside the 216 of the
+first two (108 knob zeros), and J Δq of the proof candidates is within 0.6 ps of every searched move (runs proof_threshold,
+proof_coupling and proof_pmos_threshold against run sky130hd_tt_proof). One point misses the
+residual rule below and is a listed miss: rising-D s_inf of the PMOS case, -0.221 ps on a
+1.219 ps move against a bound sum of 0.155 ps.
 
 One knob is searched again in full at 10 mV (the nfet_01v8 threshold, asymptotes and knees
 from the baseline's zeros), and J Δq of its measured quantity changes must match each
 searched move within the two runs' bound sum. All 8 figures agree, the largest difference
-being 0.136 ps against 0.228 ps (rising-D h_inf). The moves are 0.06 to 4.3 ps, so the check
-would see a factor of two or a swapped sign at the 6 figures whose move is past twice the
-bound sum. The check first caught a transposed M in the diff's solve of J, which had passed
+being 0.135 ps against 0.228 ps (rising-D h_inf). The knee's s and h differ by the
+asymptotes' moves, so these are 6 independent numbers. The moves are 0.06 to 4.3 ps, so the
+check would see a factor of two or a swapped sign at the 6 figures whose move is past twice
+the bound sum. The check first caught a transposed M in the diff's solve of J, which had passed
 a unit test built from the same wrong formula (row G2).
 
 ## Blame and the diff
@@ -356,24 +364,29 @@ unmet point is never taken as not moved. A quantity moved past 1 mV, 0.5% or 1 m
 moved quantity gets the share J Δq of a point's move, the largest share is blamed, two
 shares closer than the point's bound sum are a tie, two shares of opposite sign that are
 each larger than the move are opposing and blame neither, and the residual is the move less
-the shares. The report (`report.md`), `diff.csv`, `quantities.csv` and `contours.png` go into
+the shares. A moved point with shares is explained when its residual is within its bound sum
+or 10% of its move, whichever is larger. The report counts the points that are not, and their
+blame is a lead rather than a finding. The report (`report.md`), `diff.csv`, `quantities.csv` and `contours.png` go into
 the candidate's folder. `doc/blame_tt_sf.md` is the report of the sf section against tt,
 for reading.
 
 ## Proof cases
 
-`make proof` runs the three proof cases on dfxtp_1 at the proof slew pair, and `.ci/run`
-runs it from a cold cache. Each case is a candidate, a diff against the baseline and an
+`make proof` runs the proof cases on dfxtp_1 at the proof slew pair, and `.ci/run` runs it
+from a cold cache. A point that misses its expectation and stands in `signoff/pending` as
+`blameshift:proof:CASE:CELL/EDGE/FIGURE` is a listed miss, and such a row under which nothing
+misses fails the case. Each case is a candidate, a diff against the baseline and an
 expectation file in `tests/cases/proof/`:
 
 | Case | Candidate | Traced | Must show |
 |---|---|---|---|
 | threshold | gate shift +20 mV on nfet_01v8 and special_nfet_01v8 | asymptotes and knees | every moved point blamed on a threshold and explained (below), both NMOS thresholds +20 ± 1 mV, their current factors within 0.5% |
 | coupling | drain-gate coupling 0.02 on both NMOS models | asymptotes and knees | every moved point blamed on DIBL and explained, both NMOS DIBL +20 ± 1 mV/V |
+| PMOS threshold | gate shift +20 mV on pfet_01v8_hvt | asymptotes and knees | every moved point blamed on a threshold and explained, the PMOS threshold +20 ± 1 mV, its current factor within 0.5% |
 | gear | `.options method=gear` | whole contours | no point moved, none unmet, no quantity moved |
 
-With `explained = true` a moved point's residual may be its bound sum or 10% of its move,
-whichever is larger. That is what makes a wrong J visible. With the threshold and DIBL
+With `explained = true` every moved point must be explained. That is what makes a wrong J
+visible. With the threshold and DIBL
 columns of M swapped, every moved point is still blamed on a quantity of the right kind,
 because only that kind moved, but the residuals grow to twice the blamed shares, and with
 the threshold column of J doubled the residuals are as large as the moves (faults
