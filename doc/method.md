@@ -210,10 +210,11 @@ replace the architecture's planned unit costs (0.53 s a constraint probe, twice 
 clock-to-Q). On 2 cores the sample's ngspice time would be about 11 minutes of wall time.
 
 The proof stage (`make proof`: the proof-only baseline, gear, the sensitivities with the
-check knob's full search, and the threshold and coupling candidates) took 786 transients
-and 604 CPU-s (10.1 CPU-minutes) in the clean-clone CI at commit 78e5f2e, against the
-architecture's 800 transients and 7 CPU-minutes. The transients are as planned, but a
-constraint probe at the 5 ps step costs 0.85 to 1.07 CPU-s against the planned 0.53.
+check knob's search, and the NMOS threshold, coupling and PMOS threshold candidates) took
+1,013 transients and 757 CPU-s (12.6 CPU-minutes) in the clean-clone CI at commit b4e3f6d,
+against the architecture's 800 transients and 7 CPU-minutes. The sensitivities take 298 of
+the transients, and a constraint probe at the 5 ps step costs 0.85 to 1.17 CPU-s there
+against the planned 0.53.
 
 ## Monitor readings
 
