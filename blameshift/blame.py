@@ -100,7 +100,7 @@ class Diff:
 
 def _number(text, where, column, empty=False):
     """A float, or None for an empty cell where empty is allowed."""
-    text = (text or "").strip()
+    text = "" if text is None else str(text).strip()
     if not text:
         if empty:
             return None
@@ -215,8 +215,14 @@ def _contours(folder, statuses, figures):
 def _monitors(folder):
     """Each model's quantities at its drawn length, the widest row there."""
     path = folder / "monitors.csv"
+    return readings(_table(path, MONITOR_COLUMNS), path, first_line=2)
+
+
+def readings(rows, path, first_line=1):
+    """({MODEL:quantity: reading in mV, uS or mV/V}, {model: (W, L)}) of monitor rows, each model read at its
+    drawn length (the least L) and the widest row there; path names the rows' source in messages."""
     chosen = {}
-    for number, row in enumerate(_table(path, MONITOR_COLUMNS), start=2):
+    for number, row in enumerate(rows, start=first_line):
         where = f"{path} line {number}"
         if not row["model"]:
             raise BlameError(f"{where}: model is empty")

@@ -19,7 +19,6 @@ class Context:
         self.kit = kits.kit(settings["kit"])
         self.corner = self.kit.corner(settings["corner"])
         self.extracted = Path(netlist_path).resolve()
-        self.candidate = candidate
         self.modelset = ModelSet(self.kit, self.corner.name, candidate,
                                  netlists=[(str(self.extracted), _text(self.extracted))])
         self.cell = cell

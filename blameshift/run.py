@@ -84,7 +84,7 @@ def read_csv(path):
 def model_files(context):
     """Every file the model lines reach, with its content hash."""
     files = context.modelset.files()
-    files[str(context.netlist)] = hash_file(context.netlist)
+    files[str(context.extracted)] = hash_file(context.extracted)
     return files
 
 
@@ -179,14 +179,15 @@ def write_samples(folder, context, samples):
 
 
 # Files that later commands add to a run folder, removed when the run is made again
-DERIVED = ("knobs.csv", "response.csv", "sensitivity_check.csv", "sensitivity.json", "diff.csv", "quantities.csv", "report.md", "contours.png",
-           "checks.json", "equivalence.csv")
+DERIVED = ("knobs.csv", "response.csv", "sensitivity_check.csv", "sensitivity.json", "diff.csv", "quantities.csv",
+           "report.md", "contours.png", "checks.json", "equivalence.csv")
 
 
 def seeds(folder, cell):
     """The zeros and branch lines of a run's whole contour at its proof slew pair, for a candidate to start from."""
     rows = [row for row in read_csv(Path(folder) / "contours.csv") if row["cell"] == cell]
     points, lines = {}, {}
+
     def number(row, key):
         try:
             return float(row[key]) * PS
@@ -261,8 +262,6 @@ def characterize(settings, config_path, name, cells=None, workers=None, netlists
     write_csv(folder / "constraints.csv", constraint_all, CONSTRAINT_COLUMNS)
     write_csv(folder / "contours.csv", contour_all, CONTOUR_COLUMNS)
     write_csv(folder / "arcs.csv", arc_all, ARC_COLUMNS)
-    if candidate is not None:
-        files[str(candidate.path)] = hash_file(candidate.path)
     manifest = {"name": name, "kit": settings["kit"], "corner": settings["corner"], "config": str(config_path),
                 "settings": settings, "cells": manifest_cells, "model_files": files,
                 "options": ".options num_threads=1" + (f" {candidate.options}" if candidate and candidate.options else ""),

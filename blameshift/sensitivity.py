@@ -3,17 +3,18 @@
 Every MOS model the cells use gets three knobs (threshold, current factor, DIBL), each applied
 alone, up and down, as a wrapper candidate. Their monitor readings give M, the realised change
 of every quantity. The contour response R needs no new search: each knob is applied at the
-baseline's asymptote and knee zeros and at its reference, a second probe goes where the first
-puts the knob's zero, and the secant through the two gives the move. Half the difference of the
-up and down knobs is taken, so even terms and the wrapper's own offset cancel. One knob is then
-searched again in full, and its measured moves must match J times its quantity changes.
+baseline's asymptote and knee zeros and at its reference, and further probes go where the
+probes so far put the knob's zero until it is settled. Half the difference of the up and down
+knobs is taken, so even terms and the wrapper's own offset cancel. One knob is then searched
+again in full, and its measured moves must match J times its quantity changes.
 """
 
 import json
 import math
 from pathlib import Path
 
-from . import BlameshiftError, contour, monitor
+from . import BlameshiftError, contour, kits, monitor
+from .blame import change_of, readings, sensitivity
 from .cache import Cache
 from .candidate import load as load_candidate
 from .context import Context, spiceinit
@@ -34,7 +35,6 @@ CHECK_SIZE = 0.010
 PROBES = 4
 SETTLED = 0.01e-12
 RAYS = ("setup", "hold", "knee")
-FIGURES = ("s_inf", "h_inf", "s_knee", "h_knee")
 RESPONSE_COLUMNS = ["cell", "edge", "clock_slew_ns", "lead_slew_ns", "trail_slew_ns", "figure", "knob", "move_ps"]
 KNOB_COLUMNS = ["knob", "quantity", "change"]
 CHECK_COLUMNS = ["cell", "edge", "figure", "knob", "predicted_ps", "measured_ps", "difference_ps", "bound_ps", "status"]
@@ -45,35 +45,15 @@ class SensitivityError(BlameshiftError):
 
 
 def quantities(rows):
-    """{MODEL:quantity: value in mV, uS or mV/V} from monitor rows, read at each model's drawn length.
-
-    Where several rows have the smallest length, the widest is taken.
-    """
-    chosen = {}
-    for row in rows:
-        model = row["model"]
-        key = (-float(row["l_um"]), float(row["w_um"]))
-        if model not in chosen or key > chosen[model][0]:
-            chosen[model] = (key, row)
-    values = {}
-    for model, (_, row) in chosen.items():
-        values[f"{model}:threshold"] = 1e3 * float(row["vt_lin_v"])
-        values[f"{model}:current_factor"] = float(row["current_factor_us"])
-        values[f"{model}:dibl"] = float(row["dibl_mv_per_v"])
-    return values
+    """{MODEL:quantity: reading} of one model set's monitor rows, read as the diff reads them."""
+    return readings(rows, "monitor readings")[0]
 
 
 def changes(base, other):
-    """Quantity changes in their units: mV, % of the baseline and mV/V."""
-    found = {}
+    """Quantity changes in their units, as the diff takes them: mV, % of the baseline and mV/V."""
     for name in sorted(set(base) ^ set(other)):
         raise SensitivityError(f"{name} is read in one model set only")
-    for name, value in base.items():
-        if name.endswith(":current_factor"):
-            found[name] = 100 * (other[name] / value - 1)
-        else:
-            found[name] = other[name] - value
-    return found
+    return {name: change_of(name, value, other[name]) for name, value in base.items()}
 
 
 def knob_candidate(kit, folder, model, quantity, size=None, tag=""):
@@ -184,11 +164,6 @@ def _slope(rays, edge, ray):
     return slope
 
 
-def first_places(rays, knob_excess):
-    """{(edge, ray): seconds toward passing} where the baseline's slope puts the knob's zero."""
-    return {key: excess / _slope(rays, *key) for key, excess in knob_excess.items()}
-
-
 def knob_zero(samples, slope):
     """Seconds toward passing where one knob's excess crosses zero, from its probes [(place, excess)] on one ray.
 
@@ -275,7 +250,6 @@ def measured_moves(base_rows, knob_rows, base_rays, knob_rays, cell=None):
 def run(settings, config_path, name, workers=None, netlists="build/extracted"):
     """Measures M and R for a proof-only baseline run and writes knobs.csv and response.csv into it,
     then checks J against a full search of one knob at 10 mV (sensitivity_check.csv)."""
-    from . import blame, kits
     from .run import characterize
 
     folder = folder_of(name)
@@ -354,7 +328,7 @@ def run(settings, config_path, name, workers=None, netlists="build/extracted"):
 
         # J against the check knob searched in full from the baseline's zeros
         figures = sorted(predicted[names[0]])
-        jacobian, _ = blame.sensitivity(matrix, names, {key: [predicted[knob][key] / PS for knob in names]
+        jacobian, _ = sensitivity(matrix, names, {key: [predicted[knob][key] / PS for knob in names]
                                                         for key in figures})
         check = f"{name}_check"
         characterize(settings, config_path, check, [cell], workers, netlists, check_knob, True, name, whole=False)

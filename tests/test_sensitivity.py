@@ -3,7 +3,7 @@ import pytest
 from blameshift import kits
 from blameshift.candidate import Knob
 from blameshift.contour import BRANCHES, PS
-from blameshift.sensitivity import (KNOBS, SensitivityError, changes, first_places, knee_move, knob_candidate,
+from blameshift.sensitivity import (KNOBS, SensitivityError, changes, knee_move, knob_candidate,
                                     knob_candidates, knob_zero, measured_moves, next_places, quantities, ray_moves,
                                     response)
 
@@ -112,8 +112,7 @@ def bending(x):
 
 def test_two_probes_take_the_secant():
     rays = {("rise", "setup"): {"excess_slope": "2"}}
-    first = {("rise", "setup"): [(0.0, bending(0))]}
-    places = first_places(rays, {key: taken[0][1] for key, taken in first.items()})
+    places = next_places(rays, {("rise", "setup"): [(0.0, bending(0))]})
     assert places["rise", "setup"] == picoseconds(1.0)
 
     moves = ray_moves(rays, {("rise", "setup"): 0.0}, {("rise", "setup"): [(0.0, bending(0)), (1.0 * PS, bending(1))]})

@@ -331,7 +331,7 @@ falling-D knee ray of run sky130hd_tt_proof the excess runs as below
 |---|---|---|---|---|---|---|---|---|
 | Excess (ps) | -42.96 | -34.39 | -17.58 | -9.98 | +0.50 | +16.44 | +44.99 | Q never switched |
 
-While this stage was built, four other schemes were run and dropped:
+While this stage was built, four other schemes were run on run sky130hd_tt_proof and dropped:
 
 | Knobs | Probes a ray | Outcome |
 |---|---|---|
@@ -340,9 +340,10 @@ While this stage was built, four other schemes were run and dropped:
 | 5 mV, 2.5%, 5 mV/V, up and down | two | Q never switched at the falling-D knee under the PMOS current factor knob turned down |
 | 2 mV, 1%, 2 mV/V, up and down | two | the PMOS threshold column of J put the falling-D knee 2.9 ps from its corner against 1.0 ps searched at +20 mV, because two probes do not follow the excess there (row H1) |
 
-With the scheme in use, third and fourth probes took 64 transients beside the 216 of the
-first two (108 knob zeros), and J Δq of the proof candidates is within 0.6 ps of every searched move (runs proof_threshold,
-proof_coupling and proof_pmos_threshold against run sky130hd_tt_proof). One point misses the
+With the scheme in use, the stage that probes the knobs at the zeros took 298 transients in
+the clean-clone CI at commit b4e3f6d, and J Δq of the proof candidates is within 0.6 ps of
+every searched move (runs proof_threshold, proof_coupling and proof_pmos_threshold against
+run sky130hd_tt_proof). One point misses the
 residual rule below and is a listed miss: rising-D s_inf of the PMOS case, -0.221 ps on a
 1.219 ps move against a bound sum of 0.155 ps.
 
