@@ -17,7 +17,7 @@ import numpy
 
 from . import BlameshiftError
 from .cache import CacheError, hash_file
-from .run import folder_of, read_csv, write_csv
+from .folders import folder_of, read_csv, write_csv
 
 
 class BlameError(BlameshiftError):

@@ -37,7 +37,8 @@ def command_characterize(arguments):
 
 def command_liberty(arguments):
     from . import liberty, pairs
-    from .run import Stage, folder_of, read_csv
+    from .folders import folder_of, read_csv
+    from .run import Stage
     command = f"blameshift liberty --config {shlex.quote(arguments.config)} --run {shlex.quote(arguments.run)}"
     written, left_out = liberty.write(arguments.run, arguments.out, command)
     for line in left_out:
@@ -77,7 +78,7 @@ def command_liberty(arguments):
 
 def command_equivalence(arguments):
     from . import equivalence
-    from .run import folder_of, record, write_csv
+    from .folders import folder_of, record, write_csv
     folder = folder_of(arguments.run)
     manifest_path = folder / "manifest.json"
     if not manifest_path.is_file():
@@ -146,7 +147,7 @@ def command_diff(arguments):
 def command_monitor(arguments):
     from . import kits, monitor
     from .candidate import load as load_candidate
-    from .run import RUNS
+    from .folders import RUNS
     kit = kits.kit(arguments.kit)
     kit.corner(arguments.corner)
     candidates = [load_candidate(path) for path in arguments.candidate or []]

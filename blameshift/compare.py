@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import BlameshiftError
 from .pairs import STA_PAIRS, setting_knees
-from .run import read_csv
+from .folders import read_csv
 
 
 # arcs.csv units to the printed ones (ps and fF)

@@ -4,7 +4,8 @@ from pathlib import Path
 
 from . import config as config_module
 from . import kits, netlist
-from .contour import PS, Ray
+from .contour import PS
+from .ray import Ray
 from .decks import fill
 from .modelset import ModelSet
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import BlameshiftError
 from .kits import kit as kit_named
-from .run import folder_of, read_csv
+from .folders import folder_of, read_csv
 
 KNEE_RULE = ("setup and hold come from the setup-hold contour at a push-out of 10% of the clock-to-Q on Q's entry into "
              "the band within 10% of its new rail. At each clock slew and pair of data-edge slews the knee is the contour point on the "

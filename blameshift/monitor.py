@@ -17,7 +17,7 @@ from .decks import fill
 from .measure import _FATAL
 from .modelset import ModelSet
 from .pool import Pool
-from .run import record, write_csv
+from .folders import record, write_csv
 
 SWEEP_STEP = 1e-3
 LIN_VDS = 0.1

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .liberty import constraint_tables
-from .run import read_csv
+from .folders import read_csv
 
 
 def _decimals(value):

@@ -1,23 +1,18 @@
 """A named characterisation run: its stages, its folder under build/runs/ and the CSV tables in it."""
 
-import csv
 import json
 import math
 import time
 from pathlib import Path
 
-from . import BlameshiftError, __version__, arcs, contour, kits
+from . import __version__, arcs, contour, kits, monitor
 from .cache import Cache, hash_file, ngspice_version
 from .context import Context, spiceinit
 from .contour import PS
+from .folders import RUNS, RunError, folder_of, read_csv, write_csv
 from .pool import Pool
 
-RUNS = Path("build/runs")
 NS = 1e-9
-
-
-class RunError(BlameshiftError):
-    pass
 
 
 class Stage:
@@ -44,41 +39,6 @@ class Stage:
         print(f"stage {self.name}: {simulated} transients in {decks} decks ({cached} from cache), "
               f"{cpu_seconds:.0f} CPU-s of ngspice, {seconds:.0f} s wall", flush=True)
         return False
-
-
-def folder_of(run):
-    """A run's folder: the path itself where it is a folder, else build/runs/RUN."""
-    return Path(run) if Path(run).is_dir() else RUNS / run
-
-
-def record(folder, key, entry):
-    """Sets one key of a run's manifest.json and keeps the others."""
-    path = Path(folder) / "manifest.json"
-    manifest = json.loads(path.read_text()) if path.is_file() else {}
-    manifest[key] = entry
-    path.write_text(json.dumps(manifest, indent=1, sort_keys=True) + "\n")
-
-
-def write_csv(path, rows, columns):
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: _cell(row.get(key)) for key in columns})
-
-
-def _cell(value):
-    if isinstance(value, float):
-        return "inf" if math.isinf(value) else ("" if math.isnan(value) else f"{value:.6g}")
-    return "" if value is None else value
-
-
-def read_csv(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RunError(f"{path} is missing")
-    with open(path, newline="") as handle:
-        return list(csv.DictReader(handle))
 
 
 def model_files(context):
@@ -216,8 +176,6 @@ def characterize(settings, config_path, name, cells=None, workers=None, netlists
     With proof_only only the proof slew pair is traced, with the branch rays of its whole contour
     unless whole is False; base names a run whose zeros and branch lines the rays start from.
     """
-    from . import monitor
-
     folder = RUNS / name
     folder.mkdir(parents=True, exist_ok=True)
     for derived in DERIVED:

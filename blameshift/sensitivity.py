@@ -21,7 +21,9 @@ from .context import Context, spiceinit
 from .contour import PS, Bench, run_references
 from .decks import pack
 from .pool import Pool
-from .run import NS, RunError, Stage, folder_of, read_csv, record, write_csv
+from .ray import RayError, inverse_interpolate
+from .folders import RunError, folder_of, read_csv, record, write_csv
+from .run import NS, Stage, characterize
 
 # (quantity, knob kind, size): 2 mV, 1% and 2 mV/V, each applied up and down. A coupling k
 # raises DIBL by k V/V. The excess is steep near a zero, so a larger knob can leave Q unswitched
@@ -175,8 +177,8 @@ def knob_zero(samples, slope):
         return samples[0][1] / slope
     nearest = sorted(samples, key=lambda sample: abs(sample[1]))[:3]
     try:
-        return contour.inverse_interpolate(nearest)
-    except contour.ContourError:
+        return inverse_interpolate(nearest)
+    except RayError:
         (place, excess), (other, later) = nearest[:2]
         if excess == later:
             raise SensitivityError(f"two probes of a knob read the same excess {excess / PS:g} ps, so its zero "
@@ -250,8 +252,6 @@ def measured_moves(base_rows, knob_rows, base_rays, knob_rays, cell=None):
 def run(settings, config_path, name, workers=None, netlists="build/extracted"):
     """Measures M and R for a proof-only baseline run and writes knobs.csv and response.csv into it,
     then checks J against a full search of one knob at 10 mV (sensitivity_check.csv)."""
-    from .run import characterize
-
     folder = folder_of(name)
     manifest_path = folder / "manifest.json"
     if not manifest_path.is_file():

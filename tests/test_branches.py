@@ -2,8 +2,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from blameshift.contour import (BRANCHES, MEETS, NS, PS, Ray, Seeds, Verdict, branch_guess, branch_lines, ray_length,
+from blameshift.contour import (BRANCHES, MEETS, NS, PS, Seeds, Verdict, branch_guess, branch_lines, ray_length,
                                 ray_point)
+from blameshift.ray import Ray
 from blameshift.run import CONTOUR_COLUMNS, RunError, seeds, write_csv
 
 from conftest import CELL

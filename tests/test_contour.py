@@ -4,7 +4,8 @@ import pytest
 
 from blameshift import config, contour
 from blameshift.context import Context
-from blameshift.contour import FLOOR, NS, PS, ContourError, Ray, Verdict, inverse_interpolate
+from blameshift.contour import NS, PS, Verdict
+from blameshift.ray import FLOOR, Ray, RayError, inverse_interpolate
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 
@@ -98,7 +99,7 @@ def test_inverse_interpolate_two_points():
 
 
 def test_inverse_interpolate_equal_excess_fails():
-    with pytest.raises(ContourError, match="same excess"):
+    with pytest.raises(RayError, match="same excess"):
         inverse_interpolate([(10, -1), (14, 1), (20, 1)])
 
 
@@ -301,7 +302,7 @@ def test_probe_stays_inside_the_bracket():
 
 
 def test_no_probe_a_round_is_refused():
-    with pytest.raises(ContourError, match="at least one probe"):
+    with pytest.raises(RayError, match="at least one probe"):
         Ray("setup", 100 * PS, per_round=0)
 
 

@@ -84,7 +84,8 @@ def test_largest_time_step_shift_stands_in_either_order():
 
 
 def test_failing_probe_with_negative_excess_gives_midpoint():
-    from blameshift.contour import Ray, Verdict
+    from blameshift.contour import Verdict
+    from blameshift.ray import Ray
 
     # Q entered the band early, then sagged out and stayed out: the probe fails with excess -2 ps
     ray = Ray("setup", 100 * PS)
@@ -100,7 +101,8 @@ def test_failing_probe_with_negative_excess_gives_midpoint():
 
 
 def test_abrupt_ray_reruns_its_bracket_ends():
-    from blameshift.contour import Ray, Verdict
+    from blameshift.contour import Verdict
+    from blameshift.ray import Ray
 
     # Q never switches past the boundary, so the first fail has no excess
     ray = Ray("pulse", 100 * PS)
@@ -115,7 +117,8 @@ def test_abrupt_ray_reruns_its_bracket_ends():
 
 
 def test_switching_ray_reruns_nearest_two():
-    from blameshift.contour import Ray, Verdict
+    from blameshift.contour import Verdict
+    from blameshift.ray import Ray
 
     ray = Ray("setup", 100 * PS)
     for u, excess in ((0.0, -30), (9.0, -6), (10.0, -1), (10.5, 2), (12.0, 9)):
