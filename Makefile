@@ -6,7 +6,7 @@ CELLS ?= sky130_fd_sc_hd__dfxtp_1
 WORKERS ?=
 WORKER_FLAG = $(if $(WORKERS),--workers $(WORKERS),)
 
-.PHONY: setup extract characterize monitors library sample report test signoff clean proof proof-gear blame-sf
+.PHONY: setup extract characterize monitors library sample report test signoff clean proof proof-gear blame-sf checks grid-study
 
 setup:
 	$(PYTHON) -m pip install -e ".[test]"
@@ -70,6 +70,16 @@ blame-sf:
 	  --candidate $(CANDIDATES)/sky130hd_sf.toml --run $(RUN)_sf_proof $(WORKER_FLAG)
 	$(PYTHON) -m blameshift.cli diff $(PROOF) $(RUN)_sf_proof --out build/doc/blame_sf
 	cp build/doc/blame_sf/report.md doc/blame_tt_sf.md
+
+# Own accuracy checks against direct runs: the proof baseline's whole contour off its rays, and the
+# CI sample's tables at the configured slew triples off the grid.
+checks:
+	$(PYTHON) -m blameshift.cli check contour --config $(CONFIG) --run $(PROOF) --pending signoff/pending $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli check offgrid --config $(CONFIG) --run $(RUN) --lib build/lib/sky130hd_tt $(WORKER_FLAG)
+
+# The constraint grid's interval middles against direct runs; the index it prints is copied into $(CONFIG).
+grid-study:
+	$(PYTHON) -m blameshift.cli grid --config $(CONFIG) --run $(RUN) $(WORKER_FLAG)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -12,9 +12,6 @@ from .config import load
 from .context import Context, spiceinit
 from .pool import Pool
 
-NOT_BUILT = {
-    "check": "the own accuracy checks are not built yet (signoff/pending: blameshift:check:*)",
-}
 
 
 def command_characterize(arguments):
@@ -139,6 +136,19 @@ def command_sensitivity(arguments):
     return 1 if failed else 0
 
 
+def command_check(arguments):
+    from . import checks
+    if arguments.kind == "offgrid" and not arguments.lib:
+        raise BlameshiftError("check offgrid needs --lib, the written Liberty file or its folder")
+    return checks.command(arguments.kind, arguments.run, arguments.config, arguments.workers, arguments.lib,
+                          arguments.netlists, arguments.pending)
+
+
+def command_grid(arguments):
+    from . import grid
+    return grid.command(arguments.run, arguments.config, arguments.workers, arguments.netlists)
+
+
 def command_diff(arguments):
     from . import blame
     return blame.command(arguments.base, arguments.candidate, arguments.out, arguments.expect, arguments.pending)
@@ -225,13 +235,26 @@ def main(argv=None):
     monitor.add_argument("--workers", type=int, default=None)
     monitor.set_defaults(handler=command_monitor)
 
-    for name, text in NOT_BUILT.items():
-        commands.add_parser(name, help=text).set_defaults(handler=None, text=text)
+    check = commands.add_parser("check", help="accuracy against direct runs: the whole contour off its rays (contour), "
+                                              "or the constraint tables off the grid (offgrid)")
+    check.add_argument("kind", choices=("contour", "offgrid"))
+    check.add_argument("--run", required=True, help="a proof-only baseline for contour, a full run for offgrid")
+    check.add_argument("--config", default="configs/sky130hd_tt.toml")
+    check.add_argument("--lib", help="for offgrid: the written Liberty file, or the folder that holds CELL.lib")
+    check.add_argument("--workers", type=int, default=None)
+    check.add_argument("--netlists", default="build/extracted")
+    check.add_argument("--pending", help="for contour: the pending list, where every segment left unrefined must stand")
+    check.set_defaults(handler=command_check)
+
+    grid = commands.add_parser("grid", help="the constraint grid's interval middles against direct runs, "
+                                            "a study whose index goes into configs/")
+    grid.add_argument("--run", required=True, help="a full run of the grid in force")
+    grid.add_argument("--config", default="configs/sky130hd_tt.toml")
+    grid.add_argument("--workers", type=int, default=None)
+    grid.add_argument("--netlists", default="build/extracted")
+    grid.set_defaults(handler=command_grid)
 
     arguments = parser.parse_args(argv)
-    if arguments.handler is None:
-        print(f"blameshift {arguments.command}: {arguments.text}", file=sys.stderr)
-        return 2
     try:
         return arguments.handler(arguments)
     except BlameshiftError as error:

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from . import BlameshiftError
 from .pairs import STA_PAIRS, setting_knees
+from .rule import RuleError
 from .folders import read_csv
 
 
@@ -49,7 +50,11 @@ def entries(rows, where):
         raise CompareError(f"{where} has no knee")
     found = {}
     for cell in sorted({row["cell"] for row in rows}):
-        for (timing_type, table, clock, data), row in setting_knees(rows, cell).items():
+        try:
+            setting = setting_knees(rows, cell)
+        except RuleError as error:
+            raise CompareError(f"{where}: {error}") from None
+        for (timing_type, table, clock, data), row in setting.items():
             column = "s_written_ps" if timing_type == "setup_rising" else "h_written_ps"
             label = f"{'setup' if timing_type == 'setup_rising' else 'hold'} {table}"
             found[label, cell, clock, data] = (float(row[column]), float(row["knee_bound_ps"]))
@@ -57,10 +62,14 @@ def entries(rows, where):
 
 
 def compare(old_rows, new_rows, old_name="old", new_name="new"):
-    """[(table, entries, largest difference ps, its allowed ps, entries over)] and the rows that are over."""
+    """[(table, entries, largest difference ps, its allowed ps, entries over)] and the rows that are over.
+
+    The new run may write more entries, where its grid has gained slews; those are not judged.
+    """
     old, new = entries(old_rows, old_name), entries(new_rows, new_name)
-    if set(old) != set(new):
-        raise CompareError(f"the runs write different entries: {sorted(set(old) ^ set(new))[:3]}")
+    lacking = sorted(set(old) - set(new))
+    if lacking:
+        raise CompareError(f"{new_name} writes no entry at {lacking[:3]}, which {old_name} writes")
     tables = {}
     for key in sorted(old):
         (a, bound_a), (b, bound_b) = old[key], new[key]
@@ -118,6 +127,9 @@ def main(argv=None):
         print(f"compare: {error}", file=sys.stderr)
         return 1
     print(f"written values of {new} against {old}")
+    added = len(entries(read_csv(new / "constraints.csv"), str(new))) - sum(row[1] for row in summary)
+    if added:
+        print(f"{added} entries of {new} lie at slews that {old} did not characterise, and are not judged")
     failed = []
     print(f"{'table':34s} {'entries':>7s} {'largest ps':>11s} {'allowed ps':>11s} {'over':>5s}")
     for table, count, largest, allowed, outside in summary:

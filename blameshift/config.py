@@ -19,6 +19,7 @@ SECTIONS = {
               "max_step_ps": float},
     "pulse": {"clock_slews_ns": list, "load_ff": float},
     "capacitance": {"slew_ns": float},
+    "check": {"limit_pct": float, "limit_ps": float, "contour_passes": int, "grid_passes": int, "offgrid": list},
 }
 
 
@@ -48,14 +49,35 @@ def load(path):
                 value = data[section][key] = float(value)
             if not isinstance(value, kind) or isinstance(value, bool):
                 raise ConfigError(f"configuration {path}: [{section}] {key} must be a {kind.__name__}, not {value!r}")
+            if (section, key) == ("check", "offgrid"):
+                _triples(path, value, data["constraint"])
+                continue
             if kind is list and (not value or not all(isinstance(item, (int, float)) and item > 0 for item in value)
                                  or sorted(value) != value or len(set(value)) != len(value)):
                 raise ConfigError(f"configuration {path}: [{section}] {key} must be positive numbers in rising order")
         unknown = set(data[section]) - set(keys)
         if unknown:
             raise ConfigError(f"configuration {path}: [{section}] has unknown keys {', '.join(sorted(unknown))}")
+    if data["check"]["contour_passes"] < 0 or data["check"]["grid_passes"] < 0:
+        raise ConfigError(f"configuration {path}: [check] passes can't be negative")
     if not 0 < data["constraint"]["pushout"] < 1:
         raise ConfigError(f"configuration {path}: pushout must lie between 0 and 1")
     if not 1 <= data["sim"]["instances_per_deck"] <= 16:
         raise ConfigError(f"configuration {path}: instances_per_deck must be 1 to 16")
     return data
+
+
+def _triples(path, triples, constraint):
+    """Off-grid check points: [clock, setup-edge, hold-edge slew] in ns, clock and data slews off the constraint grid."""
+    if not triples:
+        raise ConfigError(f"configuration {path}: [check] offgrid names no slew triple")
+    for triple in triples:
+        if (not isinstance(triple, list) or len(triple) != 3
+                or not all(isinstance(item, (int, float)) and not isinstance(item, bool) and item > 0 for item in triple)):
+            raise ConfigError(f"configuration {path}: [check] offgrid entry {triple!r} is not [clock, setup edge, hold edge] in ns")
+        clock, lead, trail = triple
+        grid = constraint.get("clock_slews_ns", []), constraint.get("data_slews_ns", [])
+        if clock in grid[0] or lead in grid[1] or trail in grid[1]:
+            raise ConfigError(f"configuration {path}: [check] offgrid entry {triple!r} lies on the constraint grid")
+        if not (min(grid[0]) < clock < max(grid[0]) and all(min(grid[1]) < item < max(grid[1]) for item in (lead, trail))):
+            raise ConfigError(f"configuration {path}: [check] offgrid entry {triple!r} lies outside the constraint grid")

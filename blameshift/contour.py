@@ -9,6 +9,7 @@ entry less deadline) through the three switching probes nearest it.
 """
 
 import math
+import re
 from dataclasses import dataclass, field
 
 from . import BlameshiftError, progress
@@ -167,10 +168,30 @@ RAYS = ("setup", "hold", "knee")
 # Branch rays of the whole contour at the proof slew pair: a setup-branch ray finds s at a
 # fixed h, a hold-branch ray h at a fixed s. The line sits this many knee distances from
 # its asymptote, where the knee lies one knee distance from both. On dfxtp_1 the contour
-# meets its asymptotes about 2.5 knee distances out (run sky130hd_tt_proof), so the lines
-# stay inside the bend.
-BRANCHES = {"setup_branch_1": 1.5, "setup_branch_2": 2.0, "hold_branch_1": 1.5, "hold_branch_2": 2.0}
+# meets its asymptotes about 2.5 knee distances out (run sky130hd_tt_proof), so the first two
+# lines stay inside the bend. The third marks the corner where the contour has joined its
+# asymptote (within 1 ps of it at 4 knee distances in the refined run sky130hd_tt_proof), so the
+# refinement starts from a short segment there instead of halving the 2 ns from the far edge.
+BRANCHES = {"setup_branch_1": 1.5, "setup_branch_2": 2.0, "setup_branch_3": 4.0,
+            "hold_branch_1": 1.5, "hold_branch_2": 2.0, "hold_branch_3": 4.0}
 MEETS = 2.5
+
+# Rays on a fixed line: branch rays are points of the whole contour, midpoint rays are refinement
+# rays whose point the chord already held, kept for the record. A refinement ray is named refine
+# while it is searched, and a check ray of the contour check is named check.
+LINE_RAY = re.compile(r"(setup|hold)_(branch|midpoint|refine|check)_([1-9][0-9]*)")
+
+
+def line_side(kind):
+    """"setup" for a ray at a fixed h, "hold" for one at a fixed s, None for the asymptotes and the knee."""
+    match = LINE_RAY.fullmatch(kind)
+    return match[1] if match else None
+
+
+def contour_ray(kind):
+    """True for the rays whose points make the whole contour."""
+    match = LINE_RAY.fullmatch(kind)
+    return kind in RAYS or (match is not None and match[2] == "branch")
 
 
 def ray_point(kind, bench, u, origin=None):
@@ -180,9 +201,10 @@ def ray_point(kind, bench, u, origin=None):
         return far - u, far
     if kind == "hold":
         return far, far - u
-    if kind.startswith("setup_branch"):
+    side = line_side(kind)
+    if side == "setup":
         return far - u, origin
-    if kind.startswith("hold_branch"):
+    if side == "hold":
         return origin, far - u
     s_inf, h_inf, start = origin
     return s_inf + start - u, h_inf + start - u
@@ -340,6 +362,8 @@ class KneeResult:
     zeros: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
+    refinement: dict = field(default_factory=dict)
+    unrefined: list = field(default_factory=list)
 
     @property
     def met(self):
@@ -414,9 +438,11 @@ def _progress(context, stage):
 @dataclass
 class Seeds:
     """A baseline's zeros at the proof slew pair, {(D edge, ray kind): (s, h)}, and its branch lines,
-    {(D edge, branch kind): line}. A candidate's rays start from them and trace the same branch lines."""
+    {(D edge, branch kind): line}, refinement rays included. A candidate's rays start from them and trace
+    the same branch lines. passes gives the refinement pass that placed a line, {(D edge, branch kind): pass}."""
     points: dict
     lines: dict
+    passes: dict = field(default_factory=dict)
 
 
 def characterize(context, proof_only=False, seeds=None, whole=True):
@@ -498,6 +524,8 @@ def characterize(context, proof_only=False, seeds=None, whole=True):
 
     if proof_only and whole:
         branches(context, [results[edge, *proof] for edge in ("rise", "fall")], seeds)
+        if seeds is None:
+            refine_whole(context, [results[edge, *proof] for edge in ("rise", "fall")])
 
     # Time-step term at the proof slew pair and the four corners; per arc, the largest stands for the rest.
     measured = {(clocks[0], datas[0]), (clocks[0], datas[-1]), (clocks[-1], datas[0]), (clocks[-1], datas[-1]), proof}
@@ -512,9 +540,8 @@ def characterize(context, proof_only=False, seeds=None, whole=True):
             shift = shifts.get(id(track)) if key[1:] in measured else largest.get((kind, key[0]), math.inf)
             result.terms[kind]["timestep"] = shift
             result.terms[kind]["timestep_measured"] = key[1:] in measured
-        for kind in ("setup", "hold", *BRANCHES):
-            if kind in result.terms:
-                result.bounds[kind] = result.terms[kind]["bisection"] + result.terms[kind]["timestep"]
+        for kind in [kind for kind in result.terms if kind != "knee"]:
+            result.bounds[kind] = result.terms[kind]["bisection"] + result.terms[kind]["timestep"]
         if "knee" in result.terms:
             propagated = (result.bounds.get("setup", math.inf) + result.bounds.get("hold", math.inf)) / 2
             result.terms["knee"]["propagated"] = propagated
@@ -538,9 +565,11 @@ def branches(context, results, seeds=None):
             continue
         if seeds is not None:
             lines = {kind: line for (edge, kind), line in seeds.lines.items() if edge == bench.edge}
-            if set(lines) != set(BRANCHES):
+            if not set(BRANCHES) <= set(lines):
                 result.notes.append("the baseline has no branch lines for this edge")
                 continue
+            result.refinement.update({kind: {"pass": seeds.passes[bench.edge, kind]} for kind in lines
+                                      if (bench.edge, kind) in seeds.passes})
         else:
             lines = branch_lines(result.s_inf, result.h_inf, result.s_knee)
         for kind, line in lines.items():
@@ -554,14 +583,172 @@ def branches(context, results, seeds=None):
             tracks.append(track)
     advance(context, tracks, context.step, "full", _progress(context, "branches"))
     for result in results:
-        for kind in BRANCHES:
-            track = result.tracks.get(kind)
-            if track is None:
-                continue
+        for kind in [kind for kind in result.tracks if line_side(kind)]:
+            track = result.tracks[kind]
             zero, term = track.ray.finish(result.notes)
             if zero is not None:
                 result.zeros[kind] = zero
                 result.terms[kind] = {"bisection": term}
+
+
+# Refinement of the whole contour
+
+def whole_points(result):
+    """The whole contour of a result, [(ray kind, s, h)] from the setup asymptote to the hold asymptote."""
+    bench = result.bench
+    if result.s_knee is None or result.s_inf is None or result.h_inf is None:
+        return []
+    found = {kind: result.tracks[kind].point(zero) for kind, zero in result.zeros.items()
+             if contour_ray(kind) and line_side(kind)}
+    setups = sorted((kind for kind in found if line_side(kind) == "setup"), key=lambda kind: -found[kind][1])
+    holds = sorted((kind for kind in found if line_side(kind) == "hold"), key=lambda kind: found[kind][0])
+    return ([("setup", result.s_inf, bench.far)] + [(kind, *found[kind]) for kind in setups]
+            + [("knee", result.s_knee, result.h_knee)] + [(kind, *found[kind]) for kind in holds]
+            + [("hold", bench.far, result.h_inf)])
+
+
+@dataclass
+class Segment:
+    """A straight piece of the whole contour between two neighbouring points (kind, s, h). On the setup
+    side its rays run at a fixed h, on the hold side at a fixed s."""
+
+    first: tuple
+    second: tuple
+    side: str
+
+    @property
+    def name(self):
+        return f"{self.first[0]}..{self.second[0]}"
+
+    @property
+    def _axes(self):
+        return (2, 1) if self.side == "setup" else (1, 2)
+
+    def line(self, fraction):
+        """The fixed coordinate at fraction of the way from the first point to the second."""
+        fixed, _ = self._axes
+        return self.first[fixed] + fraction * (self.second[fixed] - self.first[fixed])
+
+    def chord(self, line):
+        """The free coordinate of the straight segment on the given line."""
+        fixed, free = self._axes
+        a, b = self.first, self.second
+        if b[fixed] == a[fixed]:
+            raise ContourError(f"segment {self.name} has no extent along its lines")
+        return a[free] + (b[free] - a[free]) * (line - a[fixed]) / (b[fixed] - a[fixed])
+
+    def point(self, line, value):
+        return (line, value) if self.side == "hold" else (value, line)
+
+
+def segments(points):
+    """The segments of a whole contour; those up to the knee lie on the setup side."""
+    kinds = [point[0] for point in points]
+    if "knee" not in kinds:
+        raise ContourError("a whole contour needs its knee")
+    knee = kinds.index("knee")
+    return [Segment(points[i], points[i + 1], "setup" if i + 1 <= knee else "hold") for i in range(len(points) - 1)]
+
+
+def chord_limit(value, share, floor):
+    return max(floor, share * abs(value))
+
+
+def refine(points, trace, passes, share, floor, numbers=None):
+    """Refines a whole contour by rays through the middle of its segments.
+
+    trace takes [(side, line, guess, number)] and gives for each the free coordinate of the direct
+    zero on that line, or None. A point whose chord misses it by more than max(floor, share of the
+    value) joins the contour as a branch, and both halves are tested in the next pass. Ray numbers go on
+    from the largest that the points' names use on each side, or from numbers where given. Returns the refined points, a record of every ray,
+    {kind: {pass, side, line, chord, value, miss, limit, joined, segment}}, and the segments left
+    unmet, [(segment name, miss, limit)]: those that missed in the last pass, and any whose ray found no zero.
+    """
+    found = refine_all({None: points}, lambda wanted: trace([item[1:] for item in wanted]), passes, share, floor,
+                       {None: numbers or {}})
+    return found[None]
+
+
+def refine_all(contours, trace, passes, share, floor, numbers=None):
+    """refine for several whole contours at once, {name: points}, so that each pass traces all their rays
+    together; trace takes [(name, side, line, guess, number)]. Returns {name: (points, record, unmet)}."""
+    state = {}
+    for name, contour_points in contours.items():
+        used = {side: max([0] + [int(LINE_RAY.fullmatch(point[0])[3]) for point in contour_points
+                                 if line_side(point[0]) == side]) for side in ("setup", "hold")}
+        used.update((numbers or {}).get(name, {}))
+        state[name] = {"points": list(contour_points), "numbers": used, "record": {}, "failed": [], "missed": [],
+                       "todo": segments(contour_points)}
+    for number in range(1, passes + 1):
+        wanted = []
+        for name, item in state.items():
+            for segment in item["todo"]:
+                item["numbers"][segment.side] = item["numbers"].get(segment.side, 0) + 1
+                wanted.append((name, segment, round(segment.line(0.5) / PS, 2) * PS, item["numbers"][segment.side]))
+        if not wanted:
+            break
+        found = trace([(name, segment.side, line, segment.chord(line), ray) for name, segment, line, ray in wanted])
+        for item in state.values():
+            item["todo"], item["missed"] = [], []
+        for (name, segment, line, ray), value in zip(wanted, found):
+            item = state[name]
+            chord = segment.chord(line)
+            entry = {"pass": number, "side": segment.side, "line": line, "chord": chord, "value": value,
+                     "miss": None, "limit": None, "joined": False, "segment": segment.name}
+            if value is None:
+                item["record"][f"{segment.side}_midpoint_{ray}"] = entry
+                item["failed"].append((segment.name, math.inf, math.nan))
+                continue
+            entry.update(miss=abs(value - chord), limit=chord_limit(value, share, floor))
+            entry["joined"] = entry["miss"] > entry["limit"]
+            kind = f"{segment.side}_{'branch' if entry['joined'] else 'midpoint'}_{ray}"
+            item["record"][kind] = entry
+            if entry["joined"]:
+                point = (kind, *segment.point(line, value))
+                item["points"].insert(item["points"].index(segment.second), point)
+                item["todo"] += [Segment(segment.first, point, segment.side), Segment(point, segment.second, segment.side)]
+                item["missed"].append((segment.name, entry["miss"], entry["limit"]))
+    return {name: (item["points"], item["record"], item["failed"] + (item["missed"] if item["todo"] else []))
+            for name, item in state.items()}
+
+
+def refine_whole(context, results):
+    """Refines the whole contour of each result in place: joined rays become branch tracks, the others
+    midpoint tracks, and segments still missing after the last pass go to result.unrefined."""
+    check = context.settings["check"]
+    share, floor = check["limit_pct"] / 200, check["limit_ps"] / 2 * PS
+    contours = {index: whole_points(result) for index, result in enumerate(results)}
+    contours = {index: points for index, points in contours.items() if points}
+    made = {}
+
+    def trace(wanted):
+        tracks = []
+        for index, side, line, guess, number in wanted:
+            bench = results[index].bench
+            kind = f"{side}_refine_{number}"
+            track = Track(bench, kind, context.ray(kind, ray_length(kind, bench), True, bench.far - guess, True), line)
+            made[index, side, number] = track
+            tracks.append(track)
+        advance(context, tracks, context.step, "full", _progress(context, "refinement"))
+        values = []
+        for (index, side, _, _, _), track in zip(wanted, tracks):
+            zero, _ = track.ray.finish(results[index].notes)
+            values.append(None if zero is None else track.point(zero)[0 if side == "setup" else 1])
+        return values
+
+    found = refine_all(contours, trace, check["contour_passes"], share, floor)
+    for index, (_, record, unmet) in found.items():
+        result = results[index]
+        result.unrefined = unmet
+        for kind, entry in record.items():
+            track = made[index, entry["side"], int(LINE_RAY.fullmatch(kind)[3])]
+            track.kind = kind
+            result.tracks[kind] = track
+            zero, term = track.ray.zero()
+            if zero is not None:
+                result.zeros[kind] = zero
+                result.terms[kind] = {"bisection": term}
+            result.refinement[kind] = entry
 
 
 def mixed_knees(context, results, largest, knees=None):
@@ -634,6 +821,100 @@ def mixed_knees(context, results, largest, knees=None):
         if not knee.bounds["knee"] <= context.bound_limit:
             knee.notes.append(f"knee bound {knee.bounds['knee'] / PS:.3g} ps is over {context.bound_limit / PS:g} ps")
     return mixed
+
+
+def direct(context, wanted, guesses, tag="direct", known=None):
+    """Asymptotes and knees found afresh at (edge, clock, setup-edge slew, hold-edge slew) points, with
+    every ray's time-step term measured on that ray, for the checks against the grid.
+
+    guesses(edge, figure, clock, lead, trail) gives a first guess of s_inf ("setup"), h_inf ("hold") or
+    the knee's distance from its corner ("knee"), or None. known holds asymptotes already found,
+    {(edge, "setup" or "hold", clock, slew): (value, bound)}, which are not searched again.
+    Returns {point: KneeResult}.
+    """
+    known = known or {}
+    benches = {}
+
+    def bench(edge, clock, lead, trail):
+        if (edge, clock, lead, trail) not in benches:
+            benches[edge, clock, lead, trail] = Bench(context, edge, clock, lead, trail)
+        return benches[edge, clock, lead, trail]
+
+    # Asymptotes, each from its equal-slew bench and shared by every point that reads it
+    asymptotes = {}
+    for edge, clock, lead, trail in sorted(wanted):
+        for kind, slew in (("setup", lead), ("hold", trail)):
+            if (edge, kind, clock, slew) in asymptotes or (edge, kind, clock, slew) in known:
+                continue
+            place = bench(edge, clock, slew, slew)
+            figure = guesses(edge, kind, clock, slew, slew)
+            start = None if figure is None else place.far - figure
+            asymptotes[edge, kind, clock, slew] = Track(place, kind, context.ray(kind, ray_length(kind, place), True, start,
+                                                                                 figure is not None))
+    run_references(context, list(benches.values()), context.step, "full")
+    advance(context, list(asymptotes.values()), context.step, tag, _progress(context, "direct asymptotes"))
+    found = {}
+    for key, track in asymptotes.items():
+        notes = []
+        zero, term = track.ray.finish(notes)
+        value = None if zero is None else track.point(zero)[0 if key[1] == "setup" else 1]
+        found[key] = (value, term, notes)
+
+    # Knees from the asymptotes' corners
+    results, knees = {}, []
+    for point in sorted(wanted):
+        edge, clock, lead, trail = point
+        result = results[point] = KneeResult(bench(*point))
+        for kind, slew in (("setup", lead), ("hold", trail)):
+            if (edge, kind, clock, slew) in known:
+                value, bound = known[edge, kind, clock, slew]
+                result.bounds[kind] = bound
+                setattr(result, "s_inf" if kind == "setup" else "h_inf", value)
+                continue
+            value, term, notes = found[edge, kind, clock, slew]
+            result.notes += notes
+            result.tracks[kind] = asymptotes[edge, kind, clock, slew]
+            if value is not None:
+                result.terms[kind] = {"bisection": term}
+                setattr(result, "s_inf" if kind == "setup" else "h_inf", value)
+        if result.s_inf is None or result.h_inf is None:
+            result.notes.append("no knee without both asymptotes")
+            continue
+        track = knee_track(context, result.bench, result.s_inf, result.h_inf, {}, clock,
+                           guesses(edge, "knee", clock, lead, trail))
+        result.tracks["knee"] = track
+        knees.append(track)
+    run_references(context, list(benches.values()), context.step, "full")
+    advance(context, knees, context.step, tag, _progress(context, "direct knees"))
+    for result in results.values():
+        track = result.tracks.get("knee")
+        if track is None:
+            continue
+        zero, term = track.ray.finish(result.notes)
+        if zero is not None:
+            result.zeros["knee"] = zero
+            result.terms["knee"] = {"bisection": term}
+            result.s_knee, result.h_knee = ray_point("knee", track.bench, zero, track.origin)
+
+    # Time-step term of every ray searched here
+    tracks = ([track for track in asymptotes.values() if track.ray.zero()[0] is not None]
+              + [track for track in knees if track.ray.zero()[0] is not None])
+    shifts = rerun(context, tracks, context.step / 2)
+    for result in results.values():
+        for kind, terms in result.terms.items():
+            terms["timestep"] = shifts[id(result.tracks[kind])]
+            terms["timestep_measured"] = True
+        for kind in ("setup", "hold"):
+            if kind in result.terms:
+                result.bounds[kind] = result.terms[kind]["bisection"] + result.terms[kind]["timestep"]
+        if "knee" in result.terms:
+            propagated = (result.bounds.get("setup", math.inf) + result.bounds.get("hold", math.inf)) / 2
+            result.terms["knee"]["propagated"] = propagated
+            result.bounds["knee"] = result.terms["knee"]["bisection"] + result.terms["knee"]["timestep"] + propagated
+        for kind, bound in result.bounds.items():
+            if not bound <= context.bound_limit:
+                result.notes.append(f"{kind} bound {bound / PS:.3g} ps is over {context.bound_limit / PS:g} ps")
+    return results
 
 
 def pair_instances(context, pairs, step, tag):

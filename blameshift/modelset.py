@@ -14,20 +14,15 @@ from dataclasses import dataclass, field
 from functools import cached_property
 from pathlib import Path
 
-from . import BlameshiftError
-from .cache import _reference, hash_file, resolve
+from . import subset
+from .cache import _reference, hash_file
+from .spicelib import ModelSetError, logical, selected, target, top_references
 
 OVERLAYS = Path("build/overlay")
 
-_SECTION = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.I)
-_END_SECTION = re.compile(r"^\s*\.endl\b", re.I)
 _NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 _PARAMETER = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^{}]*\}|'[^']*'|\"[^\"]*\"|[^\s=]+)")
-
-
-class ModelSetError(BlameshiftError):
-    pass
 
 
 def spice_number(text):
@@ -52,43 +47,7 @@ class Source:
 
     @cached_property
     def logical(self):
-        return _logical(self.lines)
-
-
-def _selected(text, section):
-    """(line number, line) of the lines that ngspice reads for a section, or outside every section."""
-    chosen, current = [], None
-    for number, line in enumerate(text.splitlines()):
-        opening = _SECTION.match(line)
-        if opening and not _reference(line):
-            current = opening[1].lower()
-            continue
-        if _END_SECTION.match(line):
-            current = None
-            continue
-        if (section is None and current is None) or (section is not None and current == section.lower()):
-            chosen.append((number, line))
-    return chosen
-
-
-def _target(match, folder, sourcepath, where):
-    name = match[4]
-    path = resolve(name, folder, sourcepath)
-    if path is None:
-        raise ModelSetError(f"{where}: {match[2]} names {name}, which is not found from {folder}")
-    section = match[5].split()[0] if match[2].lower() == ".lib" and match[5].split() else None
-    return path.resolve(), section
-
-
-def top_references(lines, sourcepath=()):
-    """(path, section) of each model line; an absolute name is expected in a model line."""
-    found = []
-    for line in lines:
-        match = _reference(line)
-        if not match or match[2].lower() in ("osdi", "pre_osdi"):
-            raise ModelSetError(f"model line {line!r} names no library or file")
-        found.append(_target(match, Path.cwd(), sourcepath, "model lines"))
-    return found
+        return logical(self.lines)
 
 
 def walk(lines, sourcepath=()):
@@ -100,34 +59,20 @@ def walk(lines, sourcepath=()):
             return
         if not path.is_file():
             raise ModelSetError(f"{path} is missing")
-        chosen = _selected(path.read_text(errors="replace"), section)
+        chosen = selected(path.read_text(errors="replace"), section)
         if section is not None and not chosen:
             raise ModelSetError(f"{path} has no section {section}")
         source = sources[path, section] = Source(path, section, chosen)
         for number, line in chosen:
             match = _reference(line)
             if match and match[2].lower() not in ("osdi", "pre_osdi"):
-                target = _target(match, path.parent, sourcepath, f"{path}:{number + 1}")
-                source.references.append((number, match, *target))
-                visit(*target)
+                included = target(match, path.parent, sourcepath, f"{path}:{number + 1}")
+                source.references.append((number, match, *included))
+                visit(*included)
 
-    for target in top_references(lines, sourcepath):
-        visit(*target)
+    for included in top_references(lines, sourcepath):
+        visit(*included)
     return sources
-
-
-def _logical(lines):
-    """SPICE lines with their + continuations joined, comments dropped: (first line number, text)."""
-    joined = []
-    for number, line in lines:
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and joined:
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:])
-        else:
-            joined.append((number, stripped))
-    return joined
 
 
 @dataclass
@@ -244,8 +189,8 @@ def overlay(lines, replaces, sourcepath=(), root=OVERLAYS):
         above[path] = path in replaced
         for source in sources.values():
             if source.path == path:
-                for _, _, target, _ in source.references:
-                    if reaches(target):
+                for _, _, included, _ in source.references:
+                    if reaches(included):
                         above[path] = True
         return above[path]
 
@@ -259,27 +204,27 @@ def overlay(lines, replaces, sourcepath=(), root=OVERLAYS):
             return path
         if path in written:
             return written[path]
-        target = (folder / f"{len(written):03d}_{path.name}").resolve()
-        written[path] = target
+        destination = (folder / f"{len(written):03d}_{path.name}").resolve()
+        written[path] = destination
         text = (replaced.get(path) or path).read_text(errors="replace")
         out = []
         for number, line in enumerate(text.splitlines()):
             match = _reference(line)
             if match and match[2].lower() not in ("osdi", "pre_osdi"):
-                named, _ = _target(match, path.parent, sourcepath, f"{path}:{number + 1}")
+                named, _ = target(match, path.parent, sourcepath, f"{path}:{number + 1}")
                 line = f"{match[1]}{match[2]}{match[3]}{rewritten(named.resolve())}{match[5]}"
             out.append(line)
-        target.parent.mkdir(parents=True, exist_ok=True)
+        destination.parent.mkdir(parents=True, exist_ok=True)
         body = "\n".join(out) + "\n"
-        if not target.is_file() or target.read_text() != body:
-            target.write_text(body)
-        return target
+        if not destination.is_file() or destination.read_text() != body:
+            destination.write_text(body)
+        return destination
 
     result = []
     for line in lines:
         match = _reference(line)
         if match and match[2].lower() not in ("osdi", "pre_osdi"):
-            named, _ = _target(match, Path.cwd(), sourcepath, "model lines")
+            named, _ = target(match, Path.cwd(), sourcepath, "model lines")
             line = f"{match[1]}{match[2]}{match[3]}{rewritten(named)}{match[5]}"
         result.append(line)
     return result
@@ -339,8 +284,6 @@ class ModelSet:
     """
 
     def __init__(self, kit, corner, candidate=None, overlays=OVERLAYS, netlists=None, subsets=None):
-        from . import subset as subset_module
-
         self.kit, self.corner, self.candidate = kit, kit.corner(corner), candidate
         if candidate is not None and candidate.kit != kit.name:
             raise ModelSetError(f"candidate {candidate.name} is for kit {candidate.kit}, not {kit.name}")
@@ -351,7 +294,7 @@ class ModelSet:
         replaces = candidate.replaces if candidate is not None else {}
         self.subset = None
         if kit.subset and netlists is not None:
-            self.subset = subset_module.generate(lines, netlists, replaces, root=subsets or subset_module.SUBSETS)
+            self.subset = subset.generate(lines, netlists, replaces, root=subsets or subset.SUBSETS)
         if replaces:
             lines = overlay(lines, replaces, root=overlays)
         self.chain = lines

@@ -7,7 +7,7 @@ and the hold at another, with each data edge at its own slew.
 
 from dataclasses import dataclass
 
-from . import BlameshiftError
+from . import BlameshiftError, rule
 from .contour import NS, PS, Bench, pair_instances
 from .liberty import read_constraints
 
@@ -73,17 +73,19 @@ def check(context, lib_path, mixed=False):
 
 
 def setting_knees(rows, cell):
-    """{(timing_type, table, clock, data slew): the constraints.csv row whose knee sets that entry}."""
+    """{(timing_type, table, clock, data slew): the constraints.csv row whose knee sets that entry}, by the written-point rule."""
     found = {}
     for edge, (setup_table, hold_table) in STA_PAIRS.items():
-        mine = [row for row in rows if row["cell"] == cell and row["edge"] == edge]
-        for row in mine:
-            clock = float(row["clock_slew_ns"])
-            for timing_type, table, slew, column in (("setup_rising", setup_table, float(row["lead_slew_ns"]), "s_written_ps"),
-                                                     ("hold_rising", hold_table, float(row["trail_slew_ns"]), "h_written_ps")):
-                key = (timing_type, table, clock, slew)
-                if key not in found or float(row[column]) > float(found[key][column]):
-                    found[key] = row
+        knees = {(float(row["clock_slew_ns"]), float(row["lead_slew_ns"]), float(row["trail_slew_ns"])): row
+                 for row in rows if row["cell"] == cell and row["edge"] == edge}
+        written = {key: (float(row["s_written_ps"]), float(row["h_written_ps"])) for key, row in knees.items()}
+        clocks = sorted({key[0] for key in knees})
+        slews = sorted({key[1] for key in knees} | {key[2] for key in knees})
+        for clock in clocks:
+            for slew in slews:
+                _, _, setup_key, hold_key = rule.entries(written, clock, slew, slew, slews)
+                found["setup_rising", setup_table, clock, slew] = knees[setup_key]
+                found["hold_rising", hold_table, clock, slew] = knees[hold_key]
     return found
 
 

@@ -4,8 +4,9 @@ import re
 import sys
 from pathlib import Path
 
-# Accuracy gates are never pending: signoff's delay, slew and kit-median checks.
-GATES = re.compile(r"^[^:\s]+:(arcs|reference)(:|$)")
+# Accuracy gates are never pending: signoff's delay, slew and kit-median checks, and our own checks
+# of the contour and the constraint tables against direct runs.
+GATES = re.compile(r"^[^:\s]+:(arcs|reference|check:contour_direct|check:constraint_offgrid)(:|$)")
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 
 

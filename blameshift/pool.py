@@ -157,10 +157,11 @@ def _later_stop(text, fraction):
 
 
 class Pool:
-    def __init__(self, workers=None, cache=None, work="build/work", spiceinit="", executor=None):
+    def __init__(self, workers=None, cache=None, work=None, spiceinit="", executor=None):
         self.workers = workers or os.cpu_count() or 1
         self.cache = cache or Cache()
-        self.work = Path(work)
+        # Two blameshift processes at once each need their own worker folders.
+        self.work = Path(work or os.environ.get("BLAMESHIFT_WORK") or "build/work")
         self.spiceinit = spiceinit
         self.executor = executor
         self.stats = Stats()

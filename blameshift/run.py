@@ -55,7 +55,8 @@ CONSTRAINT_COLUMNS = ["cell", "edge", "clock_slew_ns", "lead_slew_ns", "trail_sl
                       "peak_share", "runt", "pessimism_ps", "status", "note"]
 CONTOUR_COLUMNS = ["cell", "edge", "clock_slew_ns", "lead_slew_ns", "trail_slew_ns", "ray", "line_ps", "rounds", "probes",
                    "pass_s_ps", "pass_h_ps", "fail_s_ps", "fail_h_ps", "zero_s_ps", "zero_h_ps", "excess_slope",
-                   "bisection_ps", "timestep_ps", "bound_ps", "nonmonotone"]
+                   "bisection_ps", "timestep_ps", "bound_ps", "nonmonotone", "refinement_pass", "chord_ps", "chord_miss_ps",
+                   "chord_limit_ps"]
 ARC_COLUMNS = ["cell", "table", "pin", "related_pin", "index_1", "index_2", "value", "unit", "bound"]
 
 
@@ -93,8 +94,14 @@ def constraint_rows(context, results):
                        "trail_slew_ns": trail / NS,
                        "ray": kind, "rounds": track.ray.rounds, "probes": len(track.ray.probes),
                        "nonmonotone": track.ray.nonmonotone, "excess_slope": track.ray.slope()}
-            if kind in contour.BRANCHES:
+            if contour.line_side(kind):
                 ray_row["line_ps"] = round(track.origin / PS, 2)
+            refinement = result.refinement.get(kind)
+            if refinement:
+                ray_row["refinement_pass"] = refinement["pass"]
+                for column, key in (("chord_ps", "chord"), ("chord_miss_ps", "miss"), ("chord_limit_ps", "limit")):
+                    if refinement.get(key) is not None:
+                        ray_row[column] = refinement[key] / PS
             for name, u in (("pass", low), ("fail", high), ("zero", zero)):
                 if u is not None:
                     s, h = track.point(u)
@@ -155,18 +162,21 @@ def seeds(folder, cell):
             raise RunError(f"{folder}/contours.csv: {key} of the {row['edge']} {row['ray']} ray of {cell} is "
                            f"{row[key]!r}, not a number") from None
 
+    passes = {}
     for row in rows:
-        if row["ray"] not in ("setup", "hold", "knee", *contour.BRANCHES):
+        if not contour.contour_ray(row["ray"]):
             continue
-        if row["ray"] in contour.BRANCHES:
+        if contour.line_side(row["ray"]):
             if not row["line_ps"]:
                 raise RunError(f"{folder}/contours.csv: branch ray {row['ray']} of {cell} has no line")
             lines[row["edge"], row["ray"]] = number(row, "line_ps")
+            if row.get("refinement_pass"):
+                passes[row["edge"], row["ray"]] = int(row["refinement_pass"])
         if row["zero_s_ps"] and row["zero_h_ps"]:
             points[row["edge"], row["ray"]] = (number(row, "zero_s_ps"), number(row, "zero_h_ps"))
     if not lines:
         raise RunError(f"{folder} has no whole contour of {cell}; make it with characterize --proof-only")
-    return contour.Seeds(points, lines)
+    return contour.Seeds(points, lines, passes)
 
 
 def characterize(settings, config_path, name, cells=None, workers=None, netlists="build/extracted", candidate=None,
@@ -195,6 +205,12 @@ def characterize(settings, config_path, name, cells=None, workers=None, netlists
         unmet += [f"{cell} {row['edge']} D at clock {row['clock_slew_ns']:g} ns, setup edge {row['lead_slew_ns']:g} ns, "
                   f"hold edge {row['trail_slew_ns']:g} ns: {row['note']}" for row in rows if row["status"] != "met"]
         entry = {"cell": cell, "model_subset": context.modelset.record()}
+        if proof_only and whole:
+            entry["unrefined"] = [{"edge": key[0], "segment": name, "miss_ps": miss / PS, "limit_ps": limit / PS}
+                                  for key, result in sorted(results.items()) for name, miss, limit in result.unrefined]
+            for item in entry["unrefined"]:
+                print(f"unrefined: {cell} {item['edge']} D {item['segment']}: the chord still misses by "
+                      f"{item['miss_ps']:.3g} ps against {item['limit_ps']:.3g} ps after the last pass")
         if not proof_only:
             with Stage(pool, f"{cell} clock-to-Q", stages):
                 delays = arcs.characterize_delays(context)

@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .cache import _reference, write_atomic
-from .modelset import _SECTION, ModelSetError, _logical, _selected, _target, top_references
+from .spicelib import SECTION, ModelSetError, logical, selected, target, top_references
 
 SUBSETS = Path("build/subset")
 
@@ -113,8 +113,8 @@ class _Chain:
             # ngspice joins continuation lines within each file, so a reference also closes the statement before it.
             match = _reference(line) if stripped[0] == "." else None
             if match:
-                target = _target(match, path.parent, self.sourcepath, f"{actual}:{number + 1}")
-                self.read(*target, f"{actual}:{number + 1}")
+                included = target(match, path.parent, self.sourcepath, f"{actual}:{number + 1}")
+                self.read(*included, f"{actual}:{number + 1}")
             else:
                 pending = _Statement(line, source, f"{actual}:{number + 1}")
         if pending is not None:
@@ -131,9 +131,9 @@ class _Chain:
         key = (path, section.lower() if section else None)
         if key not in self._selections:
             text = self._texts[path][1]
-            if section is None and any(_SECTION.match(line) and not _reference(line) for line in text.splitlines()):
+            if section is None and any(SECTION.match(line) and not _reference(line) for line in text.splitlines()):
                 raise SubsetError(f"{where}: {path} has .lib sections but is read whole, which ngspice refuses")
-            chosen = _selected(text, section)
+            chosen = selected(text, section)
             if section is not None and not chosen:
                 raise SubsetError(f"{where}: {path} has no section {section}")
             self._selections[key] = chosen
@@ -220,7 +220,7 @@ def _called(words):
 
 def _calls(text):
     """(line number, device, name called) of each X, M and D line."""
-    for number, statement in _logical(enumerate(text.splitlines())):
+    for number, statement in logical(enumerate(text.splitlines())):
         words = statement.split()
         kind = words[0][:1].lower()
         if kind == "x":
@@ -235,7 +235,7 @@ def _calls(text):
 
 def _defined(text):
     names = set()
-    for _, statement in _logical(enumerate(text.splitlines())):
+    for _, statement in logical(enumerate(text.splitlines())):
         words = statement.split()
         if len(words) > 1 and words[0].lower() == ".subckt":
             names.add(words[1].lower())

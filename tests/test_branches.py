@@ -21,14 +21,15 @@ def picoseconds(value):
 # branch lines
 
 def test_branch_lines_by_hand():
-    # The knee distance is 30.004 ps. Setup-branch lines lie 1.5 and 2 of it above h_inf, and hold-branch
+    # The knee distance is 30.004 ps. Setup-branch lines lie 1.5, 2 and 4 of it above h_inf, and hold-branch
     # lines as far beyond s_inf.
     lines = branch_lines(S_INF, H_INF, S_KNEE)
 
     assert set(lines) == set(BRANCHES)
     assert {kind: line / PS for kind, line in lines.items()} == {
         "setup_branch_1": pytest.approx(9.01, abs=1e-9), "setup_branch_2": pytest.approx(24.01, abs=1e-9),
-        "hold_branch_1": pytest.approx(115.01, abs=1e-9), "hold_branch_2": pytest.approx(130.01, abs=1e-9)}
+        "setup_branch_3": pytest.approx(84.02, abs=1e-9), "hold_branch_1": pytest.approx(115.01, abs=1e-9),
+        "hold_branch_2": pytest.approx(130.01, abs=1e-9), "hold_branch_3": pytest.approx(190.02, abs=1e-9)}
 
 
 @pytest.mark.parametrize("s_knee, expected", [(80.00245 * PS, 20.0), (80.00255 * PS, 20.01)])

@@ -46,7 +46,8 @@ def write_run(folder, rows, arc_rows):
 
 @pytest.mark.parametrize("first, second", [(101.0, 104.0), (104.0, 101.0)])
 def test_entry_is_the_largest_knee_with_its_bound(first, second):
-    rows = [knee("rise", 0.01, 0.01, first, -40, 2.0), knee("rise", 0.01, 0.2, second, -45, 3.0)]
+    rows = [knee("rise", 0.01, 0.01, first, -40, 2.0), knee("rise", 0.01, 0.2, second, -45, 3.0),
+            knee("rise", 0.2, 0.01, 90.0, -60, 1.0), knee("rise", 0.2, 0.2, 95.0, -50, 1.0)]
 
     found = entries(rows, "old")
 
@@ -102,13 +103,31 @@ def test_largest_difference_of_a_table(first, second, allowed):
     assert outside == []
 
 
-def test_runs_with_different_entries_fail():
+def test_run_that_lacks_an_entry_fails():
     rows = grid()
     for row in rows:
         row["lead_slew_ns"] = row["lead_slew_ns"].replace("0.2", "0.3")
+        row["trail_slew_ns"] = row["trail_slew_ns"].replace("0.2", "0.3")
 
-    with pytest.raises(CompareError, match="the runs write different entries"):
+    with pytest.raises(CompareError, match="new writes no entry at .* which old writes"):
         compare(grid(), rows)
+
+
+def test_incomplete_grid_fails():
+    rows = grid()[1:]
+
+    with pytest.raises(CompareError, match=r"old: no knee at \(clock, setup edge, hold edge\)"):
+        entries(rows, "old")
+
+
+def test_entries_at_added_slews_are_not_judged():
+    rows = grid() + [knee(edge, lead, trail, 50.0, -90.0, 0.5) for edge in ("rise", "fall")
+                     for lead, trail in ((0.01, 0.4), (0.2, 0.4), (0.4, 0.4), (0.4, 0.01), (0.4, 0.2))]
+
+    summary, over = compare(grid(), rows)
+
+    assert sum(row[1] for row in summary) == 8
+    assert not over
 
 
 # arcs.csv

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from blameshift.config import ConfigError, load
@@ -46,4 +48,58 @@ def test_missing_top_key_fails(tmp_path, settings_path, key):
     path = tmp_path / "settings.toml"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ConfigError, match=f"has no {key}$"):
+        load(path)
+
+
+def edited(tmp_path, settings_path, key, line):
+    """The project settings with the line that sets key replaced by line, or dropped where line is None."""
+    lines = settings_path.read_text().splitlines()
+    found = [number for number, text in enumerate(lines) if text.startswith(f"{key} =")]
+    assert len(found) == 1, key
+    lines[found[0]:found[0] + 1] = [] if line is None else [line]
+    path = tmp_path / "settings.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("triple", ["[0.5, 0.2, 0.2]", "[0.07, 0.255, 1.2]", "[0.07, 0.2, 1.0]"])
+def test_offgrid_triple_on_the_grid_fails(tmp_path, settings_path, triple):
+    path = edited(tmp_path, settings_path, "offgrid", f"offgrid = [[0.9, 1.2, 1.2], {triple}]")
+
+    with pytest.raises(ConfigError, match=re.escape(f"offgrid entry {triple} lies on the constraint grid")):
+        load(path)
+
+
+@pytest.mark.parametrize("triple", ["[2.0, 0.2, 0.2]", "[0.07, 0.005, 1.2]", "[0.07, 0.2, 1.6]"])
+def test_offgrid_triple_outside_the_grid_fails(tmp_path, settings_path, triple):
+    path = edited(tmp_path, settings_path, "offgrid", f"offgrid = [{triple}]")
+
+    with pytest.raises(ConfigError, match=re.escape(f"offgrid entry {triple} lies outside the constraint grid")):
+        load(path)
+
+
+@pytest.mark.parametrize("value, entry", [("[[0.07, 0.2]]", "[0.07, 0.2]"), ("[[0.07, 0.2, 0.2, 0.2]]", "[0.07, 0.2, 0.2, 0.2]"),
+                                          ("[[0.07, 0.2, 'fast']]", "[0.07, 0.2, 'fast']"),
+                                          ("[[0.07, 0.2, true]]", "[0.07, 0.2, True]"),
+                                          ("[[0.07, 0.2, -0.2]]", "[0.07, 0.2, -0.2]"), ("[0.07, 0.2, 0.2]", "0.07")])
+def test_offgrid_entry_that_is_not_three_slews_fails(tmp_path, settings_path, value, entry):
+    path = edited(tmp_path, settings_path, "offgrid", f"offgrid = {value}")
+
+    with pytest.raises(ConfigError, match=re.escape(f"offgrid entry {entry} is not [clock, setup edge, hold edge] in ns")):
+        load(path)
+
+
+@pytest.mark.parametrize("key", ["limit_pct", "limit_ps", "contour_passes", "grid_passes", "offgrid"])
+def test_missing_check_key_fails(tmp_path, settings_path, key):
+    path = edited(tmp_path, settings_path, key, None)
+
+    with pytest.raises(ConfigError, match=re.escape(f"[check] has no {key}")):
+        load(path)
+
+
+@pytest.mark.parametrize("key", ["contour_passes", "grid_passes"])
+def test_negative_passes_fail(tmp_path, settings_path, key):
+    path = edited(tmp_path, settings_path, key, f"{key} = -1")
+
+    with pytest.raises(ConfigError, match=re.escape("[check] passes can't be negative")):
         load(path)

@@ -1,3 +1,5 @@
+import bisect
+import csv
 import math
 
 import pytest
@@ -368,3 +370,61 @@ def test_step_with_slope_gives_an_honest_term():
                   max_rounds=24)
     zero, term = ray.zero()
     assert abs(zero - u0) <= term
+
+
+# a hold asymptote whose excess is flat for most of the ray
+
+def sampled_excess(rows):
+    """Excess(u) by straight lines between the samples, None past the last one and next to a sample where Q never switched."""
+    points = sorted((float(row["u_ps"]) * PS, float(row["excess_ps"]) * PS if row["excess_ps"] else None) for row in rows)
+    places = [u for u, _ in points]
+
+    def excess(u):
+        index = bisect.bisect_left(places, u)
+        if index == 0:
+            return points[0][1]
+        if index == len(points):
+            return None
+        (u_a, e_a), (u_b, e_b) = points[index - 1], points[index]
+        if u == u_b:
+            return e_b
+        if e_a is None or e_b is None:
+            return None
+        return e_a + (e_b - e_a) * (u - u_a) / (u_b - u_a)
+    return excess
+
+
+def scan_zero(rows):
+    """u of the scan's own zero, straight between its last pass and first fail."""
+    scan = sorted((float(row["u_ps"]) * PS, row["passed"] == "True", row["excess_ps"]) for row in rows
+                  if row["source"] == "scan")
+    for (u_a, passed_a, e_a), (u_b, passed_b, e_b) in zip(scan, scan[1:]):
+        if passed_a and not passed_b:
+            e_a, e_b = float(e_a) * PS, float(e_b) * PS
+            return u_a - e_a * (u_b - u_a) / (e_b - e_a)
+    raise AssertionError("the scan has no pass-fail change")
+
+
+def test_flat_hold_excess_closes_within_the_rounds(cases, settings_path):
+    # Rising D at 0.25 ns clock and 10 ps data slews, searched from no guess: the excess stays near -38 ps
+    # from h = 995 ps down to about 90 ps and then rises steeply through its zero near 26.9 ps.
+    with open(cases / "search" / "hold_t7.csv", newline="") as file:
+        rows = list(csv.DictReader(file))
+    excess = sampled_excess(rows)
+    constraint = config.load(settings_path)["constraint"]
+    bench = contour.Bench(None, "rise", 0.25 * NS, 0.01 * NS, 0.01 * NS)
+    ray = Ray("hold", contour.ray_length("hold", bench), fail_known=True, step=constraint["search_step_ps"] * PS,
+              per_round=constraint["probes_per_round"], bracket=constraint["bracket_ps"] * PS,
+              max_rounds=constraint["max_rounds"], term=constraint["bisection_term_ps"] * PS)
+    while not ray.done:
+        for u in ray.next_probes():
+            value = excess(u)
+            ray.add(u, Verdict(value is not None and value <= 0, value))
+        ray.rounds += 1
+
+    zero, term = ray.zero()
+    low, high = ray.bracket
+    assert ray.rounds < constraint["max_rounds"]
+    assert high - low <= 1 * PS
+    assert term <= 1 * PS
+    assert abs(zero - scan_zero(rows)) <= 1 * PS

@@ -35,3 +35,10 @@ load_ff = 4.0
 
 [capacitance]
 slew_ns = 0.05
+
+[check]
+limit_pct = 5.0
+limit_ps = 2.0
+contour_passes = 3
+grid_passes = 2
+offgrid = [[0.07, 0.2, 0.2]]

@@ -1,0 +1,504 @@
+"""Accuracy against direct runs: the whole contour off its rays, and the constraint tables off the grid.
+
+Both checks bisect rays afresh through points that no search of the run placed, each to the usual
+bound, and compare the direct zero with what the run's contour or tables give there. A point fails
+when its error plus the direct run's bound is over the larger of 2 ps and 5% of the direct value.
+The verdict is always taken from the CSV that the check writes, read back, so a garbled or
+missing row fails the check rather than passing it.
+"""
+
+import json
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import BlameshiftError, contour, rule
+from .contour import NS, PS, Bench, Track, advance, pair_instances, ray_length, rerun, run_references
+from .folders import folder_of, read_csv, write_csv
+from .interp import InterpolationError, bilinear, linear
+
+FRACTIONS = (1 / 3, 2 / 3)
+
+
+class CheckError(BlameshiftError):
+    pass
+
+
+def limit(direct, pct, floor):
+    """The larger of floor and pct percent of the direct value."""
+    return max(floor, pct / 100 * abs(direct))
+
+
+@dataclass
+class Outcome:
+    name: str
+    error: float
+    bound: float
+    limit: float
+    passed: bool
+    note: str = ""
+
+    @property
+    def share(self):
+        """(error + bound) over the limit; the check's worst point has the largest."""
+        return (self.error + self.bound) / self.limit if self.limit else math.inf
+
+
+def worst(outcomes):
+    """The failing outcome past its limit by most, or else the passing one nearest its limit; a point that
+    did not run counts as worst."""
+    if not outcomes:
+        raise CheckError("no check point to judge")
+    return max(outcomes, key=lambda outcome: (not outcome.passed, not math.isfinite(outcome.share), outcome.share))
+
+
+def _number(row, column, where):
+    """A finite number; a bound, an error or a limit can't be negative either."""
+    text = row.get(column)
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise CheckError(f"{where}: {column} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise CheckError(f"{where}: {column} is {text!r}, not a finite number")
+    if value < 0 and column in ("bound_ps", "error_ps", "limit_ps"):
+        raise CheckError(f"{where}: {column} is {text!r}, which can't be negative")
+    return value
+
+
+# Whole contour at the proof slew pair
+
+CONTOUR_CHECK_COLUMNS = ["cell", "edge", "segment", "fraction", "side", "line_ps", "chord_ps", "direct_ps", "bound_ps",
+                         "error_ps", "limit_ps", "minus_2ps", "plus_2ps", "note"]
+# A check figure is simulated once more in decks of its own: 2 ps past its direct zero toward failing
+# must fail, and 2 ps toward passing must pass.
+SECOND = 2 * PS
+
+
+def contour_points(rows, cell, edge):
+    """The whole contour of one cell and D edge from contours.csv rows, [(ray, s, h)] from the setup
+    asymptote to the hold asymptote, as contour.whole_points orders it."""
+    mine = {row["ray"]: row for row in rows if row["cell"] == cell and row["edge"] == edge}
+    where = f"contours.csv, {cell} {edge} D"
+    for kind in contour.RAYS:
+        if kind not in mine:
+            raise CheckError(f"{where}: no {kind} ray")
+    found = {}
+    for kind, row in mine.items():
+        if contour.contour_ray(kind):
+            found[kind] = (_number(row, "zero_s_ps", f"{where} {kind}") * PS, _number(row, "zero_h_ps", f"{where} {kind}") * PS)
+    setups = sorted((kind for kind in found if contour.line_side(kind) == "setup"), key=lambda kind: -found[kind][1])
+    holds = sorted((kind for kind in found if contour.line_side(kind) == "hold"), key=lambda kind: found[kind][0])
+    if not setups or not holds:
+        raise CheckError(f"{where}: the run has no branch rays, so it holds no whole contour")
+    return [(kind, *found[kind]) for kind in ["setup", *setups, "knee", *holds, "hold"]]
+
+
+def contour_plan(points):
+    """[(segment, fraction, line, chord)]: the check lines at one third and two thirds of each segment."""
+    plan = []
+    for segment in contour.segments(points):
+        for fraction in FRACTIONS:
+            line = round(segment.line(fraction) / PS, 2) * PS
+            plan.append((segment, fraction, line, segment.chord(line)))
+    return plan
+
+
+def judge_contour(rows, expected, pct, floor, bound_limit):
+    """Outcomes of contour_check.csv rows, recomputed from their numbers; expected holds every
+    (cell, edge, segment, fraction) that must be there."""
+    outcomes, seen = [], set()
+    for number, row in enumerate(rows, start=2):
+        where = f"contour_check.csv line {number}"
+        try:
+            key = (row["cell"], row["edge"], row["segment"], f"{float(row['fraction']):.4f}")
+        except (KeyError, TypeError, ValueError):
+            raise CheckError(f"{where}: the row names no check point") from None
+        if key in seen:
+            raise CheckError(f"{where}: check point {key} is there twice")
+        seen.add(key)
+        name = f"{key[0]} {key[1]} D {key[2]} at {key[3]}"
+        if not row.get("direct_ps"):
+            outcomes.append(Outcome(name, math.inf, math.inf, math.nan, False, row.get("note") or "no direct zero"))
+            continue
+        chord, direct = _number(row, "chord_ps", where), _number(row, "direct_ps", where)
+        bound = _number(row, "bound_ps", where)
+        error = abs(direct - chord)
+        allowed = limit(direct, pct, floor / PS)
+        passed = error + bound <= allowed and bound <= bound_limit / PS
+        note = "" if bound <= bound_limit / PS else f"direct bound {bound:.3g} ps is over {bound_limit / PS:g} ps"
+        outcomes.append(Outcome(name, error * PS, bound * PS, allowed * PS, passed, note))
+    seconds = [row for row in rows if row.get("minus_2ps") or row.get("plus_2ps")]
+    if len(seconds) != 1 or seconds[0].get("minus_2ps") != "fail" or seconds[0].get("plus_2ps") != "pass":
+        found = ", ".join(f"{row.get('minus_2ps')!r} and {row.get('plus_2ps')!r}" for row in seconds) or "none"
+        outcomes.append(Outcome("second simulation", math.inf, math.inf, math.nan, False,
+                                f"one check point 2 ps toward failing must fail and 2 ps toward passing pass; found {found}"))
+    missing = sorted({(cell, edge, segment, f"{fraction:.4f}") for cell, edge, segment, fraction in expected} - seen)
+    for cell, edge, segment, fraction in missing:
+        outcomes.append(Outcome(f"{cell} {edge} D {segment} at {fraction}", math.inf, math.inf, math.nan, False,
+                                "the check point is missing from contour_check.csv"))
+    return outcomes
+
+
+def check_contour(context, folder, cell):
+    """Direct bisections at one third and two thirds of each segment of a proof-only run's whole contour;
+    writes its rows into folder/contour_check.csv and returns (outcomes, expected points)."""
+    rows = [row for row in read_csv(folder / "contours.csv") if row["cell"] == cell]
+    clock, lead = context.proof_pair
+    plans, tracks = {}, []
+    for edge in ("rise", "fall"):
+        bench = Bench(context, edge, clock, lead, lead)
+        plans[edge] = (bench, contour_plan(contour_points(rows, cell, edge)))
+    for edge, (bench, plan) in plans.items():
+        for number, (segment, fraction, line, chord) in enumerate(plan, start=1):
+            kind = f"{segment.side}_check_{number}"
+            tracks.append(Track(bench, kind, context.ray(kind, ray_length(kind, bench), True, bench.far - chord, True), line))
+    run_references(context, [bench for bench, _ in plans.values()], context.step, "full")
+    advance(context, tracks, context.step, "check", contour._progress(context, "contour check"))
+    zeros = {id(track): track.ray.finish([]) for track in tracks}
+    shifts = rerun(context, [track for track in tracks if zeros[id(track)][0] is not None], context.step / 2)
+
+    out, expected, position = [], set(), 0
+    for edge, (bench, plan) in plans.items():
+        for segment, fraction, line, chord in plan:
+            track = tracks[position]
+            position += 1
+            expected.add((cell, edge, segment.name, fraction))
+            notes = []
+            zero, term = track.ray.finish(notes)
+            row = {"cell": cell, "edge": edge, "segment": segment.name, "fraction": f"{fraction:.4f}", "side": segment.side,
+                   "line_ps": line / PS, "chord_ps": chord / PS}
+            if zero is None:
+                row["note"] = "; ".join(notes) or "no zero"
+            else:
+                direct = track.point(zero)[0 if segment.side == "setup" else 1]
+                bound = term + shifts.get(id(track), math.inf)
+                row.update(direct_ps=direct / PS, bound_ps=bound / PS, error_ps=abs(direct - chord) / PS,
+                           limit_ps=limit(direct, context.settings["check"]["limit_pct"],
+                                          context.settings["check"]["limit_ps"] * PS) / PS,
+                           note="; ".join(notes))
+            out.append(row)
+
+    # Second simulation of the check point nearest its limit
+    ran = [row for row in out if row.get("direct_ps") is not None]
+    if ran:
+        row = max(ran, key=lambda row: (row["error_ps"] + row["bound_ps"]) / row["limit_ps"])
+        bench = plans[row["edge"]][0]
+        line, direct = row["line_ps"] * PS, row["direct_ps"] * PS
+        probes = []
+        for offset in (-SECOND, SECOND):
+            value = direct + offset
+            probes.append((bench, *((value, line) if row["side"] == "setup" else (line, value))))
+        verdicts = pair_instances(context, probes, context.step, "second")
+        for column, verdict in zip(("minus_2ps", "plus_2ps"), (verdicts[0], verdicts[1])):
+            row[column] = "error" if isinstance(verdict, str) else ("pass" if verdict.passed else "fail")
+    return out, expected
+
+
+# Constraint tables off the grid
+
+OFFGRID_COLUMNS = ["cell", "edge", "clock_slew_ns", "lead_slew_ns", "trail_slew_ns", "figure", "grid_ps", "direct_ps",
+                   "bound_ps", "error_ps", "limit_ps", "sense", "status", "note"]
+FIGURES = ("s_inf", "h_inf", "s_knee", "h_knee")
+
+
+def grid_figures(rows, cell, edge):
+    """{figure: {(clock, lead, trail) in seconds: value}} of a full run's constraints.csv rows."""
+    found = {figure: {} for figure in (*FIGURES, "s_written", "h_written")}
+    for row in rows:
+        if row["cell"] != cell or row["edge"] != edge:
+            continue
+        where = f"constraints.csv, {cell} {edge} D"
+        if row["status"] != "met":
+            raise CheckError(f"{where} at {row['clock_slew_ns']}/{row['lead_slew_ns']}/{row['trail_slew_ns']} ns is unmet")
+        key = tuple(_number(row, column, where) * NS for column in ("clock_slew_ns", "lead_slew_ns", "trail_slew_ns"))
+        for figure in found:
+            found[figure][key] = _number(row, f"{figure}_ps", where) * PS
+    if not found["s_knee"]:
+        raise CheckError(f"constraints.csv has no {edge} D knee of {cell}")
+    return found
+
+
+def grid_value(values, figure, clock, lead, trail):
+    """The grid's figure at a slew triple: bilinear over (clock, lead) for s_inf, (clock, trail) for h_inf, and
+    for a knee bilinear over the equal-slew knees where lead equals trail, trilinear over every knee otherwise."""
+    table = values[figure]
+    clocks = sorted({key[0] for key in table})
+    slews = sorted({key[1] for key in table})
+    try:
+        if figure == "s_inf" or (figure in ("s_knee", "h_knee") and lead == trail):
+            slew = lead
+            return bilinear(clocks, slews, [[table[c, d, d] for d in slews] for c in clocks], clock, slew)
+        if figure == "h_inf":
+            return bilinear(clocks, slews, [[table[c, d, d] for d in slews] for c in clocks], clock, trail)
+        planes = [bilinear(clocks, slews, [[table[c, d, t] for d in slews] for c in clocks], clock, lead) for t in slews]
+        return linear(slews, planes, trail)
+    except KeyError as error:
+        raise CheckError(f"the grid has no {figure} at {error.args[0]}") from None
+    except InterpolationError as error:
+        raise CheckError(f"{figure}: {error}") from None
+
+
+_TEMPLATE = r'lu_table_template\s*\(\s*"?{name}"?\s*\)\s*\{{(.*?)\}}'
+
+
+def lookup(lib_text, template, index_1, index_2, values, clock, data):
+    """A constraint table's value at a clock and data slew (ns), with the axes taken from its template's
+    variables, as static timing reads them."""
+    match = re.search(_TEMPLATE.format(name=re.escape(template)), lib_text, re.S)
+    if not match:
+        raise CheckError(f"the Liberty file has no template {template}")
+    variables = dict(re.findall(r"(variable_[12])\s*:\s*(\w+)\s*;", match[1]))
+    axes = {variables.get("variable_1"): 0, variables.get("variable_2"): 1}
+    if set(axes) != {"related_pin_transition", "constrained_pin_transition"}:
+        raise CheckError(f"template {template} does not index the related and constrained pin transitions: {variables}")
+    place = [None, None]
+    place[axes["related_pin_transition"]] = clock
+    place[axes["constrained_pin_transition"]] = data
+    try:
+        return bilinear(index_1, index_2, values, *place)
+    except InterpolationError as error:
+        raise CheckError(f"template {template}: {error}") from None
+
+
+def _slews(*values):
+    return tuple(round(value / NS, 9) for value in values)
+
+
+def offgrid_wanted(triples, slews, edges=("rise", "fall")):
+    """{(edge, clock, lead, trail)}: every knee that the rule reads at the triples, in seconds."""
+    wanted = set()
+    for clock, lead, trail in triples:
+        for edge in edges:
+            wanted |= {(edge, *key) for key in rule.needs(clock, lead, trail, sorted(set(slews) | {lead, trail}))}
+    return wanted
+
+
+def check_offgrid(context, folder, cell, lib_path):
+    """The asymptotes, knees and written entries at the configured slew triples against direct runs, and
+    the written pair there simulated; returns the rows of offgrid_check.csv and the expected points."""
+    from .liberty import read_constraints
+    from .pairs import STA_PAIRS
+
+    rows = read_csv(folder / "constraints.csv")
+    values = {edge: grid_figures(rows, cell, edge) for edge in ("rise", "fall")}
+    slews = sorted({key[1] for key in values["rise"]["s_knee"]})
+    triples = [tuple(value * NS for value in triple) for triple in context.settings["check"]["offgrid"]]
+
+    def guesses(edge, figure, clock, lead, trail):
+        if figure == "knee":
+            return (grid_value(values[edge], "s_knee", clock, lead, trail)
+                    - grid_value(values[edge], "s_inf", clock, lead, trail))
+        return grid_value(values[edge], "s_inf" if figure == "setup" else "h_inf", clock, lead, trail)
+
+    results = contour.direct(context, offgrid_wanted(triples, slews), guesses)
+    templates = {}
+    tables = read_constraints(lib_path, cell, templates)
+    lib_text = Path(lib_path).read_text()
+    pct, floor = context.settings["check"]["limit_pct"], context.settings["check"]["limit_ps"] * PS
+
+    out, expected, pairs = [], set(), []
+    for clock, lead, trail in triples:
+        for edge in ("rise", "fall"):
+            base = {"cell": cell, "edge": edge, "clock_slew_ns": clock / NS, "lead_slew_ns": lead / NS,
+                    "trail_slew_ns": trail / NS}
+            here = results[edge, clock, lead, trail]
+            figures = {"s_inf": (here.s_inf, here.bounds.get("setup")), "h_inf": (here.h_inf, here.bounds.get("hold")),
+                       "s_knee": (here.s_knee, here.bounds.get("knee")), "h_knee": (here.h_knee, here.bounds.get("knee"))}
+            for figure, (direct, bound) in figures.items():
+                expected.add((cell, edge, *_slews(clock, lead, trail), figure))
+                row = dict(base, figure=figure, sense="both",
+                           grid_ps=grid_value(values[edge], figure, clock, lead, trail) / PS)
+                if direct is None or bound is None:
+                    row["note"] = "; ".join(here.notes) or "no direct zero"
+                else:
+                    row.update(direct_ps=direct / PS, bound_ps=bound / PS, error_ps=abs(direct - row["grid_ps"] * PS) / PS,
+                               limit_ps=limit(direct, pct, floor) / PS, note="; ".join(here.notes))
+                out.append(row)
+
+            # Written entries against the rule recomputed from direct knees
+            around = sorted(set(slews) | {lead, trail})
+            knees = {key[1:]: (result.s_knee + result.bounds["knee"], result.h_knee + result.bounds["knee"])
+                     for key, result in results.items() if key[0] == edge and key[1] == clock
+                     and result.s_knee is not None and "knee" in result.bounds}
+            setup_table, hold_table = STA_PAIRS[edge]
+            try:
+                setup_rule, hold_rule, setup_key, hold_key = rule.entries(knees, clock, lead, trail, around)
+            except rule.RuleError as error:
+                setup_rule = hold_rule = None
+                reason = str(error)
+            entries = {}
+            for figure, timing_type, table, slew, wanted, key in (
+                    ("setup_entry", "setup_rising", setup_table, lead, setup_rule, "setup_key"),
+                    ("hold_entry", "hold_rising", hold_table, trail, hold_rule, "hold_key")):
+                expected.add((cell, edge, *_slews(clock, lead, trail), figure))
+                index_1, index_2, numbers = tables[timing_type, table]
+                entry = lookup(lib_text, templates[timing_type, table], index_1, index_2, numbers, clock / NS, slew / NS) * NS
+                entries[figure] = entry
+                row = dict(base, figure=figure, sense="above", grid_ps=entry / PS)
+                if wanted is None:
+                    row["note"] = reason
+                else:
+                    setting = results[(edge, *(setup_key if figure == "setup_entry" else hold_key))]
+                    row.update(direct_ps=wanted / PS, bound_ps=setting.bounds["knee"] / PS,
+                               error_ps=(entry - wanted) / PS, limit_ps=limit(wanted, pct, floor) / PS,
+                               note="set by the knee at {:g}/{:g}/{:g} ns".format(*(value / NS for value in (
+                                   setup_key if figure == "setup_entry" else hold_key))))
+                out.append(row)
+            expected.add((cell, edge, *_slews(clock, lead, trail), "pair"))
+            pairs.append((base, Bench(context, edge, clock, lead, trail), entries["setup_entry"], entries["hold_entry"]))
+
+    # The written pair at each triple, simulated together
+    verdicts = pair_instances(context, [(bench, setup, hold) for _, bench, setup, hold in pairs], context.step, "offgrid")
+    for number, (base, _, setup, hold) in enumerate(pairs):
+        verdict = verdicts[number]
+        if isinstance(verdict, str):
+            out.append(dict(base, figure="pair", sense="passes", status="fail", note=verdict))
+            continue
+        note = f"setup {setup / PS:.2f} ps, hold {hold / PS:.2f} ps"
+        if verdict.excess is not None:
+            note += f", excess {verdict.excess / PS:+.2f} ps"
+        out.append(dict(base, figure="pair", sense="passes", status="pass" if verdict.passed else "fail", note=note))
+    return out, expected
+
+
+def judge_offgrid(rows, expected, pct, floor, bound_limit):
+    """Outcomes of offgrid_check.csv rows, recomputed from their numbers; expected holds every
+    (cell, edge, clock, lead, trail, figure) that must be there."""
+    outcomes, seen = [], set()
+    for number, row in enumerate(rows, start=2):
+        where = f"offgrid_check.csv line {number}"
+        try:
+            key = (row["cell"], row["edge"], *(round(float(row[column]), 9) for column in
+                                                ("clock_slew_ns", "lead_slew_ns", "trail_slew_ns")), row["figure"])
+        except (KeyError, TypeError, ValueError):
+            raise CheckError(f"{where}: the row names no check point") from None
+        if key in seen:
+            raise CheckError(f"{where}: check point {key} is there twice")
+        seen.add(key)
+        name = "{} {} D at {:g}/{:g}/{:g} ns {}".format(*key)
+        sense = row.get("sense")
+        if sense == "passes":
+            if row.get("status") not in ("pass", "fail"):
+                raise CheckError(f"{where}: a pair's status is {row.get('status')!r}, not pass or fail")
+            passed = row["status"] == "pass"
+            outcomes.append(Outcome(name, 0.0 if passed else math.inf, 0.0, 1.0, passed, row.get("note", "")))
+            continue
+        if sense not in ("both", "above"):
+            raise CheckError(f"{where}: sense is {sense!r}, not both, above or passes")
+        if not row.get("direct_ps"):
+            outcomes.append(Outcome(name, math.inf, math.inf, math.nan, False, row.get("note") or "no direct zero"))
+            continue
+        grid, direct, bound = (_number(row, column, where) for column in ("grid_ps", "direct_ps", "bound_ps"))
+        allowed = limit(direct, pct, floor / PS)
+        if sense == "both":
+            error = abs(grid - direct)
+            passed = error + bound <= allowed and bound <= bound_limit / PS
+            note = "" if bound <= bound_limit / PS else f"direct bound {bound:.3g} ps is over {bound_limit / PS:g} ps"
+        else:
+            error = grid - direct
+            passed = 0.0 <= error <= allowed and bound <= bound_limit / PS
+            note = "the entry is short of the rule" if error < 0 else ""
+            bound = 0.0
+        outcomes.append(Outcome(name, error * PS, bound * PS, allowed * PS, passed, note))
+    for key in sorted(set(expected) - seen, key=str):
+        outcomes.append(Outcome("{} {} D at {:g}/{:g}/{:g} ns {}".format(*key), math.inf, math.inf, math.nan, False,
+                                "the check point is missing from offgrid_check.csv"))
+    return outcomes
+
+
+# The command
+
+def _context(config, folder, cell, workers, netlists):
+    from .cache import Cache
+    from .config import load
+    from .context import Context, spiceinit
+    from .pool import Pool
+
+    settings = load(config)
+    manifest = json.loads((folder / "manifest.json").read_text())
+    if manifest.get("candidate"):
+        raise CheckError(f"run {folder} is a candidate's; the checks judge a baseline run")
+    for section in ("sim", "constraint"):
+        if manifest.get("settings", {}).get(section) != settings[section]:
+            raise CheckError(f"run {folder} was made with other [{section}] settings than {config}")
+    pool = Pool(workers=workers, cache=Cache(), spiceinit=spiceinit(settings))
+    return manifest, Context(settings, cell, pool, Path(netlists) / f"{cell}.spice")
+
+
+REFINEMENT_KEY = "blameshift:contour:refinement:{cell}/{edge}/{segment}"
+
+
+def unrefined(manifest, listed):
+    """Lines for each segment that the run left unrefined, and whether every one stands on the pending
+    list by its key while no listed key is stale."""
+    lines, keys, failed = [], set(), False
+    for entry in manifest.get("cells", []):
+        for item in entry.get("unrefined", []):
+            key = REFINEMENT_KEY.format(cell=entry["cell"], **item)
+            keys.add(key)
+            listed_here = key in listed
+            failed |= not listed_here
+            lines.append(f"unrefined: {entry['cell']} {item['edge']} D {item['segment']}, chord misses by "
+                         f"{item['miss_ps']:.3g} ps against {item['limit_ps']:.3g} ps: "
+                         + ("a listed miss" if listed_here else f"not listed as {key}"))
+    prefix = REFINEMENT_KEY.split("{")[0]
+    for key in sorted(key for key in listed if key.startswith(prefix) and key not in keys):
+        failed = True
+        lines.append(f"unrefined: {key} stands on the pending list, but the run refined that segment")
+    return lines, failed
+
+
+def command(kind, run, config, workers=None, lib=None, netlists="build/extracted", pending=None):
+    """Runs one check on every cell of a run; prints each point and returns 1 if any fails."""
+    from .run import Stage
+
+    folder = folder_of(run)
+    manifest_path = folder / "manifest.json"
+    if not manifest_path.is_file():
+        raise CheckError(f"{manifest_path} is missing; run blameshift characterize first")
+    cells = [entry["cell"] for entry in json.loads(manifest_path.read_text())["cells"]]
+    rows, expected, stages, pool = [], set(), [], None
+    for cell in cells:
+        manifest, context = _context(config, folder, cell, workers, netlists)
+        pool = context.pool
+        check = context.settings["check"]
+        with Stage(pool, f"{cell} {kind} check", stages):
+            if kind == "contour":
+                if not manifest.get("branches"):
+                    raise CheckError(f"run {folder} has no whole contour; make it with characterize --proof-only")
+                found, wanted = check_contour(context, folder, cell)
+            else:
+                if manifest.get("proof_only"):
+                    raise CheckError(f"run {folder} traced the proof slew pair alone, so it has no tables to check")
+                lib_path = Path(lib) / f"{cell}.lib" if lib and Path(lib).is_dir() else Path(lib or "")
+                found, wanted = check_offgrid(context, folder, cell, lib_path)
+        rows += found
+        expected |= wanted
+    name = "contour_check.csv" if kind == "contour" else "offgrid_check.csv"
+    columns = CONTOUR_CHECK_COLUMNS if kind == "contour" else OFFGRID_COLUMNS
+    write_csv(folder / name, rows, columns)
+
+    # The verdict comes from the file as written.
+    judge = judge_contour if kind == "contour" else judge_offgrid
+    outcomes = judge(read_csv(folder / name), expected, check["limit_pct"], check["limit_ps"] * PS, context.bound_limit)
+    for outcome in outcomes:
+        print(f"{kind} check: {outcome.name}: error {outcome.error / PS:.3f} ps, direct bound {outcome.bound / PS:.3f} ps, "
+              f"limit {outcome.limit / PS:.3f} ps: {'passes' if outcome.passed else 'FAILS'}"
+              + (f" ({outcome.note})" if outcome.note else ""))
+    failed = [outcome for outcome in outcomes if not outcome.passed]
+    if kind == "contour":
+        from .pending import rows as pending_rows
+        listed = {key for _, key, _ in pending_rows(pending)} if pending else set()
+        lines, stale = unrefined(json.loads(manifest_path.read_text()), listed)
+        for line in lines:
+            print(line)
+        if stale:
+            failed.append(Outcome("refinement", math.inf, math.inf, math.nan, False, "unlisted or stale refinement rows"))
+    top = worst(outcomes)
+    print(f"{kind} check of {run}: {len(outcomes) - len(failed)} of {len(outcomes)} points pass; worst {top.name}, "
+          f"error {top.error / PS:.3f} ps plus bound {top.bound / PS:.3f} ps against {top.limit / PS:.3f} ps; "
+          f"{pool.stats.transients} transients, {pool.stats.cpu_seconds:.0f} CPU-s of ngspice")
+    (folder / f"{kind}_check.json").write_text(json.dumps({"name": f"{run} {kind} check", "stages": stages}, indent=1) + "\n")
+    return 1 if failed else 0

@@ -1,0 +1,149 @@
+"""Refinement of the constraint grid, run once as a study whose result is fixed in configs/.
+
+For every interval of each axis the written-point rule is recomputed at the interval's middle from
+knees found by direct runs, per D edge, and compared with the straight line between the grid's own
+entries. A middle that misses by more than half the accuracy bound joins the index, and the next pass
+tests the new intervals. The grid's own knees come from the run, and every further knee the rule reads
+is traced afresh.
+"""
+
+from . import BlameshiftError, contour, rule
+from .checks import CheckError, grid_figures, grid_value
+from .contour import NS, PS
+from .folders import read_csv, write_csv
+from .interp import linear
+
+COLUMNS = ["pass", "edge", "axis", "middle_ns", "other_ns", "entry", "direct_ps", "bound_ps", "interpolated_ps",
+           "miss_ps", "limit_ps", "joins"]
+
+
+class GridError(BlameshiftError):
+    pass
+
+
+def tests(clocks, datas):
+    """(axis, middle, other, clock, data slew, rule slews) of every interval middle of both axes."""
+    found = []
+    for low, high in zip(clocks, clocks[1:]):
+        middle = (low + high) / 2
+        found += [("clock", middle, data, middle, data, datas) for data in datas]
+    for low, high in zip(datas, datas[1:]):
+        middle = (low + high) / 2
+        found += [("data", middle, clock, clock, middle, sorted(datas + [middle])) for clock in clocks]
+    return found
+
+
+def misses(interpolated, direct, share, floor):
+    """Half the accuracy bound: the larger of floor and share of the direct value."""
+    bound = max(floor, share * abs(direct))
+    return abs(interpolated - direct) > bound, bound
+
+
+def study(context, folder, cell, passes, report=print):
+    """Passes of grid refinement from a full run; returns (clocks, datas, rows of grid.csv, unmet lines)."""
+    rows = read_csv(folder / "constraints.csv")
+    check = context.settings["check"]
+    share, floor = check["limit_pct"] / 200, check["limit_ps"] / 2 * PS
+    values = {edge: grid_figures(rows, cell, edge) for edge in ("rise", "fall")}
+    clocks = sorted({key[0] for key in values["rise"]["s_knee"]})
+    datas = sorted({key[1] for key in values["rise"]["s_knee"]})
+
+    # Written knees and asymptotes known so far, {edge: {(clock, lead, trail): (s, h)}} and {(edge, kind, clock, slew): (value, bound)}
+    knees = {edge: {key: (values[edge]["s_written"][key], values[edge]["h_written"][key]) for key in values[edge]["s_knee"]}
+             for edge in values}
+    asymptotes = {}
+    for row in rows:
+        if row["cell"] == cell and row["lead_slew_ns"] == row["trail_slew_ns"]:
+            clock, slew = float(row["clock_slew_ns"]) * NS, float(row["lead_slew_ns"]) * NS
+            asymptotes[row["edge"], "setup", clock, slew] = (float(row["s_inf_ps"]) * PS, float(row["s_inf_bound_ps"]) * PS)
+            asymptotes[row["edge"], "hold", clock, slew] = (float(row["h_inf_ps"]) * PS, float(row["h_inf_bound_ps"]) * PS)
+
+    def guesses(edge, figure, clock, lead, trail):
+        if figure == "knee":
+            return (grid_value(values[edge], "s_knee", clock, lead, trail)
+                    - grid_value(values[edge], "s_inf", clock, lead, trail))
+        return grid_value(values[edge], "s_inf" if figure == "setup" else "h_inf", clock, lead, trail)
+
+    def trace(wanted, tag):
+        wanted = {point for point in wanted if point[1:] not in knees[point[0]]}
+        if not wanted:
+            return
+        results = contour.direct(context, wanted, guesses, tag, asymptotes)
+        for (edge, clock, lead, trail), result in results.items():
+            if not result.met:
+                raise GridError(f"{edge} D knee at {clock / NS:g}/{lead / NS:g}/{trail / NS:g} ns: {'; '.join(result.notes)}")
+            knees[edge][clock, lead, trail] = (result.s_knee + result.bounds["knee"], result.h_knee + result.bounds["knee"])
+            for kind, slew, value in (("setup", lead, result.s_inf), ("hold", trail, result.h_inf)):
+                asymptotes.setdefault((edge, kind, clock, slew), (value, result.bounds[kind]))
+
+    out, unmet = [], []
+    for number in range(1, passes + 1):
+        planned = tests(clocks, datas)
+        wanted = set()
+        for edge in ("rise", "fall"):
+            wanted |= {(edge, clock, lead, trail) for clock in clocks for lead in datas for trail in datas}
+            for _, _, _, clock, data, slews in planned:
+                wanted |= {(edge, *key) for key in rule.needs(clock, data, data, slews)}
+        trace(wanted, f"grid{number}")
+
+        joined, unmet = {"clock": set(), "data": set()}, []
+        for edge in ("rise", "fall"):
+            setup, hold = rule.tables(knees[edge], clocks, datas)
+            for axis, middle, other, clock, data, slews in planned:
+                direct_setup, direct_hold, setup_key, hold_key = rule.entries(knees[edge], clock, data, data, slews)
+                for entry, table, direct in (("setup", setup, direct_setup), ("hold", hold, direct_hold)):
+                    if axis == "clock":
+                        interpolated = linear(clocks, [row[datas.index(data)] for row in table], clock)
+                    else:
+                        interpolated = linear(datas, table[clocks.index(clock)], data)
+                    missed, limit = misses(interpolated, direct, share, floor)
+                    out.append({"pass": number, "edge": edge, "axis": axis, "middle_ns": middle / NS, "other_ns": other / NS,
+                                "entry": entry, "direct_ps": direct / PS, "interpolated_ps": interpolated / PS,
+                                "miss_ps": (interpolated - direct) / PS, "limit_ps": limit / PS, "joins": missed})
+                    line = (f"pass {number}: {edge} D {entry} at the {axis} middle {middle / NS:g} ns "
+                            f"({'data' if axis == 'clock' else 'clock'} {other / NS:g} ns): direct {direct / PS:.2f} ps, "
+                            f"interpolated {interpolated / PS:.2f} ps, miss {(interpolated - direct) / PS:+.2f} ps "
+                            f"against {limit / PS:.2f} ps" + (", joins" if missed else ""))
+                    report(line)
+                    if missed:
+                        joined[axis].add(middle)
+                        unmet.append(line)
+        if not joined["clock"] and not joined["data"]:
+            break
+        clocks = sorted(set(clocks) | joined["clock"])
+        datas = sorted(set(datas) | joined["data"])
+        report(f"pass {number}: clock slews {', '.join(f'{value / NS:g}' for value in clocks)} ns, "
+               f"data slews {', '.join(f'{value / NS:g}' for value in datas)} ns")
+    return clocks, datas, out, unmet
+
+
+def command(run, config, workers=None, netlists="build/extracted"):
+    import json
+    from .cache import Cache
+    from .config import load
+    from .context import Context, spiceinit
+    from .folders import folder_of
+    from .pool import Pool
+    from .run import Stage
+
+    settings = load(config)
+    folder = folder_of(run)
+    manifest = json.loads((folder / "manifest.json").read_text())
+    pool = Pool(workers=workers, cache=Cache(), spiceinit=spiceinit(settings))
+    stages, rows, failed = [], [], 0
+    for cell in [entry["cell"] for entry in manifest["cells"]]:
+        context = Context(settings, cell, pool, f"{netlists}/{cell}.spice")
+        with Stage(pool, f"{cell} grid study", stages):
+            try:
+                clocks, datas, found, unmet = study(context, folder, cell, settings["check"]["grid_passes"])
+            except CheckError as error:
+                raise GridError(str(error)) from None
+        rows += found
+        print(f"{cell}: clock_slews_ns = [{', '.join(f'{value / NS:g}' for value in clocks)}]")
+        print(f"{cell}: data_slews_ns = [{', '.join(f'{value / NS:g}' for value in datas)}]")
+        for line in unmet:
+            print(f"still missing after the last pass: {line}")
+        failed += len(unmet)
+    write_csv(folder / "grid.csv", rows, COLUMNS)
+    print(f"grid study of {run}: {pool.stats.transients} transients, {pool.stats.cpu_seconds:.0f} CPU-s of ngspice")
+    return 1 if failed else 0

@@ -65,7 +65,9 @@ measurement must agree within 0.01 fs. sg13g2's PSP models load quickly through 
 that kit reads its corner section as it is.
 
 Decks go through a job pool with a fixed number of workers, one run folder a worker and
-one thread an ngspice run, and the pool counts each run's own CPU time.
+one thread an ngspice run, and the pool counts each run's own CPU time. The worker folders
+are `build/work/` unless `BLAMESHIFT_WORK` names another, so two blameshift commands that
+run at once in one checkout need their own.
 `python3 -m blameshift.stages MANIFEST` prints the decks, transients, CPU-seconds and wall
 time of each stage. Results are cached under `build/cache/` (or `$BLAMESHIFT_CACHE`) by
 the SHA-256 of the deck text with every included file replaced by the hash of its
@@ -106,7 +108,10 @@ values are not the one-sided limits, `signoff/sky130hd.toml` declares them in
 The rising-D knees give setup_rising `rise_constraint` and hold_rising `fall_constraint`,
 and the falling-D knees give setup_rising `fall_constraint` and hold_rising
 `rise_constraint`. In the constraint tables index_1 is the clock slew
-(`related_pin_transition`) and index_2 the data slew (`constrained_pin_transition`).
+(`related_pin_transition`) and index_2 the data slew (`constrained_pin_transition`). Both
+axes hold the kit's index points (0.01, 0.5 and 1.5 ns) and the points that the grid's
+refinement added (0.255 and 1 ns). The rule is one function (`blameshift/rule.py`), which
+the writer and the off-grid check both call.
 After the file is written, each pair that static timing can form from it, at equal and at
 unequal data slews, is simulated together, and the command fails if one does not pass.
 
@@ -142,8 +147,9 @@ three examples recomputed.
 ## Blame
 
 `blameshift characterize --proof-only --run BASE` traces the whole contour of each cell at
-the proof slew pair (the middle of the constraint grid): asymptotes, knee and four branch
-rays a D edge. `blameshift sensitivity --run BASE` then measures the sensitivities there:
+the proof slew pair (the middle of the constraint grid): asymptotes, knee and three branch
+rays a side of each D edge, refined where the straight segments between them miss the
+contour (below). `blameshift sensitivity --run BASE` then measures the sensitivities there:
 nine knobs on sky130hd (threshold, current factor and DIBL of nfet_01v8,
 special_nfet_01v8 and pfet_01v8_hvt), their monitor readings M and the contour response R,
 with one knob searched again in full as a check. A candidate is traced from the
@@ -162,3 +168,24 @@ NMOS drain-gate coupling 0.02 blamed on DIBL, PMOS threshold +20 mV blamed on th
 gear moving no point), each judged by `blameshift diff --expect` against a file in
 `tests/cases/proof/`. `doc/blame_tt_sf.md` is the report of the sf section against tt
 (`make blame-sf`), for reading. `doc/method.md` gives the method and its figures.
+
+## Accuracy against direct runs
+
+Two checks of our own bisect rays afresh through points that no search of the run placed,
+and compare the direct zero with what the run gives there. A point fails when its error plus
+the direct run's own bound is over the larger of 2 ps and 5% of the direct value. Both run in
+CI (`make checks`) and fail it when a point misses.
+
+| Command | Points | Compared with |
+|---|---|---|
+| `blameshift check contour --run BASE` | one third and two thirds of each segment of the refined whole contour at the proof slew pair, on rays of the segment's own kind | the straight segment; one point is also simulated 2 ps to each side of its zero, which must fail and pass |
+| `blameshift check offgrid --run RUN --lib DIR` | the slew triples of `[check] offgrid` in `configs/`, off the grid in both axes | asymptotes and knee: the grid's interpolation; written entries, looked up as static timing reads the Liberty: the written rule recomputed there from direct knees, never below it; the written pair there, simulated together, must pass |
+
+The whole contour is refined before it is checked. A ray through the middle of each
+segment is bisected, and where the segment misses the new point by more than half the
+bound (2.5% or 1 ps) the point joins the contour and both halves are tested again, for
+`contour_passes` passes. A segment still missing then stands in `signoff/pending` as
+`blameshift:contour:refinement:CELL/EDGE/SEGMENT`. The constraint grid was refined in the
+same way once, by `make grid-study` (`blameshift grid`), which recomputes the written rule at
+the middle of every interval of each axis from direct knees. The index it gave is fixed in
+`configs/`, and `doc/method.md` gives the points added and the misses that needed them.
