@@ -484,9 +484,12 @@ def command(kind, run, config, workers=None, lib=None, netlists="build/extracted
     judge = judge_contour if kind == "contour" else judge_offgrid
     outcomes = judge(read_csv(folder / name), expected, check["limit_pct"], check["limit_ps"] * PS, context.bound_limit)
     for outcome in outcomes:
+        verdict = "passes" if outcome.passed else "FAILS"
+        if outcome.name.endswith(" pair"):
+            print(f"{kind} check: {outcome.name} simulated together: {verdict} ({outcome.note})")
+            continue
         print(f"{kind} check: {outcome.name}: error {outcome.error / PS:.3f} ps, direct bound {outcome.bound / PS:.3f} ps, "
-              f"limit {outcome.limit / PS:.3f} ps: {'passes' if outcome.passed else 'FAILS'}"
-              + (f" ({outcome.note})" if outcome.note else ""))
+              f"limit {outcome.limit / PS:.3f} ps: {verdict}" + (f" ({outcome.note})" if outcome.note else ""))
     failed = [outcome for outcome in outcomes if not outcome.passed]
     if kind == "contour":
         from .pending import rows as pending_rows

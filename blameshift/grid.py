@@ -8,7 +8,7 @@ is traced afresh.
 """
 
 from . import BlameshiftError, contour, rule
-from .checks import CheckError, grid_figures, grid_value
+from .checks import FIGURES, CheckError, grid_figures, grid_value
 from .contour import NS, PS
 from .folders import read_csv, write_csv
 from .interp import linear
@@ -58,6 +58,14 @@ def study(context, folder, cell, passes, report=print):
             asymptotes[row["edge"], "setup", clock, slew] = (float(row["s_inf_ps"]) * PS, float(row["s_inf_bound_ps"]) * PS)
             asymptotes[row["edge"], "hold", clock, slew] = (float(row["h_inf_ps"]) * PS, float(row["h_inf_bound_ps"]) * PS)
 
+    # The contour's own figures, {edge: {figure: {(clock, lead, trail): value}}}, asymptotes at equal slews
+    figures = {edge: {figure: dict(values[edge][figure]) for figure in ("s_knee", "h_knee")} for edge in values}
+
+    def figure_at(edge, figure, clock, data):
+        if figure in ("s_inf", "h_inf"):
+            return asymptotes[edge, "setup" if figure == "s_inf" else "hold", clock, data][0]
+        return figures[edge][figure][clock, data, data]
+
     def guesses(edge, figure, clock, lead, trail):
         if figure == "knee":
             return (grid_value(values[edge], "s_knee", clock, lead, trail)
@@ -73,6 +81,8 @@ def study(context, folder, cell, passes, report=print):
             if not result.met:
                 raise GridError(f"{edge} D knee at {clock / NS:g}/{lead / NS:g}/{trail / NS:g} ns: {'; '.join(result.notes)}")
             knees[edge][clock, lead, trail] = (result.s_knee + result.bounds["knee"], result.h_knee + result.bounds["knee"])
+            figures[edge]["s_knee"][clock, lead, trail] = result.s_knee
+            figures[edge]["h_knee"][clock, lead, trail] = result.h_knee
             for kind, slew, value in (("setup", lead, result.s_inf), ("hold", trail, result.h_inf)):
                 asymptotes.setdefault((edge, kind, clock, slew), (value, result.bounds[kind]))
 
@@ -101,6 +111,26 @@ def study(context, folder, cell, passes, report=print):
                                 "entry": entry, "direct_ps": direct / PS, "interpolated_ps": interpolated / PS,
                                 "miss_ps": (interpolated - direct) / PS, "limit_ps": limit / PS, "joins": missed})
                     line = (f"pass {number}: {edge} D {entry} at the {axis} middle {middle / NS:g} ns "
+                            f"({'data' if axis == 'clock' else 'clock'} {other / NS:g} ns): direct {direct / PS:.2f} ps, "
+                            f"interpolated {interpolated / PS:.2f} ps, miss {(interpolated - direct) / PS:+.2f} ps "
+                            f"against {limit / PS:.2f} ps" + (", joins" if missed else ""))
+                    report(line)
+                    if missed:
+                        joined[axis].add(middle)
+                        unmet.append(line)
+
+                # The asymptotes and the knee at equal slews, against the grid's own figures
+                for figure in FIGURES:
+                    direct = figure_at(edge, figure, clock, data)
+                    if axis == "clock":
+                        interpolated = linear(clocks, [figure_at(edge, figure, grid, data) for grid in clocks], clock)
+                    else:
+                        interpolated = linear(datas, [figure_at(edge, figure, clock, grid) for grid in datas], data)
+                    missed, limit = misses(interpolated, direct, share, floor)
+                    out.append({"pass": number, "edge": edge, "axis": axis, "middle_ns": middle / NS, "other_ns": other / NS,
+                                "entry": figure, "direct_ps": direct / PS, "interpolated_ps": interpolated / PS,
+                                "miss_ps": (interpolated - direct) / PS, "limit_ps": limit / PS, "joins": missed})
+                    line = (f"pass {number}: {edge} D {figure} at the {axis} middle {middle / NS:g} ns "
                             f"({'data' if axis == 'clock' else 'clock'} {other / NS:g} ns): direct {direct / PS:.2f} ps, "
                             f"interpolated {interpolated / PS:.2f} ps, miss {(interpolated - direct) / PS:+.2f} ps "
                             f"against {limit / PS:.2f} ps" + (", joins" if missed else ""))

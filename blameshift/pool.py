@@ -133,6 +133,7 @@ def _reap(process):
 ENVIRONMENT = {"NGSPICE_MEAS_PRECISION": "12"}
 
 LATE_STOPS = (0.37, 0.71)
+STEP_SHRINKS = (0.996, 0.992)
 _TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I | re.M)
 _TOO_SMALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 
@@ -147,6 +148,12 @@ def _stopped_at_the_end(text, output):
     except ValueError:
         return False
     return abs(at - stop) <= 1e-6 * stop
+
+
+def _smaller_step(text, factor):
+    """The deck with its .tran maximum step scaled by factor."""
+    tran = _TRAN.search(text)
+    return text[:tran.start()] + f".tran {tran[1]} {tran[2]} {tran[3]} {float(tran[4]) * factor:.9g}" + text[tran.end():]
 
 
 def _later_stop(text, fraction):
@@ -218,6 +225,16 @@ class Pool:
                 if code == 0 or not _stopped_at_the_end(run, output):
                     break
                 run = _later_stop(text, fraction)
+                code, output = self._ngspice(folder, run, count, kind)
+
+            # It also gives up inside a run where a PWL corner meets the clipping of the behavioural D
+            # source at an unlucky phase of the maximum step (reference of fall D at 0.5/1/0.1325 ns at
+            # 2.5 ps). A maximum step a few tenths of a percent smaller moves the phase, so such a run is
+            # made again with it, at most twice.
+            for factor in STEP_SHRINKS:
+                if code == 0 or not _TOO_SMALL.search(output) or _stopped_at_the_end(run, output):
+                    break
+                run = _smaller_step(text, factor)
                 code, output = self._ngspice(folder, run, count, kind)
             if code != 0:
                 # ngspice ends with generic lines, so the first error line it printed goes in front.

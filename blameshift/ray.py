@@ -24,6 +24,7 @@ class Probe:
     passed: bool
     excess: float = None
     glitch: bool = False
+    interpolated: bool = False
 
 
 def inverse_interpolate(samples):
@@ -47,6 +48,12 @@ class Ray:
     the zero in steps that double. Once both ends are known, a probe goes where the excess
     of the switching probes puts the zero (inverse interpolation, kept inside the bracket),
     or to the midpoint where the fail end never switched.
+
+    An excess that is flat over most of the bracket and steep near one end puts every
+    interpolated zero next to the flat end, so each probe takes only a slice off the bracket
+    and the steep end is never moved. Once two interpolated probes in a row have kept the
+    same end, the next one aims at the straight-line zero of the two ends with the kept
+    end's excess halved for each of them after the first (the Illinois rule).
     """
 
     def __init__(self, kind, length, fail_known=True, guess=None, step=40 * PS, per_round=1, bracket=1 * PS,
@@ -67,7 +74,9 @@ class Ray:
         self.failed = None
 
     def add(self, u, verdict):
-        self.probes.append(Probe(u, verdict.passed, verdict.excess, verdict.glitch))
+        low, high = self.bracket
+        interpolated = low is not None and high is not None and not self.abrupt
+        self.probes.append(Probe(u, verdict.passed, verdict.excess, verdict.glitch, interpolated))
 
     def first_fail(self):
         fails = [probe.u for probe in self.probes if not probe.passed]
@@ -149,6 +158,9 @@ class Ray:
             return self._split(low, high, count)
         zero, spread = estimate
         width = high - low
+        kept = self._kept()
+        if count == 1 and kept >= 2 and not self.abrupt:
+            zero = self._illinois(kept)
         if count == 1:
             margin = width / 16 if spread > 2 * PS and width > 4 * PS else min(self.target / 8, width / 4)
             return [min(max(zero, low + margin), high - margin)]
@@ -164,6 +176,26 @@ class Ray:
             u += sign * self.step * 2 ** (steps + k)
             found.append(u)
         return found
+
+    def _kept(self):
+        """How many of the last probes, each placed by interpolation, fell on the same side in a row."""
+        kept = 0
+        for probe in reversed(self.probes):
+            if not probe.interpolated or probe.passed != self.probes[-1].passed:
+                break
+            kept += 1
+        return kept
+
+    def _illinois(self, kept):
+        """The straight-line zero of the bracket ends, the kept end's excess halved kept - 1 times."""
+        low, high = self.bracket
+        by_u = {probe.u: probe for probe in self.probes}
+        below, above = by_u[low].excess, by_u[high].excess
+        if self.probes[-1].passed:
+            above *= 0.5 ** (kept - 1)
+        else:
+            below *= 0.5 ** (kept - 1)
+        return low - below * (high - low) / (above - below)
 
     @staticmethod
     def _split(low, high, count):

@@ -407,7 +407,7 @@ def scan_zero(rows):
 
 def test_flat_hold_excess_closes_within_the_rounds(cases, settings_path):
     # Rising D at 0.25 ns clock and 10 ps data slews, searched from no guess: the excess stays near -38 ps
-    # from h = 995 ps down to about 90 ps and then rises steeply through its zero near 26.9 ps.
+    # from h = 995 ps down to about 90 ps and then rises steeply through its zero near 26.85 ps.
     with open(cases / "search" / "hold_t7.csv", newline="") as file:
         rows = list(csv.DictReader(file))
     excess = sampled_excess(rows)

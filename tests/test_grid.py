@@ -96,8 +96,11 @@ def fake_direct(shape, asked, unmet=()):
                     guesses(edge, figure, clock, slew, slew)
             guesses(edge, "knee", clock, lead, trail)
             s, h = written(shape, edge, clock / NS, lead / NS, trail / NS)
+            # Each asymptote comes from its equal-slew bench, as in contour.direct.
+            s_inf = written(shape, edge, clock / NS, lead / NS, lead / NS)[0] - 40
+            h_inf = written(shape, edge, clock / NS, trail / NS, trail / NS)[1] - 40
             results[point] = KneeResult(
-                None, s_inf=(s - 40) * PS, h_inf=(h - 40) * PS, s_knee=(s - KNEE_BOUND) * PS, h_knee=(h - KNEE_BOUND) * PS,
+                None, s_inf=s_inf * PS, h_inf=h_inf * PS, s_knee=(s - KNEE_BOUND) * PS, h_knee=(h - KNEE_BOUND) * PS,
                 bounds={"setup": ASYMPTOTE_BOUND * PS, "hold": ASYMPTOTE_BOUND * PS, "knee": KNEE_BOUND * PS},
                 notes=["the ray found no bracket"] if point in unmet else [])
         return results
@@ -134,8 +137,8 @@ def test_one_pass_adds_the_middles_of_the_bent_axis(tmp_path, monkeypatch, axis)
     assert [tag for tag, _ in asked] == ["grid1"]
     assert asked[0][1] == first_pass_points()
 
-    # 2 edges, 2 middles, 3 slews of the other axis, setup and hold
-    assert len(unmet) == 24
+    # Two middles, three other slews, two edges, each with two entries and four contour figures
+    assert len(unmet) == 72
     assert all(f"at the {axis} middle" in line and line.endswith(", joins") for line in unmet)
     assert any(line.startswith(f"pass 1: rise D setup at the {axis} middle 0.255 ns") for line in unmet)
     assert {row["axis"] for row in rows if row["joins"]} == {axis}

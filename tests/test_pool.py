@@ -224,6 +224,47 @@ def test_run_that_keeps_failing_at_its_stop_fails(tmp_path, monkeypatch, make_po
     assert pool.stats.decks == 1 + len(pool_module.LATE_STOPS)
 
 
+# runs that ngspice gives up inside, where a PWL corner meets the clipped D source
+
+def test_smaller_step_scales_only_the_maximum_step():
+    text = pool_module._smaller_step(f"* deck\n{TRAN}\n.end\n", 0.996)
+    assert text == "* deck\n.tran 1e-12 2.0794e-08 0 1.992e-12\n.end\n"
+
+
+def test_stand_in_that_gives_up_inside_the_run_is_run_again_with_a_smaller_step(tmp_path, monkeypatch, make_pool, divider):
+    # It gives up at 5 ns, well before the stop, unless the maximum step was changed.
+    stand_in(tmp_path, monkeypatch, "if grep -q '^.tran 1e-10 1e-08 0 1e-10$' \"$2\"; then\n"
+                                    "  echo 'doAnalyses: TRAN:  Timestep too small; time = 5e-09, timestep = 2.5e-24'; exit 1\n"
+                                    "fi\n"
+                                    "echo 'vmid0 = 5.000000e-01'\n")
+    pool = make_pool()
+    deck = Deck("divider", "", [divider(0)], step=0.1e-9, print_step=0.1e-9)
+
+    outcome = pool.run([deck])["divider0"]
+    assert outcome.values == {"vmid": 0.5}
+    assert pool.stats.decks == 2
+
+
+def test_run_that_keeps_giving_up_inside_fails(tmp_path, monkeypatch, make_pool, divider):
+    stand_in(tmp_path, monkeypatch, "echo 'doAnalyses: TRAN:  Timestep too small; time = 5e-09, timestep = 2.5e-24'; exit 1\n")
+    pool = make_pool()
+    deck = Deck("divider", "", [divider(0)], step=0.1e-9, print_step=0.1e-9)
+
+    outcome = pool.run([deck])["divider0"]
+    assert "Timestep too small" in outcome.error
+    assert pool.stats.decks == 1 + len(pool_module.STEP_SHRINKS)
+
+
+def test_other_failure_is_not_run_again(tmp_path, monkeypatch, make_pool, divider):
+    stand_in(tmp_path, monkeypatch, "echo 'Error: singular matrix'; exit 1\n")
+    pool = make_pool()
+    deck = Deck("divider", "", [divider(0)], step=0.1e-9, print_step=0.1e-9)
+
+    outcome = pool.run([deck])["divider0"]
+    assert "singular matrix" in outcome.error
+    assert pool.stats.decks == 1
+
+
 @pytest.mark.ngspice
 def test_times_print_to_twelve_digits(make_pool):
     text = ("* rc\nv1 in 0 pwl(0 0 1n 1)\nr1 in mid 1k\nc1 mid 0 1p\n.tran 1p 5n\n"

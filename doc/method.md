@@ -91,6 +91,16 @@ switched, the rising excess of the last two passes is extrapolated to zero if it
 its flat level, and otherwise the bracket is halved. Every probe lies inside the bracket,
 so the bracket is kept whatever the estimate.
 
+An excess that is flat over most of the bracket and steep near one end puts every
+interpolated zero beside the flat end, so the bracket loses only a slice a round and its
+other end is never probed. That is how the hold asymptote of rising D at 0.25 ns clock and
+10 ps data slews, searched with no guess, used all 24 rounds and ended with a bracket from
+17.8 to 61.0 ps (review row T7, case `tests/cases/search/hold_t7.csv`). So once two
+interpolated probes in a row have fallen on the same side, the next one aims at the
+straight-line zero of the two bracket ends with the kept end's excess halved once for each
+such probe after the first (the Illinois rule). The same ray then closes in 12 probes at
+26.85 ps, where a direct scan of the excess puts its zero.
+
 The guesses come from the slew pairs already done. The contour moves with the data slews
 by almost the same amount at every clock slew, so at each data slew the first clock slew
 runs first, from the figure at the data slew before, and the other clock slews then take
@@ -272,18 +282,33 @@ to a stated transient tolerance rather than to every digit (row V1).
 ## Whole contour at the proof slew pair
 
 `blameshift characterize --proof-only` traces the proof slew pair alone (the middle of the
-constraint grid, 0.5 ns clock and data slews on sky130hd) and adds four branch rays a D
-edge to its asymptotes and knee. A setup-branch ray searches s at a fixed h, and a
-hold-branch ray h at a fixed s. Their lines lie 1.5 and 2 knee distances from the
+constraint grid, 0.5 ns clock and data slews on sky130hd) and adds three branch rays a side
+of each D edge to its asymptotes and knee. A setup-branch ray searches s at a fixed h, and a
+hold-branch ray h at a fixed s. Their lines lie 1.5, 2 and 4 knee distances from the
 asymptote (the knee lies one knee distance from both), rounded to 0.01 ps, so a candidate
 can trace the very same lines. At 0.5 ns slews the contour of dfxtp_1 is far from an L.
 It runs almost straight from the setup branch to the hold branch, and reaches its
-asymptotes between two and four knee distances out. Lines at two and four knee distances
-put the outer branch points on the asymptotes, so they were moved in.
+asymptotes between two and four knee distances out. The lines at 1.5 and 2 knee distances
+stay inside the bend, and the line at 4 marks the corner where the contour has joined its
+asymptote. Without it, the refinement below had to halve the 2 ns segment from the far
+edge down to the bend, and the rising-D hold side was still unrefined after four passes.
+
+The whole contour runs from the setup asymptote's point (s_inf at h = F) through the setup
+branches, the knee and the hold branches to the hold asymptote's point (h_inf at s = F).
+Segments up to the knee lie on the setup side and are crossed by rays at a fixed h, the
+others by rays at a fixed s. Each segment is refined by a ray through its middle, on a line
+rounded to 0.01 ps. Where the straight segment misses the new point by more than half the
+accuracy bound (the larger of 1 ps and 2.5% of the point's free coordinate), the point
+joins the contour as a branch ray and both halves are tested in the next pass, for
+`contour_passes` passes (`configs/`). A ray whose point the segment already held is kept
+in `contours.csv` as a midpoint ray, outside the contour. A segment that still misses after
+the last pass stands in `signoff/pending` as `blameshift:contour:refinement:CELL/EDGE/SEGMENT`,
+which `blameshift check contour --pending` enforces.
 
 A candidate run names its baseline with `--base`. Its rays then start from the baseline's
 zeros with the 10 ps first step, its knee starts from the baseline's knee distance, and it
-traces the baseline's branch lines. `--no-branches` leaves the branch rays out, for the
+traces the baseline's branch lines, those that the refinement added included, so the two
+runs stay paired point by point. A candidate is not refined again. `--no-branches` leaves the branch rays out, for the
 candidates whose knees and asymptotes are all that is judged. The run folder also holds
 `monitors.csv` of its own model set, so a diff can read the device quantities of both.
 
