@@ -307,12 +307,46 @@ def probe_key(context, track, u, tag):
 
 
 def rerun(context, tracks, step):
-    """The shift of each track's zero when its nearest probes and reference run at the given step."""
+    """The shift of each track's zero when its nearest probes and reference run at the given step.
+
+    Where a half-step probe loses its excess (Q no longer switches) or the two nearest probes no longer
+    bracket the zero, the next switching probe runs at the half step as well, and the shift comes from
+    the probes that still switch on both sides of the zero.
+    """
     run_references(context, [track.bench for track in tracks], step, "half")
-    specs = [(track, probe.u) for track in tracks for probe in track.ray.nearest()]
+    shifts = {}
+    first = {id(track): track.ray.nearest() for track in tracks}
+    halves = _half_step(context, [(track, probe) for track in tracks for probe in first[id(track)]], step)
+    for track in tracks:
+        nearest = first[id(track)]
+        if track.ray.abrupt:
+            # Bracket ends that keep their verdicts at half the step bound the shift by the bracket.
+            kept = len(nearest) == 2 and all(
+                halves.get((id(track), probe.u)) is not None and halves[id(track), probe.u].passed == probe.passed
+                for probe in nearest)
+            low, high = track.ray.bracket
+            shifts[id(track)] = high - low if kept else math.inf
+            continue
+        shifts[id(track)] = _shift(nearest, [halves.get((id(track), probe.u)) for probe in nearest])
+
+    # A third probe where two did not serve
+    again = {id(track): track.ray.nearest(3) for track in tracks if not track.ray.abrupt and math.isinf(shifts[id(track)])}
+    extra = [(track, probe) for track in tracks if id(track) in again for probe in again[id(track)]
+             if (id(track), probe.u) not in halves]
+    if extra:
+        halves.update(_half_step(context, extra, step))
+        for track in tracks:
+            if id(track) in again:
+                probes = again[id(track)]
+                shifts[id(track)] = _shift(probes, [halves.get((id(track), probe.u)) for probe in probes])
+    return shifts
+
+
+def _half_step(context, specs, step):
+    """{(id(track), u): Verdict or None} of probes run again at the given step."""
     groups = {}
-    for track, u in specs:
-        groups.setdefault((track.kind, track.bench.edge), []).append((track, u))
+    for track, probe in specs:
+        groups.setdefault((track.kind, track.bench.edge), []).append((track, probe.u))
     decks = []
     for (kind, edge), group in sorted(groups.items()):
         def build(spec, index):
@@ -322,32 +356,24 @@ def rerun(context, tracks, step):
         decks += pack(f"{context.cell} {kind} {edge} half step", context.head(step), group, context.per_deck, step, build,
                       group[0][0].bench.deck_kind)
     outcomes = context.pool.run(decks)
-    shifts = {}
-    for track in tracks:
-        nearest = track.ray.nearest()
-        full, half = [], []
-        if track.ray.abrupt:
-            # Bracket ends that keep their verdicts at half the step bound the shift by the bracket.
-            verdicts = [outcomes[f"{context.cell}/{track.kind}/half/{track.bench.name}/u{probe.u / PS:.6f}"]
-                        for probe in nearest]
-            kept = all(not outcome.error and track.bench.verdict(outcome.values, track.bench.deadline(step)).passed
-                       == probe.passed for outcome, probe in zip(verdicts, nearest))
-            low, high = track.ray.bracket
-            shifts[id(track)] = high - low if kept and len(nearest) == 2 else math.inf
-            continue
-        for probe in nearest:
-            outcome = outcomes[f"{context.cell}/{track.kind}/half/{track.bench.name}/u{probe.u / PS:.6f}"]
-            found = None if outcome.error else track.bench.verdict(outcome.values, track.bench.deadline(step))
-            if found is None or found.excess is None:
-                full = []
-                break
-            full.append((probe.u, probe.excess))
-            half.append((probe.u, found.excess))
-        try:
-            shifts[id(track)] = abs(inverse_interpolate(half) - inverse_interpolate(full)) if len(full) >= 2 else math.inf
-        except RayError:
-            shifts[id(track)] = math.inf
-    return shifts
+    found = {}
+    for track, probe in specs:
+        outcome = outcomes[f"{context.cell}/{track.kind}/half/{track.bench.name}/u{probe.u / PS:.6f}"]
+        found[id(track), probe.u] = None if outcome.error else track.bench.verdict(outcome.values, track.bench.deadline(step))
+    return found
+
+
+def _shift(probes, halves):
+    """The shift of the interpolated zero between the full-step probes and their half-step reruns,
+    through the probes whose reruns still switch, which must lie on both sides of the zero."""
+    used = [(probe, half) for probe, half in zip(probes, halves) if half is not None and half.excess is not None]
+    if len(used) < 2 or len(used) < len(probes) and not ({half.excess > 0 for _, half in used} == {True, False}):
+        return math.inf
+    try:
+        return abs(inverse_interpolate([(probe.u, half.excess) for probe, half in used])
+                   - inverse_interpolate([(probe.u, probe.excess) for probe, _ in used]))
+    except RayError:
+        return math.inf
 
 
 @dataclass

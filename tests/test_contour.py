@@ -6,8 +6,8 @@ import pytest
 
 from blameshift import config, contour
 from blameshift.context import Context
-from blameshift.contour import NS, PS, Verdict
-from blameshift.ray import FLOOR, Ray, RayError, inverse_interpolate
+from blameshift.contour import NS, PS, Verdict, _shift
+from blameshift.ray import FLOOR, Probe, Ray, RayError, inverse_interpolate
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 
@@ -428,3 +428,42 @@ def test_flat_hold_excess_closes_within_the_rounds(cases, settings_path):
     assert high - low <= 1 * PS
     assert term <= 1 * PS
     assert abs(zero - scan_zero(rows)) <= 1 * PS
+
+
+# time-step shift from half-step reruns
+
+def probe(u_ps, excess_ps, passed=None):
+    return Probe(u_ps * PS, excess_ps <= 0 if passed is None else passed, excess_ps * PS)
+
+
+def half(excess_ps, passed=None):
+    if excess_ps is None:
+        return Verdict(bool(passed), None)
+    return Verdict(excess_ps <= 0 if passed is None else passed, excess_ps * PS)
+
+
+def test_shift_of_two_switching_reruns():
+    # Full step: zero at 10.5 ps; half step: zero at 10.25 ps.
+    shift = _shift([probe(10, -1), probe(11, 1)], [half(-0.5), half(1.5)])
+    assert shift == pytest.approx(0.25 * PS, rel=1e-9)
+
+
+def test_rerun_that_lost_its_excess_gives_no_shift_from_two():
+    assert math.isinf(_shift([probe(10, -1), probe(11, 1)], [half(-0.5), half(None, passed=False)]))
+
+
+def test_third_probe_on_the_other_side_gives_the_shift():
+    # The nearest pass fails at the half step, the fail no longer switches, and the farther pass still passes.
+    probes = [probe(10, -1), probe(11, 70), probe(8, -30)]
+    halves = [half(2), half(None, passed=False), half(-20)]
+    shift = _shift(probes, halves)
+    full_zero = inverse_interpolate([(10 * PS, -1 * PS), (11 * PS, 70 * PS), (8 * PS, -30 * PS)])
+    half_zero = inverse_interpolate([(10 * PS, 2 * PS), (8 * PS, -20 * PS)])
+    assert math.isfinite(shift)
+    assert shift == pytest.approx(abs(half_zero - inverse_interpolate([(10 * PS, -1 * PS), (8 * PS, -30 * PS)])), rel=1e-9)
+    assert full_zero != half_zero
+
+
+def test_third_probe_on_the_same_side_gives_no_shift():
+    probes = [probe(10, -1), probe(11, 70), probe(8, -30)]
+    assert math.isinf(_shift(probes, [half(-2), half(None, passed=False), half(-20)]))
