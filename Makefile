@@ -77,9 +77,11 @@ checks:
 	$(PYTHON) -m blameshift.cli check contour --config $(CONFIG) --run $(PROOF) --pending signoff/pending $(WORKER_FLAG)
 	$(PYTHON) -m blameshift.cli check offgrid --config $(CONFIG) --run $(RUN) --lib build/lib/sky130hd_tt $(WORKER_FLAG)
 
-# The constraint grid's interval middles against direct runs; the index it prints is copied into $(CONFIG).
+# The constraint grid's interval middles against direct runs. The index it prints is copied into
+# $(CONFIG), and its first pass writes the interpolation guard of the grid in force.
+GUARD ?= configs/sky130hd_tt_guard.json
 grid-study:
-	$(PYTHON) -m blameshift.cli grid --config $(CONFIG) --run $(RUN) $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli grid --config $(CONFIG) --run $(RUN) --guard $(GUARD) $(WORKER_FLAG)
 
 test:
 	$(PYTHON) -m pytest -q tests

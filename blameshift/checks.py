@@ -17,6 +17,8 @@ from . import BlameshiftError, contour, rule
 from .contour import NS, PS, Bench, Track, advance, pair_instances, ray_length, rerun, run_references
 from .folders import folder_of, read_csv, write_csv
 from .interp import InterpolationError, bilinear, linear
+from .liberty import read_constraints
+from .pairs import STA_PAIRS
 
 FRACTIONS = (1 / 3, 2 / 3)
 
@@ -278,9 +280,6 @@ def offgrid_wanted(triples, slews, edges=("rise", "fall")):
 def check_offgrid(context, folder, cell, lib_path):
     """The asymptotes, knees and written entries at the configured slew triples against direct runs, and
     the written pair there simulated; returns the rows of offgrid_check.csv and the expected points."""
-    from .liberty import read_constraints
-    from .pairs import STA_PAIRS
-
     rows = read_csv(folder / "constraints.csv")
     values = {edge: grid_figures(rows, cell, edge) for edge in ("rise", "fall")}
     slews = sorted({key[1] for key in values["rise"]["s_knee"]})

@@ -146,7 +146,7 @@ def command_check(arguments):
 
 def command_grid(arguments):
     from . import grid
-    return grid.command(arguments.run, arguments.config, arguments.workers, arguments.netlists)
+    return grid.command(arguments.run, arguments.config, arguments.workers, arguments.netlists, arguments.guard)
 
 
 def command_diff(arguments):
@@ -252,6 +252,8 @@ def main(argv=None):
     grid.add_argument("--config", default="configs/sky130hd_tt.toml")
     grid.add_argument("--workers", type=int, default=None)
     grid.add_argument("--netlists", default="build/extracted")
+    grid.add_argument("--guard", help="write the interpolation guard of the run's grid, from the study's first pass, "
+                                      "into this file")
     grid.set_defaults(handler=command_grid)
 
     arguments = parser.parse_args(argv)

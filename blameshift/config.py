@@ -23,6 +23,10 @@ SECTIONS = {
 }
 
 
+# Keys that a configuration may leave out
+OPTIONAL = {"constraint": {"guard": str}}
+
+
 def load(path):
     path = Path(path)
     if not path.is_file():
@@ -55,9 +59,13 @@ def load(path):
             if kind is list and (not value or not all(isinstance(item, (int, float)) and item > 0 for item in value)
                                  or sorted(value) != value or len(set(value)) != len(value)):
                 raise ConfigError(f"configuration {path}: [{section}] {key} must be positive numbers in rising order")
-        unknown = set(data[section]) - set(keys)
+        unknown = set(data[section]) - set(keys) - set(OPTIONAL.get(section, ()))
         if unknown:
             raise ConfigError(f"configuration {path}: [{section}] has unknown keys {', '.join(sorted(unknown))}")
+    for section, keys in OPTIONAL.items():
+        for key, kind in keys.items():
+            if key in data[section] and not isinstance(data[section][key], kind):
+                raise ConfigError(f"configuration {path}: [{section}] {key} must be a {kind.__name__}")
     if data["check"]["contour_passes"] < 0 or data["check"]["grid_passes"] < 0:
         raise ConfigError(f"configuration {path}: [check] passes can't be negative")
     if not 0 < data["constraint"]["pushout"] < 1:

@@ -365,15 +365,21 @@ def _half_step(context, specs, step):
 
 def _shift(probes, halves):
     """The shift of the interpolated zero between the full-step probes and their half-step reruns,
-    through the probes whose reruns still switch, which must lie on both sides of the zero."""
+    through the probes whose reruns still switch, which must lie on both sides of the zero.
+
+    A probe whose verdict changed at the half step has the half-step zero on its far side, so the shift
+    is at least its distance from the full-step zero, whatever the interpolation gives.
+    """
     used = [(probe, half) for probe, half in zip(probes, halves) if half is not None and half.excess is not None]
     if len(used) < 2 or len(used) < len(probes) and not ({half.excess > 0 for _, half in used} == {True, False}):
         return math.inf
     try:
-        return abs(inverse_interpolate([(probe.u, half.excess) for probe, half in used])
-                   - inverse_interpolate([(probe.u, probe.excess) for probe, _ in used]))
+        full = inverse_interpolate([(probe.u, probe.excess) for probe, _ in used])
+        shift = abs(inverse_interpolate([(probe.u, half.excess) for probe, half in used]) - full)
     except RayError:
         return math.inf
+    flipped = [abs(probe.u - full) for probe, half in zip(probes, halves) if half is not None and half.passed != probe.passed]
+    return max([shift] + flipped)
 
 
 @dataclass
@@ -398,6 +404,19 @@ class KneeResult:
     @property
     def knee_bound(self):
         return self.bounds.get("knee", math.inf)
+
+
+def settle_bounds(result, limit):
+    """Each ray's bound from its terms (a knee's with half its asymptotes' bounds), and a note for any over limit."""
+    for kind in [kind for kind in result.terms if kind != "knee"]:
+        result.bounds[kind] = result.terms[kind]["bisection"] + result.terms[kind]["timestep"]
+    if "knee" in result.terms:
+        propagated = (result.bounds.get("setup", math.inf) + result.bounds.get("hold", math.inf)) / 2
+        result.terms["knee"]["propagated"] = propagated
+        result.bounds["knee"] = result.terms["knee"]["bisection"] + result.terms["knee"]["timestep"] + propagated
+    for kind, bound in result.bounds.items():
+        if not bound <= limit:
+            result.notes.append(f"{kind} bound {bound / PS:.3g} ps is over {limit / PS:g} ps")
 
 
 def stand_ins(tracks, shifts):
@@ -566,15 +585,7 @@ def characterize(context, proof_only=False, seeds=None, whole=True):
             shift = shifts.get(id(track)) if key[1:] in measured else largest.get((kind, key[0]), math.inf)
             result.terms[kind]["timestep"] = shift
             result.terms[kind]["timestep_measured"] = key[1:] in measured
-        for kind in [kind for kind in result.terms if kind != "knee"]:
-            result.bounds[kind] = result.terms[kind]["bisection"] + result.terms[kind]["timestep"]
-        if "knee" in result.terms:
-            propagated = (result.bounds.get("setup", math.inf) + result.bounds.get("hold", math.inf)) / 2
-            result.terms["knee"]["propagated"] = propagated
-            result.bounds["knee"] = result.terms["knee"]["bisection"] + result.terms["knee"]["timestep"] + propagated
-        for kind, bound in result.bounds.items():
-            if not bound <= context.bound_limit:
-                result.notes.append(f"{kind} bound {bound / PS:.3g} ps is over {context.bound_limit / PS:g} ps")
+        settle_bounds(result, context.bound_limit)
     everything = {(edge, clock, data, data): result for (edge, clock, data), result in results.items()}
     if not proof_only:
         knees = {(edge, kind): values for (edge, kind), values in found.items() if kind == "knee"}
@@ -930,16 +941,7 @@ def direct(context, wanted, guesses, tag="direct", known=None):
         for kind, terms in result.terms.items():
             terms["timestep"] = shifts[id(result.tracks[kind])]
             terms["timestep_measured"] = True
-        for kind in ("setup", "hold"):
-            if kind in result.terms:
-                result.bounds[kind] = result.terms[kind]["bisection"] + result.terms[kind]["timestep"]
-        if "knee" in result.terms:
-            propagated = (result.bounds.get("setup", math.inf) + result.bounds.get("hold", math.inf)) / 2
-            result.terms["knee"]["propagated"] = propagated
-            result.bounds["knee"] = result.terms["knee"]["bisection"] + result.terms["knee"]["timestep"] + propagated
-        for kind, bound in result.bounds.items():
-            if not bound <= context.bound_limit:
-                result.notes.append(f"{kind} bound {bound / PS:.3g} ps is over {context.bound_limit / PS:g} ps")
+        settle_bounds(result, context.bound_limit)
     return results
 
 

@@ -7,13 +7,13 @@ tests the new intervals. The grid's own knees come from the run, and every furth
 is traced afresh.
 """
 
-from . import BlameshiftError, contour, rule
+from . import BlameshiftError, contour, guard, rule
 from .checks import FIGURES, CheckError, grid_figures, grid_value
 from .contour import NS, PS
 from .folders import read_csv, write_csv
 from .interp import linear
 
-COLUMNS = ["pass", "edge", "axis", "middle_ns", "other_ns", "entry", "direct_ps", "bound_ps", "interpolated_ps",
+COLUMNS = ["pass", "edge", "axis", "low_ns", "high_ns", "middle_ns", "other_ns", "entry", "direct_ps", "interpolated_ps",
            "miss_ps", "limit_ps", "joins"]
 
 
@@ -97,40 +97,39 @@ def study(context, folder, cell, passes, report=print):
         trace(wanted, f"grid{number}")
 
         joined, unmet = {"clock": set(), "data": set()}, []
+
+        def ends(axis, middle):
+            index = clocks if axis == "clock" else datas
+            low, high = next((a, b) for a, b in zip(index, index[1:]) if abs((a + b) / 2 - middle) < 1e-15)
+            return {"low_ns": low / NS, "high_ns": high / NS}
+
         for edge in ("rise", "fall"):
             setup, hold = rule.tables(knees[edge], clocks, datas)
             for axis, middle, other, clock, data, slews in planned:
-                direct_setup, direct_hold, setup_key, hold_key = rule.entries(knees[edge], clock, data, data, slews)
+                direct_setup, direct_hold, _, _ = rule.entries(knees[edge], clock, data, data, slews)
+                compared = []
                 for entry, table, direct in (("setup", setup, direct_setup), ("hold", hold, direct_hold)):
                     if axis == "clock":
-                        interpolated = linear(clocks, [row[datas.index(data)] for row in table], clock)
+                        compared.append((entry, direct, linear(clocks, [row[datas.index(data)] for row in table], clock)))
                     else:
-                        interpolated = linear(datas, table[clocks.index(clock)], data)
-                    missed, limit = misses(interpolated, direct, share, floor)
-                    out.append({"pass": number, "edge": edge, "axis": axis, "middle_ns": middle / NS, "other_ns": other / NS,
-                                "entry": entry, "direct_ps": direct / PS, "interpolated_ps": interpolated / PS,
-                                "miss_ps": (interpolated - direct) / PS, "limit_ps": limit / PS, "joins": missed})
-                    line = (f"pass {number}: {edge} D {entry} at the {axis} middle {middle / NS:g} ns "
-                            f"({'data' if axis == 'clock' else 'clock'} {other / NS:g} ns): direct {direct / PS:.2f} ps, "
-                            f"interpolated {interpolated / PS:.2f} ps, miss {(interpolated - direct) / PS:+.2f} ps "
-                            f"against {limit / PS:.2f} ps" + (", joins" if missed else ""))
-                    report(line)
-                    if missed:
-                        joined[axis].add(middle)
-                        unmet.append(line)
+                        compared.append((entry, direct, linear(datas, table[clocks.index(clock)], data)))
 
                 # The asymptotes and the knee at equal slews, against the grid's own figures
                 for figure in FIGURES:
-                    direct = figure_at(edge, figure, clock, data)
                     if axis == "clock":
-                        interpolated = linear(clocks, [figure_at(edge, figure, grid, data) for grid in clocks], clock)
+                        line = [figure_at(edge, figure, grid, data) for grid in clocks]
+                        compared.append((figure, figure_at(edge, figure, clock, data), linear(clocks, line, clock)))
                     else:
-                        interpolated = linear(datas, [figure_at(edge, figure, clock, grid) for grid in datas], data)
+                        line = [figure_at(edge, figure, clock, grid) for grid in datas]
+                        compared.append((figure, figure_at(edge, figure, clock, data), linear(datas, line, data)))
+
+                for entry, direct, interpolated in compared:
                     missed, limit = misses(interpolated, direct, share, floor)
-                    out.append({"pass": number, "edge": edge, "axis": axis, "middle_ns": middle / NS, "other_ns": other / NS,
-                                "entry": figure, "direct_ps": direct / PS, "interpolated_ps": interpolated / PS,
-                                "miss_ps": (interpolated - direct) / PS, "limit_ps": limit / PS, "joins": missed})
-                    line = (f"pass {number}: {edge} D {figure} at the {axis} middle {middle / NS:g} ns "
+                    out.append({"pass": number, "edge": edge, "axis": axis, **ends(axis, middle),
+                                "middle_ns": middle / NS, "other_ns": other / NS, "entry": entry, "direct_ps": direct / PS,
+                                "interpolated_ps": interpolated / PS, "miss_ps": (interpolated - direct) / PS,
+                                "limit_ps": limit / PS, "joins": missed})
+                    line = (f"pass {number}: {edge} D {entry} at the {axis} middle {middle / NS:g} ns "
                             f"({'data' if axis == 'clock' else 'clock'} {other / NS:g} ns): direct {direct / PS:.2f} ps, "
                             f"interpolated {interpolated / PS:.2f} ps, miss {(interpolated - direct) / PS:+.2f} ps "
                             f"against {limit / PS:.2f} ps" + (", joins" if missed else ""))
@@ -147,7 +146,17 @@ def study(context, folder, cell, passes, report=print):
     return clocks, datas, out, unmet
 
 
-def command(run, config, workers=None, netlists="build/extracted"):
+def intervals(rows):
+    """[(axis, low ns, high ns, row)]: for each interval that the rows found missing, the row of its largest
+    miss against its limit."""
+    groups = {}
+    for row in rows:
+        if row["joins"]:
+            groups.setdefault((row["axis"], row["low_ns"], row["high_ns"]), []).append(row)
+    return [(*key, max(mine, key=lambda row: abs(row["miss_ps"]) / row["limit_ps"])) for key, mine in sorted(groups.items())]
+
+
+def command(run, config, workers=None, netlists="build/extracted", guard_path=None):
     import json
     from .cache import Cache
     from .config import load
@@ -169,11 +178,24 @@ def command(run, config, workers=None, netlists="build/extracted"):
             except CheckError as error:
                 raise GridError(str(error)) from None
         rows += found
+        if guard_path:
+            grid = [sorted({float(row[column]) for row in read_csv(folder / "constraints.csv") if row["cell"] == cell})
+                    for column in ("clock_slew_ns", "lead_slew_ns")]
+            guard.write(guard_path, guard.guards([row for row in found if row["pass"] == 1], *grid), *grid,
+                        f"by `blameshift grid --run {run} --guard {guard_path}` from the first pass of the grid study "
+                        f"of run {manifest['name']}")
+            print(f"{cell}: wrote the interpolation guard of the grid {grid} into {guard_path}")
         print(f"{cell}: clock_slews_ns = [{', '.join(f'{value / NS:g}' for value in clocks)}]")
         print(f"{cell}: data_slews_ns = [{', '.join(f'{value / NS:g}' for value in datas)}]")
         for line in unmet:
             print(f"still missing after the last pass: {line}")
         failed += len(unmet)
+        last = max((row["pass"] for row in found), default=0)
+        for axis, low, high, row in intervals([row for row in found if row["pass"] == last]):
+            print(f"blameshift:grid:{cell}/{axis}/{low:g}-{high:g}  not met: at its middle the {row['edge']} D "
+                  f"{row['entry']} ({'data' if axis == 'clock' else 'clock'} {row['other_ns']:g} ns) is interpolated "
+                  f"{row['miss_ps']:+.2f} ps from the direct {row['direct_ps']:.2f} ps, past half the bound "
+                  f"({row['limit_ps']:.2f} ps), in the grid study of run {manifest['name']}")
     write_csv(folder / "grid.csv", rows, COLUMNS)
     print(f"grid study of {run}: {pool.stats.transients} transients, {pool.stats.cpu_seconds:.0f} CPU-s of ngspice")
     return 1 if failed else 0

@@ -10,7 +10,7 @@ import json
 import re
 from pathlib import Path
 
-from . import BlameshiftError, rule
+from . import BlameshiftError, guard, rule
 from .kits import kit as kit_named
 from .folders import folder_of, read_csv
 
@@ -48,8 +48,9 @@ def _table(indent, name, template, index_1, index_2, rows):
     return lines
 
 
-def constraint_tables(rows, cell):
-    """{(timing_type, table): (clock slews, data slews, values)} from the met knees of constraints.csv.
+def constraint_tables(rows, cell, guard_path=None):
+    """{(timing_type, table): (clock slews, data slews, values)} from the met knees of constraints.csv,
+    each entry raised by its interpolation guard where guard_path names a guard file.
 
     The written-point rule (blameshift.rule) picks the knee that sets each entry.
     """
@@ -62,6 +63,7 @@ def constraint_tables(rows, cell):
     clocks = sorted({float(row["clock_slew_ns"]) for row in mine})
     datas = sorted({float(row["lead_slew_ns"]) for row in mine} | {float(row["trail_slew_ns"]) for row in mine})
     tables = {}
+    guards = guard.read(guard_path, clocks, datas) if guard_path else None
     for edge, (setup_table, hold_table) in PAIRING.items():
         knees = {(float(row["clock_slew_ns"]), float(row["lead_slew_ns"]), float(row["trail_slew_ns"])):
                  (float(row["s_written_ps"]) / 1000, float(row["h_written_ps"]) / 1000) for row in mine if row["edge"] == edge}
@@ -69,6 +71,9 @@ def constraint_tables(rows, cell):
         if missing:
             raise LibertyError(f"constraints.csv lacks {edge} D knees at (clock, setup edge, hold edge) {missing[:3]}")
         setup, hold = rule.tables(knees, clocks, datas)
+        if guards:
+            setup = [[value + extra / 1000 for value, extra in zip(row, more)] for row, more in zip(setup, guards[edge, "setup"])]
+            hold = [[value + extra / 1000 for value, extra in zip(row, more)] for row, more in zip(hold, guards[edge, "hold"])]
         tables["setup_rising", setup_table] = (clocks, datas, setup)
         tables["hold_rising", hold_table] = (clocks, datas, hold)
     return tables, []
@@ -90,9 +95,10 @@ def write(run, out, command):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written, left_out = [], []
+    guard_path = manifest.get("settings", {}).get("constraint", {}).get("guard")
     for entry in manifest["cells"]:
         cell = entry["cell"]
-        tables, unmet = constraint_tables(constraints, cell)
+        tables, unmet = constraint_tables(constraints, cell, guard_path)
         if unmet:
             left_out += [f"{cell} setup/hold: {row['edge']} D at clock {row['clock_slew_ns']} ns, setup edge "
                          f"{row['lead_slew_ns']} ns, hold edge {row['trail_slew_ns']} ns: {row['note']}" for row in unmet]
@@ -108,6 +114,7 @@ def _arc(rows, table):
 
 
 def cell_library(kit, corner, cell, manifest, constraints, rows, command):
+    guard_path = manifest.get("settings", {}).get("constraint", {}).get("guard")
     roles = kit.roles(cell)
     vdd = corner.vdd
     name = f"blameshift_{kit.name}_{corner.liberty_name}_{cell}"
@@ -141,6 +148,9 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command):
         f"/* {cell} at {corner.liberty_name}: every figure is from this project's own ngspice runs on the netlist "
         f"that signoff extract writes. */",
         f"/* Rule: {rule.TEXT}. */",
+        *([f"/* Each setup and hold entry is then raised by its interpolation guard ({guard_path}), the shortfall of "
+           "bilinear interpolation that the grid study measured at the middles of the intervals around it. */"]
+          if guard_path else []),
         f"library (\"{name}\") {{",
         "  delay_model : table_lookup;",
         "  technology (cmos);",

@@ -7,7 +7,7 @@ and the hold at another, with each data edge at its own slew.
 
 from dataclasses import dataclass
 
-from . import BlameshiftError, rule
+from . import BlameshiftError, guard, rule
 from .contour import NS, PS, Bench, pair_instances
 from .liberty import read_constraints
 
@@ -90,7 +90,8 @@ def setting_knees(rows, cell):
 
 
 def tight(context, lib_path, rows):
-    """Each table entry must equal the knee that sets it, and that knee pulled 2 ps in must fail.
+    """Each table entry must equal the knee that sets it plus its interpolation guard, and that knee pulled
+    2 ps in must fail.
 
     The written pair only shows that an entry is long enough. Pulling the setting knee in
     along the diagonal past its bound shows that it is not longer than its own contour,
@@ -98,15 +99,21 @@ def tight(context, lib_path, rows):
     """
     tables = read_constraints(lib_path, context.cell)
     setting = setting_knees(rows, context.cell)
+    guard_path = context.settings["constraint"].get("guard")
     problems, triples, keys, simulated = [], [], [], {}
     for (timing_type, table, clock, slew), row in sorted(setting.items()):
         clocks, datas, values = tables[timing_type, table]
         column = "s_written_ps" if timing_type == "setup_rising" else "h_written_ps"
         written = values[clocks.index(clock)][datas.index(slew)] * NS
+        extra = 0.0
+        if guard_path:
+            edge = {pair[0 if timing_type == "setup_rising" else 1]: edge for edge, pair in STA_PAIRS.items()}[table]
+            entry = "setup" if timing_type == "setup_rising" else "hold"
+            extra = guard.read(guard_path, clocks, datas)[edge, entry][clocks.index(clock)][datas.index(slew)] * PS
         knee = float(row[column]) * PS
-        if abs(written - knee) > 1e-5 * max(abs(knee), 1 * NS):
+        if abs(written - knee - extra) > 1e-5 * max(abs(knee), 1 * NS):
             problems.append(f"{timing_type} {table} at clock {clock:g} ns, data {slew:g} ns is {written / PS:.2f} ps, "
-                            f"but its knee gives {knee / PS:.2f} ps")
+                            f"but its knee {'and guard give' if guard_path else 'gives'} {(knee + extra) / PS:.2f} ps")
         # A knee that sets both a setup and a hold entry is simulated once.
         if id(row) not in simulated:
             simulated[id(row)] = len(triples)

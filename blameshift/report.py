@@ -118,13 +118,15 @@ def main(argv=None):
             lines.append(f"| {row['edge']} | {float(row['clock_slew_ns']):g} | {float(row['lead_slew_ns']):g} | "
                          f"{float(row['s_inf_ps']):.1f} | {float(row['h_inf_ps']):.1f} | {float(row['s_knee_ps']):.1f} | "
                          f"{float(row['h_knee_ps']):.1f} | {float(row['knee_bound_ps']):.2f} | {float(row['peak_share']):.2f} |")
-        tables, unmet = constraint_tables(rows, cell)
+        guard_path = manifest.get("settings", {}).get("constraint", {}).get("guard")
+        tables, unmet = constraint_tables(rows, cell, guard_path)
         if unmet:
             lines += ["", "Unmet knees, so setup and hold were not written:", ""]
             lines += [f"- {row['edge']} D, clock {row['clock_slew_ns']}, setup edge {row['lead_slew_ns']}, "
                       f"hold edge {row['trail_slew_ns']}: {row['note']}" for row in unmet]
         else:
-            lines += ["", "Written values (the largest knee over the other data edge's slews, plus its bound):", "",
+            lines += ["", "Written values (the largest knee over the other data edge's slews, plus its bound"
+                      + (f" and the interpolation guard of `{guard_path}`" if guard_path else "") + "):", "",
                       "| table | clock | " + " | ".join(f"data {value:g}" for value in tables['setup_rising', 'rise_constraint'][1]) + " |",
                       "|---|---|" + "---|" * len(tables['setup_rising', 'rise_constraint'][1])]
             for (timing_type, table), (clocks, _, values) in sorted(tables.items()):

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 and D4 are two findings of the second round of "Design review of the architecture", on the model subset and the budgets, in our words and with that review's figures. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 and D4 are two findings of the second round of "Design review of the architecture", on the model subset and the budgets, in our words and with that review's figures. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. Rows T1, T6 and T7 are three findings of the third round of "Design review of the architecture", on the constraint grid, the whole contour and the search, in our words and with that review's figures, each answered by a run of ours that the row names. Rows K1 to K4 are cases met while the own accuracy checks were built. Rows W1 to W11 come from a review of that work by a reviewer who saw only its work order and a page describing the design as built (refinement, both checks, the grid study and its guard, the search and the pool changes, the budget), with the reviewer's own experiments on synthetic tables and contours, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
 
 A test is named by its file and function under ``tests/``. A run is one of the two that ``.ci/run`` makes. ``make sample`` characterises sky130_fd_sc_hd__dfxtp_1 at tt from a cold cache, writes ``build/lib/sky130hd_tt`` and simulates each written pair, and ``signoff run signoff/sky130hd.toml`` then judges the written library. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
 
@@ -439,4 +439,93 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - Low
      - No change. The PMOS threshold case requires the PMOS threshold magnitude to read +20 mV, which a flipped source fails, and the monitor tests read the gate shift on both polarities.
      - The PMOS threshold case of ``make proof``, ``tests/test_monitor.py``.
-
+   * - T1
+     - The constraint grid was never refined. At 0.25 ns clock and 10 ps data slew the falling-D knee is 109.8 ps where the 3 by 3 grid interpolates 125.8 ps, and at 0.25 ns data and 10 ps clock slew the rising-D knee lies 2.5 ps above its interpolation, so the entry there is short.
+     - High
+     - ``blameshift grid`` recomputes the written rule, the asymptotes and the equal-slew knee at the middle of every interval of each axis from direct knees, and a middle that misses by more than half the bound joins the index in ``configs/``. Its first pass added 0.255 and 1 ns on both axes, its second 0.1325 ns on both; the intervals it still finds missing stand in ``signoff/pending``. Because interpolation runs below a concave rule even on a fine grid, each entry also carries the interpolation guard that the study measures (method page, "Constraint grid").
+     - ``blameshift check offgrid`` in CI (``make checks``, a gate) at four slew triples a D edge, ``tests/test_grid.py``, ``tests/test_guard.py``, ``tests/test_checks.py``, and the fault ``constraint_index_swapped``.
+   * - T6
+     - Straight segments between the traced points of the whole contour missed direct runs at their middles by up to 4.8 ps on the falling-D hold side at the proof slew pair (3 of 8 middles past 5% or 2 ps).
+     - High
+     - The whole contour runs from the setup asymptote's point to the hold asymptote's, with branch lines at 1.5, 2 and 4 knee distances, and is refined by rays through each segment's middle until each chord holds half the bound, for five passes. The check then bisects rays at one third and two thirds of each final segment, never at a middle, and simulates one check point 2 ps to each side of its zero.
+     - ``blameshift check contour`` in CI (``make checks``, a gate), ``tests/test_refine.py``, ``tests/test_checks.py``, and the gear case of ``make proof`` on the refined lines.
+   * - T7
+     - A hold-asymptote search on a smooth excess used all 24 rounds at 0.25 ns clock and 10 ps rising-D data slew and ended with a bracket from 17.8 to 61.0 ps and a 4.63 ps bound, though a direct scan puts the zero near 26.9 ps.
+     - Medium
+     - Reproduced with no guess: the excess is flat near -38 ps over most of the bracket and steep near 26.9 ps, so every interpolated probe fell beside the passing end and the failing end was never moved. Once two interpolated probes in a row keep one end, the next aims at the straight-line zero of the ends with the kept end's excess halved (the Illinois rule). The same ray closes in 12 probes at 26.85 ps.
+     - ``tests/test_contour.py::test_flat_hold_excess_closes_within_the_rounds`` on the ray's recorded probes and scan (``tests/cases/search/hold_t7.csv``).
+   * - K1
+     - Two blameshift commands run at once in one checkout shared the worker folders under ``build/work/``, and the second failed its rays with "in use by another process".
+     - Medium
+     - ``BLAMESHIFT_WORK`` names another root for the worker folders.
+     - The runs of this work, each with its own root.
+   * - K2
+     - ngspice 45 stopped a half-step reference of the grid study (falling D at 0.5/1/0.1325 ns) with "Timestep too small" at the start of the trailing data ramp, where the PWL corner meets the clipping of the behavioural D source, well before the stop time.
+     - Medium
+     - Such a run is made again with the maximum step 0.4%, then 0.8%, smaller, which moves the step's phase; the same deck at 2.49 ps runs through.
+     - ``tests/test_pool.py::test_stand_in_that_gives_up_inside_the_run_is_run_again_with_a_smaller_step`` and the two tests after it.
+   * - K3
+     - A direct knee of the grid study (falling D at 1.25/0.01/0.255 ns) had no time-step term: at the half step its nearest pass failed and its nearest fail no longer switched, so neither interpolation nor kept verdicts could bound the shift, and the knee was unmet.
+     - Medium
+     - The third nearest switching probe is run at the half step too, and the shift comes from the reruns that still switch on both sides of the zero. The knee's term is 0.43 ps.
+     - ``tests/test_contour.py::test_third_probe_on_the_other_side_gives_the_shift`` and the three tests around it.
+   * - K4
+     - Bilinear interpolation runs below a concave rule between grid points, so the off-grid check's "never below" failed at 10 of the 16 entries of the four triples on the 5 by 5 grid (short by 0.4 to 9.9 ps), and refinement alone can only shrink such a shortfall.
+     - High
+     - Each entry carries the interpolation guard that the grid study measures at the interval middles around it. The entry-tightness check requires the knee plus its guard and pulls the knee 2 ps in.
+     - ``blameshift check offgrid`` in CI, ``tests/test_guard.py``, ``tests/test_liberty.py::test_guard_raises_each_entry_by_its_own_node``.
+   * - W1
+     - The guard is exact at a cell's centre, and two of the first four triples lie near centres. On synthetic tables on the 6 by 6 grid with the guard, all four triples passed while 3 to 6% of the slew plane failed: a kink inside a cell left an entry 1.5 ps short, and a saturating clock axis put corners 4.6 to 8.4 ps above the rule against limits of 2 to 7.3 ps.
+     - High
+     - Not fixed. The triples stay as they were chosen, before any guard was measured, and a fifth was added in the middle intervals (W6) before its result was known. A denser check of the plane costs about 500 transients a triple.
+     - ``blameshift:offgrid:coverage`` in ``signoff/pending``.
+   * - W2
+     - The stage costs break the architecture's budget lines about four times: the 6 by 6 constraint stage is about 4,300 transients against 1,100 for the refined grid, and refinement with both checks and the gear candidate about 3,000 against 900.
+     - High
+     - Not fixed here. The rule that needs every unequal-slew knee is replaced in the work that follows (written setup and hold), which is where the stage is cut. The measured costs stand in the closing note and the budget row.
+     - ``blameshift:budget:constraint_stage`` in ``signoff/pending``.
+   * - W3
+     - The grid study flagged nearly every interval of the 5 by 5 grid at half the bound, but only 0.1325 ns was added on both axes. The miss at the first middle fell from 16 ps to 11 to 12 ps on halving, which suggests a kink or a square-root shape near the smallest slews rather than a parabola.
+     - High
+     - The choice of points is stated, and every interval that the last pass still finds missing stands in ``signoff/pending`` by name with its miss. The gate is the off-grid check, which fails CI when missed.
+     - ``blameshift:grid:*`` rows in ``signoff/pending``, ``make checks``.
+   * - W4
+     - The entry-tightness check only confirms that the writer added the committed guard, the guard has no cap, and it goes stale when the rule, the search or the models change.
+     - Medium
+     - The guard file records its grid, generator and run, and the writer refuses a grid that differs. A doubled or stale guard shows as entries above the limit at the off-grid triples. No cap, because a cap at half the bound would leave the first cells short.
+     - ``tests/test_guard.py``, ``blameshift check offgrid``.
+   * - W5
+     - Where a half-step probe next to a steep zero flips its verdict, the half-step zero lies beyond it, and a shift measured through a farther probe can come out smaller than that distance.
+     - Medium
+     - The shift is at least the distance from the full-step zero to any probe whose verdict changed at the half step.
+     - ``tests/test_contour.py::test_flipped_verdict_sets_a_floor_under_the_shift``.
+   * - W6
+     - The first four triples leave both axes' interval from 0.255 to 0.5 ns untested, where the review's own example of T1 lies.
+     - Medium
+     - A fifth triple (0.35, 0.4, 0.3) ns, added before its result was known.
+     - ``blameshift check offgrid`` in CI.
+   * - W7
+     - The segments from the 4-knee-distance lines to the asymptote points are about 2 ns long, and their middles and thirds leave the stretch next to the bend unsampled. A synthetic 2.5 ps dip there showed chord errors of 0.03 to 0.06 ps at those points.
+     - Medium
+     - No change. The refinement and the check sample those segments as every other, and the contour there lies on its asymptote within 1 ps at the 4-knee-distance line in run sky130hd_tt_proof.
+     - ``blameshift check contour``.
+   * - W8
+     - The limit's sense was not stated exactly.
+     - Low
+     - The off-grid entry check is 0 <= entry - (k + b) <= max(2 ps, 5% of (k + b)), where k is the rule's direct knee and b its bound, and both edges are tested.
+     - ``tests/test_checks.py``.
+   * - W9
+     - With both axes at the same index points, exchanging only the index lines would change nothing, so the fault must transpose the values too, and a fault run could pass on a failure that was already there.
+     - Low
+     - The fault writes the tables transposed under the same template, and signoff's fault run requires the same command to pass on a clean copy.
+     - The fault ``constraint_index_swapped``.
+   * - W10
+     - The Illinois rule and the ngspice retry are safe only under conditions that were not stated: the repaired ray's whole bound, and what a third failure does.
+     - Low
+     - The T7 test failed on the search before the change. A third "Timestep too small" fails the deck like any ngspice error.
+     - ``tests/test_contour.py::test_flat_hold_excess_closes_within_the_rounds``, ``tests/test_pool.py::test_run_that_keeps_giving_up_inside_fails``.
+   * - W11
+     - Next to the knee the fixed-h rays cross the chord at about 35 degrees, so the distance along the ray is about 1.7 times the geometric error, and refinement and the check are strict there.
+     - Low
+     - No change. The kind of ray is the specification's, and the error along it is conservative.
+     - None.

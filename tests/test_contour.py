@@ -467,3 +467,14 @@ def test_third_probe_on_the_other_side_gives_the_shift():
 def test_third_probe_on_the_same_side_gives_no_shift():
     probes = [probe(10, -1), probe(11, 70), probe(8, -30)]
     assert math.isinf(_shift(probes, [half(-2), half(None, passed=False), half(-20)]))
+
+
+def test_flipped_verdict_sets_a_floor_under_the_shift():
+    # The pass at 10 ps fails at the half step, so the half-step zero lies beyond it, 0.5 ps from the
+    # full-step zero at 10.5 ps; the quadratic through the reruns alone puts it 0.04 ps away.
+    probes = [probe(9, -3), probe(10, -1), probe(11, 1)]
+    halves = [half(-0.73), half(2.32), half(0.36)]
+    quadratic = inverse_interpolate([(9 * PS, -0.73 * PS), (10 * PS, 2.32 * PS), (11 * PS, 0.36 * PS)])
+    assert abs(quadratic - 10.5 * PS) < 0.1 * PS
+
+    assert _shift(probes, halves) == pytest.approx(0.5 * PS, rel=1e-9)

@@ -173,3 +173,15 @@ def test_unmet_knee_stops_the_study(tmp_path, monkeypatch):
 
     with pytest.raises(GridError, match=re.escape("rise D knee at 0.255/0.01/0.5 ns: the ray found no bracket")):
         run_study(tmp_path, monkeypatch, bent_in_clock, 1, unmet={point})
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 5.0), (5.0, 3.0)])
+def test_interval_reports_its_largest_miss_against_its_limit(first, second):
+    rows = [{"axis": "data", "low_ns": 0.5, "high_ns": 1.0, "joins": True, "miss_ps": -first, "limit_ps": 2.0, "entry": "hold"},
+            {"axis": "data", "low_ns": 0.5, "high_ns": 1.0, "joins": True, "miss_ps": second, "limit_ps": 4.0, "entry": "setup"},
+            {"axis": "clock", "low_ns": 0.01, "high_ns": 0.5, "joins": False, "miss_ps": 9.0, "limit_ps": 10.0, "entry": "setup"}]
+
+    found = grid.intervals(rows)
+
+    assert [(axis, low, high) for axis, low, high, _ in found] == [("data", 0.5, 1.0)]
+    assert found[0][3]["entry"] == ("hold" if first / 2.0 > second / 4.0 else "setup")

@@ -57,6 +57,32 @@ def test_setup_is_largest_over_hold_edge_slews_in_either_order(cases, tmp_path):
     assert second["setup_rising", "rise_constraint"][2][0][0] == pytest.approx(0.150)
 
 
+def test_guard_raises_each_entry_by_its_own_node(cases, tmp_path):
+    from blameshift.guard import write
+    from blameshift.liberty import constraint_tables
+    from blameshift.run import read_csv
+    rows = read_csv(cases / "run_small" / "constraints.csv")
+    plain, _ = constraint_tables(rows, CELL)
+    clocks, datas, _ = plain["setup_rising", "rise_constraint"]
+    # Every node's guard differs, and each edge and entry has its own.
+    found = {(edge, entry): [[offset + 10 * i + j for j in range(len(datas))] for i in range(len(clocks))]
+             for offset, (edge, entry) in enumerate([("rise", "setup"), ("rise", "hold"), ("fall", "setup"), ("fall", "hold")])}
+    path = tmp_path / "guard.json"
+    write(path, found, clocks, datas, "test")
+
+    guarded, _ = constraint_tables(rows, CELL, path)
+
+    for (timing_type, table), edge, entry in ((("setup_rising", "rise_constraint"), "rise", "setup"),
+                                              (("hold_rising", "fall_constraint"), "rise", "hold"),
+                                              (("setup_rising", "fall_constraint"), "fall", "setup"),
+                                              (("hold_rising", "rise_constraint"), "fall", "hold")):
+        for i in range(len(clocks)):
+            for j in range(len(datas)):
+                extra = found[edge, entry][i][j] / 1000
+                assert guarded[timing_type, table][2][i][j] == pytest.approx(plain[timing_type, table][2][i][j] + extra,
+                                                                            abs=1e-12)
+
+
 def test_template_puts_clock_on_index_1(written):
     text = written.read_text()
     template = text[text.index('lu_table_template ("constraint_'):]

@@ -110,8 +110,11 @@ and the falling-D knees give setup_rising `fall_constraint` and hold_rising
 `rise_constraint`. In the constraint tables index_1 is the clock slew
 (`related_pin_transition`) and index_2 the data slew (`constrained_pin_transition`). Both
 axes hold the kit's index points (0.01, 0.5 and 1.5 ns) and the points that the grid's
-refinement added (0.255 and 1 ns). The rule is one function (`blameshift/rule.py`), which
-the writer and the off-grid check both call.
+refinement added (0.1325, 0.255 and 1 ns). The rule is one function (`blameshift/rule.py`),
+which the writer and the off-grid check both call. Static timing interpolates the tables
+bilinearly, which runs below the rule where it is concave in a slew, so each entry is raised
+by an interpolation guard that the grid study measured around it
+(`configs/sky130hd_tt_guard.json`).
 After the file is written, each pair that static timing can form from it, at equal and at
 unequal data slews, is simulated together, and the command fails if one does not pass.
 
@@ -186,6 +189,8 @@ segment is bisected, and where the segment misses the new point by more than hal
 bound (2.5% or 1 ps) the point joins the contour and both halves are tested again, for
 `contour_passes` passes. A segment still missing then stands in `signoff/pending` as
 `blameshift:contour:refinement:CELL/EDGE/SEGMENT`. The constraint grid was refined in the
-same way once, by `make grid-study` (`blameshift grid`), which recomputes the written rule at
-the middle of every interval of each axis from direct knees. The index it gave is fixed in
-`configs/`, and `doc/method.md` gives the points added and the misses that needed them.
+same way, by `make grid-study` (`blameshift grid`), which recomputes the written rule at the
+middle of every interval of each axis from direct knees. The index it gave is fixed in
+`configs/`, its first pass on that index gives the interpolation guard, and `doc/method.md`
+gives the points added and the misses that needed them. Intervals that still miss stand in
+`signoff/pending` as `blameshift:grid:CELL/AXIS/LOW-HIGH`.

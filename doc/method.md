@@ -70,12 +70,16 @@ own slews in both s and h, so it lies in the passing region. The cost is pessimi
 the slews differ most: at 10 ps clock and data slews the rising-D knee alone is 104.1 ps
 of setup, and 428.9 ps is written because a 1.5 ns hold edge needs it.
 
+The rule is one function (`blameshift/rule.py`), which the Liberty writer calls at the
+grid's slews and the off-grid check at slews between them. Each entry is then raised by its
+interpolation guard (see "Constraint grid" below).
+
 After writing, `blameshift liberty` makes two checks and fails if either finds a fault:
 
-- every pair that static timing can form from the tables (18 at equal and 36 at unequal
-  data slews for dfxtp_1) is simulated together and must pass,
-- every table entry must equal the knee that sets it, and that knee pulled 2 ps in along
-  the diagonal must fail, so no entry is longer than its own contour needs.
+- every pair that static timing can form from the tables (72 at equal and 360 at unequal
+  data slews for dfxtp_1 on its 6 by 6 grid) is simulated together and must pass,
+- every table entry must equal the knee that sets it plus its guard, and that knee pulled
+  2 ps in along the diagonal must fail, so no knee is longer than its own contour needs.
 
 ## Search along a ray
 
@@ -143,6 +147,12 @@ excess near the knee had left a bisection term of 0.8 ps in a bracket under 1 ps
 The time-step term is the shift of the zero when the two switching probes nearest it and
 the reference run again at half the maximum step (2.5 ps). An abrupt ray reruns its two
 bracket ends instead, and if both keep their verdicts the shift is bounded by the bracket.
+Where a probe next to a steep zero no longer switches at the half step, or the two no longer
+lie on both sides of the zero, the third nearest switching probe is run at the half step too,
+and the shift comes from those that still switch on both sides. Without it, the falling-D
+knee at 1.25/0.01/0.255 ns in the grid study had no time-step term at all: its nearest pass
+failed at the half step and its nearest fail no longer switched. With the third probe the
+term is 0.43 ps.
 The rerun repeated three probes at first. With two, the four largest measured terms moved
 by at most 0.026 ps (the constraint stage run again from its cache with each count, while
 this method was built), and the rerun costs a third less. The term is measured at the proof
@@ -196,6 +206,70 @@ The high and low clock pulses are searched at every clock slew of the index, eac
 capturing a 1 and a 0, and the wider of the two is written with its bound (bisection and
 time-step terms) added. With only the 1 captured, sign-off found that dfxtp_1 still lost a
 0 with a 197.8 ps low pulse against 188.3 ps written, in the first signoff run.
+
+## Constraint grid
+
+The constraint grid starts from the kit's index points (0.01, 0.5 and 1.5 ns on both axes).
+`blameshift grid --run RUN` (`make grid-study`) recomputes, at the middle of every interval of
+each axis and per D edge, the written setup and hold from knees found by direct runs, and
+s_inf, h_inf and the equal-slew knee as well. Each is compared with the straight line between
+the grid's own values, and a middle that misses by more than half the accuracy bound (the
+larger of 1 ps and 2.5%) joins the index in `configs/`. The grid's own knees come from the run,
+and every other knee that the rule reads is traced afresh, each ray with its own time-step term.
+
+| Pass | Grid tested | Largest miss at a middle | Added |
+|---|---|---|---|
+| 1 | 3 by 3 (run sky130hd_tt on the kit's points) | clock 0.255 ns: rising-D hold at 10 ps data slew interpolated 16.07 ps short of 72.50 ps; data 1 ns: rising-D setup at 1.5 ns clock 38.44 ps short of 720.96 ps | 0.255 and 1 ns, both axes |
+| 2 | 5 by 5 (run sky130hd_tt on the grid of pass 1) | clock 0.1325 ns: rising-D s_inf at 10 ps data slew 11.00 ps long; data 0.1325 ns: rising-D knee h at 0.255 ns clock 12.31 ps long | 0.1325 ns, both axes |
+
+Pass 2 found all but one interval missing somewhere at half the bound, most by 1 to 4 ps.
+Every added data slew multiplies the unequal-slew knees (a 6 by 6 grid has 216 knees a D
+edge against 27 on the kit's grid), so only the first intervals, whose misses were largest,
+were split. Both passes ran before the Illinois rule of the search and the third
+time-step probe went in. The intervals that the study still finds missing on the grid in
+force stand in `signoff/pending` as `blameshift:grid:CELL/AXIS/LOW-HIGH` with their largest
+miss.
+
+Bilinear interpolation runs below a rule that is concave in a slew, even on a fine grid. On
+the 5 by 5 grid, 10 of the 16 written entries at the off-grid triples were short of the rule
+recomputed there, by 0.4 to 9.9 ps. Each entry therefore carries an interpolation guard. The
+grid study's first pass on the grid in force measures the shortfall (the direct rule value
+less the interpolated one, where positive) at every interval middle. Inside a cell the two
+axes' errors add, so a cell's guard is the largest clock-axis shortfall on its two data lines
+plus the largest data-axis shortfall on its two clock lines, and each entry is raised by the
+largest guard of the cells around it. `blameshift grid --guard FILE` writes the guards into
+`configs/sky130hd_tt_guard.json`, which names the run it came from and the grid it was made
+for, and the writer refuses a guard made for another grid. The entry-tightness check then
+requires each entry to equal its setting knee plus its guard, and pulls the knee 2 ps in.
+
+## Accuracy against direct runs
+
+Two checks of our own bisect rays afresh through points that no search of the run placed, each
+ray to the usual bound with its own time-step term, and compare the direct zero with what the
+run gives there. Both write a CSV into the run folder, and the verdict is taken from that file
+as read back, so a missing, repeated or garbled row fails. Both run in CI (`make checks`) and
+fail it when a point misses. `blameshift.pending` counts their keys as accuracy gates, so
+neither can stand on the pending list.
+
+`blameshift check contour --run BASE` takes the refined whole contour of a proof-only run and
+bisects rays at one third and two thirds of each final segment, on lines of the segment's own
+kind. The error is the distance along the ray between the straight segment and the direct zero,
+and a point fails when the error plus the direct bound is over the larger of 2 ps and 5% of the
+direct value. The check point nearest its limit is simulated once more in decks of its own,
+2 ps toward failing (which must fail) and 2 ps toward passing (which must pass).
+
+`blameshift check offgrid --run RUN --lib DIR` works at the slew triples of `[check] offgrid`,
+each off the grid in both axes, for both D edges. At each it compares
+
+- s_inf, h_inf and the knee from direct runs with the grid's interpolation (s_inf bilinear in
+  the clock and setup-edge slews, h_inf in the clock and hold-edge slews, the knee bilinear over
+  the equal-slew knees at equal slews and trilinear over every knee otherwise), to the same
+  limit,
+- the written setup and hold, looked up in the Liberty file bilinearly with the axes that the
+  table template's variables name, with the rule recomputed there from direct knees over the
+  grid's data slews and the triple's own two: 0 <= entry - (k + b) <= max(2 ps, 5% of (k + b)),
+  where k is the knee that sets the rule's value and b its bound,
+- and the written setup and hold there, simulated together, which must pass.
 
 ## Budget
 
