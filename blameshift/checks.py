@@ -291,7 +291,15 @@ def check_offgrid(context, folder, cell, lib_path):
                     - grid_value(values[edge], "s_inf", clock, lead, trail))
         return grid_value(values[edge], "s_inf" if figure == "setup" else "h_inf", clock, lead, trail)
 
-    results = contour.direct(context, offgrid_wanted(triples, slews), guesses)
+    # The triples' own rays measure their time-step terms; the knees that only the rule reads take the
+    # run's largest measured term of their kind, as the run's own points do.
+    stand_ins = {}
+    for row in read_csv(folder / "contours.csv"):
+        if row["cell"] == cell and row["ray"] in contour.RAYS:
+            key = (row["ray"], row["edge"])
+            stand_ins[key] = max(stand_ins.get(key, 0.0), _number(row, "timestep_ps", "contours.csv") * PS)
+    measured = {(edge, *triple) for triple in triples for edge in ("rise", "fall")}
+    results = contour.direct(context, offgrid_wanted(triples, slews), guesses, measured=measured, stand_ins=stand_ins)
     templates = {}
     tables = read_constraints(lib_path, cell, templates)
     lib_text = Path(lib_path).read_text()

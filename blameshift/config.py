@@ -14,7 +14,7 @@ SECTIONS = {
     "sim": {"max_step_ps": float, "instances_per_deck": int},
     "constraint": {"pushout": float, "load_ff": float, "probes_per_round": int, "max_rounds": int,
                    "bracket_ps": float, "bisection_term_ps": float, "bound_limit_ps": float, "search_step_ps": float, "near_step_ps": float,
-                   "clock_slews_ns": list, "data_slews_ns": list},
+                   "clock_slews_ns": list, "data_slews_ns": list, "proof_slews_ns": list},
     "delay": {"clock_slews_ns": list, "loads_pf": list, "refine_passes": int, "refine_pct": float, "refine_ps": float,
               "max_step_ps": float},
     "pulse": {"clock_slews_ns": list, "load_ff": float},
@@ -56,12 +56,18 @@ def load(path):
             if (section, key) == ("check", "offgrid"):
                 _triples(path, value, data["constraint"])
                 continue
+            if (section, key) == ("constraint", "proof_slews_ns"):
+                continue
             if kind is list and (not value or not all(isinstance(item, (int, float)) and item > 0 for item in value)
                                  or sorted(value) != value or len(set(value)) != len(value)):
                 raise ConfigError(f"configuration {path}: [{section}] {key} must be positive numbers in rising order")
         unknown = set(data[section]) - set(keys) - set(OPTIONAL.get(section, ()))
         if unknown:
             raise ConfigError(f"configuration {path}: [{section}] has unknown keys {', '.join(sorted(unknown))}")
+    proof = data["constraint"]["proof_slews_ns"]
+    if (len(proof) != 2 or proof[0] not in data["constraint"]["clock_slews_ns"]
+            or proof[1] not in data["constraint"]["data_slews_ns"]):
+        raise ConfigError(f"configuration {path}: [constraint] proof_slews_ns must be a clock and a data slew of the grid")
     for section, keys in OPTIONAL.items():
         for key, kind in keys.items():
             if key in data[section] and not isinstance(data[section][key], kind):

@@ -39,9 +39,8 @@ class Context:
         self.bound_limit = constraint["bound_limit_ps"] * PS
         self.constraint_clock_slews = [value * NS for value in constraint["clock_slews_ns"]]
         self.constraint_data_slews = [value * NS for value in constraint["data_slews_ns"]]
-        # The middle of the constraint grid, where whole contours and sensitivities are traced
-        self.proof_pair = (self.constraint_clock_slews[len(self.constraint_clock_slews) // 2],
-                           self.constraint_data_slews[len(self.constraint_data_slews) // 2])
+        # Where whole contours and sensitivities are traced, a point of the constraint grid
+        self.proof_pair = tuple(value * NS for value in constraint["proof_slews_ns"])
         self._head = None
 
     def head(self, step=None):

@@ -860,14 +860,15 @@ def mixed_knees(context, results, largest, knees=None):
     return mixed
 
 
-def direct(context, wanted, guesses, tag="direct", known=None):
-    """Asymptotes and knees found afresh at (edge, clock, setup-edge slew, hold-edge slew) points, with
-    every ray's time-step term measured on that ray, for the checks against the grid.
+def direct(context, wanted, guesses, tag="direct", known=None, measured=None, stand_ins=None):
+    """Asymptotes and knees found afresh at (edge, clock, setup-edge slew, hold-edge slew) points, for the
+    checks against the grid.
 
     guesses(edge, figure, clock, lead, trail) gives a first guess of s_inf ("setup"), h_inf ("hold") or
     the knee's distance from its corner ("knee"), or None. known holds asymptotes already found,
-    {(edge, "setup" or "hold", clock, slew): (value, bound)}, which are not searched again.
-    Returns {point: KneeResult}.
+    {(edge, "setup" or "hold", clock, slew): (value, bound)}, which are not searched again. Every ray
+    measures its own time-step term, or with measured, only the rays of those points do, and the others
+    take stand_ins[(ray kind, edge)]. Returns {point: KneeResult}.
     """
     known = known or {}
     benches = {}
@@ -933,14 +934,17 @@ def direct(context, wanted, guesses, tag="direct", known=None):
             result.terms["knee"] = {"bisection": term}
             result.s_knee, result.h_knee = ray_point("knee", track.bench, zero, track.origin)
 
-    # Time-step term of every ray searched here
-    tracks = ([track for track in asymptotes.values() if track.ray.zero()[0] is not None]
-              + [track for track in knees if track.ray.zero()[0] is not None])
+    # Time-step term of every ray searched here, or of the measured points' rays
+    chosen = {id(result.tracks[kind]) for point, result in results.items() if measured is None or point in measured
+              for kind in result.terms}
+    tracks = [track for track in list(asymptotes.values()) + knees
+              if id(track) in chosen and track.ray.zero()[0] is not None]
     shifts = rerun(context, tracks, context.step / 2)
     for result in results.values():
         for kind, terms in result.terms.items():
-            terms["timestep"] = shifts[id(result.tracks[kind])]
-            terms["timestep_measured"] = True
+            own = id(result.tracks[kind]) in shifts
+            terms["timestep"] = shifts[id(result.tracks[kind])] if own else stand_ins.get((kind, result.bench.edge), math.inf)
+            terms["timestep_measured"] = own
         settle_bounds(result, context.bound_limit)
     return results
 

@@ -100,16 +100,17 @@ def tight(context, lib_path, rows):
     tables = read_constraints(lib_path, context.cell)
     setting = setting_knees(rows, context.cell)
     guard_path = context.settings["constraint"].get("guard")
+    guards = guard.read(guard_path, *tables["setup_rising", "rise_constraint"][:2]) if guard_path else None
     problems, triples, keys, simulated = [], [], [], {}
     for (timing_type, table, clock, slew), row in sorted(setting.items()):
         clocks, datas, values = tables[timing_type, table]
         column = "s_written_ps" if timing_type == "setup_rising" else "h_written_ps"
         written = values[clocks.index(clock)][datas.index(slew)] * NS
         extra = 0.0
-        if guard_path:
+        if guards:
             edge = {pair[0 if timing_type == "setup_rising" else 1]: edge for edge, pair in STA_PAIRS.items()}[table]
             entry = "setup" if timing_type == "setup_rising" else "hold"
-            extra = guard.read(guard_path, clocks, datas)[edge, entry][clocks.index(clock)][datas.index(slew)] * PS
+            extra = guards[edge, entry][clocks.index(clock)][datas.index(slew)] * PS
         knee = float(row[column]) * PS
         if abs(written - knee - extra) > 1e-5 * max(abs(knee), 1 * NS):
             problems.append(f"{timing_type} {table} at clock {clock:g} ns, data {slew:g} ns is {written / PS:.2f} ps, "

@@ -103,3 +103,11 @@ def test_negative_passes_fail(tmp_path, settings_path, key):
 
     with pytest.raises(ConfigError, match=re.escape("[check] passes can't be negative")):
         load(path)
+
+
+@pytest.mark.parametrize("line", ["proof_slews_ns = [0.5, 0.3]", "proof_slews_ns = [0.5]", "proof_slews_ns = [0.7, 0.5]"])
+def test_proof_pair_off_the_grid_fails(tmp_path, settings_path, line):
+    path = edited(tmp_path, settings_path, "proof_slews_ns", line)
+
+    with pytest.raises(ConfigError, match="proof_slews_ns must be a clock and a data slew of the grid"):
+        load(path)

@@ -245,8 +245,7 @@ requires each entry to equal its setting knee plus its guard, and pulls the knee
 ## Accuracy against direct runs
 
 Two checks of our own bisect rays afresh through points that no search of the run placed, each
-ray to the usual bound with its own time-step term, and compare the direct zero with what the
-run gives there. Both write a CSV into the run folder, and the verdict is taken from that file
+ray to the usual bound, and compare the direct zero with what the run gives there. Both write a CSV into the run folder, and the verdict is taken from that file
 as read back, so a missing, repeated or garbled row fails. Both run in CI (`make checks`) and
 fail it when a point misses. `blameshift.pending` counts their keys as accuracy gates, so
 neither can stand on the pending list.
@@ -270,6 +269,10 @@ each off the grid in both axes, for both D edges. At each it compares
   grid's data slews and the triple's own two: 0 <= entry - (k + b) <= max(2 ps, 5% of (k + b)),
   where k is the knee that sets the rule's value and b its bound,
 - and the written setup and hold there, simulated together, which must pass.
+
+Every ray of the contour check and every ray of a triple's own asymptotes and knee measures its
+own time-step term. The knees that only the rule reads take the run's largest measured term of
+their kind and D edge, as the run's own unmeasured points do.
 
 ## Budget
 
