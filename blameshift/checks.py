@@ -507,8 +507,11 @@ def command(kind, run, config, workers=None, lib=None, netlists="build/extracted
         if stale:
             failed.append(Outcome("refinement", math.inf, math.inf, math.nan, False, "unlisted or stale refinement rows"))
     top = worst(outcomes)
+    if math.isfinite(top.error) and top.limit and not top.name.endswith(" pair"):
+        against = (f"error {top.error / PS:.3f} ps plus bound {top.bound / PS:.3f} ps against {top.limit / PS:.3f} ps")
+    else:
+        against = "passes" if top.passed else f"FAILS ({top.note})"
     print(f"{kind} check of {run}: {len(outcomes) - len(failed)} of {len(outcomes)} points pass; worst {top.name}, "
-          f"error {top.error / PS:.3f} ps plus bound {top.bound / PS:.3f} ps against {top.limit / PS:.3f} ps; "
-          f"{pool.stats.transients} transients, {pool.stats.cpu_seconds:.0f} CPU-s of ngspice")
+          f"{against}; {pool.stats.transients} transients, {pool.stats.cpu_seconds:.0f} CPU-s of ngspice")
     (folder / f"{kind}_check.json").write_text(json.dumps({"name": f"{run} {kind} check", "stages": stages}, indent=1) + "\n")
     return 1 if failed else 0

@@ -19,6 +19,8 @@ pytestmark = pytest.mark.ngspice
 @pytest.fixture
 def context(tmp_path, cell_netlist):
     settings = load(ROOT / "configs" / "sky130hd_tt.toml")
+    # The hand-made runs of tests/cases are written without the project's interpolation guard.
+    settings["constraint"].pop("guard")
     pool = Pool(workers=4, cache=Cache(tmp_path / "cache"), work=tmp_path / "work", spiceinit=spiceinit(settings))
     return Context(settings, CELL, pool, cell_netlist)
 
@@ -70,6 +72,24 @@ def test_doubled_entry_is_not_tight(context, cases, written):
     _, problems = tight(context, written, read_csv(cases / "run_knee" / "constraints.csv"))
 
     assert any("but its knee gives" in problem for problem in problems)
+
+
+def test_entry_without_its_guard_is_not_tight(context, cases, written, tmp_path):
+    from blameshift.guard import write
+    from blameshift.liberty import read_constraints
+    clocks, datas, _ = read_constraints(written, CELL)["setup_rising", "rise_constraint"]
+    # A 3 ps guard on the rising-D hold at the first grid point only; the file was written without it.
+    found = {(edge, entry): [[0.0] * len(datas) for _ in clocks] for edge in ("rise", "fall") for entry in ("setup", "hold")}
+    found["rise", "hold"][0][0] = 3.0
+    path = tmp_path / "guard.json"
+    write(path, found, clocks, datas, "test")
+    context.settings["constraint"]["guard"] = str(path)
+
+    _, problems = tight(context, written, read_csv(cases / "run_knee" / "constraints.csv"))
+
+    assert len(problems) == 1
+    assert problems[0].startswith(f"hold_rising fall_constraint at clock {clocks[0]:g} ns, data {datas[0]:g} ns")
+    assert "but its knee and guard give" in problems[0]
 
 
 def test_pair_from_swapped_edges_fails(context, knees):
