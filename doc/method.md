@@ -121,6 +121,9 @@ longest 14:
 | knee, equal slews | 18 | 7 | 14 |
 | knee, unequal slews | 36 | 6.5 | 13 |
 
+On the 6 by 7 grid, with the Illinois rule, run sky130hd_tt of the clean-clone CI at commit
+c5c9c42 searched 756 rays with a median of 6 probes (5 for the asymptotes) and at most 13.
+
 A deck holds one probe, so each instance refines only its own time step. At the 10 ps
 maximum step of the first build, decks of one probe moved zeros by up to 1.64 ps against
 the sixteen-probe decks of commit 46fff59 (the hold asymptote of rising D at 1.5 ns clock
@@ -221,12 +224,13 @@ and every other knee that the rule reads is traced afresh, each ray with its own
 |---|---|---|---|
 | 1 | 3 by 3 (run sky130hd_tt on the kit's points) | clock 0.255 ns: rising-D hold at 10 ps data slew interpolated 16.07 ps short of 72.50 ps; data 1 ns: rising-D setup at 1.5 ns clock 38.44 ps short of 720.96 ps | 0.255 and 1 ns, both axes |
 | 2 | 5 by 5 (run sky130hd_tt on the grid of pass 1) | clock 0.1325 ns: rising-D s_inf at 10 ps data slew 11.00 ps long; data 0.1325 ns: rising-D knee h at 0.255 ns clock 12.31 ps long | 0.1325 ns, both axes |
+| 3 | 6 by 6 (run sky130hd_tt on the grid of pass 2) | the off-grid check's rising-D knee h at 0.35/0.4/0.3 ns, 3.84 ps from its interpolation against a limit of 3.37 ps, in the data interval from 0.255 to 0.5 ns, which this pass found 2.54 ps off (knee h at 10 ps clock) | 0.3775 ns, data axis |
 
 Pass 2 found all but one interval missing somewhere at half the bound, most by 1 to 4 ps.
-Every added data slew multiplies the unequal-slew knees (a 6 by 6 grid has 216 knees a D
+Every added data slew multiplies the unequal-slew knees (the 6 by 7 grid has 294 knees a D
 edge against 27 on the kit's grid), so only the first intervals, whose misses were largest,
-were split. Both passes ran before the Illinois rule of the search and the third
-time-step probe went in. The intervals that the study still finds missing on the grid in
+were split, and in pass 3 only the interval where the off-grid check had failed. Passes 1
+and 2 ran before the Illinois rule of the search and the third time-step probe went in. The intervals that the study still finds missing on the grid in
 force stand in `signoff/pending` as `blameshift:grid:CELL/AXIS/LOW-HIGH` with their largest
 miss.
 
@@ -241,6 +245,10 @@ largest guard of the cells around it. `blameshift grid --guard FILE` writes the 
 `configs/sky130hd_tt_guard.json`, which names the run it came from and the grid it was made
 for, and the writer refuses a guard made for another grid. The entry-tightness check then
 requires each entry to equal its setting knee plus its guard, and pulls the knee 2 ps in.
+On the 6 by 7 grid the guards reach 12.5 ps on rising-D setup (the data interval from 1 to
+1.5 ns), 5.7 ps on falling-D setup, and 4.9 and 5.0 ps on the two hold tables, where no entry
+goes without one (at least 1.1 ps). The guard is measured on the baseline, so it goes stale when
+the rule, the search or the models change; only the off-grid check would then show it.
 
 ## Accuracy against direct runs
 
@@ -274,6 +282,24 @@ Every ray of the contour check and every ray of a triple's own asymptotes and kn
 own time-step term. The knees that only the rule reads take the run's largest measured term of
 their kind and D edge, as the run's own unmeasured points do.
 
+In the clean-clone CI at commit c5c9c42 both checks passed:
+
+| Check | Run | Points | Worst point | Error plus bound against limit |
+|---|---|---|---|---|
+| contour | sky130hd_tt_proof | 72 (36 a D edge) | falling D, hold side, one third into the segment from s = 720.8 to 776.0 ps | 0.802 + 0.061 against 2.013 ps |
+| offgrid | sky130hd_tt | 70 (5 triples, 2 edges, 6 figures and a pair) | rising-D knee h at 0.07/0.2/0.2 ns | 1.699 + 0.136 against 2.000 ps |
+
+The contour's second simulation, at that worst point (h = -40.26 ps on the line s = 739.23 ps),
+failed 2 ps toward failing and passed 2 ps toward passing. Of the written entries, the rising-D
+hold at 0.07 ns clock and 0.2 ns hold edge came nearest the floor, 0.06 ps above the rule, and
+none rose above a quarter of its limit (the largest, 8.74 ps against 34.53 ps, is the rising-D
+setup at 1.2 ns clock and 0.9 ns setup edge).
+
+In the first refinement pass the chords missed their middle points by up to 28 ps on the setup
+side, between the 4-knee-distance line and the bend, and by up to 20.5 ps on the hold side (the
+third review had found 4.8 ps between the old branch points, row T6). After five passes each D edge
+holds 10 refinement points on the contour and 18 midpoint rays that the chord already held.
+
 ## Budget
 
 The pool counts the CPU time of each ngspice run from the process's own resource usage,
@@ -302,6 +328,22 @@ check knob's search, and the NMOS threshold, coupling and PMOS threshold candida
 against the architecture's 800 transients and 7 CPU-minutes. The sensitivities take 298 of
 the transients, and a constraint probe at the 5 ps step costs 0.85 to 1.17 CPU-s there
 against the planned 0.53.
+
+The refined grid, the refined whole contour and the own checks cost far more than the
+architecture's lines (row W2, `blameshift:budget:constraint_stage`). In the clean-clone CI at
+commit c5c9c42 on this 8-core machine (0.84 CPU-s a constraint probe):
+
+| Stage | Transients | CPU-s | Architecture's line |
+|---|---|---|---|
+| dfxtp_1 sample on the 6 by 7 grid (constraints 5,186, clock-to-Q, pulse width, pairs and entries) | 6,422 | 5,558 | 1,305 for the 3 by 3 sample plus about 1,100 for the refined grid |
+| proof stage, refined whole contour included (its baseline 643, gear 260) | 1,627 | 1,349 | 800 |
+| contour check | 469 | 411 | about 900 for refinement, both checks and timed paths |
+| off-grid check | 1,946 | 1,649 | (the same line) |
+
+That is 10,464 transients and about 8,970 CPU-s (150 CPU-minutes) of ngspice, and the whole
+CI took 2,134 s of wall time there. On 2 cores the ngspice time alone would be about 75
+minutes. The unequal-slew knees dominate: the 6 by 7 grid has 294 a D edge, and the off-grid
+check recomputes the rule at each triple from 17 knees a D edge.
 
 ## Monitor readings
 
