@@ -309,9 +309,9 @@ def probe_key(context, track, u, tag):
 def rerun(context, tracks, step):
     """The shift of each track's zero when its nearest probes and reference run at the given step.
 
-    Where a half-step probe loses its excess (Q no longer switches) or the two nearest probes no longer
-    bracket the zero, the next switching probe runs at the half step as well, and the shift comes from
-    the probes that still switch on both sides of the zero.
+    Where the two nearest probes give no shift (a half-step probe lost its excess because Q no longer
+    switches, or two excesses came out equal), the next switching probe runs at the half step as well,
+    and the shift comes from the probes that still switch on both sides of the zero.
     """
     run_references(context, [track.bench for track in tracks], step, "half")
     shifts = {}

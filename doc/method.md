@@ -150,9 +150,10 @@ excess near the knee had left a bisection term of 0.8 ps in a bracket under 1 ps
 The time-step term is the shift of the zero when the two switching probes nearest it and
 the reference run again at half the maximum step (2.5 ps). An abrupt ray reruns its two
 bracket ends instead, and if both keep their verdicts the shift is bounded by the bracket.
-Where a probe next to a steep zero no longer switches at the half step, or the two no longer
-lie on both sides of the zero, the third nearest switching probe is run at the half step too,
-and the shift comes from those that still switch on both sides. Without it, the falling-D
+Where a probe next to a steep zero no longer switches at the half step, so that the two give
+no shift, the third nearest switching probe is run at the half step too, and the shift comes
+from those that still switch on both sides of the zero. A probe whose verdict changed at the
+half step puts a floor under the shift, its distance from the full-step zero (review row W5). Without it, the falling-D
 knee at 1.25/0.01/0.255 ns in the grid study had no time-step term at all: its nearest pass
 failed at the half step and its nearest fail no longer switched. With the third probe the
 term is 0.43 ps.
