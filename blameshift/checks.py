@@ -145,7 +145,7 @@ def judge_contour(rows, expected, pct, floor, bound_limit):
 
 def check_contour(context, folder, cell):
     """Direct bisections at one third and two thirds of each segment of a proof-only run's whole contour;
-    writes its rows into folder/contour_check.csv and returns (outcomes, expected points)."""
+    returns the rows of contour_check.csv and the points that must be there."""
     rows = [row for row in read_csv(folder / "contours.csv") if row["cell"] == cell]
     clock, lead = context.proof_pair
     plans, tracks = {}, []
