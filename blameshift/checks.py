@@ -90,11 +90,9 @@ def contour_points(rows, cell, edge):
     for kind, row in mine.items():
         if contour.contour_ray(kind):
             found[kind] = (_number(row, "zero_s_ps", f"{where} {kind}") * PS, _number(row, "zero_h_ps", f"{where} {kind}") * PS)
-    setups = sorted((kind for kind in found if contour.line_side(kind) == "setup"), key=lambda kind: -found[kind][1])
-    holds = sorted((kind for kind in found if contour.line_side(kind) == "hold"), key=lambda kind: found[kind][0])
-    if not setups or not holds:
+    if not {"setup", "hold"} <= {contour.line_side(kind) for kind in found}:
         raise CheckError(f"{where}: the run has no branch rays, so it holds no whole contour")
-    return [(kind, *found[kind]) for kind in ["setup", *setups, "knee", *holds, "hold"]]
+    return contour.ordered(found)
 
 
 def contour_plan(points):
@@ -242,6 +240,17 @@ def grid_value(values, figure, clock, lead, trail):
         raise CheckError(f"{figure}: {error}") from None
 
 
+def grid_guesses(values):
+    """guesses for contour.direct from a run's figures {edge: grid_figures}: s_inf, h_inf and the knee's
+    distance from its corner, interpolated over the grid."""
+    def guesses(edge, figure, clock, lead, trail):
+        if figure == "knee":
+            return (grid_value(values[edge], "s_knee", clock, lead, trail)
+                    - grid_value(values[edge], "s_inf", clock, lead, trail))
+        return grid_value(values[edge], "s_inf" if figure == "setup" else "h_inf", clock, lead, trail)
+    return guesses
+
+
 _TEMPLATE = r'lu_table_template\s*\(\s*"?{name}"?\s*\)\s*\{{(.*?)\}}'
 
 
@@ -285,11 +294,7 @@ def check_offgrid(context, folder, cell, lib_path):
     slews = sorted({key[1] for key in values["rise"]["s_knee"]})
     triples = [tuple(value * NS for value in triple) for triple in context.settings["check"]["offgrid"]]
 
-    def guesses(edge, figure, clock, lead, trail):
-        if figure == "knee":
-            return (grid_value(values[edge], "s_knee", clock, lead, trail)
-                    - grid_value(values[edge], "s_inf", clock, lead, trail))
-        return grid_value(values[edge], "s_inf" if figure == "setup" else "h_inf", clock, lead, trail)
+    guesses = grid_guesses(values)
 
     # The triples' own rays measure their time-step terms; the knees that only the rule reads take the
     # run's largest measured term of their kind, as the run's own points do.

@@ -637,11 +637,16 @@ def whole_points(result):
         return []
     found = {kind: result.tracks[kind].point(zero) for kind, zero in result.zeros.items()
              if contour_ray(kind) and line_side(kind)}
+    found.update(setup=(result.s_inf, bench.far), knee=(result.s_knee, result.h_knee), hold=(bench.far, result.h_inf))
+    return ordered(found)
+
+
+def ordered(found):
+    """[(ray kind, s, h)] of the whole contour's points {kind: (s, h)}: the setup asymptote, the setup
+    branches by falling h, the knee, the hold branches by rising s, the hold asymptote."""
     setups = sorted((kind for kind in found if line_side(kind) == "setup"), key=lambda kind: -found[kind][1])
     holds = sorted((kind for kind in found if line_side(kind) == "hold"), key=lambda kind: found[kind][0])
-    return ([("setup", result.s_inf, bench.far)] + [(kind, *found[kind]) for kind in setups]
-            + [("knee", result.s_knee, result.h_knee)] + [(kind, *found[kind]) for kind in holds]
-            + [("hold", bench.far, result.h_inf)])
+    return [(kind, *found[kind]) for kind in ["setup", *setups, "knee", *holds, "hold"]]
 
 
 @dataclass

@@ -8,7 +8,7 @@ is traced afresh.
 """
 
 from . import BlameshiftError, contour, guard, rule
-from .checks import FIGURES, CheckError, grid_figures, grid_value
+from .checks import FIGURES, CheckError, grid_figures, grid_guesses
 from .contour import NS, PS
 from .folders import read_csv, write_csv
 from .interp import linear
@@ -66,11 +66,7 @@ def study(context, folder, cell, passes, report=print):
             return asymptotes[edge, "setup" if figure == "s_inf" else "hold", clock, data][0]
         return figures[edge][figure][clock, data, data]
 
-    def guesses(edge, figure, clock, lead, trail):
-        if figure == "knee":
-            return (grid_value(values[edge], "s_knee", clock, lead, trail)
-                    - grid_value(values[edge], "s_inf", clock, lead, trail))
-        return grid_value(values[edge], "s_inf" if figure == "setup" else "h_inf", clock, lead, trail)
+    guesses = grid_guesses(values)
 
     def trace(wanted, tag):
         wanted = {point for point in wanted if point[1:] not in knees[point[0]]}

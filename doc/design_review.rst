@@ -452,7 +452,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - T7
      - A hold-asymptote search on a smooth excess used all 24 rounds at 0.25 ns clock and 10 ps rising-D data slew and ended with a bracket from 17.8 to 61.0 ps and a 4.63 ps bound, though a direct scan puts the zero near 26.9 ps.
      - Medium
-     - Reproduced with no guess: the excess is flat near -38 ps over most of the bracket and steep near 26.9 ps, so every interpolated probe fell beside the passing end and the failing end was never moved. Once two interpolated probes in a row keep one end, the next aims at the straight-line zero of the ends with the kept end's excess halved (the Illinois rule). The same ray closes in 12 probes at 26.85 ps.
+     - Reproduced with no guess: the excess is flat near -38 ps over most of the bracket and steep near 26.9 ps, so every interpolated probe fell beside the passing end and the failing end was never moved. Once two interpolated probes in a row keep one end, the next aims at the straight-line zero of the ends with the kept end's excess halved (the Illinois rule). The same ray closes in 12 probes at 26.85 ps (scratch run t7 of this work).
      - ``tests/test_contour.py::test_flat_hold_excess_closes_within_the_rounds`` on the ray's recorded probes and scan (``tests/cases/search/hold_t7.csv``).
    * - K1
      - Two blameshift commands run at once in one checkout shared the worker folders under ``build/work/``, and the second failed its rays with "in use by another process".
@@ -467,7 +467,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - K3
      - A direct knee of the grid study (falling D at 1.25/0.01/0.255 ns) had no time-step term: at the half step its nearest pass failed and its nearest fail no longer switched, so neither interpolation nor kept verdicts could bound the shift, and the knee was unmet.
      - Medium
-     - The third nearest switching probe is run at the half step too, and the shift comes from the reruns that still switch on both sides of the zero. The knee's term is 0.43 ps.
+     - The third nearest switching probe is run at the half step too, and the shift comes from the reruns that still switch on both sides of the zero. The knee's term is 0.43 ps in the same study.
      - ``tests/test_contour.py::test_third_probe_on_the_other_side_gives_the_shift`` and the three tests around it.
    * - K4
      - Bilinear interpolation runs below a concave rule between grid points, so the off-grid check's "never below" failed at 10 of the 16 entries of the four triples on the 5 by 5 grid (short by 0.4 to 9.9 ps), and refinement alone can only shrink such a shortfall.

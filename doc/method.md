@@ -103,7 +103,8 @@ other end is never probed. That is how the hold asymptote of rising D at 0.25 ns
 interpolated probes in a row have fallen on the same side, the next one aims at the
 straight-line zero of the two bracket ends with the kept end's excess halved once for each
 such probe after the first (the Illinois rule). The same ray then closes in 12 probes at
-26.85 ps, where a direct scan of the excess puts its zero.
+26.85 ps, where a direct scan of the excess puts its zero (scratch run t7 of this work, on a
+grid with the 0.25 ns clock slew added, and the test's replay of the case).
 
 The guesses come from the slew pairs already done. The contour moves with the data slews
 by almost the same amount at every clock slew, so at each data slew the first clock slew
@@ -154,9 +155,9 @@ Where a probe next to a steep zero no longer switches at the half step, so that 
 no shift, the third nearest switching probe is run at the half step too, and the shift comes
 from those that still switch on both sides of the zero. A probe whose verdict changed at the
 half step puts a floor under the shift, its distance from the full-step zero (review row W5). Without it, the falling-D
-knee at 1.25/0.01/0.255 ns in the grid study had no time-step term at all: its nearest pass
-failed at the half step and its nearest fail no longer switched. With the third probe the
-term is 0.43 ps.
+knee at 1.25/0.01/0.255 ns in the grid study of run sky130hd_tt on the 6 by 6 grid had no
+time-step term at all: its nearest pass failed at the half step and its nearest fail no longer
+switched. With the third probe the term is 0.43 ps.
 The rerun repeated three probes at first. With two, the four largest measured terms moved
 by at most 0.026 ps (the constraint stage run again from its cache with each count, while
 this method was built), and the rerun costs a third less. The term is measured at the proof
@@ -227,7 +228,9 @@ and every other knee that the rule reads is traced afresh, each ray with its own
 | 2 | 5 by 5 (run sky130hd_tt on the grid of pass 1) | clock 0.1325 ns: rising-D s_inf at 10 ps data slew 11.00 ps long; data 0.1325 ns: rising-D knee h at 0.255 ns clock 12.31 ps long | 0.1325 ns, both axes |
 | 3 | 6 by 6 (run sky130hd_tt on the grid of pass 2) | the off-grid check's rising-D knee h at 0.35/0.4/0.3 ns, 3.84 ps from its interpolation against a limit of 3.37 ps, in the data interval from 0.255 to 0.5 ns, which this pass found 2.54 ps off (knee h at 10 ps clock) | 0.3775 ns, data axis |
 
-Pass 2 found all but one interval missing somewhere at half the bound, most by 1 to 4 ps.
+The studies and their runs were made in the working tree of this work, not in CI, each run
+named sky130hd_tt on the grid of the pass before. Pass 2 found all but one interval missing
+somewhere at half the bound, most by 1 to 4 ps.
 Every added data slew multiplies the unequal-slew knees (the 6 by 7 grid has 294 knees a D
 edge against 27 on the kit's grid), so only the first intervals, whose misses were largest,
 were split, and in pass 3 only the interval where the off-grid check had failed. Passes 1
@@ -246,7 +249,8 @@ largest guard of the cells around it. `blameshift grid --guard FILE` writes the 
 `configs/sky130hd_tt_guard.json`, which names the run it came from and the grid it was made
 for, and the writer refuses a guard made for another grid. The entry-tightness check then
 requires each entry to equal its setting knee plus its guard, and pulls the knee 2 ps in.
-On the 6 by 7 grid the guards reach 12.5 ps on rising-D setup (the data interval from 1 to
+In the guard file from the study of run sky130hd_tt on the 6 by 7 grid, the guards reach
+12.5 ps on rising-D setup (the data interval from 1 to
 1.5 ns), 5.7 ps on falling-D setup, and 4.9 and 5.0 ps on the two hold tables, where no entry
 goes without one (at least 1.1 ps). The guard is measured on the baseline, so it goes stale when
 the rule, the search or the models change; only the off-grid check would then show it.
