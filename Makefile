@@ -6,7 +6,7 @@ CELLS ?= sky130_fd_sc_hd__dfxtp_1
 WORKERS ?=
 WORKER_FLAG = $(if $(WORKERS),--workers $(WORKERS),)
 
-.PHONY: setup extract characterize monitors library sample report test signoff clean proof proof-gear blame-sf checks grid-study
+.PHONY: setup extract characterize monitors library sample report test signoff clean proof proof-gear blame-sf checks paths grid-study
 
 setup:
 	$(PYTHON) -m pip install -e ".[test]"
@@ -71,11 +71,17 @@ blame-sf:
 	$(PYTHON) -m blameshift.cli diff $(PROOF) $(RUN)_sf_proof --out build/doc/blame_sf
 	cp build/doc/blame_sf/report.md doc/blame_tt_sf.md
 
-# Own accuracy checks against direct runs: the proof baseline's whole contour off its rays, and the
-# CI sample's tables at the configured slew triples off the grid.
+# Own accuracy checks against direct runs: the proof baseline's whole contour off its rays, the
+# CI sample's tables at the configured slew triples off the grid, and the timed paths.
 checks:
 	$(PYTHON) -m blameshift.cli check contour --config $(CONFIG) --run $(PROOF) --pending signoff/pending $(WORKER_FLAG)
 	$(PYTHON) -m blameshift.cli check offgrid --config $(CONFIG) --run $(RUN) --lib build/lib/sky130hd_tt $(WORKER_FLAG)
+	$(MAKE) paths
+
+# Timed paths: tests/cases/designs/paths.v mapped by Yosys onto every written Liberty, timed by OpenSTA
+# with our SPEF and its own SDF, and simulated whole at transistor level.
+paths:
+	$(PYTHON) -m blameshift.cli check paths --config $(CONFIG) --run $(RUN) --lib build/lib/sky130hd_tt $(WORKER_FLAG)
 
 # The constraint grid's interval middles against direct runs. The index it prints is copied into
 # $(CONFIG), and its first pass writes the interpolation guard of the grid in force.

@@ -138,6 +138,12 @@ def command_sensitivity(arguments):
 
 def command_check(arguments):
     from . import checks
+    if arguments.kind == "paths":
+        from . import paths
+        if not arguments.lib:
+            raise BlameshiftError("check paths needs --lib, the written Liberty file or its folder")
+        return paths.command(arguments.run, arguments.config, arguments.lib, arguments.design, arguments.workers,
+                             arguments.netlists)
     if arguments.kind == "offgrid" and not arguments.lib:
         raise BlameshiftError("check offgrid needs --lib, the written Liberty file or its folder")
     return checks.command(arguments.kind, arguments.run, arguments.config, arguments.workers, arguments.lib,
@@ -236,11 +242,13 @@ def main(argv=None):
     monitor.set_defaults(handler=command_monitor)
 
     check = commands.add_parser("check", help="accuracy against direct runs: the whole contour off its rays (contour), "
-                                              "or the constraint tables off the grid (offgrid)")
-    check.add_argument("kind", choices=("contour", "offgrid"))
+                                              "the constraint tables off the grid (offgrid), or timed paths of a "
+                                              "mapped design against one transient (paths)")
+    check.add_argument("kind", choices=("contour", "offgrid", "paths"))
     check.add_argument("--run", required=True, help="a proof-only baseline for contour, a full run for offgrid")
     check.add_argument("--config", default="configs/sky130hd_tt.toml")
-    check.add_argument("--lib", help="for offgrid: the written Liberty file, or the folder that holds CELL.lib")
+    check.add_argument("--lib", help="for offgrid and paths: the written Liberty file, or the folder that holds CELL.lib")
+    check.add_argument("--design", default="tests/cases/designs/paths.toml", help="for paths: the design case")
     check.add_argument("--workers", type=int, default=None)
     check.add_argument("--netlists", default="build/extracted")
     check.add_argument("--pending", help="for contour: the pending list, where every segment left unrefined must stand")

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 and D4 are two findings of the second round of "Design review of the architecture", on the model subset and the budgets, in our words and with that review's figures. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. Rows T1, T6 and T7 are three findings of the third round of "Design review of the architecture", on the constraint grid, the whole contour and the search, in our words and with that review's figures, each answered by a run of ours that the row names. Rows K1 to K4 are cases met while the own accuracy checks were built. Rows W1 to W11 come from a review of that work by a reviewer who saw only its work order and a page describing the design as built (refinement, both checks, the grid study and its guard, the search and the pool changes, the budget), with the reviewer's own experiments on synthetic tables and contours, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 and D4 are two findings of the second round of "Design review of the architecture", on the model subset and the budgets, in our words and with that review's figures. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. Rows T1, T6 and T7 are three findings of the third round of "Design review of the architecture", on the constraint grid, the whole contour and the search, in our words and with that review's figures, each answered by a run of ours that the row names. Rows K1 to K4 are cases met while the own accuracy checks were built. Rows T3 and T4 are two more findings of that third round, on the timed paths, in our words, and rows P1 to P5 are cases met while the timed paths were built, with figures from run sky130hd_tt. Rows W1 to W11 come from a review of that work by a reviewer who saw only its work order and a page describing the design as built (refinement, both checks, the grid study and its guard, the search and the pool changes, the budget), with the reviewer's own experiments on synthetic tables and contours, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
 
 A test is named by its file and function under ``tests/``. A run is one of the two that ``.ci/run`` makes. ``make sample`` characterises sky130_fd_sc_hd__dfxtp_1 at tt from a cold cache, writes ``build/lib/sky130hd_tt`` and simulates each written pair, and ``signoff run signoff/sky130hd.toml`` then judges the written library. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
 
@@ -529,3 +529,38 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - Low
      - No change. The kind of ray is the specification's, and the error along it is conservative.
      - None.
+   * - T3
+     - Yosys ``dfflibmap`` cannot map onto a scan flop. With sdfxtp_4 or sdfbbp_1 alone in a library it stops with "D flip-flops are not supported", so a mapping check on every written library could never pass for two release cells.
+     - High
+     - A library whose flop ``dfflibmap`` refuses takes the structural path. Yosys's generic flops of the same design are written as instances of the library's flop, with the pins that the Liberty's ``next_state``, ``clear`` and ``preset`` need tied (the scan enable and scan data at 0), read by Yosys with ``read_liberty -lib`` and ``hierarchy -check``, and timed by OpenSTA.
+     - ``tests/test_paths.py::test_dfflibmap_cannot_map_onto_a_scan_flop`` and ``tests/test_paths.py::test_scan_flop_design_is_read_structurally_and_timed`` on the hand-made ``tests/cases/library/scan_flop.lib``. No scan flop's library is written yet (``blameshift:cell:sky130_fd_sc_hd__sdfxtp_4``).
+   * - T4
+     - The planned timed-path design lost its loads and timed only one table. ``synth`` merged the four capturing flops that share D and clock into one, and with an ideal clock and lumped nets every arrival is one clock-to-Q lookup, which signoff already checks, so a transition table 50% wrong would pass.
+     - Medium
+     - The flops carry ``keep`` from ``proc`` on and the check counts all 13. Every net is an RC star from our SPEF, and g's Q clocks h through one, so g's written rise transition sets h's clock slew and enters h's clock-to-Q lookup. Row P2 gives how far a transition error reaches.
+     - ``blameshift check paths`` in CI (``make checks``, a gate), ``tests/test_paths.py::test_dfflibmap_maps_the_design_and_keeps_every_flop``, and the fault ``spef_wire_cap_left_out``, which takes the worst path to 28.1%.
+   * - P1
+     - ``write_verilog`` writes Yosys's generic flops back as ``always`` blocks, so the structural path had no instances to rewrite.
+     - Medium
+     - ``sta/map.tcl`` writes them with ``-noexpr`` when ``MAP`` is ``generic``.
+     - ``tests/test_paths.py::test_scan_flop_design_is_read_structurally_and_timed``.
+   * - P2
+     - A transition table 50% too high moves the h to ch path from -2.0% to +2.4% and passes. At a clock slew near 120 ps the clock-to-Q delay depends on the slew only weakly, so the generated clock passes a transition error on at about a tenth of its size.
+     - Medium
+     - No change. The check bounds arrivals as the specification states, and signoff re-simulates the written transition tables at the cell.
+     - A probe with a scratch copy of the Liberty, both transition tables scaled by 1.5, against the same transient (method page, "Timed paths").
+   * - P3
+     - ``rename -wire`` after ``dfflibmap`` left the flops as ``_0_`` to ``_12_``, because a Liberty cell read as a black box has no port directions to tell which wire it drives.
+     - Low
+     - The generic flops are renamed before mapping (``l4_reg``), and ``dfflibmap`` keeps the names.
+     - ``tests/test_paths.py::test_one_arrival_against_a_hand_interpolation``, which reads the path of ``l4_reg``.
+   * - P4
+     - OpenSTA ignores the total on a SPEF ``*D_NET`` line and sums the ``*CAP`` lines, so a wrong header total would pass the read-back.
+     - Low
+     - The header is checked against the net's own sum by a test of the writer.
+     - ``tests/test_spef.py``.
+   * - P5
+     - SPEF names are written without escapes. An instance named as Yosys names an unnamed cell (``$auto$ff.1``) stops OpenSTA with a syntax error.
+     - Low
+     - No change. The design's flops and nets carry plain names, and such an error from OpenSTA fails the check.
+     - ``blameshift check paths``, which fails on any OpenSTA error.

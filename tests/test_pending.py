@@ -14,7 +14,9 @@ def test_project_rows_pass(tmp_path):
                                  "blameshift:arcs:power", "blameshift:check:contour_direct",
                                  "blameshift:check:constraint_offgrid",
                                  "blameshift:check:contour_direct:sky130_fd_sc_hd__dfxtp_1/rise/knee..hold_branch_1",
-                                 "blameshift:check:constraint_offgrid:sky130_fd_sc_hd__dfxtp_1/fall/0.9/1.2/1.2"])
+                                 "blameshift:check:constraint_offgrid:sky130_fd_sc_hd__dfxtp_1/fall/0.9/1.2/1.2",
+                                 "blameshift:check:timed_paths",
+                                 "blameshift:check:timed_paths:sky130_fd_sc_hd__dfxtp_1.lib/l4_reg->c4a_reg/rise"])
 def test_accuracy_gate_row_fails(tmp_path, key):
     path = tmp_path / "pending"
     path.write_text(f"blameshift:monitor  not built yet\n{key}  12% over\n")
@@ -35,7 +37,7 @@ def test_missing_list_fails(tmp_path):
         main([str(tmp_path / "pending")])
 
 
-@pytest.mark.parametrize("key", ["blameshift:check:timed_paths", "blameshift:check:contour_directly",
+@pytest.mark.parametrize("key", ["blameshift:check:timed_paths_later", "blameshift:check:contour_directly",
                                  "blameshift:contour:refinement:sky130_fd_sc_hd__dfxtp_1/rise/setup_branch_3..setup_branch_2"])
 def test_rows_that_are_no_accuracy_gate_pass(tmp_path, key):
     path = tmp_path / "pending"

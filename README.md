@@ -194,3 +194,20 @@ middle of every interval of each axis from direct knees. The index it gave is fi
 `configs/`, its first pass on that index gives the interpolation guard, and `doc/method.md`
 gives the points added and the misses that needed them. Intervals that still miss stand in
 `signoff/pending` as `blameshift:grid:CELL/AXIS/LOW-HIGH`.
+
+## Timed paths
+
+`make paths` (`blameshift check paths --run RUN --lib DIR`) times a small design of flops alone,
+`tests/cases/designs/paths.v`, with every written Liberty. Yosys maps it with `dfflibmap`
+(`sta/map.tcl`), and the check fails unless the mapped netlist holds all 13 flops and Yosys printed
+no warning. We write the design's SPEF and SDC from `tests/cases/designs/paths.toml`, and OpenSTA
+(`sta/paths.tcl`) reports every launch and capture pair for both Q edges, writes the SDF and reads
+it back. Any warning or error from OpenSTA fails the check. The same netlist, with the extracted
+cells and the same RC on every net, is simulated in one transient, and each path's arrival from
+the launching CLK pin to the capturing D pin must agree with OpenSTA's within 10%. It runs in CI
+as part of `make checks`, and `doc/method.md` gives the design and every path's figures.
+
+A scan flop's library cannot be mapped by `dfflibmap`, so its design is written structurally from
+Yosys's generic flops, with the scan enable and scan data tied low, and read with
+`read_liberty -lib` and `hierarchy -check` (`sta/map.tcl` with `MAP=generic`, `sta/read_structural.tcl`). That path
+is tested on a hand-made scan-flop Liberty in `tests/cases/library/`.

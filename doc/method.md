@@ -305,6 +305,92 @@ side, between the 4-knee-distance line and the bend, and by up to 20.5 ps on the
 third review had found 4.8 ps between the old branch points, row T6). After five passes each D edge
 holds 10 refinement points on the contour and 18 midpoint rays that the chord already held.
 
+## Timed paths
+
+The third own check times a whole design. `tests/cases/designs/paths.v` holds 13 rising-edge
+flops and nothing else, so no combinational cell and none of the kit's tables enter the figure.
+
+| Flop | D from | Clock | Q drives |
+|---|---|---|---|
+| l1, l2, l4 | din | clk | one, two and four D pins |
+| c1 | l1 | clk | the D pin of g |
+| c2a, c2b, c4a to c4d | l2, l4 | clk | nothing |
+| g | c1 | clk | the CLK pin of h (the generated clock gclk1) |
+| h | din | g's Q | the D pin of ch |
+| ch | h | clk | nothing |
+
+Yosys maps the design with `dfflibmap` onto the written flop (`sta/map.tcl`). Without the
+`keep` attribute set after `proc`, `opt` merges l1, l2 and l4, which share D and clock, and
+drops every flop whose Q drives nothing, so the check requires the mapped netlist to hold
+exactly 13 flops of the library's cell and no other cell. The flops are named after the
+registers they hold (`l4_reg`).
+
+Each net is a star whose hub is the driver's pin. Every pin's node carries 4 fF of wire
+capacitance, and every sink hangs from the hub through 1 kΩ. The net of l4's Q, for example,
+carries 20 fF of wire and 7.3 fF of D pins. We write these values as the SPEF, and the deck
+carries the same resistors and capacitors. The SDC has a 2 ns clock on `clk` and the generated
+clock on g's Q, both propagated, a 100 ps transition on `clk` and `din`, and `din` changing
+1 ns after each clock edge.
+
+OpenSTA (`sta/paths.tcl`) reports the max and min path of every launch and capture pair for
+each Q edge with the clock network expanded. A path's arrival is the time at the capturing D
+pin less the time at the launching CLK pin, both read from the report. The clock path from g to
+h is read from the report of h's own paths, where the expanded clock runs through g's CLK and Q
+pins to h's CLK pin. OpenSTA then writes the SDF, reads it back and reports every path again,
+and each arrival must come back within 0.2 ps (half a unit of the SDF's last digit on each of
+its two arcs, and as much again for the report's rounding). A warning or error from OpenSTA or
+Yosys fails the check.
+
+The transient runs the mapped netlist with the extracted cells at the 2 ps step of the
+clock-to-Q tables. The clock is a ramp of 100/0.6 ps from rail to rail, and `din` follows the
+pattern 0 1 0 0 1 0 1 0 0, one bit a clock edge. That is the shortest pattern that moves every
+launching Q both ways from a known state, h's included, which only moves when g's Q rises. A
+logic model of the netlist picks, for each path and Q edge, the first clock edge where the
+launching Q changes from a known value. The deck measures the 50% crossings of the launching
+CLK pin and of the capturing pin, each the first one after a quarter period before that edge.
+
+In run sky130hd_tt of this checkout (the transient took 41 CPU-s on this 8-core machine) every
+path passed:
+
+| Path | Q edge | Clock edge | OpenSTA (ps) | Transient (ps) | Difference |
+|---|---|---|---|---|---|
+| l1_reg to c1_reg | rise | 1 | 384.1 | 379.0 | +1.35% |
+| l1_reg to c1_reg | fall | 2 | 367.7 | 363.9 | +1.04% |
+| l2_reg to c2a_reg | rise | 1 | 426.8 | 419.9 | +1.65% |
+| l2_reg to c2a_reg | fall | 2 | 386.4 | 382.9 | +0.92% |
+| l2_reg to c2b_reg | rise | 1 | 426.8 | 419.9 | +1.65% |
+| l2_reg to c2b_reg | fall | 2 | 386.4 | 382.9 | +0.92% |
+| l4_reg to c4a_reg | rise | 1 | 513.0 | 502.3 | +2.14% |
+| l4_reg to c4a_reg | fall | 2 | 424.7 | 419.9 | +1.13% |
+| l4_reg to c4b_reg | rise | 1 | 513.0 | 502.3 | +2.14% |
+| l4_reg to c4b_reg | fall | 2 | 424.7 | 419.9 | +1.13% |
+| l4_reg to c4c_reg | rise | 1 | 513.0 | 502.3 | +2.14% |
+| l4_reg to c4c_reg | fall | 2 | 424.7 | 419.9 | +1.13% |
+| l4_reg to c4d_reg | rise | 1 | 513.0 | 502.3 | +2.14% |
+| l4_reg to c4d_reg | fall | 2 | 424.7 | 419.9 | +1.13% |
+| c1_reg to g_reg | rise | 2 | 384.1 | 379.0 | +1.35% |
+| c1_reg to g_reg | fall | 3 | 367.7 | 363.9 | +1.04% |
+| g_reg to h_reg (clock) | rise | 3 | 385.7 | 380.3 | +1.42% |
+| h_reg to ch_reg | rise | 6 | 388.2 | 396.0 | -1.98% |
+| h_reg to ch_reg | fall | 8 | 371.6 | 379.5 | -2.07% |
+
+The worst error is 2.13% (l4 to c4a, rising Q), against the 10% limit. OpenSTA is
+pessimistic by 0.9 to 2.1% on the paths from clk, and 2.0 to 2.1% optimistic on h to ch,
+whose clock slew comes from g's written rise transition through the RC net. A transition table
+50% too high moves that path from -2.0% to +2.4% and passes, because a clock slew of about 120 ps enters the
+clock-to-Q delay only weakly (a scratch copy of the Liberty with both transition tables scaled
+by 1.5, timed against the same transient). The check bounds arrivals, so a transition table is
+caught only where its error moves an arrival by 10%.
+
+A scan flop's next state depends on the scan enable, and `dfflibmap` refuses it ("D flip-flops
+are not supported"). For such a library the check takes Yosys's generic flops of the same design
+(`sta/map.tcl` with `MAP=generic`), writes them as instances of the scan flop with the pins tied so that the next
+state is D and any clear or preset is off (the scan enable and scan data at 0), and has Yosys
+read that netlist with `read_liberty -lib` and `hierarchy -check` (`sta/read_structural.tcl`)
+before OpenSTA times it. The ties are found from the Liberty's own `next_state`, `clear` and
+`preset`. `tests/test_paths.py` runs this path on the hand-made library
+`tests/cases/library/scan_flop.lib`, whose values are made up.
+
 ## Budget
 
 The pool counts the CPU time of each ngspice run from the process's own resource usage,
