@@ -6,7 +6,7 @@ CELLS ?= sky130_fd_sc_hd__dfxtp_1
 WORKERS ?=
 WORKER_FLAG = $(if $(WORKERS),--workers $(WORKERS),)
 
-.PHONY: setup extract characterize monitors library sample report test signoff clean proof proof-gear blame-sf checks paths grid-study
+.PHONY: setup extract characterize monitors library sample report test signoff clean proof proof-gear replay-proof blame-sf checks paths grid-study
 
 setup:
 	$(PYTHON) -m pip install -e ".[test]"
@@ -17,11 +17,14 @@ extract:
 characterize: extract
 	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --run $(RUN) $(WORKER_FLAG)
 
-# Monitor readings of both kits, the bench of "Which Parameter Bent the Curve" with its
-# second and third examples as candidates, and build/doc/monitors.md from them.
+# Monitor readings of both kits, sky130hd's also at every size its extracted cells draw, the bench
+# of "Which Parameter Bent the Curve" with its second and third examples as candidates, and
+# build/doc/monitors.md from them. The netlists come from `make extract`, and no sg13g2 cell is
+# extracted yet.
 CANDIDATES = tests/cases/candidates
 monitors:
-	$(PYTHON) -m blameshift.cli monitor --kit sky130hd --corner tt --run $(RUN) $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli monitor --kit sky130hd --corner tt --run $(RUN) $(WORKER_FLAG) \
+	  $(foreach cell,$(CELLS),--netlist build/extracted/$(cell).spice)
 	$(PYTHON) -m blameshift.cli monitor --kit sg13g2 --corner typ --run sg13g2_typ $(WORKER_FLAG)
 	$(PYTHON) -m blameshift.cli monitor --kit sky130hd --corner tt --document --run document $(WORKER_FLAG) \
 	  --candidate $(CANDIDATES)/nmos_vth_plus_20mv.toml --candidate $(CANDIDATES)/nmos_coupling_0p02.toml
@@ -57,6 +60,17 @@ proof: proof-gear
 	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --proof-only --no-branches --base $(PROOF) \
 	  --candidate $(CANDIDATES)/pmos_vth_plus_20mv.toml --run proof_pmos_threshold $(WORKER_FLAG)
 	$(PYTHON) -m blameshift.cli diff $(PROOF) proof_pmos_threshold --expect $(PROOF_CASES)/pmos_threshold.toml --pending signoff/pending
+	$(MAKE) replay-proof
+
+# Replays of the two threshold candidates, each the same change as its candidate at every cell
+# geometry, which must reproduce the candidate's moves within the bound sums.
+replay-proof:
+	$(PYTHON) -m blameshift.cli replay $(PROOF) proof_threshold $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli diff $(PROOF) proof_threshold --replay proof_threshold_replay --out build/replay/threshold \
+	  --expect $(PROOF_CASES)/threshold_replay.toml --pending signoff/pending
+	$(PYTHON) -m blameshift.cli replay $(PROOF) proof_pmos_threshold $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli diff $(PROOF) proof_pmos_threshold --replay proof_pmos_threshold_replay \
+	  --out build/replay/pmos_threshold --expect $(PROOF_CASES)/pmos_threshold_replay.toml --pending signoff/pending
 
 proof-gear:
 	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --proof-only --run $(PROOF) $(WORKER_FLAG)
@@ -64,11 +78,13 @@ proof-gear:
 	  --candidate $(CANDIDATES)/gear.toml --run proof_gear $(WORKER_FLAG)
 	$(PYTHON) -m blameshift.cli diff $(PROOF) proof_gear --expect $(PROOF_CASES)/gear.toml --pending signoff/pending
 
-# A real model drop for reading, not a pass mark: the sf section of the same library against tt.
+# A real model drop for reading, not a pass mark: the sf section of the same library against tt,
+# with the full replay and one replay for each moved quantity of one model.
 blame-sf:
 	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --proof-only --base $(PROOF) \
 	  --candidate $(CANDIDATES)/sky130hd_sf.toml --run $(RUN)_sf_proof $(WORKER_FLAG)
-	$(PYTHON) -m blameshift.cli diff $(PROOF) $(RUN)_sf_proof --out build/doc/blame_sf
+	$(PYTHON) -m blameshift.cli replay $(PROOF) $(RUN)_sf_proof --singles $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli diff $(PROOF) $(RUN)_sf_proof --replay $(RUN)_sf_proof_replay --out build/doc/blame_sf
 	cp build/doc/blame_sf/report.md doc/blame_tt_sf.md
 
 # Own accuracy checks against direct runs: the proof baseline's whole contour off its rays, the

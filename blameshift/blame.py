@@ -55,7 +55,9 @@ MANIFEST_KEYS = ("kit", "corner", "name", "settings", "model_files", "candidate"
 DIFF_COLUMNS = ["cell", "arc", "edge", "clock_slew_ns", "lead_slew_ns", "trail_slew_ns", "figure", "base_ps", "cand_ps",
                 "move_ps", "bound_ps", "status", "shares", "explained_ps", "residual_ps", "explained", "blamed"]
 QUANTITY_COLUMNS = ["quantity", "unit", "base", "cand", "change", "moved"]
-EXPECT_KEYS = {"blamed", "least_moved", "all_met", "explained", "change"}
+EXPECT_KEYS = {"blamed", "least_moved", "all_met", "explained", "change", "replayed"}
+REPLAY_DIFF_COLUMNS = ["replay_move_ps", "replay_bound_ps", "replay_residual_ps", "replay_limit_ps", "replay_explained",
+                       "replay_shares", "interaction_ps", "linear_blamed"]
 # With explained = true the residual of a moved point may be its bound sum or this share of its move.
 EXPLAINED = 0.10
 
@@ -94,6 +96,8 @@ class Diff:
     rows: list
     condition: float | None = None
     unpaired: list = field(default_factory=list)
+    replay: object = None             # the full replay's Run, where one was given
+    singles: dict = field(default_factory=dict)
 
 
 # Reading a run folder
@@ -218,18 +222,38 @@ def _monitors(folder):
     return readings(_table(path, MONITOR_COLUMNS), path, first_line=2)
 
 
+def _geometry(row, where):
+    """The words of a row's geometry column; a file without the column holds monitor rows only."""
+    if "geometry" not in row:
+        return {"monitor"}
+    text = row["geometry"] or ""
+    words = set(text.split())
+    if not words or words - {"monitor", "cell"}:
+        raise BlameError(f"{where}: geometry is {text!r}, not monitor, cell or both")
+    return words
+
+
+def _monitor_row(row, where):
+    """{column: value} of one monitor row; an empty model or a number that is garbled or not finite fails."""
+    if not row["model"]:
+        raise BlameError(f"{where}: model is empty")
+    numbers = {column: _number(row[column], where, column) for column in MONITOR_COLUMNS[1:]}
+    bad = [column for column, value in numbers.items() if not math.isfinite(value)]
+    if bad:
+        raise BlameError(f"{where}: {bad[0]} is {row[bad[0]]!r}, not a reading")
+    return numbers
+
+
 def readings(rows, path, first_line=1):
     """({MODEL:quantity: reading in mV, uS or mV/V}, {model: (W, L)}) of monitor rows, each model read at its
-    drawn length (the least L) and the widest row there; path names the rows' source in messages."""
+    drawn length (the least L) and the widest row there; path names the rows' source in messages.
+    Rows read only at a cell's geometry are left out."""
     chosen = {}
     for number, row in enumerate(rows, start=first_line):
         where = f"{path} line {number}"
-        if not row["model"]:
-            raise BlameError(f"{where}: model is empty")
-        numbers = {column: _number(row[column], where, column) for column in MONITOR_COLUMNS[1:]}
-        bad = [column for column, value in numbers.items() if not math.isfinite(value)]
-        if bad:
-            raise BlameError(f"{where}: {bad[0]} is {row[bad[0]]!r}, not a reading")
+        if "monitor" not in _geometry(row, where):
+            continue
+        numbers = _monitor_row(row, where)
         place = (-numbers["l_um"], numbers["w_um"])
         earlier = chosen.get(row["model"])
         if earlier is not None and earlier[0] == place:
@@ -247,6 +271,26 @@ def readings(rows, path, first_line=1):
             raise BlameError(f"{path}: {model} has a current factor of {numbers['current_factor_us']:g} uS, "
                              "so its relative change can't be taken")
     return readings, geometry
+
+
+def cell_readings(rows, path, first_line=1):
+    """{(model, W, L): {quantity: reading in mV, uS or mV/V}} of the rows read at a cell's geometry,
+    empty for a file from before cell rows; path names the rows' source in messages."""
+    found = {}
+    for number, row in enumerate(rows, start=first_line):
+        where = f"{path} line {number}"
+        if "cell" not in _geometry(row, where):
+            continue
+        numbers = _monitor_row(row, where)
+        key = (row["model"], numbers["w_um"], numbers["l_um"])
+        if key in found:
+            raise BlameError(f"{where}: {row['model']} is read twice at {numbers['w_um']:g}/{numbers['l_um']:g} um")
+        if numbers["current_factor_us"] <= 0:
+            raise BlameError(f"{where}: {row['model']} has a current factor of {numbers['current_factor_us']:g} uS, "
+                             "so its relative change can't be taken")
+        found[key] = {kind: numbers[column] * (1000.0 if kind == "threshold" else 1.0)
+                      for kind, (column, _, _) in KINDS.items()}
+    return found
 
 
 def load(folder):
@@ -488,10 +532,14 @@ def _row_label(row):
     return f"{_label(tuple(row[column] for column in POINT))}, {row['figure']}"
 
 
-def diff(base_folder, cand_folder):
-    """Every common point of two runs with its move, status, shares and blamed quantity."""
+def diff(base_folder, cand_folder, replay_folder=None):
+    """Every common point of two runs with its move, status, shares and blamed quantity; with a replay, its move,
+    residual and single-quantity shares beside them, and the blame taken from the largest replay share."""
+    from . import replay as replay_module
+
     base, cand = load(base_folder), load(cand_folder)
     _check_pair(base, cand)
+    full, singles = replay_module.load_replay(replay_folder, base, cand) if replay_folder is not None else (None, {})
 
     common = sorted(set(base.figures) & set(cand.figures), key=_order(base.cells))
     for key in common:
@@ -522,7 +570,13 @@ def diff(base_folder, cand_folder):
                      "shares": "; ".join(f"{quantity}={share:+.3f}" for quantity, share in shares),
                      "explained_ps": explained, "residual_ps": residual,
                      "explained": explained_by_shares(status, move, bound, residual), "blamed": blamed})
-    return Diff(base, cand, quantities, rows, condition, unpaired)
+        if full is not None:
+            columns, largest = replay_module.attribute((point, figure), move if met else None,
+                                                       new.bound if both else None, base, full, singles)
+            rows[-1].update(columns, linear_blamed=blamed, cand_bound_ps=new.bound if both else None)
+            if largest is not None and status == "moved":
+                rows[-1]["blamed"] = largest
+    return Diff(base, cand, quantities, rows, condition, unpaired, full, singles)
 
 
 # Output
@@ -544,6 +598,13 @@ def point_line(row):
         text += f", residual {_ps(row['residual_ps'], True)} ps"
     if row["explained"]:
         text += f", explained {row['explained']}"
+    if row.get("replay_move_ps") is not None:
+        text += (f", replay move {_ps(row['replay_move_ps'], True)} ps, replay residual "
+                 f"{_ps(row['replay_residual_ps'], True)} ps, replay explains {row['replay_explained']}")
+        if row.get("replay_shares"):
+            text += f", replay shares {row['replay_shares']}"
+    elif row.get("replay_explained"):
+        text += f", replay {row['replay_explained']}"
     return text + f", blamed {row['blamed']}"
 
 
@@ -580,6 +641,14 @@ def report(result):
         lines += ["", f"Of the {len(judged)} moved points with shares, {len(judged) - unexplained} are explained by them "
                   f"(residual within the bound sum or {EXPLAINED:.0%} of the move) and {unexplained} are not. "
                   "The blame of a point that is not explained is a lead, not a finding."]
+    if result.replay is not None:
+        replayed = [row for row in result.rows if row.get("replay_explained") in ("yes", "no")]
+        explained = sum(row["replay_explained"] == "yes" for row in replayed)
+        lines += ["", f"{explained} of {len(replayed)} points are explained by the replay (run {result.replay.name}, "
+                  f"{len(result.singles)} single-quantity replays). A point is explained when the candidate's move less "
+                  f"the replay's is within the bound sum of the two runs or {EXPLAINED:.0%} of the move."
+                  + (" Where single replays were run, the blamed quantity is the one with the largest replay share, and "
+                     "the linear shares stay beside it." if result.singles else "")]
     lines += [""]
 
     lines += ["## Quantities", "",
@@ -591,6 +660,9 @@ def report(result):
         resolution = KINDS[_kind(row["quantity"])][2]
         lines.append(f"| {row['quantity']} | {old} | {new} | {unit} | {row['change']:+.3f} {row['unit']} | "
                      f"{resolution:g} {row['unit']} | {'yes' if row['moved'] else 'no'} |")
+
+    if result.replay is not None:
+        lines += _solve_table(result.replay.folder)
 
     groups = {}
     for row in result.rows:
@@ -604,10 +676,37 @@ def report(result):
             lines.append(f"| {row['clock_slew_ns']} / {row['lead_slew_ns']} / {row['trail_slew_ns']} | {row['figure']} | "
                          f"{row['arc']} | {_ps(row['move_ps'], True)} | {_ps(row['bound_ps'])} | {row['status']} | "
                          f"{row['shares']} | {_ps(row['residual_ps'], True)} | {row['explained']} | {row['blamed']} |")
+        if result.replay is not None:
+            lines += ["", f"Replay of {cell}, {edge} D: the replay's move, the residual (candidate move less replay "
+                          "move), the share of each single replay and the interaction (full replay less their sum), "
+                          "in ps.", "",
+                      "| Figure | Move | Replay move | Residual | Explained | Replay shares | Interaction | Linear blame |",
+                      "|---|---|---|---|---|---|---|---|"]
+            for row in rows:
+                lines.append(f"| {row['figure']} | {_ps(row['move_ps'], True)} | {_ps(row.get('replay_move_ps'), True)} | "
+                             f"{_ps(row.get('replay_residual_ps'), True)} | {row.get('replay_explained', '')} | "
+                             f"{row.get('replay_shares') or ''} | {_ps(row.get('interaction_ps'), True)} | "
+                             f"{row.get('linear_blamed', '')} |")
     return "\n".join(lines) + "\n"
 
 
-COLOURS = {"base": "tab:blue", "cand": "tab:orange"}
+def _solve_table(folder):
+    """The replay's solve at every cell geometry: the change wanted, the change reached and the knob sizes."""
+    rows = [row for row in read_csv(Path(folder) / "solve.csv") if row["replay"] == "full"]
+    lines = ["", "## Replay at the cells' geometries", "",
+             "Each row is one device size that the cells draw. Wanted is the candidate's change there, and reached "
+             "is what the wrapped baseline device reads after the solve's step and correction (mV, % and mV/V). "
+             "A miss past the quantity's resolution is marked.", "",
+             "| Model | W/L (µm) | Quantity | Wanted | Reached | Status | Gate shift (V) | Drive scale | Coupling (V/V) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['model']} | {row['w_um']}/{row['l_um']} | {row['quantity']} | "
+                     f"{float(row['wanted']):+.3f} | {float(row['reached']):+.3f} | {row['status']} | "
+                     f"{float(row['gate_shift']):+.5f} | {float(row['drive_scale']):+.5f} | {float(row['coupling']):+.5f} |")
+    return lines
+
+
+COLOURS = {"base": "tab:blue", "cand": "tab:orange", "replay": "tab:green"}
 
 
 def _contour(run, point):
@@ -642,7 +741,8 @@ def plot(result, path):
         axes.set_axis_off()
     for number, point in enumerate(points, start=1):
         axes = figure.add_subplot(rows, columns, number)
-        for tag, run in (("base", result.base), ("cand", result.cand)):
+        runs = (("base", result.base), ("cand", result.cand)) + ((("replay", result.replay),) if result.replay else ())
+        for tag, run in runs:
             colour = COLOURS[tag]
             setup, knee, hold, (s_inf, h_inf) = _contour(run, point)
             trace = setup + ([knee] if knee else []) + hold
@@ -668,7 +768,7 @@ def write(result, out_folder):
     out = Path(out_folder)
     out.mkdir(parents=True, exist_ok=True)
     paths = [out / "diff.csv", out / "quantities.csv", out / "report.md", out / "contours.png"]
-    write_csv(paths[0], result.rows, DIFF_COLUMNS)
+    write_csv(paths[0], result.rows, DIFF_COLUMNS + (REPLAY_DIFF_COLUMNS if result.replay is not None else []))
     write_csv(paths[1], [dict(row, moved="yes" if row["moved"] else "no") for row in result.quantities],
               QUANTITY_COLUMNS)
     paths[2].write_text(report(result))
@@ -695,7 +795,7 @@ def _expectation(path):
     least = expect.get("least_moved", 0)
     if isinstance(least, bool) or not isinstance(least, int) or least < 0:
         raise BlameError(f"expectation {path}: least_moved must be a count, not {least!r}")
-    for key in ("all_met", "explained"):
+    for key in ("all_met", "explained", "replayed"):
         if not isinstance(expect.get(key, False), bool):
             raise BlameError(f"expectation {path}: {key} must be true or false")
     changes = expect.get("change", [])
@@ -759,6 +859,14 @@ def misses(result, expect_path):
                 found.append((None, f"{row['quantity']}: expected no quantity to move, found a change of "
                                     f"{row['change']:+.3f} {row['unit']}"))
 
+    if expect.get("replayed", False):
+        from .replay import reproduces
+        if result.replay is None:
+            found.append((None, "expected a replay that reproduces every move, but no replay was given"))
+        for row, note in reproduces(result.rows):
+            found.append((f"{row['cell']}/{row['edge']}/{row['figure']}",
+                          f"{_row_label(row)}: expected the replay to reproduce the move within the bound sum, {note}"))
+
     moved = sum(row["status"] == "moved" for row in result.rows)
     least = expect.get("least_moved", 0)
     if moved < least:
@@ -781,7 +889,7 @@ def misses(result, expect_path):
     return found
 
 
-def command(base, cand, out=None, expect=None, pending=None):
+def command(base, cand, out=None, expect=None, pending=None, replay=None):
     """blameshift diff BASE CAND: writes the diff into out (the candidate's folder by default),
     prints each point and each unmet expectation, and returns 1 when an expectation is unmet.
 
@@ -791,7 +899,7 @@ def command(base, cand, out=None, expect=None, pending=None):
     from . import pending as pending_list
 
     base_folder, cand_folder = folder_of(base), folder_of(cand)
-    result = diff(base_folder, cand_folder)
+    result = diff(base_folder, cand_folder, folder_of(replay) if replay is not None else None)
     found = misses(result, expect) if expect is not None else []
     paths = write(result, Path(out) if out is not None else cand_folder)
     prefix = f"blameshift:proof:{Path(expect).stem}:" if expect is not None else None

@@ -9,10 +9,13 @@ from pathlib import Path
 
 from . import BlameshiftError
 from . import kits
+from .modelset import geometry
 
 # Largest size a knob may take; a larger one is a unit slip (mV written as V, % as a fraction).
 KNOB_LIMITS = {"gate_shift": 0.2, "drive_scale": 0.5, "coupling": 0.2}
 TOP_KEYS = {"kit", "description", "options", "library", "replace", "knob"}
+KNOB_KEYS = {"kind", "models", "size"}
+GEOMETRY_KEYS = {"w_um", "l_um"}
 
 # Simulator options of ngspice 45 that can change a result. ngspice takes any other name
 # without a word, so a misspelt option would pass as "nothing moved".
@@ -27,9 +30,16 @@ class CandidateError(BlameshiftError):
 
 @dataclass(frozen=True)
 class Knob:
+    """A knob on every device of the listed models, or only on those drawn at w_um by l_um."""
     kind: str
     models: tuple
     size: float
+    w_um: float = None
+    l_um: float = None
+
+    @property
+    def geometry(self):
+        return None if self.w_um is None else (self.w_um, self.l_um)
 
 
 @dataclass(frozen=True)
@@ -131,11 +141,26 @@ def load(path):
 
     knobs, taken = [], set()
     for index, entry in enumerate(data.get("knob", [])):
-        if not isinstance(entry, dict) or set(entry) != {"kind", "models", "size"}:
-            fail("each [[knob]] needs exactly kind, models and size", "kind", "knob", index)
+        if not isinstance(entry, dict) or not KNOB_KEYS <= set(entry) <= KNOB_KEYS | GEOMETRY_KEYS:
+            fail("each [[knob]] needs exactly kind, models and size, and may add w_um and l_um", "kind", "knob", index)
         kind, models, size = entry["kind"], entry["models"], entry["size"]
         if kind not in KNOB_LIMITS:
             fail(f"unknown knob kind {kind!r}; the kinds are {', '.join(sorted(KNOB_LIMITS))}", "kind", "knob", index)
+
+        # Geometry of a knob that applies to one W/L only
+        shape = None
+        given = GEOMETRY_KEYS & set(entry)
+        if len(given) == 1:
+            fail("a [[knob]] gives both w_um and l_um or neither", given.pop(), "knob", index)
+        if given:
+            for key in ("w_um", "l_um"):
+                value = entry[key]
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                        or round(value, 6) <= 0:
+                    fail(f"{key} must be a positive number of µm, not {value!r}", key, "knob", index)
+            shape = geometry(entry["w_um"], entry["l_um"])
+        where = f" at W={shape[0]:g} µm L={shape[1]:g} µm" if shape else ""
+
         if not isinstance(models, list) or not models or not all(isinstance(model, str) for model in models):
             fail("models must be a list of the kit's device names", "models", "knob", index)
         for model in models:
@@ -143,14 +168,14 @@ def load(path):
                 kit.monitor(model)
             except kits.KitError as error:
                 fail(str(error), "models", "knob", index)
-            if (kind, model) in taken:
-                fail(f"{kind} is put on {model} twice", "models", "knob", index)
-            taken.add((kind, model))
+            if (kind, model, shape) in taken:
+                fail(f"{kind} is put on {model}{where} twice", "models", "knob", index)
+            taken.add((kind, model, shape))
         if isinstance(size, bool) or not isinstance(size, (int, float)) or not math.isfinite(size):
             fail(f"size must be a number, not {size!r}", "size", "knob", index)
         if abs(size) > KNOB_LIMITS[kind]:
             fail(f"a {kind} of {size:g} is past the {KNOB_LIMITS[kind]:g} that a knob may take", "size", "knob", index)
-        knobs.append(Knob(kind, tuple(models), float(size)))
+        knobs.append(Knob(kind, tuple(models), float(size), *(shape or ())))
 
     if not (options or library or replaces or knobs):
         raise CandidateError(f"candidate {path} changes nothing")

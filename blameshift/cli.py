@@ -157,7 +157,14 @@ def command_grid(arguments):
 
 def command_diff(arguments):
     from . import blame
-    return blame.command(arguments.base, arguments.candidate, arguments.out, arguments.expect, arguments.pending)
+    return blame.command(arguments.base, arguments.candidate, arguments.out, arguments.expect, arguments.pending,
+                         arguments.replay)
+
+
+def command_replay(arguments):
+    from . import replay
+    return replay.command(arguments.base, arguments.candidate, load(arguments.config), arguments.config, arguments.run,
+                          arguments.singles, arguments.workers, arguments.netlists)
 
 
 def command_monitor(arguments):
@@ -173,7 +180,8 @@ def command_monitor(arguments):
         name = "document"
     else:
         name = "_".join([kit.name, arguments.corner] + [candidate.name for candidate in candidates])
-    path, rows, stats = monitor.run(kit, arguments.corner, RUNS / name, candidates, arguments.document, arguments.workers)
+    path, rows, stats = monitor.run(kit, arguments.corner, RUNS / name, candidates, arguments.document, arguments.workers,
+                                    arguments.netlist or [])
     print(f"monitor {name}: {len(rows)} readings from {stats.decks} deck(s) simulated and "
           f"{stats.cached} sweep(s) from cache, {stats.seconds:.1f} s in ngspice; wrote {path}")
     return 0
@@ -228,7 +236,21 @@ def main(argv=None):
     diff.add_argument("--expect", help="a TOML file of what the diff must show; any miss fails the command")
     diff.add_argument("--pending", help="the pending list; a point that misses its expectation must stand on it as "
                                         "blameshift:proof:CASE:CELL/EDGE/FIGURE")
+    diff.add_argument("--replay", help="a replay of the candidate (the full replay's run), whose moves, residuals "
+                                       "and single-quantity shares go beside the linear ones")
     diff.set_defaults(handler=command_diff)
+
+    replay = commands.add_parser("replay", help="the candidate's measured device changes applied at every cell "
+                                                "geometry to the baseline's devices, and the contour traced again")
+    replay.add_argument("base", help="the proof-only baseline run")
+    replay.add_argument("candidate", help="a candidate run traced from the baseline (--base)")
+    replay.add_argument("--run", help="name of the full replay's run (default CANDIDATE_replay)")
+    replay.add_argument("--singles", action="store_true",
+                        help="also one replay for each moved quantity of one model, for the shares")
+    replay.add_argument("--config", default="configs/sky130hd_tt.toml")
+    replay.add_argument("--workers", type=int, default=None)
+    replay.add_argument("--netlists", default="build/extracted")
+    replay.set_defaults(handler=command_replay)
 
     monitor = commands.add_parser("monitor", help="read the kit's monitor NMOS and PMOS into a run folder")
     monitor.add_argument("--kit", required=True)
@@ -238,6 +260,8 @@ def main(argv=None):
     monitor.add_argument("--document", action="store_true",
                          help='the bench of "Which Parameter Bent the Curve" (4/0.3 nfet_01v8, 27 C), for the corner and each candidate')
     monitor.add_argument("--run", help="run name; results go to build/runs/NAME (default KIT_CORNER[_CANDIDATE], or document)")
+    monitor.add_argument("--netlist", action="append",
+                         help="an extracted cell netlist whose device sizes are read as well; repeatable")
     monitor.add_argument("--workers", type=int, default=None)
     monitor.set_defaults(handler=command_monitor)
 

@@ -28,7 +28,8 @@ class Context:
 
         # Knob candidates: the decks call each wrapped model by its wrapper's name.
         wrapped = {model: self.modelset.device(model) for model in self.modelset.knobbed()}
-        self.netlist = netlist.renamed(self.extracted, wrapped) if wrapped else self.extracted
+        sizes = {model: self.modelset.geometry_sizes(model) for model in wrapped if self.modelset.geometry_sizes(model)}
+        self.netlist = netlist.renamed(self.extracted, wrapped, sizes=sizes) if wrapped else self.extracted
         self.pool = pool
         self.vdd = self.corner.vdd
         sim, constraint = settings["sim"], settings["constraint"]

@@ -5,7 +5,9 @@ references from the including file's folder, then sourcepath) to find each devic
 subcircuit, its bins and its parameter list. A corner-file candidate gets an overlay tree
 in build/: every file on the chain above a replaced file is rewritten with absolute
 references, so the replacement is read however deep it stands. Knob candidates wrap
-each listed device in a subcircuit generated from the kit's own parameter list.
+each listed device in a subcircuit generated from the kit's own parameter list. The knob
+sizes are parameters of that subcircuit, so a knob given at one W/L is set on the device
+lines of that geometry alone (blameshift.netlist.renamed).
 """
 
 import hashlib
@@ -276,6 +278,11 @@ def wrapper_name(model):
     return f"{model}__knobs"
 
 
+def geometry(w_um, l_um):
+    """A device's (W, L) in µm, rounded to 1e-6 µm so that a candidate's and a netlist's compare equal."""
+    return round(float(w_um), 6), round(float(l_um), 6)
+
+
 class ModelSet:
     """Everything that decides device behaviour in a deck: model lines, options and wrappers.
 
@@ -314,15 +321,35 @@ class ModelSet:
             self._bins[model] = bins(self.sources, self.subcircuit(model))
         return self._bins[model]
 
+    def _knobs(self, model):
+        return [knob for knob in (self.candidate.knobs if self.candidate else ()) if model in knob.models]
+
     def knobs(self, model):
-        """{knob kind: size} that the candidate puts on a model."""
-        if self.candidate is None:
+        """{knob kind: size} that the candidate puts on every device of a model."""
+        return {knob.kind: knob.size for knob in self._knobs(model) if knob.geometry is None}
+
+    def geometry_sizes(self, model):
+        """{(w_um, l_um): {knob kind: size}} of the candidate's knobs on one geometry of a model."""
+        found = {}
+        for knob in self._knobs(model):
+            if knob.geometry is not None:
+                found.setdefault(knob.geometry, {})[knob.kind] = knob.size
+        return found
+
+    def defaults(self, model):
+        """{knob kind: size} that the model's wrapper declares: the model-wide size, or 0 for a kind given only at a geometry."""
+        return {**{knob.kind: 0.0 for knob in self._knobs(model)}, **self.knobs(model)}
+
+    def instance_sizes(self, model, w_um, l_um):
+        """{knob kind: size} of one device at W by L, or {} when the model's knobs are all model-wide."""
+        shapes = self.geometry_sizes(model)
+        if not shapes:
             return {}
-        return {knob.kind: knob.size for knob in self.candidate.knobs if model in knob.models}
+        return {**self.defaults(model), **shapes.get(geometry(w_um, l_um), {})}
 
     def device(self, model):
         """The subcircuit name a deck instantiates for a kit model."""
-        return wrapper_name(model) if self.knobs(model) else model
+        return wrapper_name(model) if self._knobs(model) else model
 
     def options(self):
         return self.candidate.options if self.candidate is not None else ""
@@ -332,7 +359,7 @@ class ModelSet:
         return sorted({model for knob in (self.candidate.knobs if self.candidate else ()) for model in knob.models})
 
     def wrappers(self):
-        return [wrapper(self.subcircuit(model), self.kit.monitor(model).polarity, self.knobs(model))
+        return [wrapper(self.subcircuit(model), self.kit.monitor(model).polarity, self.defaults(model))
                 for model in self.knobbed()]
 
     def files(self):

@@ -1,7 +1,8 @@
 """Monitor readings: threshold, current factor and DIBL of each MOS model a kit's cells use.
 
 One deck per model set sweeps a common gate from 0 to the nominal supply in 1 mV steps,
-with every device and geometry at V_DS = 0.1 V and at the nominal supply side by side.
+with every device and geometry at V_DS = 0.1 V and at the nominal supply side by side. The
+sizes that the cells' extracted netlists draw are read the same way in a second deck.
 ngspice prints the drain currents and Python reads the quantities from them, the way the
 acceptance bench of "Which Parameter Bent the Curve" reads its monitor transistor.
 PMOS devices are mirrored (source and body on the supply) and read as magnitudes.
@@ -11,11 +12,11 @@ import math
 from dataclasses import dataclass
 from functools import partial
 
-from . import BlameshiftError, __version__
+from . import BlameshiftError, __version__, netlist
 from .cache import Cache, ngspice_version
 from .decks import fill
 from .measure import _FATAL
-from .modelset import ModelSet
+from .modelset import KNOB_PARAMETERS, ModelSet
 from .pool import Pool
 from .folders import record, write_csv
 
@@ -76,6 +77,23 @@ def geometries(modelset, model):
     return chosen
 
 
+def cell_geometries(modelset, netlists):
+    """{model: [(W, L, bin)]} of every size at which the netlists draw one of the kit's monitor models."""
+    models = [device.model for device in modelset.kit.monitors]
+    sizes = {}
+    for path in netlists:
+        try:
+            drawn = netlist.geometries(path, models)
+        except netlist.NetlistError as error:
+            raise MonitorError(f"{error}; run `make extract`") from None
+        if not any(drawn.values()):
+            raise MonitorError(f"netlist {path} draws none of {modelset.kit.name}'s models {', '.join(models)}")
+        for model, found in drawn.items():
+            sizes.setdefault(model, set()).update(found)
+    return {model: [(w_um, l_um, admitted(modelset, model, w_um, l_um)) for w_um, l_um in sorted(sizes[model])]
+            for model in models if model in sizes}
+
+
 def probes(modelset, geometry_of=geometries, extra_vds=()):
     """Every sweep of one model set: each model and geometry at 0.1 V and the nominal supply."""
     vdd = modelset.kit.nominal_vdd
@@ -93,6 +111,10 @@ def deck(modelset, chosen, temp, title):
     for index, probe in enumerate(chosen):
         device = kit.monitor(probe.model)
         size = f"w={probe.w_um:g}{kit.length_suffix} l={probe.l_um:g}{kit.length_suffix} {device.extra}".rstrip()
+        knobs = modelset.instance_sizes(probe.model, probe.w_um, probe.l_um)
+        if knobs:
+            size += "".join(f" {parameter}={knobs[kind]:.9g}" for kind, parameter in KNOB_PARAMETERS.items()
+                            if kind in knobs)
         name = modelset.device(probe.model)
         if probe.polarity == "n":
             lines += [f"vd{index} d{index} 0 {probe.vds:g}", f"x{index} d{index} g 0 0 {name} {size}"]
@@ -224,21 +246,41 @@ def _parse(modelset, chosen, temp, extra_vds, output):
 
 
 COLUMNS = ["kit", "corner", "temp_c", "candidate", "model", "polarity", "w_um", "l_um", "bin", "target_ua",
-           "vt_lin_v", "vt_sat_v", "dibl_mv_per_v", "current_factor_us", "factor_at_v"]
+           "vt_lin_v", "vt_sat_v", "dibl_mv_per_v", "current_factor_us", "factor_at_v", "geometry"]
 
 
-def read(pool, modelsets, temp=None, geometry_of=geometries, extra_vds=()):
-    """Rows of every model set's readings, each model set one deck, run side by side."""
-    jobs = []
+def read(pool, modelsets, temp=None, geometry_of=geometries, extra_vds=(), netlists=()):
+    """Rows of every model set's readings, run side by side: the monitor geometries, then every
+    size that the netlists draw, each row marked monitor, cell or both in its geometry column."""
+    jobs, plans = [], []
     for modelset in modelsets:
-        chosen = probes(modelset, geometry_of, extra_vds)
         at = modelset.corner.temp if temp is None else temp
         name = modelset.candidate.name if modelset.candidate else "baseline"
-        text = deck(modelset, chosen, at, f"monitor readings of {modelset.kit.name} {modelset.corner.name}, {name}")
-        jobs.append((text, len(chosen), partial(_parse, modelset, chosen, at, extra_vds)))
+        title = f"{modelset.kit.name} {modelset.corner.name}, {name}"
+        chosen = probes(modelset, geometry_of, extra_vds)
+        jobs.append((deck(modelset, chosen, at, f"monitor readings of {title}"), len(chosen),
+                     partial(_parse, modelset, chosen, at, extra_vds)))
+
+        # Cell sizes get their own deck, so the monitor deck and its figures stay as they were.
+        drawn = cell_geometries(modelset, netlists) if netlists else {}
+        monitored = {(probe.model, probe.w_um, probe.l_um) for probe in chosen}
+        only = {model: [size for size in found if (model, *size[:2]) not in monitored]
+                for model, found in drawn.items()}
+        cells = probes(modelset, lambda _, model: only.get(model, []), extra_vds)
+        if cells:
+            jobs.append((deck(modelset, cells, at, f"cell geometries of {title}"), len(cells),
+                         partial(_parse, modelset, cells, at, extra_vds)))
+        plans.append(({(model, *size[:2]) for model, found in drawn.items() for size in found}, bool(cells)))
+
+    results = iter(pool.run_texts(jobs))
     rows = []
-    for part in pool.run_texts(jobs):
-        rows += part
+    for sizes, has_cells in plans:
+        for row in next(results):
+            both = (row["model"], row["w_um"], row["l_um"]) in sizes
+            rows.append(dict(row, geometry="monitor cell" if both else "monitor"))
+        if has_cells:
+            cell_rows = [dict(row, geometry="cell") for row in next(results)]
+            rows += sorted(cell_rows, key=lambda row: (row["model"], row["l_um"], row["w_um"]))
     return rows
 
 
@@ -277,11 +319,14 @@ def model_set(kit, corner, candidate=None, **options):
     return ModelSet(kit, corner, candidate, netlists=devices, **options)
 
 
-def run(kit, corner, folder, candidates=(), document=False, workers=None):
-    """Reads one model set (the corner, or one candidate) into folder/monitors.csv, or with
-    document=True the document's bench for the corner and each candidate into document.csv."""
+def run(kit, corner, folder, candidates=(), document=False, workers=None, netlists=()):
+    """Reads one model set (the corner, or one candidate) into folder/monitors.csv, with every size
+    that the netlists draw, or with document=True the document's bench for the corner and each
+    candidate into document.csv."""
     if not document and len(candidates) > 1:
         raise MonitorError("one run folder holds one model set, so give at most one candidate")
+    if document and netlists:
+        raise MonitorError("the document's bench reads its 4/0.3 um device only, so it takes no netlist")
     modelsets = [model_set(kit, corner, candidate) for candidate in candidates]
     if document or not candidates:
         modelsets.insert(0, model_set(kit, corner))
@@ -289,14 +334,15 @@ def run(kit, corner, folder, candidates=(), document=False, workers=None):
     if document:
         check_document(modelsets)
         rows = read(pool, modelsets, DOCUMENT_TEMP, document_geometry, (DOCUMENT_VDS,))
-        columns, name = COLUMNS + [f"id_at_{DOCUMENT_VDS:g}_ua"], "document.csv"
+        columns, name = COLUMNS[:-1] + [f"id_at_{DOCUMENT_VDS:g}_ua"], "document.csv"
     else:
-        rows = read(pool, modelsets)
+        rows = read(pool, modelsets, netlists=netlists)
         columns, name = COLUMNS, "monitors.csv"
     folder.mkdir(parents=True, exist_ok=True)
     write_csv(folder / name, rows, columns)
     record(folder, "monitor" if not document else "document", {
         "kit": kit.name, "corner": corner, "candidates": [candidate.name for candidate in candidates],
+        "netlists": [str(path) for path in netlists],
         "model_files": {key: value for modelset in modelsets for key, value in modelset.files().items()},
         "model_subsets": [modelset.record() for modelset in modelsets],
         "ngspice": ngspice_version(), "code_version": __version__,

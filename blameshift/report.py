@@ -13,6 +13,11 @@ def _decimals(value):
     return len(text.split(".")[1]) if "." in text else 0
 
 
+def _monitor_line(row):
+    return (f"| {row['model']} | {row['w_um']}/{row['l_um']} | {row['bin'] or 'none'} | {row['vt_lin_v']} | "
+            f"{row['vt_sat_v']} | {row['dibl_mv_per_v']} | {row['current_factor_us']} | {row['factor_at_v']} |")
+
+
 def monitors(folders):
     """doc/monitors.md from the monitor runs of each kit and the document run."""
     from .monitor import DOCUMENT_FIGURES, DOCUMENT_TEMP, DOCUMENT_VDS, LIN_VDS
@@ -35,7 +40,13 @@ def monitors(folders):
              "width up to 4 µm at the cells' drawn length. A bin takes lmin <= L < lmax and wmin <= W < wmax, so "
              "sky130's special_nfet_01v8, whose widest bin ends at 0.42 µm, is read at 0.415/0.15 µm, one 5 nm grid "
              "step inside it. ngspice stops on 0.42/0.15 µm with \"could not find a valid modelname\". Its cells "
-             "draw it at 0.36/0.15 µm, in the other bin.", ""]
+             "draw it at 0.36/0.15 µm, in the other bin.", "",
+             "A corner moves the cells' narrow devices much further than these sizes (the blame report of the sf "
+             "section gives the tt to sf changes at each of them). Each "
+             "model is therefore also read at every W/L that the extracted netlists of a kit's cells draw, in a deck "
+             "of its own so that the rows above are left as they are. In monitors.csv the geometry column marks "
+             "these rows `cell`, the others `monitor`, and a size that is both `monitor cell`. The diff's linear "
+             "attribution reads the monitor rows only.", ""]
     monitor_runs = [folder for folder in folders if (folder / "monitors.csv").is_file()]
     document_runs = [folder for folder in folders if (folder / "document.csv").is_file()]
     if len(monitor_runs) + len(document_runs) != len(folders):
@@ -53,10 +64,19 @@ def monitors(folders):
                   + (f" Every device carries {', '.join(sorted(extra))}, as in the extracted cells." if extra else ""), "",
                   f"| Model | W/L (µm) | Bin | Threshold at {LIN_VDS:g} V (V) | Threshold at {kit.nominal_vdd:g} V (V) | "
                   "DIBL (mV/V) | Current factor (µS) | at V_GS (V) |", "|---|---|---|---|---|---|---|---|"]
-        for row in rows:
-            lines.append(f"| {row['model']} | {row['w_um']}/{row['l_um']} | {row['bin'] or 'none'} | {row['vt_lin_v']} | "
-                         f"{row['vt_sat_v']} | {row['dibl_mv_per_v']} | {row['current_factor_us']} | {row['factor_at_v']} |")
+        header = lines[-2:]
+        lines += [_monitor_line(row) for row in rows if "monitor" in row.get("geometry", "monitor").split()]
         lines.append("")
+        cells = [row for row in rows if "cell" in row.get("geometry", "").split()]
+        netlists = [Path(path).stem for path in manifest.get("netlists", [])]
+        if cells:
+            drawer = ", ".join(netlists) if netlists else "the run's cells"
+            lines += [f"At the sizes that {drawer} {'draws' if len(netlists) == 1 else 'draw'}:", "",
+                      *header, *[_monitor_line(row) for row in cells], ""]
+        elif not kit.cells:
+            lines += [f"No {kit.name} cell is extracted yet, so there are no cell sizes to read.", ""]
+        else:
+            lines += ["This run was given no extracted netlist, so it has no cell sizes.", ""]
     for folder in document_runs:
         manifest = json.loads((folder / "manifest.json").read_text())["document"]
         rows = read_csv(folder / "document.csv")

@@ -150,8 +150,14 @@ DERIVED = ("knobs.csv", "response.csv", "sensitivity_check.csv", "sensitivity.js
            "report.md", "contours.png", "checks.json", "equivalence.csv")
 
 
-def seeds(folder, cell):
-    """The zeros and branch lines of a run's whole contour at its proof slew pair, for a candidate to start from."""
+def seeds(folder, cell, zeros_from=None):
+    """The zeros and branch lines of a run's whole contour at its proof slew pair, for a candidate to start from;
+    with zeros_from the zeros are that run's, on the same lines (a replay starts from its candidate's zeros)."""
+    if zeros_from is not None:
+        lines = seeds(folder, cell)
+        zeros = seeds_points(zeros_from, cell)
+        return contour.Seeds({key: zeros.get(key, point) for key, point in lines.points.items()}, lines.lines,
+                             lines.passes)
     rows = [row for row in read_csv(Path(folder) / "contours.csv") if row["cell"] == cell]
     points, lines = {}, {}
 
@@ -179,8 +185,21 @@ def seeds(folder, cell):
     return contour.Seeds(points, lines, passes)
 
 
+def seeds_points(folder, cell):
+    """{(edge, ray): (s, h)} of every contour ray of a run at its proof slew pair that found a zero."""
+    points = {}
+    for row in read_csv(Path(folder) / "contours.csv"):
+        if row["cell"] == cell and contour.contour_ray(row["ray"]) and row["zero_s_ps"] and row["zero_h_ps"]:
+            try:
+                points[row["edge"], row["ray"]] = (float(row["zero_s_ps"]) * PS, float(row["zero_h_ps"]) * PS)
+            except ValueError:
+                raise RunError(f"{folder}/contours.csv: the {row['edge']} {row['ray']} ray of {cell} has a zero "
+                               "that is not a number") from None
+    return points
+
+
 def characterize(settings, config_path, name, cells=None, workers=None, netlists="build/extracted", candidate=None,
-                 proof_only=False, base=None, whole=True):
+                 proof_only=False, base=None, whole=True, zeros_from=None):
     """Characterises cells into build/runs/NAME with the kit's corner or a candidate's model set.
 
     With proof_only only the proof slew pair is traced, with the branch rays of its whole contour
@@ -198,7 +217,8 @@ def characterize(settings, config_path, name, cells=None, workers=None, netlists
         files.update(model_files(context))
         pool.samples = {}
         with Stage(pool, f"{cell} constraints", stages):
-            results = contour.characterize(context, proof_only, seeds(folder_of(base), cell) if base else None, whole)
+            start = seeds(folder_of(base), cell, folder_of(zeros_from) if zeros_from else None) if base else None
+            results = contour.characterize(context, proof_only, start, whole)
         rows, rays = constraint_rows(context, results)
         constraint_all += rows
         contour_all += rays
@@ -229,8 +249,9 @@ def characterize(settings, config_path, name, cells=None, workers=None, netlists
 
     # Monitor readings of the same model set
     kit = kits.kit(settings["kit"])
+    drawn = [Path(netlists) / f"{cell}.spice" for cell in cells or settings["cells"]]
     with Stage(pool, "monitors", stages):
-        monitor_rows = monitor.read(pool, [monitor.model_set(kit, settings["corner"], candidate)])
+        monitor_rows = monitor.read(pool, [monitor.model_set(kit, settings["corner"], candidate)], netlists=drawn)
     write_csv(folder / "monitors.csv", monitor_rows, monitor.COLUMNS)
 
     write_csv(folder / "constraints.csv", constraint_all, CONSTRAINT_COLUMNS)
@@ -260,4 +281,6 @@ def candidate_record(candidate):
             "description": candidate.description, "options": candidate.options,
             "library": list(candidate.library) if candidate.library else None,
             "replaces": {str(kit): str(new) for kit, new in (candidate.replaces or {}).items()},
-            "knobs": [{"kind": knob.kind, "models": list(knob.models), "size": knob.size} for knob in candidate.knobs]}
+            "knobs": [{"kind": knob.kind, "models": list(knob.models), "size": knob.size,
+                       **({"w_um": knob.w_um, "l_um": knob.l_um} if knob.geometry else {})}
+                      for knob in candidate.knobs]}

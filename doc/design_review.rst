@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 and D4 are two findings of the second round of "Design review of the architecture", on the model subset and the budgets, in our words and with that review's figures. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. Rows T1, T6 and T7 are three findings of the third round of "Design review of the architecture", on the constraint grid, the whole contour and the search, in our words and with that review's figures, each answered by a run of ours that the row names. Rows K1 to K4 are cases met while the own accuracy checks were built. Rows T3 and T4 are two more findings of that third round, on the timed paths, in our words, and rows P1 to P5 are cases met while the timed paths were built, with figures from run sky130hd_tt. Rows W1 to W11 come from a review of that work by a reviewer who saw only its work order and a page describing the design as built (refinement, both checks, the grid study and its guard, the search and the pool changes, the budget), with the reviewer's own experiments on synthetic tables and contours, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 and D4 are two findings of the second round of "Design review of the architecture", on the model subset and the budgets, in our words and with that review's figures. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. Rows T1, T6 and T7 are three findings of the third round of "Design review of the architecture", on the constraint grid, the whole contour and the search, in our words and with that review's figures, each answered by a run of ours that the row names. Rows K1 to K4 are cases met while the own accuracy checks were built. Rows T3 and T4 are two more findings of that third round, on the timed paths, in our words, and rows P1 to P5 are cases met while the timed paths were built, with figures from run sky130hd_tt. Row T5 is the third round's finding on the replay, in our words, and rows Y1 to Y4 are cases met while the readings at the cells' sizes and the replay were built. Rows W1 to W11 come from a review of that work by a reviewer who saw only its work order and a page describing the design as built (refinement, both checks, the grid study and its guard, the search and the pool changes, the budget), with the reviewer's own experiments on synthetic tables and contours, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
 
 A test is named by its file and function under ``tests/``. A run is one of the two that ``.ci/run`` makes. ``make sample`` characterises sky130_fd_sc_hd__dfxtp_1 at tt from a cold cache, writes ``build/lib/sky130hd_tt`` and simulates each written pair, and ``signoff run signoff/sky130hd.toml`` then judges the written library. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
 
@@ -102,8 +102,8 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - S3
      - The monitors read width bins that the flop's devices do not use, so their readings need not describe the cell.
      - Medium
-     - Monitors will also be read at the W/L of the extracted cells, one per bin used, and those readings feed M.
-     - Not built yet: ``blameshift:monitor:bins``.
+     - Monitors are also read at every W/L that the extracted cells draw, and those readings, with an M measured at each of those sizes, feed the replay.
+     - ``tests/test_cell_geometries.py``, the cell rows of ``doc/monitors.md`` (``make monitors``), and the replays of ``make proof``.
    * - S4
      - The knee sensitivities took the excess slope along a fixed ray, but a knob also moves the asymptotes and with them the diagonal that the knee lies on.
      - Medium
@@ -197,8 +197,8 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - V2
      - The readings at the drawn length use bins that the flops never draw. A vth0 raised by 30 mV in nshort_model.48, the bin of dfxtp_1's 0.42/0.15 µm nfet_01v8, moved the 0.42/0.15 threshold by 30.6 mV and none of the 4/0.3, 4/0.15 or 0.415/0.15 readings.
      - High
-     - Monitors are also to be read at one drawn size of every bin that the extracted cells use, and those readings feed M. The issue fixed the geometries of this first build, so this stays open.
-     - Not built yet: ``blameshift:monitor:bins``.
+     - Monitors are also read at every W/L that the extracted cells draw, which covers every bin they use, and the replay solves its knob sizes at each of those sizes through that size's own M. The linear attribution still reads the monitor rows.
+     - ``tests/test_cell_geometries.py``, ``tests/test_replay.py``, and the replay in ``make blame-sf``.
    * - V3
      - ngspice takes a misspelt option (``methd=gear``) without a word, so an option candidate that never reaches the simulator would report nothing moved.
      - Medium
@@ -332,8 +332,8 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - G8
      - M and Δq are read at 4 µm wide monitors, while the cell's devices are 0.36 to 1 µm wide. Between tt and sf the nfet_01v8 threshold moves -42 mV at 4/0.15 µm but -81 mV at 0.65 µm and -114 mV at 0.42 µm, and its current factor +0.40% at 4 µm but +5.45% at 0.42 µm. In the sf report the residual is 50 to 65% of every move.
      - High for real model drops
-     - Read M and Δq at each bin the cell uses (row V2). Knob candidates cannot show it, because a wrapper moves every geometry alike.
-     - Open as ``blameshift:monitor:bins``. ``doc/blame_tt_sf.md`` says it is for reading.
+     - Δq and M are read at each size the cell draws, and the replay applies each size's own change through per-instance knob sizes (row T5 and the method page, "Replay"). The linear shares are left as they are, for small moves.
+     - ``make blame-sf`` (``doc/blame_tt_sf.md``), whose points the replay leaves unexplained stand in ``signoff/pending`` as ``blameshift:replay:sf:CELL/EDGE/FIGURE``.
    * - G9
      - The rule that a blamed share must outweigh the residual could not catch a J that is too large. With the threshold column of J doubled the threshold case passed, and so did the coupling case with the DIBL column doubled. Halving J was caught at one or two points.
      - High
@@ -564,3 +564,28 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - Low
      - No change. The design's flops and nets carry plain names, and such an error from OpenSTA fails the check.
      - ``blameshift check paths``, which fails on any OpenSTA error.
+   * - T5
+     - A replay of a whole kind or a whole model could not name the blamed quantity. At the sf section's falling-D knee h the linear shares of the three thresholds are -8.7, +7.6 and +2.1 ps, so an all-thresholds replay nets to about +1 ps, and a replay of one model lumps its three quantities.
+     - Medium
+     - One replay for each moved quantity of one model, solved at each of that model's cell sizes with its other two quantities held, and the full replay's move less the sum of these printed as the interaction. The blamed quantity is the one with the largest replay share.
+     - ``tests/test_replay.py::test_shares_and_interaction_on_hand_made_moves`` (both orders), ``make blame-sf`` (``doc/blame_tt_sf.md``).
+   * - Y1
+     - A wrong sign on the PMOS gate shift in the replay's candidate writer was absorbed. M is read through the same writer, so the solve turned the flipped knob round, and in a copy with that change the PMOS replay still reproduced every move to 0.036 ps (scratch run probe_writer_sign of this work).
+     - Medium
+     - No change to the design, which is robust to it. The fault flips only the solved sizes, which M never sees, and the PMOS replay then reads -60 mV for +20 mV at every PMOS size and moves the falling-D setup asymptote 37 ps away from the candidate.
+     - The fault ``replay_pmos_shift_sign`` against ``tests/cases/proof/pmos_threshold_replay.toml``.
+   * - Y2
+     - The threshold candidates are traced without branch rays, so their runs hold no branch lines for a replay to start from.
+     - Low
+     - A replay takes its lines from the baseline and its zeros from the candidate (``characterize(..., zeros_from=CAND)``).
+     - The replays in ``make proof``.
+   * - Y3
+     - Reading the cell sizes in the monitor deck itself would change that deck's text and so every monitor figure's cache entry.
+     - Low
+     - The cell sizes are read in a deck of their own, and the monitor rows come from the unchanged deck.
+     - ``tests/test_cell_geometries.py::test_geometry_column_marks_monitor_cell_and_both``.
+   * - Y4
+     - A W or L written in a netlist without a unit is taken in µm, as sky130 scales it. A netlist that writes metres without a suffix would be misread.
+     - Low
+     - A size that rounds to 0 µm fails, and a suffixed size is converted. sg13g2's extracted netlists are to be checked when they come (``blameshift:kit:ihp-sg13g2``).
+     - ``tests/test_instance_sizes.py``.

@@ -47,3 +47,23 @@ def make_pool(tmp_path):
     def make(spiceinit="", workers=1):
         return Pool(workers=workers, cache=Cache(tmp_path / "cache"), work=tmp_path / "work", spiceinit=spiceinit)
     return make
+
+
+def assert_same_clock_to_q(plain, other):
+    """Clock-to-Q and settle of two contexts of one cell at the 0.5 ns slew pair agree.
+
+    The wrappers add zero-volt sources and nodes, which move the time steps a little (about 0.001 ps
+    here). We allow 0.01 ps on clock-to-Q and settle, a twenty-fifth of the 0.25 ps bisection term.
+    """
+    from blameshift.contour import Bench, run_references
+
+    found = []
+    for context in (plain, other):
+        bench = Bench(context, "rise", 0.5e-9, 0.5e-9, 0.5e-9)
+        run_references(context, [bench], context.step, "full")
+        found.append(bench.references[context.step])
+    (crossing, settle), (other_crossing, other_settle) = found
+    assert 100e-12 < crossing < settle < 1000e-12
+    assert other_crossing == pytest.approx(crossing, abs=0.01e-12)
+    assert other_settle == pytest.approx(settle, abs=0.01e-12)
+

@@ -165,6 +165,12 @@ def test_two_candidates_in_one_run_fail(capsys):
     assert "at most one candidate" in capsys.readouterr().err
 
 
+def test_netlist_with_the_document_bench_fails(capsys, cell_netlist):
+    assert main(["monitor", "--kit", "sky130hd", "--corner", "tt", "--document", "--netlist", str(cell_netlist),
+                 "--run", "never_written"]) == 1
+    assert "takes no netlist" in capsys.readouterr().err
+
+
 # readings through ngspice
 
 @pytest.mark.ngspice

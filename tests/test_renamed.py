@@ -6,11 +6,10 @@ import pytest
 from blameshift.candidate import load
 from blameshift.config import load as load_settings
 from blameshift.context import Context, spiceinit
-from blameshift.contour import PS, Bench, run_references
 from blameshift.modelset import wrapper_name
 from blameshift.netlist import NetlistError, renamed
 
-from conftest import CELL, TESTS
+from conftest import CELL, TESTS, assert_same_clock_to_q
 
 NFET, SPECIAL, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 ZERO_KNOBS = TESTS / "cases" / "candidates" / "sky130hd_zero_knobs.toml"
@@ -140,15 +139,4 @@ def test_zero_size_knobs_reproduce_the_plain_cell(tmp_path, monkeypatch, cell_ne
         assert f" {wrapper_name(model)} " in knobbed.netlist.read_text()
     assert f".include {plain.netlist}" in plain.head() and "__knobs" not in plain.head()
 
-    found = []
-    for context in (plain, knobbed):
-        bench = Bench(context, "rise", 0.5e-9, 0.5e-9, 0.5e-9)
-        run_references(context, [bench], context.step, "full")
-        found.append(bench.references[context.step])
-
-    # The wrappers add zero-volt sources and nodes, which move the time steps a little (about 0.001 ps
-    # here). We allow 0.01 ps on clock-to-Q and settle, a twenty-fifth of the 0.25 ps bisection term.
-    (crossing, settle), (knob_crossing, knob_settle) = found
-    assert 100 * PS < crossing < settle < 1000 * PS
-    assert knob_crossing == pytest.approx(crossing, abs=0.01 * PS)
-    assert knob_settle == pytest.approx(settle, abs=0.01 * PS)
+    assert_same_clock_to_q(plain, knobbed)

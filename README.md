@@ -136,6 +136,11 @@ transistor, into `build/runs/KIT_CORNER/monitors.csv`:
 | current factor | the largest dI_D/dV_GS from 0 V to the nominal supply, V_DS = 0.1 V |
 | DIBL | threshold shift from V_DS = 0.1 V to the nominal supply, per volt |
 
+Each model is read at 4/0.3 µm, at its widest width up to 4 µm at the drawn length, and, with
+`--netlist FILE` (`make monitors` passes the extracted dfxtp_1), at every W/L that the cells
+draw. The `geometry` column of `monitors.csv` says which (`monitor`, `cell` or both). The
+linear attribution of the diff reads the monitor rows, and the replay the cell rows.
+
 A candidate is a TOML file (examples in `tests/cases/candidates/`) that changes the model
 set: another library or section, kit files replaced wherever they stand on the include
 chain, extra ngspice options, or knobs on named models (a gate shift in volts, a drive
@@ -143,7 +148,9 @@ scale as a fraction of the channel current, a drain-gate coupling k). `--candida
 reads the candidate's model set instead of the corner's. The knobs live in wrappers
 generated from each kit model's own parameter list. A knob of size zero reproduces the
 kit's device exactly in the monitor decks and within 0.01 ps of clock-to-Q in a cell deck,
-whose device lines call the wrappers through a renamed copy of the extracted netlist. `doc/monitors.md` holds the readings of both kits and the document's
+whose device lines call the wrappers through a renamed copy of the extracted netlist. A
+`[[knob]]` that adds `w_um` and `l_um` applies only to the devices of that size, whose lines
+then pass their own sizes to the wrapper. `doc/monitors.md` holds the readings of both kits and the document's
 three examples recomputed.
 
 
@@ -169,8 +176,27 @@ printed beside it. A point is explained when its residual is within its bound su
 its move. `make proof` runs the proof cases (NMOS threshold +20 mV blamed on the threshold,
 NMOS drain-gate coupling 0.02 blamed on DIBL, PMOS threshold +20 mV blamed on the threshold,
 gear moving no point), each judged by `blameshift diff --expect` against a file in
-`tests/cases/proof/`. `doc/blame_tt_sf.md` is the report of the sf section against tt
-(`make blame-sf`), for reading. `doc/method.md` gives the method and its figures.
+`tests/cases/proof/`. `doc/method.md` gives the method and its figures.
+
+The linear shares serve small moves. For a real model drop we replay the candidate's
+measured changes on the baseline's devices:
+
+    blameshift replay BASE CAND --singles
+    blameshift diff BASE CAND --replay CAND_replay
+
+At every W/L that the cells draw, the knob sizes are solved so that the wrapped baseline
+device reads the candidate's threshold, current factor and DIBL there (a step through that
+size's own M, then one correction from a fresh reading), and the contour is traced again
+from the candidate's zeros. `solve.csv` in the replay's folder holds each size's wanted and
+reached changes. With `--singles`, one replay for each moved quantity of one model gives
+that quantity's share. The diff then adds, for every point, the replay's move, the residual
+(candidate move less replay move), each single replay's share and the interaction (the full
+replay less their sum). A point is explained by the replay when the residual is within the
+bound sum of the candidate and the replay or 10% of the move, and the blamed quantity is the
+one with the largest replay share. `make proof` replays the NMOS and PMOS threshold
+candidates (`make replay-proof`), which must reproduce their candidates' moves within the
+bound sums at every point. `doc/blame_tt_sf.md` is the report of the sf section against tt
+with its replay (`make blame-sf`), for reading.
 
 ## Accuracy against direct runs
 

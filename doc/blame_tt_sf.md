@@ -5,9 +5,11 @@ Run sky130hd_tt_sf_proof carries candidate sky130hd_sf on sky130hd tt, which is 
 
 > sky130 combined library, section sf
 
-Of 16 points in both runs, 16 moved by more than the sum of their two bounds, 0 did not and 0 are unmet in a run. Shares come from the baseline's knob sensitivities, whose matrix M has a condition number of 1.38 with each quantity scaled by its resolution.
+Of 40 points in both runs, 40 moved by more than the sum of their two bounds, 0 did not and 0 are unmet in a run. Shares come from the baseline's knob sensitivities, whose matrix M has a condition number of 1.38 with each quantity scaled by its resolution.
 
 Of the 8 moved points with shares, 0 are explained by them (residual within the bound sum or 10% of the move) and 8 are not. The blame of a point that is not explained is a lead, not a finding.
+
+31 of 40 points are explained by the replay (run sky130hd_tt_sf_proof_replay, 7 single-quantity replays). A point is explained when the candidate's move less the replay's is within the bound sum of the two runs or 10% of the move. Where single replays were run, the blamed quantity is the one with the largest replay share, and the linear shares stay beside it.
 
 ## Quantities
 
@@ -25,6 +27,37 @@ The readings are taken at each model's drawn length, at the widest width read th
 | sky130_fd_pr__special_nfet_01v8:dibl | 44.985 | 53.360 | mV/V | +8.375 mV/V | 1 mV/V | yes |
 | sky130_fd_pr__special_nfet_01v8:threshold | 636.794 | 509.730 | mV | -127.064 mV | 1 mV | yes |
 
+## Replay at the cells' geometries
+
+Each row is one device size that the cells draw. Wanted is the candidate's change there, and reached is what the wrapped baseline device reads after the solve's step and correction (mV, % and mV/V). A miss past the quantity's resolution is marked.
+
+| Model | W/L (µm) | Quantity | Wanted | Reached | Status | Gate shift (V) | Drive scale | Coupling (V/V) |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_pr__nfet_01v8 | 0.42/0.15 | threshold | -113.795 | -113.794 | met | -0.11140 | +0.05453 | +0.00000 |
+| sky130_fd_pr__nfet_01v8 | 0.42/0.15 | current_factor | +5.453 | +5.453 | met | -0.11140 | +0.05453 | +0.00000 |
+| sky130_fd_pr__nfet_01v8 | 0.42/0.15 | dibl | -0.110 | -0.109 | met | -0.11140 | +0.05453 | +0.00000 |
+| sky130_fd_pr__nfet_01v8 | 0.64/0.15 | threshold | -82.333 | -82.333 | met | -0.08112 | +0.02665 | +0.00001 |
+| sky130_fd_pr__nfet_01v8 | 0.64/0.15 | current_factor | +2.666 | +2.666 | met | -0.08112 | +0.02665 | +0.00001 |
+| sky130_fd_pr__nfet_01v8 | 0.64/0.15 | dibl | -0.037 | -0.037 | met | -0.08112 | +0.02665 | +0.00001 |
+| sky130_fd_pr__nfet_01v8 | 0.65/0.15 | threshold | -81.490 | -81.490 | met | -0.08030 | +0.02606 | +0.00001 |
+| sky130_fd_pr__nfet_01v8 | 0.65/0.15 | current_factor | +2.607 | +2.607 | met | -0.08030 | +0.02606 | +0.00001 |
+| sky130_fd_pr__nfet_01v8 | 0.65/0.15 | dibl | -0.035 | -0.035 | met | -0.08030 | +0.02606 | +0.00001 |
+| sky130_fd_pr__pfet_01v8_hvt | 0.42/0.15 | threshold | +143.878 | +143.878 | met | +0.14421 | +0.00350 | +0.00116 |
+| sky130_fd_pr__pfet_01v8_hvt | 0.42/0.15 | current_factor | +0.342 | +0.342 | met | +0.14421 | +0.00350 | +0.00116 |
+| sky130_fd_pr__pfet_01v8_hvt | 0.42/0.15 | dibl | +1.161 | +1.161 | met | +0.14421 | +0.00350 | +0.00116 |
+| sky130_fd_pr__pfet_01v8_hvt | 0.64/0.15 | threshold | +114.497 | +114.497 | met | +0.11490 | +0.00484 | +0.00110 |
+| sky130_fd_pr__pfet_01v8_hvt | 0.64/0.15 | current_factor | +0.484 | +0.484 | met | +0.11490 | +0.00484 | +0.00110 |
+| sky130_fd_pr__pfet_01v8_hvt | 0.64/0.15 | dibl | +1.112 | +1.112 | met | +0.11490 | +0.00484 | +0.00110 |
+| sky130_fd_pr__pfet_01v8_hvt | 0.75/0.15 | threshold | +107.119 | +107.119 | met | +0.10743 | +0.00338 | +0.00102 |
+| sky130_fd_pr__pfet_01v8_hvt | 0.75/0.15 | current_factor | +0.338 | +0.338 | met | +0.10743 | +0.00338 | +0.00102 |
+| sky130_fd_pr__pfet_01v8_hvt | 0.75/0.15 | dibl | +1.031 | +1.031 | met | +0.10743 | +0.00338 | +0.00102 |
+| sky130_fd_pr__pfet_01v8_hvt | 1/0.15 | threshold | +96.918 | +96.918 | met | +0.09701 | +0.00007 | +0.00088 |
+| sky130_fd_pr__pfet_01v8_hvt | 1/0.15 | current_factor | +0.007 | +0.007 | met | +0.09701 | +0.00007 | +0.00088 |
+| sky130_fd_pr__pfet_01v8_hvt | 1/0.15 | dibl | +0.881 | +0.881 | met | +0.09701 | +0.00007 | +0.00088 |
+| sky130_fd_pr__special_nfet_01v8 | 0.36/0.15 | threshold | -168.914 | -168.915 | met | -0.15546 | +0.33298 | +0.00912 |
+| sky130_fd_pr__special_nfet_01v8 | 0.36/0.15 | current_factor | +33.296 | +33.296 | met | -0.15546 | +0.33298 | +0.00912 |
+| sky130_fd_pr__special_nfet_01v8 | 0.36/0.15 | dibl | +8.543 | +8.543 | met | -0.15546 | +0.33298 | +0.00912 |
+
 ## sky130_fd_sc_hd__dfxtp_1, fall D
 
 Slews are in ns (clock / setup edge / hold edge), moves and shares in ps.
@@ -33,12 +66,49 @@ Slews are in ns (clock / setup edge / hold edge), moves and shares in ps.
 |---|---|---|---|---|---|---|---|---|---|
 | 0.5 / 0.5 / 0.5 | s_inf | setup_rising | +128.074 | 0.157 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+35.683; sky130_fd_pr__nfet_01v8:threshold=+15.044; sky130_fd_pr__special_nfet_01v8:current_factor=+2.194; sky130_fd_pr__special_nfet_01v8:threshold=+0.816; sky130_fd_pr__special_nfet_01v8:dibl=+0.090 | +74.247 | no | sky130_fd_pr__pfet_01v8_hvt:threshold |
 | 0.5 / 0.5 / 0.5 | h_inf | hold_rising | +25.983 | 0.134 | moved | sky130_fd_pr__special_nfet_01v8:threshold=+16.340; sky130_fd_pr__special_nfet_01v8:current_factor=+4.770; sky130_fd_pr__nfet_01v8:threshold=-1.851; sky130_fd_pr__pfet_01v8_hvt:threshold=-1.495; sky130_fd_pr__special_nfet_01v8:dibl=+0.620 | +7.599 | no | sky130_fd_pr__special_nfet_01v8:threshold |
-| 0.5 / 0.5 / 0.5 | s_knee | setup_rising | +87.792 | 0.383 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+39.302; sky130_fd_pr__nfet_01v8:threshold=+8.186; sky130_fd_pr__special_nfet_01v8:threshold=-7.966; sky130_fd_pr__special_nfet_01v8:current_factor=-1.120; sky130_fd_pr__special_nfet_01v8:dibl=-0.265 | +49.655 | no | sky130_fd_pr__pfet_01v8_hvt:threshold |
-| 0.5 / 0.5 / 0.5 | h_knee | hold_rising | -14.300 | 0.383 | moved | sky130_fd_pr__nfet_01v8:threshold=-8.709; sky130_fd_pr__special_nfet_01v8:threshold=+7.558; sky130_fd_pr__pfet_01v8_hvt:threshold=+2.124; sky130_fd_pr__special_nfet_01v8:current_factor=+1.457; sky130_fd_pr__special_nfet_01v8:dibl=+0.265 | -16.994 | no | sky130_fd_pr__nfet_01v8:threshold |
-| 0.5 / 0.5 / 0.5 | setup_branch_1 | setup_rising | +87.351 | 0.152 | moved |  |  |  | no sensitivity |
-| 0.5 / 0.5 / 0.5 | setup_branch_2 | setup_rising | +100.301 | 0.158 | moved |  |  |  | no sensitivity |
-| 0.5 / 0.5 / 0.5 | hold_branch_1 | hold_rising | +69.146 | 0.150 | moved |  |  |  | no sensitivity |
-| 0.5 / 0.5 / 0.5 | hold_branch_2 | hold_rising | +56.189 | 0.133 | moved |  |  |  | no sensitivity |
+| 0.5 / 0.5 / 0.5 | s_knee | setup_rising | +87.792 | 0.383 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+39.302; sky130_fd_pr__nfet_01v8:threshold=+8.187; sky130_fd_pr__special_nfet_01v8:threshold=-7.967; sky130_fd_pr__special_nfet_01v8:current_factor=-1.120; sky130_fd_pr__special_nfet_01v8:dibl=-0.265 | +49.655 | no | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | h_knee | hold_rising | -14.300 | 0.383 | moved | sky130_fd_pr__nfet_01v8:threshold=-8.709; sky130_fd_pr__special_nfet_01v8:threshold=+7.558; sky130_fd_pr__pfet_01v8_hvt:threshold=+2.125; sky130_fd_pr__special_nfet_01v8:current_factor=+1.457; sky130_fd_pr__special_nfet_01v8:dibl=+0.265 | -16.995 | no | sky130_fd_pr__nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | setup_branch_1 | setup_rising | +87.364 | 0.143 | moved |  |  |  | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | setup_branch_2 | setup_rising | +100.301 | 0.158 | moved |  |  |  | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | setup_branch_3 | setup_rising | +128.072 | 0.156 | moved |  |  |  | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | setup_branch_5 | setup_rising | +128.006 | 0.156 | moved |  |  |  | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | setup_branch_9 | setup_rising | +119.911 | 0.170 | moved |  |  |  | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_1 | hold_rising | +69.144 | 0.145 | moved |  |  |  | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_2 | hold_rising | +56.189 | 0.133 | moved |  |  |  | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_3 | hold_rising | +27.412 | 0.138 | moved |  |  |  | sky130_fd_pr__special_nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_4 | hold_rising | +90.974 | 0.157 | moved |  |  |  | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_5 | hold_rising | +59.362 | 0.150 | moved |  |  |  | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_6 | hold_rising | +35.204 | 0.143 | moved |  |  |  | sky130_fd_pr__special_nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_9 | hold_rising | +82.035 | 0.153 | moved |  |  |  | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_10 | hold_rising | +61.899 | 0.147 | moved |  |  |  | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_12 | hold_rising | +46.242 | 0.139 | moved |  |  |  | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_18 | hold_rising | +52.270 | 0.134 | moved |  |  |  | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_19 | hold_rising | +40.019 | 0.144 | moved |  |  |  | sky130_fd_pr__pfet_01v8_hvt:threshold |
+
+Replay of sky130_fd_sc_hd__dfxtp_1, fall D: the replay's move, the residual (candidate move less replay move), the share of each single replay and the interaction (full replay less their sum), in ps.
+
+| Figure | Move | Replay move | Residual | Explained | Replay shares | Interaction | Linear blame |
+|---|---|---|---|---|---|---|---|
+| s_inf | +128.074 | +127.670 | +0.404 | yes | sky130_fd_pr__pfet_01v8_hvt:threshold=+76.347; sky130_fd_pr__nfet_01v8:threshold=+45.846; sky130_fd_pr__nfet_01v8:current_factor=+4.876; sky130_fd_pr__special_nfet_01v8:current_factor=+2.438; sky130_fd_pr__special_nfet_01v8:threshold=+1.787; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.533; sky130_fd_pr__special_nfet_01v8:dibl=+0.099 | -3.190 | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| h_inf | +25.983 | +23.069 | +2.914 | no | sky130_fd_pr__special_nfet_01v8:threshold=+21.013; sky130_fd_pr__special_nfet_01v8:current_factor=+4.111; sky130_fd_pr__nfet_01v8:threshold=-2.575; sky130_fd_pr__special_nfet_01v8:dibl=+0.606; sky130_fd_pr__pfet_01v8_hvt:threshold=-0.318; sky130_fd_pr__pfet_01v8_hvt:dibl=+0.088; sky130_fd_pr__nfet_01v8:current_factor=+0.070 | +0.075 | sky130_fd_pr__special_nfet_01v8:threshold |
+| s_knee | +87.792 | +92.582 | -4.790 | yes | sky130_fd_pr__pfet_01v8_hvt:threshold=+82.054; sky130_fd_pr__nfet_01v8:threshold=+26.178; sky130_fd_pr__special_nfet_01v8:threshold=-9.635; sky130_fd_pr__nfet_01v8:current_factor=+2.632; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.708; sky130_fd_pr__special_nfet_01v8:current_factor=-0.578; sky130_fd_pr__special_nfet_01v8:dibl=-0.232 | -7.129 | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| h_knee | -14.300 | -12.020 | -2.280 | no | sky130_fd_pr__nfet_01v8:threshold=-22.244; sky130_fd_pr__special_nfet_01v8:threshold=+9.589; sky130_fd_pr__pfet_01v8_hvt:threshold=+5.388; sky130_fd_pr__nfet_01v8:current_factor=-2.174; sky130_fd_pr__special_nfet_01v8:current_factor=+1.095; sky130_fd_pr__special_nfet_01v8:dibl=+0.274; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.088 | -3.860 | sky130_fd_pr__nfet_01v8:threshold |
+| setup_branch_1 | +87.364 | +89.953 | -2.589 | yes | sky130_fd_pr__pfet_01v8_hvt:threshold=+84.647; sky130_fd_pr__nfet_01v8:threshold=+10.890; sky130_fd_pr__nfet_01v8:current_factor=+1.332; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.666; sky130_fd_pr__special_nfet_01v8:current_factor=+0.354; sky130_fd_pr__special_nfet_01v8:threshold=-0.180; sky130_fd_pr__special_nfet_01v8:dibl=-0.026 | -6.398 | no sensitivity |
+| setup_branch_2 | +100.301 | +101.452 | -1.151 | yes | sky130_fd_pr__pfet_01v8_hvt:threshold=+83.242; sky130_fd_pr__nfet_01v8:threshold=+20.801; sky130_fd_pr__nfet_01v8:current_factor=+2.241; sky130_fd_pr__special_nfet_01v8:threshold=+1.218; sky130_fd_pr__special_nfet_01v8:current_factor=+1.025; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.588; sky130_fd_pr__special_nfet_01v8:dibl=+0.002 | -6.489 | no sensitivity |
+| setup_branch_3 | +128.072 | +127.668 | +0.404 | yes | sky130_fd_pr__pfet_01v8_hvt:threshold=+76.348; sky130_fd_pr__nfet_01v8:threshold=+45.843; sky130_fd_pr__nfet_01v8:current_factor=+4.877; sky130_fd_pr__special_nfet_01v8:current_factor=+2.440; sky130_fd_pr__special_nfet_01v8:threshold=+1.791; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.533; sky130_fd_pr__special_nfet_01v8:dibl=+0.100 | -3.198 | no sensitivity |
+| setup_branch_5 | +128.006 | +127.636 | +0.370 | yes | sky130_fd_pr__pfet_01v8_hvt:threshold=+76.587; sky130_fd_pr__nfet_01v8:threshold=+45.814; sky130_fd_pr__nfet_01v8:current_factor=+4.810; sky130_fd_pr__special_nfet_01v8:current_factor=+2.422; sky130_fd_pr__special_nfet_01v8:threshold=+1.790; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.542; sky130_fd_pr__special_nfet_01v8:dibl=+0.092 | -3.337 | no sensitivity |
+| setup_branch_9 | +119.911 | +119.967 | -0.056 | yes | sky130_fd_pr__pfet_01v8_hvt:threshold=+79.409; sky130_fd_pr__nfet_01v8:threshold=+38.092; sky130_fd_pr__nfet_01v8:current_factor=+3.844; sky130_fd_pr__special_nfet_01v8:current_factor=+1.928; sky130_fd_pr__special_nfet_01v8:threshold=+1.424; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.541; sky130_fd_pr__special_nfet_01v8:dibl=+0.076 | -4.265 | no sensitivity |
+| hold_branch_1 | +69.144 | +76.405 | -7.261 | no | sky130_fd_pr__pfet_01v8_hvt:threshold=+86.147; sky130_fd_pr__special_nfet_01v8:threshold=+6.405; sky130_fd_pr__nfet_01v8:threshold=+2.565; sky130_fd_pr__special_nfet_01v8:current_factor=+0.985; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.534; sky130_fd_pr__nfet_01v8:current_factor=-0.292; sky130_fd_pr__special_nfet_01v8:dibl=+0.100 | -18.972 | no sensitivity |
+| hold_branch_2 | +56.189 | +55.351 | +0.838 | yes | sky130_fd_pr__pfet_01v8_hvt:threshold=+46.724; sky130_fd_pr__special_nfet_01v8:threshold=+11.333; sky130_fd_pr__special_nfet_01v8:current_factor=+2.223; sky130_fd_pr__nfet_01v8:current_factor=-0.424; sky130_fd_pr__nfet_01v8:threshold=+0.347; sky130_fd_pr__special_nfet_01v8:dibl=+0.294; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.245 | -4.902 | no sensitivity |
+| hold_branch_3 | +27.412 | +24.271 | +3.141 | no | sky130_fd_pr__special_nfet_01v8:threshold=+20.985; sky130_fd_pr__special_nfet_01v8:current_factor=+4.104; sky130_fd_pr__nfet_01v8:threshold=-2.513; sky130_fd_pr__pfet_01v8_hvt:threshold=+1.637; sky130_fd_pr__special_nfet_01v8:dibl=+0.630; sky130_fd_pr__pfet_01v8_hvt:dibl=+0.089; sky130_fd_pr__nfet_01v8:current_factor=+0.067 | -0.728 | no sensitivity |
+| hold_branch_4 | +90.974 | +96.299 | -5.325 | yes | sky130_fd_pr__pfet_01v8_hvt:threshold=+96.895; sky130_fd_pr__nfet_01v8:threshold=+5.936; sky130_fd_pr__special_nfet_01v8:threshold=-2.548; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.754; sky130_fd_pr__special_nfet_01v8:current_factor=+0.713; sky130_fd_pr__nfet_01v8:current_factor=+0.599; sky130_fd_pr__special_nfet_01v8:dibl=+0.000 | -4.542 | no sensitivity |
+| hold_branch_5 | +59.362 | +59.463 | -0.101 | yes | sky130_fd_pr__pfet_01v8_hvt:threshold=+59.869; sky130_fd_pr__special_nfet_01v8:threshold=+10.018; sky130_fd_pr__special_nfet_01v8:current_factor=+1.775; sky130_fd_pr__nfet_01v8:threshold=+1.238; sky130_fd_pr__nfet_01v8:current_factor=-0.609; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.332; sky130_fd_pr__special_nfet_01v8:dibl=+0.245 | -12.742 | no sensitivity |
+| hold_branch_6 | +35.204 | +32.434 | +2.770 | yes | sky130_fd_pr__special_nfet_01v8:threshold=+19.721; sky130_fd_pr__pfet_01v8_hvt:threshold=+15.715; sky130_fd_pr__special_nfet_01v8:current_factor=+3.942; sky130_fd_pr__nfet_01v8:threshold=-1.990; sky130_fd_pr__special_nfet_01v8:dibl=+0.558; sky130_fd_pr__pfet_01v8_hvt:dibl=+0.015; sky130_fd_pr__nfet_01v8:current_factor=+0.001 | -5.527 | no sensitivity |
+| hold_branch_9 | +82.035 | +90.159 | -8.124 | yes | sky130_fd_pr__pfet_01v8_hvt:threshold=+93.649; sky130_fd_pr__nfet_01v8:threshold=+4.177; sky130_fd_pr__special_nfet_01v8:threshold=+1.433; sky130_fd_pr__special_nfet_01v8:current_factor=+0.728; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.665; sky130_fd_pr__nfet_01v8:current_factor=+0.102; sky130_fd_pr__special_nfet_01v8:dibl=+0.002 | -9.267 | no sensitivity |
+| hold_branch_10 | +61.899 | +63.937 | -2.038 | yes | sky130_fd_pr__pfet_01v8_hvt:threshold=+73.855; sky130_fd_pr__special_nfet_01v8:threshold=+9.020; sky130_fd_pr__nfet_01v8:threshold=+1.689; sky130_fd_pr__special_nfet_01v8:current_factor=+1.539; sky130_fd_pr__nfet_01v8:current_factor=-0.592; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.393; sky130_fd_pr__special_nfet_01v8:dibl=+0.165 | -21.347 | no sensitivity |
+| hold_branch_12 | +46.242 | +44.201 | +2.041 | yes | sky130_fd_pr__pfet_01v8_hvt:threshold=+32.516; sky130_fd_pr__special_nfet_01v8:threshold=+16.582; sky130_fd_pr__special_nfet_01v8:current_factor=+3.391; sky130_fd_pr__nfet_01v8:threshold=-0.906; sky130_fd_pr__special_nfet_01v8:dibl=+0.470; sky130_fd_pr__nfet_01v8:current_factor=-0.137; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.055 | -7.659 | no sensitivity |
+| hold_branch_18 | +52.270 | +50.720 | +1.550 | yes | sky130_fd_pr__pfet_01v8_hvt:threshold=+40.099; sky130_fd_pr__special_nfet_01v8:threshold=+13.549; sky130_fd_pr__special_nfet_01v8:current_factor=+2.765; sky130_fd_pr__special_nfet_01v8:dibl=+0.374; sky130_fd_pr__nfet_01v8:current_factor=-0.241; sky130_fd_pr__nfet_01v8:threshold=-0.224; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.165 | -5.438 | no sensitivity |
+| hold_branch_19 | +40.019 | +37.622 | +2.397 | yes | sky130_fd_pr__pfet_01v8_hvt:threshold=+23.829; sky130_fd_pr__special_nfet_01v8:threshold=+18.648; sky130_fd_pr__special_nfet_01v8:current_factor=+3.782; sky130_fd_pr__nfet_01v8:threshold=-1.523; sky130_fd_pr__special_nfet_01v8:dibl=+0.567; sky130_fd_pr__nfet_01v8:current_factor=-0.032; sky130_fd_pr__pfet_01v8_hvt:dibl=+0.028 | -7.679 | no sensitivity |
 
 ## sky130_fd_sc_hd__dfxtp_1, rise D
 
@@ -46,11 +116,48 @@ Slews are in ns (clock / setup edge / hold edge), moves and shares in ps.
 
 | Slews | Figure | Arc | Move | Bound | Status | Shares | Residual | Explained | Blamed |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.5 / 0.5 / 0.5 | s_inf | setup_rising | -40.165 | 0.127 | moved | sky130_fd_pr__special_nfet_01v8:threshold=-18.256; sky130_fd_pr__special_nfet_01v8:current_factor=-7.067; sky130_fd_pr__pfet_01v8_hvt:threshold=+5.399; sky130_fd_pr__special_nfet_01v8:dibl=-0.401; sky130_fd_pr__nfet_01v8:threshold=+0.163 | -20.002 | no | sky130_fd_pr__special_nfet_01v8:threshold |
-| 0.5 / 0.5 / 0.5 | h_inf | hold_rising | -130.484 | 0.306 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=-26.550; sky130_fd_pr__nfet_01v8:threshold=-18.741; sky130_fd_pr__special_nfet_01v8:current_factor=-3.049; sky130_fd_pr__special_nfet_01v8:threshold=-3.032; sky130_fd_pr__special_nfet_01v8:dibl=-0.106 | -79.006 | no | sky130_fd_pr__pfet_01v8_hvt:threshold |
-| 0.5 / 0.5 / 0.5 | s_knee | setup_rising | +12.269 | 0.325 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+15.096; sky130_fd_pr__special_nfet_01v8:threshold=-8.845; sky130_fd_pr__special_nfet_01v8:current_factor=-2.588; sky130_fd_pr__nfet_01v8:threshold=+0.332; sky130_fd_pr__special_nfet_01v8:dibl=-0.163 | +8.437 | no | sky130_fd_pr__pfet_01v8_hvt:threshold |
-| 0.5 / 0.5 / 0.5 | h_knee | hold_rising | -78.050 | 0.325 | moved | sky130_fd_pr__nfet_01v8:threshold=-18.572; sky130_fd_pr__pfet_01v8_hvt:threshold=-16.853; sky130_fd_pr__special_nfet_01v8:threshold=+6.379; sky130_fd_pr__special_nfet_01v8:current_factor=+1.430; sky130_fd_pr__special_nfet_01v8:dibl=+0.132 | -50.567 | no | sky130_fd_pr__nfet_01v8:threshold |
-| 0.5 / 0.5 / 0.5 | setup_branch_1 | setup_rising | -54.951 | 0.140 | moved |  |  |  | no sensitivity |
-| 0.5 / 0.5 / 0.5 | setup_branch_2 | setup_rising | -51.563 | 0.141 | moved |  |  |  | no sensitivity |
-| 0.5 / 0.5 / 0.5 | hold_branch_1 | hold_rising | -67.588 | 0.153 | moved |  |  |  | no sensitivity |
-| 0.5 / 0.5 / 0.5 | hold_branch_2 | hold_rising | -79.502 | 0.150 | moved |  |  |  | no sensitivity |
+| 0.5 / 0.5 / 0.5 | s_inf | setup_rising | -40.165 | 0.126 | moved | sky130_fd_pr__special_nfet_01v8:threshold=-18.255; sky130_fd_pr__special_nfet_01v8:current_factor=-7.066; sky130_fd_pr__pfet_01v8_hvt:threshold=+5.409; sky130_fd_pr__special_nfet_01v8:dibl=-0.401; sky130_fd_pr__nfet_01v8:threshold=+0.159 | -20.011 | no | sky130_fd_pr__special_nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | h_inf | hold_rising | -130.480 | 0.306 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=-26.887; sky130_fd_pr__nfet_01v8:threshold=-18.741; sky130_fd_pr__special_nfet_01v8:current_factor=-3.049; sky130_fd_pr__special_nfet_01v8:threshold=-3.032; sky130_fd_pr__special_nfet_01v8:dibl=-0.106 | -78.665 | no | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | s_knee | setup_rising | +12.265 | 0.328 | moved | sky130_fd_pr__pfet_01v8_hvt:threshold=+15.263; sky130_fd_pr__special_nfet_01v8:threshold=-8.844; sky130_fd_pr__special_nfet_01v8:current_factor=-2.588; sky130_fd_pr__nfet_01v8:threshold=+0.330; sky130_fd_pr__special_nfet_01v8:dibl=-0.163 | +8.267 | no | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | h_knee | hold_rising | -78.050 | 0.328 | moved | sky130_fd_pr__nfet_01v8:threshold=-18.570; sky130_fd_pr__pfet_01v8_hvt:threshold=-17.033; sky130_fd_pr__special_nfet_01v8:threshold=+6.379; sky130_fd_pr__special_nfet_01v8:current_factor=+1.430; sky130_fd_pr__special_nfet_01v8:dibl=+0.132 | -50.387 | no | sky130_fd_pr__nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | setup_branch_1 | setup_rising | -54.951 | 0.140 | moved |  |  |  | sky130_fd_pr__nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | setup_branch_2 | setup_rising | -51.563 | 0.141 | moved |  |  |  | sky130_fd_pr__nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | setup_branch_3 | setup_rising | -40.174 | 0.130 | moved |  |  |  | sky130_fd_pr__special_nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | setup_branch_5 | setup_rising | -39.964 | 0.131 | moved |  |  |  | sky130_fd_pr__special_nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | setup_branch_9 | setup_rising | -42.216 | 0.154 | moved |  |  |  | sky130_fd_pr__special_nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | setup_branch_11 | setup_rising | -47.855 | 0.142 | moved |  |  |  | sky130_fd_pr__special_nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_1 | hold_rising | -67.587 | 0.153 | moved |  |  |  | sky130_fd_pr__nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_2 | hold_rising | -79.503 | 0.150 | moved |  |  |  | sky130_fd_pr__nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_3 | hold_rising | -130.487 | 0.313 | moved |  |  |  | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_4 | hold_rising | -64.691 | 0.147 | moved |  |  |  | sky130_fd_pr__nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_5 | hold_rising | -73.375 | 0.162 | moved |  |  |  | sky130_fd_pr__nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_6 | hold_rising | -130.501 | 0.339 | moved |  |  |  | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_9 | hold_rising | -65.352 | 0.142 | moved |  |  |  | sky130_fd_pr__nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_12 | hold_rising | -130.778 | 0.334 | moved |  |  |  | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_16 | hold_rising | -103.559 | 0.223 | moved |  |  |  | sky130_fd_pr__nfet_01v8:threshold |
+| 0.5 / 0.5 / 0.5 | hold_branch_18 | hold_rising | -85.543 | 0.189 | moved |  |  |  | sky130_fd_pr__nfet_01v8:threshold |
+
+Replay of sky130_fd_sc_hd__dfxtp_1, rise D: the replay's move, the residual (candidate move less replay move), the share of each single replay and the interaction (full replay less their sum), in ps.
+
+| Figure | Move | Replay move | Residual | Explained | Replay shares | Interaction | Linear blame |
+|---|---|---|---|---|---|---|---|
+| s_inf | -40.165 | -34.513 | -5.653 | no | sky130_fd_pr__special_nfet_01v8:threshold=-27.797; sky130_fd_pr__special_nfet_01v8:current_factor=-5.894; sky130_fd_pr__pfet_01v8_hvt:threshold=+4.439; sky130_fd_pr__nfet_01v8:threshold=+1.117; sky130_fd_pr__special_nfet_01v8:dibl=-0.473; sky130_fd_pr__nfet_01v8:current_factor=-0.244; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.058 | -5.604 | sky130_fd_pr__special_nfet_01v8:threshold |
+| h_inf | -130.480 | -126.279 | -4.201 | yes | sky130_fd_pr__pfet_01v8_hvt:threshold=-59.782; sky130_fd_pr__nfet_01v8:threshold=-48.297; sky130_fd_pr__special_nfet_01v8:threshold=-5.867; sky130_fd_pr__nfet_01v8:current_factor=-5.140; sky130_fd_pr__special_nfet_01v8:current_factor=-3.037; sky130_fd_pr__pfet_01v8_hvt:dibl=+0.595; sky130_fd_pr__special_nfet_01v8:dibl=-0.255 | -4.496 | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| s_knee | +12.265 | +14.022 | -1.757 | no | sky130_fd_pr__pfet_01v8_hvt:threshold=+30.588; sky130_fd_pr__special_nfet_01v8:threshold=-13.141; sky130_fd_pr__special_nfet_01v8:current_factor=-1.938; sky130_fd_pr__nfet_01v8:threshold=+1.673; sky130_fd_pr__nfet_01v8:current_factor=+1.618; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.301; sky130_fd_pr__special_nfet_01v8:dibl=-0.133 | -4.344 | sky130_fd_pr__pfet_01v8_hvt:threshold |
+| h_knee | -78.050 | -77.744 | -0.306 | yes | sky130_fd_pr__nfet_01v8:threshold=-47.741; sky130_fd_pr__pfet_01v8_hvt:threshold=-33.633; sky130_fd_pr__special_nfet_01v8:threshold=+8.789; sky130_fd_pr__nfet_01v8:current_factor=-3.278; sky130_fd_pr__special_nfet_01v8:current_factor=+0.919; sky130_fd_pr__pfet_01v8_hvt:dibl=+0.352; sky130_fd_pr__special_nfet_01v8:dibl=+0.084 | -3.237 | sky130_fd_pr__nfet_01v8:threshold |
+| setup_branch_1 | -54.951 | -52.232 | -2.719 | yes | sky130_fd_pr__nfet_01v8:threshold=-36.318; sky130_fd_pr__special_nfet_01v8:threshold=-7.479; sky130_fd_pr__pfet_01v8_hvt:threshold=+1.459; sky130_fd_pr__nfet_01v8:current_factor=-1.328; sky130_fd_pr__special_nfet_01v8:current_factor=-1.314; sky130_fd_pr__special_nfet_01v8:dibl=-0.090; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.007 | -7.155 | no sensitivity |
+| setup_branch_2 | -51.563 | -48.032 | -3.531 | yes | sky130_fd_pr__nfet_01v8:threshold=-26.495; sky130_fd_pr__special_nfet_01v8:threshold=-11.823; sky130_fd_pr__pfet_01v8_hvt:threshold=+2.557; sky130_fd_pr__special_nfet_01v8:current_factor=-2.076; sky130_fd_pr__nfet_01v8:current_factor=-1.422; sky130_fd_pr__special_nfet_01v8:dibl=-0.168; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.027 | -8.578 | no sensitivity |
+| setup_branch_3 | -40.174 | -34.531 | -5.643 | no | sky130_fd_pr__special_nfet_01v8:threshold=-27.795; sky130_fd_pr__special_nfet_01v8:current_factor=-5.894; sky130_fd_pr__pfet_01v8_hvt:threshold=+4.442; sky130_fd_pr__nfet_01v8:threshold=+1.114; sky130_fd_pr__special_nfet_01v8:dibl=-0.472; sky130_fd_pr__nfet_01v8:current_factor=-0.243; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.058 | -5.624 | no sensitivity |
+| setup_branch_5 | -39.964 | -34.236 | -5.728 | no | sky130_fd_pr__special_nfet_01v8:threshold=-27.591; sky130_fd_pr__special_nfet_01v8:current_factor=-5.886; sky130_fd_pr__pfet_01v8_hvt:threshold=+4.566; sky130_fd_pr__nfet_01v8:threshold=+1.097; sky130_fd_pr__special_nfet_01v8:dibl=-0.461; sky130_fd_pr__nfet_01v8:current_factor=-0.247; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.057 | -5.657 | no sensitivity |
+| setup_branch_9 | -42.216 | -36.650 | -5.565 | no | sky130_fd_pr__special_nfet_01v8:threshold=-22.481; sky130_fd_pr__special_nfet_01v8:current_factor=-4.851; sky130_fd_pr__pfet_01v8_hvt:threshold=+4.192; sky130_fd_pr__nfet_01v8:threshold=-1.926; sky130_fd_pr__nfet_01v8:current_factor=-0.677; sky130_fd_pr__special_nfet_01v8:dibl=-0.393; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.054 | -10.460 | no sensitivity |
+| setup_branch_11 | -47.855 | -43.448 | -4.406 | yes | sky130_fd_pr__special_nfet_01v8:threshold=-15.837; sky130_fd_pr__nfet_01v8:threshold=-15.151; sky130_fd_pr__pfet_01v8_hvt:threshold=+3.234; sky130_fd_pr__special_nfet_01v8:current_factor=-3.033; sky130_fd_pr__nfet_01v8:current_factor=-1.265; sky130_fd_pr__special_nfet_01v8:dibl=-0.246; sky130_fd_pr__pfet_01v8_hvt:dibl=-0.041 | -11.109 | no sensitivity |
+| hold_branch_1 | -67.587 | -65.922 | -1.666 | yes | sky130_fd_pr__nfet_01v8:threshold=-49.666; sky130_fd_pr__pfet_01v8_hvt:threshold=-3.748; sky130_fd_pr__special_nfet_01v8:threshold=-2.705; sky130_fd_pr__nfet_01v8:current_factor=-2.093; sky130_fd_pr__special_nfet_01v8:current_factor=-1.321; sky130_fd_pr__pfet_01v8_hvt:dibl=+0.064; sky130_fd_pr__special_nfet_01v8:dibl=-0.060 | -6.393 | no sensitivity |
+| hold_branch_2 | -79.503 | -79.163 | -0.340 | yes | sky130_fd_pr__nfet_01v8:threshold=-52.858; sky130_fd_pr__pfet_01v8_hvt:threshold=-16.081; sky130_fd_pr__nfet_01v8:current_factor=-3.243; sky130_fd_pr__special_nfet_01v8:threshold=-2.556; sky130_fd_pr__special_nfet_01v8:current_factor=-1.600; sky130_fd_pr__pfet_01v8_hvt:dibl=+0.169; sky130_fd_pr__special_nfet_01v8:dibl=-0.095 | -2.899 | no sensitivity |
+| hold_branch_3 | -130.487 | -126.290 | -4.197 | yes | sky130_fd_pr__pfet_01v8_hvt:threshold=-59.792; sky130_fd_pr__nfet_01v8:threshold=-48.303; sky130_fd_pr__special_nfet_01v8:threshold=-5.871; sky130_fd_pr__nfet_01v8:current_factor=-5.144; sky130_fd_pr__special_nfet_01v8:current_factor=-3.041; sky130_fd_pr__pfet_01v8_hvt:dibl=+0.587; sky130_fd_pr__special_nfet_01v8:dibl=-0.259 | -4.467 | no sensitivity |
+| hold_branch_4 | -64.691 | -62.749 | -1.942 | yes | sky130_fd_pr__nfet_01v8:threshold=-46.985; sky130_fd_pr__special_nfet_01v8:threshold=-3.964; sky130_fd_pr__nfet_01v8:current_factor=-1.542; sky130_fd_pr__special_nfet_01v8:current_factor=-1.421; sky130_fd_pr__pfet_01v8_hvt:threshold=-0.303; sky130_fd_pr__special_nfet_01v8:dibl=-0.055; sky130_fd_pr__pfet_01v8_hvt:dibl=+0.014 | -8.494 | no sensitivity |
+| hold_branch_5 | -73.375 | -72.472 | -0.903 | yes | sky130_fd_pr__nfet_01v8:threshold=-51.619; sky130_fd_pr__pfet_01v8_hvt:threshold=-11.019; sky130_fd_pr__nfet_01v8:current_factor=-2.686; sky130_fd_pr__special_nfet_01v8:threshold=-2.614; sky130_fd_pr__special_nfet_01v8:current_factor=-1.480; sky130_fd_pr__pfet_01v8_hvt:dibl=+0.098; sky130_fd_pr__special_nfet_01v8:dibl=-0.083 | -3.069 | no sensitivity |
+| hold_branch_6 | -130.501 | -126.300 | -4.201 | yes | sky130_fd_pr__pfet_01v8_hvt:threshold=-59.794; sky130_fd_pr__nfet_01v8:threshold=-48.303; sky130_fd_pr__special_nfet_01v8:threshold=-5.871; sky130_fd_pr__nfet_01v8:current_factor=-5.144; sky130_fd_pr__special_nfet_01v8:current_factor=-3.039; sky130_fd_pr__pfet_01v8_hvt:dibl=+0.586; sky130_fd_pr__special_nfet_01v8:dibl=-0.260 | -4.475 | no sensitivity |
+| hold_branch_9 | -65.352 | -63.557 | -1.795 | yes | sky130_fd_pr__nfet_01v8:threshold=-48.202; sky130_fd_pr__special_nfet_01v8:threshold=-3.046; sky130_fd_pr__nfet_01v8:current_factor=-1.770; sky130_fd_pr__special_nfet_01v8:current_factor=-1.315; sky130_fd_pr__pfet_01v8_hvt:threshold=-1.136; sky130_fd_pr__special_nfet_01v8:dibl=-0.053; sky130_fd_pr__pfet_01v8_hvt:dibl=+0.029 | -8.064 | no sensitivity |
+| hold_branch_12 | -130.778 | -126.617 | -4.161 | yes | sky130_fd_pr__pfet_01v8_hvt:threshold=-59.878; sky130_fd_pr__nfet_01v8:threshold=-48.290; sky130_fd_pr__special_nfet_01v8:threshold=-5.895; sky130_fd_pr__nfet_01v8:current_factor=-5.151; sky130_fd_pr__special_nfet_01v8:current_factor=-3.061; sky130_fd_pr__pfet_01v8_hvt:dibl=+0.588; sky130_fd_pr__special_nfet_01v8:dibl=-0.260 | -4.670 | no sensitivity |
+| hold_branch_16 | -103.559 | -102.793 | -0.766 | yes | sky130_fd_pr__nfet_01v8:threshold=-48.436; sky130_fd_pr__pfet_01v8_hvt:threshold=-38.419; sky130_fd_pr__special_nfet_01v8:threshold=-5.766; sky130_fd_pr__nfet_01v8:current_factor=-5.127; sky130_fd_pr__special_nfet_01v8:current_factor=-3.058; sky130_fd_pr__pfet_01v8_hvt:dibl=+0.572; sky130_fd_pr__special_nfet_01v8:dibl=-0.255 | -2.304 | no sensitivity |
+| hold_branch_18 | -85.543 | -85.043 | -0.500 | yes | sky130_fd_pr__nfet_01v8:threshold=-51.024; sky130_fd_pr__pfet_01v8_hvt:threshold=-21.338; sky130_fd_pr__nfet_01v8:current_factor=-4.181; sky130_fd_pr__special_nfet_01v8:threshold=-3.739; sky130_fd_pr__special_nfet_01v8:current_factor=-2.276; sky130_fd_pr__pfet_01v8_hvt:dibl=+0.352; sky130_fd_pr__special_nfet_01v8:dibl=-0.167 | -2.670 | no sensitivity |

@@ -349,8 +349,8 @@ logic model of the netlist picks, for each path and Q edge, the first clock edge
 launching Q changes from a known value. The deck measures the 50% crossings of the launching
 CLK pin and of the capturing pin, each the first one after a quarter period before that edge.
 
-In run sky130hd_tt of this checkout (the transient took 41 CPU-s on this 8-core machine) every
-path passed:
+In the clean-clone CI at commit b70d3be (run sky130hd_tt, the transient took 46 CPU-s of ngspice
+on this 8-core machine) every path passed:
 
 | Path | Q edge | Clock edge | OpenSTA (ps) | Transient (ps) | Difference |
 |---|---|---|---|---|---|
@@ -374,7 +374,7 @@ path passed:
 | h_reg to ch_reg | rise | 6 | 388.2 | 396.0 | -1.98% |
 | h_reg to ch_reg | fall | 8 | 371.6 | 379.5 | -2.07% |
 
-The worst error is 2.13% (l4 to c4a, rising Q), against the 10% limit. OpenSTA is
+The worst error is 2.14% (l4 to c4a, rising Q), against the 10% limit. OpenSTA is
 pessimistic by 0.9 to 2.1% on the paths from clk, and 2.0 to 2.1% optimistic on h to ch,
 whose clock slew comes from g's written rise transition through the RC net. A transition table
 50% too high moves that path from -2.0% to +2.4% and passes, because a clock slew of about 120 ps enters the
@@ -436,6 +436,10 @@ CI took 2,134 s of wall time there. On 2 cores the ngspice time alone would be a
 minutes. The unequal-slew knees dominate: the 6 by 7 grid has 294 a D edge, and the off-grid
 check recomputes the rule at each triple from 17 knees a D edge.
 
+The timed-path check adds one transient of 46 CPU-s (clean-clone CI at b70d3be, which passed
+in 2,149 s of wall time), and the two threshold replays of `make proof` about 130 CPU-s on
+this machine (section "Replay" below).
+
 ## Monitor readings
 
 `blameshift monitor` writes one deck per model set. Its gate source sweeps from 0 V to the
@@ -450,7 +454,7 @@ Where this differs from the architecture:
 
 - special_nfet_01v8 is read at 0.415/0.15 µm. Its widest bin is 0.39 to 0.42 µm, and
   ngspice excludes the upper edge of a bin, so 0.42 µm stops the run. The cells draw the
-  device at 0.36 µm, which lies in the other bin (`blameshift:monitor:bins`).
+  device at 0.36 µm, which lies in the other bin and is read with the cell sizes.
 - The sg13g2 devices are read with `pre_layout=0`, as the extracted cells carry them.
   The flag moves the overlap and charge parameters only, so the DC readings hardly see
   it, and a gate-charge test holds the wrappers to it instead.
@@ -606,6 +610,74 @@ or 10% of its move, whichever is larger. The report counts the points that are n
 blame is a lead rather than a finding. The report (`report.md`), `diff.csv`, `quantities.csv` and `contours.png` go into
 the candidate's folder. `doc/blame_tt_sf.md` is the report of the sf section against tt,
 for reading.
+
+## Replay
+
+The linear shares are taken at 4 µm wide monitors with knobs of 2 mV, 1% and 2 mV/V. A model
+drop moves the cells' narrow devices much further, so in the sf report they explained none
+of the moved points. The replay removes both limits. Each extracted cell is read at every
+W/L it draws (the `cell` rows of `monitors.csv`), and at each of those sizes we solve the
+knob sizes that make the wrapped baseline device read the candidate's threshold, current
+factor and DIBL there:
+
+1. M at each size is read with every knob kind applied up and down at 2 mV, 1% and 2 mV/V
+   on all models at once (six monitor model sets, each with the cell sizes).
+2. The first step is M⁻¹ Δq at each size. M is refused when its condition number, with each
+   quantity scaled by its resolution, is over 10⁴, and a size past a knob's range
+   (0.2 V, 0.5, 0.2 V/V) fails with the size named.
+3. The baseline is read again with the first sizes, and one correction M⁻¹ (Δq − reached)
+   is added. The final sizes are read once more, and `solve.csv` holds, for each size and
+   quantity, the change wanted, reached after the first step and reached at the end. A size
+   that misses by more than 1 mV, 0.5% or 1 mV/V is printed and marked, never dropped.
+
+The sizes go into a candidate file whose `[[knob]]` entries carry `w_um` and `l_um`, and the
+renamed netlist passes each device line its own sizes. The replay is traced at the proof slew
+pair on the baseline's lines, starting from the candidate's zeros. With `--singles`, one more
+replay is solved and traced for each quantity of one model that moved at the monitor size or
+at any cell size, with the other two quantities of that model held and the other models left
+alone. Their moves are the replay shares, and the full replay's move less their sum is the
+interaction. `replay.json` records the digests of both runs' manifests, and the diff refuses a
+replay of another baseline or candidate.
+
+A knob candidate's replay is the same change as the candidate, so it must reproduce every
+move within the bound sum of the two runs. In `make proof` (this checkout, the proof runs
+made again from cache after the cell rows were added):
+
+| Candidate | Points | Largest residual | Transients | CPU-s of ngspice |
+|---|---|---|---|---|
+| NMOS threshold +20 mV | 8 | 0.003 ps | 73 (39 constraint, the rest monitor sweeps) | 60 |
+| PMOS threshold +20 mV | 8 | 0.036 ps (falling-D knee s, against 0.290 ps) | 247 (39 constraint, 208 monitor sweeps) | 72 |
+
+Every size of both solves reached its change at the first step (a pure gate shift of 20 mV
+moves only the threshold). The rising-D setup asymptote of the PMOS case, which the linear
+shares miss by 0.221 ps (`blameshift:proof:pmos_threshold:...`), is reproduced to 0.001 ps.
+`tests/test_replay_point.py` bisects the falling-D setup asymptote of that replay again in
+decks written by hand, with the solved gate shift on each PMOS line, and finds the baseline's
+and the replay's zeros within their bounds and a quarter picosecond.
+
+The sf section of the same library is the nearest real model drop we have (`make blame-sf`,
+runs sky130hd_tt_sf_proof and sky130hd_tt_sf_proof_replay on sky130hd_tt_proof, this
+checkout). Its threshold changes at the cells' sizes run from -168.9 mV (special_nfet_01v8
+at 0.36/0.15 µm) and -113.8 mV (nfet_01v8 at 0.42/0.15) to +143.9 mV (pfet_01v8_hvt at
+0.42/0.15), where the 4 µm monitors read -127.1, -42.4 and +74.9 mV. Every size reached its
+three changes within 0.001 mV, 0.001% and 0.001 mV/V after the correction. The first step
+alone missed by up to 2.16 mV, at special_nfet_01v8, whose current factor also moves by
++33.3%.
+
+| Attribution | Points explained | Largest residual left |
+|---|---|---|
+| linear shares (asymptotes and knees only) | 0 of 8 | -78.7 ps of -130.5 ps (rising-D hold asymptote) |
+| replay | 31 of 40 | -7.26 ps of +69.14 ps, past 6.91 ps (falling-D first hold branch) |
+
+The nine points that the replay leaves unexplained stand in `signoff/pending` as
+`blameshift:replay:sf:CELL/EDGE/FIGURE`. Five of them are the rising-D setup asymptote and the
+setup branches that lie on it, where the replay moves 34.5 ps of the candidate's 40.2 ps. The
+largest single-replay shares there belong to special_nfet_01v8's threshold (-27.8 ps of the
+branch at line 3). The three quantities leave out what sf also changes, such as junction and
+overlap capacitance, and the residuals are that part. The seven single replays and the full
+one took 3,957 transients and 3,322 CPU-s of ngspice on this 8-core machine, monitor sweeps
+included.
+
 
 ## Proof cases
 

@@ -11,6 +11,8 @@ Each MOS model that the first-release cells use is read the way the acceptance b
 
 Each model is read at W/L = 4/0.3 µm where one of its bins takes that size, and at the widest drawable width up to 4 µm at the cells' drawn length. A bin takes lmin <= L < lmax and wmin <= W < wmax, so sky130's special_nfet_01v8, whose widest bin ends at 0.42 µm, is read at 0.415/0.15 µm, one 5 nm grid step inside it. ngspice stops on 0.42/0.15 µm with "could not find a valid modelname". Its cells draw it at 0.36/0.15 µm, in the other bin.
 
+A corner moves the cells' narrow devices much further than these sizes (the blame report of the sf section gives the tt to sf changes at each of them). Each model is therefore also read at every W/L that the extracted netlists of a kit's cells draw, in a deck of its own so that the rows above are left as they are. In monitors.csv the geometry column marks these rows `cell`, the others `monitor`, and a size that is both `monitor cell`. The diff's linear attribution reads the monitor rows only.
+
 ## sky130hd tt (run sky130hd_tt)
 
 Corner tt_025C_1v80, 25 °C, nominal supply 1.8 V, ngspice-45.
@@ -23,6 +25,19 @@ Corner tt_025C_1v80, 25 °C, nominal supply 1.8 V, ngspice-45.
 | sky130_fd_pr__pfet_01v8_hvt | 4/0.3 | phighvt_model.22 | 0.990737 | 0.962870 | 16.392 | 80.329 | 1.2965 |
 | sky130_fd_pr__pfet_01v8_hvt | 4/0.15 | phighvt_model.24 | 0.837743 | 0.727971 | 64.572 | 127.697 | 1.2225 |
 
+At the sizes that sky130_fd_sc_hd__dfxtp_1 draws:
+
+| Model | W/L (µm) | Bin | Threshold at 0.1 V (V) | Threshold at 1.8 V (V) | DIBL (mV/V) | Current factor (µS) | at V_GS (V) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_pr__nfet_01v8 | 0.42/0.15 | nshort_model.48 | 0.641884 | 0.565221 | 45.096 | 55.179 | 0.9755 |
+| sky130_fd_pr__nfet_01v8 | 0.64/0.15 | nshort_model.40 | 0.633737 | 0.554742 | 46.468 | 83.124 | 0.9835 |
+| sky130_fd_pr__nfet_01v8 | 0.65/0.15 | nshort_model.40 | 0.633415 | 0.554439 | 46.456 | 84.809 | 0.9835 |
+| sky130_fd_pr__pfet_01v8_hvt | 0.42/0.15 | phighvt_model.48 | 0.779613 | 0.719760 | 35.208 | 11.124 | 1.1855 |
+| sky130_fd_pr__pfet_01v8_hvt | 0.64/0.15 | phighvt_model.40 | 0.777474 | 0.693087 | 49.639 | 17.144 | 1.1915 |
+| sky130_fd_pr__pfet_01v8_hvt | 0.75/0.15 | phighvt_model.40 | 0.787965 | 0.694427 | 55.022 | 20.737 | 1.1915 |
+| sky130_fd_pr__pfet_01v8_hvt | 1/0.15 | phighvt_model.32 | 0.808424 | 0.703330 | 61.820 | 28.913 | 1.1945 |
+| sky130_fd_pr__special_nfet_01v8 | 0.36/0.15 | sky130_fd_pr__special_nfet_01v8__model.1 | 0.609392 | 0.534734 | 43.916 | 59.277 | 0.9735 |
+
 ## sg13g2 typ (run sg13g2_typ)
 
 Corner typ_1p20V_25C, 25 °C, nominal supply 1.2 V, ngspice-45. Every device carries pre_layout=0, as in the extracted cells.
@@ -33,6 +48,8 @@ Corner typ_1p20V_25C, 25 °C, nominal supply 1.2 V, ngspice-45. Every device car
 | sg13_lv_nmos | 4/0.13 | none | 0.374583 | 0.315636 | 53.588 | 963.586 | 0.8785 |
 | sg13_lv_pmos | 4/0.3 | none | 0.377473 | 0.365864 | 10.554 | 122.034 | 0.7145 |
 | sg13_lv_pmos | 4/0.13 | none | 0.382013 | 0.334678 | 43.032 | 297.287 | 0.7775 |
+
+No sg13g2 cell is extracted yet, so there are no cell sizes to read.
 
 ## The document's examples recomputed (run document)
 
