@@ -84,15 +84,18 @@ blame-sf:
 	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --proof-only --base $(PROOF) \
 	  --candidate $(CANDIDATES)/sky130hd_sf.toml --run $(RUN)_sf_proof $(WORKER_FLAG)
 	$(PYTHON) -m blameshift.cli replay $(PROOF) $(RUN)_sf_proof --singles $(WORKER_FLAG)
-	$(PYTHON) -m blameshift.cli diff $(PROOF) $(RUN)_sf_proof --replay $(RUN)_sf_proof_replay --out build/doc/blame_sf
+	$(PYTHON) -m blameshift.cli diff $(PROOF) $(RUN)_sf_proof --replay $(RUN)_sf_proof_replay --out build/doc/blame_sf \
+	  --replay-case sf --pending signoff/pending
 	cp build/doc/blame_sf/report.md doc/blame_tt_sf.md
 
 # Own accuracy checks against direct runs: the proof baseline's whole contour off its rays, the
-# CI sample's tables at the configured slew triples off the grid, and the timed paths.
+# CI sample's tables at the configured slew triples off the grid, the timed paths, and the energy
+# method on the clock driver of "Find the Missing Femtojoules".
 checks:
 	$(PYTHON) -m blameshift.cli check contour --config $(CONFIG) --run $(PROOF) --pending signoff/pending $(WORKER_FLAG)
 	$(PYTHON) -m blameshift.cli check offgrid --config $(CONFIG) --run $(RUN) --lib build/lib/sky130hd_tt $(WORKER_FLAG)
 	$(MAKE) paths
+	$(PYTHON) -m blameshift.cli check energy --run energy_method $(WORKER_FLAG)
 
 # Timed paths: tests/cases/designs/paths.v mapped by Yosys onto every written Liberty, timed by OpenSTA
 # with our SPEF and its own SDF, and simulated whole at transistor level.

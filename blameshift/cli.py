@@ -138,6 +138,10 @@ def command_sensitivity(arguments):
 
 def command_check(arguments):
     from . import checks
+    if arguments.kind == "energy":
+        from . import energy
+        from .folders import folder_of
+        return energy.command(folder_of(arguments.run), arguments.workers)
     if arguments.kind == "paths":
         from . import paths
         if not arguments.lib:
@@ -158,7 +162,7 @@ def command_grid(arguments):
 def command_diff(arguments):
     from . import blame
     return blame.command(arguments.base, arguments.candidate, arguments.out, arguments.expect, arguments.pending,
-                         arguments.replay)
+                         arguments.replay, arguments.replay_case)
 
 
 def command_replay(arguments):
@@ -238,6 +242,8 @@ def main(argv=None):
                                         "blameshift:proof:CASE:CELL/EDGE/FIGURE")
     diff.add_argument("--replay", help="a replay of the candidate (the full replay's run), whose moves, residuals "
                                        "and single-quantity shares go beside the linear ones")
+    diff.add_argument("--replay-case", help="with --replay and --pending: every point the replay leaves "
+                                            "unexplained must stand there as blameshift:replay:CASE:CELL/EDGE/FIGURE")
     diff.set_defaults(handler=command_diff)
 
     replay = commands.add_parser("replay", help="the candidate's measured device changes applied at every cell "
@@ -267,8 +273,9 @@ def main(argv=None):
 
     check = commands.add_parser("check", help="accuracy against direct runs: the whole contour off its rays (contour), "
                                               "the constraint tables off the grid (offgrid), or timed paths of a "
-                                              "mapped design against one transient (paths)")
-    check.add_argument("kind", choices=("contour", "offgrid", "paths"))
+                                              "mapped design against one transient (paths), or the energy method "
+                                              "against the clock driver of \"Find the Missing Femtojoules\" (energy)")
+    check.add_argument("kind", choices=("contour", "offgrid", "paths", "energy"))
     check.add_argument("--run", required=True, help="a proof-only baseline for contour, a full run for offgrid")
     check.add_argument("--config", default="configs/sky130hd_tt.toml")
     check.add_argument("--lib", help="for offgrid and paths: the written Liberty file, or the folder that holds CELL.lib")

@@ -483,6 +483,16 @@ def sta_arrivals(reports, paths, flop):
     return found
 
 
+def annotated(output, where):
+    """Fails unless report_parasitic_annotation found every driver of the design in the SPEF."""
+    for kind in ("unannotated", "partially unannotated"):
+        found = re.findall(rf"^Found (\d+) {kind} drivers\.$", output, re.M)
+        if len(found) != 1:
+            raise PathError(f"{where}: OpenSTA printed no count of {kind} drivers")
+        if int(found[0]):
+            raise PathError(f"{where}: OpenSTA found {found[0]} {kind} drivers, so the SPEF misses nets")
+
+
 def run_sta(libraries, netlist_path, top, sdc_path, spef_path, sdf_path, pairs, log):
     environment = dict(os.environ, LIBS=" ".join(str(path) for path in libraries), NETLIST=str(netlist_path),
                        TOP=top, SDC=str(sdc_path), SPEF=str(spef_path), SDF=str(sdf_path),
@@ -491,6 +501,7 @@ def run_sta(libraries, netlist_path, top, sdc_path, spef_path, sdf_path, pairs, 
     for mark in ("== end of paths", "== sdf read back", "== end of sdf paths"):
         if mark not in output:
             raise PathError(f"OpenSTA stopped before {mark[3:]!r}; see {log}")
+    annotated(output, log)
     before, _, after = output.partition("== sdf read back")
     return read_reports(before), read_reports(after)
 
@@ -596,14 +607,30 @@ class Waves:
         return pairs
 
 
-def deck_body(case, netlist, flop, design_nets, ports, supplies, vdd, figures):
+def slew_share(text, where="Liberty"):
+    """The share of the swing between the Liberty's slew thresholds, which a rail-to-rail ramp of the
+    SDC's transition must span; rise and fall must agree."""
+    found = set()
+    for edge in ("rise", "fall"):
+        low = _attribute(text, f"slew_lower_threshold_pct_{edge}")
+        high = _attribute(text, f"slew_upper_threshold_pct_{edge}")
+        try:
+            found.add((float(high) - float(low)) / 100)
+        except (TypeError, ValueError):
+            raise PathError(f"{where} states no slew thresholds for {edge}") from None
+    if len(found) != 1 or not 0 < min(found) <= 1:
+        raise PathError(f"{where}: the rise and fall slew thresholds differ or are out of order")
+    return found.pop()
+
+
+def deck_body(case, netlist, flop, design_nets, ports, supplies, vdd, figures, share=0.6):
     """Instance lines, nets, sources and one pair of .meas lines a figure; figures are (name, launch pin, edge,
     capture pin, edge index)."""
     from .decks import points
     from .netlist import instance_line
 
     nodes = pin_nodes(design_nets)
-    waves = Waves(case.period, case.clock_transition / 0.6, case.input_transition / 0.6, case.input_delay)
+    waves = Waves(case.period, case.clock_transition / share, case.input_transition / share, case.input_delay)
     lines = []
     for instance in netlist.instances:
         wired = {pin: ("vdd" if net.endswith("1") else "0") if CONSTANT.match(net) else nodes[f"{instance.name}:{pin}"]
@@ -658,8 +685,8 @@ def paired(sta, sdf, measured):
     return found
 
 
-COLUMNS = ["library", "path", "kind", "edge", "edge_index", "sta_max_ps", "sta_min_ps", "sdf_max_ps", "measured_ps",
-           "error_pct", "limit_pct"]
+COLUMNS = ["library", "path", "kind", "edge", "edge_index", "sta_max_ps", "sta_min_ps", "sdf_max_ps", "sdf_min_ps",
+           "measured_ps", "error_pct", "limit_pct"]
 
 
 @dataclass
@@ -675,12 +702,14 @@ def row(library, path, edge, edge_index, sta, sdf, measured, limit_pct):
     error = max(abs(sta["max"] - measured), abs(sta["min"] - measured)) / measured * 100
     return {"library": library, "path": path.name, "kind": path.kind, "edge": edge, "edge_index": edge_index,
             "sta_max_ps": round(sta["max"] / PS, 3), "sta_min_ps": round(sta["min"] / PS, 3),
-            "sdf_max_ps": round(sdf["max"] / PS, 3), "measured_ps": round(measured / PS, 3),
+            "sdf_max_ps": round(sdf["max"] / PS, 3), "sdf_min_ps": round(sdf["min"] / PS, 3),
+            "measured_ps": round(measured / PS, 3),
             "error_pct": round(error, 3), "limit_pct": limit_pct}
 
 
-def judge(rows, expected):
-    """Each expected (library, path, edge) against its limit, read from the rows as written."""
+def judge(rows, expected, limit_pct):
+    """Each expected (library, path, edge) against the case's limit, from the rows as written; a row written
+    with another limit fails."""
     outcomes, seen = [], set()
     for entry in rows:
         key = (entry.get("library"), entry.get("path"), entry.get("edge"))
@@ -693,21 +722,23 @@ def judge(rows, expected):
             continue
         seen.add(key)
         try:
-            sta_max, sta_min, sdf_max, measured, limit = (float(entry[column]) for column in
-                                                          ("sta_max_ps", "sta_min_ps", "sdf_max_ps", "measured_ps",
-                                                           "limit_pct"))
+            sta_max, sta_min, sdf_max, sdf_min, measured, limit = (
+                float(entry[column]) for column in ("sta_max_ps", "sta_min_ps", "sdf_max_ps", "sdf_min_ps",
+                                                    "measured_ps", "limit_pct"))
         except (KeyError, TypeError, ValueError):
             outcomes.append(Outcome(name, math.inf, math.nan, False, "a figure is missing or unreadable"))
             continue
-        if not all(math.isfinite(value) for value in (sta_max, sta_min, sdf_max, measured, limit)) or measured <= 0:
+        if not all(math.isfinite(value) for value in (sta_max, sta_min, sdf_max, sdf_min, measured, limit)) or measured <= 0:
             outcomes.append(Outcome(name, math.inf, limit, False, "a figure is missing or not positive"))
             continue
         error = max(abs(sta_max - measured), abs(sta_min - measured)) / measured * 100
-        sdf_apart = abs(sdf_max - sta_max) * PS
+        sdf_apart = max(abs(sdf_max - sta_max), abs(sdf_min - sta_min)) * PS
         note = ""
-        if sdf_apart > SDF_LIMIT:
+        if limit != limit_pct:
+            note = f"written with a limit of {limit:g}%, not the case's {limit_pct:g}%"
+        elif sdf_apart > SDF_LIMIT:
             note = f"the SDF read back moves the arrival by {sdf_apart / PS:.3f} ps"
-        outcomes.append(Outcome(name, error, limit, error <= limit and not note, note))
+        outcomes.append(Outcome(name, error, limit_pct, error <= limit_pct and not note, note))
     for key in sorted(expected - seen):
         outcomes.append(Outcome(" ".join(key), math.inf, math.nan, False, "no figure written"))
     return outcomes
@@ -809,7 +840,7 @@ def command(run, config, lib, design, workers=None, netlists="build/extracted"):
         pool = context.pool
         figures = figures_of(paths, simulate_logic(netlist, flop, case.clock_port, case.data_port, case.pattern), flop)
         body, measures, stop = deck_body(case, netlist, flop, design_nets, context.ports, context.kit.supplies,
-                                         context.vdd, figures)
+                                         context.vdd, figures, slew_share(liberty.read_text(), liberty))
         names = [name for number in range(len(figures)) for name in (f"l{number}x", f"c{number}x")]
         key = f"{flop.cell}/paths/{case.top}"
         deck = Deck(title=f"{flop.cell} timed paths of {case.top}", head=context.head(), kind="timed paths",
@@ -828,7 +859,7 @@ def command(run, config, lib, design, workers=None, netlists="build/extracted"):
                             case.limit_pct))
 
     write_csv(folder / "paths_check.csv", rows, COLUMNS)
-    outcomes = judge(read_csv(folder / "paths_check.csv"), expected)
+    outcomes = judge(read_csv(folder / "paths_check.csv"), expected, case.limit_pct)
     by_name = {" ".join((entry["library"], entry["path"], entry["edge"])): entry for entry in read_csv(folder / "paths_check.csv")}
     for outcome in outcomes:
         entry = by_name.get(outcome.name, {})
@@ -840,6 +871,7 @@ def command(run, config, lib, design, workers=None, netlists="build/extracted"):
     top = worst(outcomes)
     print(f"paths check of {run}: {len(outcomes) - len(failed)} of {len(outcomes)} path edges pass; worst {top.name}, "
           f"error {top.error_pct:.2f}% against {top.limit_pct:g}%; "
-          f"{pool.stats.transients} transients, {pool.stats.cpu_seconds:.0f} CPU-s of ngspice")
+          f"{sum(stage['transients'] for stage in stages)} transients, "
+          f"{sum(stage['cpu_seconds'] for stage in stages):.0f} CPU-s of ngspice")
     (folder / "paths_check.json").write_text(json.dumps({"name": f"{run} paths check", "stages": stages}, indent=1) + "\n")
     return 1 if failed else 0

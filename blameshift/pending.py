@@ -5,8 +5,10 @@ import sys
 from pathlib import Path
 
 # Accuracy gates are never pending: signoff's delay, slew and kit-median checks, and our own checks
-# of the contour and the constraint tables against direct runs and of timed paths against a transient.
-GATES = re.compile(r"^[^:\s]+:(arcs|reference|check:contour_direct|check:constraint_offgrid|check:timed_paths)(:|$)")
+# of the contour and the constraint tables against direct runs, of timed paths against a transient and
+# of the energy method against its document.
+GATES = re.compile(r"^[^:\s]+:(arcs|reference|check:contour_direct|check:constraint_offgrid|check:timed_paths|"
+                   r"check:energy_method)(:|$)")
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 
 

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy
 
 from . import BlameshiftError, kits, monitor
-from .blame import BlameError, KINDS, MANIFEST_KEYS, _quantities, cell_readings, load as load_run
+from .blame import BlameError, KINDS, MANIFEST_KEYS, _manifest, _quantities, cell_readings, load as load_run
 from .cache import Cache
 from .candidate import KNOB_LIMITS, load as load_candidate
 from .context import spiceinit
@@ -308,6 +308,11 @@ def load_replay(folder, base, cand):
         raise BlameError(f"replay {folder} was made of another candidate than run {cand.name}")
     if not isinstance(runs, dict) or "full" not in runs:
         raise BlameError(f"{path} names no full replay")
+    for run in runs.values():
+        manifest = _manifest(folder_of(run))
+        if manifest["settings"] != base.manifest["settings"] or manifest.get("base") != base.name:
+            raise BlameError(f"replay run {manifest['name']} was not traced on the lines of run {base.name} "
+                             "with its settings")
     full = load_run(folder_of(runs["full"]))
     singles = {label: load_run(folder_of(run)) for label, run in runs.items() if label != "full"}
     return full, singles

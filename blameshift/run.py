@@ -5,7 +5,7 @@ import math
 import time
 from pathlib import Path
 
-from . import __version__, arcs, contour, kits, monitor
+from . import __version__, arcs, contour, kits, monitor, netlist
 from .cache import Cache, hash_file, ngspice_version
 from .context import Context, spiceinit
 from .contour import PS
@@ -198,6 +198,22 @@ def seeds_points(folder, cell):
     return points
 
 
+def undrawn(candidate, paths):
+    """Fails when a knob of the candidate is given at a size that none of the cells draws."""
+    wanted = {(model, knob.geometry) for knob in candidate.knobs if knob.geometry for model in knob.models}
+    if not wanted:
+        return
+    drawn = set()
+    for path in paths:
+        drawn |= {(model, shape) for model, shapes in netlist.geometries(path, sorted({m for m, _ in wanted})).items()
+                  for shape in shapes}
+    missing = sorted(wanted - drawn)
+    if missing:
+        model, (w_um, l_um) = missing[0]
+        raise RunError(f"candidate {candidate.name} puts a knob on {model} at {w_um:g}/{l_um:g} um, which none of "
+                       f"the cells draws")
+
+
 def characterize(settings, config_path, name, cells=None, workers=None, netlists="build/extracted", candidate=None,
                  proof_only=False, base=None, whole=True, zeros_from=None):
     """Characterises cells into build/runs/NAME with the kit's corner or a candidate's model set.
@@ -211,6 +227,8 @@ def characterize(settings, config_path, name, cells=None, workers=None, netlists
         (folder / derived).unlink(missing_ok=True)
     pool = Pool(workers=workers, cache=Cache(), spiceinit=spiceinit(settings))
     stages, constraint_all, contour_all, arc_all, manifest_cells, unmet = [], [], [], [], [], []
+    if candidate is not None:
+        undrawn(candidate, [Path(netlists) / f"{cell}.spice" for cell in cells or settings["cells"]])
     files = {}
     for cell in cells or settings["cells"]:
         context = Context(settings, cell, pool, Path(netlists) / f"{cell}.spice", candidate)

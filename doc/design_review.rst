@@ -537,8 +537,8 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - T4
      - The planned timed-path design lost its loads and timed only one table. ``synth`` merged the four capturing flops that share D and clock into one, and with an ideal clock and lumped nets every arrival is one clock-to-Q lookup, which signoff already checks, so a transition table 50% wrong would pass.
      - Medium
-     - The flops carry ``keep`` from ``proc`` on and the check counts all 13. Every net is an RC star from our SPEF, and g's Q clocks h through one, so g's written rise transition sets h's clock slew and enters h's clock-to-Q lookup. Row P2 gives how far a transition error reaches.
-     - ``blameshift check paths`` in CI (``make checks``, a gate), ``tests/test_paths.py::test_dfflibmap_maps_the_design_and_keeps_every_flop``, and the fault ``spef_wire_cap_left_out``, which takes the worst path to 28.1%.
+     - The flops carry ``keep`` from ``proc`` on and the check counts all 13. Every net is an RC star from our SPEF, and g's Q clocks h through one, so g's written rise transition sets h's clock slew and enters h's clock-to-Q lookup. A transition table 50% wrong still passes (row P2), so this case stays open.
+     - ``blameshift check paths`` in CI (``make checks``, a gate), ``tests/test_paths.py::test_dfflibmap_maps_the_design_and_keeps_every_flop``, and the fault ``spef_wire_cap_left_out``, which took the worst path to 28.1% when run in a copy of this checkout at b70d3be.
    * - P1
      - ``write_verilog`` writes Yosys's generic flops back as ``always`` blocks, so the structural path had no instances to rewrite.
      - Medium
@@ -547,8 +547,8 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - P2
      - A transition table 50% too high moves the h to ch path from -2.0% to +2.4% and passes. At a clock slew near 120 ps the clock-to-Q delay depends on the slew only weakly, so the generated clock passes a transition error on at about a tenth of its size.
      - Medium
-     - No change. The check bounds arrivals as the specification states, and signoff re-simulates the written transition tables at the cell.
-     - A probe with a scratch copy of the Liberty, both transition tables scaled by 1.5, against the same transient (method page, "Timed paths").
+     - Open. The check bounds arrivals as the specification states, and signoff re-simulates the written transition tables at the cell, but the timed paths do not catch this case.
+     - The listed miss ``tests/test_paths.py::test_transition_table_half_again_too_high_fails`` (both transition tables scaled by 1.5, against the transient arrivals of the CI at b70d3be), ``blameshift:paths:transition_table``.
    * - P3
      - ``rename -wire`` after ``dfflibmap`` left the flops as ``_0_`` to ``_12_``, because a Liberty cell read as a black box has no port directions to tell which wire it drives.
      - Low

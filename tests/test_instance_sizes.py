@@ -195,3 +195,23 @@ def test_zero_sizes_at_every_geometry_reproduce_the_plain_cell(tmp_path, monkeyp
     assert all(line.endswith(" couple=0 scale=0 shift=0") for line in lines)
 
     assert_same_clock_to_q(plain, sized)
+
+
+def test_each_cell_takes_the_sizes_it_draws(tmp_path, monkeypatch, cell_netlist, settings_path, make_pool):
+    # 1.5 um stands for a size that another cell of the run draws
+    monkeypatch.chdir(tmp_path)
+    path = candidate_file(tmp_path, {"kind": "gate_shift", "models": [NFET], "size": 0.01, "w_um": 0.42, "l_um": 0.15},
+                          {"kind": "gate_shift", "models": [NFET], "size": 0.03, "w_um": 1.5, "l_um": 0.15})
+    settings = load_settings(settings_path)
+    context = Context(settings, CELL, make_pool(spiceinit=spiceinit(settings)), cell_netlist, candidate=load(path))
+    lines = device_lines(context.netlist, wrapper_name(NFET))
+    assert {line.endswith("shift=0.01") for line in lines if width(line) == 0.42} == {True}
+
+
+def test_candidate_size_that_no_cell_draws_fails(tmp_path, cell_netlist):
+    from blameshift.run import RunError, undrawn
+    path = candidate_file(tmp_path, {"kind": "gate_shift", "models": [NFET], "size": 0.03, "w_um": 1.5, "l_um": 0.15})
+    with pytest.raises(RunError, match="at 1.5/0.15 um, which none of the cells draws"):
+        undrawn(load(path), [cell_netlist])
+    undrawn(load(candidate_file(tmp_path, {"kind": "gate_shift", "models": [NFET], "size": 0.03, "w_um": 0.42,
+                                           "l_um": 0.15}, name="drawn")), [cell_netlist])

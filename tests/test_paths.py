@@ -23,14 +23,17 @@ def tools():
 
 # Judgement
 
-def entry(path="l1_reg->c1_reg", edge="rise", sta=400.0, sta_min=None, sdf=None, measured=400.0, limit=10.0):
+def entry(path="l1_reg->c1_reg", edge="rise", sta=400.0, sta_min=None, sdf=None, sdf_min=None, measured=400.0,
+          limit=10.0):
+    sta_min = sta if sta_min is None else sta_min
     return {"library": "a.lib", "path": path, "kind": "data", "edge": edge, "edge_index": 1, "sta_max_ps": sta,
-            "sta_min_ps": sta if sta_min is None else sta_min, "sdf_max_ps": sta if sdf is None else sdf,
+            "sta_min_ps": sta_min, "sdf_max_ps": sta if sdf is None else sdf,
+            "sdf_min_ps": sta_min if sdf_min is None else sdf_min,
             "measured_ps": measured, "error_pct": 0, "limit_pct": limit}
 
 
 def one(row):
-    return judge([row], {(row["library"], row["path"], row["edge"])})[0]
+    return judge([row], {(row["library"], row["path"], row["edge"])}, 10.0)[0]
 
 
 @pytest.mark.parametrize("sta, passes", [(439.9, True), (440.5, False), (360.1, True), (359.5, False)])
@@ -48,12 +51,34 @@ def test_sdf_read_back_that_moves_an_arrival_fails():
     assert one(entry(sta=400.0, sdf=400.2)).passed
     outcome = one(entry(sta=400.0, sdf=400.3))
     assert not outcome.passed and "SDF" in outcome.note
+    assert one(entry(sta=400.0, sdf_min=399.8)).passed
+    assert not one(entry(sta=400.0, sdf_min=399.7)).passed
+
+
+@pytest.mark.parametrize("counts", [(0, 1), (2, 0)])
+def test_driver_missing_from_the_spef_fails(counts):
+    output = f"Found {counts[0]} unannotated drivers.\nFound {counts[1]} partially unannotated drivers.\n"
+    with pytest.raises(PathError, match="drivers, so the SPEF misses nets"):
+        paths.annotated(output, "sta.log")
+    paths.annotated("Found 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n", "sta.log")
+
+
+def test_annotation_count_not_printed_fails():
+    with pytest.raises(PathError, match="printed no count of unannotated drivers"):
+        paths.annotated("Found 0 partially unannotated drivers.\n", "sta.log")
+
+
+@pytest.mark.parametrize("line", ["Warning: pin b not found", "Error: 1670 syntax error", "some warning here"])
+def test_tool_that_warns_fails(tmp_path, line):
+    with pytest.raises(PathError, match="printed 1 warning or error line"):
+        paths._tool(["python3", "-c", f"print({line!r})"], None, tmp_path / "tool.log", "OpenSTA")
+    paths._tool(["python3", "-c", "print('all quiet')"], None, tmp_path / "tool.log", "OpenSTA")
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_path_is_picked_in_both_orders(order):
     rows = [entry(path="l1_reg->c1_reg", sta=412.0), entry(path="l4_reg->c4a_reg", sta=392.0)]
-    outcomes = judge([rows[index] for index in order], {("a.lib", row["path"], "rise") for row in rows})
+    outcomes = judge([rows[index] for index in order], {("a.lib", row["path"], "rise") for row in rows}, 10.0)
     assert worst(outcomes).name == "a.lib l1_reg->c1_reg rise"
     assert worst(outcomes).error_pct == pytest.approx(3.0)
 
@@ -65,7 +90,7 @@ def test_failed_path_is_worse_than_any_passing_one():
 
 
 def test_expected_path_with_no_row_fails():
-    outcomes = judge([entry()], {("a.lib", "l1_reg->c1_reg", "rise"), ("a.lib", "l1_reg->c1_reg", "fall")})
+    outcomes = judge([entry()], {("a.lib", "l1_reg->c1_reg", "rise"), ("a.lib", "l1_reg->c1_reg", "fall")}, 10.0)
     assert [outcome.passed for outcome in outcomes] == [True, False]
 
 
@@ -77,7 +102,12 @@ def test_missing_or_garbled_figure_fails(column, value):
 
 
 def test_row_of_an_unknown_path_fails():
-    assert not judge([entry(path="nowhere")], {("a.lib", "l1_reg->c1_reg", "rise")})[0].passed
+    assert not judge([entry(path="nowhere")], {("a.lib", "l1_reg->c1_reg", "rise")}, 10.0)[0].passed
+
+
+def test_row_written_with_a_wider_limit_fails():
+    outcome = one(entry(sta=430.0, limit=20.0))
+    assert not outcome.passed and "not the case's 10%" in outcome.note
 
 
 # Pairing OpenSTA's paths with the transient's
@@ -238,6 +268,14 @@ def test_netlist_with_an_assignment_fails():
         paths.read_netlist(GENERIC.replace("endmodule", "assign h = a;\nendmodule"))
 
 
+def test_slew_share_from_the_liberty_thresholds():
+    assert paths.slew_share(LIB.read_text()) == pytest.approx(0.6)
+    with pytest.raises(PathError, match="differ"):
+        paths.slew_share(LIB.read_text().replace("slew_upper_threshold_pct_fall : 80", "slew_upper_threshold_pct_fall : 90"))
+    with pytest.raises(PathError, match="no slew thresholds for rise"):
+        paths.slew_share(LIB.read_text().replace("slew_lower_threshold_pct_rise", "slew_low_rise"))
+
+
 def test_deck_nets_carry_the_spef_rc():
     net = spef.star("q", ("a:Q", "O"), [("b:D", "I"), ("c:D", "I")], 4.0, 1000.0)
     nodes = paths.pin_nodes([net])
@@ -344,3 +382,35 @@ def test_one_arrival_against_a_hand_interpolation(tmp_path):
     # Resistive shielding lets OpenSTA's driver see a little less than the whole load
     assert hand * 0.985 <= arrival <= hand * 1.001
     assert abs(swapped - arrival) > 0.1 * arrival
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (blameshift:paths:transition_table): a transition table 50% too "
+                                       "high moves the generated-clock path by about 4%, inside the 10% limit")
+def test_transition_table_half_again_too_high_fails(tmp_path):
+    import tomllib
+
+    tools()
+    text = LIB.read_text()
+
+    def scaled(match):
+        head, values = match[0].split("values", 1)
+        return head + "values" + re.sub(r"\d+\.\d+(?:e-?\d+)?", lambda number: f"{float(number[0]) * 1.5:.6g}", values)
+
+    wrong = re.sub(r"(rise|fall)_transition \(\"delay_7x7\"\) \{.*?\}", scaled, text, flags=re.S)
+    assert wrong != text
+    liberty = tmp_path / f"{CELL}.lib"
+    liberty.write_text(wrong)
+
+    case = paths.load_case(CASE)
+    flop = paths.read_flop(wrong)
+    netlist = paths.read_netlist(paths.map_design(case, liberty, tmp_path / "mapped.v", tmp_path / "yosys.log"))
+    timed, reports, read_back = _timed(tmp_path, liberty, flop, netlist, tmp_path / "mapped.v", case)
+    measured = {(entry["path"], entry["edge"]): entry["measured_ps"] * PS for entry in
+                tomllib.loads((TESTS / "fixtures" / "paths" / "measured.toml").read_text())["arrival"]}
+    keyed = {(path, edge): measured[path.name, edge] for path in timed
+             for edge in (("rise",) if path.kind == "clock" else ("rise", "fall"))}
+    rows = [paths.row(liberty.name, path, edge, 1, sta, sdf, seconds, case.limit_pct)
+            for (path, edge), sta, sdf, seconds in paths.paired(paths.sta_arrivals(reports, timed, flop),
+                                                                 paths.sta_arrivals(read_back, timed, flop), keyed)]
+    outcomes = judge(rows, {(liberty.name, path.name, edge) for path, edge in keyed}, case.limit_pct)
+    assert not all(outcome.passed for outcome in outcomes)

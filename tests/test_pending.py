@@ -16,7 +16,8 @@ def test_project_rows_pass(tmp_path):
                                  "blameshift:check:contour_direct:sky130_fd_sc_hd__dfxtp_1/rise/knee..hold_branch_1",
                                  "blameshift:check:constraint_offgrid:sky130_fd_sc_hd__dfxtp_1/fall/0.9/1.2/1.2",
                                  "blameshift:check:timed_paths",
-                                 "blameshift:check:timed_paths:sky130_fd_sc_hd__dfxtp_1.lib/l4_reg->c4a_reg/rise"])
+                                 "blameshift:check:timed_paths:sky130_fd_sc_hd__dfxtp_1.lib/l4_reg->c4a_reg/rise",
+                                 "blameshift:check:energy_method"])
 def test_accuracy_gate_row_fails(tmp_path, key):
     path = tmp_path / "pending"
     path.write_text(f"blameshift:monitor  not built yet\n{key}  12% over\n")

@@ -120,14 +120,25 @@ def test_candidate_text_gives_each_geometry_its_sizes(tmp_path):
 
 # A replay's record against its runs
 
-def _run(tmp_path, name, candidate=None):
+def _run(tmp_path, name, candidate=None, settings=None, base=None):
     folder = tmp_path / name
     folder.mkdir()
     manifest = {key: None for key in replay.MANIFEST_KEYS}
-    manifest.update({"name": name, "kit": "sky130hd", "corner": "tt", "settings": {}, "model_files": {},
-                     "cells": [], "candidate": candidate})
+    manifest.update({"name": name, "kit": "sky130hd", "corner": "tt", "settings": settings or {}, "model_files": {},
+                     "cells": [], "candidate": candidate, "base": base})
     (folder / "manifest.json").write_text(json.dumps(manifest))
-    return type("Run", (), {"folder": folder, "name": name})()
+    return type("Run", (), {"folder": folder, "name": name, "manifest": manifest})()
+
+
+@pytest.mark.parametrize("settings, base_name", [({"sim": {"max_step_ps": 2}}, "base"), ({}, "other")])
+def test_replay_traced_on_other_lines_or_settings_fails(tmp_path, settings, base_name):
+    base, cand = _run(tmp_path, "base"), _run(tmp_path, "cand")
+    full = _run(tmp_path, "cand_replay", settings=settings, base=base_name)
+    (full.folder / "replay.json").write_text(json.dumps({"runs": {"full": str(full.folder)},
+                                                         "base_digest": replay.manifest_digest(base.folder),
+                                                         "candidate_digest": replay.manifest_digest(cand.folder)}))
+    with pytest.raises(BlameError, match="was not traced on the lines of run base with its settings"):
+        replay.load_replay(full.folder, base, cand)
 
 
 def test_replay_of_another_baseline_fails(tmp_path):
@@ -138,6 +149,17 @@ def test_replay_of_another_baseline_fails(tmp_path):
                                                     "base_digest": replay.manifest_digest(other.folder),
                                                     "candidate_digest": replay.manifest_digest(cand.folder)}))
     with pytest.raises(BlameError, match="another baseline than run base"):
+        replay.load_replay(folder, base, cand)
+
+
+def test_replay_record_naming_a_missing_run_fails(tmp_path):
+    base, cand = _run(tmp_path, "base"), _run(tmp_path, "cand")
+    folder = tmp_path / "cand_replay"
+    folder.mkdir()
+    (folder / "replay.json").write_text(json.dumps({"runs": {"full": str(tmp_path / "gone")},
+                                                    "base_digest": replay.manifest_digest(base.folder),
+                                                    "candidate_digest": replay.manifest_digest(cand.folder)}))
+    with pytest.raises(BlameError, match="gone/manifest.json is missing"):
         replay.load_replay(folder, base, cand)
 
 
@@ -164,15 +186,14 @@ class Figures:
 
 def test_shares_and_interaction_on_hand_made_moves():
     base, full = Figures(100.0), Figures(118.0, 0.2)
-    for order in (("a:threshold", "b:threshold"), ("b:threshold", "a:threshold")):
-        moves = {"a:threshold": Figures(112.0), "b:threshold": Figures(105.0)}
-        singles = {label: moves[label] for label in order}
+    for first, second in ((112.0, 105.0), (105.0, 112.0)):
+        singles = {"a:threshold": Figures(first), "b:threshold": Figures(second)}
         columns, largest = replay.attribute(POINT, 20.0, 0.1, base, full, singles)
-        assert largest == "a:threshold"
+        assert largest == ("a:threshold" if first > second else "b:threshold")
         assert columns["replay_move_ps"] == pytest.approx(18.0)
         assert columns["replay_residual_ps"] == pytest.approx(2.0)
         assert columns["interaction_ps"] == pytest.approx(1.0)
-        assert columns["replay_shares"] == "a:threshold=+12.000; b:threshold=+5.000"
+        assert columns["replay_shares"].startswith(f"{largest}=+12.000; ")
 
 
 def test_negative_share_can_be_the_largest():
@@ -196,3 +217,19 @@ def test_unmet_replay_point_is_never_explained():
 def test_knob_replay_must_reproduce_within_the_bound_sum(residual, listed):
     row = {"replay_explained": "yes", "replay_residual_ps": residual, "cand_bound_ps": 0.1, "replay_bound_ps": 0.2}
     assert bool(replay.reproduces([row])) is listed
+
+
+def test_points_the_replay_leaves_unexplained_must_be_listed(tmp_path):
+    from blameshift.blame import _replay_rows
+
+    rows = [{"cell": "c", "edge": "rise", "figure": figure, "replay_explained": explained, "replay_residual_ps": -5.0}
+            for figure, explained in (("s_inf", "no"), ("h_inf", "yes"), ("s_knee", "unmet"))]
+    result = type("Result", (), {"rows": rows, "replay": object()})()
+    pending = tmp_path / "pending"
+    pending.write_text("blameshift:replay:sf:c/rise/s_inf  not met\nblameshift:replay:sf:c/rise/s_knee  not met\n")
+    assert _replay_rows(result, "sf", pending) == 0
+    pending.write_text("blameshift:replay:sf:c/rise/s_inf  not met\n")
+    assert _replay_rows(result, "sf", pending) == 1
+    pending.write_text("blameshift:replay:sf:c/rise/s_inf  not met\nblameshift:replay:sf:c/rise/s_knee  not met\n"
+                       "blameshift:replay:sf:c/rise/h_inf  not met\n")
+    assert _replay_rows(result, "sf", pending) == 1

@@ -1,10 +1,16 @@
 """One replayed zero against a second simulation: the falling-D setup asymptote of the PMOS threshold
-replay, bisected in decks written here, with the solved gate shift put on each PMOS device by hand."""
+replay, bisected in decks written here, with the solved gate shift put on each PMOS device by hand.
 
+The figures come from tests/fixtures/replay/, or, with BLAMESHIFT_REPLAY_RUNS set to the folders of
+the baseline and its fresh replay (as CI does after make proof), from those runs."""
+
+import csv
+import os
 import re
 import shutil
 import subprocess
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -19,9 +25,24 @@ VDD, PUSHOUT, LOAD = 1.8, 0.10, 4e-15
 CLOCK_MID = 6 * NS
 
 
-def gate_shifts():
+def sources():
+    """(solved candidate file, {figures of the falling-D setup asymptote}) from the fixtures or from live runs."""
+    given = os.environ.get("BLAMESHIFT_REPLAY_RUNS")
+    if not given:
+        return FIXTURES / "pmos_threshold_full.toml", tomllib.loads((FIXTURES / "pmos_threshold_point.toml").read_text())
+    base, replayed = (Path(folder) for folder in given.split())
+    point = {"edge": "fall", "clock_slew_ns": 0.5, "data_slew_ns": 0.5}
+    for prefix, folder in (("base", base), ("replay", replayed)):
+        rows = [row for row in csv.DictReader(open(folder / "constraints.csv")) if row["edge"] == "fall"]
+        assert len(rows) == 1, f"{folder}: no single falling-D row"
+        point.update({f"{prefix}_s_inf_ps": float(rows[0]["s_inf_ps"]),
+                      f"{prefix}_bound_ps": float(rows[0]["s_inf_bound_ps"]), "far_ns": float(rows[0]["far_ns"])})
+    return replayed / "candidates" / "full.toml", point
+
+
+def gate_shifts(solved_path):
     """{(W, L): gate shift} of the PMOS geometries in the solved candidate; its other knobs must be zero."""
-    solved = tomllib.loads((FIXTURES / "pmos_threshold_full.toml").read_text())["knob"]
+    solved = tomllib.loads(solved_path.read_text())["knob"]
     shifts = {}
     for knob in solved:
         if knob["kind"] == "gate_shift" and knob["models"] == [PFET]:
@@ -102,12 +123,12 @@ def zero(folder, netlist, models, far, guess):
 def test_replayed_setup_asymptote_against_a_hand_written_deck(tmp_path):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not on PATH")
-    point = tomllib.loads((FIXTURES / "pmos_threshold_point.toml").read_text())
+    solved, point = sources()
     kit = kits.kit("sky130hd")
     (tmp_path / ".spiceinit").write_text(kit.spiceinit_text())
     plain = TESTS / "fixtures" / f"{CELL}.spice"
     models = ModelSet(kit, "tt", netlists=[(str(plain), plain.read_text())]).text()
-    shifted = shifted_netlist(tmp_path / "shifted.spice", gate_shifts())
+    shifted = shifted_netlist(tmp_path / "shifted.spice", gate_shifts(solved))
     far = point["far_ns"] * NS
 
     base = zero(tmp_path, plain, models, far, point["base_s_inf_ps"] * PS)

@@ -237,3 +237,9 @@ A scan flop's library cannot be mapped by `dfflibmap`, so its design is written 
 Yosys's generic flops, with the scan enable and scan data tied low, and read with
 `read_liberty -lib` and `hierarchy -check` (`sta/map.tcl` with `MAP=generic`, `sta/read_structural.tcl`). That path
 is tested on a hand-made scan-flop Liberty in `tests/cases/library/`.
+
+## Energy method
+
+`blameshift check energy --run energy_method` (also in `make checks`) simulates the clock driver
+of "Find the Missing Femtojoules" and requires its energy a cycle within 1% of the document's
+421.3 fJ and the load's part within 1% of C·VDD², the method that internal power will use.

@@ -380,7 +380,8 @@ whose clock slew comes from g's written rise transition through the RC net. A tr
 50% too high moves that path from -2.0% to +2.4% and passes, because a clock slew of about 120 ps enters the
 clock-to-Q delay only weakly (a scratch copy of the Liberty with both transition tables scaled
 by 1.5, timed against the same transient). The check bounds arrivals, so a transition table is
-caught only where its error moves an arrival by 10%.
+caught only where its error moves an arrival by 10%. That case stays on the pending list as
+`blameshift:paths:transition_table`, with its test as a listed miss.
 
 A scan flop's next state depends on the scan enable, and `dfflibmap` refuses it ("D flip-flops
 are not supported"). For such a library the check takes Yosys's generic flops of the same design
@@ -390,6 +391,26 @@ read that netlist with `read_liberty -lib` and `hierarchy -check` (`sta/read_str
 before OpenSTA times it. The ties are found from the Liberty's own `next_state`, `clear` and
 `preset`. `tests/test_paths.py` runs this path on the hand-made library
 `tests/cases/library/scan_flop.lib`, whose values are made up.
+
+## Energy method
+
+Internal power is not characterised yet (`blameshift:power`), but the way we will take energy
+from a transient is checked now against "Find the Missing Femtojoules", whose shipped clock
+driver (W_N = 8 µm, W_P = 16 µm at 0.15 µm) drives 60 fF at 100 MHz with 2 ns input edges at
+tt and 27 °C. `blameshift check energy` (`decks/energy.sp`) simulates that bench through the
+pool. The energy a cycle is the supply's charge from 11 to 21 ns times 1.8 V, and the load's
+part is the charge into the load over the half cycle in which it rises, times 1.8 V. Both must
+be within 1%, the first of the document's 421.3 fJ and the second of C·VDD² = 194.4 fJ. The
+output edges are printed beside the document's figures and are not gated.
+
+| Figure | Ours | Against | Difference |
+|---|---|---|---|
+| energy a cycle | 421.29 fJ | 421.3 fJ | -0.004% |
+| load's part | 194.40 fJ | 194.4 fJ | -0.002% |
+| rise, 20% to 80% | 196.35 ps | 196.3 ps | +0.025% |
+| fall, 80% to 20% | 166.22 ps | 166.1 ps | +0.075% |
+
+These are from `make checks` in this checkout (one transient, 9.5 CPU-s on this 8-core machine).
 
 ## Budget
 
@@ -669,9 +690,12 @@ alone missed by up to 2.16 mV, at special_nfet_01v8, whose current factor also m
 | linear shares (asymptotes and knees only) | 0 of 8 | -78.7 ps of -130.5 ps (rising-D hold asymptote) |
 | replay | 31 of 40 | -7.26 ps of +69.14 ps, past 6.91 ps (falling-D first hold branch) |
 
-The nine points that the replay leaves unexplained stand in `signoff/pending` as
-`blameshift:replay:sf:CELL/EDGE/FIGURE`. Five of them are the rising-D setup asymptote and the
-setup branches that lie on it, where the replay moves 34.5 ps of the candidate's 40.2 ps. The
+The largest replay residual of all is -8.12 ps of +82.03 ps, on the falling-D hold branch at
+line 9, which is within a tenth of its move. The nine points that the replay leaves unexplained
+stand in `signoff/pending` as `blameshift:replay:sf:CELL/EDGE/FIGURE`, and `make blame-sf`
+fails when one is not listed or a listed one is explained. Four of them are the rising-D setup
+asymptote and the setup branches that lie on it, where the replay moves 34.5 ps of the
+candidate's 40.2 ps. The
 largest single-replay shares there belong to special_nfet_01v8's threshold (-27.8 ps of the
 branch at line 3). The three quantities leave out what sf also changes, such as junction and
 overlap capacitance, and the residuals are that part. The seven single replays and the full
