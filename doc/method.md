@@ -410,7 +410,8 @@ output edges are printed beside the document's figures and are not gated.
 | rise, 20% to 80% | 196.35 ps | 196.3 ps | +0.025% |
 | fall, 80% to 20% | 166.22 ps | 166.1 ps | +0.075% |
 
-These are from `make checks` in this checkout (one transient, 9.5 CPU-s on this 8-core machine).
+These are from `make checks` in the clean-clone CI at commit 74745f4 (one transient, 9.5 CPU-s on
+this 8-core machine).
 
 ## Budget
 
@@ -458,8 +459,9 @@ minutes. The unequal-slew knees dominate: the 6 by 7 grid has 294 a D edge, and 
 check recomputes the rule at each triple from 17 knees a D edge.
 
 The timed-path check adds one transient of 46 CPU-s (clean-clone CI at b70d3be, which passed
-in 2,149 s of wall time), and the two threshold replays of `make proof` about 130 CPU-s on
-this machine (section "Replay" below).
+in 2,149 s of wall time). In the clean-clone CI at 74745f4 (2,144 s of wall time) it took 38
+CPU-s, the energy check 9.5 CPU-s and the two threshold replays of `make proof` 127 CPU-s
+(section "Replay" below).
 
 ## Monitor readings
 
@@ -661,13 +663,13 @@ interaction. `replay.json` records the digests of both runs' manifests, and the 
 replay of another baseline or candidate.
 
 A knob candidate's replay is the same change as the candidate, so it must reproduce every
-move within the bound sum of the two runs. In `make proof` (this checkout, the proof runs
-made again from cache after the cell rows were added):
+move within the bound sum of the two runs. In `make proof` of the clean-clone CI at commit
+74745f4 (8-core machine, cold cache; the first replay reads M, the second finds it in the cache):
 
 | Candidate | Points | Largest residual | Transients | CPU-s of ngspice |
 |---|---|---|---|---|
-| NMOS threshold +20 mV | 8 | 0.003 ps | 73 (39 constraint, the rest monitor sweeps) | 60 |
-| PMOS threshold +20 mV | 8 | 0.036 ps (falling-D knee s, against 0.290 ps) | 247 (39 constraint, 208 monitor sweeps) | 72 |
+| NMOS threshold +20 mV | 8 | 0.003 ps | 249 (41 constraint, 208 monitor sweeps) | 69 |
+| PMOS threshold +20 mV | 8 | 0.036 ps (falling-D knee s) | 71 (39 constraint, 32 monitor sweeps) | 58 |
 
 Every size of both solves reached its change at the first step (a pure gate shift of 20 mV
 moves only the threshold). The rising-D setup asymptote of the PMOS case, which the linear
@@ -677,8 +679,9 @@ decks written by hand, with the solved gate shift on each PMOS line, and finds t
 and the replay's zeros within their bounds and a quarter picosecond.
 
 The sf section of the same library is the nearest real model drop we have (`make blame-sf`,
-runs sky130hd_tt_sf_proof and sky130hd_tt_sf_proof_replay on sky130hd_tt_proof, this
-checkout). Its threshold changes at the cells' sizes run from -168.9 mV (special_nfet_01v8
+runs sky130hd_tt_sf_proof and sky130hd_tt_sf_proof_replay on sky130hd_tt_proof, made in this
+checkout outside CI and made again from the cache with the code of commit 74745f4, which wrote
+the same report). Its threshold changes at the cells' sizes run from -168.9 mV (special_nfet_01v8
 at 0.36/0.15 µm) and -113.8 mV (nfet_01v8 at 0.42/0.15) to +143.9 mV (pfet_01v8_hvt at
 0.42/0.15), where the 4 µm monitors read -127.1, -42.4 and +74.9 mV. Every size reached its
 three changes within 0.001 mV, 0.001% and 0.001 mV/V after the correction. The first step
@@ -699,8 +702,8 @@ candidate's 40.2 ps. The
 largest single-replay shares there belong to special_nfet_01v8's threshold (-27.8 ps of the
 branch at line 3). The three quantities leave out what sf also changes, such as junction and
 overlap capacitance, and the residuals are that part. The seven single replays and the full
-one took 3,957 transients and 3,322 CPU-s of ngspice on this 8-core machine, monitor sweeps
-included.
+one took 3,957 transients and 3,322 CPU-s of ngspice on this 8-core machine in the first,
+uncached run, monitor sweeps included.
 
 
 ## Proof cases
