@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 and D4 are two findings of the second round of "Design review of the architecture", on the model subset and the budgets, in our words and with that review's figures. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. Rows T1, T6 and T7 are three findings of the third round of "Design review of the architecture", on the constraint grid, the whole contour and the search, in our words and with that review's figures, each answered by a run of ours that the row names. Rows K1 to K4 are cases met while the own accuracy checks were built. Rows T3 and T4 are two more findings of that third round, on the timed paths, in our words, and rows P1 to P5 are cases met while the timed paths were built, with figures from run sky130hd_tt. Row T5 is the third round's finding on the replay, in our words, and rows Y1 to Y4 are cases met while the readings at the cells' sizes and the replay were built. Rows W1 to W11 come from a review of that work by a reviewer who saw only its work order and a page describing the design as built (refinement, both checks, the grid study and its guard, the search and the pool changes, the budget), with the reviewer's own experiments on synthetic tables and contours, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 and D4 are two findings of the second round of "Design review of the architecture", on the model subset and the budgets, in our words and with that review's figures. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. Rows T1, T6 and T7 are three findings of the third round of "Design review of the architecture", on the constraint grid, the whole contour and the search, in our words and with that review's figures, each answered by a run of ours that the row names. Rows K1 to K4 are cases met while the own accuracy checks were built. Rows T3 and T4 are two more findings of that third round, on the timed paths, in our words, and rows P1 to P5 are cases met while the timed paths were built, with figures from run sky130hd_tt. Row T5 is the third round's finding on the replay, in our words, and rows Y1 to Y4 are cases met while the readings at the cells' sizes and the replay were built. Rows Z1 to Z7 come from a review of the timed paths and the replay by a reviewer who saw only their two work orders and the code, tests and documents as built, and ran only the fast unit tests. Rows W1 to W11 come from a review of that work by a reviewer who saw only its work order and a page describing the design as built (refinement, both checks, the grid study and its guard, the search and the pool changes, the budget), with the reviewer's own experiments on synthetic tables and contours, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
 
 A test is named by its file and function under ``tests/``. A run is one of the two that ``.ci/run`` makes. ``make sample`` characterises sky130_fd_sc_hd__dfxtp_1 at tt from a cold cache, writes ``build/lib/sky130hd_tt`` and simulates each written pair, and ``signoff run signoff/sky130hd.toml`` then judges the written library. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
 
@@ -533,7 +533,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - Yosys ``dfflibmap`` cannot map onto a scan flop. With sdfxtp_4 or sdfbbp_1 alone in a library it stops with "D flip-flops are not supported", so a mapping check on every written library could never pass for two release cells.
      - High
      - A library whose flop ``dfflibmap`` refuses takes the structural path. Yosys's generic flops of the same design are written as instances of the library's flop, with the pins that the Liberty's ``next_state``, ``clear`` and ``preset`` need tied (the scan enable and scan data at 0), read by Yosys with ``read_liberty -lib`` and ``hierarchy -check``, and timed by OpenSTA.
-     - ``tests/test_paths.py::test_dfflibmap_cannot_map_onto_a_scan_flop`` and ``tests/test_paths.py::test_scan_flop_design_is_read_structurally_and_timed`` on the hand-made ``tests/cases/library/scan_flop.lib``. No scan flop's library is written yet (``blameshift:cell:sky130_fd_sc_hd__sdfxtp_4``).
+     - ``tests/test_paths.py::test_dfflibmap_cannot_map_onto_a_scan_flop`` and ``tests/test_paths.py::test_scan_flop_design_is_read_structurally_and_timed`` on the made-up ``tests/cases/library/scan_flop.lib``. No scan flop's library is written yet (``blameshift:cell:sky130_fd_sc_hd__sdfxtp_4``).
    * - T4
      - The planned timed-path design lost its loads and timed only one table. ``synth`` merged the four capturing flops that share D and clock into one, and with an ideal clock and lumped nets every arrival is one clock-to-Q lookup, which signoff already checks, so a transition table 50% wrong would pass.
      - Medium
@@ -568,7 +568,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - A replay of a whole kind or a whole model could not name the blamed quantity. At the sf section's falling-D knee h the linear shares of the three thresholds are -8.7, +7.6 and +2.1 ps, so an all-thresholds replay nets to about +1 ps, and a replay of one model lumps its three quantities.
      - Medium
      - One replay for each moved quantity of one model, solved at each of that model's cell sizes with its other two quantities held, and the full replay's move less the sum of these printed as the interaction. The blamed quantity is the one with the largest replay share.
-     - ``tests/test_replay.py::test_shares_and_interaction_on_hand_made_moves`` (both orders), ``make blame-sf`` (``doc/blame_tt_sf.md``).
+     - ``tests/test_replay.py::test_shares_and_interaction_on_made_up_moves`` (both orders), ``make blame-sf`` (``doc/blame_tt_sf.md``).
    * - Y1
      - A wrong sign on the PMOS gate shift in the replay's candidate writer was absorbed. M is read through the same writer, so the solve turned the flipped knob round, and in a copy with that change the PMOS replay still reproduced every move to 0.036 ps (scratch run probe_writer_sign of this work).
      - Medium
@@ -589,3 +589,38 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - Low
      - A size that rounds to 0 µm fails, and a suffixed size is converted. sg13g2's extracted netlists are to be checked when they come (``blameshift:kit:ihp-sg13g2``).
      - ``tests/test_instance_sizes.py``.
+   * - Z1
+     - After ``read_sdf`` only the max arrivals were compared with those before it, though the method page said every arrival was.
+     - Medium
+     - The min arrivals read back are written (``sdf_min_ps``) and held to the same 0.2 ps.
+     - ``tests/test_paths.py::test_sdf_read_back_that_moves_an_arrival_fails``.
+   * - Z2
+     - A net missing from the SPEF passed: ``report_parasitic_annotation`` prints its counts without the word warning, and nothing read them.
+     - Medium
+     - Both counts (unannotated and partially unannotated drivers) must be printed and zero.
+     - ``tests/test_paths.py::test_driver_missing_from_the_spef_fails``, ``tests/test_paths.py::test_annotation_count_not_printed_fails``.
+   * - Z3
+     - ``blameshift:check:energy_method`` still stood on the pending list, where the timed paths' work order allows no check row.
+     - Medium
+     - The energy method is built and gated (method page, "Energy method").
+     - ``blameshift check energy`` in CI (``make checks``), ``tests/test_energy.py``.
+   * - Z4
+     - A replay candidate holds the sizes of every cell of its run, and a cell whose netlist does not draw one of them would have failed to load it.
+     - Medium
+     - Each cell takes the sizes it draws, and the run fails when a size is drawn by none of its cells.
+     - ``tests/test_instance_sizes.py::test_each_cell_takes_the_sizes_it_draws``, ``tests/test_instance_sizes.py::test_candidate_size_that_no_cell_draws_fails``.
+   * - Z5
+     - The second simulation of a replayed zero read committed figures only, so a regression of the replay could not make it fail.
+     - Medium
+     - CI runs the same test on the fresh PMOS replay after ``make proof`` (``BLAMESHIFT_REPLAY_RUNS``).
+     - ``tests/test_replay_point.py`` in ``.ci/run``.
+   * - Z6
+     - The points that the sf replay leaves unexplained stood on the pending list with nothing to hold the list to the report.
+     - Low
+     - ``make blame-sf`` runs the diff with ``--replay-case sf --pending``, which fails on an unlisted unexplained point and on a listed explained one.
+     - ``tests/test_replay.py::test_points_the_replay_leaves_unexplained_must_be_listed``.
+   * - Z7
+     - The test of the largest replay share changed only the order of insertion, which the code sorts away, and the replay's settings and lines were not checked against the baseline.
+     - Low
+     - The test swaps the values between the labels, and a replay run traced on other lines or settings fails.
+     - ``tests/test_replay.py::test_shares_and_interaction_on_made_up_moves``, ``tests/test_replay.py::test_replay_traced_on_other_lines_or_settings_fails``.

@@ -184,7 +184,7 @@ class Figures:
         self.figures = {POINT: Entry(value, bound, met)}
 
 
-def test_shares_and_interaction_on_hand_made_moves():
+def test_shares_and_interaction_on_made_up_moves():
     base, full = Figures(100.0), Figures(118.0, 0.2)
     for first, second in ((112.0, 105.0), (105.0, 112.0)):
         singles = {"a:threshold": Figures(first), "b:threshold": Figures(second)}

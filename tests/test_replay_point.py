@@ -1,5 +1,6 @@
 """One replayed zero against a second simulation: the falling-D setup asymptote of the PMOS threshold
-replay, bisected in decks written here, with the solved gate shift put on each PMOS device by hand.
+replay, bisected in decks written here, apart from the deck templates, with the solved gate shift put
+on each PMOS device by this file's own netlist edit.
 
 The figures come from tests/fixtures/replay/, or, with BLAMESHIFT_REPLAY_RUNS set to the folders of
 the baseline and its fresh replay (as CI does after make proof), from those runs."""
@@ -78,7 +79,7 @@ def deck(netlist, models, s, far):
     pwl = lambda pairs: " ".join(f"{time:.6g} {volts:g}" for time, volts in pairs)
     stop = CLOCK_MID + 3 * NS
     return "\n".join([
-        "* falling-D setup asymptote, written by hand", models, ".options num_threads=1", ".temp 25",
+        "* falling-D setup asymptote, written by tests/test_replay_point.py", models, ".options num_threads=1", ".temp 25",
         f".include {netlist}", f"vsupply vdd 0 {VDD}",
         f"vclk clk 0 pwl({pwl(clock)})", f"vd d 0 pwl({pwl(data)})",
         f"xflop clk d 0 0 vdd vdd q {CELL}", f"cq q 0 {LOAD:g}",

@@ -1,4 +1,4 @@
-/* A hand-made case for the structural (scan-flop) path of the timed-path check. Its values are made up, not measured. */
+/* A case for the structural (scan-flop) path of the timed-path check, written for its tests. Its values are made up, not measured. */
 library ("blameshift_scan_case") {
   delay_model : table_lookup;
   technology (cmos);

@@ -236,7 +236,7 @@ as part of `make checks`, and `doc/method.md` gives the design and every path's 
 A scan flop's library cannot be mapped by `dfflibmap`, so its design is written structurally from
 Yosys's generic flops, with the scan enable and scan data tied low, and read with
 `read_liberty -lib` and `hierarchy -check` (`sta/map.tcl` with `MAP=generic`, `sta/read_structural.tcl`). That path
-is tested on a hand-made scan-flop Liberty in `tests/cases/library/`.
+is tested on a made-up scan-flop Liberty in `tests/cases/library/`.
 
 ## Energy method
 

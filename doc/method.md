@@ -389,8 +389,8 @@ are not supported"). For such a library the check takes Yosys's generic flops of
 state is D and any clear or preset is off (the scan enable and scan data at 0), and has Yosys
 read that netlist with `read_liberty -lib` and `hierarchy -check` (`sta/read_structural.tcl`)
 before OpenSTA times it. The ties are found from the Liberty's own `next_state`, `clear` and
-`preset`. `tests/test_paths.py` runs this path on the hand-made library
-`tests/cases/library/scan_flop.lib`, whose values are made up.
+`preset`. `tests/test_paths.py` runs this path on `tests/cases/library/scan_flop.lib`, a
+library of one scan flop whose values are made up.
 
 ## Energy method
 
@@ -675,8 +675,9 @@ Every size of both solves reached its change at the first step (a pure gate shif
 moves only the threshold). The rising-D setup asymptote of the PMOS case, which the linear
 shares miss by 0.221 ps (`blameshift:proof:pmos_threshold:...`), is reproduced to 0.001 ps.
 `tests/test_replay_point.py` bisects the falling-D setup asymptote of that replay again in
-decks written by hand, with the solved gate shift on each PMOS line, and finds the baseline's
-and the replay's zeros within their bounds and a quarter picosecond.
+decks that the test writes itself, apart from the deck templates and the renamed netlist, with
+the solved gate shift on each PMOS line, and finds the baseline's and the replay's zeros within
+their bounds and a quarter picosecond. CI runs it on the fresh PMOS replay after `make proof`.
 
 The sf section of the same library is the nearest real model drop we have (`make blame-sf`,
 runs sky130hd_tt_sf_proof and sky130hd_tt_sf_proof_replay on sky130hd_tt_proof, made in this
