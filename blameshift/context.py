@@ -30,10 +30,13 @@ class Context:
         wrapped = {model: self.modelset.device(model) for model in self.modelset.knobbed()}
         # A candidate's sizes may cover several cells, so each cell takes those at the sizes it draws
         # (run.characterize checks that every size is drawn by one of its cells).
-        drawn = netlist.geometries(self.extracted, list(wrapped))
-        sizes = {model: {shape: knobs for shape, knobs in self.modelset.geometry_sizes(model).items()
-                         if shape in drawn[model]} for model in wrapped}
+        sizes = {model: self.modelset.geometry_sizes(model) for model in wrapped}
         sizes = {model: shapes for model, shapes in sizes.items() if shapes}
+        if sizes:
+            drawn = netlist.geometries(self.extracted, list(sizes))
+            sizes = {model: {shape: knobs for shape, knobs in shapes.items() if shape in drawn[model]}
+                     for model, shapes in sizes.items()}
+            sizes = {model: shapes for model, shapes in sizes.items() if shapes}
         self.netlist = netlist.renamed(self.extracted, wrapped, sizes=sizes) if wrapped else self.extracted
         self.pool = pool
         self.vdd = self.corner.vdd

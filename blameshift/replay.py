@@ -15,7 +15,8 @@ from pathlib import Path
 import numpy
 
 from . import BlameshiftError, kits, monitor
-from .blame import BlameError, KINDS, MANIFEST_KEYS, _manifest, _quantities, cell_readings, load as load_run
+from .blame import (EXPLAINED, KINDS, MANIFEST_KEYS, BlameError, _manifest, _quantities, cell_readings, change_of,
+                    load as load_run)
 from .cache import Cache
 from .candidate import KNOB_LIMITS, load as load_candidate
 from .context import spiceinit
@@ -44,9 +45,7 @@ def geometry_name(geometry):
 
 def changes(base, other):
     """{quantity: change} in mV, % of the base current factor and mV/V, between two readings of one geometry."""
-    return {"threshold": other["threshold"] - base["threshold"],
-            "current_factor": 100.0 * (other["current_factor"] / base["current_factor"] - 1.0),
-            "dibl": other["dibl"] - base["dibl"]}
+    return {quantity: change_of(f":{quantity}", base[quantity], other[quantity]) for quantity in QUANTITIES}
 
 
 def matrix(base, ups, downs):
@@ -320,7 +319,6 @@ def load_replay(folder, base, cand):
 
 # The diff beside a replay
 
-EXPLAINED = 0.10
 
 
 def _move(run, base, key):

@@ -153,13 +153,20 @@ DERIVED = ("knobs.csv", "response.csv", "sensitivity_check.csv", "sensitivity.js
 def seeds(folder, cell, zeros_from=None):
     """The zeros and branch lines of a run's whole contour at its proof slew pair, for a candidate to start from;
     with zeros_from the zeros are that run's, on the same lines (a replay starts from its candidate's zeros)."""
+    points, lines, passes = _contour_rays(folder, cell)
+    if not lines:
+        raise RunError(f"{folder} has no whole contour of {cell}; make it with characterize --proof-only")
     if zeros_from is not None:
-        lines = seeds(folder, cell)
-        zeros = seeds_points(zeros_from, cell)
-        return contour.Seeds({key: zeros.get(key, point) for key, point in lines.points.items()}, lines.lines,
-                             lines.passes)
+        zeros = _contour_rays(zeros_from, cell)[0]
+        points = {key: zeros.get(key, point) for key, point in points.items()}
+    return contour.Seeds(points, lines, passes)
+
+
+def _contour_rays(folder, cell):
+    """({(edge, ray): (s, h)} of the rays that found a zero, {(edge, ray): line}, {(edge, ray): refinement pass})
+    of a run's contour rays of one cell."""
     rows = [row for row in read_csv(Path(folder) / "contours.csv") if row["cell"] == cell]
-    points, lines = {}, {}
+    points, lines, passes = {}, {}, {}
 
     def number(row, key):
         try:
@@ -168,7 +175,6 @@ def seeds(folder, cell, zeros_from=None):
             raise RunError(f"{folder}/contours.csv: {key} of the {row['edge']} {row['ray']} ray of {cell} is "
                            f"{row[key]!r}, not a number") from None
 
-    passes = {}
     for row in rows:
         if not contour.contour_ray(row["ray"]):
             continue
@@ -180,22 +186,7 @@ def seeds(folder, cell, zeros_from=None):
                 passes[row["edge"], row["ray"]] = int(row["refinement_pass"])
         if row["zero_s_ps"] and row["zero_h_ps"]:
             points[row["edge"], row["ray"]] = (number(row, "zero_s_ps"), number(row, "zero_h_ps"))
-    if not lines:
-        raise RunError(f"{folder} has no whole contour of {cell}; make it with characterize --proof-only")
-    return contour.Seeds(points, lines, passes)
-
-
-def seeds_points(folder, cell):
-    """{(edge, ray): (s, h)} of every contour ray of a run at its proof slew pair that found a zero."""
-    points = {}
-    for row in read_csv(Path(folder) / "contours.csv"):
-        if row["cell"] == cell and contour.contour_ray(row["ray"]) and row["zero_s_ps"] and row["zero_h_ps"]:
-            try:
-                points[row["edge"], row["ray"]] = (float(row["zero_s_ps"]) * PS, float(row["zero_h_ps"]) * PS)
-            except ValueError:
-                raise RunError(f"{folder}/contours.csv: the {row['edge']} {row['ray']} ray of {cell} has a zero "
-                               "that is not a number") from None
-    return points
+    return points, lines, passes
 
 
 def undrawn(candidate, paths):
