@@ -244,16 +244,25 @@ def _monitor_row(row, where):
     return numbers
 
 
+def _rows_of(rows, path, first_line, geometry):
+    """(where, row, numbers) of each row read at a geometry of that kind (monitor or cell)."""
+    for number, row in enumerate(rows, start=first_line):
+        where = f"{path} line {number}"
+        if geometry in _geometry(row, where):
+            yield where, row, _monitor_row(row, where)
+
+
+def _in_reading_units(numbers):
+    """{quantity kind: reading in mV, uS or mV/V} of one parsed monitor row."""
+    return {kind: numbers[column] * (1000.0 if kind == "threshold" else 1.0) for kind, (column, _, _) in KINDS.items()}
+
+
 def readings(rows, path, first_line=1):
     """({MODEL:quantity: reading in mV, uS or mV/V}, {model: (W, L)}) of monitor rows, each model read at its
     drawn length (the least L) and the widest row there; path names the rows' source in messages.
     Rows read only at a cell's geometry are left out."""
     chosen = {}
-    for number, row in enumerate(rows, start=first_line):
-        where = f"{path} line {number}"
-        if "monitor" not in _geometry(row, where):
-            continue
-        numbers = _monitor_row(row, where)
+    for where, row, numbers in _rows_of(rows, path, first_line, "monitor"):
         place = (-numbers["l_um"], numbers["w_um"])
         earlier = chosen.get(row["model"])
         if earlier is not None and earlier[0] == place:
@@ -265,8 +274,7 @@ def readings(rows, path, first_line=1):
     readings, geometry = {}, {}
     for model, (_, numbers) in sorted(chosen.items()):
         geometry[model] = (numbers["w_um"], numbers["l_um"])
-        for kind, (column, _, _) in KINDS.items():
-            readings[f"{model}:{kind}"] = numbers[column] * (1000.0 if kind == "threshold" else 1.0)
+        readings.update({f"{model}:{kind}": value for kind, value in _in_reading_units(numbers).items()})
         if numbers["current_factor_us"] <= 0:
             raise BlameError(f"{path}: {model} has a current factor of {numbers['current_factor_us']:g} uS, "
                              "so its relative change can't be taken")
@@ -277,19 +285,14 @@ def cell_readings(rows, path, first_line=1):
     """{(model, W, L): {quantity: reading in mV, uS or mV/V}} of the rows read at a cell's geometry,
     empty for a file from before cell rows; path names the rows' source in messages."""
     found = {}
-    for number, row in enumerate(rows, start=first_line):
-        where = f"{path} line {number}"
-        if "cell" not in _geometry(row, where):
-            continue
-        numbers = _monitor_row(row, where)
+    for where, row, numbers in _rows_of(rows, path, first_line, "cell"):
         key = (row["model"], numbers["w_um"], numbers["l_um"])
         if key in found:
             raise BlameError(f"{where}: {row['model']} is read twice at {numbers['w_um']:g}/{numbers['l_um']:g} um")
         if numbers["current_factor_us"] <= 0:
             raise BlameError(f"{where}: {row['model']} has a current factor of {numbers['current_factor_us']:g} uS, "
                              "so its relative change can't be taken")
-        found[key] = {kind: numbers[column] * (1000.0 if kind == "threshold" else 1.0)
-                      for kind, (column, _, _) in KINDS.items()}
+        found[key] = _in_reading_units(numbers)
     return found
 
 
