@@ -6,7 +6,7 @@ CELLS ?= sky130_fd_sc_hd__dfxtp_1
 WORKERS ?=
 WORKER_FLAG = $(if $(WORKERS),--workers $(WORKERS),)
 
-.PHONY: setup extract characterize monitors library sample report test signoff clean proof proof-gear replay-proof blame-sf checks paths grid-study
+.PHONY: setup extract characterize monitors library sample report test signoff clean proof proof-gear replay-proof blame-sf checks paths grid-study rule-study
 
 setup:
 	$(PYTHON) -m pip install -e ".[test]"
@@ -107,6 +107,19 @@ paths:
 GUARD ?= configs/sky130hd_tt_guard.json
 grid-study:
 	$(PYTHON) -m blameshift.cli grid --config $(CONFIG) --run $(RUN) --guard $(GUARD) $(WORKER_FLAG)
+
+# The written-point rules side by side at the kit's index points: a full run under each rule (the knees come
+# from the cache), each rule's entries, every static-timing pair's setup and hold pessimism under each,
+# doc/rule_study.md and its figure doc/rule_study.png. The rule it chooses is fixed in $(CONFIG); CI runs
+# only that rule.
+RULES = slow_edge mirror largest_knee
+rule-study:
+	$(foreach rule,$(RULES),$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --rule $(rule) \
+	  --run $(RUN)_$(rule) $(WORKER_FLAG) &&) true
+	$(PYTHON) -m blameshift.cli rule-study --config $(CONFIG) $(foreach rule,$(RULES),--run $(RUN)_$(rule)) \
+	  --out $(RUN)_rule_study $(WORKER_FLAG)
+	$(PYTHON) studies/rule_study_figure.py build/runs/$(RUN)_rule_study doc/rule_study.png
+	$(PYTHON) -m blameshift.study build/runs/$(RUN)_rule_study > doc/rule_study.md
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -204,7 +204,8 @@ FIGURES = ("s_inf", "h_inf", "s_knee", "h_knee")
 
 
 def grid_figures(rows, cell, edge):
-    """{figure: {(clock, lead, trail) in seconds: value}} of a full run's constraints.csv rows."""
+    """{figure: {(clock, lead, trail) in seconds: value}} of a full run's constraints.csv rows; the knee
+    figures come from the knees alone, the asymptotes and written pairs from every point."""
     found = {figure: {} for figure in (*FIGURES, "s_written", "h_written")}
     for row in rows:
         if row["cell"] != cell or row["edge"] != edge:
@@ -213,8 +214,10 @@ def grid_figures(rows, cell, edge):
         if row["status"] != "met":
             raise CheckError(f"{where} at {row['clock_slew_ns']}/{row['lead_slew_ns']}/{row['trail_slew_ns']} ns is unmet")
         key = tuple(_number(row, column, where) * NS for column in ("clock_slew_ns", "lead_slew_ns", "trail_slew_ns"))
+        knee = (row.get("point") or "knee") == "knee"
         for figure in found:
-            found[figure][key] = _number(row, f"{figure}_ps", where) * PS
+            if knee or figure not in ("s_knee", "h_knee"):
+                found[figure][key] = _number(row, f"{figure}_ps", where) * PS
     if not found["s_knee"]:
         raise CheckError(f"constraints.csv has no {edge} D knee of {cell}")
     return found
@@ -222,14 +225,16 @@ def grid_figures(rows, cell, edge):
 
 def grid_value(values, figure, clock, lead, trail):
     """The grid's figure at a slew triple: bilinear over (clock, lead) for s_inf, (clock, trail) for h_inf, and
-    for a knee bilinear over the equal-slew knees where lead equals trail, trilinear over every knee otherwise."""
+    for a knee bilinear over the equal-slew knees where lead equals trail. At unequal slews a knee is
+    trilinear over every knee where the grid holds unequal knees (the largest-knee rule reads them), and
+    otherwise the setup edge's equal-slew knee, bilinear at (clock, lead)."""
     table = values[figure]
     clocks = sorted({key[0] for key in table})
     slews = sorted({key[1] for key in table})
+    unequal = any(key[1] != key[2] for key in table)
     try:
-        if figure == "s_inf" or (figure in ("s_knee", "h_knee") and lead == trail):
-            slew = lead
-            return bilinear(clocks, slews, [[table[c, d, d] for d in slews] for c in clocks], clock, slew)
+        if figure == "s_inf" or (figure in ("s_knee", "h_knee") and (lead == trail or not unequal)):
+            return bilinear(clocks, slews, [[table[c, d, d] for d in slews] for c in clocks], clock, lead)
         if figure == "h_inf":
             return bilinear(clocks, slews, [[table[c, d, d] for d in slews] for c in clocks], clock, trail)
         planes = [bilinear(clocks, slews, [[table[c, d, t] for d in slews] for c in clocks], clock, lead) for t in slews]
@@ -277,19 +282,53 @@ def _slews(*values):
     return tuple(round(value / NS, 9) for value in values)
 
 
-def offgrid_wanted(triples, slews, edges=("rise", "fall")):
-    """{(edge, clock, lead, trail)}: every knee that the rule reads at the triples, in seconds."""
+def offgrid_wanted(triples, slews, rule_name, edges=("rise", "fall")):
+    """{(edge, clock, lead, trail)}: the knees traced afresh at the triples, in seconds. Every rule reads the
+    equal-slew knees of both data edges' slews; the largest-knee rule also reads each unequal pair's knee."""
     wanted = set()
     for clock, lead, trail in triples:
         for edge in edges:
-            wanted |= {(edge, *key) for key in rule.needs(clock, lead, trail, sorted(set(slews) | {lead, trail}))}
+            wanted |= {(edge, clock, lead, lead), (edge, clock, trail, trail)}
+            if rule.UNEQUAL[rule_name] == "knee":
+                wanted |= {(edge, *key) for key in rule.needs(rule_name, clock, lead, trail, sorted(set(slews) | {lead, trail}))}
     return wanted
+
+
+def offgrid_lines(context, triples, slews, rule_name, entry, edges=("rise", "fall")):
+    """The rule's lines at each triple, {(edge, clock, lead, trail): KneeResult}, each at the interpolated
+    entry that fixes it. entry(edge, "setup" or "hold", clock, slew) is the written table's value there.
+
+    A hold line at (l, trail) runs at the interpolated setup of slew l, for l over the grid's slews and both
+    of the triple's, and a setup line at (lead, t) at the interpolated hold of slew t. The line's fixed value is
+    a table value, known exactly, so nothing propagates; each line measures its own time-step term."""
+    kind = rule.UNEQUAL[rule_name]
+    if kind == "knee":
+        return {}
+    hold = kind == "hold_line"
+    keys, specs = [], []
+    for clock, lead, trail in triples:
+        around = sorted(set(slews) | {lead, trail})
+        for edge in edges:
+            for other in around:
+                key = (edge, clock, other, trail) if hold else (edge, clock, lead, other)
+                if key in keys:
+                    continue
+                line = entry(edge, "setup", clock, other) if hold else entry(edge, "hold", clock, other)
+                keys.append(key)
+                specs.append(contour.LineSpec(Bench(context, *key), kind, line, 0.0, measure=True, half_line=line))
+    return dict(zip(keys, contour.trace_lines(context, specs, "offgrid lines")))
 
 
 def check_offgrid(context, folder, cell, lib_path):
     """The asymptotes, knees and written entries at the configured slew triples against direct runs, and
-    the written pair there simulated; returns the rows of offgrid_check.csv and the expected points."""
+    the written pair there simulated; returns the rows of offgrid_check.csv and the expected points.
+
+    The rule in force is recomputed at each triple: under the slow-edge rule the setup entry must be at
+    least the direct equal-slew knee at the setup edge's slew, and the hold entry at least the largest h
+    that the setup-edge slews (the grid's and the triple's) need at their interpolated setup; each by at
+    most 5% or 2 ps more."""
     rows = read_csv(folder / "constraints.csv")
+    rule_name = rule.of_run(json.loads((folder / "manifest.json").read_text()), f"run {folder}")
     values = {edge: grid_figures(rows, cell, edge) for edge in ("rise", "fall")}
     slews = sorted({key[1] for key in values["rise"]["s_knee"]})
     triples = [tuple(value * NS for value in triple) for triple in context.settings["check"]["offgrid"]]
@@ -303,20 +342,37 @@ def check_offgrid(context, folder, cell, lib_path):
         if row["cell"] == cell and row["ray"] in contour.RAYS:
             key = (row["ray"], row["edge"])
             stand_ins[key] = max(stand_ins.get(key, 0.0), _number(row, "timestep_ps", "contours.csv") * PS)
-    measured = {(edge, *triple) for triple in triples for edge in ("rise", "fall")}
-    results = contour.direct(context, offgrid_wanted(triples, slews), guesses, measured=measured, stand_ins=stand_ins)
+    # The triples' own knees measure their time-step terms: the unequal one where the rule reads unequal
+    # knees, else both data edges' equal-slew knees.
+    knee_rule = rule.UNEQUAL[rule_name] == "knee"
+    measured = ({(edge, clock, lead, trail) for clock, lead, trail in triples for edge in ("rise", "fall")} if knee_rule
+                else {(edge, clock, slew, slew) for clock, lead, trail in triples for slew in (lead, trail)
+                      for edge in ("rise", "fall")})
+    results = contour.direct(context, offgrid_wanted(triples, slews, rule_name), guesses, measured=measured,
+                             stand_ins=stand_ins)
     templates = {}
     tables = read_constraints(lib_path, cell, templates)
     lib_text = Path(lib_path).read_text()
     pct, floor = context.settings["check"]["limit_pct"], context.settings["check"]["limit_ps"] * PS
+
+    def entry(edge, which, clock, slew):
+        timing_type = "setup_rising" if which == "setup" else "hold_rising"
+        table = STA_PAIRS[edge][0 if which == "setup" else 1]
+        index_1, index_2, numbers = tables[timing_type, table]
+        return lookup(lib_text, templates[timing_type, table], index_1, index_2, numbers, clock / NS, slew / NS) * NS
+
+    lines = offgrid_lines(context, triples, slews, rule_name, entry)
 
     out, expected, pairs = [], set(), []
     for clock, lead, trail in triples:
         for edge in ("rise", "fall"):
             base = {"cell": cell, "edge": edge, "clock_slew_ns": clock / NS, "lead_slew_ns": lead / NS,
                     "trail_slew_ns": trail / NS}
-            here = results[edge, clock, lead, trail]
-            figures = {"s_inf": (here.s_inf, here.bounds.get("setup")), "h_inf": (here.h_inf, here.bounds.get("hold")),
+            # The knee figures are the triple's own knee where the rule reads unequal knees, else the setup
+            # edge's equal-slew knee, as grid_value interpolates them.
+            here = results[edge, clock, lead, trail if knee_rule else lead]
+            far = results[edge, clock, trail, trail]
+            figures = {"s_inf": (here.s_inf, here.bounds.get("setup")), "h_inf": (far.h_inf, far.bounds.get("hold")),
                        "s_knee": (here.s_knee, here.bounds.get("knee")), "h_knee": (here.h_knee, here.bounds.get("knee"))}
             for figure, (direct, bound) in figures.items():
                 expected.add((cell, edge, *_slews(clock, lead, trail), figure))
@@ -329,34 +385,34 @@ def check_offgrid(context, folder, cell, lib_path):
                                limit_ps=limit(direct, pct, floor) / PS, note="; ".join(here.notes))
                 out.append(row)
 
-            # Written entries against the rule recomputed from direct knees
+            # Written entries against the rule recomputed from direct points
             around = sorted(set(slews) | {lead, trail})
-            knees = {key[1:]: (result.s_knee + result.bounds["knee"], result.h_knee + result.bounds["knee"])
-                     for key, result in results.items() if key[0] == edge and key[1] == clock
-                     and result.s_knee is not None and "knee" in result.bounds}
-            setup_table, hold_table = STA_PAIRS[edge]
+            knees = {key[1:]: result.written for key, result in results.items()
+                     if key[0] == edge and key[1] == clock and result.written is not None}
+            found = {key[1:]: result.written for key, result in lines.items()
+                     if key[0] == edge and key[1] == clock and result.written is not None}
+            setting_results = dict(results)
+            setting_results.update(lines)
             try:
-                setup_rule, hold_rule, setup_key, hold_key = rule.entries(knees, clock, lead, trail, around)
+                setup_rule, hold_rule, setup_key, hold_key = offgrid_rule(rule_name, knees, found, clock, lead, trail, around)
             except rule.RuleError as error:
                 setup_rule = hold_rule = None
                 reason = str(error)
             entries = {}
-            for figure, timing_type, table, slew, wanted, key in (
-                    ("setup_entry", "setup_rising", setup_table, lead, setup_rule, "setup_key"),
-                    ("hold_entry", "hold_rising", hold_table, trail, hold_rule, "hold_key")):
+            for figure, timing_type, slew, wanted, key, which in (
+                    ("setup_entry", "setup_rising", lead, setup_rule, setup_key if setup_rule is not None else None, "setup"),
+                    ("hold_entry", "hold_rising", trail, hold_rule, hold_key if hold_rule is not None else None, "hold")):
                 expected.add((cell, edge, *_slews(clock, lead, trail), figure))
-                index_1, index_2, numbers = tables[timing_type, table]
-                entry = lookup(lib_text, templates[timing_type, table], index_1, index_2, numbers, clock / NS, slew / NS) * NS
-                entries[figure] = entry
-                row = dict(base, figure=figure, sense="above", grid_ps=entry / PS)
+                table_value = entry(edge, which, clock, slew)
+                entries[figure] = table_value
+                row = dict(base, figure=figure, sense="above", grid_ps=table_value / PS)
                 if wanted is None:
                     row["note"] = reason
                 else:
-                    setting = results[(edge, *(setup_key if figure == "setup_entry" else hold_key))]
-                    row.update(direct_ps=wanted / PS, bound_ps=setting.bounds["knee"] / PS,
-                               error_ps=(entry - wanted) / PS, limit_ps=limit(wanted, pct, floor) / PS,
-                               note="set by the knee at {:g}/{:g}/{:g} ns".format(*(value / NS for value in (
-                                   setup_key if figure == "setup_entry" else hold_key))))
+                    setting = _setting(setting_results, lines, rule_name, edge, key, which)
+                    row.update(direct_ps=wanted / PS, bound_ps=setting / PS,
+                               error_ps=(table_value - wanted) / PS, limit_ps=limit(wanted, pct, floor) / PS,
+                               note="set by the point at {:g}/{:g}/{:g} ns".format(*(slew_of / NS for slew_of in key)))
                 out.append(row)
             expected.add((cell, edge, *_slews(clock, lead, trail), "pair"))
             pairs.append((base, Bench(context, edge, clock, lead, trail), entries["setup_entry"], entries["hold_entry"]))
@@ -373,6 +429,39 @@ def check_offgrid(context, folder, cell, lib_path):
             note += f", excess {verdict.excess / PS:+.2f} ps"
         out.append(dict(base, figure="pair", sense="passes", status="pass" if verdict.passed else "fail", note=note))
     return out, expected
+
+
+def offgrid_rule(rule_name, knees, lines, clock, lead, trail, around):
+    """The rule recomputed at an off-grid triple: (setup, hold, setup key, hold key) from direct knees and,
+    for a line rule, the lines at the interpolated entries, each {(clock, lead, trail): written (s, h)}.
+
+    Under the largest-knee rule the knees alone serve. Under a line rule every point of the line side is a
+    line, the equal-slew one included (it runs at the interpolated entry, not at the knee), and the other
+    entry is the direct equal-slew knee."""
+    kind = rule.UNEQUAL[rule.named(rule_name)]
+    if kind == "knee":
+        return rule.entries(rule_name, knees, clock, lead, trail, around)
+    hold = kind == "hold_line"
+    written = dict(lines)
+    fixed = (clock, lead, lead) if hold else (clock, trail, trail)
+    if fixed not in knees:
+        raise rule.RuleError(f"no direct knee at (clock, setup edge, hold edge) {fixed}, which the {rule_name} rule reads")
+    if fixed in written:
+        # At equal slews of the triple the knee gives the one entry and the line the other.
+        written[fixed] = (knees[fixed][0], written[fixed][1]) if hold else (written[fixed][0], knees[fixed][1])
+    else:
+        written[fixed] = knees[fixed]
+    return rule.entries(rule_name, written, clock, lead, trail, around)
+
+
+def _setting(results, lines, rule_name, edge, key, which):
+    """The bound of the direct point that sets a recomputed entry: a line's where the rule traced one there,
+    the knee's otherwise."""
+    kind = rule.UNEQUAL[rule_name]
+    line_entry = (kind == "hold_line" and which == "hold") or (kind == "setup_line" and which == "setup")
+    if line_entry and (edge, *key) in lines:
+        return lines[edge, *key].bounds.get("line", math.inf)
+    return results[edge, *key].bounds.get("knee", math.inf)
 
 
 def judge_offgrid(rows, expected, pct, floor, bound_limit):

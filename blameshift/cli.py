@@ -15,9 +15,13 @@ from .pool import Pool
 
 
 def command_characterize(arguments):
+    from . import rule
     from .candidate import load as load_candidate
     from .run import characterize
     settings = load(arguments.config)
+    if arguments.rule:
+        # Only the rule study writes under another rule than the configuration's; the manifest keeps it.
+        settings["constraint"]["rule"] = rule.named(arguments.rule)
     candidate = load_candidate(arguments.candidate) if arguments.candidate else None
     if arguments.base and not arguments.proof_only:
         raise BlameshiftError("--base seeds the whole contour at the proof slew pair, so it needs --proof-only")
@@ -33,7 +37,7 @@ def command_characterize(arguments):
 
 
 def command_liberty(arguments):
-    from . import liberty, pairs
+    from . import liberty, pairs, rule
     from .folders import folder_of, read_csv
     from .run import Stage
     command = f"blameshift liberty --config {shlex.quote(arguments.config)} --run {shlex.quote(arguments.run)}"
@@ -49,6 +53,7 @@ def command_liberty(arguments):
     pool = Pool(workers=arguments.workers, cache=Cache(), spiceinit=spiceinit(settings))
     folder = folder_of(arguments.run)
     rows = read_csv(folder / "constraints.csv")
+    rule_name = rule.of_run(json.loads((folder / "manifest.json").read_text()), f"run {folder}")
     failed, stages = 0, []
     for path in written:
         cell = path.stem
@@ -63,10 +68,10 @@ def command_liberty(arguments):
             print(f"{kind}s of {cell}: {len(results) - len(misses)} passed, {len(misses)} failed")
             failed += len(misses)
         with Stage(pool, f"{cell} table entries", stages):
-            count, problems = pairs.tight(context, path, rows)
+            count, problems = pairs.tight(context, path, rows, rule_name)
         for line in problems:
             print(f"entry: {cell} {line}")
-        print(f"table entries of {cell} against their own knees: {count - len(problems)} tight, {len(problems)} not")
+        print(f"table entries of {cell} against the points that set them: {count - len(problems)} tight, {len(problems)} not")
         failed += len(problems)
     (folder / "checks.json").write_text(json.dumps({"name": f"{arguments.run} checks", "stages": stages}, indent=1) + "\n")
     print(f"pair check: {pool.stats.transients} transients simulated, {pool.stats.cached} from cache")
@@ -159,6 +164,11 @@ def command_grid(arguments):
     return grid.command(arguments.run, arguments.config, arguments.workers, arguments.netlists, arguments.guard)
 
 
+def command_rule_study(arguments):
+    from . import study
+    return study.command(arguments.run, arguments.config, arguments.workers, arguments.netlists, arguments.out)
+
+
 def command_diff(arguments):
     from . import blame
     return blame.command(arguments.base, arguments.candidate, arguments.out, arguments.expect, arguments.pending,
@@ -203,6 +213,8 @@ def main(argv=None):
     characterize.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: cores)")
     characterize.add_argument("--netlists", default="build/extracted")
     characterize.add_argument("--candidate", help="a candidate TOML file whose model set replaces the kit corner's")
+    characterize.add_argument("--rule", help="trace the unequal-slew points of this written-point rule instead of the "
+                                             "configuration's (for make rule-study)")
     characterize.add_argument("--proof-only", action="store_true",
                               help="only the proof slew pair (the middle of the constraint grid), with its whole contour")
     characterize.add_argument("--no-branches", action="store_true",
@@ -294,6 +306,16 @@ def main(argv=None):
     grid.add_argument("--guard", help="write the interpolation guard of the run's grid, from the study's first pass, "
                                       "into this file")
     grid.set_defaults(handler=command_grid)
+
+    ruled = commands.add_parser("rule-study", help="each written-point rule's entries and their setup and hold "
+                                                   "pessimism at every static-timing pair of the study's slews")
+    ruled.add_argument("--run", required=True, action="append",
+                       help="a full run made under one rule (characterize --rule); give one for each rule")
+    ruled.add_argument("--out", help="the run folder name that gets the study's tables (default: the first run's)")
+    ruled.add_argument("--config", default="configs/sky130hd_tt.toml")
+    ruled.add_argument("--workers", type=int, default=None)
+    ruled.add_argument("--netlists", default="build/extracted")
+    ruled.set_defaults(handler=command_rule_study)
 
     arguments = parser.parse_args(argv)
     try:

@@ -1,8 +1,10 @@
-"""Compares the values two runs write into Liberty, each constraint entry against the sum of its two bounds.
+"""Compares two runs' contour figures, each against the sum of its two bounds, and their arcs.
 
-A setup or hold entry is the largest written knee over the other edge's slews, so its bound
-is the bound of the knee that set it, in each run. Delays, transitions, capacitances and
-pulse widths carry no bound in arcs.csv, so their largest differences are printed for reading.
+The figures are the ones every written-point rule reads: the asymptotes and the diagonal knee at each
+clock slew and equal pair of data slews, with the bounds of constraints.csv. The written setup and hold
+entries are not compared, because a run written under another rule (blameshift.rule) writes other
+entries from the same contours. Delays, transitions, capacitances and pulse widths carry no bound in
+arcs.csv, so their largest differences are printed for reading.
 
     python3 -m blameshift.compare OLD_RUN NEW_RUN
 """
@@ -11,13 +13,16 @@ import sys
 from pathlib import Path
 
 from . import BlameshiftError
-from .pairs import STA_PAIRS, setting_knees
-from .rule import RuleError
+from .pairs import STA_PAIRS
 from .folders import read_csv
 
 
 # arcs.csv units to the printed ones (ps and fF)
 SCALES = {"ns": 1000.0, "pF": 1000.0}
+
+# Contour figure -> (value column, bound column) of constraints.csv
+FIGURES = {"s_inf": ("s_inf_ps", "s_inf_bound_ps"), "h_inf": ("h_inf_ps", "h_inf_bound_ps"),
+           "s_knee": ("s_knee_ps", "knee_bound_ps"), "h_knee": ("h_knee_ps", "knee_bound_ps")}
 
 
 class CompareError(BlameshiftError):
@@ -32,44 +37,37 @@ def _number(row, column, where):
 
 
 def entries(rows, where):
-    """{(table, cell, clock, data slew): (written ps, bound ps)} of every setup and hold entry.
-
-    The knee that sets each entry is the one the table-entry check uses (pairs.setting_knees).
-    """
+    """{(figure with D edge, cell, clock, data slew): (value ps, bound ps)} of every equal-slew row."""
+    found = {}
     for row in rows:
-        if row.get("status") != "met":
-            raise CompareError(f"{where}: the knee {row.get('edge')} {row.get('clock_slew_ns')}/{row.get('lead_slew_ns')}/"
-                               f"{row.get('trail_slew_ns')} ns is {row.get('status')}, so its run wrote no table")
         if "cell" not in row or "edge" not in row:
             raise CompareError(f"{where}: constraints.csv has no cell or edge column")
         if row["edge"] not in STA_PAIRS:
-            raise CompareError(f"{where}: a knee has D edge {row['edge']!r}, not rise or fall")
-        for column in ("clock_slew_ns", "lead_slew_ns", "trail_slew_ns", "s_written_ps", "h_written_ps", "knee_bound_ps"):
-            _number(row, column, where)
-    if not rows:
-        raise CompareError(f"{where} has no knee")
-    found = {}
-    for cell in sorted({row["cell"] for row in rows}):
-        try:
-            setting = setting_knees(rows, cell)
-        except RuleError as error:
-            raise CompareError(f"{where}: {error}") from None
-        for (timing_type, table, clock, data), row in setting.items():
-            column = "s_written_ps" if timing_type == "setup_rising" else "h_written_ps"
-            label = f"{'setup' if timing_type == 'setup_rising' else 'hold'} {table}"
-            found[label, cell, clock, data] = (float(row[column]), float(row["knee_bound_ps"]))
+            raise CompareError(f"{where}: a point has D edge {row['edge']!r}, not rise or fall")
+        lead, trail = (_number(row, column, where) for column in ("lead_slew_ns", "trail_slew_ns"))
+        if lead != trail:
+            continue
+        if row.get("status") != "met":
+            raise CompareError(f"{where}: the knee {row['edge']} {row.get('clock_slew_ns')}/{lead:g} ns is "
+                               f"{row.get('status')}, so its run wrote no table")
+        clock = _number(row, "clock_slew_ns", where)
+        for figure, (value, bound) in FIGURES.items():
+            found[f"{row['edge']} D {figure}", row["cell"], clock, lead] = (_number(row, value, where),
+                                                                          _number(row, bound, where))
+    if not found:
+        raise CompareError(f"{where} has no knee at equal slews")
     return found
 
 
 def compare(old_rows, new_rows, old_name="old", new_name="new"):
-    """[(table, entries, largest difference ps, its allowed ps, entries over)] and the rows that are over.
+    """[(figure, points, largest difference ps, its allowed ps, points over)] and the rows that are over.
 
-    The new run may write more entries, where its grid has gained slews; those are not judged.
+    The new run may hold more points, where its grid has gained slews; those are not judged.
     """
     old, new = entries(old_rows, old_name), entries(new_rows, new_name)
     lacking = sorted(set(old) - set(new))
     if lacking:
-        raise CompareError(f"{new_name} writes no entry at {lacking[:3]}, which {old_name} writes")
+        raise CompareError(f"{new_name} has no figure at {lacking[:3]}, which {old_name} has")
     tables = {}
     for key in sorted(old):
         (a, bound_a), (b, bound_b) = old[key], new[key]
@@ -126,12 +124,12 @@ def main(argv=None):
     except BlameshiftError as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1
-    print(f"written values of {new} against {old}")
+    print(f"contour figures and arcs of {new} against {old}")
     added = len(entries(read_csv(new / "constraints.csv"), str(new))) - sum(row[1] for row in summary)
     if added:
-        print(f"{added} entries of {new} lie at slews that {old} did not characterise, and are not judged")
+        print(f"{added} figures of {new} lie at slews that {old} did not characterise, and are not judged")
     failed = []
-    print(f"{'table':34s} {'entries':>7s} {'largest ps':>11s} {'allowed ps':>11s} {'over':>5s}")
+    print(f"{'figure or table':34s} {'points':>7s} {'largest ps':>11s} {'allowed ps':>11s} {'over':>5s}")
     for table, count, largest, allowed, outside in summary:
         print(f"{table:34s} {count:7d} {largest:11.3f} {allowed:11.3f} {outside:5d}")
     for table, (count, relative, absolute, allowed, outside) in sorted(delays.items()):

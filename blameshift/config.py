@@ -3,7 +3,7 @@
 import tomllib
 from pathlib import Path
 
-from . import BlameshiftError
+from . import BlameshiftError, rule
 
 
 class ConfigError(BlameshiftError):
@@ -14,7 +14,7 @@ SECTIONS = {
     "sim": {"max_step_ps": float, "instances_per_deck": int},
     "constraint": {"pushout": float, "load_ff": float, "probes_per_round": int, "max_rounds": int,
                    "bracket_ps": float, "bisection_term_ps": float, "bound_limit_ps": float, "search_step_ps": float, "near_step_ps": float,
-                   "clock_slews_ns": list, "data_slews_ns": list, "proof_slews_ns": list},
+                   "clock_slews_ns": list, "data_slews_ns": list, "proof_slews_ns": list, "rule": str},
     "delay": {"clock_slews_ns": list, "loads_pf": list, "refine_passes": int, "refine_pct": float, "refine_ps": float,
               "max_step_ps": float},
     "pulse": {"clock_slews_ns": list, "load_ff": float},
@@ -24,7 +24,7 @@ SECTIONS = {
 
 
 # Keys that a configuration may leave out
-OPTIONAL = {"constraint": {"guard": str}}
+OPTIONAL = {"constraint": {"guard": str}, "check": {"study_slews_ns": list}}
 
 
 def load(path):
@@ -64,6 +64,9 @@ def load(path):
         unknown = set(data[section]) - set(keys) - set(OPTIONAL.get(section, ()))
         if unknown:
             raise ConfigError(f"configuration {path}: [{section}] has unknown keys {', '.join(sorted(unknown))}")
+    if data["constraint"]["rule"] not in rule.RULES:
+        raise ConfigError(f"configuration {path}: [constraint] rule {data['constraint']['rule']!r} is not one of "
+                          f"{', '.join(rule.RULES)}")
     proof = data["constraint"]["proof_slews_ns"]
     if (len(proof) != 2 or proof[0] not in data["constraint"]["clock_slews_ns"]
             or proof[1] not in data["constraint"]["data_slews_ns"]):
@@ -72,6 +75,10 @@ def load(path):
         for key, kind in keys.items():
             if key in data[section] and not isinstance(data[section][key], kind):
                 raise ConfigError(f"configuration {path}: [{section}] {key} must be a {kind.__name__}")
+    study = data["check"].get("study_slews_ns")
+    if study is not None and (not study or not all(isinstance(item, (int, float)) and item > 0 for item in study)
+                              or sorted(study) != study or len(set(study)) != len(study)):
+        raise ConfigError(f"configuration {path}: [check] study_slews_ns must be positive numbers in rising order")
     if data["check"]["contour_passes"] < 0 or data["check"]["grid_passes"] < 0:
         raise ConfigError(f"configuration {path}: [check] passes can't be negative")
     if not 0 < data["constraint"]["pushout"] < 1:

@@ -46,6 +46,7 @@ class Context:
         self.pushout = constraint["pushout"]
         self.constraint_load = constraint["load_ff"] * FF
         self.bound_limit = constraint["bound_limit_ps"] * PS
+        self.rule = constraint["rule"]
         self.constraint_clock_slews = [value * NS for value in constraint["clock_slews_ns"]]
         self.constraint_data_slews = [value * NS for value in constraint["data_slews_ns"]]
         # Where whole contours and sensitivities are traced, a point of the constraint grid

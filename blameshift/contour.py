@@ -12,7 +12,7 @@ import math
 import re
 from dataclasses import dataclass, field
 
-from . import BlameshiftError, progress
+from . import BlameshiftError, progress, rule
 from .decks import instance, pack, points
 from .ray import Ray, RayError, inverse_interpolate
 
@@ -178,8 +178,13 @@ MEETS = 2.5
 
 # Rays on a fixed line: branch rays are points of the whole contour, midpoint rays are refinement
 # rays whose point the chord already held, kept for the record. A refinement ray is named refine
-# while it is searched, and a check ray of the contour check is named check.
-LINE_RAY = re.compile(r"(setup|hold)_(branch|midpoint|refine|check)_([1-9][0-9]*)")
+# while it is searched, and a check ray of the contour check is named check. A hold_line ray finds
+# the hold that a written setup needs (setup_line the setup that a written hold needs), and a
+# pessimism ray finds where a written pair's own contour crosses one of its two entries.
+LINE_RAY = re.compile(r"(setup|hold)_(?:(branch|midpoint|refine|check)_([1-9][0-9]*)|(line|pessimism))")
+WRITTEN_LINES = ("hold_line", "setup_line")
+# A line ray's slope |d(free)/d(fixed)| comes from one probe this far inward along the fixed axis.
+SLOPE_STEP = 2 * PS
 
 
 def line_side(kind):
@@ -303,11 +308,19 @@ def advance(context, tracks, step, tag, report=None):
 
 
 def probe_key(context, track, u, tag):
-    return f"{context.cell}/{track.kind}/{tag}/{track.bench.name}/r{track.ray.rounds}/u{u / PS:.6f}"
+    # Several written-line or pessimism rays may share a bench, each on its own line.
+    line = f"/line{track.origin / PS:.4f}" if _own_line(track.kind) else ""
+    return f"{context.cell}/{track.kind}/{tag}/{track.bench.name}{line}/r{track.ray.rounds}/u{u / PS:.6f}"
 
 
-def rerun(context, tracks, step):
-    """The shift of each track's zero when its nearest probes and reference run at the given step.
+def _own_line(kind):
+    match = LINE_RAY.fullmatch(kind)
+    return match is not None and match[4] is not None
+
+
+def rerun(context, tracks, step, zeros=None):
+    """The shift of each track's zero when its nearest probes and reference run at the given step;
+    zeros, where given, gets each track's signed shift in u, {id(track): du}, where one was found.
 
     Where the two nearest probes give no shift (a half-step probe lost its excess because Q no longer
     switches, or two excesses came out equal), the next switching probe runs at the half step as well,
@@ -327,7 +340,7 @@ def rerun(context, tracks, step):
             low, high = track.ray.bracket
             shifts[id(track)] = high - low if kept else math.inf
             continue
-        shifts[id(track)] = _shift(nearest, [halves.get((id(track), probe.u)) for probe in nearest])
+        shifts[id(track)] = _shifted(nearest, [halves.get((id(track), probe.u)) for probe in nearest], zeros, track)
 
     # A third probe where two did not serve
     again = {id(track): track.ray.nearest(3) for track in tracks if not track.ray.abrupt and math.isinf(shifts[id(track)])}
@@ -338,7 +351,7 @@ def rerun(context, tracks, step):
         for track in tracks:
             if id(track) in again:
                 probes = again[id(track)]
-                shifts[id(track)] = _shift(probes, [halves.get((id(track), probe.u)) for probe in probes])
+                shifts[id(track)] = _shifted(probes, [halves.get((id(track), probe.u)) for probe in probes], zeros, track)
     return shifts
 
 
@@ -351,35 +364,53 @@ def _half_step(context, specs, step):
     for (kind, edge), group in sorted(groups.items()):
         def build(spec, index):
             track, u = spec
-            return track.bench.instance(f"{context.cell}/{track.kind}/half/{track.bench.name}/u{u / PS:.6f}", index,
-                                        *track.point(u), track.bench.deadline(step))
+            return track.bench.instance(_half_key(context, track, u), index, *track.point(u), track.bench.deadline(step))
         decks += pack(f"{context.cell} {kind} {edge} half step", context.head(step), group, context.per_deck, step, build,
                       group[0][0].bench.deck_kind)
     outcomes = context.pool.run(decks)
     found = {}
     for track, probe in specs:
-        outcome = outcomes[f"{context.cell}/{track.kind}/half/{track.bench.name}/u{probe.u / PS:.6f}"]
+        outcome = outcomes[_half_key(context, track, probe.u)]
         found[id(track), probe.u] = None if outcome.error else track.bench.verdict(outcome.values, track.bench.deadline(step))
     return found
 
 
+def _half_key(context, track, u):
+    line = f"/line{track.origin / PS:.4f}" if _own_line(track.kind) else ""
+    return f"{context.cell}/{track.kind}/half/{track.bench.name}{line}/u{u / PS:.6f}"
+
+
+def _shifted(probes, halves, zeros, track):
+    shift, signed = _half_zero(probes, halves)
+    if zeros is not None and signed is not None:
+        zeros[id(track)] = signed
+    return shift
+
+
 def _shift(probes, halves):
+    return _half_zero(probes, halves)[0]
+
+
+def _half_zero(probes, halves):
     """The shift of the interpolated zero between the full-step probes and their half-step reruns,
-    through the probes whose reruns still switch, which must lie on both sides of the zero.
+    through the probes whose reruns still switch, which must lie on both sides of the zero, and the
+    same shift with its sign, in u (None where there is no shift).
 
     A probe whose verdict changed at the half step has the half-step zero on its far side, so the shift
     is at least its distance from the full-step zero, whatever the interpolation gives.
     """
     used = [(probe, half) for probe, half in zip(probes, halves) if half is not None and half.excess is not None]
     if len(used) < 2 or len(used) < len(probes) and not ({half.excess > 0 for _, half in used} == {True, False}):
-        return math.inf
+        return math.inf, None
     try:
         full = inverse_interpolate([(probe.u, probe.excess) for probe, _ in used])
-        shift = abs(inverse_interpolate([(probe.u, half.excess) for probe, half in used]) - full)
+        zero = inverse_interpolate([(probe.u, half.excess) for probe, half in used])
+        shift = abs(zero - full)
     except RayError:
-        return math.inf
+        return math.inf, None
     flipped = [abs(probe.u - full) for probe, half in zip(probes, halves) if half is not None and half.passed != probe.passed]
-    return max([shift] + flipped)
+    shift = max([shift] + flipped)
+    return shift, math.copysign(shift, zero - full)
 
 
 @dataclass
@@ -397,6 +428,13 @@ class KneeResult:
     refinement: dict = field(default_factory=dict)
     unrefined: list = field(default_factory=list)
 
+    # A point at unequal slews may be a line point instead of a knee: point is then its ray kind
+    # (hold_line or setup_line), line the fixed coordinate, found the free one, slope |d(found)/d(line)|.
+    point: str = "knee"
+    line: float = None
+    found: float = None
+    slope: float = None
+
     @property
     def met(self):
         return not self.notes
@@ -404,6 +442,19 @@ class KneeResult:
     @property
     def knee_bound(self):
         return self.bounds.get("knee", math.inf)
+
+    @property
+    def written(self):
+        """The (s, h) this point writes, moved out by its bound, or None where it has none."""
+        if self.point == "knee":
+            if self.s_knee is None or "knee" not in self.bounds:
+                return None
+            bound = self.bounds["knee"]
+            return self.s_knee + bound, self.h_knee + bound
+        if self.found is None or "line" not in self.bounds:
+            return None
+        bound = self.bounds["line"]
+        return (self.line, self.found + bound) if line_side(self.point) == "hold" else (self.found + bound, self.line)
 
 
 def settle_bounds(result, limit):
@@ -576,7 +627,8 @@ def characterize(context, proof_only=False, seeds=None, whole=True):
     measured = {(clocks[0], datas[0]), (clocks[0], datas[-1]), (clocks[-1], datas[0]), (clocks[-1], datas[-1]), proof}
     tracks = [track for key, result in results.items() if key[1:] in measured
               for track in result.tracks.values() if track.ray.zero()[0] is not None]
-    shifts = rerun(context, tracks, context.step / 2)
+    signed = {}
+    shifts = rerun(context, tracks, context.step / 2, signed)
     largest = stand_ins(tracks, shifts)
     for key, result in results.items():
         for kind, track in result.tracks.items():
@@ -587,9 +639,11 @@ def characterize(context, proof_only=False, seeds=None, whole=True):
             result.terms[kind]["timestep_measured"] = key[1:] in measured
         settle_bounds(result, context.bound_limit)
     everything = {(edge, clock, data, data): result for (edge, clock, data), result in results.items()}
-    if not proof_only:
+    if not proof_only and rule.UNEQUAL[context.rule] == "knee":
         knees = {(edge, kind): values for (edge, kind), values in found.items() if kind == "knee"}
         everything.update(mixed_knees(context, results, largest, knees))
+    elif not proof_only:
+        everything.update(mixed_lines(context, results, largest, signed))
     return everything
 
 
@@ -862,6 +916,179 @@ def mixed_knees(context, results, largest, knees=None):
         knee.bounds["knee"] = term + timestep + propagated
         if not knee.bounds["knee"] <= context.bound_limit:
             knee.notes.append(f"knee bound {knee.bounds['knee'] / PS:.3g} ps is over {context.bound_limit / PS:g} ps")
+    return mixed
+
+
+@dataclass
+class LineSpec:
+    """One ray on a fixed line: a hold at a fixed s (hold_line, hold_pessimism) or a setup at a fixed h.
+
+    line_bound is the fixed value's own bound, which the found value inherits through the contour's
+    slope. With measure, the ray measures its own time-step term at half_line, the fixed value as it
+    comes out at half the step (None where that could not be found)."""
+    bench: object
+    kind: str
+    line: float
+    line_bound: float = 0.0
+    guess: float = None
+    near: bool = False
+    measure: bool = False
+    half_line: float = None
+
+
+def trace_lines(context, specs, tag, stand_ins=None, settle=True):
+    """Rays on fixed lines; returns a KneeResult for each spec, in order, with point, line, found and slope.
+
+    Each found value's bound is its bisection term, its time-step term and its slope times the line's
+    bound. The slope comes from one probe SLOPE_STEP inward along the fixed axis at the found value
+    and the ray's excess slope at its zero. A measured ray's time-step term is the shift of its zero
+    when its nearest probes run at half the step on the half-step line. Without settle the bounds are
+    left to settle_lines, for points traced in several calls.
+    """
+    if not specs:
+        return []
+    run_references(context, [spec.bench for spec in specs], context.step, "full")
+    tracks = []
+    for spec in specs:
+        start = None if spec.guess is None else spec.bench.far - spec.guess
+        ray = context.ray(spec.kind, ray_length(spec.kind, spec.bench), True, start, spec.near)
+        tracks.append(Track(spec.bench, spec.kind, ray, spec.line))
+    advance(context, tracks, context.step, tag, _progress(context, tag))
+    results = []
+    for spec, track in zip(specs, tracks):
+        result = KneeResult(spec.bench, point=spec.kind, line=spec.line)
+        result.tracks[spec.kind] = track
+        zero, term = track.ray.finish(result.notes)
+        if zero is not None:
+            result.zeros[spec.kind] = zero
+            result.found = track.point(zero)[1 if line_side(spec.kind) == "hold" else 0]
+            result.terms["line"] = {"bisection": term}
+        results.append(result)
+
+    # The slope at each found value, from one probe moved inward along the fixed axis, where the line
+    # has a bound to carry (a line at a written table value has none)
+    placed = [(result, track) for result, track, spec in zip(results, tracks, specs)
+              if result.found is not None and spec.line_bound > 0]
+    probes = []
+    for result, track in placed:
+        s, h = track.point(result.zeros[track.kind])
+        probes.append((track.bench, s - SLOPE_STEP, h) if line_side(track.kind) == "hold" else (track.bench, s, h - SLOPE_STEP))
+    verdicts = pair_instances(context, probes, context.step, f"{tag} slope") if probes else {}
+    for number, (result, track) in enumerate(placed):
+        verdict, along = verdicts[number], track.ray.slope()
+        if isinstance(verdict, str) or verdict.excess is None or not along:
+            result.slope = math.inf
+            result.notes.append(f"{track.kind} ray: no slope, as the probe {SLOPE_STEP / PS:g} ps inward "
+                                + (f"did not run: {verdict}" if isinstance(verdict, str) else "gave no excess"
+                                   if not isinstance(verdict, str) and verdict.excess is None else "or the ray has no excess slope"))
+        else:
+            result.slope = abs(verdict.excess / SLOPE_STEP) / abs(along)
+
+    # Time-step terms of the measured rays, on their half-step lines
+    measured = [(result, track, spec) for result, track, spec in zip(results, tracks, specs)
+                if spec.measure and result.found is not None]
+    halved = [(result, Track(track.bench, track.kind, track.ray, spec.half_line)) for result, track, spec in measured
+              if spec.half_line is not None]
+    shifts = rerun(context, [half for _, half in halved], context.step / 2) if halved else {}
+    for result, half in halved:
+        result.terms["line"].update(timestep=shifts[id(half)], timestep_measured=True)
+    for result, track, spec in measured:
+        if spec.half_line is None:
+            result.terms["line"].update(timestep=math.inf, timestep_measured=True)
+            result.notes.append(f"{track.kind} ray: its line has no value at half the step")
+    if settle:
+        settle_lines(context, list(zip(results, specs)), stand_ins)
+    return results
+
+
+def settle_lines(context, points, stand_ins=None):
+    """Each line point's bound, for [(KneeResult, LineSpec)]. A ray that measured no time-step term of its
+    own takes the largest measured among points of its kind and D edge or stand_ins[(kind, edge)],
+    whichever is larger, and has none (an infinite term) where neither is known."""
+    stand_ins = stand_ins or {}
+    largest = {}
+    for result, spec in points:
+        terms = result.terms.get("line", {})
+        if terms.get("timestep_measured"):
+            key = (spec.kind, spec.bench.edge)
+            largest[key] = max(largest.get(key, 0.0), terms["timestep"])
+    for result, spec in points:
+        if "line" not in result.terms:
+            continue
+        terms = result.terms["line"]
+        key = (spec.kind, spec.bench.edge)
+        if not terms.get("timestep_measured"):
+            known = [value for value in (largest.get(key), stand_ins.get(key)) if value is not None]
+            terms.update(timestep=max(known) if known else math.inf, timestep_measured=False)
+        terms["propagated"] = 0.0 if spec.line_bound == 0 else (result.slope if result.slope is not None else math.inf) * spec.line_bound
+        result.bounds["line"] = terms["bisection"] + terms["timestep"] + terms["propagated"]
+        if not result.bounds["line"] <= context.bound_limit:
+            result.notes.append(f"{spec.kind} bound {result.bounds['line'] / PS:.3g} ps is over {context.bound_limit / PS:g} ps")
+
+
+def line_guess(found, references, clocks, clock, lead, trail, kind):
+    """A line's free value moved from the first clock's as the equal-slew knee it shares moved.
+
+    found maps (clock, lead, trail) to free values already found on lines of this kind; references
+    maps (clock, slew) to the free coordinate of the equal-slew knee at the slew the line shares with
+    it (the hold edge's for a hold line, the setup edge's for a setup line)."""
+    shared = trail if line_side(kind) == "hold" else lead
+    here = references.get((clock, shared))
+    if clock == clocks[0] or here is None:
+        return here
+    base, low = found.get((clocks[0], lead, trail)), references.get((clocks[0], shared))
+    if base is None or low is None:
+        return here
+    return base + here - low
+
+
+def mixed_lines(context, results, largest, signed):
+    """The rule's line points at unequal slews from the equal-slew knees (results, by (edge, clock, slew)).
+
+    A hold line at (lead, trail) runs at the written s of the lead slew's knee and inherits its bound;
+    a setup line at the written h of the trail slew's knee. The points at the extreme clocks with the
+    most unequal edges measure their own time-step terms on the line that the knee gives at half the
+    step (signed holds the knees' signed half-step shifts in u, {id(track): du}); the others take the
+    largest measured, or the equal-slew knees' largest (largest[("knee", edge)]) where that is larger.
+    """
+    kind = rule.UNEQUAL[context.rule]
+    hold = line_side(kind) == "hold"
+    clocks, datas = context.constraint_clock_slews, context.constraint_data_slews
+    corners = {(clock, lead, trail) for clock in (clocks[0], clocks[-1])
+               for lead, trail in ((datas[0], datas[-1]), (datas[-1], datas[0]))}
+    references = {}
+    for (edge, clock, data), result in results.items():
+        if result.written is not None:
+            references[edge, clock, data] = result.written[1 if hold else 0]
+    mixed, found, traced = {}, {}, []
+    for wave in _waves(clocks, [(edge, clock, lead, trail) for (edge, clock, lead) in results for trail in datas
+                                if trail != lead]):
+        specs, keys = [], []
+        for key in wave:
+            edge, clock, lead, trail = key
+            fixed = results[edge, clock, lead if hold else trail]
+            bench = Bench(context, edge, clock, lead, trail)
+            point = mixed[key] = KneeResult(bench, point=kind)
+            point.s_inf, point.h_inf = results[edge, clock, lead].s_inf, results[edge, clock, trail].h_inf
+            if fixed.written is None:
+                point.notes.append(f"no {kind} without the knee at {(lead if hold else trail) / PS:g} ps")
+                continue
+            line = fixed.written[0 if hold else 1]
+            measure = key[1:] in corners
+            half_line = None
+            if measure and id(fixed.tracks.get("knee")) in signed:
+                half_line = line - signed[id(fixed.tracks["knee"])]
+            guess = line_guess(found.get(edge, {}), {(c, d): value for (e, c, d), value in references.items() if e == edge},
+                               clocks, clock, lead, trail, kind)
+            specs.append(LineSpec(bench, kind, line, fixed.knee_bound, guess, clock != clocks[0], measure, half_line))
+            keys.append(key)
+        for key, spec, result in zip(keys, specs, trace_lines(context, specs, "mixed", settle=False)):
+            result.s_inf, result.h_inf = mixed[key].s_inf, mixed[key].h_inf
+            mixed[key] = result
+            traced.append((result, spec))
+            if result.found is not None:
+                found.setdefault(key[0], {})[key[1:]] = result.found
+    settle_lines(context, traced, {(kind, edge): value for (ray, edge), value in largest.items() if ray == "knee"})
     return mixed
 
 

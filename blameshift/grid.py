@@ -1,10 +1,10 @@
 """Refinement of the constraint grid, run once as a study whose result is fixed in configs/.
 
-For every interval of each axis the written-point rule is recomputed at the interval's middle from
-knees found by direct runs, per D edge, and compared with the straight line between the grid's own
+For every interval of each axis the written-point rule in force is recomputed at the interval's middle
+from knees and lines found by direct runs, per D edge, and compared with the straight line between the grid's own
 entries. A middle that misses by more than half the accuracy bound joins the index, and the next pass
-tests the new intervals. The grid's own knees come from the run, and every further knee the rule reads
-is traced afresh.
+tests the new intervals. The grid's own points come from the run, and every further knee and line the
+rule reads is traced afresh.
 """
 
 from . import BlameshiftError, contour, guard, rule
@@ -48,9 +48,23 @@ def study(context, folder, cell, passes, report=print):
     clocks = sorted({key[0] for key in values["rise"]["s_knee"]})
     datas = sorted({key[1] for key in values["rise"]["s_knee"]})
 
-    # Written knees and asymptotes known so far, {edge: {(clock, lead, trail): (s, h)}} and {(edge, kind, clock, slew): (value, bound)}
-    knees = {edge: {key: (values[edge]["s_written"][key], values[edge]["h_written"][key]) for key in values[edge]["s_knee"]}
+    rule_name = context.rule
+    kind = rule.UNEQUAL[rule_name]
+    # Written points and asymptotes known so far, {edge: {(clock, lead, trail): (s, h)}} and
+    # {(edge, kind, clock, slew): (value, bound)}, and the equal-slew knees' bounds, which their lines carry
+    knees = {edge: {key: (values[edge]["s_written"][key], values[edge]["h_written"][key]) for key in values[edge]["s_written"]}
              for edge in values}
+    knee_bounds = {}
+    for row in rows:
+        if row["cell"] == cell and row["lead_slew_ns"] == row["trail_slew_ns"]:
+            key = (float(row["clock_slew_ns"]) * NS, float(row["lead_slew_ns"]) * NS, float(row["trail_slew_ns"]) * NS)
+            knee_bounds.setdefault(row["edge"], {})[key] = float(row["knee_bound_ps"]) * PS
+    # A line that measures no time-step term of its own takes the run's largest of its kind.
+    stand_ins = {}
+    for row in read_csv(folder / "contours.csv") if kind != "knee" else []:
+        if row["cell"] == cell and row["ray"] in ("knee", *contour.WRITTEN_LINES) and row["timestep_ps"]:
+            key = (row["ray"], row["edge"])
+            stand_ins[key] = max(stand_ins.get(key, 0.0), float(row["timestep_ps"]) * PS)
     asymptotes = {}
     for row in rows:
         if row["cell"] == cell and row["lead_slew_ns"] == row["trail_slew_ns"]:
@@ -76,11 +90,28 @@ def study(context, folder, cell, passes, report=print):
         for (edge, clock, lead, trail), result in results.items():
             if not result.met:
                 raise GridError(f"{edge} D knee at {clock / NS:g}/{lead / NS:g}/{trail / NS:g} ns: {'; '.join(result.notes)}")
-            knees[edge][clock, lead, trail] = (result.s_knee + result.bounds["knee"], result.h_knee + result.bounds["knee"])
+            knees[edge][clock, lead, trail] = result.written
+            knee_bounds.setdefault(edge, {})[clock, lead, trail] = result.bounds["knee"]
             figures[edge]["s_knee"][clock, lead, trail] = result.s_knee
             figures[edge]["h_knee"][clock, lead, trail] = result.h_knee
-            for kind, slew, value in (("setup", lead, result.s_inf), ("hold", trail, result.h_inf)):
-                asymptotes.setdefault((edge, kind, clock, slew), (value, result.bounds[kind]))
+            for ray, slew, value in (("setup", lead, result.s_inf), ("hold", trail, result.h_inf)):
+                asymptotes.setdefault((edge, ray, clock, slew), (value, result.bounds[ray]))
+
+    def trace_lines(wanted, tag):
+        """The rule's lines at unequal slews, each at the written value of the equal-slew knee it shares."""
+        wanted = sorted(point for point in wanted if point[1:] not in knees[point[0]])
+        hold = kind == "hold_line"
+        specs = []
+        for edge, clock, lead, trail in wanted:
+            fixed = (clock, lead, lead) if hold else (clock, trail, trail)
+            other = (clock, trail, trail) if hold else (clock, lead, lead)
+            specs.append(contour.LineSpec(contour.Bench(context, edge, clock, lead, trail), kind,
+                                          knees[edge][fixed][0 if hold else 1], knee_bounds[edge][fixed],
+                                          guess=knees[edge][other][1 if hold else 0]))
+        for (edge, clock, lead, trail), result in zip(wanted, contour.trace_lines(context, specs, tag, stand_ins)):
+            if not result.met:
+                raise GridError(f"{edge} D {kind} at {clock / NS:g}/{lead / NS:g}/{trail / NS:g} ns: {'; '.join(result.notes)}")
+            knees[edge][clock, lead, trail] = result.written
 
     out, unmet = [], []
     for number in range(1, passes + 1):
@@ -89,8 +120,14 @@ def study(context, folder, cell, passes, report=print):
         for edge in ("rise", "fall"):
             wanted |= {(edge, clock, lead, trail) for clock in clocks for lead in datas for trail in datas}
             for _, _, _, clock, data, slews in planned:
-                wanted |= {(edge, *key) for key in rule.needs(clock, data, data, slews)}
-        trace(wanted, f"grid{number}")
+                # Every equal-slew knee of the middle's clock slew, which the lines there are fixed by
+                wanted |= {(edge, clock, slew, slew) for slew in slews}
+                wanted |= {(edge, *key) for key in rule.needs(rule_name, clock, data, data, slews)}
+        if kind == "knee":
+            trace(wanted, f"grid{number}")
+        else:
+            trace({point for point in wanted if point[2] == point[3]}, f"grid{number}")
+            trace_lines({point for point in wanted if point[2] != point[3]}, f"grid{number} lines")
 
         joined, unmet = {"clock": set(), "data": set()}, []
 
@@ -100,9 +137,9 @@ def study(context, folder, cell, passes, report=print):
             return {"low_ns": low / NS, "high_ns": high / NS}
 
         for edge in ("rise", "fall"):
-            setup, hold = rule.tables(knees[edge], clocks, datas)
+            setup, hold = rule.tables(rule_name, knees[edge], clocks, datas)
             for axis, middle, other, clock, data, slews in planned:
-                direct_setup, direct_hold, _, _ = rule.entries(knees[edge], clock, data, data, slews)
+                direct_setup, direct_hold, _, _ = rule.entries(rule_name, knees[edge], clock, data, data, slews)
                 compared = []
                 for entry, table, direct in (("setup", setup, direct_setup), ("hold", hold, direct_hold)):
                     if axis == "clock":

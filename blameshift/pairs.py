@@ -72,33 +72,48 @@ def check(context, lib_path, mixed=False):
     return results
 
 
-def setting_knees(rows, cell):
-    """{(timing_type, table, clock, data slew): the constraints.csv row whose knee sets that entry}, by the written-point rule."""
+def setting_points(rows, cell, rule_name):
+    """{(timing_type, table, clock, data slew): the constraints.csv row whose point sets that entry}, by the
+    written-point rule rule_name."""
     found = {}
     for edge, (setup_table, hold_table) in STA_PAIRS.items():
-        knees = {(float(row["clock_slew_ns"]), float(row["lead_slew_ns"]), float(row["trail_slew_ns"])): row
-                 for row in rows if row["cell"] == cell and row["edge"] == edge}
-        written = {key: (float(row["s_written_ps"]), float(row["h_written_ps"])) for key, row in knees.items()}
-        clocks = sorted({key[0] for key in knees})
-        slews = sorted({key[1] for key in knees} | {key[2] for key in knees})
+        points = {(float(row["clock_slew_ns"]), float(row["lead_slew_ns"]), float(row["trail_slew_ns"])): row
+                  for row in rows if row["cell"] == cell and row["edge"] == edge}
+        written = {key: (float(row["s_written_ps"]), float(row["h_written_ps"])) for key, row in points.items()}
+        clocks = sorted({key[0] for key in points})
+        slews = sorted({key[1] for key in points} | {key[2] for key in points})
         for clock in clocks:
             for slew in slews:
-                _, _, setup_key, hold_key = rule.entries(written, clock, slew, slew, slews)
-                found["setup_rising", setup_table, clock, slew] = knees[setup_key]
-                found["hold_rising", hold_table, clock, slew] = knees[hold_key]
+                _, _, setup_key, hold_key = rule.entries(rule_name, written, clock, slew, slew, slews)
+                found["setup_rising", setup_table, clock, slew] = points[setup_key]
+                found["hold_rising", hold_table, clock, slew] = points[hold_key]
     return found
 
 
-def tight(context, lib_path, rows):
-    """Each table entry must equal the knee that sets it plus its interpolation guard, and that knee pulled
-    2 ps in must fail.
+def pulled_in(row, by):
+    """The written pair of a constraints.csv row moved `by` toward failing: a knee along its diagonal, a
+    line point along its free axis only (its fixed value is another entry's)."""
+    s, h = float(row["s_written_ps"]) * PS, float(row["h_written_ps"]) * PS
+    point = row.get("point") or "knee"
+    if point == "knee":
+        return s - by, h - by
+    if point == "hold_line":
+        return s, h - by
+    if point == "setup_line":
+        return s - by, h
+    raise PairError(f"constraints.csv: point {point!r} is not knee, hold_line or setup_line")
 
-    The written pair only shows that an entry is long enough. Pulling the setting knee in
-    along the diagonal past its bound shows that it is not longer than its own contour,
-    so a factor of 2 or a knee from the wrong edge is caught.
+
+def tight(context, lib_path, rows, rule_name):
+    """Each table entry must equal the point that sets it plus its interpolation guard, and that point
+    pulled 2 ps in must fail.
+
+    The written pair only shows that an entry is long enough. Pulling the setting point in past its
+    bound shows that it is not longer than its own contour, so a factor of 2 or a point from the wrong
+    edge is caught.
     """
     tables = read_constraints(lib_path, context.cell)
-    setting = setting_knees(rows, context.cell)
+    setting = setting_points(rows, context.cell, rule_name)
     guard_path = context.settings["constraint"].get("guard")
     guards = guard.read(guard_path, *tables["setup_rising", "rise_constraint"][:2]) if guard_path else None
     problems, triples, keys, simulated = [], [], [], {}
@@ -111,20 +126,22 @@ def tight(context, lib_path, rows):
             edge = {pair[0 if timing_type == "setup_rising" else 1]: edge for edge, pair in STA_PAIRS.items()}[table]
             entry = "setup" if timing_type == "setup_rising" else "hold"
             extra = guards[edge, entry][clocks.index(clock)][datas.index(slew)] * PS
-        knee = float(row[column]) * PS
-        if abs(written - knee - extra) > 1e-5 * max(abs(knee), 1 * NS):
+        point = float(row[column]) * PS
+        if abs(written - point - extra) > 1e-5 * max(abs(point), 1 * NS):
             problems.append(f"{timing_type} {table} at clock {clock:g} ns, data {slew:g} ns is {written / PS:.2f} ps, "
-                            f"but its knee {'and guard give' if guard_path else 'gives'} {(knee + extra) / PS:.2f} ps")
-        # A knee that sets both a setup and a hold entry is simulated once.
+                            f"but the point that sets it {'and its guard give' if guard_path else 'gives'} "
+                            f"{(point + extra) / PS:.2f} ps")
+        # A point that sets both a setup and a hold entry is simulated once.
         if id(row) not in simulated:
             simulated[id(row)] = len(triples)
             bench = Bench(context, row["edge"], clock * NS, float(row["lead_slew_ns"]) * NS, float(row["trail_slew_ns"]) * NS)
-            triples.append((bench, float(row["s_written_ps"]) * PS - 2 * PS, float(row["h_written_ps"]) * PS - 2 * PS))
+            triples.append((bench, *pulled_in(row, 2 * PS)))
         keys.append(((timing_type, table, clock, slew), simulated[id(row)]))
     verdicts = pair_instances(context, triples, context.step, "tight")
     for key, number in keys:
         verdict = verdicts[number]
         if isinstance(verdict, str) or verdict.passed:
-            problems.append(f"{key[0]} {key[1]} at clock {key[2]:g} ns, data {key[3]:g} ns: its knee pulled 2 ps in "
-                            + ("passes, so the entry is longer than its contour" if not isinstance(verdict, str) else f"did not run: {verdict}"))
+            problems.append(f"{key[0]} {key[1]} at clock {key[2]:g} ns, data {key[3]:g} ns: the point that sets it, "
+                            "pulled 2 ps in, " + ("passes, so the entry is longer than its contour"
+                                                  if not isinstance(verdict, str) else f"did not run: {verdict}"))
     return len(keys), problems

@@ -4,8 +4,17 @@ import json
 import sys
 from pathlib import Path
 
+from . import rule
 from .liberty import constraint_tables
 from .folders import read_csv
+
+
+# Each rule in a few words, for the table heading
+SHORT = {"largest_knee": "the largest knee over the other data edge's slews",
+         "slow_edge": "the knee's s for setup, and for hold the largest h that any setup-edge slew's contour needs at "
+                      "that slew's setup",
+         "mirror": "the knee's h for hold, and for setup the largest s that any hold-edge slew's contour needs at that "
+                   "slew's hold"}
 
 
 def _decimals(value):
@@ -139,13 +148,14 @@ def main(argv=None):
                          f"{float(row['s_inf_ps']):.1f} | {float(row['h_inf_ps']):.1f} | {float(row['s_knee_ps']):.1f} | "
                          f"{float(row['h_knee_ps']):.1f} | {float(row['knee_bound_ps']):.2f} | {float(row['peak_share']):.2f} |")
         guard_path = manifest.get("settings", {}).get("constraint", {}).get("guard")
-        tables, unmet = constraint_tables(rows, cell, guard_path)
+        rule_name = rule.of_run(manifest, f"run {manifest['name']}")
+        tables, unmet = constraint_tables(rows, cell, rule_name, guard_path)
         if unmet:
             lines += ["", "Unmet knees, so setup and hold were not written:", ""]
             lines += [f"- {row['edge']} D, clock {row['clock_slew_ns']}, setup edge {row['lead_slew_ns']}, "
                       f"hold edge {row['trail_slew_ns']}: {row['note']}" for row in unmet]
         else:
-            lines += ["", "Written values (the largest knee over the other data edge's slews, plus its bound"
+            lines += ["", f"Written values (rule {rule_name}: {SHORT[rule_name]}, each plus its bound"
                       + (f" and the interpolation guard of `{guard_path}`" if guard_path else "") + "):", "",
                       "| table | clock | " + " | ".join(f"data {value:g}" for value in tables['setup_rising', 'rise_constraint'][1]) + " |",
                       "|---|---|" + "---|" * len(tables['setup_rising', 'rise_constraint'][1])]

@@ -52,7 +52,8 @@ CONSTRAINT_COLUMNS = ["cell", "edge", "clock_slew_ns", "lead_slew_ns", "trail_sl
                       "s_inf_ps", "s_inf_bound_ps", "h_inf_ps", "h_inf_bound_ps",
                       "s_knee_ps", "h_knee_ps", "knee_bound_ps", "knee_bisection_ps", "knee_timestep_ps",
                       "knee_propagated_ps", "timestep_measured", "s_written_ps", "h_written_ps",
-                      "peak_share", "runt", "pessimism_ps", "status", "note"]
+                      "peak_share", "runt", "pessimism_ps", "point", "line_s_ps", "line_h_ps", "line_bound_ps",
+                      "line_bisection_ps", "line_timestep_ps", "line_propagated_ps", "line_slope", "status", "note"]
 CONTOUR_COLUMNS = ["cell", "edge", "clock_slew_ns", "lead_slew_ns", "trail_slew_ns", "ray", "line_ps", "rounds", "probes",
                    "pass_s_ps", "pass_h_ps", "fail_s_ps", "fail_h_ps", "zero_s_ps", "zero_h_ps", "excess_slope",
                    "bisection_ps", "timestep_ps", "bound_ps", "nonmonotone", "refinement_pass", "chord_ps", "chord_miss_ps",
@@ -82,13 +83,26 @@ def constraint_rows(context, results):
                        knee_propagated_ps=terms["propagated"] / PS, timestep_measured=terms["timestep_measured"],
                        s_written_ps=written_s / PS, h_written_ps=written_h / PS, peak_share=peak, runt=peak < 0.9,
                        pessimism_ps=((written_s - result.s_inf) + (written_h - result.h_inf)) / PS)
-        row["status"] = "met" if result.met and result.s_knee is not None else "unmet"
+        row["point"] = result.point
+        if result.point != "knee" and result.found is not None:
+            # A line point: the contour's (s, h) on the rule's fixed line, and the pair it writes
+            s, h = (result.line, result.found) if contour.line_side(result.point) == "hold" else (result.found, result.line)
+            terms = result.terms["line"]
+            row.update(line_s_ps=s / PS, line_h_ps=h / PS, line_bound_ps=result.bounds.get("line", math.inf) / PS,
+                       line_bisection_ps=terms["bisection"] / PS, line_timestep_ps=terms.get("timestep", math.inf) / PS,
+                       line_propagated_ps=terms.get("propagated", math.inf) / PS, line_slope=result.slope,
+                       timestep_measured=terms.get("timestep_measured"))
+            if result.written is not None:
+                written_s, written_h = result.written
+                peak = bench.peak(written_s, written_h)
+                row.update(s_written_ps=written_s / PS, h_written_ps=written_h / PS, peak_share=peak, runt=peak < 0.9)
+        row["status"] = "met" if result.met and result.written is not None else "unmet"
         row["note"] = "; ".join(result.notes)
         rows.append(row)
         for kind, track in result.tracks.items():
             low, high = track.ray.bracket
             zero = result.zeros.get(kind)
-            if kind != "knee" and lead != trail:
+            if kind not in ("knee", *contour.WRITTEN_LINES) and lead != trail:
                 continue
             ray_row = {"cell": context.cell, "edge": edge, "clock_slew_ns": clock / NS, "lead_slew_ns": lead / NS,
                        "trail_slew_ns": trail / NS,
@@ -106,10 +120,11 @@ def constraint_rows(context, results):
                 if u is not None:
                     s, h = track.point(u)
                     ray_row[f"{name}_s_ps"], ray_row[f"{name}_h_ps"] = s / PS, h / PS
-            terms = result.terms.get(kind, {})
+            own = "line" if kind in contour.WRITTEN_LINES else kind
+            terms = result.terms.get(own, {})
             ray_row["bisection_ps"] = terms.get("bisection", math.inf) / PS
             ray_row["timestep_ps"] = terms.get("timestep", math.inf) / PS
-            ray_row["bound_ps"] = result.bounds.get(kind, math.inf) / PS
+            ray_row["bound_ps"] = result.bounds.get(own, math.inf) / PS
             rays.append(ray_row)
     return rows, rays
 

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 and D4 are two findings of the second round of "Design review of the architecture", on the model subset and the budgets, in our words and with that review's figures. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. Rows T1, T6 and T7 are three findings of the third round of "Design review of the architecture", on the constraint grid, the whole contour and the search, in our words and with that review's figures, each answered by a run of ours that the row names. Rows K1 to K4 are cases met while the own accuracy checks were built. Rows T3 and T4 are two more findings of that third round, on the timed paths, in our words, and rows P1 to P5 are cases met while the timed paths were built, with figures from run sky130hd_tt. Row T5 is the third round's finding on the replay, in our words, and rows Y1 to Y4 are cases met while the readings at the cells' sizes and the replay were built. Rows Z1 to Z7 come from a review of the timed paths and the replay by a reviewer who saw only their two work orders and the code, tests and documents as built, and ran only the fast unit tests. Rows W1 to W11 come from a review of that work by a reviewer who saw only its work order and a page describing the design as built (refinement, both checks, the grid study and its guard, the search and the pool changes, the budget), with the reviewer's own experiments on synthetic tables and contours, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 to D5 are the findings of the second round of "Design review of the architecture", on the model subset, the written-point rule and the budgets, in our words and with that review's figures, and rows L1 to L5 are cases met while the line rules and the rule study were built, with figures from the runs that row C4 names. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. Rows T1, T6 and T7 are three findings of the third round of "Design review of the architecture", on the constraint grid, the whole contour and the search, in our words and with that review's figures, each answered by a run of ours that the row names. Rows K1 to K4 are cases met while the own accuracy checks were built. Rows T3 and T4 are two more findings of that third round, on the timed paths, in our words, and rows P1 to P5 are cases met while the timed paths were built, with figures from run sky130hd_tt. Row T5 is the third round's finding on the replay, in our words, and rows Y1 to Y4 are cases met while the readings at the cells' sizes and the replay were built. Rows Z1 to Z7 come from a review of the timed paths and the replay by a reviewer who saw only their two work orders and the code, tests and documents as built, and ran only the fast unit tests. Rows W1 to W11 come from a review of that work by a reviewer who saw only its work order and a page describing the design as built (refinement, both checks, the grid study and its guard, the search and the pool changes, the budget), with the reviewer's own experiments on synthetic tables and contours, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
 
 A test is named by its file and function under ``tests/``. A run is one of the two that ``.ci/run`` makes. ``make sample`` characterises sky130_fd_sc_hd__dfxtp_1 at tt from a cold cache, writes ``build/lib/sky130hd_tt`` and simulates each written pair, and ``signoff run signoff/sky130hd.toml`` then judges the written library. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
 
@@ -132,8 +132,8 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - C4
      - The largest-knee rule is pessimistic at fast slews (429.7 ps of setup written at 10 ps clock and data slews against a 104.4 ps knee, run sky130hd_tt of commit 46fff59), and signoff's too-much test flags such entries.
      - Medium
-     - The rule is stated in the Liberty header, the README and ``[models] differs``. No other point choice is built, because the largest-knee rule is the one the pair check proves safe. A point chosen along each unequal contour to shrink the growth is a later improvement.
-     - ``signoff run signoff/sky130hd.toml`` (setup and hold checked as long enough).
+     - Two more rules are built beside it (``blameshift/rule.py``): the slow-edge rule (setup the equal-slew knee's s, hold the largest h that any setup-edge slew's contour needs at that slew's setup, a bisection in h at fixed s for each unequal pair) and its mirror. ``make rule-study`` runs the grid under each rule (the knees come from the cache) and measures, at the 54 static-timing pairs of the kit's index points, each pair's setup and hold pessimism by bisection at the fixed other entry, each figure checked by the pair pulled in by it less and plus 2 ps. The slow-edge rule would halve the median setup pessimism (136.9 against 280.5 ps; the mirror 84.6 ps), but its lines miss the 1 ps bound at 397 of 588 points (row L1), so the study's objective (least median setup pessimism among the rules whose pairs all pass and whose points all meet the bound) keeps the largest-knee rule, which is fixed in ``configs/sky130hd_tt.toml`` and stated in the Liberty header, the README and ``[models] differs``. The miss stands in ``signoff/pending`` as ``blameshift:rule:slow_edge``.
+     - ``make rule-study`` (``doc/rule_study.md``, ``doc/rule_study.png``; runs sky130hd_tt_slow_edge, sky130hd_tt_mirror and sky130hd_tt_largest_knee), ``tests/test_rule.py``, ``tests/test_lines.py``, ``tests/test_pessimism_point.py``, and ``signoff run signoff/sky130hd.toml`` (setup and hold checked as long enough).
    * - C5
      - The minimum pulse width might cover one polarity at one clock slew, and at 1.5 ns clock slew a short pulse is a runt that never opens the master.
      - Medium
@@ -229,6 +229,46 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - Medium
      - The pool counts each ngspice run's own CPU time by deck kind, ``.ci/run`` prints it per stage and per kind, and the budget table of "Method" holds the measured figures of run sky130hd_tt in the CI at commit 559ab5c: 0.90 CPU-s a constraint probe at the 5 ps step, 1.46 CPU-s a clock-to-Q transient at 2 ps and 0.97 CPU-s a pulse-width probe, 21.5 CPU-minutes for the dfxtp_1 sample with its checks.
      - ``make sample`` and the stage and deck-kind tables that ``.ci/run`` prints. ``tests/test_pool.py::test_ngspice_run_counts_its_own_cpu_time``, ``tests/test_pool.py::test_kinds_are_tallied_apart``, ``tests/test_stages.py``.
+   * - D2
+     - Choosing between the slow-edge rule and its mirror in every run could flip the tables: at a 10 ps setup edge and a 500 ps hold edge one needs about 100 ps of hold where the other writes under 7 ps, so a baseline and a candidate written under different rules would move entries by tens of picoseconds with no device cause, and building both costs about 1,300 more transients a run.
+     - High
+     - The rule study chooses once and the choice is fixed as ``[constraint] rule`` in ``configs/``. A run traces only that rule's points at unequal slews (knees, hold lines or setup lines) and records the rule in its manifest; the Liberty writer refuses a run that names no rule or holds points of another rule, and ``blameshift diff`` refuses two runs whose settings differ. Only ``make rule-study`` writes runs under the other rules (``characterize --rule``).
+     - ``tests/test_config.py::test_unknown_or_missing_rule_fails``, ``tests/test_liberty.py::test_points_of_another_rule_are_not_written``, ``tests/test_liberty.py::test_run_without_a_rule_is_not_written``, ``tests/test_rule.py::test_run_without_a_rule_fails``, and ``make sample`` (the largest-knee run's decks are the same as before the rules were named: its rerun here came wholly from the cache).
+   * - D3
+     - The off-grid check compared interpolated entries with the largest knee over the other edge's slews, which a line rule does not write, so under such a rule it would fail by construction.
+     - Medium
+     - The check recomputes the rule in force at each triple. Under a line rule the setup entry must be at least the direct equal-slew knee at the setup edge's slew, and the hold entry at least the largest h that the setup-edge slews (the grid's and the triple's) need at their interpolated setup, each found on a line at that table value, which carries no propagated term and measures its own time-step term; both within 5% or 2 ps above. Under the largest-knee rule in force the check is as before.
+     - ``tests/test_checks.py::test_offgrid_slow_edge_takes_the_knee_for_setup_and_the_largest_line_for_hold``, ``tests/test_checks.py::test_offgrid_slow_edge_at_equal_slews_takes_the_line_for_hold``, ``tests/test_checks.py::test_offgrid_line_rule_without_its_knee_fails``, and ``make checks`` for the rule in force. The line form has not run against a written library, since no line rule is in force.
+   * - D5
+     - A hold found at a fixed setup value inherits the setup's error through the contour's slope; on the 10/500 ps contour the slope is 1 or more, so the plain bisection bound understates the hold's error.
+     - Medium
+     - A line point's bound is its bisection term, its time-step term and ``|dh/ds|`` times the fixed entry's bound (``|ds/dh|`` for a setup line). The slope comes from one probe 2 ps inward along the fixed axis at the found value and the ray's own excess slope. A measured line reruns at half the step on the line that the knee gives at half the step, and the other lines take the largest measured term of their kind.
+     - ``tests/test_lines.py::test_hold_line_carries_the_setup_bound_through_the_slope`` (slopes 1 and 3 with a 0.3 ps setup bound give 0.3 and 0.9 ps), ``tests/test_lines.py::test_setup_line_carries_the_hold_bound_through_the_slope``, ``tests/test_lines.py::test_line_bound_just_past_the_limit_is_unmet``, ``tests/test_lines.py::test_measured_line_runs_at_its_half_step_line``, and run sky130hd_tt_slow_edge (row L1).
+   * - L1
+     - On dfxtp_1 at tt the line rules miss the 1 ps bound at most points. The slow-edge rule's hold lines lie on the steep side of the contours of a fast setup edge and a slow hold edge (``|dh/ds|`` up to 14.9 at 1.5 ns clock, 10 ps setup edge and 1.5 ns hold edge), where the slope times the setup's bound alone is over 1 ps at 138 of 504 lines, and the measured time-step term of the steepest line (4.94 ps, the setup's half-step shift times the slope) stands in for the others: 397 of 588 points unmet. The mirror misses at 400 (151 by the propagated term).
+     - High
+     - None in the rule: a point over the bound is unmet, as the architecture says, and a table with an unmet point is not written. The largest-knee rule stays in force, the study reports each rule's unmet points beside its pessimism, and the miss is listed. Whether line points keep the 1 ps bound is a question for the architecture.
+     - ``make rule-study`` (runs sky130hd_tt_slow_edge and sky130hd_tt_mirror, ``doc/rule_study.md``); ``blameshift:rule:slow_edge`` in ``signoff/pending``.
+   * - L2
+     - The study's least median setup pessimism is the mirror's (84.6 ps), not the slow-edge rule's (136.9 ps): a raised hold at a slow hold edge lets the contour cross the written hold far inside the written setup, so the slow-edge rule pays in setup pessimism what it saves in setup.
+     - Low
+     - Reported as measured; the objective is the architecture's (least setup pessimism at the grid's pairs), and neither line rule is eligible (row L1).
+     - ``doc/rule_study.md``.
+   * - L3
+     - The CI step that compared written entries with run sky130hd_tt of commit 46fff59 would fail under any other rule than that run's, by construction.
+     - Medium
+     - ``blameshift.compare`` compares the figures every rule reads, the asymptotes and the equal-slew knees, each against the sum of its two bounds, beside the arcs.
+     - ``tests/test_compare.py``, and the CI step against ``tests/fixtures/sky130hd_tt_46fff59``.
+   * - L4
+     - Several line or pessimism rays on one bench (the three rules' pessimism rays at a pair) shared probe keys within one round, so one ray could read another's verdict.
+     - Medium
+     - A written-line or pessimism ray's probe and half-step keys carry its line; the branch rays keep the keys they had, so the cache still serves them.
+     - ``tests/test_lines.py::test_rays_on_one_bench_keep_their_own_probe_keys``.
+   * - L5
+     - A line within 2 ps of its contour's setup asymptote has no slope to carry the bound through: the probe 2 ps inward never switches (22 slow-edge lines).
+     - Medium
+     - Such a line has an infinite propagated term and is unmet, never a zero slope.
+     - ``tests/test_lines.py::test_slope_probe_that_never_switches_leaves_the_line_unmet``.
    * - B1
      - With the model subset and one probe a deck, the 10 ps maximum step moved zeros by up to 1.64 ps against the sixteen-probe decks of commit 46fff59, and the time-step term reached 1.09 ps, so 30 of the 54 knees of dfxtp_1 were over their 1 ps bound (a study run of the constraint stage alone).
      - High

@@ -292,6 +292,19 @@ def test_grid_value_off_the_grid(figure, clock, lead, trail, value):
     assert found == picoseconds(value + OFFSETS[figure])
 
 
+# A grid of a line rule holds no unequal knees, so a knee at unequal slews is the setup edge's equal-slew
+# knee: the same values as at lead/lead above, off the grid in both axes and in the last interval.
+@pytest.mark.parametrize("figure, clock, lead, trail, value", [
+    ("s_knee", 0.2, 0.175, 0.1, 106.75), ("h_knee", 0.2, 0.175, 0.1, 106.75),
+    ("s_knee", 1.25, 0.65, 0.825, 141.25), ("h_knee", 1.25, 0.65, 0.825, 141.25)])
+def test_grid_value_without_unequal_knees_reads_the_setup_edge(figure, clock, lead, trail, value):
+    values = {name: {key: value for key, value in table.items() if key[1] == key[2]} for name, table in grid_values().items()}
+
+    found = grid_value(values, figure, clock * NS, lead * NS, trail * NS)
+
+    assert found == picoseconds(value + OFFSETS[figure])
+
+
 # whole contour from contours.csv
 
 ZEROS = {"hold_midpoint_5": (150.0, -34.5), "hold": (2000.0, -36.0), "hold_branch_3": (190.01, -35.8),
@@ -395,3 +408,41 @@ def test_stale_refinement_row_fails():
 
     assert failed
     assert "refined that segment" in lines[0]
+
+
+# The rule recomputed at an off-grid triple
+
+def test_offgrid_slow_edge_takes_the_knee_for_setup_and_the_largest_line_for_hold():
+    from blameshift.checks import offgrid_rule
+    clock, lead, trail, grid = 0.07, 0.2, 0.9, [0.01, 0.5, 1.5]
+    around = sorted(grid + [lead, trail])
+    knees = {(clock, lead, lead): (110.0, 5.0), (clock, trail, trail): (300.0, 40.0)}
+    # Each line's h at the interpolated setup of its setup-edge slew; the 0.01 ns one needs the most.
+    lines = {(clock, other, trail): (50.0 + other, 60.0 - 10 * other) for other in around}
+    lines[clock, 0.01, trail] = (60.0, 75.0)
+
+    setup, hold, setup_key, hold_key = offgrid_rule("slow_edge", knees, lines, clock, lead, trail, around)
+
+    assert (setup, setup_key) == (110.0, (clock, lead, lead))
+    assert (hold, hold_key) == (75.0, (clock, 0.01, trail))
+
+
+def test_offgrid_slow_edge_at_equal_slews_takes_the_line_for_hold():
+    from blameshift.checks import offgrid_rule
+    clock, slew = 0.07, 0.2
+    around = [0.01, 0.2, 0.5]
+    knees = {(clock, slew, slew): (110.0, 5.0)}
+    lines = {(clock, 0.01, slew): (60.0, 3.0), (clock, slew, slew): (112.0, 4.0), (clock, 0.5, slew): (200.0, 1.0)}
+
+    setup, hold, _, hold_key = offgrid_rule("slow_edge", knees, lines, clock, slew, slew, around)
+
+    # The equal-slew line at the interpolated setup needs 4 ps; the knee's 5 ps is not read.
+    assert (setup, hold, hold_key) == (110.0, 4.0, (clock, slew, slew))
+
+
+def test_offgrid_line_rule_without_its_knee_fails():
+    from blameshift.checks import offgrid_rule
+    from blameshift.rule import RuleError
+
+    with pytest.raises(RuleError, match="no direct knee"):
+        offgrid_rule("mirror", {}, {(0.07, 0.2, 0.9): (1.0, 2.0)}, 0.07, 0.2, 0.9, [0.2, 0.9])

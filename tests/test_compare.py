@@ -6,13 +6,16 @@ from blameshift.run import ARC_COLUMNS, CONSTRAINT_COLUMNS, write_csv
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CLOCK = 0.1
 SLEWS = (0.01, 0.2)
-SETUP_RISE = ("setup rise_constraint", CELL, CLOCK, 0.01)
 
 
 def knee(edge, lead, trail, s, h, bound, status="met"):
+    """A constraints.csv row: the knee (s, h) with its bound, the asymptotes 30 ps inside it with bounds
+    of a fifth and a tenth of the knee's."""
     return {"cell": CELL, "edge": edge, "clock_slew_ns": str(CLOCK), "lead_slew_ns": str(lead),
-            "trail_slew_ns": str(trail), "s_written_ps": str(s), "h_written_ps": str(h),
-            "knee_bound_ps": str(bound), "status": status}
+            "trail_slew_ns": str(trail), "s_inf_ps": str(s - 30), "s_inf_bound_ps": str(bound / 5),
+            "h_inf_ps": str(h - 30), "h_inf_bound_ps": str(bound / 10), "s_knee_ps": str(s), "h_knee_ps": str(h),
+            "knee_bound_ps": str(bound), "s_written_ps": str(s + bound), "h_written_ps": str(h + bound),
+            "status": status}
 
 
 def grid():
@@ -22,11 +25,11 @@ def grid():
             for number, (edge, lead, trail) in enumerate(places)]
 
 
-def moved(rows, shifts):
-    """A copy of the rows with s of the knees at the given row numbers shifted by ps."""
+def moved(rows, shifts, column="s_knee_ps"):
+    """A copy of the rows with a figure of the rows at the given row numbers shifted by ps."""
     rows = [dict(row) for row in rows]
     for number, shift in shifts.items():
-        rows[number]["s_written_ps"] = str(float(rows[number]["s_written_ps"]) + shift)
+        rows[number][column] = str(float(rows[number][column]) + shift)
     return rows
 
 
@@ -42,91 +45,86 @@ def write_run(folder, rows, arc_rows):
     return str(folder)
 
 
-# entries
-
-@pytest.mark.parametrize("first, second", [(101.0, 104.0), (104.0, 101.0)])
-def test_entry_is_the_largest_knee_with_its_bound(first, second):
-    rows = [knee("rise", 0.01, 0.01, first, -40, 2.0), knee("rise", 0.01, 0.2, second, -45, 3.0),
-            knee("rise", 0.2, 0.01, 90.0, -60, 1.0), knee("rise", 0.2, 0.2, 95.0, -50, 1.0)]
-
-    found = entries(rows, "old")
-
-    assert found[SETUP_RISE] == (104.0, 2.0 if first > second else 3.0)
-    assert found[("hold fall_constraint", CELL, CLOCK, 0.2)] == (-45.0, 3.0)
+S_KNEE = ("rise D s_knee", CELL, CLOCK, 0.01)
 
 
-def test_grid_writes_four_tables_of_two():
+# entries: the contour figures at equal slews
+
+def test_equal_slew_rows_give_four_figures_each_with_its_bound():
     found = entries(grid(), "old")
 
-    assert len(found) == 8
-    assert found[SETUP_RISE] == (107.0, 1.25)
-    assert found[("hold rise_constraint", CELL, CLOCK, 0.01)] == (-52.0, 2.0)
+    # Rows 0 and 3 of each edge are the equal-slew ones; the unequal rows are not compared.
+    assert len(found) == 2 * 2 * 4
+    assert found[S_KNEE] == (100.0, 1.0)
+    assert found[("rise D h_inf", CELL, CLOCK, 0.2)] == (-49.0 - 30, 1.75 / 10)
+    assert found[("fall D s_inf", CELL, CLOCK, 0.01)] == (128.0 - 30, 2.0 / 5)
 
 
-def test_unmet_knee_fails():
+def test_unmet_equal_slew_knee_fails():
     rows = grid()
-    rows[2]["status"] = "unmet"
+    rows[3]["status"] = "unmet"
 
-    with pytest.raises(CompareError, match=r"old: the knee rise 0.1/0.2/0.01 ns is unmet"):
+    with pytest.raises(CompareError, match=r"old: the knee rise 0.1/0.2 ns is unmet"):
         entries(rows, "old")
 
 
-@pytest.mark.parametrize("column, text", [("s_written_ps", "1.0.7"), ("knee_bound_ps", ""), ("trail_slew_ns", "fast")])
+def test_unmet_unequal_point_is_not_compared():
+    rows = grid()
+    rows[1]["status"] = "unmet"
+
+    assert entries(rows, "old") == entries(grid(), "old")
+
+
+@pytest.mark.parametrize("column, text", [("s_knee_ps", "1.0.7"), ("knee_bound_ps", ""), ("h_inf_bound_ps", "x"),
+                                          ("trail_slew_ns", "fast")])
 def test_garbled_number_names_its_column(column, text):
     rows = grid()
-    rows[5][column] = text
+    rows[4][column] = text
 
     with pytest.raises(CompareError, match=f"old: {column} is '{text}', not a number"):
         entries(rows, "old")
 
 
 def test_run_without_knees_fails():
-    with pytest.raises(CompareError, match="old has no knee"):
+    with pytest.raises(CompareError, match="old has no knee at equal slews"):
         entries([], "old")
 
 
 # against the bounds
 
-@pytest.mark.parametrize("shift, over", [(2.51, True), (2.49, False)])
+@pytest.mark.parametrize("shift, over", [(2.01, True), (1.99, False)])
 def test_difference_against_the_sum_of_bounds(shift, over):
-    summary, outside = compare(grid(), moved(grid(), {1: shift}))
+    summary, outside = compare(grid(), moved(grid(), {0: shift}))
 
-    assert outside == ([(pytest.approx(shift), 2.5, SETUP_RISE)] if over else [])
-    assert ("setup rise_constraint", 2, pytest.approx(shift), 2.5, int(over)) in summary
+    assert outside == ([(pytest.approx(shift), 2.0, S_KNEE)] if over else [])
+    assert ("rise D s_knee", 2, pytest.approx(shift), 2.0, int(over)) in summary
 
 
-@pytest.mark.parametrize("first, second, allowed", [(0.5, 0.8, 3.5), (0.8, 0.5, 2.5)])
-def test_largest_difference_of_a_table(first, second, allowed):
-    summary, outside = compare(grid(), moved(grid(), {1: first, 3: second}))
+@pytest.mark.parametrize("first, second, allowed", [(0.5, 0.8, 3.5), (0.8, 0.5, 2.0)])
+def test_largest_difference_of_a_figure(first, second, allowed):
+    summary, outside = compare(grid(), moved(grid(), {0: first, 3: second}))
 
-    assert ("setup rise_constraint", 2, pytest.approx(0.8), allowed, 0) in summary
+    assert ("rise D s_knee", 2, pytest.approx(0.8), allowed, 0) in summary
     assert outside == []
 
 
-def test_run_that_lacks_an_entry_fails():
+def test_run_that_lacks_a_figure_fails():
     rows = grid()
     for row in rows:
         row["lead_slew_ns"] = row["lead_slew_ns"].replace("0.2", "0.3")
         row["trail_slew_ns"] = row["trail_slew_ns"].replace("0.2", "0.3")
 
-    with pytest.raises(CompareError, match="new writes no entry at .* which old writes"):
+    with pytest.raises(CompareError, match="new has no figure at .* which old has"):
         compare(grid(), rows)
 
 
-def test_incomplete_grid_fails():
-    rows = grid()[1:]
-
-    with pytest.raises(CompareError, match=r"old: no knee at \(clock, setup edge, hold edge\)"):
-        entries(rows, "old")
-
-
-def test_entries_at_added_slews_are_not_judged():
+def test_figures_at_added_slews_are_not_judged():
     rows = grid() + [knee(edge, lead, trail, 50.0, -90.0, 0.5) for edge in ("rise", "fall")
                      for lead, trail in ((0.01, 0.4), (0.2, 0.4), (0.4, 0.4), (0.4, 0.01), (0.4, 0.2))]
 
     summary, over = compare(grid(), rows)
 
-    assert sum(row[1] for row in summary) == 8
+    assert sum(row[1] for row in summary) == 16
     assert not over
 
 
@@ -160,13 +158,13 @@ def test_arcs_at_different_points_fail():
 
 # command line
 
-@pytest.mark.parametrize("shift, code", [(2.51, 1), (2.49, 0)])
+@pytest.mark.parametrize("shift, code", [(2.01, 1), (1.99, 0)])
 def test_exit_code_follows_the_bounds(tmp_path, capsys, shift, code):
     old = write_run(tmp_path / "old", grid(), [arc("cell_rise", 0.001, 0.3)])
-    new = write_run(tmp_path / "new", moved(grid(), {1: shift}), [arc("cell_rise", 0.001, 0.303)])
+    new = write_run(tmp_path / "new", moved(grid(), {0: shift}), [arc("cell_rise", 0.001, 0.303)])
 
     assert main([old, new]) == code
-    assert ("over: setup rise_constraint" in capsys.readouterr().out) == (code == 1)
+    assert ("over: rise D s_knee" in capsys.readouterr().out) == (code == 1)
 
 
 @pytest.mark.parametrize("argv", [[], ["old"], ["old", "new", "third"]])

@@ -111,3 +111,21 @@ def test_proof_pair_off_the_grid_fails(tmp_path, settings_path, line):
 
     with pytest.raises(ConfigError, match="proof_slews_ns must be a clock and a data slew of the grid"):
         load(path)
+
+
+@pytest.mark.parametrize("line, message", [("rule = \"nokit\"", "rule 'nokit' is not one of slow_edge, mirror, largest_knee"),
+                                           ("rule = 3", r"\[constraint\] rule must be a str"),
+                                           (None, r"\[constraint\] has no rule")])
+def test_unknown_or_missing_rule_fails(tmp_path, settings_path, line, message):
+    path = edited(tmp_path, settings_path, "rule", line)
+
+    with pytest.raises(ConfigError, match=message):
+        load(path)
+
+
+@pytest.mark.parametrize("line", ["study_slews_ns = [0.5, 0.01]", "study_slews_ns = []", "study_slews_ns = [-0.01]"])
+def test_study_slews_must_rise(tmp_path, settings_path, line):
+    path = edited(tmp_path, settings_path, "study_slews_ns", line)
+
+    with pytest.raises(ConfigError, match="study_slews_ns must be positive numbers in rising order"):
+        load(path)

@@ -161,7 +161,7 @@ def characterize_with(monkeypatch, context, widths, shifts):
             track.ray.add(middle, Verdict(True, -2 * PS))
             track.ray.add(middle + widths[track.kind], Verdict(False, 2 * PS))
 
-    def rerun(context, tracks, step):
+    def rerun(context, tracks, step, zeros=None):
         return {id(track): shifts[track.kind] for track in tracks}
 
     monkeypatch.setattr(contour, "run_references", references)

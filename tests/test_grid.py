@@ -7,7 +7,7 @@ import pytest
 from blameshift import grid
 from blameshift.contour import NS, PS, KneeResult
 from blameshift.grid import GridError, misses, study
-from blameshift.run import CONSTRAINT_COLUMNS, write_csv
+from blameshift.run import CONSTRAINT_COLUMNS, read_csv, write_csv
 
 from conftest import CELL
 
@@ -122,7 +122,7 @@ def run_study(tmp_path, monkeypatch, shape, passes, unmet=()):
     write_run(tmp_path, shape)
     asked, lines = [], []
     monkeypatch.setattr("blameshift.contour.direct", fake_direct(shape, asked, unmet))
-    context = types.SimpleNamespace(settings={"check": {"limit_pct": 5.0, "limit_ps": 2.0}})
+    context = types.SimpleNamespace(settings={"check": {"limit_pct": 5.0, "limit_ps": 2.0}}, rule="largest_knee")
     return study(context, tmp_path, CELL, passes, lines.append), asked, lines
 
 
@@ -185,3 +185,49 @@ def test_interval_reports_its_largest_miss_against_its_limit(first, second):
 
     assert [(axis, low, high) for axis, low, high, _ in found] == [("data", 0.5, 1.0)]
     assert found[0][3]["entry"] == ("hold" if first / 2.0 > second / 4.0 else "setup")
+
+
+# The slow-edge rule: lines at the written setup of the setup edge's knee
+
+def write_line_run(folder, shape):
+    """write_run with the unequal rows as hold lines and the contours.csv rows the stand-ins come from."""
+    write_run(folder, shape)
+    rows = read_csv(folder / "constraints.csv")
+    for row in rows:
+        row["point"] = "knee" if row["lead_slew_ns"] == row["trail_slew_ns"] else "hold_line"
+    write_csv(folder / "constraints.csv", rows, CONSTRAINT_COLUMNS)
+    write_csv(folder / "contours.csv", [{"cell": CELL, "edge": edge, "ray": ray, "timestep_ps": 0.2}
+                                        for edge in EDGES for ray in ("knee", "hold_line")], ["cell", "edge", "ray", "timestep_ps"])
+
+
+def test_slow_edge_middles_trace_lines_at_the_knees_written_setup(tmp_path, monkeypatch):
+    write_line_run(tmp_path, bent_in_clock)
+    asked, specs = [], []
+    monkeypatch.setattr("blameshift.contour.direct", fake_direct(bent_in_clock, asked))
+
+    def trace_lines(context, wanted, tag, stand_ins=None, settle=True):
+        specs.extend(wanted)
+        found = []
+        for spec in wanted:
+            bench = spec.bench
+            result = KneeResult(bench, point=spec.kind, line=spec.line)
+            result.found = written(bent_in_clock, bench.edge, bench.clock_slew / NS, bench.lead_slew / NS,
+                                   bench.trail_slew / NS)[1] * PS
+            result.bounds["line"] = 0.5 * PS
+            found.append(result)
+        return found
+
+    monkeypatch.setattr("blameshift.contour.trace_lines", trace_lines)
+    context = types.SimpleNamespace(settings={"check": {"limit_pct": 5.0, "limit_ps": 2.0}}, rule="slow_edge")
+
+    study(context, tmp_path, CELL, 1, [].append)
+
+    # Only equal-slew knees are traced directly; every unequal point is a hold line.
+    assert all(point[2] == point[3] for _, wanted in asked for point in wanted)
+    assert specs and all(spec.kind == "hold_line" for spec in specs)
+    for spec in specs:
+        bench = spec.bench
+        assert bench.lead_slew != bench.trail_slew
+        knee = written(bent_in_clock, bench.edge, bench.clock_slew / NS, bench.lead_slew / NS, bench.lead_slew / NS)
+        assert spec.line == pytest.approx(knee[0] * PS, rel=1e-9)
+        assert spec.line_bound == pytest.approx(KNEE_BOUND * PS, rel=1e-9)

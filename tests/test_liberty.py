@@ -39,18 +39,18 @@ def test_setup_is_largest_over_hold_edge_slews_in_either_order(cases, tmp_path):
     from blameshift.liberty import constraint_tables
     from blameshift.run import read_csv
     rows = read_csv(cases / "run_small" / "constraints.csv")
-    tables, _ = constraint_tables(rows, CELL)
+    tables, _ = constraint_tables(rows, CELL, "largest_knee")
     base = tables["setup_rising", "rise_constraint"][2][0][0]
 
     # The largest of 0.101, 0.104 and 0.107 at the first data slew, then swap which one is largest
     for row in rows:
         if row["edge"] == "rise" and row["clock_slew_ns"] == "0.01" and row["lead_slew_ns"] == "0.01":
             row["s_written_ps"] = {"0.01": "150", "0.2": "104", "1.5": "107"}[row["trail_slew_ns"]]
-    first, _ = constraint_tables(rows, CELL)
+    first, _ = constraint_tables(rows, CELL, "largest_knee")
     for row in rows:
         if row["edge"] == "rise" and row["clock_slew_ns"] == "0.01" and row["lead_slew_ns"] == "0.01":
             row["s_written_ps"] = {"0.01": "104", "0.2": "107", "1.5": "150"}[row["trail_slew_ns"]]
-    second, _ = constraint_tables(rows, CELL)
+    second, _ = constraint_tables(rows, CELL, "largest_knee")
 
     assert base == pytest.approx(0.107)
     assert first["setup_rising", "rise_constraint"][2][0][0] == pytest.approx(0.150)
@@ -62,7 +62,7 @@ def test_guard_raises_each_entry_by_its_own_node(cases, tmp_path):
     from blameshift.liberty import constraint_tables
     from blameshift.run import read_csv
     rows = read_csv(cases / "run_small" / "constraints.csv")
-    plain, _ = constraint_tables(rows, CELL)
+    plain, _ = constraint_tables(rows, CELL, "largest_knee")
     clocks, datas, _ = plain["setup_rising", "rise_constraint"]
     # Every node's guard differs, and each edge and entry has its own.
     found = {(edge, entry): [[offset + 10 * i + j for j in range(len(datas))] for i in range(len(clocks))]
@@ -70,7 +70,7 @@ def test_guard_raises_each_entry_by_its_own_node(cases, tmp_path):
     path = tmp_path / "guard.json"
     write(path, found, clocks, datas, "test")
 
-    guarded, _ = constraint_tables(rows, CELL, path)
+    guarded, _ = constraint_tables(rows, CELL, "largest_knee", path)
 
     for (timing_type, table), edge, entry in ((("setup_rising", "rise_constraint"), "rise", "setup"),
                                               (("hold_rising", "fall_constraint"), "rise", "hold"),
@@ -146,3 +146,26 @@ def test_missing_hold_table_fails_on_read_back(written):
 
     with pytest.raises(LibertyError, match="2 of the 4"):
         read_constraints(written, CELL)
+
+
+@pytest.mark.parametrize("name, point", [("slow_edge", "knee"), ("largest_knee", "hold_line"), ("mirror", "hold_line")])
+def test_points_of_another_rule_are_not_written(cases, name, point):
+    from blameshift.liberty import LibertyError, constraint_tables
+    from blameshift.run import read_csv
+    rows = read_csv(cases / "run_small" / "constraints.csv")
+    for row in rows:
+        row["point"] = point if row["lead_slew_ns"] != row["trail_slew_ns"] else "knee"
+
+    with pytest.raises(LibertyError, match=f"holds a {point} point .* but the {name} rule writes from"):
+        constraint_tables(rows, CELL, name)
+
+
+def test_run_without_a_rule_is_not_written(cases, tmp_path):
+    import shutil
+    from blameshift.liberty import LibertyError, write
+    folder = tmp_path / "run"
+    shutil.copytree(cases / "run_small", folder)
+    (folder / "manifest.json").write_text((folder / "manifest.json").read_text().replace('"largest_knee"', '"nokit"'))
+
+    with pytest.raises(LibertyError, match="no written-point rule 'nokit'"):
+        write(folder, tmp_path / "out", "test")

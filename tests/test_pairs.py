@@ -55,7 +55,7 @@ def test_written_pairs_pass(context, written):
 
 
 def test_entries_are_tight(context, cases, written):
-    count, problems = tight(context, written, read_csv(cases / "run_knee" / "constraints.csv"))
+    count, problems = tight(context, written, read_csv(cases / "run_knee" / "constraints.csv"), "largest_knee")
 
     assert count == 8
     assert not problems
@@ -69,9 +69,9 @@ def test_doubled_entry_is_not_tight(context, cases, written):
     end = text.index(",", first)
     written.write_text(text[:first] + f"{2 * float(text[first:end]):.6g}" + text[end:])
 
-    _, problems = tight(context, written, read_csv(cases / "run_knee" / "constraints.csv"))
+    _, problems = tight(context, written, read_csv(cases / "run_knee" / "constraints.csv"), "largest_knee")
 
-    assert any("but its knee gives" in problem for problem in problems)
+    assert any("but the point that sets it gives" in problem for problem in problems)
 
 
 def test_entry_without_its_guard_is_not_tight(context, cases, written, tmp_path):
@@ -85,11 +85,11 @@ def test_entry_without_its_guard_is_not_tight(context, cases, written, tmp_path)
     write(path, found, clocks, datas, "test")
     context.settings["constraint"]["guard"] = str(path)
 
-    _, problems = tight(context, written, read_csv(cases / "run_knee" / "constraints.csv"))
+    _, problems = tight(context, written, read_csv(cases / "run_knee" / "constraints.csv"), "largest_knee")
 
     assert len(problems) == 1
     assert problems[0].startswith(f"hold_rising fall_constraint at clock {clocks[0]:g} ns, data {datas[0]:g} ns")
-    assert "but its knee and guard give" in problems[0]
+    assert "but the point that sets it and its guard give" in problems[0]
 
 
 def test_pair_from_swapped_edges_fails(context, knees):

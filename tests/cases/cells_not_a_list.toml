@@ -22,6 +22,7 @@ near_step_ps = 10.0
 clock_slews_ns = [0.01, 0.5, 1.5]
 data_slews_ns = [0.01, 0.5, 1.5]
 proof_slews_ns = [0.5, 0.5]
+rule = "largest_knee"
 
 [delay]
 # The kit's index points; refinement adds midpoints.

@@ -34,7 +34,8 @@ One command passes the tests:
 
 `make library` writes the same run into `lib/sky130hd_tt/`, which is the committed copy,
 `make report` writes its short report and `doc/monitors.md` to `doc/`, `make proof` runs
-the three proof cases of the diff (below), and `make signoff` runs the sign-off. The
+the three proof cases of the diff (below), `make rule-study` compares the written-point
+rules (`doc/rule_study.md`), and `make signoff` runs the sign-off. The
 package needs numpy and matplotlib from PyPI, and the tests need pytest.
 
 ## Sign-off
@@ -92,7 +93,7 @@ moved out along that diagonal by its bound. A knee is found for every clock slew
 pair of slews of the two data edges, because static timing looks up setup at the slew of
 the leading data edge and hold at the slew of the trailing one.
 
-The written rule is:
+The written rule in force is `largest_knee` (`[constraint] rule` in `configs/sky130hd_tt.toml`):
 
 - setup at a clock slew and data slew is the largest knee s over every slew of the hold edge,
 - hold at a clock slew and data slew is the largest knee h over every slew of the setup edge.
@@ -104,6 +105,25 @@ alone is 104.1 ps setup, but a 1.5 ns hold edge needs 428.5 ps, so 428.9 ps is w
 (run sky130hd_tt). The asymptotes and every knee stand in `constraints.csv`. Because the
 values are not the one-sided limits, `signoff/sky130hd.toml` declares them in
 `[models] differs`, and sign-off still checks that each is long enough.
+
+Two other rules are built (`blameshift/rule.py`). The slow-edge rule writes each setup
+entry from the equal-slew knee and raises each hold entry to the largest h that any
+setup-edge slew's contour needs at that slew's setup, a bisection in h at fixed s whose
+bound adds |dh/ds| times the setup's bound; its mirror does the same with s and h
+exchanged. `make rule-study` runs the grid under each rule (`characterize --rule`; the
+knees come from the cache) and measures, at the 54 pairs that static timing can form at
+the kit's index points, each pair's setup pessimism (the written setup less the s where
+that pair's contour crosses the written hold) and hold pessimism, each by bisection and
+each checked by simulating the pair pulled in by the figure less and plus 2 ps
+(`doc/rule_study.md`, `doc/rule_study.png`). Its objective is the least median setup
+pessimism among the rules whose pairs all pass and whose points all meet the 1 ps bound.
+The slow-edge rule and the mirror cost less setup pessimism (median 136.9 and 84.6 ps
+against 280.5 ps), but their lines sit on steep parts of the contours and miss the bound
+at 397 and 400 of their 588 points, so the largest-knee rule was chosen and is fixed in
+the configuration; the miss is listed in `signoff/pending`. A run traces only the
+configured rule's points and records the rule, the Liberty writer refuses points of
+another rule, and `blameshift diff` refuses runs whose settings differ, so a baseline and
+a candidate are never written under different rules.
 
 The rising-D knees give setup_rising `rise_constraint` and hold_rising `fall_constraint`,
 and the falling-D knees give setup_rising `fall_constraint` and hold_rising
@@ -122,7 +142,8 @@ The minimum pulse width of CLK (high and low, at each clock slew) is the narrowe
 that still captures by the same rule, searched for capturing a 1 and a 0, and the wider of
 the two is written with its bound added. Each setup and hold entry is also compared with
 the knee that sets it: it must equal that knee, and the knee pulled 2 ps in along the
-diagonal must fail, so an entry is shown to be no longer than its own contour needs.
+diagonal must fail (a line point of a line rule is pulled in along its free axis), so an
+entry is shown to be no longer than its own contour needs.
 
 ## Monitor readings and candidates
 

@@ -81,6 +81,60 @@ After writing, `blameshift liberty` makes two checks and fails if either finds a
 - every table entry must equal the knee that sets it plus its guard, and that knee pulled
   2 ps in along the diagonal must fail, so no knee is longer than its own contour needs.
 
+## Rules at unequal data slews and the rule study
+
+Three written-point rules are built (`blameshift/rule.py`), each reading the same equal-slew
+knees and one point a pair of unequal slews:
+
+| Rule | Setup at slew l | Hold at slew t | Point at unequal (l, t) |
+|---|---|---|---|
+| largest_knee (in force) | largest knee s over the hold-edge slews | largest knee h over the setup-edge slews | that pair's diagonal knee |
+| slow_edge | the knee s at (l, l) | largest h over l of the points at (l, t) | the h the contour needs at s = S(l), a bisection in h |
+| mirror | largest s over t of the points at (l, t) | the knee h at (t, t) | the s the contour needs at h = H(t), a bisection in s |
+
+A line point's bound is its bisection term, its time-step term and its slope times the fixed
+entry's bound (architecture, "Liberty constraint point"). The slope |dh/ds| comes from one probe
+2 ps inward along the fixed axis at the found value, against the ray's own excess slope; a line
+whose inward probe never switches has no finite slope and is unmet. The lines at the extreme
+clock slews with the most unequal edges measure their time-step term on the line that the knee
+gives at half the step, and the others take the largest of those.
+
+`make rule-study` characterises the grid under each rule (`characterize --rule`; the knees come
+from the cache, so only each rule's own points are simulated) and runs `blameshift rule-study`
+on the three runs. At the kit's index points (0.01, 0.5 and 1.5 ns on the clock and both
+data-edge axes: 54 pairs that static timing can form), with each rule's entries taken over all
+seven data slews of the grid and no interpolation guard, it simulates each written pair and
+bisects the setup pessimism (the written setup less the s where that pair's contour crosses the
+written hold) and the hold pessimism. A pair that fails would be reported as failing; none did.
+Every figure is then checked by simulating the pair pulled in by the figure less 2 ps, which
+must pass, and plus 2 ps, which must fail: none of the 282 figures disagreed. A pair has no
+entry where its rule's run holds a point that it reads without a finite bound (6 pairs of the
+slow-edge rule and 15 of the mirror).
+
+| Rule (run) | median setup pessimism | median hold pessimism | points over the 1 ps bound |
+|---|---|---|---|
+| slow_edge (sky130hd_tt_slow_edge) | 136.9 ps | 64.9 ps | 397 of 588 |
+| mirror (sky130hd_tt_mirror) | 84.6 ps | 29.4 ps | 400 of 588 |
+| largest_knee (sky130hd_tt_largest_knee) | 280.5 ps | 120.9 ps | 0 of 588 (worst 0.74 ps) |
+
+The slow-edge rule's hold lines lie on the steep side of the contours of a fast setup edge and a
+slow hold edge: at 10 ps clock slew, 10 ps setup edge and 1.5 ns hold edge the rising-D hold at the
+knee's setup of 104.4 ps is 614.3 ps with |dh/ds| = 9.2, and at 1.5 ns clock slew the slope reaches
+13.5 there (14.9 at most). The slope times the setup's bound alone is over 1 ps at 138 of the 504
+lines (22 without a finite slope), and the steepest measured line's time-step term, 4.94 ps
+(mostly the setup's half-step shift times the slope), stands in for the rest. The mirror misses
+at 151 lines by the propagated term (72 without a finite slope). The study's objective, the
+least median setup pessimism among the rules whose pairs all pass and whose points all meet the
+bound, therefore keeps the largest-knee rule, which `configs/sky130hd_tt.toml` fixes. Of the
+line rules the mirror has the lesser setup pessimism: a raised hold at a slow hold edge lets
+that pair's contour cross the written hold far inside the written setup.
+
+The study's own rays took 5,138 transients and 3,851 CPU-s of ngspice on this 8-core machine;
+the slow-edge and mirror runs added 4,144 and 3,579 transients (2,840 and 2,424 CPU-s) to the
+cached knees. `doc/rule_study.md` lists every pair, and `doc/rule_study.png`
+(`studies/rule_study_figure.py`) draws the contours at 10 ps clock slew with each rule's written
+pair.
+
 ## Search along a ray
 
 A ray is searched one probe a round. Its first probe goes where the zero is guessed to be,

@@ -94,7 +94,7 @@ Asymptotes and knees with both data edges at the same slew:
 | rise | 1.5 | 1 | 118.2 | -237.0 | 578.6 | 223.4 | 0.39 | 0.48 |
 | rise | 1.5 | 1.5 | 133.4 | -368.6 | 834.1 | 332.2 | 0.17 | 0.47 |
 
-Written values (the largest knee over the other data edge's slews, plus its bound and the interpolation guard of `configs/sky130hd_tt_guard.json`):
+Written values (rule largest_knee: the largest knee over the other data edge's slews, each plus its bound and the interpolation guard of `configs/sky130hd_tt_guard.json`):
 
 | table | clock | data 0.01 | data 0.1325 | data 0.255 | data 0.3775 | data 0.5 | data 1 | data 1.5 |
 |---|---|---|---|---|---|---|---|---|
@@ -135,4 +135,4 @@ Transients each stage needs, whether simulated in this run or read from the cach
 | sky130_fd_sc_hd__dfxtp_1 clock-to-Q | 133 |
 | sky130_fd_sc_hd__dfxtp_1 capacitance | 2 |
 | sky130_fd_sc_hd__dfxtp_1 pulse width | 202 |
-| monitors | 10 |
+| monitors | 26 |
