@@ -1,8 +1,18 @@
-# Characterisation flow for the CI sample and the committed library.
+# Characterisation flow for the CI sample and the committed library. KIT=sg13g2 selects the second
+# kit's run, configuration, cells and library folder.
 PYTHON ?= python3
+KIT ?= sky130hd
+ifeq ($(KIT),sg13g2)
+RUN ?= sg13g2_typ
+CONFIG ?= configs/sg13g2_typ.toml
+CELLS ?= sg13g2_dfrbp_1
+LIBRARY ?= sg13g2_typ
+else
 RUN ?= sky130hd_tt
 CONFIG ?= configs/sky130hd_tt.toml
 CELLS ?= sky130_fd_sc_hd__dfxtp_1
+LIBRARY ?= sky130hd_tt
+endif
 WORKERS ?=
 WORKER_FLAG = $(if $(WORKERS),--workers $(WORKERS),)
 
@@ -12,7 +22,7 @@ setup:
 	$(PYTHON) -m pip install -e ".[test]"
 
 extract:
-	signoff extract signoff/sky130hd.toml $(CELLS)
+	signoff extract signoff/$(KIT).toml $(CELLS)
 
 characterize: extract
 	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --run $(RUN) $(WORKER_FLAG)
@@ -33,11 +43,11 @@ monitors:
 
 # CI sample: a fresh build compared by [[rebuilt]] with the committed file.
 sample: characterize monitors
-	$(PYTHON) -m blameshift.cli liberty --config $(CONFIG) --run $(RUN) --out build/lib/sky130hd_tt $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli liberty --config $(CONFIG) --run $(RUN) --out build/lib/$(LIBRARY) $(WORKER_FLAG)
 
 # Committed library: the same run written into lib/.
 library: characterize
-	$(PYTHON) -m blameshift.cli liberty --config $(CONFIG) --run $(RUN) --out lib/sky130hd_tt $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli liberty --config $(CONFIG) --run $(RUN) --out lib/$(LIBRARY) $(WORKER_FLAG)
 
 # Short report of the run for doc/, generated from its run folder.
 report: monitors
@@ -125,7 +135,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run signoff/sky130hd.toml
+	signoff run signoff/$(KIT).toml
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""Clock-to-Q tables, pin capacitance and minimum clock pulse width.
+"""Clock-to-Q tables of every output, pin capacitance and minimum clock pulse width.
 
 Delay tables start from the kit's index points. Each pass simulates the midpoint of
 every interval of each axis, and a midpoint that bilinear interpolation misses by more
@@ -26,7 +26,9 @@ class ArcError(BlameshiftError):
     pass
 
 
-def delay_instance(context, key, index, clock_slew, load):
+def delay_instance(context, key, index, clock_slew, load, output=None, inverted=False):
+    """Two clock edges, the first capturing a 1 and the second a 0, with the load on output (the main
+    output by default). An inverted output falls after the first edge and rises after the second."""
     vdd, ramp = context.vdd, clock_slew / 0.6
     settle = SETTLE_BASE + 25 * NS * (load / PF)
     data_ramp = 20 * PS / 0.6
@@ -41,37 +43,49 @@ def delay_instance(context, key, index, clock_slew, load):
                     (edge_one, 0), (edge_one + ramp, vdd), (clock_fall, vdd), (clock_fall + ramp, 0),
                     (edge_two, 0), (edge_two + ramp, vdd)])
     data = points([(0, 0), (data_rise, 0), (data_rise + data_ramp, vdd), (data_fall, vdd), (data_fall + data_ramp, 0)])
+    rise_edge, fall_edge = (edge_two, edge_one) if inverted else (edge_one, edge_two)
     made = instance("delay", key, index, names=("tr50", "tr20", "tr80", "tf50", "tf80", "tf20"), may_miss=(),
                     stop=stop, clock_slew_ps=f"{clock_slew / PS:g}", load_ff=f"{load / FF:g}", clock_points=clock,
                     data_points=data, cell_line=context.cell_line(index), load=load, half=vdd / 2, low=0.2 * vdd,
-                    high=0.8 * vdd, rise_edge=edge_one, fall_edge=edge_two)
-    made.edges = (edge_one + ramp / 2, edge_two + ramp / 2)
+                    high=0.8 * vdd, rise_edge=rise_edge, fall_edge=fall_edge,
+                    out=context.output_node(output or context.roles.output, index))
+    made.edges = (rise_edge + ramp / 2, fall_edge + ramp / 2)
     return made
 
 
+def _delay_key(context, tag, pair, output):
+    # The main output keeps the key it had before a cell could have a second output.
+    pin = "" if output == context.roles.output else f"/{output}"
+    return f"{context.cell}/delay/{tag}/{pair[0] / PS:g}/{pair[1] / FF:g}{pin}"
+
+
 def simulate_delays(context, pairs, tag):
-    """{(clock slew, load): {table: seconds}} for each pair."""
+    """{(clock slew, load): {output: {table: seconds}}} for each pair and each output of the cell, the
+    load on that output alone."""
     pairs = sorted(set(pairs))
+    specs = [(pair, output, inverted) for pair in pairs for output, inverted in context.roles.all_outputs()]
     edges = {}
 
-    def build(pair, index):
-        made = delay_instance(context, f"{context.cell}/delay/{tag}/{pair[0] / PS:g}/{pair[1] / FF:g}", index, *pair)
-        edges[pair] = made.edges
+    def build(spec, index):
+        pair, output, inverted = spec
+        made = delay_instance(context, _delay_key(context, tag, pair, output), index, *pair, output, inverted)
+        edges[pair, output] = made.edges
         return made
     step = context.settings["delay"]["max_step_ps"] * PS
-    decks = pack(f"{context.cell} clock-to-Q {tag}", context.head(), pairs, context.per_deck, step, build, "clock-to-Q")
+    decks = pack(f"{context.cell} clock-to-Q {tag}", context.head(), specs, context.per_deck, step, build, "clock-to-Q")
     outcomes = context.pool.run(decks)
     found = {}
-    for pair in pairs:
-        outcome = outcomes[f"{context.cell}/delay/{tag}/{pair[0] / PS:g}/{pair[1] / FF:g}"]
+    for pair, output, _ in specs:
+        outcome = outcomes[_delay_key(context, tag, pair, output)]
         if outcome.error:
-            raise ArcError(f"clock-to-Q at clock slew {pair[0] / PS:g} ps, load {pair[1] / FF:g} fF failed: {outcome.error}")
-        values, (rise_edge, fall_edge) = outcome.values, edges[pair]
-        found[pair] = {"cell_rise": values["tr50"] - rise_edge, "cell_fall": values["tf50"] - fall_edge,
-                       "rise_transition": values["tr80"] - values["tr20"],
-                       "fall_transition": values["tf20"] - values["tf80"]}
-        if min(found[pair].values()) <= 0:
-            raise ArcError(f"clock-to-Q at {pair}: a delay or transition is not positive: {found[pair]}")
+            raise ArcError(f"clock-to-{output} at clock slew {pair[0] / PS:g} ps, load {pair[1] / FF:g} fF failed: "
+                           f"{outcome.error}")
+        values, (rise_edge, fall_edge) = outcome.values, edges[pair, output]
+        here = {"cell_rise": values["tr50"] - rise_edge, "cell_fall": values["tf50"] - fall_edge,
+                "rise_transition": values["tr80"] - values["tr20"], "fall_transition": values["tf20"] - values["tf80"]}
+        if min(here.values()) <= 0:
+            raise ArcError(f"clock-to-{output} at {pair}: a delay or transition is not positive: {here}")
+        found.setdefault(pair, {})[output] = here
     return found
 
 
@@ -80,30 +94,36 @@ class DelayTables:
     slews: list
     loads: list
     values: dict
+    main: str = None
     misses: list = field(default_factory=list)
     passes: int = 0
 
-    def table(self, name):
-        return [[self.values[slew, load][name] for load in self.loads] for slew in self.slews]
+    def table(self, name, output):
+        return [[self.values[slew, load][output][name] for load in self.loads] for slew in self.slews]
 
 
 def misses_at(tables, point, simulated, settings):
-    """Tables whose bilinear value at point misses the simulated one by more than half the arc bound."""
+    """Tables of every output whose bilinear value at point misses the simulated one by more than half the
+    arc bound; the outputs share one grid."""
     missed = []
-    for name in TABLES:
-        guess = bilinear(tables.slews, tables.loads, tables.table(name), *point)
-        true = simulated[name]
-        if abs(guess - true) > max(settings["refine_pct"] / 100 * abs(true), settings["refine_ps"] * PS):
-            missed.append((name, guess, true))
+    for output in sorted(simulated):
+        for name in [name for name in TABLES if name in simulated[output]]:
+            guess = bilinear(tables.slews, tables.loads, tables.table(name, output), *point)
+            true = simulated[output][name]
+            if abs(guess - true) > max(settings["refine_pct"] / 100 * abs(true), settings["refine_ps"] * PS):
+                missed.append((name if output == tables.main else f"{output} {name}", guess, true))
     return missed
 
 
-def characterize_delays(context):
+def characterize_delays(context, simulate=None, stage="clock-to-Q"):
+    """Delay tables of every output over the [delay] grid, refined: simulate(context, pairs, tag) gives
+    {(slew, load): {output: {table: seconds}}}, clock-to-Q by default."""
+    simulate_delays_here = simulate or simulate_delays
     settings = context.settings["delay"]
     slews = [value * NS for value in settings["clock_slews_ns"]]
     loads = [value * PF for value in settings["loads_pf"]]
-    values = simulate_delays(context, [(slew, load) for slew in slews for load in loads], "grid")
-    tables = DelayTables(slews, loads, values)
+    values = simulate_delays_here(context, [(slew, load) for slew in slews for load in loads], "grid")
+    tables = DelayTables(slews, loads, values, context.roles.output)
     for number in range(settings["refine_passes"]):
         tables.passes = number + 1
         tables.misses = []
@@ -113,8 +133,8 @@ def characterize_delays(context):
             other = tables.loads if axis == 0 else tables.slews
             middles = [(a + b) / 2 for a, b in zip(index, index[1:])]
             wanted = [(middle, value) if axis == 0 else (value, middle) for middle in middles for value in other]
-            tables.values.update(simulate_delays(context, [pair for pair in wanted if pair not in tables.values],
-                                                 f"pass{number + 1}"))
+            tables.values.update(simulate_delays_here(context, [pair for pair in wanted if pair not in tables.values],
+                                                      f"pass{number + 1}"))
             grown = []
             for middle in middles:
                 rows = [(middle, value) if axis == 0 else (value, middle) for value in other]
@@ -129,8 +149,8 @@ def characterize_delays(context):
                 else:
                     tables.loads = sorted(tables.loads + grown)
                 fill = [(slew, load) for slew in tables.slews for load in tables.loads if (slew, load) not in tables.values]
-                tables.values.update(simulate_delays(context, fill, f"pass{number + 1}fill"))
-        progress.report(f"{context.cell} clock-to-Q refinement", number + 1, len({row for row, _ in tables.misses}),
+                tables.values.update(simulate_delays_here(context, fill, f"pass{number + 1}fill"))
+        progress.report(f"{context.cell} {stage} refinement", number + 1, len({row for row, _ in tables.misses}),
                         "points", context.pool.stats.transients)
         if not added:
             tables.misses = []
@@ -139,23 +159,31 @@ def characterize_delays(context):
 
 
 def capacitance_instance(context, key, index, pin, slew):
+    """Charge into pin over a rising and a falling ramp, the clock and D held low. A pin that is otherwise
+    tied (an asynchronous reset) gets a source of its own."""
     vdd, ramp = context.vdd, slew / 0.6
     rise_start, fall_start = 1 * NS, 3 * NS
     wave = points([(0, 0), (rise_start, 0), (rise_start + ramp, vdd), (fall_start, vdd), (fall_start + ramp, 0)])
     still = points([(0, 0), (5 * NS, 0)])
     clock_points, data_points = (wave, still) if pin == context.roles.clock else (still, wave)
-    source = "clk" if pin == context.roles.clock else "d"
+    source, extra, nets = "clk" if pin == context.roles.clock else "d", "", None
+    if pin in dict(context.roles.ties):
+        source = pin.lower()
+        clock_points = data_points = still
+        extra = f"\nv{source}{index} {source}{index} 0 pwl({wave})"
+        nets = {context.roles.clock: f"clk{index}", context.roles.data: f"d{index}",
+                context.roles.output: f"q{index}", pin: f"{source}{index}"}
     return instance("capacitance", key, index, names=("qrise", "qfall"), may_miss=(), stop=5 * NS,
                     pin=pin, slew_ps=f"{slew / PS:g}", clock_points=clock_points, data_points=data_points,
-                    cell_line=context.cell_line(index), load=context.constraint_load, source=source,
+                    cell_line=context.cell_line(index, nets), load=context.constraint_load, source=source, extra=extra,
                     rise_from=rise_start, rise_to=rise_start + ramp + 0.5 * NS,
                     fall_from=fall_start, fall_to=fall_start + ramp + 0.5 * NS)
 
 
 def characterize_capacitance(context):
-    """{pin: (rise, fall) in farads}, charge over swing."""
+    """{pin: (rise, fall) in farads}, charge over swing, of the clock, D and every tied pin."""
     slew = context.settings["capacitance"]["slew_ns"] * NS
-    pins = [context.roles.clock, context.roles.data]
+    pins = [context.roles.clock, context.roles.data] + [pin for pin, _ in context.roles.ties]
     decks = pack(f"{context.cell} pin capacitance", context.head(), pins, context.per_deck, context.step,
                  lambda pin, index: capacitance_instance(context, f"{context.cell}/capacitance/{pin}", index, pin, slew),
                  "capacitance")
@@ -235,8 +263,26 @@ class PulseBench(Stimulus):
 
 @dataclass
 class PulseTrack(Track):
+    """A ray whose point is one value, far - u: a pulse width, a recovery or a removal time."""
+
     def point(self, u):
         return (self.bench.far - u,)
+
+
+def settle_values(context, tracks, name):
+    """[(value, bound, note)] of PulseTrack rays, in order: each zero moved out by its bound (bisection term and
+    the shift of the zero at half the step), NaN where the ray found none, and a note where the bound is over
+    the limit or the ray is in doubt."""
+    shifts = rerun(context, [track for track in tracks if track.ray.zero()[0] is not None], context.step / 2)
+    found = []
+    for track in tracks:
+        notes = []
+        zero, term = track.ray.finish(notes)
+        bound = term + shifts.get(id(track), math.inf)
+        if not bound <= context.bound_limit:
+            notes.append(f"{name} bound {bound / PS:.3g} ps is over {context.bound_limit / PS:g} ps")
+        found.append((track.bench.far - zero + bound if zero is not None else math.nan, bound, "; ".join(notes)))
+    return found
 
 
 def characterize_pulse(context):
@@ -269,17 +315,9 @@ def characterize_pulse(context):
                 first[track.bench.level, track.bench.edge] = track.bench.far - zero
         tracks += wave_tracks
 
-    shifts = rerun(context, [track for track in tracks if track.ray.zero()[0] is not None], context.step / 2)
     widths = {}
-    for track in tracks:
-        notes = []
-        zero, term = track.ray.finish(notes)
-        bound = term + shifts.get(id(track), math.inf)
-        if not bound <= context.bound_limit:
-            notes.append(f"pulse bound {bound / PS:.3g} ps is over {context.bound_limit / PS:g} ps")
-        note = "; ".join(notes)
-        width = track.bench.far - zero + bound if zero is not None else math.nan
-        widths.setdefault((track.bench.level, track.bench.clock_slew), []).append((width, bound, note))
+    for track, found in zip(tracks, settle_values(context, tracks, "pulse")):
+        widths.setdefault((track.bench.level, track.bench.clock_slew), []).append(found)
 
     return {key: wider(choices) for key, choices in widths.items()}
 

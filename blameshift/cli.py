@@ -38,6 +38,7 @@ def command_characterize(arguments):
 
 def command_liberty(arguments):
     from . import liberty, pairs, rule
+    from . import reset as reset_module
     from .folders import folder_of, read_csv
     from .run import Stage
     command = f"blameshift liberty --config {shlex.quote(arguments.config)} --run {shlex.quote(arguments.run)}"
@@ -73,6 +74,18 @@ def command_liberty(arguments):
             print(f"entry: {cell} {line}")
         print(f"table entries of {cell} against the points that set them: {count - len(problems)} tight, {len(problems)} not")
         failed += len(problems)
+        problems = liberty.check_outputs(path, cell, context.kit, read_csv(folder / "arcs.csv"))
+        for line in problems:
+            print(f"output table: {cell} {line}")
+        print(f"output tables of {cell} read back against arcs.csv: {'all agree' if not problems else f'{len(problems)} problems'}")
+        failed += len(problems)
+        if context.roles.ties:
+            with Stage(pool, f"{cell} recovery and removal entries", stages):
+                count, problems = reset_module.tight(context, path, read_csv(folder / "arcs.csv"))
+            for line in problems:
+                print(f"entry: {cell} {line}")
+            print(f"recovery and removal entries of {cell}: {count - len(problems)} tight, {len(problems)} not")
+            failed += len(problems)
     (folder / "checks.json").write_text(json.dumps({"name": f"{arguments.run} checks", "stages": stages}, indent=1) + "\n")
     print(f"pair check: {pool.stats.transients} transients simulated, {pool.stats.cached} from cache")
     return 1 if failed else 0

@@ -96,8 +96,10 @@ def arcs(old_rows, new_rows, old_name="old", new_name="new"):
         except KeyError as error:
             raise CompareError(f"{where}: arcs.csv has no column {error.args[0]}") from None
     old, new = keyed(old_rows, old_name), keyed(new_rows, new_name)
-    if set(old) != set(new):
-        raise CompareError(f"arcs.csv of the two runs hold different points: {sorted(set(old) ^ set(new))[:3]}")
+    lacking = sorted(set(old) - set(new), key=str)
+    if lacking:
+        raise CompareError(f"arcs.csv of {new_name} lacks points that {old_name} holds: {lacking[:3]}")
+    # The new run may hold more points (a refined or a full grid against a sample); those are not judged.
     tables = {}
     for key in old:
         (a, bound_a), (b, bound_b) = old[key], new[key]

@@ -59,10 +59,18 @@ class Context:
                               netlist=self.netlist, vdd=self.vdd)
         return self._head
 
+    def output_node(self, pin, index):
+        """The node an output pin drives in instance index: q0 for the main output, q_n0 for Q_N."""
+        return f"q{index}" if pin == self.roles.output else f"{pin.lower()}{index}"
+
     def cell_line(self, index, nets=None):
         supplies = {pin: ("vdd" if net == "vdd" else "0") for pin, net in self.kit.supplies.items()}
         nets = dict(nets or {self.roles.clock: f"clk{index}", self.roles.data: f"d{index}",
                              self.roles.output: f"q{index}"}, **supplies)
+        for pin, net in self.roles.ties:
+            nets.setdefault(pin, net)
+        for pin, _ in self.roles.outputs:
+            nets.setdefault(pin, self.output_node(pin, index))
         return netlist.instance_line(str(index), self.cell, self.ports, nets)
 
     def ray(self, kind, length, fail_known, guess, near=False):

@@ -68,6 +68,8 @@ class Stimulus:
     """What every probe bench shares: the supply and the clock ramp (slew over 0.6, as the kit's 20-80% slews)."""
 
     deck_kind = "constraint"
+    # A bench whose verdict times a capture against the reference's clock-to-Q
+    needs_reference = True
 
     @property
     def vdd(self):
@@ -253,7 +255,7 @@ class Track:
 
 def run_references(context, benches, step, tag):
     """Clock-to-Q with both data edges far away, for each bench, at the given step."""
-    specs = [bench for bench in benches if step not in bench.references]
+    specs = [bench for bench in benches if step not in bench.references and bench.needs_reference]
     groups = {}
     for bench in specs:
         groups.setdefault(bench.edge, []).append(bench)
@@ -976,13 +978,17 @@ def trace_lines(context, specs, tag, stand_ins=None, settle=True):
     verdicts = pair_instances(context, probes, context.step, f"{tag} slope") if probes else {}
     for number, (result, track) in enumerate(placed):
         verdict, along = verdicts[number], track.ray.slope()
-        if isinstance(verdict, str) or verdict.excess is None or not along:
-            result.slope = math.inf
-            result.notes.append(f"{track.kind} ray: no slope, as the probe {SLOPE_STEP / PS:g} ps inward "
-                                + (f"did not run: {verdict}" if isinstance(verdict, str) else "gave no excess"
-                                   if not isinstance(verdict, str) and verdict.excess is None else "or the ray has no excess slope"))
+        if isinstance(verdict, str):
+            reason = f"the probe {SLOPE_STEP / PS:g} ps inward did not run: {verdict}"
+        elif verdict.excess is None:
+            reason = f"Q never switched at the probe {SLOPE_STEP / PS:g} ps inward"
+        elif not along:
+            reason = "the ray has no excess slope at its zero"
         else:
             result.slope = abs(verdict.excess / SLOPE_STEP) / abs(along)
+            continue
+        result.slope = math.inf
+        result.notes.append(f"{track.kind} ray: no slope, as {reason}")
 
     # Time-step terms of the measured rays, on their half-step lines
     measured = [(result, track, spec) for result, track, spec in zip(results, tracks, specs)

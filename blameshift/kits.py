@@ -26,6 +26,18 @@ class CellRoles:
     output: str
     clock_edge: str = "rising"
     output_inverted: bool = False
+    # Pins held at a supply while the clocked arcs are measured ((pin, "vdd" or "0"), for example an
+    # active-low reset held high), and further outputs ((pin, inverted)), each on a node of its own.
+    ties: tuple = ()
+    outputs: tuple = ()
+    # Liberty's names of the flop's state and its complement, and its asynchronous clear (a Boolean of the
+    # pins, "" for none)
+    state: tuple = ("IQ", "IQ_N")
+    clear: str = ""
+
+    def all_outputs(self):
+        """[(pin, inverted)] of every output, the main one first."""
+        return [(self.output, self.output_inverted)] + list(self.outputs)
 
 
 @dataclass(frozen=True)
@@ -52,6 +64,12 @@ class Kit:
     grid_um: float = 0.005
     # Read a model subset for the netlists in place of the whole corner section.
     subset: bool = False
+    # Liberty's voltage maps ((name, "vdd" or "0")) and power pins ((name, pg_type, related bias pin or "",
+    # physical connection or "")), and the pins every signal pin relates to
+    voltage_maps: tuple = ()
+    pg_pins: tuple = ()
+    power_pin: str = ""
+    ground_pin: str = ""
 
     def lef(self):
         root = os.environ.get("PDK_ROOT")
@@ -115,6 +133,11 @@ KITS = {
         ),
         # The corner section reads every device of the kit, about 8 s a deck.
         subset=True,
+        voltage_maps=(("VPWR", "vdd"), ("VPB", "vdd"), ("VGND", "0"), ("VNB", "0")),
+        pg_pins=(("VGND", "primary_ground", "VNB", ""), ("VNB", "pwell", "", "device_layer"),
+                 ("VPB", "nwell", "", "device_layer"), ("VPWR", "primary_power", "VPB", "")),
+        power_pin="VPWR",
+        ground_pin="VGND",
     ),
     "sg13g2": Kit(
         name="sg13g2",
@@ -128,6 +151,11 @@ KITS = {
                         for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")),
         supplies={"VDD": "vdd", "VSS": "0"},
         lef_path="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+        cells={
+            # RESET_B is active low, so the clocked arcs are measured with it held high.
+            "sg13g2_dfrbp_1": CellRoles(clock="CLK", data="D", output="Q", ties=(("RESET_B", "vdd"),),
+                                        outputs=(("Q_N", True),), state=("IQ", "IQN"), clear="!RESET_B"),
+        },
         nominal_vdd=1.2,
         # The extracted cells carry pre_layout=0, so the monitors are read that way too.
         monitors=(
@@ -135,6 +163,10 @@ KITS = {
             MonitorDevice("sg13_lv_pmos", "p", 0.13, "pre_layout=0"),
         ),
         length_suffix="u",
+        voltage_maps=(("VDD", "vdd"), ("VSS", "0")),
+        pg_pins=(("VDD", "primary_power", "", ""), ("VSS", "primary_ground", "", "")),
+        power_pin="VDD",
+        ground_pin="VSS",
     ),
 }
 

@@ -130,18 +130,37 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command):
     roles = kit.roles(cell)
     vdd = corner.vdd
     name = f"blameshift_{kit.name}_{corner.liberty_name}_{cell}"
-    delay_rows = _arc(rows, "cell_rise")
+    delay_rows = [row for row in _arc(rows, "cell_rise") if row["pin"] == roles.output and row["related_pin"] == roles.clock]
     if not delay_rows:
         raise LibertyError(f"arcs.csv has no clock-to-Q rows for {cell}")
     slews = sorted({float(row["index_1"]) for row in delay_rows})
     loads = sorted({float(row["index_2"]) for row in delay_rows})
 
-    def grid(table):
-        found = {(float(row["index_1"]), float(row["index_2"])): float(row["value"]) for row in _arc(rows, table)}
-        missing = [(s, l) for s in slews for l in loads if (s, l) not in found]
+    def grid(table, pin, related=None, index=None):
+        """A table of pin against related (the clock by default), over index (the clock-to-Q grid by default)."""
+        related = related or roles.clock
+        found = {(float(row["index_1"]), float(row["index_2"])): float(row["value"]) for row in _arc(rows, table)
+                 if row["pin"] == pin and row["related_pin"] == related}
+        first, second = index or (slews, loads)
+        missing = [(s, l) for s in first for l in second if (s, l) not in found]
         if missing:
-            raise LibertyError(f"arcs.csv lacks {table} of {cell} at {missing[:3]}")
-        return [[found[s, l] for l in loads] for s in slews]
+            raise LibertyError(f"arcs.csv lacks {table} of {cell} pin {pin} from {related} at {missing[:3]}")
+        return [[found[s, l] for l in second] for s in first]
+
+    reset = roles.ties[0][0] if roles.ties else None
+    if reset:
+        clear_rows = [row for row in rows if row["related_pin"] == reset and row["table"] in ("cell_fall", "cell_rise")]
+        if not clear_rows:
+            raise LibertyError(f"arcs.csv has no clear or preset rows of {cell}")
+        reset_index = (sorted({float(row["index_1"]) for row in clear_rows}), sorted({float(row["index_2"]) for row in clear_rows}))
+        timed = [row for row in rows if row["table"] in ("recovery_rising", "removal_rising")]
+        if not timed:
+            raise LibertyError(f"arcs.csv has no recovery or removal rows of {cell}")
+        timing_index = (sorted({float(row["index_1"]) for row in timed}), sorted({float(row["index_2"]) for row in timed}))
+        reset_widths = sorted((float(row["index_1"]), float(row["value"])) for row in rows
+                              if row["table"] == "min_pulse_width_low" and row["pin"] == reset)
+        if len(reset_widths) < 2:
+            raise LibertyError(f"arcs.csv lacks the minimum low pulse width of {cell} pin {reset}")
 
     def capacitance(pin):
         found = {row["table"]: float(row["value"]) for row in rows if row["pin"] == pin and row["table"].endswith("capacitance")}
@@ -150,7 +169,8 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command):
         return found["rise_capacitance"], found["fall_capacitance"]
 
     def pulse(level):
-        found = sorted((float(row["index_1"]), float(row["value"])) for row in _arc(rows, f"min_pulse_width_{level}"))
+        found = sorted((float(row["index_1"]), float(row["value"])) for row in _arc(rows, f"min_pulse_width_{level}")
+                       if row["pin"] == roles.clock)
         if len(found) < 2:
             raise LibertyError(f"arcs.csv lacks the minimum {level} pulse width of {cell}")
         return [slew for slew, _ in found], [value for _, value in found]
@@ -193,10 +213,7 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command):
         "  slew_upper_threshold_pct_fall : 80;",
         "  slew_derate_from_library : 1;",
         f"  default_max_transition : {max(slews):.6g};",
-        f"  voltage_map (VPWR, {vdd:g});",
-        f"  voltage_map (VPB, {vdd:g});",
-        "  voltage_map (VGND, 0);",
-        "  voltage_map (VNB, 0);",
+        *[f"  voltage_map ({pin}, {vdd if level == 'vdd' else 0:g});" for pin, level in kit.voltage_maps],
         f"  lu_table_template (\"delay_{len(slews)}x{len(loads)}\") {{",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",
@@ -214,6 +231,25 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command):
             f"    index_2 (\"{_numbers(datas)}\");",
             "  }",
         ]
+    if reset:
+        lines += [
+            f"  lu_table_template (\"reset_delay_{len(reset_index[0])}x{len(reset_index[1])}\") {{",
+            "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f"    index_1 (\"{_numbers(reset_index[0])}\");",
+            f"    index_2 (\"{_numbers(reset_index[1])}\");",
+            "  }",
+            f"  lu_table_template (\"reset_timing_{len(timing_index[0])}x{len(timing_index[1])}\") {{",
+            "    variable_1 : related_pin_transition;",
+            "    variable_2 : constrained_pin_transition;",
+            f"    index_1 (\"{_numbers(timing_index[0])}\");",
+            f"    index_2 (\"{_numbers(timing_index[1])}\");",
+            "  }",
+            f"  lu_table_template (\"reset_pulse_{len(reset_widths)}\") {{",
+            "    variable_1 : constrained_pin_transition;",
+            f"    index_1 (\"{_numbers([slew for slew, _ in reset_widths])}\");",
+            "  }",
+        ]
     high_slews, high = pulse("high")
     low_slews, low = pulse("low")
     lines += [
@@ -223,17 +259,16 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command):
         "  }",
         f"  cell (\"{cell}\") {{",
         f"    area : {area_from_lef(kit.lef(), cell):.6g};",
-        "    pg_pin (\"VGND\") {", "      pg_type : primary_ground;", "      voltage_name : \"VGND\";",
-        "      related_bias_pin : \"VNB\";", "    }",
-        "    pg_pin (\"VNB\") {", "      pg_type : pwell;", "      voltage_name : \"VNB\";",
-        "      physical_connection : device_layer;", "    }",
-        "    pg_pin (\"VPB\") {", "      pg_type : nwell;", "      voltage_name : \"VPB\";",
-        "      physical_connection : device_layer;", "    }",
-        "    pg_pin (\"VPWR\") {", "      pg_type : primary_power;", "      voltage_name : \"VPWR\";",
-        "      related_bias_pin : \"VPB\";", "    }",
-        "    ff (\"IQ\", \"IQ_N\") {",
+    ]
+    for pin, pg_type, bias, connection in kit.pg_pins:
+        lines += [f"    pg_pin (\"{pin}\") {{", f"      pg_type : {pg_type};", f"      voltage_name : \"{pin}\";",
+                  *([f"      related_bias_pin : \"{bias}\";"] if bias else []),
+                  *([f"      physical_connection : {connection};"] if connection else []), "    }"]
+    lines += [
+        f"    ff (\"{roles.state[0]}\", \"{roles.state[1]}\") {{",
         f"      clocked_on : \"{roles.clock}\";",
         f"      next_state : \"{roles.data}\";",
+        *([f"      clear : \"{roles.clear}\";"] if roles.clear else []),
         "    }",
     ]
     clock_rise, clock_fall = capacitance(roles.clock)
@@ -242,8 +277,8 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command):
         "      direction : input;",
         "      clock : true;",
         f"      max_transition : {max(high_slews):.6g};",
-        "      related_power_pin : \"VPWR\";",
-        "      related_ground_pin : \"VGND\";",
+        f"      related_power_pin : \"{kit.power_pin}\";",
+        f"      related_ground_pin : \"{kit.ground_pin}\";",
         f"      capacitance : {(clock_rise + clock_fall) / 2:.6g};",
         f"      rise_capacitance : {clock_rise:.6g};",
         f"      fall_capacitance : {clock_fall:.6g};",
@@ -261,8 +296,8 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command):
         f"    pin (\"{roles.data}\") {{",
         "      direction : input;",
         f"      max_transition : {data_limit:.6g};",
-        "      related_power_pin : \"VPWR\";",
-        "      related_ground_pin : \"VGND\";",
+        f"      related_power_pin : \"{kit.power_pin}\";",
+        f"      related_ground_pin : \"{kit.ground_pin}\";",
         f"      capacitance : {(data_rise + data_fall) / 2:.6g};",
         f"      rise_capacitance : {data_rise:.6g};",
         f"      fall_capacitance : {data_fall:.6g};",
@@ -274,22 +309,57 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command):
                 clocks, datas, values = constraints[timing_type, table]
                 lines += _table(8, table, f"constraint_{len(clocks)}x{len(datas)}", clocks, datas, values)
             lines.append("      }")
-    lines += [
-        "    }",
-        f"    pin (\"{roles.output}\") {{",
-        "      direction : output;",
-        "      function : \"IQ\";",
-        "      related_power_pin : \"VPWR\";",
-        "      related_ground_pin : \"VGND\";",
-        f"      max_capacitance : {max(loads):.6g};",
-        "      timing () {",
-        f"        related_pin : \"{roles.clock}\";",
-        "        timing_type : rising_edge;",
-        "        timing_sense : non_unate;",
-    ]
-    for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        lines += _table(8, table, f"delay_{len(slews)}x{len(loads)}", slews, loads, grid(table))
-    lines += ["      }", "    }", "  }", "}"]
+    lines.append("    }")
+    if reset:
+        # The asynchronous reset: recovery and removal against the clock, and its low pulse width
+        tie_rise, tie_fall = capacitance(reset)
+        lines += [
+            f"    pin (\"{reset}\") {{",
+            "      direction : input;",
+            f"      max_transition : {max(timing_index[1] + [slew for slew, _ in reset_widths]):.6g};",
+            f"      related_power_pin : \"{kit.power_pin}\";",
+            f"      related_ground_pin : \"{kit.ground_pin}\";",
+            f"      capacitance : {(tie_rise + tie_fall) / 2:.6g};",
+            f"      rise_capacitance : {tie_rise:.6g};",
+            f"      fall_capacitance : {tie_fall:.6g};",
+        ]
+        for timing_type in ("recovery_rising", "removal_rising"):
+            lines += ["      timing () {", f"        related_pin : \"{roles.clock}\";", f"        timing_type : {timing_type};",
+                      *_table(8, "rise_constraint", f"reset_timing_{len(timing_index[0])}x{len(timing_index[1])}",
+                              *timing_index, grid(timing_type, reset, roles.clock, timing_index)),
+                      "      }"]
+        lines += ["      timing () {", f"        related_pin : \"{reset}\";", "        timing_type : min_pulse_width;",
+                  *_table(8, "fall_constraint", f"reset_pulse_{len(reset_widths)}", [slew for slew, _ in reset_widths], None,
+                          [value for _, value in reset_widths]),
+                  "      }", "    }"]
+    for pin, inverted in roles.all_outputs():
+        lines += [
+            f"    pin (\"{pin}\") {{",
+            "      direction : output;",
+            f"      function : \"{roles.state[1] if inverted else roles.state[0]}\";",
+            f"      related_power_pin : \"{kit.power_pin}\";",
+            f"      related_ground_pin : \"{kit.ground_pin}\";",
+            f"      max_capacitance : {max(loads):.6g};",
+            "      timing () {",
+            f"        related_pin : \"{roles.clock}\";",
+            "        timing_type : rising_edge;",
+            "        timing_sense : non_unate;",
+        ]
+        for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            lines += _table(8, table, f"delay_{len(slews)}x{len(loads)}", slews, loads, grid(table, pin))
+        lines.append("      }")
+        if reset:
+            # The reset clears Q (falling) and presets Q_N (rising).
+            timing_type, sense, tables = (("preset", "negative_unate", ("cell_rise", "rise_transition")) if inverted
+                                          else ("clear", "positive_unate", ("cell_fall", "fall_transition")))
+            lines += ["      timing () {", f"        related_pin : \"{reset}\";", f"        timing_type : {timing_type};",
+                      f"        timing_sense : {sense};"]
+            for table in tables:
+                lines += _table(8, table, f"reset_delay_{len(reset_index[0])}x{len(reset_index[1])}", *reset_index,
+                                grid(table, pin, reset, reset_index))
+            lines.append("      }")
+        lines.append("    }")
+    lines += ["  }", "}"]
     return "\n".join(lines) + "\n"
 
 
@@ -313,11 +383,9 @@ def read_constraints(path, cell, templates=None):
         if not kind or kind[1] not in ("setup_rising", "hold_rising"):
             continue
         for table in re.finditer(r"(rise_constraint|fall_constraint)\s*\(\"([^\"]*)\"\)\s*\{(.*?)\}", body, re.S):
-            index_1 = _floats(re.search(r"index_1\s*\(\"([^\"]*)\"\)", table[3]))
-            index_2 = _floats(re.search(r"index_2\s*\(\"([^\"]*)\"\)", table[3]))
-            rows = [_floats_text(row) for row in re.findall(r"\"([^\"]*)\"", table[3].split("values", 1)[1])]
-            if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
-                raise LibertyError(f"{path}: {kind[1]} {table[1]} of {cell} does not match its index")
+            index_1, index_2, rows = _parsed(table[3], f"{path}: {kind[1]} {table[1]} of {cell}")
+            if index_2 is None:
+                raise LibertyError(f"{path}: {kind[1]} {table[1]} of {cell} has no index_2")
             found[kind[1], table[1]] = (index_1, index_2, rows)
             if templates is not None:
                 templates[kind[1], table[1]] = table[2]
@@ -337,3 +405,78 @@ def _floats_text(text):
         return [float(word) for word in text.replace(",", " ").split()]
     except ValueError:
         raise LibertyError(f"unparsed numbers in a table: {text[:60]}") from None
+
+
+def read_pin_tables(path, cell, pin):
+    """{(related_pin, timing_type, table): (index_1, index_2 or None, rows)} of one pin of a written file."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"Liberty file {path} is missing")
+    text = path.read_text()
+    start = text.find(f"cell (\"{cell}\")")
+    if start < 0:
+        raise LibertyError(f"{path} has no cell {cell}")
+    begin = text.find(f"    pin (\"{pin}\") {{", start)
+    if begin < 0:
+        raise LibertyError(f"{path}: {cell} has no pin {pin}")
+    end = text.find("\n    }", begin)
+    found = {}
+    for match in re.finditer(r"timing\s*\(\s*\)\s*\{(.*?)\n      \}", text[begin:end], re.S):
+        body = match[1]
+        related = re.search(r"related_pin\s*:\s*\"([^\"]*)\"", body)
+        kind = re.search(r"timing_type\s*:\s*(\w+)", body)
+        if not related or not kind:
+            raise LibertyError(f"{path}: a timing group of {cell} pin {pin} names no related pin or timing type")
+        for table in re.finditer(r"(\w+)\s*\(\"([^\"]*)\"\)\s*\{(.*?)\}", body, re.S):
+            found[related[1], kind[1], table[1]] = _parsed(table[3], f"{path}: {kind[1]} {table[1]} of {cell} pin {pin}")
+    return found
+
+
+def _parsed(text, where):
+    """(index_1, index_2 or None, rows) of one table's text; a table with one index has one row of values."""
+    if "values" not in text:
+        raise LibertyError(f"{where} has no values")
+    index_1 = _floats(re.search(r"index_1\s*\(\"([^\"]*)\"\)", text))
+    second = re.search(r"index_2\s*\(\"([^\"]*)\"\)", text)
+    index_2 = _floats(second) if second else None
+    rows = [_floats_text(row) for row in re.findall(r"\"([^\"]*)\"", text.split("values", 1)[1])]
+    if index_2 is None:
+        rows = [value for row in rows for value in row]
+        if len(rows) != len(index_1):
+            raise LibertyError(f"{where} does not match its index")
+    elif len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise LibertyError(f"{where} does not match its index")
+    return index_1, index_2, rows
+
+
+def check_outputs(path, cell, kit, rows):
+    """The delay tables of every output read back from a written file against arcs.csv, by transition: a
+    table written under the other transition's name (Q_N's fall where its rise belongs) is a problem."""
+    roles = kit.roles(cell)
+    problems = []
+    reset = roles.ties[0][0] if roles.ties else None
+    for pin, _ in roles.all_outputs():
+        tables = read_pin_tables(path, cell, pin)
+        for related, timing_type in [(roles.clock, "rising_edge")] + ([(reset, "clear" if pin == roles.output else "preset")]
+                                                                     if reset else []):
+            measured = {}
+            for row in rows:
+                if row["cell"] == cell and row["pin"] == pin and row["related_pin"] == related and row.get("index_2"):
+                    measured.setdefault(row["table"], {})[float(row["index_1"]), float(row["index_2"])] = float(row["value"])
+            if not measured:
+                problems.append(f"arcs.csv has no {pin} tables from {related}")
+                continue
+            for table, values in sorted(measured.items()):
+                written = tables.get((related, timing_type, table))
+                if written is None:
+                    problems.append(f"{pin} has no {timing_type} {table} from {related}")
+                    continue
+                index_1, index_2, grid = written
+                for (first, second), value in values.items():
+                    if first in index_1 and second in index_2:
+                        entry = grid[index_1.index(first)][index_2.index(second)]
+                        if abs(entry - value) > 1e-5 * max(abs(value), 1e-3):
+                            problems.append(f"{pin} {timing_type} {table} at {first:g}/{second:g} is {entry:g} ns, "
+                                            f"but arcs.csv measured {value:g} ns")
+                            break
+    return problems

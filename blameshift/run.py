@@ -6,6 +6,7 @@ import time
 from pathlib import Path
 
 from . import __version__, arcs, contour, kits, monitor, netlist
+from . import reset as reset_module
 from .cache import Cache, hash_file, ngspice_version
 from .context import Context, spiceinit
 from .contour import PS
@@ -129,14 +130,18 @@ def constraint_rows(context, results):
     return rows, rays
 
 
-def arc_rows(context, delays, capacitance, pulses):
+def arc_rows(context, delays, capacitance, pulses, resets=None):
+    """arcs.csv rows: clock-to-output delays, pin capacitance, clock pulse widths and, for a cell with an
+    asynchronous reset, its clear and preset delays, recovery, removal and low pulse width."""
     rows = []
     for (slew, load), values in sorted(delays.values.items()):
         if slew not in delays.slews or load not in delays.loads:
             continue
-        for table in arcs.TABLES:
-            rows.append({"cell": context.cell, "table": table, "pin": context.roles.output, "related_pin": context.roles.clock,
-                         "index_1": slew / NS, "index_2": load / 1e-12, "value": values[table] / NS, "unit": "ns"})
+        for output, _ in context.roles.all_outputs():
+            for table in arcs.TABLES:
+                rows.append({"cell": context.cell, "table": table, "pin": output, "related_pin": context.roles.clock,
+                             "index_1": slew / NS, "index_2": load / 1e-12, "value": values[output][table] / NS,
+                             "unit": "ns"})
     for pin, (rise, fall) in capacitance.items():
         rows.append({"cell": context.cell, "table": "rise_capacitance", "pin": pin, "value": rise / 1e-12, "unit": "pF"})
         rows.append({"cell": context.cell, "table": "fall_capacitance", "pin": pin, "value": fall / 1e-12, "unit": "pF"})
@@ -146,6 +151,27 @@ def arc_rows(context, delays, capacitance, pulses):
         rows.append({"cell": context.cell, "table": f"min_pulse_width_{level}", "pin": context.roles.clock,
                      "related_pin": context.roles.clock, "index_1": slew / NS, "value": width / NS, "unit": "ns",
                      "bound": bound / NS})
+    if resets:
+        reset = context.roles.ties[0][0]
+        clear, timings, widths = resets
+        for (slew, load), values in sorted(clear.values.items()):
+            if slew not in clear.slews or load not in clear.loads:
+                continue
+            for output, tables in sorted(values.items()):
+                for table, value in sorted(tables.items()):
+                    rows.append({"cell": context.cell, "table": table, "pin": output, "related_pin": reset,
+                                 "index_1": slew / NS, "index_2": load / 1e-12, "value": value / NS, "unit": "ns"})
+        for (kind, clock, slew), (value, bound, note) in sorted(timings.items()):
+            if note:
+                raise RunError(f"{kind} at clock slew {clock / PS:g} ps, {reset} slew {slew / PS:g} ps: {note}")
+            rows.append({"cell": context.cell, "table": f"{kind}_rising", "pin": reset, "related_pin": context.roles.clock,
+                         "index_1": clock / NS, "index_2": slew / NS, "value": value / NS, "unit": "ns",
+                         "bound": bound / NS})
+        for slew, (width, bound, note) in sorted(widths.items()):
+            if note:
+                raise RunError(f"minimum low pulse width of {reset} at slew {slew / PS:g} ps: {note}")
+            rows.append({"cell": context.cell, "table": "min_pulse_width_low", "pin": reset, "related_pin": reset,
+                         "index_1": slew / NS, "value": width / NS, "unit": "ns", "bound": bound / NS})
     return rows
 
 
@@ -262,7 +288,17 @@ def characterize(settings, config_path, name, cells=None, workers=None, netlists
                 capacitance = arcs.characterize_capacitance(context)
             with Stage(pool, f"{cell} pulse width", stages):
                 pulses = arcs.characterize_pulse(context)
-            arc_all += arc_rows(context, delays, capacitance, pulses)
+            resets = None
+            if context.roles.ties:
+                with Stage(pool, f"{cell} clear and preset", stages):
+                    clear = arcs.characterize_delays(context, reset_module.simulate_clear, "clear and preset")
+                with Stage(pool, f"{cell} recovery and removal", stages):
+                    timings = reset_module.characterize(context)
+                with Stage(pool, f"{cell} reset pulse width", stages):
+                    widths = reset_module.characterize_pulse(
+                        context, [value * NS for value in settings["pulse"]["clock_slews_ns"]])
+                resets = (clear, timings, widths)
+            arc_all += arc_rows(context, delays, capacitance, pulses, resets)
             entry.update({"delay_slews_ns": [slew / NS for slew in delays.slews],
                           "delay_loads_pf": [load / 1e-12 for load in delays.loads],
                           "refinement_passes": delays.passes,

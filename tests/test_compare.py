@@ -152,8 +152,15 @@ def test_pulse_width_against_the_sum_of_its_bounds(shift, over):
 
 
 def test_arcs_at_different_points_fail():
-    with pytest.raises(CompareError, match="hold different points"):
+    with pytest.raises(CompareError, match="arcs.csv of new lacks points that old holds"):
         arcs([arc("cell_rise", 0.001, 0.3)], [arc("cell_rise", 0.002, 0.3)])
+
+
+def test_arcs_of_a_fuller_grid_judge_the_shared_points():
+    old = [arc("cell_rise", 0.001, 0.3)]
+    new = [arc("cell_rise", 0.001, 0.303), arc("cell_rise", 0.002, 0.9)]
+
+    assert arcs(old, new)["cell_rise"] == (1, pytest.approx(0.01), pytest.approx(3.0), None, 0)
 
 
 # command line

@@ -169,3 +169,53 @@ def test_run_without_a_rule_is_not_written(cases, tmp_path):
 
     with pytest.raises(LibertyError, match="no written-point rule 'nokit'"):
         write(folder, tmp_path / "out", "test")
+
+
+# A cell with an asynchronous reset and a second, inverted output
+
+@pytest.fixture
+def reset_library(cases, tmp_path):
+    from blameshift.liberty import write
+    paths, left_out = write(cases / "run_reset", tmp_path, "test")
+    assert not left_out
+    return paths[0]
+
+
+def test_reset_cell_writes_its_state_pins_and_arcs(reset_library):
+    from blameshift.liberty import read_pin_tables
+    text = reset_library.read_text()
+
+    assert 'ff ("IQ", "IQN") {' in text and 'clear : "!RESET_B";' in text
+    assert 'function : "IQN";' in text and 'voltage_map (VDD, 1.2);' in text and 'pg_pin ("VSS")' in text
+    assert "VPWR" not in text
+    reset = read_pin_tables(reset_library, "sg13g2_dfrbp_1", "RESET_B")
+    assert set(reset) == {("CLK", "recovery_rising", "rise_constraint"), ("CLK", "removal_rising", "rise_constraint"),
+                          ("RESET_B", "min_pulse_width", "fall_constraint")}
+    # Recovery at clock 2.5074 ns and RESET_B 0.0186 ns: the made-up value of that row
+    assert reset["CLK", "recovery_rising", "rise_constraint"][2][1][0] == pytest.approx(0.323)
+    q_n = read_pin_tables(reset_library, "sg13g2_dfrbp_1", "Q_N")
+    assert set(q_n) == {("CLK", "rising_edge", table) for table in ("cell_rise", "cell_fall", "rise_transition",
+                                                                      "fall_transition")} | {
+        ("RESET_B", "preset", "cell_rise"), ("RESET_B", "preset", "rise_transition")}
+
+
+def test_outputs_read_back_by_transition(cases, reset_library):
+    from blameshift.kits import kit
+    from blameshift.liberty import check_outputs
+    from blameshift.run import read_csv
+
+    assert check_outputs(reset_library, "sg13g2_dfrbp_1", kit("sg13g2"), read_csv(cases / "run_reset" / "arcs.csv")) == []
+
+
+def test_q_n_written_with_its_transitions_swapped_fails(cases, reset_library):
+    from blameshift.kits import kit
+    from blameshift.liberty import check_outputs
+    from blameshift.run import read_csv
+    text = reset_library.read_text()
+    start = text.index('    pin ("Q_N") {')
+    body = text[start:].replace("cell_rise (", "cell_swap (").replace("cell_fall (", "cell_rise (").replace("cell_swap (", "cell_fall (")
+    reset_library.write_text(text[:start] + body)
+
+    problems = check_outputs(reset_library, "sg13g2_dfrbp_1", kit("sg13g2"), read_csv(cases / "run_reset" / "arcs.csv"))
+
+    assert any(problem.startswith("Q_N rising_edge cell_fall") for problem in problems)

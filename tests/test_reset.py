@@ -1,0 +1,67 @@
+"""The recovery and removal pass rules on made-up measurements."""
+
+import pytest
+
+from blameshift.reset import recovery, removal
+
+VDD = 1.2
+PS = 1e-12
+DEADLINE = 1000 * PS
+
+
+def captured(settle, last=None, worst=1.15, end=1.19):
+    """Measurements of a deck whose Q rises once at 900 ps and enters the high band at settle."""
+    return {"tfirst": 900 * PS, "tlast": 900 * PS if last is None else last, "tsettle": settle,
+            "vworst": worst, "vend": end, "vdead": 1.1}
+
+
+@pytest.mark.parametrize("settle, passed", [(DEADLINE - 0.001 * PS, True), (DEADLINE, True),
+                                            (DEADLINE + 0.001 * PS, False)])
+def test_recovery_capture_just_inside_and_just_after_the_deadline(settle, passed):
+    found = recovery(captured(settle), DEADLINE, VDD)
+
+    assert found.passed is passed
+    assert found.excess == pytest.approx(settle - DEADLINE, abs=1e-18)
+    assert ("past the deadline" in found.note) is not passed
+
+
+def test_recovery_without_a_capture_fails():
+    found = recovery({"tfirst": None, "tlast": None, "tsettle": None, "vworst": 0.0, "vend": 0.0, "vdead": 0.0},
+                     DEADLINE, VDD)
+
+    assert not found.passed and found.note == "Q never captured the 1"
+
+
+def test_recovery_that_glitches_fails():
+    found = recovery(captured(DEADLINE - 50 * PS, last=950 * PS), DEADLINE, VDD)
+
+    assert not found.passed and found.note == "Q glitched"
+
+
+@pytest.mark.parametrize("q_high, qn_low, passed, note", [
+    (0.1 * VDD - 0.001, 0.9 * VDD + 0.001, True, ""),
+    (0.1 * VDD + 0.001, VDD, False, "Q rose to 10% of the supply"),
+    # Q stays reset while Q_N glitches low
+    (0.0, 0.9 * VDD - 0.001, False, "Q_N fell to 90% of the supply"),
+    (0.0, 0.5 * VDD, False, "Q_N fell to 50% of the supply"),
+])
+def test_removal_holds_both_outputs(q_high, qn_low, passed, note):
+    found = removal({"q_high": q_high, "qn_low": qn_low}, VDD)
+
+    assert found.passed is passed
+    assert found.note == note
+
+
+@pytest.mark.parametrize("values", [{"q_high": 0.0}, {"qn_low": VDD}, {"q_high": None, "qn_low": VDD}])
+def test_removal_with_a_measurement_missing_fails(values):
+    with pytest.raises(ValueError, match="the removal deck gave no"):
+        removal(values, VDD)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.5), (0.5, 0.2)])
+def test_removal_intrusion_is_the_larger_in_either_order(first, second):
+    found = removal({"q_high": 0.1 * VDD + first, "qn_low": 0.9 * VDD - second}, VDD)
+
+    assert found.intrusion == pytest.approx(max(first, second))
+    # Volts are no time to interpolate a zero from, so the ray bisects.
+    assert found.excess is None

@@ -145,6 +145,20 @@ the knee that sets it: it must equal that knee, and the knee pulled 2 ps in alon
 diagonal must fail (a line point of a line rule is pulled in along its free axis), so an
 entry is shown to be no longer than its own contour needs.
 
+## Second kit: sg13g2_dfrbp_1
+
+`make library KIT=sg13g2` extracts sg13g2_dfrbp_1 with `signoff extract signoff/sg13g2.toml`
+(the kit's layout with C parasitics, `pre_layout=0` on every device, taken as signoff writes
+it), characterises it at typ (`configs/sg13g2_typ.toml`: 1.2 V, 25 °C, the PSP models through
+OSDI) and writes `lib/sg13g2_typ/`; `make signoff KIT=sg13g2` runs `signoff/sg13g2.toml`. The
+method is dfxtp_1's with the written-point rule in force, RESET_B held high for the clocked
+arcs and Q_N on a node of its own, plus the arcs of the active-low reset: clear and preset,
+recovery and removal against the clock, the low pulse width of RESET_B and its capacitance
+(`doc/method.md`, "Asynchronous reset"). The PSP decks need a 2.5 ps maximum step, because at
+5 ps the hold asymptote's time-step term at the slowest data slew passed 1 ps.
+`configs/sg13g2_typ_ci.toml` is the fixed sample meant for CI. What is not built yet for this
+cell and kit stands in `signoff/pending`.
+
 ## Monitor readings and candidates
 
 `blameshift monitor --kit KIT --corner CORNER` reads every MOS model that the kit's

@@ -266,6 +266,43 @@ capturing a 1 and a 0, and the wider of the two is written with its bound (bisec
 time-step terms) added. With only the 1 captured, sign-off found that dfxtp_1 still lost a
 0 with a 197.8 ps low pulse against 188.3 ps written, in the first signoff run.
 
+## Asynchronous reset (sg13g2_dfrbp_1)
+
+A cell with an active-low asynchronous reset (RESET_B of sg13g2_dfrbp_1) holds it high while
+every clocked arc is measured, and leaves its second output (Q_N) on a node of its own. Each of
+the reset's arcs comes from its own runs (`blameshift/reset.py`):
+
+- **Clock to Q_N.** The clock-to-Q deck is run again with the load on Q_N alone. Q_N falls after
+  the clock edge that captures a 1 and rises after the one that captures a 0, so its fall is read
+  after the same edge as Q's rise. Q and Q_N share one grid, refined where either output's
+  interpolation misses half the arc bound.
+- **Clear and preset.** With Q at 1, RESET_B falls at each slew of the delay grid; Q's fall
+  (`clear`, positive unate) and Q_N's rise (`preset`, negative unate) are read from the 50%
+  point of the RESET_B ramp, each with the load on that output alone, over the delay grid and
+  refined the same way.
+- **Recovery** (`recovery_rising`). D is high, the reset is asserted from the start and released
+  a time r before the clock edge. A release passes when the clock edge still captures the 1 by
+  the rule of the setup-hold contour: Q crosses half supply once and enters the band within 10%
+  of its high rail no later than the reference's band entry plus 10% of its clock-to-Q, the
+  reference being the same edge with the release far before it. r is bisected on a ray from a
+  release far before the clock (passing) to one far after it, and the zero plus its bound
+  (bisection and time-step terms) is written.
+- **Removal** (`removal_rising`). The same stimulus with the release a time m after the clock
+  edge. A release passes when the edge leaves the flop reset: Q stays within 10% of its low rail
+  and Q_N within 10% of its high rail from the clock edge to the end of the window, so a glitch on
+  either output fails. m may be negative (a release shortly before the edge that the edge still
+  ignores).
+- **Reset pulse** (`min_pulse_width` of RESET_B, `fall_constraint`). With Q at 1, the narrowest low
+  pulse of RESET_B (between its 50% points) after which Q has fallen by the contour's rule and
+  stays low.
+- **Capacitance of RESET_B**: charge over swing, the clock and D held low, as for the other pins.
+
+Recovery and removal share the constraint grid (clock slew on index_1, RESET_B slew on
+index_2). After the file is written, `blameshift liberty` checks that each recovery and removal
+entry equals its run's value and that the value pulled 2 ps in past its bound fails, and reads
+every output's delay tables back against `arcs.csv` by transition, so a table written under the
+other transition's name fails.
+
 ## Constraint grid
 
 The constraint grid starts from the kit's index points (0.01, 0.5 and 1.5 ns on both axes).
