@@ -27,19 +27,23 @@ extract:
 characterize: extract
 	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --run $(RUN) $(WORKER_FLAG)
 
-# Monitor readings of both kits, sky130hd's also at every size its extracted cells draw, the bench
-# of "Which Parameter Bent the Curve" with its second and third examples as candidates, and
-# build/doc/monitors.md from them. The netlists come from `make extract`, and no sg13g2 cell is
-# extracted yet.
+# Monitor readings of both kits, each also at every size its extracted cells draw, the bench of
+# "Which Parameter Bent the Curve" with its second and third examples as candidates, and
+# build/doc/monitors.md from them. The sky130 netlists come from `make extract`; the sg13g2 cell is
+# extracted here.
 CANDIDATES = tests/cases/candidates
+SKY130_CELLS = sky130_fd_sc_hd__dfxtp_1
+SG13G2_CELLS = sg13g2_dfrbp_1
 monitors:
-	$(PYTHON) -m blameshift.cli monitor --kit sky130hd --corner tt --run $(RUN) $(WORKER_FLAG) \
-	  $(foreach cell,$(CELLS),--netlist build/extracted/$(cell).spice)
-	$(PYTHON) -m blameshift.cli monitor --kit sg13g2 --corner typ --run sg13g2_typ $(WORKER_FLAG)
+	signoff extract signoff/sg13g2.toml $(SG13G2_CELLS)
+	$(PYTHON) -m blameshift.cli monitor --kit sky130hd --corner tt --run sky130hd_tt $(WORKER_FLAG) \
+	  $(foreach cell,$(SKY130_CELLS),--netlist build/extracted/$(cell).spice)
+	$(PYTHON) -m blameshift.cli monitor --kit sg13g2 --corner typ --run sg13g2_typ $(WORKER_FLAG) \
+	  $(foreach cell,$(SG13G2_CELLS),--netlist build/extracted/$(cell).spice)
 	$(PYTHON) -m blameshift.cli monitor --kit sky130hd --corner tt --document --run document $(WORKER_FLAG) \
 	  --candidate $(CANDIDATES)/nmos_vth_plus_20mv.toml --candidate $(CANDIDATES)/nmos_coupling_0p02.toml
 	mkdir -p build/doc
-	$(PYTHON) -m blameshift.report monitors build/runs/$(RUN) build/runs/sg13g2_typ build/runs/document > build/doc/monitors.md
+	$(PYTHON) -m blameshift.report monitors build/runs/sky130hd_tt build/runs/sg13g2_typ build/runs/document > build/doc/monitors.md
 
 # CI sample: a fresh build compared by [[rebuilt]] with the committed file.
 sample: characterize monitors

@@ -113,7 +113,8 @@ def write(run, out, command):
         if unmet:
             left_out += [f"{cell} setup/hold: {row['edge']} D at clock {row['clock_slew_ns']} ns, setup edge "
                          f"{row['lead_slew_ns']} ns, hold edge {row['trail_slew_ns']} ns: {row['note']}" for row in unmet]
-        text = cell_library(kit, corner, cell, manifest, tables, [row for row in arc_rows if row["cell"] == cell], command)
+        text = cell_library(kit, corner, cell, manifest, tables, [row for row in arc_rows if row["cell"] == cell], command,
+                            left_out)
         path = out / f"{cell}.lib"
         path.write_text(text)
         written.append(path)
@@ -124,7 +125,17 @@ def _arc(rows, table):
     return [row for row in rows if row["table"] == table]
 
 
-def cell_library(kit, corner, cell, manifest, constraints, rows, command):
+def manifest_grid(manifest, section, key):
+    """A slew index of the run's settings, in ns rounded as the tables are compared."""
+    values = manifest.get("settings", {}).get(section, {}).get(key)
+    if not values:
+        raise LibertyError(f"run {manifest.get('name')} names no [{section}] {key} in its settings")
+    return [round(float(value), 9) for value in values]
+
+
+def cell_library(kit, corner, cell, manifest, constraints, rows, command, left_out=None):
+    """The Liberty text of one cell; a reset table with an unmet point is left out and named in left_out."""
+    left_out = [] if left_out is None else left_out
     guard_path = manifest.get("settings", {}).get("constraint", {}).get("guard")
     rule_name = rule.of_run(manifest, f"run {manifest['name']}")
     roles = kit.roles(cell)
@@ -139,13 +150,13 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command):
     def grid(table, pin, related=None, index=None):
         """A table of pin against related (the clock by default), over index (the clock-to-Q grid by default)."""
         related = related or roles.clock
-        found = {(float(row["index_1"]), float(row["index_2"])): float(row["value"]) for row in _arc(rows, table)
-                 if row["pin"] == pin and row["related_pin"] == related}
+        found = {(round(float(row["index_1"]), 9), round(float(row["index_2"]), 9)): float(row["value"])
+                 for row in _arc(rows, table) if row["pin"] == pin and row["related_pin"] == related}
         first, second = index or (slews, loads)
-        missing = [(s, l) for s in first for l in second if (s, l) not in found]
+        missing = [(s, l) for s in first for l in second if (round(s, 9), round(l, 9)) not in found]
         if missing:
             raise LibertyError(f"arcs.csv lacks {table} of {cell} pin {pin} from {related} at {missing[:3]}")
-        return [[found[s, l] for l in second] for s in first]
+        return [[found[round(s, 9), round(l, 9)] for l in second] for s in first]
 
     reset = roles.ties[0][0] if roles.ties else None
     if reset:
@@ -153,14 +164,26 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command):
         if not clear_rows:
             raise LibertyError(f"arcs.csv has no clear or preset rows of {cell}")
         reset_index = (sorted({float(row["index_1"]) for row in clear_rows}), sorted({float(row["index_2"]) for row in clear_rows}))
-        timed = [row for row in rows if row["table"] in ("recovery_rising", "removal_rising")]
-        if not timed:
-            raise LibertyError(f"arcs.csv has no recovery or removal rows of {cell}")
-        timing_index = (sorted({float(row["index_1"]) for row in timed}), sorted({float(row["index_2"]) for row in timed}))
-        reset_widths = sorted((float(row["index_1"]), float(row["value"])) for row in rows
+        # A recovery, removal or reset pulse point over its bound has no row in arcs.csv, and its whole
+        # table is left out (the run lists the point as unmet).
+        timing_index = (manifest_grid(manifest, "constraint", "clock_slews_ns"),
+                        manifest_grid(manifest, "constraint", "data_slews_ns"))
+        timed = {}
+        for kind in ("recovery_rising", "removal_rising"):
+            found = {(round(float(row["index_1"]), 9), round(float(row["index_2"]), 9)) for row in rows if row["table"] == kind}
+            missing = [(c, r) for c in timing_index[0] for r in timing_index[1] if (c, r) not in found]
+            if missing:
+                left_out.append(f"{cell} {kind}: {len(missing)} of {len(timing_index[0]) * len(timing_index[1])} points "
+                                f"unmet, the first at {missing[0][0]:g}/{missing[0][1]:g} ns")
+            else:
+                timed[kind] = True
+        reset_widths = sorted((round(float(row["index_1"]), 9), float(row["value"])) for row in rows
                               if row["table"] == "min_pulse_width_low" and row["pin"] == reset)
-        if len(reset_widths) < 2:
-            raise LibertyError(f"arcs.csv lacks the minimum low pulse width of {cell} pin {reset}")
+        width_slews = manifest_grid(manifest, "pulse", "clock_slews_ns")
+        if [slew for slew, _ in reset_widths] != width_slews:
+            left_out.append(f"{cell} min_pulse_width of {reset}: {len(width_slews) - len(reset_widths)} of "
+                            f"{len(width_slews)} slews unmet")
+            reset_widths = []
 
     def capacitance(pin):
         found = {row["table"]: float(row["value"]) for row in rows if row["pin"] == pin and row["table"].endswith("capacitance")}
@@ -245,11 +268,14 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command):
             f"    index_1 (\"{_numbers(timing_index[0])}\");",
             f"    index_2 (\"{_numbers(timing_index[1])}\");",
             "  }",
-            f"  lu_table_template (\"reset_pulse_{len(reset_widths)}\") {{",
-            "    variable_1 : constrained_pin_transition;",
-            f"    index_1 (\"{_numbers([slew for slew, _ in reset_widths])}\");",
-            "  }",
         ]
+        if reset_widths:
+            lines += [
+                f"  lu_table_template (\"reset_pulse_{len(reset_widths)}\") {{",
+                "    variable_1 : constrained_pin_transition;",
+                f"    index_1 (\"{_numbers([slew for slew, _ in reset_widths])}\");",
+                "  }",
+            ]
     high_slews, high = pulse("high")
     low_slews, low = pulse("low")
     lines += [
@@ -316,22 +342,24 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command):
         lines += [
             f"    pin (\"{reset}\") {{",
             "      direction : input;",
-            f"      max_transition : {max(timing_index[1] + [slew for slew, _ in reset_widths]):.6g};",
+            f"      max_transition : {max(timing_index[1]):.6g};",
             f"      related_power_pin : \"{kit.power_pin}\";",
             f"      related_ground_pin : \"{kit.ground_pin}\";",
             f"      capacitance : {(tie_rise + tie_fall) / 2:.6g};",
             f"      rise_capacitance : {tie_rise:.6g};",
             f"      fall_capacitance : {tie_fall:.6g};",
         ]
-        for timing_type in ("recovery_rising", "removal_rising"):
+        for timing_type in [kind for kind in ("recovery_rising", "removal_rising") if kind in timed]:
             lines += ["      timing () {", f"        related_pin : \"{roles.clock}\";", f"        timing_type : {timing_type};",
                       *_table(8, "rise_constraint", f"reset_timing_{len(timing_index[0])}x{len(timing_index[1])}",
                               *timing_index, grid(timing_type, reset, roles.clock, timing_index)),
                       "      }"]
-        lines += ["      timing () {", f"        related_pin : \"{reset}\";", "        timing_type : min_pulse_width;",
-                  *_table(8, "fall_constraint", f"reset_pulse_{len(reset_widths)}", [slew for slew, _ in reset_widths], None,
-                          [value for _, value in reset_widths]),
-                  "      }", "    }"]
+        if reset_widths:
+            lines += ["      timing () {", f"        related_pin : \"{reset}\";", "        timing_type : min_pulse_width;",
+                      *_table(8, "fall_constraint", f"reset_pulse_{len(reset_widths)}", [slew for slew, _ in reset_widths],
+                              None, [value for _, value in reset_widths]),
+                      "      }"]
+        lines.append("    }")
     for pin, inverted in roles.all_outputs():
         lines += [
             f"    pin (\"{pin}\") {{",

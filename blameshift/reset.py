@@ -174,14 +174,21 @@ def characterize(context):
 ARCS = {False: ("clear", ("cell_fall", "fall_transition"), "fall"), True: ("preset", ("cell_rise", "rise_transition"), "rise")}
 
 
-def clear_instance(context, key, index, reset_slew, load, output, inverted):
-    """The clock captures a 1, then RESET_B falls; the load on output, whose 50% and 20-80% times are read."""
+# The side states of a reset arc, (CLK, D) while RESET_B falls; each arc is written at its slowest.
+SIDES = ((1, 1), (1, 0), (0, 1), (0, 0))
+
+
+def clear_instance(context, key, index, reset_slew, load, output, inverted, side=(1, 1)):
+    """The clock captures a 1, CLK and D then settle at the side state's levels, then RESET_B falls; the load
+    on output, whose 50% and 20-80% times are read."""
     vdd, clock_ramp, reset_ramp = context.vdd, 20 * PS / 0.6, reset_slew / 0.6
     settle = 1 * NS + 25 * NS * (load / 1e-12)
     clock_edge = 0.5 * NS
-    fall = clock_edge + clock_ramp + settle
-    clock = points([(0, 0), (clock_edge, 0), (clock_edge + clock_ramp, vdd)])
-    data = points([(0, vdd), (1 * NS, vdd)])
+    side_at = clock_edge + clock_ramp + 0.5 * NS
+    fall = side_at + clock_ramp + settle
+    clock = points([(0, 0), (clock_edge, 0), (clock_edge + clock_ramp, vdd), (side_at, vdd),
+                    (side_at + clock_ramp, side[0] * vdd)])
+    data = points([(0, vdd), (side_at, vdd), (side_at + clock_ramp, side[1] * vdd)])
     reset = points([(0, vdd), (fall, vdd), (fall + reset_ramp, 0)])
     pin = output or context.roles.output
     nets = {context.roles.clock: f"clk{index}", context.roles.data: f"d{index}", context.roles.output: f"q{index}",
@@ -197,36 +204,41 @@ def clear_instance(context, key, index, reset_slew, load, output, inverted):
 
 
 def simulate_clear(context, pairs, tag):
-    """{(reset slew, load): {output: {table: seconds}}}: Q's clear and Q_N's preset, each output loaded alone."""
+    """{(reset slew, load): {output: {table: seconds}}}: Q's clear and Q_N's preset, each output loaded alone,
+    each at the side state (CLK and D) that gives the longest delay, with that state's transition."""
     pairs = sorted(set(pairs))
-    specs = [(pair, output, inverted) for pair in pairs for output, inverted in context.roles.all_outputs()]
+    specs = [(pair, output, inverted, side) for pair in pairs for output, inverted in context.roles.all_outputs()
+             for side in SIDES]
     edges = {}
 
-    def key(pair, output):
-        return f"{context.cell}/clear/{tag}/{pair[0] / PS:g}/{pair[1] / 1e-15:g}/{output}"
+    def key(pair, output, side):
+        return f"{context.cell}/clear/{tag}/{pair[0] / PS:g}/{pair[1] / 1e-15:g}/{output}/clk{side[0]}d{side[1]}"
 
     def build(spec, index):
-        pair, output, inverted = spec
-        made = clear_instance(context, key(pair, output), index, *pair, output, inverted)
-        edges[pair, output] = made.edge
+        pair, output, inverted, side = spec
+        made = clear_instance(context, key(pair, output, side), index, *pair, output, inverted, side)
+        edges[pair, output, side] = made.edge
         return made
     step = context.settings["delay"]["max_step_ps"] * PS
     from .decks import pack
     decks = pack(f"{context.cell} clear and preset {tag}", context.head(), specs, context.per_deck, step, build, "clear")
     outcomes = context.pool.run(decks)
     found = {}
-    for pair, output, inverted in specs:
-        outcome = outcomes[key(pair, output)]
+    for pair, output, inverted, side in specs:
+        outcome = outcomes[key(pair, output, side)]
         if outcome.error:
-            raise ArcError(f"{context.roles.ties[0][0]} to {output} at {pair[0] / PS:g} ps, {pair[1] / 1e-15:g} fF failed: "
-                           f"{outcome.error}")
+            raise ArcError(f"{context.roles.ties[0][0]} to {output} at {pair[0] / PS:g} ps, {pair[1] / 1e-15:g} fF, "
+                           f"CLK={side[0]} D={side[1]} failed: {outcome.error}")
         values = outcome.values
         delay, transition = ARCS[inverted][1]
-        here = {delay: values["t50"] - edges[pair, output],
+        here = {delay: values["t50"] - edges[pair, output, side],
                 transition: abs(values["t80"] - values["t20"])}
         if min(here.values()) <= 0:
-            raise ArcError(f"{context.roles.ties[0][0]} to {output} at {pair}: a delay or transition is not positive: {here}")
-        found.setdefault(pair, {})[output] = here
+            raise ArcError(f"{context.roles.ties[0][0]} to {output} at {pair}, CLK={side[0]} D={side[1]}: a delay or "
+                           f"transition is not positive: {here}")
+        slowest = found.setdefault(pair, {}).get(output)
+        if slowest is None or here[delay] > slowest[delay]:
+            found[pair][output] = here
     return found
 
 
@@ -322,20 +334,25 @@ def tight(context, lib_path, rows):
     if not measured:
         return 0, [f"arcs.csv has no recovery or removal rows of {context.cell}"]
     benches = {}
+    points = len(context.constraint_clock_slews) * len(context.constraint_data_slews)
     for row in measured:
         kind = row["table"].split("_")[0]
         clock, slew = float(row["index_1"]) * NS, float(row["index_2"]) * NS
         value, bound = float(row["value"]) * NS, float(row["bound"]) * NS
         entry = tables.get((context.roles.clock, row["table"], "rise_constraint"))
         if entry is None:
+            # The writer leaves a table out where a point of it is unmet, and the run has no row for that point.
+            if sum(other["table"] == row["table"] for other in measured) < points:
+                continue
             problems.append(f"{row['table']} of {reset} is not in the Liberty file")
             continue
         index_1, index_2, values = entry
-        try:
-            written = values[index_1.index(float(row["index_1"]))][index_2.index(float(row["index_2"]))] * NS
-        except ValueError:
+        first = [number for number, value_1 in enumerate(index_1) if abs(value_1 - clock / NS) < 1e-9]
+        second = [number for number, value_2 in enumerate(index_2) if abs(value_2 - slew / NS) < 1e-9]
+        if not first or not second:
             problems.append(f"{row['table']} at {row['index_1']}/{row['index_2']} ns is not on the table's index")
             continue
+        written = values[first[0]][second[0]] * NS
         if abs(written - value) > 1e-5 * max(abs(value), 1 * NS):
             problems.append(f"{row['table']} at clock {clock / NS:g} ns, {reset} {slew / NS:g} ns is {written / PS:.2f} ps, "
                             f"but the run found {value / PS:.2f} ps")

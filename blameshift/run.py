@@ -130,9 +130,10 @@ def constraint_rows(context, results):
     return rows, rays
 
 
-def arc_rows(context, delays, capacitance, pulses, resets=None):
+def arc_rows(context, delays, capacitance, pulses, resets=None, unmet=None):
     """arcs.csv rows: clock-to-output delays, pin capacitance, clock pulse widths and, for a cell with an
-    asynchronous reset, its clear and preset delays, recovery, removal and low pulse width."""
+    asynchronous reset, its clear and preset delays, recovery, removal and low pulse width. A reset point
+    over its bound has no row; its line goes to unmet, and the Liberty writer leaves its table out."""
     rows = []
     for (slew, load), values in sorted(delays.values.items()):
         if slew not in delays.slews or load not in delays.loads:
@@ -163,13 +164,15 @@ def arc_rows(context, delays, capacitance, pulses, resets=None):
                                  "index_1": slew / NS, "index_2": load / 1e-12, "value": value / NS, "unit": "ns"})
         for (kind, clock, slew), (value, bound, note) in sorted(timings.items()):
             if note:
-                raise RunError(f"{kind} at clock slew {clock / PS:g} ps, {reset} slew {slew / PS:g} ps: {note}")
+                unmet.append(f"{context.cell} {kind} at clock slew {clock / PS:g} ps, {reset} slew {slew / PS:g} ps: {note}")
+                continue
             rows.append({"cell": context.cell, "table": f"{kind}_rising", "pin": reset, "related_pin": context.roles.clock,
                          "index_1": clock / NS, "index_2": slew / NS, "value": value / NS, "unit": "ns",
                          "bound": bound / NS})
         for slew, (width, bound, note) in sorted(widths.items()):
             if note:
-                raise RunError(f"minimum low pulse width of {reset} at slew {slew / PS:g} ps: {note}")
+                unmet.append(f"{context.cell} minimum low pulse width of {reset} at slew {slew / PS:g} ps: {note}")
+                continue
             rows.append({"cell": context.cell, "table": "min_pulse_width_low", "pin": reset, "related_pin": reset,
                          "index_1": slew / NS, "value": width / NS, "unit": "ns", "bound": bound / NS})
     return rows
@@ -298,7 +301,7 @@ def characterize(settings, config_path, name, cells=None, workers=None, netlists
                     widths = reset_module.characterize_pulse(
                         context, [value * NS for value in settings["pulse"]["clock_slews_ns"]])
                 resets = (clear, timings, widths)
-            arc_all += arc_rows(context, delays, capacitance, pulses, resets)
+            arc_all += arc_rows(context, delays, capacitance, pulses, resets, unmet)
             entry.update({"delay_slews_ns": [slew / NS for slew in delays.slews],
                           "delay_loads_pf": [load / 1e-12 for load in delays.loads],
                           "refinement_passes": delays.passes,

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 to D5 are the findings of the second round of "Design review of the architecture", on the model subset, the written-point rule and the budgets, in our words and with that review's figures, and rows L1 to L5 are cases met while the line rules and the rule study were built, with figures from the runs that row C4 names. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. Rows T1, T6 and T7 are three findings of the third round of "Design review of the architecture", on the constraint grid, the whole contour and the search, in our words and with that review's figures, each answered by a run of ours that the row names. Rows K1 to K4 are cases met while the own accuracy checks were built. Rows T3 and T4 are two more findings of that third round, on the timed paths, in our words, and rows P1 to P5 are cases met while the timed paths were built, with figures from run sky130hd_tt. Row T5 is the third round's finding on the replay, in our words, and rows Y1 to Y4 are cases met while the readings at the cells' sizes and the replay were built. Rows Z1 to Z7 come from a review of the timed paths and the replay by a reviewer who saw only their two work orders and the code, tests and documents as built, and ran only the fast unit tests. Rows W1 to W11 come from a review of that work by a reviewer who saw only its work order and a page describing the design as built (refinement, both checks, the grid study and its guard, the search and the pool changes, the budget), with the reviewer's own experiments on synthetic tables and contours, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 to D5 are the findings of the second round of "Design review of the architecture", on the model subset, the written-point rule and the budgets, in our words and with that review's figures, and rows L1 to L5 are cases met while the line rules and the rule study were built, with figures from the runs that row C4 names. Row T2 is the third round's finding on the sg13g2 budget, in our words, and rows N1 to N5 are cases met while sg13g2_dfrbp_1 and its reset arcs were built, with figures from run sg13g2_typ and the packing study. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. Rows T1, T6 and T7 are three findings of the third round of "Design review of the architecture", on the constraint grid, the whole contour and the search, in our words and with that review's figures, each answered by a run of ours that the row names. Rows K1 to K4 are cases met while the own accuracy checks were built. Rows T3 and T4 are two more findings of that third round, on the timed paths, in our words, and rows P1 to P5 are cases met while the timed paths were built, with figures from run sky130hd_tt. Row T5 is the third round's finding on the replay, in our words, and rows Y1 to Y4 are cases met while the readings at the cells' sizes and the replay were built. Rows Z1 to Z7 come from a review of the timed paths and the replay by a reviewer who saw only their two work orders and the code, tests and documents as built, and ran only the fast unit tests. Rows W1 to W11 come from a review of that work by a reviewer who saw only its work order and a page describing the design as built (refinement, both checks, the grid study and its guard, the search and the pool changes, the budget), with the reviewer's own experiments on synthetic tables and contours, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
 
 A test is named by its file and function under ``tests/``. A run is one of the two that ``.ci/run`` makes. ``make sample`` characterises sky130_fd_sc_hd__dfxtp_1 at tt from a cold cache, writes ``build/lib/sky130hd_tt`` and simulates each written pair, and ``signoff run signoff/sky130hd.toml`` then judges the written library. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
 
@@ -18,7 +18,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - A wrapper that forwarded only the geometry parameters dropped sg13g2's ``pre_layout=0``. dfrbp_1's clock-to-Q moved from 187.1 to 201.5 ps with no knob applied.
      - High
      - Wrappers are generated from the kit model's parameter list and forward every instance parameter. A zero-size knob must reproduce the baseline exactly.
-     - ``tests/test_monitor.py::test_zero_size_wrapper_reproduces_the_reading`` (both kits, sg13g2 at ``pre_layout=0``), ``tests/test_monitor.py::test_wrapper_carries_pre_layout`` (gate charge, because ``pre_layout`` does not move the DC readings), ``tests/test_modelset.py``, and in a cell deck ``tests/test_renamed.py::test_zero_size_knobs_reproduce_the_plain_cell`` (0.01 ps).
+     - ``tests/test_monitor.py::test_zero_size_wrapper_reproduces_the_reading`` (both kits, sg13g2 at ``pre_layout=0``), ``tests/test_monitor.py::test_wrapper_carries_pre_layout`` (gate charge, because ``pre_layout`` does not move the DC readings), ``tests/test_modelset.py``, and in a cell deck ``tests/test_renamed.py::test_zero_size_knobs_reproduce_the_plain_cell`` (0.01 ps). On sg13g2_dfrbp_1, run sg13g2_typ characterises the netlist that ``signoff extract signoff/sg13g2.toml`` writes, ``pre_layout=0`` on every device, as it writes it (``tests/fixtures/sg13g2_dfrbp_1.spice``), and ``doc/monitors.md`` reads the PSP monitors at the sizes it draws.
    * - R2
      - dfxtp_1 has four special_nfet_01v8 devices, whose bins (0.36 to 0.42 µm wide) hold neither planned monitor geometry. That model was neither read nor given knobs.
      - High
@@ -33,7 +33,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - At sg13g2's 2.5 ns data slew a "far" edge 2 ns away still overlapped the clock, and the knee landed on a runt pulse that peaked at 0.63 V.
      - Medium
      - The far distance is F = max(2 ns, data ramp + half clock ramp + 1 ns), and D is the sum of two ramps clipped to the rails. A knee whose pulse peaks below 90% of the swing is flagged in ``constraints.csv`` with its pessimism.
-     - ``make sample`` (F is 4.75 ns at the 1.5 ns corner of the grid). The sg13g2 case is ``blameshift:kit:ihp-sg13g2``.
+     - ``make sample`` (F is 4.75 ns at the 1.5 ns corner of the grid). On sg13g2_dfrbp_1 (run sg13g2_typ) F is 5.19 ns at the 2.5074 ns data slew, and the knees there are flagged as runts (their pulses peak at 51 to 54% of the swing).
    * - R5
      - About 61 transients a knee, with 18 knees for dfxtp_1 and 32 for dfrbp_1, came to 90 to 170 CPU-minutes against the 35 planned.
      - High
@@ -83,7 +83,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - On sky130 one deck of 64 instances took 102 s against 64 s for four decks of 16, because each instance's edges refine the shared time step.
      - Medium
      - A deck holds one instance on both kits (``instances_per_deck``). On sky130 the first build packed up to 16, while reading the whole corner section cost about 8 s a deck. With the model subset one probe a deck cost the least CPU time, measured against two and four (row D4 and "Method", section "Search along a ray").
-     - The stage table that ``.ci/run`` prints after ``make sample``. The sg13g2 case is ``blameshift:kit:ihp-sg13g2``.
+     - The stage table that ``.ci/run`` prints after ``make sample``. On sg13g2, ``studies/packing.py`` at the 2.5 ps step and the 18.6 ps clock, 2.5074 ns data slew pair: four instances a deck cost 5.15 CPU-s a transient against 5.32 for one, with the same zeros, so a probe keeps a deck of its own (``configs/sg13g2_typ.toml``).
    * - R15
      - Deck contents depended on the worker count and on the other cells in the run, and packing moved a reference clock-to-Q by 1.9 ps at the 20 ps step.
      - Medium
@@ -228,7 +228,7 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - The budget priced a constraint probe at 0.3 CPU-s, below the plan's own measurement of 0.53 s for a single-instance probe with the subset, and did not price clock-to-Q at its 2 ps step.
      - Medium
      - The pool counts each ngspice run's own CPU time by deck kind, ``.ci/run`` prints it per stage and per kind, and the budget table of "Method" holds the measured figures of run sky130hd_tt in the CI at commit 559ab5c: 0.90 CPU-s a constraint probe at the 5 ps step, 1.46 CPU-s a clock-to-Q transient at 2 ps and 0.97 CPU-s a pulse-width probe, 21.5 CPU-minutes for the dfxtp_1 sample with its checks.
-     - ``make sample`` and the stage and deck-kind tables that ``.ci/run`` prints. ``tests/test_pool.py::test_ngspice_run_counts_its_own_cpu_time``, ``tests/test_pool.py::test_kinds_are_tallied_apart``, ``tests/test_stages.py``.
+     - ``make sample`` and the stage and deck-kind tables that ``.ci/run`` prints. ``tests/test_pool.py::test_ngspice_run_counts_its_own_cpu_time``, ``tests/test_pool.py::test_kinds_are_tallied_apart``, ``tests/test_stages.py``. On sg13g2 a constraint probe at the 2.5 ps step cost 4.9 CPU-s in run sg13g2_typ (1,548 transients, 7,587 CPU-s, with a CI run beside it on this 8-core machine) and 5.3 CPU-s in the packing study on the same machine otherwise idle, against 0.77 CPU-s a sky130 probe in the CI at commit a9ed7ae.
    * - D2
      - Choosing between the slow-edge rule and its mirror in every run could flip the tables: at a 10 ps setup edge and a 500 ps hold edge one needs about 100 ps of hold where the other writes under 7 ps, so a baseline and a candidate written under different rules would move entries by tens of picoseconds with no device cause, and building both costs about 1,300 more transients a run.
      - High
@@ -269,6 +269,36 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - Medium
      - Such a line has an infinite propagated term and is unmet, never a zero slope.
      - ``tests/test_lines.py::test_slope_probe_that_never_switches_leaves_the_line_unmet``.
+   * - T2
+     - The budget priced sg13g2 on the fast machine: a dfrbp_1 transient costs 0.70 CPU-s against 0.28 for a dfxtp_1 probe at the 5 ps step on one machine, so the full library is over 120 CPU-minutes on the slower machine, and CI would take 70 to 98 minutes on 2 cores.
+     - High
+     - The full tables are built by ``make library KIT=sg13g2`` and signed off by ``signoff/sg13g2.toml``, which CI runs on the committed file. The CI sample (``configs/sg13g2_typ_ci.toml``) is written but not built in CI: at the 2.5 ps step that row N1 needs, its cost scaled from run sg13g2_typ is about 95 CPU-minutes on this 8-core machine, three times the architecture's line.
+     - Run sg13g2_typ (constraints 1,548 transients and 7,587 CPU-s, clock-to-Q 450 and 3,207, clear and preset 1,256 and 4,262, recovery and removal 478 and 1,511, pulse widths 260 and 1,288, with a CI run beside part of it) and ``signoff run signoff/sg13g2.toml`` (SIGNOFF PASS, kit median 1.61%); ``blameshift:kit:ihp-sg13g2`` in ``signoff/pending``.
+   * - N1
+     - On sg13g2_dfrbp_1 the hold asymptote at the 2.5074 ns data slew moved by 6.43 ps (rising D) and 5.36 ps (falling D) between the 10 and 5 ps steps, and by 1.60 and 2.35 ps between 5 and 2.5 ps, so at either step the kit's slowest slew is past the 1 ps bound.
+     - High
+     - The sg13g2 configurations take a 2.5 ps maximum step, where the same terms are 0.02 and 0.04 ps. In run sg13g2_typ the largest measured time-step term of any asymptote or knee is 0.17 ps and the worst knee bound 0.28 ps.
+     - ``studies/packing.py`` at 10, 5 and 2.5 ps on the 18.6 ps clock, 2.5074 ns data slew pair (``build/studies/packing_sg13g2_dfrbp_1_*``), and run sg13g2_typ (``make library KIT=sg13g2``).
+   * - N2
+     - The removal rule has no time-like excess: Q's and Q_N's intrusion into their bands is a voltage, and interpolating a zero through it gave a time-step term of 1.2e7 ps.
+     - Medium
+     - A removal verdict carries no excess, so its ray bisects to the bracket and its time-step term is the bracket where both ends keep their verdicts at half the step. Where an end changes its verdict the term has no bound and the point is unmet: at RESET_B slew 18.6 ps and clock slews 516.36 and 2507.4 ps in run sg13g2_typ, so the removal table is left out of the library and listed.
+     - ``tests/test_reset.py::test_removal_intrusion_is_the_larger_in_either_order``, ``tests/test_reset.py::test_removal_holds_both_outputs``, and run sg13g2_typ (``blameshift:cell:sg13g2_dfrbp_1`` in ``signoff/pending``).
+   * - N3
+     - A second output's tables written under the other transition's name (Q_N's fall where its rise belongs) would agree with nothing the project checks, since Q_N falls after the edge where Q rises.
+     - Medium
+     - The clock-to-Q deck reads an inverted output's fall after the first edge (capturing a 1) and its rise after the second, and after writing, ``blameshift liberty`` reads every output's tables back against ``arcs.csv`` by transition.
+     - ``tests/test_arcs.py::test_inverted_output_falls_after_the_edge_where_q_rises``, ``tests/test_liberty.py::test_outputs_read_back_by_transition``, ``tests/test_liberty.py::test_q_n_written_with_its_transitions_swapped_fails``.
+   * - N4
+     - signoff found the clear delay 6.2% slower than the table between grid points (RESET_B slew 1885 ps, 86.4 fF), because the table came from one side state (CLK and D high) and the slowest is CLK high and D low.
+     - High
+     - Clear and preset are simulated in each of the four side states of CLK and D, and each entry takes the state with the longest delay and that state's own transition.
+     - ``tests/test_reset.py::test_clear_takes_the_slowest_side_state_in_either_order`` and ``signoff run signoff/sg13g2.toml`` on the library of run sg13g2_typ.
+   * - N5
+     - A recovery, removal or reset-pulse point over its bound aborted the whole run at its end, after every other stage had been simulated.
+     - Medium
+     - Such a point has no row in ``arcs.csv`` and is listed as unmet; the Liberty writer leaves that arc's table out and names it, and the entry check skips a table left out that way but fails one missing otherwise.
+     - ``tests/test_liberty.py::test_reset_table_with_an_unmet_point_is_left_out`` and run sg13g2_typ (``left out: sg13g2_dfrbp_1 removal_rising``).
    * - B1
      - With the model subset and one probe a deck, the 10 ps maximum step moved zeros by up to 1.64 ps against the sixteen-probe decks of commit 46fff59, and the time-step term reached 1.09 ps, so 30 of the 54 knees of dfxtp_1 were over their 1 ps bound (a study run of the constraint stage alone).
      - High

@@ -219,3 +219,19 @@ def test_q_n_written_with_its_transitions_swapped_fails(cases, reset_library):
     problems = check_outputs(reset_library, "sg13g2_dfrbp_1", kit("sg13g2"), read_csv(cases / "run_reset" / "arcs.csv"))
 
     assert any(problem.startswith("Q_N rising_edge cell_fall") for problem in problems)
+
+
+def test_reset_table_with_an_unmet_point_is_left_out(cases, tmp_path):
+    import shutil
+    from blameshift.liberty import read_pin_tables, write
+    folder = tmp_path / "run"
+    shutil.copytree(cases / "run_reset", folder)
+    lines = (folder / "arcs.csv").read_text().splitlines()
+    dropped = next(number for number, line in enumerate(lines) if line.split(",")[1] == "removal_rising")
+    (folder / "arcs.csv").write_text("\n".join(lines[:dropped] + lines[dropped + 1:]) + "\n")
+
+    paths, left_out = write(folder, tmp_path / "out", "test")
+
+    assert left_out == ["sg13g2_dfrbp_1 removal_rising: 1 of 4 points unmet, the first at 0.0186/0.0186 ns"]
+    kinds = {key[1] for key in read_pin_tables(paths[0], "sg13g2_dfrbp_1", "RESET_B")}
+    assert kinds == {"recovery_rising", "min_pulse_width"}

@@ -65,3 +65,32 @@ def test_removal_intrusion_is_the_larger_in_either_order(first, second):
     assert found.intrusion == pytest.approx(max(first, second))
     # Volts are no time to interpolate a zero from, so the ray bisects.
     assert found.excess is None
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_clear_takes_the_slowest_side_state_in_either_order(monkeypatch, order):
+    """Four side states with made-up delays: the slowest delay and its own transition are written."""
+    import types
+    from blameshift import reset
+    delays = {(1, 1): 200e-12, (1, 0): 260e-12, (0, 1): 230e-12, (0, 0): 210e-12}
+    transitions = {(1, 1): 15e-12, (1, 0): 17e-12, (0, 1): 30e-12, (0, 0): 12e-12}
+    monkeypatch.setattr(reset, "SIDES", tuple(reset.SIDES[number] for number in order))
+
+    def pool_run(decks):
+        found = {}
+        for deck in decks:
+            for made in deck.instances:
+                side = (int(made.key[-3]), int(made.key[-1]))
+                found[made.key] = types.SimpleNamespace(error=None, values={
+                    "t50": made.edge + delays[side], "t20": 1e-9, "t80": 1e-9 + transitions[side]})
+        return found
+
+    roles = types.SimpleNamespace(all_outputs=lambda: [("Q", False)], ties=(("RESET_B", "vdd"),), clock="CLK", data="D",
+                                  output="Q")
+    context = types.SimpleNamespace(cell="dff", roles=roles, vdd=1.2, settings={"delay": {"max_step_ps": 2}},
+                                    head=lambda step=None: "", per_deck=1, pool=types.SimpleNamespace(run=pool_run),
+                                    cell_line=lambda index, nets=None: f"x{index}", output_node=lambda pin, index: f"q{index}")
+
+    found = reset.simulate_clear(context, [(20e-12, 1e-15)], "test")
+
+    assert found[(20e-12, 1e-15)]["Q"] == {"cell_fall": pytest.approx(260e-12), "fall_transition": pytest.approx(17e-12)}

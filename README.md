@@ -40,7 +40,8 @@ package needs numpy and matplotlib from PyPI, and the tests need pytest.
 
 ## Sign-off
 
-The project needs the `signoff` command. `signoff run signoff/sky130hd.toml` re-simulates
+The project needs the `signoff` command. `signoff run signoff/sky130hd.toml` (and
+`signoff/sg13g2.toml` for the second kit's committed library) re-simulates
 the written Liberty against ngspice (logic, delays and slews on and off the grid, the
 median against the kit's tables, the constraints, pin capacitance) and compares the
 committed library with the one CI builds. Only a last line of `SIGNOFF PASS` is signed
@@ -156,8 +157,10 @@ arcs and Q_N on a node of its own, plus the arcs of the active-low reset: clear 
 recovery and removal against the clock, the low pulse width of RESET_B and its capacitance
 (`doc/method.md`, "Asynchronous reset"). The PSP decks need a 2.5 ps maximum step, because at
 5 ps the hold asymptote's time-step term at the slowest data slew passed 1 ps.
-`configs/sg13g2_typ_ci.toml` is the fixed sample meant for CI. What is not built yet for this
-cell and kit stands in `signoff/pending`.
+CI runs `signoff run signoff/sg13g2.toml` on the committed library;
+`configs/sg13g2_typ_ci.toml` is the fixed sample meant for CI, which CI does not build yet.
+The removal table is left out of the library, and what else is not built for this cell and
+kit stands in `signoff/pending`.
 
 ## Monitor readings and candidates
 

@@ -303,6 +303,40 @@ entry equals its run's value and that the value pulled 2 ps in past its bound fa
 every output's delay tables back against `arcs.csv` by transition, so a table written under the
 other transition's name fails.
 
+### sg13g2_dfrbp_1 at typ (run sg13g2_typ)
+
+The PSP decks need a 2.5 ps maximum step. At the 18.6 ps clock and 2.5074 ns data slew pair the
+hold asymptote moved by 6.43 ps (rising D) and 5.36 ps (falling D) between the 10 and 5 ps steps,
+by 1.60 and 2.35 ps between 5 and 2.5 ps, and by 0.02 and 0.04 ps between 2.5 and 1.25 ps
+(`studies/packing.py`). Four instances a deck cost 5.15 CPU-s a transient there against 5.32 for
+one, with the same zeros, so each probe keeps a deck of its own. In run sg13g2_typ
+(`make library KIT=sg13g2`, the kit's 4 by 4 constraint grid and 7 by 7 delay grid) every
+asymptote and knee met its bound: the largest measured time-step term is 0.17 ps and the worst
+knee bound 0.28 ps. At the smallest and largest slews (ps):
+
+| D edge | clock | data | s_inf | h_inf | knee s | knee h | pulse peak |
+|---|---|---|---|---|---|---|---|
+| rise | 18.6 | 18.6 | 165.0 | -31.9 | 191.8 | -5.1 | 100% |
+| rise | 18.6 | 2507.4 | 650.4 | -358.1 | 1601.9 | 593.4 | 52% (runt) |
+| rise | 2507.4 | 18.6 | -15.1 | 204.1 | 28.8 | 248.0 | 100% |
+| rise | 2507.4 | 2507.4 | 417.5 | -287.4 | 1430.3 | 725.5 | 51% (runt) |
+| fall | 18.6 | 18.6 | 149.2 | -17.6 | 185.0 | 18.1 | 100% |
+| fall | 18.6 | 2507.4 | 708.3 | -285.8 | 1628.8 | 634.7 | 54% (runt) |
+| fall | 2507.4 | 18.6 | -149.0 | 83.7 | -32.7 | 200.0 | 100% |
+| fall | 2507.4 | 2507.4 | 410.2 | -266.8 | 1450.2 | 773.2 | 53% (runt) |
+
+All 32 written pairs at equal and 96 at unequal data slews passed together, the 64 setup and
+hold entries and the 16 recovery entries were tight, and every output table read back by
+transition. Two removal points (RESET_B slew 18.6 ps at clock slews 516.36 and 2507.4 ps) have a
+bracket end that changes its verdict at half the step, so their time-step term has no bound and
+the removal table is left out. `signoff run signoff/sg13g2.toml` passed on the written library
+(kit median 1.61%, 35 of 35 arcs items). Before the clear and preset arcs took the slowest side
+state, signoff found the clear delay 6.2% slower than the table between grid points (review
+row N4). The run took 1,548 transients and 7,587 CPU-s for the constraints (4.9 CPU-s a probe,
+with a CI run beside it), 450 and 3,207 for clock-to-Q and clock-to-Q_N, 1,256 and 4,262 for
+clear and preset, 478 and 1,511 for recovery and removal, and 260 and 1,288 for the pulse widths,
+on this 8-core machine.
+
 ## Constraint grid
 
 The constraint grid starts from the kit's index points (0.01, 0.5 and 1.5 ns on both axes).

@@ -49,7 +49,15 @@ Corner typ_1p20V_25C, 25 °C, nominal supply 1.2 V, ngspice-45. Every device car
 | sg13_lv_pmos | 4/0.3 | none | 0.377473 | 0.365864 | 10.554 | 122.034 | 0.7145 |
 | sg13_lv_pmos | 4/0.13 | none | 0.382013 | 0.334678 | 43.032 | 297.287 | 0.7775 |
 
-No sg13g2 cell is extracted yet, so there are no cell sizes to read.
+At the sizes that sg13g2_dfrbp_1 draws:
+
+| Model | W/L (µm) | Bin | Threshold at 0.1 V (V) | Threshold at 1.2 V (V) | DIBL (mV/V) | Current factor (µS) | at V_GS (V) |
+|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | 0.42/0.13 | none | 0.401075 | 0.348215 | 48.055 | 88.105 | 0.9545 |
+| sg13_lv_nmos | 0.74/0.13 | none | 0.397593 | 0.340451 | 51.947 | 159.817 | 0.9335 |
+| sg13_lv_pmos | 0.42/0.13 | none | 0.389606 | 0.344655 | 40.865 | 35.058 | 0.8195 |
+| sg13_lv_pmos | 1/0.13 | none | 0.383185 | 0.336701 | 42.258 | 78.149 | 0.7895 |
+| sg13_lv_pmos | 1.12/0.13 | none | 0.382829 | 0.336231 | 42.362 | 87.029 | 0.7875 |
 
 ## The document's examples recomputed (run document)
 
