@@ -279,7 +279,8 @@ the reset's arcs comes from its own runs (`blameshift/reset.py`):
 - **Clear and preset.** With Q at 1, RESET_B falls at each slew of the delay grid; Q's fall
   (`clear`, positive unate) and Q_N's rise (`preset`, negative unate) are read from the 50%
   point of the RESET_B ramp, each with the load on that output alone, over the delay grid and
-  refined the same way.
+  refined the same way. Each point is simulated in the four side states of CLK and D, and the
+  state with the longest delay gives the entry and its own transition (review row N4).
 - **Recovery** (`recovery_rising`). D is high, the reset is asserted from the start and released
   a time r before the clock edge. A release passes when the clock edge still captures the 1 by
   the rule of the setup-hold contour: Q crosses half supply once and enters the band within 10%
