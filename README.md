@@ -119,8 +119,9 @@ each checked by simulating the pair pulled in by the figure less and plus 2 ps
 (`doc/rule_study.md`, `doc/rule_study.png`). Its objective is the least median setup
 pessimism among the rules whose pairs all pass and whose points all meet the 1 ps bound.
 The slow-edge rule and the mirror cost less setup pessimism (median 136.9 and 84.6 ps
-against 280.5 ps), but their lines sit on steep parts of the contours and miss the bound
-at 397 and 400 of their 588 points, so the largest-knee rule was chosen and is fixed in
+against 280.5 ps in the study of runs sky130hd_tt_slow_edge, sky130hd_tt_mirror and
+sky130hd_tt_largest_knee), but their lines sit on steep parts of the contours and miss the
+bound at 397 and 400 of their runs' 588 points, so the largest-knee rule was chosen and is fixed in
 the configuration; the miss is listed in `signoff/pending`. A run traces only the
 configured rule's points and records the rule, the Liberty writer refuses points of
 another rule, and `blameshift diff` refuses runs whose settings differ, so a baseline and
@@ -156,7 +157,9 @@ method is dfxtp_1's with the written-point rule in force, RESET_B held high for 
 arcs and Q_N on a node of its own, plus the arcs of the active-low reset: clear and preset,
 recovery and removal against the clock, the low pulse width of RESET_B and its capacitance
 (`doc/method.md`, "Asynchronous reset"). The PSP decks need a 2.5 ps maximum step, because at
-5 ps the hold asymptote's time-step term at the slowest data slew passed 1 ps.
+5 ps the hold asymptote's time-step term at the slowest data slew was 1.60 ps (rising D) and
+2.35 ps (falling D), past 1 ps (`studies/packing.py` at the 18.6 ps clock and 2.5074 ns data
+slew pair).
 CI runs `signoff run signoff/sg13g2.toml` on the committed library;
 `configs/sg13g2_typ_ci.toml` is the fixed sample meant for CI, which CI does not build yet.
 The removal table is left out of the library, and what else is not built for this cell and
