@@ -1,41 +1,52 @@
-# Characterisation flow for the CI sample and the committed library. KIT=sg13g2 selects the second
-# kit's run, configuration, cells and library folder.
+# Characterisation flow for the committed full libraries and the CI samples. KIT=sg13g2 selects the
+# second kit's runs, configurations, cells and library folders.
 PYTHON ?= python3
+# A check piped into tee must still fail the target.
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 KIT ?= sky130hd
 ifeq ($(KIT),sg13g2)
 RUN ?= sg13g2_typ
 CONFIG ?= configs/sg13g2_typ.toml
+SAMPLE_CONFIG ?= configs/sg13g2_typ_ci.toml
 CELLS ?= sg13g2_dfrbp_1
 LIBRARY ?= sg13g2_typ
 else
 RUN ?= sky130hd_tt
 CONFIG ?= configs/sky130hd_tt.toml
+SAMPLE_CONFIG ?= configs/sky130hd_tt_ci.toml
 CELLS ?= sky130_fd_sc_hd__dfxtp_1
 LIBRARY ?= sky130hd_tt
 endif
+SAMPLE = $(RUN)_ci
 WORKERS ?=
 WORKER_FLAG = $(if $(WORKERS),--workers $(WORKERS),)
 
-.PHONY: setup extract characterize monitors library sample report test signoff clean proof proof-gear replay-proof blame-sf checks paths grid-study rule-study
+.PHONY: setup extract characterize monitors library library-checks sample sample-library sample-check report test signoff \
+	clean proof proof-gear replay-proof blame-sf checks paths grid-study rule-study
 
 setup:
 	$(PYTHON) -m pip install -e ".[test]"
 
-extract:
-	signoff extract signoff/$(KIT).toml $(CELLS)
+# Netlists as signoff extract writes them from the kits' layouts, each made once
+extract: $(CELLS:%=build/extracted/%.spice)
+
+build/extracted/sky130_fd_sc_hd__%.spice:
+	signoff extract signoff/sky130hd.toml sky130_fd_sc_hd__$*
+
+build/extracted/sg13g2_%.spice:
+	signoff extract signoff/sg13g2.toml sg13g2_$*
 
 characterize: extract
 	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --run $(RUN) $(WORKER_FLAG)
 
 # Monitor readings of both kits, each also at every size its extracted cells draw, the bench of
 # "Which Parameter Bent the Curve" with its second and third examples as candidates, and
-# build/doc/monitors.md from them. The sky130 netlists come from `make extract`; the sg13g2 cell is
-# extracted here.
+# build/doc/monitors.md from them.
 CANDIDATES = tests/cases/candidates
 SKY130_CELLS = sky130_fd_sc_hd__dfxtp_1
 SG13G2_CELLS = sg13g2_dfrbp_1
-monitors:
-	signoff extract signoff/sg13g2.toml $(SG13G2_CELLS)
+monitors: $(SKY130_CELLS:%=build/extracted/%.spice) $(SG13G2_CELLS:%=build/extracted/%.spice)
 	$(PYTHON) -m blameshift.cli monitor --kit sky130hd --corner tt --run sky130hd_tt $(WORKER_FLAG) \
 	  $(foreach cell,$(SKY130_CELLS),--netlist build/extracted/$(cell).spice)
 	$(PYTHON) -m blameshift.cli monitor --kit sg13g2 --corner typ --run sg13g2_typ $(WORKER_FLAG) \
@@ -45,13 +56,42 @@ monitors:
 	mkdir -p build/doc
 	$(PYTHON) -m blameshift.report monitors build/runs/sky130hd_tt build/runs/sg13g2_typ build/runs/document > build/doc/monitors.md
 
-# CI sample: a fresh build compared by [[rebuilt]] with the committed file.
-sample: characterize monitors
-	$(PYTHON) -m blameshift.cli liberty --config $(CONFIG) --run $(RUN) --out build/lib/$(LIBRARY) $(WORKER_FLAG)
+# CI sample: the sample configuration's fixed slews built into build/lib/ (which [[rebuilt]] compares with
+# the committed sample under lib/), its pairs and entries simulated, and its zeros compared with the full
+# run's points.
+sample: extract
+	$(PYTHON) -m blameshift.cli characterize --config $(SAMPLE_CONFIG) --run $(SAMPLE) $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli liberty --config $(SAMPLE_CONFIG) --run $(SAMPLE) --out build/lib/$(LIBRARY)_ci $(WORKER_FLAG)
+	$(MAKE) sample-check
 
-# Committed library: the same run written into lib/.
+sample-check:
+	$(foreach cell,$(CELLS),$(PYTHON) -m blameshift.points compare --points lib/$(LIBRARY)/$(cell).points.csv \
+	  --lib lib/$(LIBRARY)/$(cell).lib --run build/runs/$(SAMPLE) --cell $(cell) &&) true
+
+# The committed sample: the sample run written into lib/, after make sample.
+sample-library:
+	$(PYTHON) -m blameshift.cli liberty --config $(SAMPLE_CONFIG) --run $(SAMPLE) --out lib/$(LIBRARY)_ci --no-check
+
+# Committed full library: the full run written into lib/ with its points file, then our own accuracy
+# checks on it in full, whose short report goes to doc/.
 library: characterize
 	$(PYTHON) -m blameshift.cli liberty --config $(CONFIG) --run $(RUN) --out lib/$(LIBRARY) $(WORKER_FLAG)
+	$(foreach cell,$(CELLS),$(PYTHON) -m blameshift.points write --run build/runs/$(RUN) --cell $(cell) \
+	  --lib lib/$(LIBRARY)/$(cell).lib --out lib/$(LIBRARY)/$(cell).points.csv &&) true
+	$(MAKE) library-checks
+
+# Our own checks in full on the committed library: the whole contour off its rays at the proof slew pair,
+# every off-grid triple of the full configuration and, on sky130hd, the timed paths.
+library-checks:
+	mkdir -p build/doc
+	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --proof-only --run $(RUN)_proof $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli check contour --config $(CONFIG) --run $(RUN)_proof --pending signoff/pending \
+	  $(WORKER_FLAG) | tee build/doc/$(RUN)_contour_check.txt
+	$(PYTHON) -m blameshift.cli check offgrid --config $(CONFIG) --run $(RUN) --lib lib/$(LIBRARY) $(WORKER_FLAG) \
+	  | tee build/doc/$(RUN)_offgrid_check.txt
+	$(if $(filter sky130hd,$(KIT)),$(PYTHON) -m blameshift.cli check paths --config $(CONFIG) --run $(RUN) \
+	  --lib lib/$(LIBRARY) $(WORKER_FLAG) | tee build/doc/$(RUN)_paths_check.txt,true)
+	$(PYTHON) -m blameshift.report checks $(RUN) build/doc > doc/checks_$(RUN).md
 
 # Short report of the run for doc/, generated from its run folder.
 report: monitors
@@ -102,19 +142,21 @@ blame-sf:
 	  --replay-case sf --pending signoff/pending
 	cp build/doc/blame_sf/report.md doc/blame_tt_sf.md
 
-# Own accuracy checks against direct runs: the proof baseline's whole contour off its rays, the
-# CI sample's tables at the configured slew triples off the grid, the timed paths, and the energy
-# method on the clock driver of "Find the Missing Femtojoules".
+# Own accuracy checks against direct runs in CI, a fixed subset of library-checks: the proof baseline's
+# whole contour off its rays, the committed full library at the sample configuration's two off-grid
+# triples (the full grid's figures from its points file), the timed paths on the committed full library,
+# and the energy method on the clock driver of "Find the Missing Femtojoules".
 checks:
-	$(PYTHON) -m blameshift.cli check contour --config $(CONFIG) --run $(PROOF) --pending signoff/pending $(WORKER_FLAG)
-	$(PYTHON) -m blameshift.cli check offgrid --config $(CONFIG) --run $(RUN) --lib build/lib/sky130hd_tt $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli check contour --config $(CONFIG) --run $(RUN)_proof --pending signoff/pending $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli check offgrid --config $(SAMPLE_CONFIG) --run $(SAMPLE) --lib lib/$(LIBRARY) \
+	  --points lib/$(LIBRARY)/{cell}.points.csv $(WORKER_FLAG)
 	$(MAKE) paths
 	$(PYTHON) -m blameshift.cli check energy --run energy_method $(WORKER_FLAG)
 
-# Timed paths: tests/cases/designs/paths.v mapped by Yosys onto every written Liberty, timed by OpenSTA
+# Timed paths: tests/cases/designs/paths.v mapped by Yosys onto the committed full Liberty, timed by OpenSTA
 # with our SPEF and its own SDF, and simulated whole at transistor level.
 paths:
-	$(PYTHON) -m blameshift.cli check paths --config $(CONFIG) --run $(RUN) --lib build/lib/sky130hd_tt $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli check paths --config $(SAMPLE_CONFIG) --run $(SAMPLE) --lib lib/$(LIBRARY) $(WORKER_FLAG)
 
 # The constraint grid's interval middles against direct runs. The index it prints is copied into
 # $(CONFIG), and its first pass writes the interpolation guard of the grid in force.

@@ -3,9 +3,12 @@
 We pair the figures of both runs point by point and call a point moved when it shifted by more than
 the sum of its two bounds. Where the baseline folder holds knob sensitivities, we turn them into
 J = R M^-1 and give each moved quantity its share J Δq of the move, and the largest share is blamed.
+A replay folder is read here too, and its moves go beside the candidate's. The replay module imports
+this one and never the other way round, so a diff does not pull in the simulation side.
 """
 
 import csv
+import hashlib
 import json
 import math
 import re
@@ -310,6 +313,13 @@ def load(folder):
     return Run(folder, manifest, cells, figures, readings, geometry)
 
 
+def manifest_digest(folder):
+    """SHA-256 of the parts of a run's manifest that say what it is, so a replay knows its baseline and candidate."""
+    manifest = json.loads((Path(folder) / "manifest.json").read_text())
+    stable = {key: manifest.get(key) for key in MANIFEST_KEYS}
+    return hashlib.sha256(json.dumps(stable, sort_keys=True).encode()).hexdigest()
+
+
 # Refusals
 
 def _first_difference(base, cand, path=()):
@@ -535,14 +545,90 @@ def _row_label(row):
     return f"{_label(tuple(row[column] for column in POINT))}, {row['figure']}"
 
 
+# Replay beside the diff
+
+def load_replay(folder, base, cand):
+    """(full replay run, {quantity: single replay run}) of a replay folder, checked against its baseline and
+    candidate runs by their manifests."""
+    folder = Path(folder)
+    path = folder / "replay.json"
+    if not path.is_file():
+        raise BlameError(f"{path} is missing; run blameshift replay first")
+    try:
+        record = json.loads(path.read_text())
+        runs = record["runs"]
+        digests = record["base_digest"], record["candidate_digest"]
+    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
+        raise BlameError(f"{path} can't be read: {error}") from None
+    if digests[0] != manifest_digest(base.folder):
+        raise BlameError(f"replay {folder} was made on another baseline than run {base.name}")
+    if digests[1] != manifest_digest(cand.folder):
+        raise BlameError(f"replay {folder} was made of another candidate than run {cand.name}")
+    if not isinstance(runs, dict) or "full" not in runs:
+        raise BlameError(f"{path} names no full replay")
+    for run in runs.values():
+        manifest = _manifest(folder_of(run))
+        if manifest["settings"] != base.manifest["settings"] or manifest.get("base") != base.name:
+            raise BlameError(f"replay run {manifest['name']} was not traced on the lines of run {base.name} "
+                             "with its settings")
+    full = load(folder_of(runs["full"]))
+    singles = {label: load(folder_of(run)) for label, run in runs.items() if label != "full"}
+    return full, singles
+
+
+def _replay_move(run, base, key):
+    """(move, bound) of one point of a replay against the baseline, or None where either is unmet."""
+    old, new = base.figures.get(key), run.figures.get(key)
+    if old is None or new is None or old.value is None or new.value is None or not (old.met and new.met):
+        return None
+    return new.value - old.value, new.bound
+
+
+def attribute_replay(key, move, cand_bound, base, full, singles):
+    """The replay's columns of one diff point: its move, the residual, whether it explains the candidate's
+    move, each single replay's share, the interaction, and the label with the largest share."""
+    replayed = _replay_move(full, base, key)
+    if move is None or replayed is None:
+        return {"replay_explained": "unmet"}, None
+    replay_move, replay_bound = replayed
+    residual = move - replay_move
+    limit = max(cand_bound + replay_bound, EXPLAINED * abs(move))
+    shares = []
+    for label, run in sorted(singles.items()):
+        single = _replay_move(run, base, key)
+        if single is None:
+            return {"replay_move_ps": replay_move, "replay_bound_ps": replay_bound, "replay_residual_ps": residual,
+                    "replay_limit_ps": limit, "replay_explained": "yes" if abs(residual) <= limit else "no",
+                    "replay_shares": f"{label} unmet"}, None
+        shares.append((label, single[0]))
+    shares.sort(key=lambda share: (-abs(share[1]), share[0]))
+    columns = {"replay_move_ps": replay_move, "replay_bound_ps": replay_bound, "replay_residual_ps": residual,
+               "replay_limit_ps": limit, "replay_explained": "yes" if abs(residual) <= limit else "no",
+               "replay_shares": "; ".join(f"{label}={share:+.3f}" for label, share in shares),
+               "interaction_ps": replay_move - sum(share for _, share in shares) if shares else None}
+    return columns, (shares[0][0] if shares else None)
+
+
+def reproduces(rows):
+    """Points whose replay residual is past the bound sum of the candidate and the replay, for a knob candidate's
+    replay, which is the same change and must reproduce every move."""
+    found = []
+    for row in rows:
+        if row.get("replay_explained") == "unmet" or row.get("replay_residual_ps") is None:
+            found.append((row, "unmet in the candidate or the replay"))
+            continue
+        limit = row["cand_bound_ps"] + row["replay_bound_ps"]
+        if abs(row["replay_residual_ps"]) > limit:
+            found.append((row, f"residual {row['replay_residual_ps']:+.3f} ps past {limit:.3f} ps"))
+    return found
+
+
 def diff(base_folder, cand_folder, replay_folder=None):
     """Every common point of two runs with its move, status, shares and blamed quantity; with a replay, its move,
     residual and single-quantity shares beside them, and the blame taken from the largest replay share."""
-    from . import replay as replay_module
-
     base, cand = load(base_folder), load(cand_folder)
     _check_pair(base, cand)
-    full, singles = replay_module.load_replay(replay_folder, base, cand) if replay_folder is not None else (None, {})
+    full, singles = load_replay(replay_folder, base, cand) if replay_folder is not None else (None, {})
 
     common = sorted(set(base.figures) & set(cand.figures), key=_order(base.cells))
     for key in common:
@@ -574,8 +660,8 @@ def diff(base_folder, cand_folder, replay_folder=None):
                      "explained_ps": explained, "residual_ps": residual,
                      "explained": explained_by_shares(status, move, bound, residual), "blamed": blamed})
         if full is not None:
-            columns, largest = replay_module.attribute((point, figure), move if met else None,
-                                                       new.bound if both else None, base, full, singles)
+            columns, largest = attribute_replay((point, figure), move if met else None, new.bound if both else None,
+                                                base, full, singles)
             rows[-1].update(columns, linear_blamed=blamed, cand_bound_ps=new.bound if both else None)
             if largest is not None and status == "moved":
                 rows[-1]["blamed"] = largest
@@ -890,7 +976,6 @@ def misses(result, expect_path):
                                     f"{row['change']:+.3f} {row['unit']}"))
 
     if expect.get("replayed", False):
-        from .replay import reproduces
         if result.replay is None:
             found.append((None, "expected a replay that reproduces every move, but no replay was given"))
         for row, note in reproduces(result.rows):

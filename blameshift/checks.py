@@ -319,15 +319,21 @@ def offgrid_lines(context, triples, slews, rule_name, entry, edges=("rise", "fal
     return dict(zip(keys, contour.trace_lines(context, specs, "offgrid lines")))
 
 
-def check_offgrid(context, folder, cell, lib_path):
+def check_offgrid(context, folder, cell, lib_path, points_path=None):
     """The asymptotes, knees and written entries at the configured slew triples against direct runs, and
     the written pair there simulated; returns the rows of offgrid_check.csv and the expected points.
 
     The rule in force is recomputed at each triple: under the slow-edge rule the setup entry must be at
     least the direct equal-slew knee at the setup edge's slew, and the hold entry at least the largest h
     that the setup-edge slews (the grid's and the triple's) need at their interpolated setup; each by at
-    most 5% or 2 ps more."""
-    rows = read_csv(folder / "constraints.csv")
+    most 5% or 2 ps more. With points_path the grid's figures come from a full run's points file (CI checks
+    the committed full library from a sample run's folder), else from the run's own tables."""
+    if points_path:
+        from . import points
+        items = points.read(points_path, cell)
+        rows, rays = points.constraint_rows(items, cell), points.contour_rows(items, cell)
+    else:
+        rows, rays = read_csv(folder / "constraints.csv"), read_csv(folder / "contours.csv")
     rule_name = rule.of_run(json.loads((folder / "manifest.json").read_text()), f"run {folder}")
     values = {edge: grid_figures(rows, cell, edge) for edge in ("rise", "fall")}
     slews = sorted({key[1] for key in values["rise"]["s_knee"]})
@@ -338,7 +344,7 @@ def check_offgrid(context, folder, cell, lib_path):
     # The triples' own rays measure their time-step terms; the knees that only the rule reads take the
     # run's largest measured term of their kind, as the run's own points do.
     stand_ins = {}
-    for row in read_csv(folder / "contours.csv"):
+    for row in rays:
         if row["cell"] == cell and row["ray"] in contour.RAYS:
             key = (row["ray"], row["edge"])
             stand_ins[key] = max(stand_ins.get(key, 0.0), _number(row, "timestep_ps", "contours.csv") * PS)
@@ -551,7 +557,7 @@ def unrefined(manifest, listed):
     return lines, failed
 
 
-def command(kind, run, config, workers=None, lib=None, netlists="build/extracted", pending=None):
+def command(kind, run, config, workers=None, lib=None, netlists="build/extracted", pending=None, points=None):
     """Runs one check on every cell of a run; prints each point and returns 1 if any fails."""
     from .run import Stage
 
@@ -574,7 +580,8 @@ def command(kind, run, config, workers=None, lib=None, netlists="build/extracted
                 if manifest.get("proof_only"):
                     raise CheckError(f"run {folder} traced the proof slew pair alone, so it has no tables to check")
                 lib_path = Path(lib) / f"{cell}.lib" if lib and Path(lib).is_dir() else Path(lib or "")
-                found, wanted = check_offgrid(context, folder, cell, lib_path)
+                found, wanted = check_offgrid(context, folder, cell, lib_path,
+                                              points.format(cell=cell) if points else None)
         rows += found
         expected |= wanted
     name = "contour_check.csv" if kind == "contour" else "offgrid_check.csv"

@@ -62,7 +62,7 @@ def command_liberty(arguments):
         for mixed in (False, True):
             kind = "mixed-slew pair" if mixed else "written pair"
             with Stage(pool, f"{cell} {kind}s", stages):
-                results = pairs.check(context, path, mixed)
+                results = pairs.check(context, path, mixed, rows, rule_name)
             for result in results:
                 print(f"{kind}: {cell} {result.line()}")
             misses = [result for result in results if not result.passed]
@@ -169,7 +169,7 @@ def command_check(arguments):
     if arguments.kind == "offgrid" and not arguments.lib:
         raise BlameshiftError("check offgrid needs --lib, the written Liberty file or its folder")
     return checks.command(arguments.kind, arguments.run, arguments.config, arguments.workers, arguments.lib,
-                          arguments.netlists, arguments.pending)
+                          arguments.netlists, arguments.pending, arguments.points)
 
 
 def command_grid(arguments):
@@ -307,6 +307,8 @@ def main(argv=None):
     check.add_argument("--design", default="tests/cases/designs/paths.toml", help="for paths: the design case")
     check.add_argument("--workers", type=int, default=None)
     check.add_argument("--netlists", default="build/extracted")
+    check.add_argument("--points", help="for offgrid: a full run's points file (CELL may be written {cell}), whose "
+                       "figures stand for the run's own tables")
     check.add_argument("--pending", help="for contour: the pending list, where every segment left unrefined must stand")
     check.set_defaults(handler=command_check)
 

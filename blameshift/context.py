@@ -51,6 +51,11 @@ class Context:
         self.constraint_data_slews = [value * NS for value in constraint["data_slews_ns"]]
         # Where whole contours and sensitivities are traced, a point of the constraint grid
         self.proof_pair = tuple(value * NS for value in constraint["proof_slews_ns"])
+        # A CI sample traces each ray at the step that the full run's points file records for it.
+        self.recorded_steps = {}
+        if constraint.get("points"):
+            from . import points
+            self.recorded_steps = points.steps(constraint["points"].format(cell=cell), cell)
         self._head = None
 
     def head(self, step=None):

@@ -248,6 +248,8 @@ class Track:
     kind: str
     ray: Ray
     origin: tuple = None
+    # Maximum time step of the ray's transients; None until a stage gives it the run's
+    step: float = None
 
     def point(self, u):
         return ray_point(self.kind, self.bench, u, self.origin)
@@ -278,7 +280,12 @@ def run_references(context, benches, step, tag):
 
 
 def advance(context, tracks, step, tag, report=None):
-    """Runs the rounds of every track until each ray is done."""
+    """Runs the rounds of every track until each ray is done, each at its own step (step where it has none)."""
+    for track in tracks:
+        if track.step is None:
+            track.step = recorded_step(context, track) or step
+    for finer in sorted({track.step for track in tracks} - {step}):
+        run_references(context, [track.bench for track in tracks if track.step == finer], finer, step_tag(context, finer))
     while True:
         active = [track for track in tracks if not track.ray.done]
         if report is not None:
@@ -288,15 +295,15 @@ def advance(context, tracks, step, tag, report=None):
         groups = {}
         for track in active:
             for u in track.ray.next_probes():
-                groups.setdefault((track.kind, track.bench.edge, track.ray.rounds), []).append((track, u))
+                groups.setdefault((track.kind, track.bench.edge, track.ray.rounds, track.step), []).append((track, u))
         decks = []
-        for (kind, edge, round_number), specs in sorted(groups.items()):
+        for (kind, edge, round_number, own_step), specs in sorted(groups.items()):
             def build(spec, index):
                 track, u = spec
                 return track.bench.instance(probe_key(context, track, u, tag), index, *track.point(u),
-                                            track.bench.deadline(step))
-            decks += pack(f"{context.cell} {kind} {edge} round {round_number + 1} {tag}", context.head(step), specs,
-                          context.per_deck, step, build, specs[0][0].bench.deck_kind)
+                                            track.bench.deadline(track.step))
+            decks += pack(f"{context.cell} {kind} {edge} round {round_number + 1} {tag}{step_title(context, own_step)}",
+                          context.head(own_step), specs, context.per_deck, own_step, build, specs[0][0].bench.deck_kind)
         outcomes = context.pool.run(decks)
         for track in active:
             for u in track.ray.next_probes():
@@ -305,14 +312,40 @@ def advance(context, tracks, step, tag, report=None):
                     track.ray.failed = outcome.error
                     track.ray.rounds = track.ray.max_rounds
                     break
-                track.ray.add(u, track.bench.verdict(outcome.values, track.bench.deadline(step)))
+                track.ray.add(u, track.bench.verdict(outcome.values, track.bench.deadline(track.step)))
             track.ray.rounds += 1
+
+
+def recorded_step(context, track):
+    """The step at which the full run traced this ray, where the context holds a full run's points (a CI
+    sample traces each ray at it), else None."""
+    steps = getattr(context, "recorded_steps", None)
+    bench = track.bench
+    if not steps or not hasattr(bench, "lead_slew"):
+        return None
+
+    def key(value):
+        return float(f"{value:.6g}")
+
+    line = key(track.origin / PS) if line_side(track.kind) else None
+    return steps.get(("ray", bench.edge, key(bench.clock_slew / NS), key(bench.lead_slew / NS), key(bench.trail_slew / NS),
+                      track.kind, line))
+
+
+def step_tag(context, step):
+    """The reference tag of a step finer than the run's."""
+    return "full" if step == context.step else f"step{step / PS:g}"
+
+
+def step_title(context, step):
+    return "" if step is None or step == context.step else f" at {step / PS:g} ps"
 
 
 def probe_key(context, track, u, tag):
     # Several written-line or pessimism rays may share a bench, each on its own line.
     line = f"/line{track.origin / PS:.4f}" if _own_line(track.kind) else ""
-    return f"{context.cell}/{track.kind}/{tag}/{track.bench.name}{line}/r{track.ray.rounds}/u{u / PS:.6f}"
+    finer = "" if track.step is None or track.step == context.step else f"/step{track.step / PS:g}"
+    return f"{context.cell}/{track.kind}/{tag}{finer}/{track.bench.name}{line}/r{track.ray.rounds}/u{u / PS:.6f}"
 
 
 def _own_line(kind):
@@ -366,20 +399,20 @@ def _half_step(context, specs, step):
     for (kind, edge), group in sorted(groups.items()):
         def build(spec, index):
             track, u = spec
-            return track.bench.instance(_half_key(context, track, u), index, *track.point(u), track.bench.deadline(step))
-        decks += pack(f"{context.cell} {kind} {edge} half step", context.head(step), group, context.per_deck, step, build,
+            return track.bench.instance(_half_key(context, track, u, step), index, *track.point(u), track.bench.deadline(step))
+        decks += pack(f"{context.cell} {kind} {edge} half step at {step / PS:g} ps", context.head(step), group, context.per_deck, step, build,
                       group[0][0].bench.deck_kind)
     outcomes = context.pool.run(decks)
     found = {}
     for track, probe in specs:
-        outcome = outcomes[_half_key(context, track, probe.u)]
+        outcome = outcomes[_half_key(context, track, probe.u, step)]
         found[id(track), probe.u] = None if outcome.error else track.bench.verdict(outcome.values, track.bench.deadline(step))
     return found
 
 
-def _half_key(context, track, u):
+def _half_key(context, track, u, step):
     line = f"/line{track.origin / PS:.4f}" if _own_line(track.kind) else ""
-    return f"{context.cell}/{track.kind}/half/{track.bench.name}{line}/u{u / PS:.6f}"
+    return f"{context.cell}/{track.kind}/half{step / PS:g}/{track.bench.name}{line}/u{u / PS:.6f}"
 
 
 def _shifted(probes, halves, zeros, track):
@@ -461,15 +494,19 @@ class KneeResult:
 
 def settle_bounds(result, limit):
     """Each ray's bound from its terms (a knee's with half its asymptotes' bounds), and a note for any over limit."""
-    for kind in [kind for kind in result.terms if kind != "knee"]:
-        result.bounds[kind] = result.terms[kind]["bisection"] + result.terms[kind]["timestep"]
-    if "knee" in result.terms:
-        propagated = (result.bounds.get("setup", math.inf) + result.bounds.get("hold", math.inf)) / 2
-        result.terms["knee"]["propagated"] = propagated
-        result.bounds["knee"] = result.terms["knee"]["bisection"] + result.terms["knee"]["timestep"] + propagated
+    _bounds(result)
     for kind, bound in result.bounds.items():
         if not bound <= limit:
             result.notes.append(f"{kind} bound {bound / PS:.3g} ps is over {limit / PS:g} ps")
+
+
+def _bounds(result):
+    for kind in [kind for kind in result.terms if kind != "knee"]:
+        result.bounds[kind] = result.terms[kind]["bisection"] + result.terms[kind].get("timestep", math.inf)
+    if "knee" in result.terms:
+        propagated = (result.bounds.get("setup", math.inf) + result.bounds.get("hold", math.inf)) / 2
+        result.terms["knee"]["propagated"] = propagated
+        result.bounds["knee"] = result.terms["knee"]["bisection"] + result.terms["knee"].get("timestep", math.inf) + propagated
 
 
 def stand_ins(tracks, shifts):
@@ -479,6 +516,233 @@ def stand_ins(tracks, shifts):
         arc = (track.kind, track.bench.edge)
         largest[arc] = max(largest.get(arc, 0.0), shifts[id(track)])
     return largest
+
+
+# A step per ray
+
+# A point over its bound is traced again at half the step at most this many times.
+HALVINGS = 2
+
+
+@dataclass
+class Measured:
+    """A ray's own time-step term, measured at half the step it was traced at."""
+    track: object
+    kind: str
+    edge: str
+    term: float
+
+    @property
+    def step(self):
+        return self.track.step
+
+
+def steepness(track):
+    """|du/d excess| at the ray's zero: how far an error of the excess moves the zero. A ray with no
+    excess slope (an abrupt bracket) is the steepest of all."""
+    slope = track.ray.slope()
+    return math.inf if not slope else 1 / abs(slope)
+
+
+def stand_in(track, kind, edge, measured):
+    """The measured ray that stands in for track: of its kind and D edge and at least as steep, the least
+    steep of those, the larger term among equals; None where no measured ray is as steep."""
+    own = steepness(track)
+    eligible = [item for item in measured if item.kind == kind and item.edge == edge and steepness(item.track) >= own]
+    if not eligible:
+        return None
+    return min(eligible, key=lambda item: (steepness(item.track), -item.term))
+
+
+def measure(context, tracks, zeros=None):
+    """Each track's time-step term, the shift of its zero at half its own step; {id(track): shift}."""
+    by_step = {}
+    for track in tracks:
+        by_step.setdefault(track.step or context.step, []).append(track)
+    shifts = {}
+    for step, group in sorted(by_step.items(), reverse=True):
+        shifts.update(rerun(context, group, step / 2, zeros))
+    return shifts
+
+
+def _advance_steps(context, tracks, tag, report=None):
+    by_step = {}
+    for track in tracks:
+        by_step.setdefault(track.step or context.step, []).append(track)
+    for step, group in sorted(by_step.items(), reverse=True):
+        advance(context, group, step, tag, report)
+
+
+def retrace(context, results, wanted, tag):
+    """Traces the rays wanted, {(key, kind): step}, again at their new steps from their old zeros. A knee
+    whose asymptote was traced again starts afresh from its new corner, at its own step where it is not
+    wanted itself. Returns the (key, kind) pairs traced, each with new terms that hold no time-step term."""
+    traced = []
+    lines = {item: step for item, step in wanted.items() if item[1] != "knee"}
+    tracks = []
+    for (key, kind), step in sorted(lines.items()):
+        result = results[key]
+        old = result.tracks[kind]
+        zero = result.zeros.get(kind)
+        ray = context.ray(kind, ray_length(kind, result.bench, old.origin), True, zero, zero is not None)
+        result.tracks[kind] = track = Track(result.bench, kind, ray, old.origin, step)
+        tracks.append((key, kind, track))
+    _advance_steps(context, [track for _, _, track in tracks], tag, _progress(context, f"{tag} again"))
+    moved = set()
+    for key, kind, track in tracks:
+        result = results[key]
+        _forget(result, kind)
+        zero, term = track.ray.finish(result.notes)
+        traced.append((key, kind))
+        if zero is None:
+            continue
+        result.zeros[kind] = zero
+        result.terms[kind] = {"bisection": term}
+        if kind == "setup":
+            result.s_inf = ray_point(kind, result.bench, zero)[0]
+        elif kind == "hold":
+            result.h_inf = ray_point(kind, result.bench, zero)[1]
+        if kind in ("setup", "hold"):
+            moved.add(key)
+
+    knees = {key: step for (key, kind), step in wanted.items() if kind == "knee"}
+    for key in moved:
+        if "knee" in results[key].tracks:
+            knees.setdefault(key, results[key].tracks["knee"].step)
+    tracks = []
+    for key, step in sorted(knees.items()):
+        result = results[key]
+        old = result.tracks["knee"]
+        _forget(result, "knee")
+        if result.s_inf is None or result.h_inf is None:
+            continue
+        seed = result.s_knee - old.origin[0] if result.s_knee is not None else None
+        track = knee_track(context, result.bench, result.s_inf, result.h_inf, {}, key[1], seed)
+        track.step = step
+        result.tracks["knee"] = track
+        tracks.append((key, track))
+    _advance_steps(context, [track for _, track in tracks], tag, _progress(context, f"{tag} knees again"))
+    for key, track in tracks:
+        result = results[key]
+        zero, term = track.ray.finish(result.notes)
+        traced.append((key, "knee"))
+        if zero is None:
+            continue
+        result.zeros["knee"] = zero
+        result.terms["knee"] = {"bisection": term}
+        result.s_knee, result.h_knee = ray_point("knee", track.bench, zero, track.origin)
+    return traced
+
+
+def _forget(result, kind):
+    """Drops what the ray's earlier trace left: its zero, terms, bound and notes."""
+    result.zeros.pop(kind, None)
+    result.terms.pop(kind, None)
+    result.bounds.pop(kind, None)
+    if kind == "knee":
+        result.s_knee = result.h_knee = None
+    result.notes[:] = [note for note in result.notes if not note.startswith(f"{kind} ray")]
+
+
+def _over(result, limit):
+    """The rays to trace again for each point of result over limit. A knee's own ray goes, and its
+    asymptotes too where result holds them and half their bounds outweigh the knee's own time-step term."""
+    rays = set()
+    for kind, bound in result.bounds.items():
+        if bound <= limit or kind not in result.tracks or kind not in result.terms:
+            continue
+        rays.add(kind)
+        terms = result.terms[kind]
+        if kind == "knee" and terms.get("propagated", 0.0) > terms.get("timestep", math.inf):
+            rays |= {ray for ray in ("setup", "hold") if ray in result.tracks and ray in result.terms}
+    return rays
+
+
+def settle_steps(context, results, own, measured=None, zeros=None, tag="full"):
+    """Time-step terms and bounds of every ray of results, {key: KneeResult}, with a step per ray.
+
+    The rays of the points where own(key) holds measure their own terms at half their step. Each other
+    ray takes the term of a measured ray of its kind at least as steep (stand_in), traced again first at
+    that ray's step where it is finer, and measures its own where none is as steep. A point whose whole
+    bound is over the limit is traced again at half the step and measures its own term, at most HALVINGS
+    times. measured holds the Measured rays that may stand in, and gains every ray measured here; zeros
+    gets the signed half-step shifts as rerun gives them. Bounds are set, and notes of points still over
+    the limit are left to settle_bounds.
+    """
+    measured = {} if measured is None else measured
+    finest = context.step / 2 ** HALVINGS * (1 - 1e-9)
+    for result in results.values():
+        for track in result.tracks.values():
+            track.step = track.step or context.step
+    owned = {(key, kind) for key, result in results.items() if own(key) for kind in result.terms}
+
+    def settle_owned():
+        while True:
+            todo = [(key, kind) for key, kind in sorted(owned) if kind in results[key].terms
+                    and "timestep" not in results[key].terms[kind]]
+            shifts = measure(context, [results[key].tracks[kind] for key, kind in todo], zeros)
+            for key, kind in todo:
+                result, track = results[key], results[key].tracks[kind]
+                result.terms[kind].update(timestep=shifts[id(track)], timestep_measured=True, step=track.step)
+                measured[id(track)] = Measured(track, kind, result.bench.edge, shifts[id(track)])
+            wanted = {}
+            for key in sorted({key for key, _ in owned}):
+                result = results[key]
+                if any("timestep" not in terms for terms in result.terms.values()):
+                    continue
+                _bounds(result)
+                for kind in _over(result, context.bound_limit):
+                    step = result.tracks[kind].step / 2
+                    if step >= finest:
+                        wanted[key, kind] = step
+            if not wanted:
+                return
+            for key, kind in wanted:
+                measured.pop(id(results[key].tracks[kind]), None)
+            owned.update(retrace(context, results, wanted, tag))
+
+    # Own terms first, so that stand-ins come from settled rays
+    settle_owned()
+    others = {(key, kind) for key, result in results.items() for kind in result.terms} - owned
+    while True:
+        others -= owned
+        finer, newly = {}, set()
+        for key, kind in sorted(others):
+            result = results[key]
+            if kind not in result.terms or "timestep" in result.terms[kind]:
+                continue
+            track = result.tracks[kind]
+            chosen = stand_in(track, kind, result.bench.edge, measured.values())
+            if chosen is None:
+                newly.add((key, kind))
+            elif chosen.step < track.step * (1 - 1e-9):
+                finer[key, kind] = chosen.step
+            else:
+                result.terms[kind].update(timestep=chosen.term, timestep_measured=False, step=track.step)
+        if finer:
+            # A ray traced again at its stand-in's step looks for a stand-in once more, from its new zero.
+            others.update(retrace(context, results, finer, tag))
+            continue
+
+        # A point over its bound measures its own terms, and is halved from there
+        for key in sorted({key for key, _ in others}):
+            result = results[key]
+            if any("timestep" not in terms for terms in result.terms.values()):
+                continue
+            _bounds(result)
+            if _over(result, context.bound_limit):
+                newly |= {(key, kind) for kind in result.terms if (key, kind) in others}
+        if not newly:
+            break
+        for key, kind in newly:
+            for name in ("timestep", "timestep_measured", "step"):
+                results[key].terms[kind].pop(name, None)
+        owned.update(newly)
+        others -= newly
+        settle_owned()
+    for result in results.values():
+        _bounds(result)
+    return measured
 
 
 def guess(values, clocks, datas, clock, lead, trail):
@@ -625,25 +889,19 @@ def characterize(context, proof_only=False, seeds=None, whole=True):
         if seeds is None:
             refine_whole(context, [results[edge, *proof] for edge in ("rise", "fall")])
 
-    # Time-step term at the proof slew pair and the four corners; per arc, the largest stands for the rest.
+    # Own time-step terms at the proof slew pair and the four corners; the other rays take stand-ins
     measured = {(clocks[0], datas[0]), (clocks[0], datas[-1]), (clocks[-1], datas[0]), (clocks[-1], datas[-1]), proof}
-    tracks = [track for key, result in results.items() if key[1:] in measured
-              for track in result.tracks.values() if track.ray.zero()[0] is not None]
     signed = {}
-    shifts = rerun(context, tracks, context.step / 2, signed)
-    largest = stand_ins(tracks, shifts)
-    for key, result in results.items():
-        for kind, track in result.tracks.items():
-            if kind not in result.terms:
-                continue
-            shift = shifts.get(id(track)) if key[1:] in measured else largest.get((kind, key[0]), math.inf)
-            result.terms[kind]["timestep"] = shift
-            result.terms[kind]["timestep_measured"] = key[1:] in measured
+    found_terms = settle_steps(context, results, lambda key: key[1:] in measured, zeros=signed)
+    for result in results.values():
         settle_bounds(result, context.bound_limit)
+    largest = {}
+    for item in found_terms.values():
+        largest[item.kind, item.edge] = max(largest.get((item.kind, item.edge), 0.0), item.term)
     everything = {(edge, clock, data, data): result for (edge, clock, data), result in results.items()}
     if not proof_only and rule.UNEQUAL[context.rule] == "knee":
         knees = {(edge, kind): values for (edge, kind), values in found.items() if kind == "knee"}
-        everything.update(mixed_knees(context, results, largest, knees))
+        everything.update(mixed_knees(context, results, found_terms, knees))
     elif not proof_only:
         everything.update(mixed_lines(context, results, largest, signed))
     return everything
@@ -849,14 +1107,15 @@ def refine_whole(context, results):
             result.refinement[kind] = entry
 
 
-def mixed_knees(context, results, largest, knees=None):
+def mixed_knees(context, results, measured=None, knees=None):
     """Knees with the setup edge at one data slew and the hold edge at another.
 
     Static timing looks up setup at the leading edge's slew and hold at the trailing
     edge's, so every pair of unequal slews needs its own knee. The asymptotes come from
     the equal-slew runs, because each depends on one data edge only. knees holds the
     equal-slew knees' distances from their corners, {(edge, "knee"): {(clock, lead, trail): d}},
-    from which each ray's first probe is guessed.
+    from which each ray's first probe is guessed, and measured the equal-slew rays' Measured terms,
+    which may stand in for the knees here.
     """
     clocks, datas = context.constraint_clock_slews, context.constraint_data_slews
     found = {key: dict(values) for key, values in (knees or {}).items()}
@@ -891,13 +1150,10 @@ def mixed_knees(context, results, largest, knees=None):
                 s, _ = ray_point("knee", track.bench, zero, track.origin)
                 found.setdefault((key[0], "knee"), {})[key[1:]] = s - mixed[key].s_inf
 
-    # Time-step term at the extreme clocks with the most unequal edges; per D edge, the largest stands for the rest.
+    # Own time-step terms at the extreme clocks with the most unequal edges; the other knees take
+    # stand-ins from these and the equal-slew knees
     corners = {(clock, lead, trail) for clock in (clocks[0], clocks[-1])
                for lead, trail in ((datas[0], datas[-1]), (datas[-1], datas[0]))}
-    measured = [knee.tracks["knee"] for key, knee in mixed.items() if key[1:] in corners and "knee" in knee.tracks
-                and knee.tracks["knee"].ray.zero()[0] is not None]
-    shifts = rerun(context, measured, context.step / 2)
-    mixed_largest = stand_ins(measured, shifts)
     for key, knee in mixed.items():
         track = knee.tracks.get("knee")
         if track is None:
@@ -907,17 +1163,11 @@ def mixed_knees(context, results, largest, knees=None):
         if zero is None:
             continue
         knee.zeros["knee"] = zero
+        knee.terms["knee"] = {"bisection": term}
         knee.s_knee, knee.h_knee = ray_point("knee", track.bench, zero, track.origin)
-        propagated = (knee.bounds["setup"] + knee.bounds["hold"]) / 2
-        own = key[1:] in corners
-        if own:
-            timestep = shifts[id(track)]
-        else:
-            timestep = max(largest.get(("knee", key[0]), math.inf), mixed_largest.get(("knee", key[0]), math.inf))
-        knee.terms["knee"] = {"bisection": term, "timestep": timestep, "timestep_measured": own, "propagated": propagated}
-        knee.bounds["knee"] = term + timestep + propagated
-        if not knee.bounds["knee"] <= context.bound_limit:
-            knee.notes.append(f"knee bound {knee.bounds['knee'] / PS:.3g} ps is over {context.bound_limit / PS:g} ps")
+    settle_steps(context, mixed, lambda key: key[1:] in corners, dict(measured or {}), tag="mixed")
+    for knee in mixed.values():
+        settle_bounds(knee, context.bound_limit)
     return mixed
 
 

@@ -54,11 +54,28 @@ def pairs_from_tables(tables, mixed=False):
     return found
 
 
-def check(context, lib_path, mixed=False):
+def check(context, lib_path, mixed=False, rows=None, rule_name=None):
+    """Each pair the tables allow, simulated together; with the run's constraints.csv rows, each pair at the
+    finest step among the points that set its two entries."""
     tables = read_constraints(lib_path, context.cell)
     wanted = pairs_from_tables(tables, mixed)
     triples = [(Bench(context, edge, clock, lead, trail), setup, hold) for edge, clock, lead, trail, setup, hold in wanted]
-    verdicts = pair_instances(context, triples, context.step, "mixed" if mixed else "pairs")
+    steps = [context.step] * len(wanted)
+    if rows is not None:
+        setting = {(timing_type, table, round(clock, 9), round(slew, 9)): row
+                   for (timing_type, table, clock, slew), row in setting_points(rows, context.cell, rule_name).items()}
+
+        def step_of(timing_type, table, clock, slew):
+            row = setting.get((timing_type, table, round(clock / NS, 9), round(slew / NS, 9)))
+            if row is None:
+                raise PairError(f"no point of the run sets {timing_type} {table} at clock {clock / NS:g} ns, "
+                                f"data {slew / NS:g} ns")
+            return point_step(context, row)
+
+        steps = [min(step_of("setup_rising", STA_PAIRS[edge][0], clock, lead),
+                     step_of("hold_rising", STA_PAIRS[edge][1], clock, trail))
+                 for edge, clock, lead, trail, _, _ in wanted]
+    verdicts = by_step(context, triples, steps, "mixed" if mixed else "pairs")
     results = []
     for number, (edge, clock, lead, trail, setup, hold) in enumerate(wanted):
         verdict = verdicts[number]
@@ -70,6 +87,27 @@ def check(context, lib_path, mixed=False):
                 note += ", Q glitches"
             results.append(PairResult(edge, clock, lead, trail, setup, hold, verdict.passed, note.strip(", ")))
     return results
+
+
+def point_step(context, row):
+    """The step at which a constraints.csv point was traced, the run's where the row gives none."""
+    try:
+        return float(row["step_ps"]) * PS if row.get("step_ps") else context.step
+    except ValueError:
+        raise PairError(f"constraints.csv: step_ps {row['step_ps']!r} is not a number") from None
+
+
+def by_step(context, triples, steps, tag):
+    """pair_instances for (bench, s, h) triples, each at its own step; {index: Verdict or error text}."""
+    groups = {}
+    for number, step in enumerate(steps):
+        groups.setdefault(step, []).append(number)
+    found = {}
+    for step, numbers in sorted(groups.items(), reverse=True):
+        verdicts = pair_instances(context, [triples[number] for number in numbers], step,
+                                  tag if step == context.step else f"{tag} at {step / PS:g} ps")
+        found.update({number: verdicts[index] for index, number in enumerate(numbers)})
+    return found
 
 
 def setting_points(rows, cell, rule_name):
@@ -116,7 +154,7 @@ def tight(context, lib_path, rows, rule_name):
     setting = setting_points(rows, context.cell, rule_name)
     guard_path = context.settings["constraint"].get("guard")
     guards = guard.read(guard_path, *tables["setup_rising", "rise_constraint"][:2]) if guard_path else None
-    problems, triples, keys, simulated = [], [], [], {}
+    problems, triples, steps, keys, simulated = [], [], [], [], {}
     for (timing_type, table, clock, slew), row in sorted(setting.items()):
         clocks, datas, values = tables[timing_type, table]
         column = "s_written_ps" if timing_type == "setup_rising" else "h_written_ps"
@@ -136,8 +174,9 @@ def tight(context, lib_path, rows, rule_name):
             simulated[id(row)] = len(triples)
             bench = Bench(context, row["edge"], clock * NS, float(row["lead_slew_ns"]) * NS, float(row["trail_slew_ns"]) * NS)
             triples.append((bench, *pulled_in(row, 2 * PS)))
+            steps.append(point_step(context, row))
         keys.append(((timing_type, table, clock, slew), simulated[id(row)]))
-    verdicts = pair_instances(context, triples, context.step, "tight")
+    verdicts = by_step(context, triples, steps, "tight")
     for key, number in keys:
         verdict = verdicts[number]
         if isinstance(verdict, str) or verdict.passed:

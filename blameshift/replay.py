@@ -7,7 +7,6 @@ replay, and one replay for each moved quantity of one model, are traced at the p
 from the candidate's zeros; the diff sets their moves beside the candidate's.
 """
 
-import hashlib
 import json
 import math
 from pathlib import Path
@@ -15,8 +14,7 @@ from pathlib import Path
 import numpy
 
 from . import BlameshiftError, kits, monitor
-from .blame import (EXPLAINED, KINDS, MANIFEST_KEYS, BlameError, _manifest, _quantities, cell_readings, change_of,
-                    load as load_run)
+from .blame import KINDS, _quantities, cell_readings, change_of, load as load_run, manifest_digest
 from .cache import Cache
 from .candidate import KNOB_LIMITS, load as load_candidate
 from .context import spiceinit
@@ -95,13 +93,6 @@ def write_candidate(folder, name, kit, description, sizes):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(candidate_text(kit, description, sizes))
     return load_candidate(path)
-
-
-def manifest_digest(folder):
-    """SHA-256 of the parts of a run's manifest that say what it is, so a replay knows its baseline and candidate."""
-    manifest = json.loads((Path(folder) / "manifest.json").read_text())
-    stable = {key: manifest.get(key) for key in MANIFEST_KEYS}
-    return hashlib.sha256(json.dumps(stable, sort_keys=True).encode()).hexdigest()
 
 
 # Monitor readings
@@ -286,83 +277,3 @@ def command(base, cand, settings, config_path, name=None, singles=False, workers
     print(f"replay {name}: {len(base_cells)} geometries, {len(replays)} replay(s) traced, "
           f"{record['misses']} solve miss(es); {total} transients, {cpu:.0f} CPU-s of ngspice")
     return 0
-
-
-def load_replay(folder, base, cand):
-    """(full replay run, {quantity: single replay run}) of a replay folder, checked against its baseline and
-    candidate runs by their manifests."""
-    folder = Path(folder)
-    path = folder / "replay.json"
-    if not path.is_file():
-        raise BlameError(f"{path} is missing; run blameshift replay first")
-    try:
-        record = json.loads(path.read_text())
-        runs = record["runs"]
-        digests = record["base_digest"], record["candidate_digest"]
-    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
-        raise BlameError(f"{path} can't be read: {error}") from None
-    if digests[0] != manifest_digest(base.folder):
-        raise BlameError(f"replay {folder} was made on another baseline than run {base.name}")
-    if digests[1] != manifest_digest(cand.folder):
-        raise BlameError(f"replay {folder} was made of another candidate than run {cand.name}")
-    if not isinstance(runs, dict) or "full" not in runs:
-        raise BlameError(f"{path} names no full replay")
-    for run in runs.values():
-        manifest = _manifest(folder_of(run))
-        if manifest["settings"] != base.manifest["settings"] or manifest.get("base") != base.name:
-            raise BlameError(f"replay run {manifest['name']} was not traced on the lines of run {base.name} "
-                             "with its settings")
-    full = load_run(folder_of(runs["full"]))
-    singles = {label: load_run(folder_of(run)) for label, run in runs.items() if label != "full"}
-    return full, singles
-
-
-# The diff beside a replay
-
-
-
-def _move(run, base, key):
-    """(move, bound) of one point of a replay against the baseline, or None where either is unmet."""
-    old, new = base.figures.get(key), run.figures.get(key)
-    if old is None or new is None or old.value is None or new.value is None or not (old.met and new.met):
-        return None
-    return new.value - old.value, new.bound
-
-
-def attribute(key, move, cand_bound, base, full, singles):
-    """The replay's columns of one diff point: its move, the residual, whether it explains the candidate's
-    move, each single replay's share, the interaction, and the label with the largest share."""
-    replayed = _move(full, base, key)
-    if move is None or replayed is None:
-        return {"replay_explained": "unmet"}, None
-    replay_move, replay_bound = replayed
-    residual = move - replay_move
-    limit = max(cand_bound + replay_bound, EXPLAINED * abs(move))
-    shares = []
-    for label, run in sorted(singles.items()):
-        single = _move(run, base, key)
-        if single is None:
-            return {"replay_move_ps": replay_move, "replay_bound_ps": replay_bound, "replay_residual_ps": residual,
-                    "replay_limit_ps": limit, "replay_explained": "yes" if abs(residual) <= limit else "no",
-                    "replay_shares": f"{label} unmet"}, None
-        shares.append((label, single[0]))
-    shares.sort(key=lambda share: (-abs(share[1]), share[0]))
-    columns = {"replay_move_ps": replay_move, "replay_bound_ps": replay_bound, "replay_residual_ps": residual,
-               "replay_limit_ps": limit, "replay_explained": "yes" if abs(residual) <= limit else "no",
-               "replay_shares": "; ".join(f"{label}={share:+.3f}" for label, share in shares),
-               "interaction_ps": replay_move - sum(share for _, share in shares) if shares else None}
-    return columns, (shares[0][0] if shares else None)
-
-
-def reproduces(rows):
-    """Points whose replay residual is past the bound sum of the candidate and the replay, for a knob candidate's
-    replay, which is the same change and must reproduce every move."""
-    found = []
-    for row in rows:
-        if row.get("replay_explained") == "unmet" or row.get("replay_residual_ps") is None:
-            found.append((row, "unmet in the candidate or the replay"))
-            continue
-        limit = row["cand_bound_ps"] + row["replay_bound_ps"]
-        if abs(row["replay_residual_ps"]) > limit:
-            found.append((row, f"residual {row['replay_residual_ps']:+.3f} ps past {limit:.3f} ps"))
-    return found

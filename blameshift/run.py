@@ -54,12 +54,12 @@ CONSTRAINT_COLUMNS = ["cell", "edge", "clock_slew_ns", "lead_slew_ns", "trail_sl
                       "s_knee_ps", "h_knee_ps", "knee_bound_ps", "knee_bisection_ps", "knee_timestep_ps",
                       "knee_propagated_ps", "timestep_measured", "s_written_ps", "h_written_ps",
                       "peak_share", "runt", "pessimism_ps", "point", "line_s_ps", "line_h_ps", "line_bound_ps",
-                      "line_bisection_ps", "line_timestep_ps", "line_propagated_ps", "line_slope", "status", "note"]
+                      "line_bisection_ps", "line_timestep_ps", "line_propagated_ps", "line_slope", "step_ps", "status", "note"]
 CONTOUR_COLUMNS = ["cell", "edge", "clock_slew_ns", "lead_slew_ns", "trail_slew_ns", "ray", "line_ps", "rounds", "probes",
                    "pass_s_ps", "pass_h_ps", "fail_s_ps", "fail_h_ps", "zero_s_ps", "zero_h_ps", "excess_slope",
-                   "bisection_ps", "timestep_ps", "bound_ps", "nonmonotone", "refinement_pass", "chord_ps", "chord_miss_ps",
-                   "chord_limit_ps"]
-ARC_COLUMNS = ["cell", "table", "pin", "related_pin", "index_1", "index_2", "value", "unit", "bound"]
+                   "bisection_ps", "timestep_ps", "bound_ps", "step_ps", "timestep_measured", "nonmonotone", "refinement_pass",
+                   "chord_ps", "chord_miss_ps", "chord_limit_ps"]
+ARC_COLUMNS = ["cell", "table", "pin", "related_pin", "index_1", "index_2", "value", "unit", "bound", "step_ps"]
 
 
 def constraint_rows(context, results):
@@ -97,6 +97,12 @@ def constraint_rows(context, results):
                 written_s, written_h = result.written
                 peak = bench.peak(written_s, written_h)
                 row.update(s_written_ps=written_s / PS, h_written_ps=written_h / PS, peak_share=peak, runt=peak < 0.9)
+        # The finest step among the rays that set the point, at which its pair is simulated
+        steps = [track.step for kind, track in result.tracks.items() if kind in result.terms and track.step]
+        if result.point == "knee":
+            steps = [track.step for kind, track in result.tracks.items() if kind in contour.RAYS and track.step]
+        if steps:
+            row["step_ps"] = min(steps) / PS
         row["status"] = "met" if result.met and result.written is not None else "unmet"
         row["note"] = "; ".join(result.notes)
         rows.append(row)
@@ -126,6 +132,9 @@ def constraint_rows(context, results):
             ray_row["bisection_ps"] = terms.get("bisection", math.inf) / PS
             ray_row["timestep_ps"] = terms.get("timestep", math.inf) / PS
             ray_row["bound_ps"] = result.bounds.get(own, math.inf) / PS
+            if track.step:
+                ray_row["step_ps"] = track.step / PS
+            ray_row["timestep_measured"] = terms.get("timestep_measured")
             rays.append(ray_row)
     return rows, rays
 
@@ -151,7 +160,7 @@ def arc_rows(context, delays, capacitance, pulses, resets=None, unmet=None):
             raise RunError(f"minimum {level} pulse width at clock slew {slew / PS:g} ps: {note}")
         rows.append({"cell": context.cell, "table": f"min_pulse_width_{level}", "pin": context.roles.clock,
                      "related_pin": context.roles.clock, "index_1": slew / NS, "value": width / NS, "unit": "ns",
-                     "bound": bound / NS})
+                     "bound": bound / NS, "step_ps": context.step / PS})
     if resets:
         reset = context.roles.ties[0][0]
         clear, timings, widths = resets
@@ -168,13 +177,13 @@ def arc_rows(context, delays, capacitance, pulses, resets=None, unmet=None):
                 continue
             rows.append({"cell": context.cell, "table": f"{kind}_rising", "pin": reset, "related_pin": context.roles.clock,
                          "index_1": clock / NS, "index_2": slew / NS, "value": value / NS, "unit": "ns",
-                         "bound": bound / NS})
+                         "bound": bound / NS, "step_ps": context.step / PS})
         for slew, (width, bound, note) in sorted(widths.items()):
             if note:
                 unmet.append(f"{context.cell} minimum low pulse width of {reset} at slew {slew / PS:g} ps: {note}")
                 continue
             rows.append({"cell": context.cell, "table": "min_pulse_width_low", "pin": reset, "related_pin": reset,
-                         "index_1": slew / NS, "value": width / NS, "unit": "ns", "bound": bound / NS})
+                         "index_1": slew / NS, "value": width / NS, "unit": "ns", "bound": bound / NS, "step_ps": context.step / PS})
     return rows
 
 

@@ -1,10 +1,13 @@
+import ast
 import json
+from pathlib import Path
 
 import numpy
 import pytest
 
-from blameshift import replay
-from blameshift.blame import BlameError, Entry
+from blameshift import blame, replay
+from blameshift.blame import (MANIFEST_KEYS, BlameError, Entry, _replay_rows, attribute_replay, load_replay,
+                              manifest_digest, reproduces)
 from blameshift.replay import ReplayError, changes, solve, step, wanted_changes
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -123,7 +126,7 @@ def test_candidate_text_gives_each_geometry_its_sizes(tmp_path):
 def _run(tmp_path, name, candidate=None, settings=None, base=None):
     folder = tmp_path / name
     folder.mkdir()
-    manifest = {key: None for key in replay.MANIFEST_KEYS}
+    manifest = {key: None for key in MANIFEST_KEYS}
     manifest.update({"name": name, "kit": "sky130hd", "corner": "tt", "settings": settings or {}, "model_files": {},
                      "cells": [], "candidate": candidate, "base": base})
     (folder / "manifest.json").write_text(json.dumps(manifest))
@@ -135,10 +138,10 @@ def test_replay_traced_on_other_lines_or_settings_fails(tmp_path, settings, base
     base, cand = _run(tmp_path, "base"), _run(tmp_path, "cand")
     full = _run(tmp_path, "cand_replay", settings=settings, base=base_name)
     (full.folder / "replay.json").write_text(json.dumps({"runs": {"full": str(full.folder)},
-                                                         "base_digest": replay.manifest_digest(base.folder),
-                                                         "candidate_digest": replay.manifest_digest(cand.folder)}))
+                                                         "base_digest": manifest_digest(base.folder),
+                                                         "candidate_digest": manifest_digest(cand.folder)}))
     with pytest.raises(BlameError, match="was not traced on the lines of run base with its settings"):
-        replay.load_replay(full.folder, base, cand)
+        load_replay(full.folder, base, cand)
 
 
 def test_replay_of_another_baseline_fails(tmp_path):
@@ -146,10 +149,10 @@ def test_replay_of_another_baseline_fails(tmp_path):
     folder = tmp_path / "cand_replay"
     folder.mkdir()
     (folder / "replay.json").write_text(json.dumps({"runs": {"full": str(folder)},
-                                                    "base_digest": replay.manifest_digest(other.folder),
-                                                    "candidate_digest": replay.manifest_digest(cand.folder)}))
+                                                    "base_digest": manifest_digest(other.folder),
+                                                    "candidate_digest": manifest_digest(cand.folder)}))
     with pytest.raises(BlameError, match="another baseline than run base"):
-        replay.load_replay(folder, base, cand)
+        load_replay(folder, base, cand)
 
 
 def test_replay_record_naming_a_missing_run_fails(tmp_path):
@@ -157,21 +160,21 @@ def test_replay_record_naming_a_missing_run_fails(tmp_path):
     folder = tmp_path / "cand_replay"
     folder.mkdir()
     (folder / "replay.json").write_text(json.dumps({"runs": {"full": str(tmp_path / "gone")},
-                                                    "base_digest": replay.manifest_digest(base.folder),
-                                                    "candidate_digest": replay.manifest_digest(cand.folder)}))
+                                                    "base_digest": manifest_digest(base.folder),
+                                                    "candidate_digest": manifest_digest(cand.folder)}))
     with pytest.raises(BlameError, match="gone/manifest.json is missing"):
-        replay.load_replay(folder, base, cand)
+        load_replay(folder, base, cand)
 
 
 def test_missing_replay_fails(tmp_path):
     with pytest.raises(BlameError, match="replay.json is missing"):
-        replay.load_replay(tmp_path, _run(tmp_path, "base"), _run(tmp_path, "cand"))
+        load_replay(tmp_path, _run(tmp_path, "base"), _run(tmp_path, "cand"))
 
 
 def test_garbled_replay_record_fails(tmp_path):
     (tmp_path / "replay.json").write_text("{\"runs\": ")
     with pytest.raises(BlameError, match="can't be read"):
-        replay.load_replay(tmp_path, _run(tmp_path, "base"), _run(tmp_path, "cand"))
+        load_replay(tmp_path, _run(tmp_path, "base"), _run(tmp_path, "cand"))
 
 
 # Shares, interaction and the residual beside the diff
@@ -188,7 +191,7 @@ def test_shares_and_interaction_on_made_up_moves():
     base, full = Figures(100.0), Figures(118.0, 0.2)
     for first, second in ((112.0, 105.0), (105.0, 112.0)):
         singles = {"a:threshold": Figures(first), "b:threshold": Figures(second)}
-        columns, largest = replay.attribute(POINT, 20.0, 0.1, base, full, singles)
+        columns, largest = attribute_replay(POINT, 20.0, 0.1, base, full, singles)
         assert largest == ("a:threshold" if first > second else "b:threshold")
         assert columns["replay_move_ps"] == pytest.approx(18.0)
         assert columns["replay_residual_ps"] == pytest.approx(2.0)
@@ -199,29 +202,27 @@ def test_shares_and_interaction_on_made_up_moves():
 def test_negative_share_can_be_the_largest():
     base, full = Figures(100.0), Figures(90.0)
     singles = {"a:threshold": Figures(103.0), "b:dibl": Figures(87.0)}
-    assert replay.attribute(POINT, -10.0, 0.1, base, full, singles)[1] == "b:dibl"
+    assert attribute_replay(POINT, -10.0, 0.1, base, full, singles)[1] == "b:dibl"
 
 
 @pytest.mark.parametrize("replayed, explained", [(118.0, "yes"), (117.9, "no"), (122.0, "yes"), (122.1, "no")])
 def test_replay_explains_within_the_bound_sum_or_a_tenth_of_the_move(replayed, explained):
-    columns, _ = replay.attribute(POINT, 20.0, 0.1, Figures(100.0), Figures(replayed, 0.1), {})
+    columns, _ = attribute_replay(POINT, 20.0, 0.1, Figures(100.0), Figures(replayed, 0.1), {})
     assert columns["replay_explained"] == explained
 
 
 def test_unmet_replay_point_is_never_explained():
-    columns, largest = replay.attribute(POINT, 20.0, 0.1, Figures(100.0), Figures(None, None, False), {})
+    columns, largest = attribute_replay(POINT, 20.0, 0.1, Figures(100.0), Figures(None, None, False), {})
     assert columns == {"replay_explained": "unmet"} and largest is None
 
 
 @pytest.mark.parametrize("residual, listed", [(0.29, False), (0.31, True), (-0.31, True)])
 def test_knob_replay_must_reproduce_within_the_bound_sum(residual, listed):
     row = {"replay_explained": "yes", "replay_residual_ps": residual, "cand_bound_ps": 0.1, "replay_bound_ps": 0.2}
-    assert bool(replay.reproduces([row])) is listed
+    assert bool(reproduces([row])) is listed
 
 
 def test_points_the_replay_leaves_unexplained_must_be_listed(tmp_path):
-    from blameshift.blame import _replay_rows
-
     rows = [{"cell": "c", "edge": "rise", "figure": figure, "replay_explained": explained, "replay_residual_ps": -5.0}
             for figure, explained in (("s_inf", "no"), ("h_inf", "yes"), ("s_knee", "unmet"))]
     result = type("Result", (), {"rows": rows, "replay": object()})()
@@ -233,3 +234,25 @@ def test_points_the_replay_leaves_unexplained_must_be_listed(tmp_path):
     pending.write_text("blameshift:replay:sf:c/rise/s_inf  not met\nblameshift:replay:sf:c/rise/s_knee  not met\n"
                        "blameshift:replay:sf:c/rise/h_inf  not met\n")
     assert _replay_rows(result, "sf", pending) == 1
+
+
+# Import direction
+
+def _imported(module):
+    """The blameshift modules that a module imports anywhere, inside functions as well."""
+    found = set()
+    for node in ast.walk(ast.parse(Path(module.__file__).read_text())):
+        if isinstance(node, ast.ImportFrom):
+            package = "." * node.level + (node.module or "")
+            if package in (".", "blameshift"):
+                found |= {alias.name for alias in node.names}
+            elif package.startswith((".", "blameshift.")):
+                found.add(package.lstrip(".").removeprefix("blameshift.").split(".")[0])
+        elif isinstance(node, ast.Import):
+            found |= {alias.name.split(".")[1] for alias in node.names if alias.name.startswith("blameshift.")}
+    return found
+
+
+def test_replay_imports_blame_and_never_the_reverse():
+    assert "blame" in _imported(replay)
+    assert "replay" not in _imported(blame)
