@@ -9,7 +9,8 @@ import math
 from dataclasses import dataclass, field
 
 from . import BlameshiftError, progress
-from .contour import MAY_MISS, MEASURES, NS, PS, Stimulus, Track, advance, rerun, run_references, verdict
+from .contour import (HALVINGS, MAY_MISS, MEASURES, NS, PS, Stimulus, Track, _advance_steps, advance, measure,
+                      run_references, verdict)
 from .decks import instance, pack, points
 from .interp import bilinear
 
@@ -270,23 +271,46 @@ class PulseTrack(Track):
 
 
 def settle_values(context, tracks, name):
-    """[(value, bound, note)] of PulseTrack rays, in order: each zero moved out by its bound (bisection term and
-    the shift of the zero at half the step), NaN where the ray found none, and a note where the bound is over
-    the limit or the ray is in doubt."""
-    shifts = rerun(context, [track for track in tracks if track.ray.zero()[0] is not None], context.step / 2)
+    """[(value, bound, note, step)] of PulseTrack rays, in order: each zero moved out by its bound (bisection
+    term and the shift of the zero at half the ray's step), NaN where the ray found none, and a note where the
+    bound is over the limit or the ray is in doubt. A ray over the limit is traced again at half its step and
+    its term measured at a quarter, at most HALVINGS times, as a contour point is."""
+    tracks = list(tracks)
+    for track in tracks:
+        track.step = track.step or context.step
+    finest = context.step / 2 ** HALVINGS * (1 - 1e-9)
+    shifts = measure(context, [track for track in tracks if track.ray.zero()[0] is not None])
+
+    def bound(track):
+        return track.ray.zero()[1] + shifts.get(id(track), math.inf)
+
+    for _ in range(HALVINGS):
+        over = [index for index, track in enumerate(tracks)
+                if not bound(track) <= context.bound_limit and track.step / 2 >= finest]
+        if not over:
+            break
+        for index in over:
+            old = tracks[index]
+            zero = old.ray.zero()[0]
+            ray = context.ray(old.ray.kind, old.ray.length, old.ray.fail_known, zero, zero is not None)
+            tracks[index] = PulseTrack(old.bench, old.kind, ray, old.origin, old.step / 2)
+        again = [tracks[index] for index in over]
+        _advance_steps(context, again, "again")
+        shifts.update(measure(context, [track for track in again if track.ray.zero()[0] is not None]))
+
     found = []
     for track in tracks:
         notes = []
         zero, term = track.ray.finish(notes)
-        bound = term + shifts.get(id(track), math.inf)
-        if not bound <= context.bound_limit:
-            notes.append(f"{name} bound {bound / PS:.3g} ps is over {context.bound_limit / PS:g} ps")
-        found.append((track.bench.far - zero + bound if zero is not None else math.nan, bound, "; ".join(notes)))
+        total = term + shifts.get(id(track), math.inf)
+        if not total <= context.bound_limit:
+            notes.append(f"{name} bound {total / PS:.3g} ps is over {context.bound_limit / PS:g} ps")
+        found.append((track.bench.far - zero + total if zero is not None else math.nan, total, "; ".join(notes), track.step))
     return found
 
 
 def characterize_pulse(context):
-    """{(level, clock slew): (width, bound, note)}, the wider of capturing a 1 and a 0.
+    """{(level, clock slew): (width, bound, note, step)}, the wider of capturing a 1 and a 0.
 
     Each width is the zero of its ray moved out by its bound (bisection and time-step terms).
     """
@@ -323,6 +347,6 @@ def characterize_pulse(context):
 
 
 def wider(choices):
-    """The widest (width, bound, note) of capturing a 1 and a 0; an unmet one wins, so the point stays unmet."""
+    """The widest (width, bound, note, step) of capturing a 1 and a 0; an unmet one wins, so the point stays unmet."""
     unmet = [choice for choice in choices if choice[2]]
     return unmet[0] if unmet else max(choices, key=lambda choice: choice[0])

@@ -394,9 +394,8 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command, left_o
 _GROUP = re.compile(r"(\w+)\s*\(\s*\"?([^\")]*)\"?\s*\)\s*\{")
 
 
-def read_constraints(path, cell, templates=None):
-    """{(timing_type, table): (index_1, index_2, values)} of a cell's setup and hold, read back from a written file.
-    templates, a dict, receives each table's template name."""
+def cell_text(path, cell):
+    """A written Liberty file's text and the offset where the cell's group starts."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"Liberty file {path} is missing")
@@ -404,6 +403,14 @@ def read_constraints(path, cell, templates=None):
     start = text.find(f"cell (\"{cell}\")")
     if start < 0:
         raise LibertyError(f"{path} has no cell {cell}")
+    return text, start
+
+
+def read_constraints(path, cell, templates=None):
+    """{(timing_type, table): (index_1, index_2, values)} of a cell's setup and hold, read back from a written file.
+    templates, a dict, receives each table's template name."""
+    path = Path(path)
+    text, start = cell_text(path, cell)
     found = {}
     for match in re.finditer(r"timing\s*\(\s*\)\s*\{(.*?)\n      \}", text[start:], re.S):
         body = match[1]
@@ -438,12 +445,7 @@ def _floats_text(text):
 def read_pin_tables(path, cell, pin):
     """{(related_pin, timing_type, table): (index_1, index_2 or None, rows)} of one pin of a written file."""
     path = Path(path)
-    if not path.is_file():
-        raise LibertyError(f"Liberty file {path} is missing")
-    text = path.read_text()
-    start = text.find(f"cell (\"{cell}\")")
-    if start < 0:
-        raise LibertyError(f"{path} has no cell {cell}")
+    text, start = cell_text(path, cell)
     begin = text.find(f"    pin (\"{pin}\") {{", start)
     if begin < 0:
         raise LibertyError(f"{path}: {cell} has no pin {pin}")

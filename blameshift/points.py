@@ -485,12 +485,10 @@ _PIN = re.compile(r"\n    pin \(\"([^\"]+)\"\) \{(.*?)\n    \}", re.S)
 def _pins(lib_path, cell):
     """{pin: (direction, {rise_capacitance/fall_capacitance: pF})} of one cell of a written Liberty file."""
     path = Path(lib_path)
-    if not path.is_file():
-        raise PointsError(f"Liberty file {path} is missing")
-    text = path.read_text()
-    start = text.find(f"cell (\"{cell}\")")
-    if start < 0:
-        raise PointsError(f"{path} has no cell {cell}")
+    try:
+        text, start = liberty.cell_text(path, cell)
+    except liberty.LibertyError as error:
+        raise PointsError(str(error)) from None
     pins = {}
     for match in _PIN.finditer(text, start):
         direction = re.search(r"direction\s*:\s*(\w+)", match[2])

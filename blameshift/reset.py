@@ -139,7 +139,7 @@ class ResetBench(Stimulus):
 
 
 def characterize(context):
-    """{(kind, clock slew, reset slew): (value, bound, note)} of recovery and removal over the constraint
+    """{(kind, clock slew, reset slew): (value, bound, note, step)} of recovery and removal over the constraint
     grid, each the zero of its ray moved out by its bound (bisection and time-step terms)."""
     clocks, resets = context.constraint_clock_slews, context.constraint_data_slews
     benches = [ResetBench(context, kind, clock, reset) for kind in KINDS for clock in clocks for reset in resets]
@@ -309,7 +309,7 @@ class ResetPulseBench(Stimulus):
 
 
 def characterize_pulse(context, slews):
-    """{reset slew: (width, bound, note)}: the narrowest RESET_B low pulse that resets Q, moved out by its bound."""
+    """{reset slew: (width, bound, note, step)}: the narrowest RESET_B low pulse that resets Q, moved out by its bound."""
     benches = [ResetPulseBench(context, slew) for slew in slews]
     run_references(context, benches, context.step, "reset pulse")
 

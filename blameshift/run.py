@@ -155,12 +155,12 @@ def arc_rows(context, delays, capacitance, pulses, resets=None, unmet=None):
     for pin, (rise, fall) in capacitance.items():
         rows.append({"cell": context.cell, "table": "rise_capacitance", "pin": pin, "value": rise / 1e-12, "unit": "pF"})
         rows.append({"cell": context.cell, "table": "fall_capacitance", "pin": pin, "value": fall / 1e-12, "unit": "pF"})
-    for (level, slew), (width, bound, note) in sorted(pulses.items()):
+    for (level, slew), (width, bound, note, step) in sorted(pulses.items()):
         if note:
             raise RunError(f"minimum {level} pulse width at clock slew {slew / PS:g} ps: {note}")
         rows.append({"cell": context.cell, "table": f"min_pulse_width_{level}", "pin": context.roles.clock,
                      "related_pin": context.roles.clock, "index_1": slew / NS, "value": width / NS, "unit": "ns",
-                     "bound": bound / NS, "step_ps": context.step / PS})
+                     "bound": bound / NS, "step_ps": step / PS})
     if resets:
         reset = context.roles.ties[0][0]
         clear, timings, widths = resets
@@ -171,19 +171,19 @@ def arc_rows(context, delays, capacitance, pulses, resets=None, unmet=None):
                 for table, value in sorted(tables.items()):
                     rows.append({"cell": context.cell, "table": table, "pin": output, "related_pin": reset,
                                  "index_1": slew / NS, "index_2": load / 1e-12, "value": value / NS, "unit": "ns"})
-        for (kind, clock, slew), (value, bound, note) in sorted(timings.items()):
+        for (kind, clock, slew), (value, bound, note, step) in sorted(timings.items()):
             if note:
                 unmet.append(f"{context.cell} {kind} at clock slew {clock / PS:g} ps, {reset} slew {slew / PS:g} ps: {note}")
                 continue
             rows.append({"cell": context.cell, "table": f"{kind}_rising", "pin": reset, "related_pin": context.roles.clock,
                          "index_1": clock / NS, "index_2": slew / NS, "value": value / NS, "unit": "ns",
-                         "bound": bound / NS, "step_ps": context.step / PS})
-        for slew, (width, bound, note) in sorted(widths.items()):
+                         "bound": bound / NS, "step_ps": step / PS})
+        for slew, (width, bound, note, step) in sorted(widths.items()):
             if note:
                 unmet.append(f"{context.cell} minimum low pulse width of {reset} at slew {slew / PS:g} ps: {note}")
                 continue
             rows.append({"cell": context.cell, "table": "min_pulse_width_low", "pin": reset, "related_pin": reset,
-                         "index_1": slew / NS, "value": width / NS, "unit": "ns", "bound": bound / NS, "step_ps": context.step / PS})
+                         "index_1": slew / NS, "value": width / NS, "unit": "ns", "bound": bound / NS, "step_ps": step / PS})
     return rows
 
 

@@ -96,3 +96,60 @@ def test_cell_line_ties_the_reset_high_and_gives_q_n_its_own_node(sg_context):
     line = sg_context.cell_line(3)
 
     assert line == "x3 q3 q_n3 clk3 d3 vdd vdd 0 sg13g2_dfrbp_1"
+
+
+# A bisected arc over its bound is traced again at half its step
+
+@pytest.fixture
+def step_context(settings_path, cell_netlist):
+    from blameshift import config
+    from blameshift.context import Context
+    return Context(config.load(settings_path), "sky130_fd_sc_hd__dfxtp_1", None, cell_netlist)
+
+
+def abrupt_arc(monkeypatch, keeps):
+    """Rays whose bracket is 0.2 ps wide with no excess (a removal), whose ends keep their verdicts at half
+    a step of keeps(step in ps) and flip otherwise; returns the traced steps."""
+    import types
+
+    from blameshift import arcs, contour
+    from blameshift.contour import Verdict
+
+    traced = []
+
+    def advance(context, tracks, step, tag, report=None):
+        for track in tracks:
+            track.step = track.step or step
+            traced.append(round(track.step / 1e-12, 3))
+            track.ray.add(100e-12, Verdict(True))
+            track.ray.add(100.2e-12, Verdict(False))
+
+    def rerun(context, tracks, step, zeros=None):
+        return {id(track): 0.2e-12 if keeps(round(2 * step / 1e-12, 3)) else float("inf") for track in tracks}
+
+    monkeypatch.setattr(contour, "advance", advance)
+    monkeypatch.setattr(contour, "rerun", rerun)
+    bench = types.SimpleNamespace(far=2e-9, edge="rise", name="removal/synthetic")
+    return traced, bench
+
+
+@pytest.mark.parametrize("keeps, step, met", [({5.0: False, 2.5: True}.get, 2.5, True),
+                                              ({5.0: False, 2.5: False, 1.25: True}.get, 1.25, True),
+                                              (lambda step: False, 1.25, False)])
+def test_arc_whose_bracket_end_flips_is_halved(monkeypatch, step_context, keeps, step, met):
+    from blameshift import contour
+    from blameshift.arcs import PulseTrack, settle_values
+
+    traced, bench = abrupt_arc(monkeypatch, keeps)
+    track = PulseTrack(bench, "removal", step_context.ray("removal", 4e-9, True, None))
+    contour.advance(step_context, [track], step_context.step, "reset")
+
+    (value, bound, note, final), = settle_values(step_context, [track], "removal")
+
+    assert final == pytest.approx(step * 1e-12)
+    assert traced[-1] == step and traced[0] == 5.0
+    assert (note == "") is met
+    if met:
+        # bisection term half the 0.2 ps bracket, time-step term the bracket
+        assert bound == pytest.approx(0.3e-12)
+        assert value == pytest.approx(2e-9 - 100.1e-12 + 0.3e-12)

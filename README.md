@@ -7,12 +7,12 @@ point on that contour, the diagonal knee. Every number in a written library come
 the project's own ngspice runs on the netlist that `signoff extract` writes from the kit's
 layout. The kit's own Liberty is only read by sign-off, as an independent reference.
 
-The first cell through the flow is sky130_fd_sc_hd__dfxtp_1 at sky130hd tt
-(tt_025C_1v80, 1.8 V, 25 °C, `libs.tech/combined/sky130.lib.spice` section tt). The
-monitor transistors of sky130hd and sg13g2 (typ_1p20V_25C, 1.2 V, 25 °C,
-`cornerMOSlv.lib` section mos_tt with PSP through OSDI) are read as well. A diff of two
-runs puts every contour move of dfxtp_1 beside the device quantities that moved. The
-sg13g2 cells are not built yet and are listed in `signoff/pending`.
+The cells through the flow are sky130_fd_sc_hd__dfxtp_1 at sky130hd tt (tt_025C_1v80, 1.8 V,
+25 °C, `libs.tech/combined/sky130.lib.spice` section tt) and sg13g2_dfrbp_1 at sg13g2 typ
+(typ_1p20V_25C, 1.2 V, 25 °C, `cornerMOSlv.lib` section mos_tt with PSP through OSDI). The
+monitor transistors of both kits are read as well. A diff of two runs puts every contour move of
+dfxtp_1 beside the device quantities that moved. The cells not built yet are listed in
+`signoff/pending`.
 
 ## Set-up and use
 
@@ -22,9 +22,10 @@ OpenSTA as `sta`, Yosys and `signoff` are expected to be installed already):
     apt-get update && apt-get install -y patch make rsync
     python3 -m pip install -e ".[test]"
 
-One command runs the main job, the CI sample: dfxtp_1 at tt characterised into
-`build/runs/sky130hd_tt/`, the monitor readings of both kits, written to
-`build/lib/sky130hd_tt/`, and every pair and entry of the written tables simulated:
+One command runs the main job, the CI sample: a fixed sample of dfxtp_1 at tt characterised into
+`build/runs/sky130hd_tt_ci/` at the time steps that the committed full run recorded, written to
+`build/lib/sky130hd_tt_ci/`, every pair and entry of its tables simulated, and every point compared
+with the full run's:
 
     make sample
 
@@ -32,11 +33,36 @@ One command passes the tests:
 
     make test
 
-`make library` writes the same run into `lib/sky130hd_tt/`, which is the committed copy,
-`make report` writes its short report and `doc/monitors.md` to `doc/`, `make proof` runs
-the three proof cases of the diff (below), `make rule-study` compares the written-point
-rules (`doc/rule_study.md`), and `make signoff` runs the sign-off. The
-package needs numpy and matplotlib from PyPI, and the tests need pytest.
+`make library` builds the full library (`lib/sky130hd_tt/`, committed with its points file) and runs
+our own accuracy checks on it in full, `make sample-library` writes the sample into
+`lib/sky130hd_tt_ci/`, `make report` writes the run's short report and `doc/monitors.md` to `doc/`,
+`make proof` runs the proof cases of the diff (below), `make rule-study` compares the
+written-point rules (`doc/rule_study.md`), and `make signoff` runs the sign-off. `KIT=sg13g2`
+selects the second kit in each. The package needs numpy and matplotlib from PyPI, and the tests
+need pytest.
+
+## Full libraries and CI samples
+
+A full library takes hours of ngspice (run sky130hd_tt about 80 CPU-minutes, run sg13g2_typ about
+300), so CI builds a fixed sample of every written cell instead and signs off the committed full
+libraries. A sample (`configs/KIT_CORNER_ci.toml`) holds the constraint grid's smallest and largest
+clock and data slews and the proof slew pair with every unequal-slew knee among them, a 3 by 3
+clock-to-Q grid, and every other arc kind at the same slews.
+
+| File | Written by | Judged by |
+|---|---|---|
+| `lib/KIT_CORNER/CELL.lib` | `make library` | `signoff run` in every CI, and our own checks (in full by `make library`, two off-grid triples and the contour at the proof slew pair in CI) |
+| `lib/KIT_CORNER/CELL.points.csv` | `make library` (`python3 -m blameshift.points write`) | read by the sample and by the off-grid check in CI |
+| `lib/KIT_CORNER_ci/CELL.lib` | `make sample-library` | `[[rebuilt]]` against the sample that CI builds from a cold cache |
+| `doc/checks_RUN.md` | `make library` | the short report of our own checks in full |
+
+The points file holds each ray's zero, bound and final step, each bounded arc's value, bound and
+step, and each written entry's interpolation guard. The sample traces each ray at the step recorded
+there, and `python3 -m blameshift.points compare` then requires every sample zero within the sum of
+the two bounds of the full run's zero, before the guard and the rule's maxima, every bounded arc
+within the sum of its bounds, and every delay, transition and capacitance within 1% of the full
+library. A point missing on either side fails. A committed library that the code no longer
+reproduces therefore fails CI.
 
 ## Sign-off
 
@@ -44,7 +70,7 @@ The project needs the `signoff` command. `signoff run signoff/sky130hd.toml` (an
 `signoff/sg13g2.toml` for the second kit's committed library) re-simulates
 the written Liberty against ngspice (logic, delays and slews on and off the grid, the
 median against the kit's tables, the constraints, pin capacitance) and compares the
-committed library with the one CI builds. Only a last line of `SIGNOFF PASS` is signed
+committed sample library with the one CI builds. Only a last line of `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, each
 row with its reason, and is not a sign-off. CI prints that list on every run.
 
@@ -85,6 +111,18 @@ the reference's clock-to-Q, and stays in that band to the end of the window. The
 reference has both data edges far away. The boundary between passing and failing probes is the contour, and each contour
 point carries an error bound of at most 1 ps (bisection, time step and, for a knee, half
 its asymptotes' bounds).
+
+Each ray has a time step of its own. Rays start at the kit's step (5 ps on sky130hd, 2.5 ps on
+sg13g2), and the time-step term is the shift of the zero when the nearest probes run at half the
+ray's step. The rays of the proof slew pair and of the grid's four corners measure their own terms.
+Every other ray takes the term of a measured ray of its kind and D edge whose zero is at least as
+sensitive to an error of the excess (|du/d excess| at least its own), the least sensitive of those,
+and is traced again at that ray's step where it is finer; a ray with no such stand-in measures its
+own. A point whose whole bound is over 1 ps is traced again at half its step and measures its own
+term at a quarter, at most twice, and a point still over the bound then is unmet and left out.
+Each ray's final step stands in `contours.csv` and each point's finest in `constraints.csv`, and
+the pairs and pulled-in entries of the written tables run at the finest step of the points that set
+them.
 
 The setup asymptote s_inf is the contour's s with the hold edge far away, and the hold
 asymptote h_inf is its h with the setup edge far away. The point (s_inf, h_inf) fails,
@@ -160,8 +198,8 @@ recovery and removal against the clock, the low pulse width of RESET_B and its c
 5 ps the hold asymptote's time-step term at the slowest data slew was 1.60 ps (rising D) and
 2.35 ps (falling D), past 1 ps (`studies/packing.py` at the 18.6 ps clock and 2.5074 ns data
 slew pair).
-CI runs `signoff run signoff/sg13g2.toml` on the committed library;
-`configs/sg13g2_typ_ci.toml` is the fixed sample meant for CI, which CI does not build yet.
+CI runs `signoff run signoff/sg13g2.toml` on the committed full library and builds the fixed sample
+of `configs/sg13g2_typ_ci.toml` beside the sky130hd one.
 The removal table is left out of the library, and what else is not built for this cell and
 kit stands in `signoff/pending`.
 
@@ -243,8 +281,11 @@ with its replay (`make blame-sf`), for reading.
 
 Two checks of our own bisect rays afresh through points that no search of the run placed,
 and compare the direct zero with what the run gives there. A point fails when its error plus
-the direct run's own bound is over the larger of 2 ps and 5% of the direct value. Both run in
-CI (`make checks`) and fail it when a point misses.
+the direct run's own bound is over the larger of 2 ps and 5% of the direct value. `make library`
+runs both in full on the committed library, and CI runs a fixed subset (`make checks`: the contour
+check at the proof slew pair and the committed full library at the sample configuration's two
+off-grid triples, the full grid's figures read from its points file), which fails CI when a point
+misses.
 
 | Command | Points | Compared with |
 |---|---|---|
