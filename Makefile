@@ -11,6 +11,9 @@ CONFIG ?= configs/sg13g2_typ.toml
 SAMPLE_CONFIG ?= configs/sg13g2_typ_ci.toml
 CELLS ?= sg13g2_dfrbp_1
 LIBRARY ?= sg13g2_typ
+# dfrbp_1's setup and hold tables are left out of its library ([constraint] left_out), so no table lies off
+# the grid to be checked.
+OFFGRID ?= no
 else
 RUN ?= sky130hd_tt
 CONFIG ?= configs/sky130hd_tt.toml
@@ -19,6 +22,8 @@ CELLS ?= sky130_fd_sc_hd__dfxtp_1
 LIBRARY ?= sky130hd_tt
 endif
 SAMPLE = $(RUN)_ci
+OFFGRID ?= yes
+NO_OFFGRID = echo "off-grid check not run: $(RUN) writes no setup and hold tables (left_out in $(CONFIG))"
 WORKERS ?=
 WORKER_FLAG = $(if $(WORKERS),--workers $(WORKERS),)
 
@@ -87,8 +92,8 @@ library-checks:
 	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --proof-only --run $(RUN)_proof $(WORKER_FLAG)
 	$(PYTHON) -m blameshift.cli check contour --config $(CONFIG) --run $(RUN)_proof --pending signoff/pending \
 	  $(WORKER_FLAG) | tee build/doc/$(RUN)_contour_check.txt
-	$(PYTHON) -m blameshift.cli check offgrid --config $(CONFIG) --run $(RUN) --lib lib/$(LIBRARY) $(WORKER_FLAG) \
-	  | tee build/doc/$(RUN)_offgrid_check.txt
+	$(if $(filter yes,$(OFFGRID)),$(PYTHON) -m blameshift.cli check offgrid --config $(CONFIG) --run $(RUN) \
+	  --lib lib/$(LIBRARY) $(WORKER_FLAG) | tee build/doc/$(RUN)_offgrid_check.txt,$(NO_OFFGRID))
 	$(if $(filter sky130hd,$(KIT)),$(PYTHON) -m blameshift.cli check paths --config $(CONFIG) --run $(RUN) \
 	  --lib lib/$(LIBRARY) $(WORKER_FLAG) | tee build/doc/$(RUN)_paths_check.txt,true)
 	$(PYTHON) -m blameshift.report checks $(RUN) build/doc > doc/checks_$(RUN).md
@@ -142,16 +147,18 @@ blame-sf:
 	  --replay-case sf --pending signoff/pending
 	cp build/doc/blame_sf/report.md doc/blame_tt_sf.md
 
-# Own accuracy checks against direct runs in CI, a fixed subset of library-checks: the proof baseline's
-# whole contour off its rays, the committed full library at the sample configuration's two off-grid
-# triples (the full grid's figures from its points file), the timed paths on the committed full library,
-# and the energy method on the clock driver of "Find the Missing Femtojoules".
+# Own accuracy checks against direct runs in CI, a fixed subset of library-checks: the whole contour at the
+# proof slew pair off its rays (its baseline made here unless make proof made it), the committed full
+# library at the sample configuration's two off-grid triples (the full grid's figures from its points file),
+# and on sky130hd the timed paths on the committed full library and the energy method on the clock driver of
+# "Find the Missing Femtojoules".
 checks:
+	test -f build/runs/$(RUN)_proof/manifest.json || \
+	  $(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --proof-only --run $(RUN)_proof $(WORKER_FLAG)
 	$(PYTHON) -m blameshift.cli check contour --config $(CONFIG) --run $(RUN)_proof --pending signoff/pending $(WORKER_FLAG)
-	$(PYTHON) -m blameshift.cli check offgrid --config $(SAMPLE_CONFIG) --run $(SAMPLE) --lib lib/$(LIBRARY) \
-	  --points lib/$(LIBRARY)/{cell}.points.csv $(WORKER_FLAG)
-	$(MAKE) paths
-	$(PYTHON) -m blameshift.cli check energy --run energy_method $(WORKER_FLAG)
+	$(if $(filter yes,$(OFFGRID)),$(PYTHON) -m blameshift.cli check offgrid --config $(SAMPLE_CONFIG) --run $(SAMPLE) \
+	  --lib lib/$(LIBRARY) --points lib/$(LIBRARY)/{cell}.points.csv $(WORKER_FLAG),$(NO_OFFGRID))
+	$(if $(filter sky130hd,$(KIT)),$(MAKE) paths && $(PYTHON) -m blameshift.cli check energy --run energy_method $(WORKER_FLAG),true)
 
 # Timed paths: tests/cases/designs/paths.v mapped by Yosys onto the committed full Liberty, timed by OpenSTA
 # with our SPEF and its own SDF, and simulated whole at transistor level.

@@ -59,7 +59,10 @@ def command_liberty(arguments):
     for path in written:
         cell = path.stem
         context = Context(settings, cell, pool, Path(arguments.netlists) / f"{cell}.spice")
-        for mixed in (False, True):
+        timed = bool(liberty.read_constraints(path, cell, optional=True))
+        if not timed:
+            print(f"pair check of {cell}: no setup and hold tables are written, so there is no pair or entry to simulate")
+        for mixed in (False, True) if timed else ():
             kind = "mixed-slew pair" if mixed else "written pair"
             with Stage(pool, f"{cell} {kind}s", stages):
                 results = pairs.check(context, path, mixed, rows, rule_name)
@@ -68,12 +71,14 @@ def command_liberty(arguments):
             misses = [result for result in results if not result.passed]
             print(f"{kind}s of {cell}: {len(results) - len(misses)} passed, {len(misses)} failed")
             failed += len(misses)
-        with Stage(pool, f"{cell} table entries", stages):
-            count, problems = pairs.tight(context, path, rows, rule_name)
-        for line in problems:
-            print(f"entry: {cell} {line}")
-        print(f"table entries of {cell} against the points that set them: {count - len(problems)} tight, {len(problems)} not")
-        failed += len(problems)
+        if timed:
+            with Stage(pool, f"{cell} table entries", stages):
+                count, problems = pairs.tight(context, path, rows, rule_name)
+            for line in problems:
+                print(f"entry: {cell} {line}")
+            print(f"table entries of {cell} against the points that set them: {count - len(problems)} tight, "
+                  f"{len(problems)} not")
+            failed += len(problems)
         problems = liberty.check_outputs(path, cell, context.kit, read_csv(folder / "arcs.csv"))
         for line in problems:
             print(f"output table: {cell} {line}")

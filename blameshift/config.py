@@ -24,7 +24,7 @@ SECTIONS = {
 
 
 # Keys that a configuration may leave out
-OPTIONAL = {"constraint": {"guard": str, "points": str}, "check": {"study_slews_ns": list}}
+OPTIONAL = {"constraint": {"guard": str, "points": str, "left_out": str}, "check": {"study_slews_ns": list}}
 
 
 def load(path):

@@ -545,13 +545,15 @@ def steepness(track):
 
 
 def stand_in(track, kind, edge, measured):
-    """The measured ray that stands in for track: of its kind and D edge and at least as steep, the least
-    steep of those, the larger term among equals; None where no measured ray is as steep."""
+    """(term, step) that stand in for track's own time-step term: among the measured rays of its kind and D
+    edge that are at least as steep, the largest term and the finest step; None where no measured ray is as
+    steep. The finest step keeps a neighbour of a corner that needed half the step from staying at the
+    coarse one, and the largest term keeps one lucky ray from setting the bound."""
     own = steepness(track)
     eligible = [item for item in measured if item.kind == kind and item.edge == edge and steepness(item.track) >= own]
     if not eligible:
         return None
-    return min(eligible, key=lambda item: (steepness(item.track), -item.term))
+    return max(item.term for item in eligible), min(item.step for item in eligible)
 
 
 def measure(context, tracks, zeros=None):
@@ -662,10 +664,10 @@ def settle_steps(context, results, own, measured=None, zeros=None, tag="full"):
     """Time-step terms and bounds of every ray of results, {key: KneeResult}, with a step per ray.
 
     The rays of the points where own(key) holds measure their own terms at half their step. Each other
-    ray takes the term of a measured ray of its kind at least as steep (stand_in), traced again first at
-    that ray's step where it is finer, and measures its own where none is as steep. A point whose whole
-    bound is over the limit is traced again at half the step and measures its own term, at most HALVINGS
-    times. measured holds the Measured rays that may stand in, and gains every ray measured here; zeros
+    ray takes the largest term of the measured rays of its kind at least as steep (stand_in), traced again
+    first at the finest step among them where that is finer, and measures its own where none is as steep.
+    A point whose whole bound is over the limit is traced again at half the step and measures its own
+    term, at most HALVINGS times. measured holds the Measured rays that may stand in, and gains every ray measured here; zeros
     gets the signed half-step shifts as rerun gives them. Bounds are set, and notes of points still over
     the limit are left to settle_bounds.
     """
@@ -715,13 +717,15 @@ def settle_steps(context, results, own, measured=None, zeros=None, tag="full"):
             chosen = stand_in(track, kind, result.bench.edge, measured.values())
             if chosen is None:
                 newly.add((key, kind))
-            elif chosen.step < track.step * (1 - 1e-9):
-                finer[key, kind] = chosen.step
+            elif chosen[1] < track.step * (1 - 1e-9):
+                finer[key, kind] = chosen[1]
             else:
-                result.terms[kind].update(timestep=chosen.term, timestep_measured=False, step=track.step)
+                result.terms[kind].update(timestep=chosen[0], timestep_measured=False, step=track.step)
         if finer:
-            # A ray traced again at its stand-in's step looks for a stand-in once more, from its new zero.
+            # A ray traced again at its stand-in's step looks for a stand-in once more, from its new zero, and
+            # a knee of its point that measures its own term measures it again from its new corner.
             others.update(retrace(context, results, finer, tag))
+            settle_owned()
             continue
 
         # A point over its bound measures its own terms, and is halved from there

@@ -107,10 +107,15 @@ def write(run, out, command):
         rule_name = rule.of_run(manifest, f"run {folder}")
     except rule.RuleError as error:
         raise LibertyError(str(error)) from None
+    # Setup and hold tables that our own checks found wrong stay out until they pass
+    withheld = manifest.get("settings", {}).get("constraint", {}).get("left_out")
     for entry in manifest["cells"]:
         cell = entry["cell"]
         tables, unmet = constraint_tables(constraints, cell, rule_name, guard_path)
-        if unmet:
+        if withheld:
+            tables = None
+            left_out.append(f"{cell} setup and hold: {withheld}")
+        elif unmet:
             left_out += [f"{cell} setup/hold: {row['edge']} D at clock {row['clock_slew_ns']} ns, setup edge "
                          f"{row['lead_slew_ns']} ns, hold edge {row['trail_slew_ns']} ns: {row['note']}" for row in unmet]
         text = cell_library(kit, corner, cell, manifest, tables, [row for row in arc_rows if row["cell"] == cell], command,
@@ -406,9 +411,10 @@ def cell_text(path, cell):
     return text, start
 
 
-def read_constraints(path, cell, templates=None):
+def read_constraints(path, cell, templates=None, optional=False):
     """{(timing_type, table): (index_1, index_2, values)} of a cell's setup and hold, read back from a written file.
-    templates, a dict, receives each table's template name."""
+    templates, a dict, receives each table's template name. With optional a cell with no setup or hold table at
+    all gives {}, while one with some of the four still fails."""
     path = Path(path)
     text, start = cell_text(path, cell)
     found = {}
@@ -424,7 +430,7 @@ def read_constraints(path, cell, templates=None):
             found[kind[1], table[1]] = (index_1, index_2, rows)
             if templates is not None:
                 templates[kind[1], table[1]] = table[2]
-    if len(found) != 4:
+    if len(found) != 4 and not (optional and not found):
         raise LibertyError(f"{path}: {cell} has {len(found)} of the 4 setup and hold tables")
     return found
 

@@ -149,7 +149,9 @@ def write(run_folder, cell, lib_path, out_path):
 def _entries(lib_path, cell, guard_path):
     """entry rows of the written setup and hold tables, each with its interpolation guard (0 without a guard file)."""
     try:
-        tables = liberty.read_constraints(lib_path, cell)
+        tables = liberty.read_constraints(lib_path, cell, optional=True)
+        if not tables:
+            return []
         clocks, datas, _ = next(iter(tables.values()))
         guards = guard.read(guard_path, clocks, datas) if guard_path else None
     except BlameshiftError as error:
@@ -357,7 +359,7 @@ def _same_entries(points, points_path, lib_path, cell):
     """Fails unless the points file holds exactly the setup and hold entries of the Liberty file, so a
     points file left from another library is never judged against this one."""
     try:
-        tables = liberty.read_constraints(lib_path, cell)
+        tables = liberty.read_constraints(lib_path, cell, optional=True)
     except BlameshiftError as error:
         raise PointsError(str(error)) from None
     written = {("entry", timing_type, table, number_key(clock), number_key(data)): values[i][j]

@@ -1,6 +1,7 @@
 """Writes a short Markdown report of a run's constraints and stages, for doc/."""
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -143,9 +144,11 @@ def checks(run, folder):
         printed = [line for line in path.read_text().splitlines() if line.strip()]
         if not printed:
             raise ValueError(f"{path} is empty, so the {kind} check printed no verdict")
+        # The cost at the end of the summary depends on what the cache held, so it is left to CI's stage table.
+        summary = re.sub(r"; \d+ transients, \d+ CPU-s of ngspice$", "", printed[-1])
         lines += [f"## {what.capitalize()}", "", f"Run {checked.format(run=run)}:", "",
                   *[f"    {line}" for line in printed if "FAILS" in line and line != printed[-1]],
-                  f"    {printed[-1]}", ""]
+                  f"    {summary}", ""]
     if not found:
         raise ValueError(f"{folder} holds no check output of run {run}")
     return "\n".join(lines)

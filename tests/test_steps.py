@@ -136,7 +136,7 @@ def test_ray_steeper_than_every_measured_one_measures_its_own(monkeypatch, conte
     assert middle.terms["knee"]["timestep"] == pytest.approx(0.4 * PS)
 
 
-def test_stand_in_picks_the_least_steep_of_the_eligible():
+def test_stand_in_takes_the_largest_term_and_finest_step_of_the_eligible():
     def track(slope, step):
         ray = contour.Ray("knee", 100 * PS)
         ray.add(10 * PS, Verdict(True, -slope * PS))
@@ -144,13 +144,13 @@ def test_stand_in_picks_the_least_steep_of_the_eligible():
         return contour.Track(None, "knee", ray, step=step)
 
     own = track(1.0, 5 * PS)
-    near, far, shallow = (contour.Measured(track(0.8, 5 * PS), "knee", "rise", 0.2 * PS),
-                          contour.Measured(track(0.2, 2.5 * PS), "knee", "rise", 0.9 * PS),
-                          contour.Measured(track(4.0, 5 * PS), "knee", "rise", 0.05 * PS))
-    for order in ([near, far, shallow], [shallow, far, near]):
-        assert contour.stand_in(own, "knee", "rise", order) is near
-    assert contour.stand_in(own, "knee", "fall", [near, far]) is None
-    assert contour.stand_in(own, "setup", "rise", [near, far]) is None
+    near, steep, shallow = (contour.Measured(track(0.8, 5 * PS), "knee", "rise", 0.2 * PS),
+                            contour.Measured(track(0.2, 2.5 * PS), "knee", "rise", 0.15 * PS),
+                            contour.Measured(track(4.0, 5 * PS), "knee", "rise", 0.9 * PS))
+    for order in ([near, steep, shallow], [shallow, steep, near]):
+        assert contour.stand_in(own, "knee", "rise", order) == (pytest.approx(0.2 * PS), pytest.approx(2.5 * PS))
+    assert contour.stand_in(own, "knee", "fall", [near, steep]) is None
+    assert contour.stand_in(own, "setup", "rise", [near, steep]) is None
 
 
 def test_knee_over_by_its_asymptotes_halves_them_too(monkeypatch, context):
@@ -165,3 +165,37 @@ def test_knee_over_by_its_asymptotes_halves_them_too(monkeypatch, context):
         {"setup": 2.5, "hold": 2.5, "knee": 2.5})
     assert result.knee_bound == pytest.approx((0.05 + 0.1) * PS + (0.05 + 0.1) * PS)
     assert result.met
+
+
+# Pairs and pulled-in entries at the finest step of the points that set them
+
+def test_pairs_run_at_the_finest_step_of_their_two_entries(monkeypatch, context, cases, tmp_path):
+    from blameshift import pairs
+    from blameshift.liberty import write
+    from blameshift.run import read_csv
+
+    path, = write(cases / "run_knee", tmp_path, "test")[0]
+    # The hand-made run is written without the project's interpolation guard.
+    context.settings["constraint"].pop("guard")
+    rows = read_csv(cases / "run_knee" / "constraints.csv")
+    # The rising-D knee at 10 ps clock, 10 ps setup edge and 1.5 ns hold edge sets the setup entry at
+    # 10 ps data slew (the largest knee s over the hold edges) and ran at 2.5 ps; every other point at 5 ps.
+    for row in rows:
+        row["step_ps"] = "2.5" if (row["edge"], row["lead_slew_ns"], row["trail_slew_ns"]) == ("rise", "0.01", "1.5") else "5"
+    seen = {}
+
+    def pair_instances(context, triples, step, tag):
+        for bench, _, _ in triples:
+            seen[bench.edge, round(bench.lead_slew / NS, 3), round(bench.trail_slew / NS, 3), tag.split()[0]] = step / PS
+        return {number: Verdict(True, -1 * PS) for number in range(len(triples))}
+
+    monkeypatch.setattr(pairs, "pair_instances", pair_instances)
+    pairs.check(context, path, False, rows, "largest_knee")
+    pairs.check(context, path, True, rows, "largest_knee")
+    pairs.tight(context, path, rows, "largest_knee")
+
+    assert seen["rise", 0.01, 0.01, "pairs"] == 2.5
+    assert seen["rise", 0.01, 1.5, "mixed"] == 2.5
+    assert seen["rise", 1.5, 1.5, "pairs"] == 5
+    assert seen["fall", 0.01, 0.01, "pairs"] == 5
+    assert seen["rise", 0.01, 1.5, "tight"] == 2.5

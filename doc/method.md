@@ -216,8 +216,31 @@ The rerun repeated three probes at first. With two, the four largest measured te
 by at most 0.026 ps (the constraint stage run again from its cache with each count, while
 this method was built), and the rerun costs a third less. The term is measured at the proof
 slew pair and the four corner pairs, and for unequal-slew knees at the extreme clock
-slews with a 10 ps edge against a 1.5 ns one, both ways round. Per arc (ray kind and D
-edge) the largest measured value stands for the other points.
+slews with a 10 ps edge against a 1.5 ns one, both ways round.
+
+Every ray carries its own maximum step, and a measured term the step it was measured from.
+A ray that measures no term of its own takes a stand-in from the measured rays of its kind
+and D edge whose zero is at least as steep, that is, whose |du/d excess| at the zero is at least
+its own, because a time-step error enters through the excess and moves a flat crossing further.
+Among those it takes the largest term and the finest step, and it is traced again at that
+step first where it is finer than its own, so a neighbour of a corner that needed half the
+step never stays at the coarse one. A ray that no measured ray is as steep as measures its own
+term. In run sky130hd_tt that was 1 setup and 6 knee rays of the 718 rays away from the
+measured slews, and in run sg13g2_typ none of 154. A point whose whole bound is over 1 ps is traced again at half its step from
+its last zero and measures its own term at a quarter, at most twice. A knee takes its
+asymptotes along where half their bounds outweigh its own time-step term. The same halving
+serves the bisected arcs (pulse widths, recovery and removal). Each ray's final step goes to
+`contours.csv`, each point's finest to `constraints.csv` and each arc's to `arcs.csv`, and the
+pairs and pulled-in entries of the written tables run at the finest step of the points that
+set them.
+
+The stand-in was at first the measured ray of least steepness among those at least as steep.
+That lowered the written entries of run sky130hd_tt by about 0.3 ps against the largest
+measured term of each arc, which had stood in before, and the off-grid check then found two
+hold entries 0.17 and 0.07 ps short of the rule recomputed there (rising D at 0.07/0.2/0.2 and
+0.35/0.4/0.3 ns): the interpolation guard had been measured with the larger bounds. The largest
+term among the eligible rays still left one entry 0.007 ps short, so the guard was measured
+again on the run in force (see "Constraint grid").
 
 ## Model subset
 
