@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 to D5 are the findings of the second round of "Design review of the architecture", on the model subset, the written-point rule and the budgets, in our words and with that review's figures, and rows L1 to L5 are cases met while the line rules and the rule study were built, with figures from the runs that row C4 names. Row T2 is the third round's finding on the sg13g2 budget, in our words, and rows N1 to N5 are cases met while sg13g2_dfrbp_1 and its reset arcs were built, with figures from run sg13g2_typ and the packing study. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. Rows T1, T6 and T7 are three findings of the third round of "Design review of the architecture", on the constraint grid, the whole contour and the search, in our words and with that review's figures, each answered by a run of ours that the row names. Rows K1 to K4 are cases met while the own accuracy checks were built. Rows T3 and T4 are two more findings of that third round, on the timed paths, in our words, and rows P1 to P5 are cases met while the timed paths were built, with figures from run sky130hd_tt. Row T5 is the third round's finding on the replay, in our words, and rows Y1 to Y4 are cases met while the readings at the cells' sizes and the replay were built. Rows Z1 to Z7 come from a review of the timed paths and the replay by a reviewer who saw only their two work orders and the code, tests and documents as built, and ran only the fast unit tests. Rows W1 to W11 come from a review of that work by a reviewer who saw only its work order and a page describing the design as built (refinement, both checks, the grid study and its guard, the search and the pool changes, the budget), with the reviewer's own experiments on synthetic tables and contours, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point" and "Decks and the job pool".
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 to D5 are the findings of the second round of "Design review of the architecture", on the model subset, the written-point rule and the budgets, in our words and with that review's figures, and rows L1 to L5 are cases met while the line rules and the rule study were built, with figures from the runs that row C4 names. Row T2 is the third round's finding on the sg13g2 budget, in our words, and rows N1 to N5 are cases met while sg13g2_dfrbp_1 and its reset arcs were built, with figures from run sg13g2_typ and the packing study. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. Rows T1, T6 and T7 are three findings of the third round of "Design review of the architecture", on the constraint grid, the whole contour and the search, in our words and with that review's figures, each answered by a run of ours that the row names. Rows K1 to K4 are cases met while the own accuracy checks were built. Rows T3 and T4 are two more findings of that third round, on the timed paths, in our words, and rows P1 to P5 are cases met while the timed paths were built, with figures from run sky130hd_tt. Row T5 is the third round's finding on the replay, in our words, and rows Y1 to Y4 are cases met while the readings at the cells' sizes and the replay were built. Rows Z1 to Z7 come from a review of the timed paths and the replay by a reviewer who saw only their two work orders and the code, tests and documents as built, and ran only the fast unit tests. Rows W1 to W11 come from a review of that work by a reviewer who saw only its work order and a page describing the design as built (refinement, both checks, the grid study and its guard, the search and the pool changes, the budget), with the reviewer's own experiments on synthetic tables and contours, quoted here. Rows F3 to F7 are findings of the fourth round of "Design review of the architecture", on the step per ray, the CI samples and the budgets, in our words and with that review's figures, and rows X1 to X4 are cases met while the step per ray and the CI samples were built, with figures from runs sky130hd_tt and sg13g2_typ as ``make library`` made them for this work. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point", "Decks and the job pool" and "Budgets".
 
-A test is named by its file and function under ``tests/``. A run is one of the two that ``.ci/run`` makes. ``make sample`` characterises sky130_fd_sc_hd__dfxtp_1 at tt from a cold cache, writes ``build/lib/sky130hd_tt`` and simulates each written pair, and ``signoff run signoff/sky130hd.toml`` then judges the written library. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
+A test is named by its file and function under ``tests/``. ``make sample`` characterises the fixed CI sample of a kit's cells from a cold cache, writes ``build/lib/KIT_CORNER_ci``, simulates each written pair and compares every zero with the full run's points, and ``signoff run signoff/KIT.toml`` then judges the committed full library and ties the fresh sample to its committed copy. Rows written before the samples name ``make sample`` for the full grid that it built then, which ``make library`` builds now. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
 
 .. list-table::
    :header-rows: 1
@@ -272,8 +272,8 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - T2
      - The budget priced sg13g2 on the fast machine: a dfrbp_1 transient costs 0.70 CPU-s against 0.28 for a dfxtp_1 probe at the 5 ps step on one machine, so the full library is over 120 CPU-minutes on the slower machine, and CI would take 70 to 98 minutes on 2 cores.
      - High
-     - The full tables are built by ``make library KIT=sg13g2`` and signed off by ``signoff/sg13g2.toml``, which CI runs on the committed file. The CI sample (``configs/sg13g2_typ_ci.toml``) is written but not built in CI: at the 2.5 ps step that row N1 needs, its cost scaled from run sg13g2_typ is about 95 CPU-minutes on this 8-core machine, three times the architecture's line.
-     - Run sg13g2_typ (constraints 1,548 transients and 7,587 CPU-s, clock-to-Q 450 and 3,207, clear and preset 1,256 and 4,262, recovery and removal 478 and 1,511, pulse widths 260 and 1,288, with a CI run beside part of it) and ``signoff run signoff/sg13g2.toml`` (SIGNOFF PASS, kit median 1.61%); ``blameshift:kit:ihp-sg13g2`` in ``signoff/pending``.
+     - CI builds a fixed sample of every written cell from a cold cache (``configs/KIT_CORNER_ci.toml``: the grid's smallest and largest slews and the proof slew pair with their unequal-slew knees, a 3 by 3 clock-to-Q grid, every other arc kind at those slews), which ``[[rebuilt]]`` ties to its committed sample library in both kits' signoff configurations, and compares its zeros with the full run's points. The full tables are built by ``make library`` outside CI and signed off in every CI. The stage figures of the CI sample stand in ``doc/method.md`` ("Budget").
+     - Run sg13g2_typ (148 CPU-minutes of ngspice on 5 workers of this 8-core machine beside run sky130hd_tt), ``make sample KIT=sg13g2`` in ``.ci/run`` and ``signoff run signoff/sg13g2.toml`` with its ``[[rebuilt]]``.
    * - N1
      - On sg13g2_dfrbp_1 the hold asymptote at the 2.5074 ns data slew moved by 6.43 ps (rising D) and 5.36 ps (falling D) between the 10 and 5 ps steps, and by 1.60 and 2.35 ps between 5 and 2.5 ps, so at either step the kit's slowest slew is past the 1 ps bound.
      - High
@@ -282,8 +282,8 @@ A test is named by its file and function under ``tests/``. A run is one of the t
    * - N2
      - The removal rule has no time-like excess: Q's and Q_N's intrusion into their bands is a voltage, and interpolating a zero through it gave a time-step term of 1.2e7 ps.
      - Medium
-     - A removal verdict carries no excess, so its ray bisects to the bracket and its time-step term is the bracket where both ends keep their verdicts at half the step. Where an end changes its verdict the term has no bound and the point is unmet: at RESET_B slew 18.6 ps and clock slews 516.36 and 2507.4 ps in run sg13g2_typ, so the removal table is left out of the library and listed.
-     - ``tests/test_reset.py::test_removal_intrusion_is_the_larger_in_either_order``, ``tests/test_reset.py::test_removal_holds_both_outputs``, and run sg13g2_typ (``blameshift:cell:sg13g2_dfrbp_1`` in ``signoff/pending``).
+     - A removal verdict carries no excess, so its ray bisects to the bracket and its time-step term is the bracket where both ends keep their verdicts at half the step. Where an end changes its verdict the term has no bound, and the ray is traced again at half its step (row X4): at RESET_B slew 18.6 ps and clock slews 516.36 and 2,507.4 ps, where the 2.5 ps step left the term unbounded, the rays at 1.25 ps have bounds of 0.47 ps and removal_rising is written.
+     - ``tests/test_reset.py::test_removal_intrusion_is_the_larger_in_either_order``, ``tests/test_reset.py::test_removal_holds_both_outputs``, ``tests/test_arcs.py::test_arc_whose_bracket_end_flips_is_halved`` and run sg13g2_typ (recovery and removal entries 32 of 32 tight).
    * - N3
      - A second output's tables written under the other transition's name (Q_N's fall where its rise belongs) would agree with nothing the project checks, since Q_N falls after the edge where Q rises.
      - Medium
@@ -694,3 +694,48 @@ A test is named by its file and function under ``tests/``. A run is one of the t
      - Low
      - The test swaps the values between the labels, and a replay run traced on other lines or settings fails.
      - ``tests/test_replay.py::test_shares_and_interaction_on_made_up_moves``, ``tests/test_replay.py::test_replay_traced_on_other_lines_or_settings_fails``.
+   * - F3
+     - A time-step term measured after halving would stand in for rays left at the coarse step: on dfrbp_1 the rising-D hold asymptote at 18.6 ps clock and 2,507.4 ps data moved 1.60 ps at 5 ps and 0.02 ps at 2.5 ps, and the 0.02 ps would have stood for eleven points still traced at 5 ps.
+     - High
+     - Every ray and every measured term carries its step. A ray that measures nothing of its own takes, from the measured rays of its kind and D edge whose zero is at least as steep (|du/d excess| at least its own), the largest term and the finest step, and is traced again at that step first where it is finer. A ray that no measured ray is as steep as measures its own.
+     - ``tests/test_steps.py::test_corner_that_needs_half_the_step_takes_its_neighbour_along``, ``tests/test_steps.py::test_stand_in_comes_from_a_ray_at_least_as_steep`` (steeper corner first and last), ``tests/test_steps.py::test_ray_steeper_than_every_measured_one_measures_its_own``, ``tests/test_steps.py::test_stand_in_takes_the_largest_term_and_finest_step_of_the_eligible``.
+   * - F4
+     - Pair and entry checks at one step would judge entries made at another: a line whose zero is 750.75 ps at 5 ps lies 4.03 ps away at 2.5 ps, so at 5 ps a correct entry from the finer step either fails its pair or still passes pulled 2 ps in.
+     - High
+     - Each ray's final step goes to ``contours.csv``, each point's finest to ``constraints.csv`` and each bisected arc's to ``arcs.csv``. Each written pair runs at the finest step of the two points that set its entries, and each entry pulled 2 ps in at its point's.
+     - ``tests/test_steps.py::test_pairs_run_at_the_finest_step_of_their_two_entries`` (pairs, mixed pairs and pulled-in entries of a point at 2.5 ps among points at 5 ps).
+   * - F5
+     - Comparing a fresh sample's entries with the full library's would fail a correct build, because the full entries carry interpolation guards up to 12.5 ps and the rule's maxima over slews that the sample lacks, and rays that end at different steps differ past their bound sums.
+     - High
+     - ``make library`` writes ``lib/KIT_CORNER/CELL.points.csv`` beside each full library: each ray's zero, bound, time-step term and final step, each bisected arc's value, bound and step, and each written entry with its guard. The sample traces each ray at the recorded step, and ``python3 -m blameshift.points compare`` judges zeros before the guard and the maxima, each within the sum of the two bounds, bounded arcs likewise and delays, transitions and capacitances within 1% of the full library; a point missing on either side fails, and a points file that does not match the library's entries is refused.
+     - ``tests/test_points.py`` (a zero just inside and just past the bound sum in both signs, a ray missing on either side, a bounded arc and a delay just past their limits, garbled and missing points files, the round trip), and ``make sample`` of both kits in ``.ci/run``.
+   * - F6
+     - Two budget lines failed on the plan's own figures: a dfrbp_1 sample of about 19 CPU-minutes before its pulse widths, recovery, removal and checks, and about 35 CPU-minutes at 10 ps (165 at 2.5 ps) for the own checks of both sg13g2 cells, against lines of 15 and 40.
+     - Medium
+     - The one hard line is the whole CI at 45 minutes on the developers' 8-core machine. CI runs the own checks as a fixed subset (the contour check at the proof slew pair and two off-grid triples of each cell, one in the last interval, the full grid's figures read from the points file), and ``make library`` runs them in full and commits ``doc/checks_RUN.md``. The stage figures of the clean-clone CI stand in ``doc/method.md`` ("Budget").
+     - The clean-clone ``.ci/run`` (its stage table), ``doc/checks_sky130hd_tt.md`` and ``doc/checks_sg13g2_typ.md``.
+   * - F7
+     - Halving keyed to the time-step term alone would miss points unmet by the whole bound: a line with 0.05 ps of bisection and 0.96 ps of time step, or a knee with a 0.13 ps propagated term and 0.82 ps of its own.
+     - Medium
+     - A point is traced again at half its step whenever its whole bound is over 1 ps, and measures its own term at a quarter, at most twice; a knee takes its asymptotes along where half their bounds outweigh its own time-step term. Pulse widths, recovery and removal halve the same way.
+     - ``tests/test_steps.py::test_point_just_over_is_halved_and_met`` (0.05 ps and 0.97 ps), ``tests/test_steps.py::test_point_still_over_after_two_halvings_is_unmet``, ``tests/test_steps.py::test_knee_over_by_its_asymptotes_halves_them_too``, ``tests/test_arcs.py::test_arc_whose_bracket_end_flips_is_halved``.
+   * - X1
+     - The stand-in taken from the least steep of the eligible rays lowered the written entries of run sky130hd_tt by about 0.3 ps, and the off-grid check then found two hold entries 0.17 and 0.07 ps short of the rule (rising D at 0.07/0.2/0.2 and 0.35/0.4/0.3 ns). With the largest term of the eligible rays one entry was still 0.007 ps short, because the interpolation guard had been measured with the earlier bounds.
+     - Medium
+     - The stand-in is the largest term and the finest step of the eligible rays, and the guard was measured again by the grid study's first pass on run sky130hd_tt (``make grid-study``), which also rewrote the ``blameshift:grid:`` rows.
+     - ``make library`` (``doc/checks_sky130hd_tt.md``: off-grid 70 of 70) and the two off-grid triples in ``.ci/run``.
+   * - X2
+     - dfrbp_1's setup and hold tables on the kit's unrefined 4 by 4 grid had never met the off-grid check. Run in full it passed 34 of 56 points: 10 of the 16 entries were short of the rule recomputed there, the worst the rising-D setup at 2/1.8/1.8 ns by 36.3 ps, although every written pair at the four triples passed together.
+     - High
+     - The tables are left out of the written library (``[constraint] left_out`` in the sg13g2 configurations) and listed until the grid study refines that grid (row T1).
+     - ``make library-checks KIT=sg13g2`` on run sg13g2_typ, ``blameshift:cell:sg13g2_dfrbp_1`` in ``signoff/pending``, and ``tests/test_sta.py``'s sg13g2 cases as listed misses.
+   * - X3
+     - The fault that writes the constraint tables with their indices exchanged was caught by the off-grid check of the full run, which CI no longer builds.
+     - Medium
+     - The fault's command writes the CI sample's Liberty with the patch applied, and the table-entry check of ``blameshift liberty`` reads every entry by the template's axes against the point that sets it, so each entry whose clock and data slews differ comes out wrong.
+     - ``[[fault]] constraint_index_swapped`` in ``signoff/sky130hd.toml``.
+   * - X4
+     - At RESET_B slew 18.6 ps and clock slews 516.36 and 2,507.4 ps a bracket end of the bisected removal changed its verdict at half the 2.5 ps step, so the term had no bound and removal_rising was left out (row N2).
+     - Medium
+     - Bisected arcs halve their step like contour points. Traced again at 1.25 ps, both rays close with bounds of 0.47 ps, and removal_rising is written.
+     - ``tests/test_arcs.py::test_arc_whose_bracket_end_flips_is_halved`` and run sg13g2_typ (recovery and removal entries 32 of 32 tight).

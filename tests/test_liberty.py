@@ -114,6 +114,24 @@ def test_unmet_knee_leaves_setup_and_hold_out(cases, tmp_path):
     assert "setup_rising" not in paths[0].read_text()
 
 
+def test_configured_reason_leaves_setup_and_hold_out(cases, tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(cases / "run_small", folder)
+    manifest = json.loads((folder / "manifest.json").read_text())
+    manifest["settings"]["constraint"]["left_out"] = "they miss the off-grid check"
+    (folder / "manifest.json").write_text(json.dumps(manifest))
+
+    paths, left_out = write(folder, tmp_path / "lib", "test")
+
+    text = paths[0].read_text()
+    assert left_out == ["sky130_fd_sc_hd__dfxtp_1 setup and hold: they miss the off-grid check"]
+    assert "setup_rising" not in text and "hold_rising" not in text
+    assert "Setup and hold are not written: they miss the off-grid check" in text.splitlines()[2]
+    assert read_constraints(paths[0], "sky130_fd_sc_hd__dfxtp_1", optional=True) == {}
+    with pytest.raises(LibertyError, match="0 of the 4"):
+        read_constraints(paths[0], "sky130_fd_sc_hd__dfxtp_1")
+
+
 def test_proof_only_run_is_refused(cases, tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(cases / "run_small", folder)

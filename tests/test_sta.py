@@ -33,8 +33,14 @@ OFF_GRID = [
 ]
 
 
+# The committed sg13g2 library holds no setup or hold table while they miss the off-grid check.
+LEFT_OUT = pytest.mark.xfail(strict=True, reason="listed miss (blameshift:cell:sg13g2_dfrbp_1): "
+                             "lib/sg13g2_typ/sg13g2_dfrbp_1.lib leaves setup and hold out")
+
+
 def cases_of(points):
-    return [pytest.param(name, point, id=f"{name}-" + "-".join(f"{value:g}" for value in point))
+    return [pytest.param(name, point, id=f"{name}-" + "-".join(f"{value:g}" for value in point),
+                         marks=[LEFT_OUT] if name == "sg13g2" else [])
             for name, point in points]
 
 

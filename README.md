@@ -200,8 +200,13 @@ recovery and removal against the clock, the low pulse width of RESET_B and its c
 slew pair).
 CI runs `signoff run signoff/sg13g2.toml` on the committed full library and builds the fixed sample
 of `configs/sg13g2_typ_ci.toml` beside the sky130hd one.
-The removal table is left out of the library, and what else is not built for this cell and
-kit stands in `signoff/pending`.
+
+The setup and hold tables are left out of this library (`[constraint] left_out`). On the kit's
+unrefined 4 by 4 grid our off-grid check found 10 of the 16 entries at its four slew triples short
+of the rule recomputed from direct knees, the worst by 36.3 ps (`make library-checks KIT=sg13g2` on
+run sg13g2_typ), and they stay out until the grid study refines that grid. The removal table is
+written, since its rays whose bracket end changed verdict at 2.5 ps close at 1.25 ps. What else is
+not built for this cell and kit stands in `signoff/pending`.
 
 ## Monitor readings and candidates
 
