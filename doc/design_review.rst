@@ -552,8 +552,8 @@ A test is named by its file and function under ``tests/``. ``make sample`` chara
    * - W2
      - The stage costs break the architecture's budget lines about four times: the 6 by 6 constraint stage is about 4,300 transients against 1,100 for the refined grid, and refinement with both checks and the gear candidate about 3,000 against 900.
      - High
-     - Not fixed here. The rule that needs every unequal-slew knee is replaced in the work that follows (written setup and hold), which is where the stage is cut. The measured costs stand in the closing note and the budget row.
-     - ``blameshift:budget:constraint_stage`` in ``signoff/pending``.
+     - CI no longer builds the full grid. It builds a fixed sample of each written cell and runs a fixed subset of the own checks, and ``make library`` builds the full tables and runs the checks in full (rows T2 and F6). The architecture's one hard line, the whole CI within 45 minutes on the developers' 8-core machine, is met.
+     - The clean-clone ``.ci/run`` and its stage table (``doc/method.md``, "Budget").
    * - W3
      - The grid study flagged nearly every interval of the 5 by 5 grid at half the bound, but only 0.1325 ns was added on both axes. The miss at the first middle fell from 16 ps to 11 to 12 ps on halving, which suggests a kink or a square-root shape near the smallest slews rather than a parabola.
      - High

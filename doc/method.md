@@ -399,18 +399,25 @@ largest guard of the cells around it. `blameshift grid --guard FILE` writes the 
 for, and the writer refuses a guard made for another grid. The entry-tightness check then
 requires each entry to equal its setting knee plus its guard, and pulls the knee 2 ps in.
 In the guard file from the study of run sky130hd_tt on the 6 by 7 grid, the guards reach
-12.5 ps on rising-D setup (the data interval from 1 to
-1.5 ns), 5.7 ps on falling-D setup, and 4.9 and 5.0 ps on the two hold tables, where no entry
-goes without one (at least 1.1 ps). The guard is measured on the baseline, so it goes stale when
-the rule, the search or the models change; only the off-grid check would then show it.
+12.6 ps on rising-D setup (the data interval from 1 to
+1.5 ns), 5.8 ps on falling-D setup, and 5.0 and 5.2 ps on the two hold tables, where no entry
+goes without one (at least 1.2 ps). The guard is measured on the baseline, so it goes stale when
+the rule, the search or the models change; only the off-grid check would then show it. It did so
+when the step per ray changed the stand-in terms (row X1 of the review table), and the guard in
+force comes from the first pass of the grid study of run sky130hd_tt as `make library` made it for
+that work (16,025 transients and 7,252 CPU-s on 4 workers of this 8-core machine).
 
 ## Accuracy against direct runs
 
 Two checks of our own bisect rays afresh through points that no search of the run placed, each
 ray to the usual bound, and compare the direct zero with what the run gives there. Both write a CSV into the run folder, and the verdict is taken from that file
-as read back, so a missing, repeated or garbled row fails. Both run in CI (`make checks`) and
-fail it when a point misses. `blameshift.pending` counts their keys as accuracy gates, so
-neither can stand on the pending list.
+as read back, so a missing, repeated or garbled row fails. `make library` runs both in full on
+the committed library (`make library-checks`, whose summary goes to `doc/checks_RUN.md`), and CI
+runs the contour check and the off-grid check at the sample configuration's two triples
+(`make checks`). Without the full run in CI, the off-grid check reads the grid's asymptotes, knees
+and stand-in terms from the committed points file (`--points`), and the entries from the committed
+full library. Either fails CI when a point misses. `blameshift.pending` counts their keys as
+accuracy gates, so neither can stand on the pending list.
 
 `blameshift check contour --run BASE` takes the refined whole contour of a proof-only run and
 bisects rays at one third and two thirds of each final segment, on lines of the segment's own
