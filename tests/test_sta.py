@@ -86,32 +86,33 @@ def library(name, cases, tmp_path):
     return path, cell, ROOT / "sta" / netlist
 
 
-@pytest.mark.parametrize("name, point", cases_of(ON_INDEX_1))
-def test_opensta_reads_clock_on_index_1(library, name, point):
+def against_bilinear(library, name, point, placed):
+    """OpenSTA's setup and hold at the case's slews against bilinear interpolation of the file's own tables;
+    placed(setup table, hold table, clock, rise, fall) asserts where the case lies."""
     path, cell, netlist = library
     tables = read_constraints(path, cell)
-    setup_clocks, setup_datas, setup_rise = tables["setup_rising", "rise_constraint"]
-    hold_clocks, hold_datas, hold_fall = tables["hold_rising", "fall_constraint"]
+    setup_table, hold_table = tables["setup_rising", "rise_constraint"], tables["hold_rising", "fall_constraint"]
     clock, rise, fall = slews(name, tables, point)
-    assert clock != rise or clock != fall
+    placed(setup_table, hold_table, clock, rise, fall)
 
     setup, hold = lookup(path, cell, netlist, clock, rise, fall)
 
-    assert setup == pytest.approx(bilinear(setup_clocks, setup_datas, setup_rise, clock, rise), abs=1e-4)
-    assert hold == pytest.approx(bilinear(hold_clocks, hold_datas, hold_fall, clock, fall), abs=1e-4)
+    assert setup == pytest.approx(bilinear(*setup_table, clock, rise), abs=1e-4)
+    assert hold == pytest.approx(bilinear(*hold_table, clock, fall), abs=1e-4)
+
+
+@pytest.mark.parametrize("name, point", cases_of(ON_INDEX_1))
+def test_opensta_reads_clock_on_index_1(library, name, point):
+    def asymmetric(setup_table, hold_table, clock, rise, fall):
+        assert clock != rise or clock != fall
+
+    against_bilinear(library, name, point, asymmetric)
 
 
 @pytest.mark.parametrize("name, point", cases_of(OFF_GRID))
 def test_opensta_off_grid_lookup_matches_bilinear(library, name, point):
-    path, cell, netlist = library
-    tables = read_constraints(path, cell)
-    setup_clocks, setup_datas, setup_rise = tables["setup_rising", "rise_constraint"]
-    hold_clocks, hold_datas, hold_fall = tables["hold_rising", "fall_constraint"]
-    clock, rise, fall = slews(name, tables, point)
-    assert clock not in setup_clocks + hold_clocks
-    assert rise not in setup_datas and fall not in hold_datas
+    def off_grid(setup_table, hold_table, clock, rise, fall):
+        assert clock not in setup_table[0] + hold_table[0]
+        assert rise not in setup_table[1] and fall not in hold_table[1]
 
-    setup, hold = lookup(path, cell, netlist, clock, rise, fall)
-
-    assert setup == pytest.approx(bilinear(setup_clocks, setup_datas, setup_rise, clock, rise), abs=1e-4)
-    assert hold == pytest.approx(bilinear(hold_clocks, hold_datas, hold_fall, clock, fall), abs=1e-4)
+    against_bilinear(library, name, point, off_grid)

@@ -43,9 +43,9 @@ need pytest.
 
 ## Full libraries and CI samples
 
-A full library takes hours of ngspice (run sky130hd_tt about 80 CPU-minutes, run sg13g2_typ about
-300), so CI builds a fixed sample of every written cell instead and signs off the committed full
-libraries. A sample (`configs/KIT_CORNER_ci.toml`) holds the constraint grid's smallest and largest
+A full library with its checks in full takes one to several CPU-hours of ngspice (run sg13g2_typ
+alone 148 CPU-minutes on this 8-core machine, `doc/method.md` "Budget"), so CI builds a fixed sample
+of every written cell instead and signs off the committed full libraries. A sample (`configs/KIT_CORNER_ci.toml`) holds the constraint grid's smallest and largest
 clock and data slews and the proof slew pair with every unequal-slew knee among them, a 3 by 3
 clock-to-Q grid, and every other arc kind at the same slews.
 

@@ -571,53 +571,33 @@ this 8-core machine).
 
 ## Budget
 
-The pool counts the CPU time of each ngspice run from the process's own resource usage,
-and `.ci/run` prints it per stage and per kind of deck. The figures below are from run
-sky130hd_tt of the clean-clone CI at commit 559ab5c (a cold cache on 8 workers, every deck
-holding one instance):
+The pool counts the CPU time of each ngspice run from the process's own resource usage, and
+`.ci/run` prints it per stage and per kind of deck. A full library is built by `make library`
+outside CI, and CI builds the fixed sample of each written cell from a cold cache. The one hard
+line is the whole CI within 45 minutes on the developers' 8-core machine. The figures below are
+from the clean-clone CI at commit f82bc37 on this 8-core machine, which passed in 1,505 s of wall
+time. The sky130hd chain (sample, monitors, proof work, checks) ran on 3 workers beside the
+sg13g2 sample on 5, and the sg13g2 checks then had all 8.
 
-| Deck kind | Maximum step | Decks | CPU-s | CPU-s a transient |
-|---|---|---|---|---|
-| constraint probe, with the time-step reruns | 5 ps (2.5 ps in reruns) | 758 | 685.5 | 0.90 |
-| constraint reference | 5 ps (2.5 ps in reruns) | 92 | 113.1 | 1.23 |
-| clock-to-Q | 2 ps | 134 | 195.6 | 1.46 |
-| pulse-width probe, with the time-step reruns | 5 ps (2.5 ps in reruns) | 180 | 173.9 | 0.97 |
-| pulse-width reference | 5 ps (2.5 ps in reruns) | 24 | 30.6 | 1.28 |
-| pin capacitance | 5 ps | 2 | 1.2 | 0.60 |
-| written pairs, mixed-slew pairs and table entries | 5 ps | 105 | 92.1 | 0.88 |
-
-That is 1,295 transients and 1,292 CPU-s (21.5 CPU-minutes) for the dfxtp_1 sample with its
-checks, against 2,388 transients and about 131 CPU-minutes in the first build. The figures
-replace the architecture's planned unit costs (0.53 s a constraint probe, twice that for
-clock-to-Q). On 2 cores the sample's ngspice time would be about 11 minutes of wall time.
-
-The proof stage (`make proof`: the proof-only baseline, gear, the sensitivities with the
-check knob's search, and the NMOS threshold, coupling and PMOS threshold candidates) took
-1,013 transients and 757 CPU-s (12.6 CPU-minutes) in the clean-clone CI at commit b4e3f6d,
-against the architecture's 800 transients and 7 CPU-minutes. The sensitivities take 298 of
-the transients, and a constraint probe at the 5 ps step costs 0.85 to 1.17 CPU-s there
-against the planned 0.53.
-
-The refined grid, the refined whole contour and the own checks cost far more than the
-architecture's lines (row W2, `blameshift:budget:constraint_stage`). In the clean-clone CI at
-commit c5c9c42 on this 8-core machine (0.84 CPU-s a constraint probe):
-
-| Stage | Transients | CPU-s | Architecture's line |
+| Stage | Transients | CPU-s | Wall s |
 |---|---|---|---|
-| dfxtp_1 sample on the 6 by 7 grid (constraints 5,186, clock-to-Q, pulse width, pairs and entries) | 6,422 | 5,558 | 1,305 for the 3 by 3 sample plus about 1,100 for the refined grid |
-| proof stage, refined whole contour included (its baseline 643, gear 260) | 1,627 | 1,349 | 800 |
-| contour check | 469 | 411 | about 900 for refinement, both checks and timed paths |
-| off-grid check | 1,946 | 1,649 | (the same line) |
+| dfxtp_1 sample: constraints on the 3 by 3 grid with 36 unequal-slew knees, clock-to-Q 3 by 3, capacitance, pulse widths | 1,067 | 494 | 205 |
+| dfxtp_1 sample: written and mixed pairs, table entries | 105 | 50 | 18 |
+| dfrbp_1 sample: constraints | 854 | 2,132 | 611 |
+| dfrbp_1 sample: clock-to-Q and Q_N, capacitance, pulse widths, clear and preset, recovery and removal, RESET_B pulse | 566 | 1,196 | 353 |
+| dfrbp_1 sample: recovery and removal entries | 18 | 27 | 7 |
+| proof work (dfxtp_1): whole contour, sensitivities, gear, three candidates, two replays | 2,027 | 655 | 291 |
+| own checks, dfxtp_1: contour, off grid at two triples, timed paths | 1,209 | 455 | 172 |
+| own checks, dfrbp_1: its whole contour, contour check | 862 | 1,799 | 303 |
 
-That is 10,464 transients and about 8,970 CPU-s (150 CPU-minutes) of ngspice, and the whole
-CI took 2,134 s of wall time there. On 2 cores the ngspice time alone would be about 75
-minutes. The unequal-slew knees dominate: the 6 by 7 grid has 294 a D edge, and the off-grid
-check recomputes the rule at each triple from 17 knees a D edge.
-
-The timed-path check adds one transient of 46 CPU-s (clean-clone CI at b70d3be, which passed
-in 2,149 s of wall time). In the clean-clone CI at 74745f4 (2,144 s of wall time) it took 38
-CPU-s, the energy check 9.5 CPU-s and the two threshold replays of `make proof` 127 CPU-s
-(section "Replay" below).
+That is about 6,810 CPU-s (114 CPU-minutes) of ngspice. The unit tests took 46 s and the two
+`signoff run` calls with the 11 fault copies about 170 s. A dfrbp_1 constraint probe at 2.5 ps
+costs 2.35 CPU-s here against 0.45 for a dfxtp_1 probe at 5 ps. The full runs of this work, on
+the same machine, took 5,207 constraint transients and 2,118 CPU-s for dfxtp_1 (run sky130hd_tt,
+3 workers) and 4,017 transients and 8,897 CPU-s in all for dfrbp_1 (run sg13g2_typ, 5 workers
+beside it, and 18 transients more for the two removal rays traced again at 1.25 ps), and their checks in full 2,416 transients for dfxtp_1 and, for dfrbp_1, 862 for the
+contour run and check and 1,061 transients and 2,801 CPU-s for the off-grid check whose misses left its setup
+and hold out.
 
 ## Monitor readings
 
