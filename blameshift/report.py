@@ -201,8 +201,7 @@ def main(argv=None):
                       f"{len(entry['delay_loads_pf'])} loads after {entry['refinement_passes']} midpoint "
                       f"{'pass' if entry['refinement_passes'] == 1 else 'passes'}; "
                       f"{len(entry['refinement_misses'])} midpoints still missed half the arc bound after the last pass.", ""]
-    lines += ["## Stages", "", "Transients each stage needs, whether simulated in this run or read from the cache. "
-              "The times of a cold run are in the stage table that CI prints.", "",
+    lines += ["## Stages", "", "Transients each stage needs, whether simulated in this run or read from the cache.", "",
               "| stage | transients |", "|---|---|"]
     for stage in manifest["stages"]:
         lines.append(f"| {stage['stage']} | {stage['transients'] + stage['cached']} |")
