@@ -11,9 +11,8 @@ CONFIG ?= configs/sg13g2_typ.toml
 SAMPLE_CONFIG ?= configs/sg13g2_typ_ci.toml
 CELLS ?= sg13g2_dfrbp_1
 LIBRARY ?= sg13g2_typ
-# dfrbp_1's setup and hold tables are left out of its library ([constraint] left_out), so no table lies off
-# the grid to be checked.
-OFFGRID ?= no
+GUARD ?= configs/sg13g2_typ_guard.json
+RESET_GUARD ?= configs/sg13g2_typ_reset_guard.json
 else
 RUN ?= sky130hd_tt
 CONFIG ?= configs/sky130hd_tt.toml
@@ -22,13 +21,14 @@ CELLS ?= sky130_fd_sc_hd__dfxtp_1
 LIBRARY ?= sky130hd_tt
 endif
 SAMPLE = $(RUN)_ci
+# OFFGRID=no leaves the off-grid check out of a make run, and says so.
 OFFGRID ?= yes
-NO_OFFGRID = echo "off-grid check not run: $(RUN) writes no setup and hold tables (left_out in $(CONFIG))"
+NO_OFFGRID = echo "off-grid check not run: OFFGRID=no"
 WORKERS ?=
 WORKER_FLAG = $(if $(WORKERS),--workers $(WORKERS),)
 
 .PHONY: setup extract characterize monitors library library-checks sample sample-library sample-check report test signoff \
-	clean proof proof-gear replay-proof blame-sf checks paths grid-study rule-study
+	clean proof proof-gear replay-proof blame-sf checks paths grid-study reset-grid-study rule-study
 
 setup:
 	$(PYTHON) -m pip install -e ".[test]"
@@ -86,7 +86,8 @@ library: characterize
 	$(MAKE) library-checks
 
 # Our own checks in full on the committed library: the whole contour off its rays at the proof slew pair,
-# every off-grid triple of the full configuration and, on sky130hd, the timed paths.
+# every off-grid triple of the full configuration (with a reset, recovery and removal at its reset pairs too)
+# and, on sky130hd, the timed paths.
 library-checks:
 	mkdir -p build/doc
 	$(PYTHON) -m blameshift.cli characterize --config $(CONFIG) --proof-only --run $(RUN)_proof $(WORKER_FLAG)
@@ -168,8 +169,15 @@ paths:
 # The constraint grid's interval middles against direct runs. The index it prints is copied into
 # $(CONFIG), and its first pass writes the interpolation guard of the grid in force.
 GUARD ?= configs/sky130hd_tt_guard.json
+# With an asynchronous reset the recovery and removal grid is studied the same way, on the same index points.
 grid-study:
-	$(PYTHON) -m blameshift.cli grid --config $(CONFIG) --run $(RUN) --guard $(GUARD) $(WORKER_FLAG)
+	$(PYTHON) -m blameshift.cli grid --config $(CONFIG) --run $(RUN) --guard $(GUARD) $(WORKER_FLAG) \
+	  $(if $(RESET_GUARD),--reset-guard $(RESET_GUARD),)
+
+# The recovery and removal grid alone, and its guard.
+reset-grid-study:
+	$(PYTHON) -m blameshift.cli grid --config $(CONFIG) --run $(RUN) --reset-only --reset-guard $(RESET_GUARD) $(WORKER_FLAG) \
+	  $(if $(PASSES),--passes $(PASSES),)
 
 # The written-point rules side by side at the kit's index points: a full run under each rule (the knees come
 # from the cache), each rule's entries, every static-timing pair's setup and hold pessimism under each,

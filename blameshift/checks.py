@@ -328,6 +328,13 @@ def check_offgrid(context, folder, cell, lib_path, points_path=None):
     that the setup-edge slews (the grid's and the triple's) need at their interpolated setup; each by at
     most 5% or 2 ps more. With points_path the grid's figures come from a full run's points file (CI checks
     the committed full library from a sample run's folder), else from the run's own tables."""
+    withheld = context.settings["constraint"].get("left_out")
+    if withheld:
+        # The setup and hold tables are left out of the library, so only the reset's tables lie off the grid.
+        if read_constraints(lib_path, cell, optional=True):
+            raise CheckError(f"{lib_path}: {cell} holds setup and hold tables that the configuration leaves out")
+        print(f"offgrid check: {cell} setup and hold not checked, as the library leaves them out: {withheld}")
+        return check_reset_offgrid(context, lib_path)
     if points_path:
         from . import points
         items = points.read(points_path, cell)
@@ -434,6 +441,69 @@ def check_offgrid(context, folder, cell, lib_path, points_path=None):
         if verdict.excess is not None:
             note += f", excess {verdict.excess / PS:+.2f} ps"
         out.append(dict(base, figure="pair", sense="passes", status="pass" if verdict.passed else "fail", note=note))
+    found, wanted = check_reset_offgrid(context, lib_path)
+    return out + found, expected | wanted
+
+
+# The edge column of a reset row; such a row's lead and trail slews are both the reset pin's.
+RESET_EDGE = "reset"
+
+
+def reset_offgrid_pairs(context):
+    """[(clock slew, reset slew)] in seconds at which a cell with an asynchronous reset is checked off the
+    grid; [] for a cell without one, and a cell with one whose configuration names none fails."""
+    if not context.roles.ties:
+        return []
+    pairs = context.settings["check"].get("reset_offgrid")
+    if not pairs:
+        raise CheckError(f"{context.cell} has an asynchronous reset, but [check] reset_offgrid names no "
+                         f"(clock, reset slew) pair to check its recovery and removal at")
+    return [(clock * NS, slew * NS) for clock, slew in pairs]
+
+
+def check_reset_offgrid(context, lib_path):
+    """Recovery and removal at the configured (clock, reset slew) pairs: the written table read as static
+    timing reads it against a direct bisection there, within 5% or 2 ps with the direct bound counted,
+    and the release at the table's value simulated, which must pass. Returns (rows, expected points)."""
+    from . import reset
+    from .liberty import read_pin_tables
+    pairs = reset_offgrid_pairs(context)
+    if not pairs:
+        return [], set()
+    cell, pin = context.cell, context.roles.ties[0][0]
+    templates = {}
+    tables = read_pin_tables(lib_path, cell, pin, templates)
+    lib_text = Path(lib_path).read_text()
+    pct, floor = context.settings["check"]["limit_pct"], context.settings["check"]["limit_ps"] * PS
+    direct = reset.characterize(context, pairs)
+    out, expected, probes, probed = [], set(), [], []
+    for kind in reset.KINDS:
+        key = (context.roles.clock, f"{kind}_rising", "rise_constraint")
+        for clock, slew in pairs:
+            base = {"cell": cell, "edge": RESET_EDGE, "clock_slew_ns": clock / NS, "lead_slew_ns": slew / NS,
+                    "trail_slew_ns": slew / NS}
+            expected |= {(cell, RESET_EDGE, *_slews(clock, slew, slew), figure) for figure in (kind, f"{kind} release")}
+            if key not in tables:
+                out.append(dict(base, figure=kind, sense="both", note=f"{kind}_rising of {pin} is not in {lib_path}"))
+                continue
+            index_1, index_2, values = tables[key]
+            written = lookup(lib_text, templates[key], index_1, index_2, values, clock / NS, slew / NS) * NS
+            value, bound, note, _ = direct[kind, clock, slew]
+            row = dict(base, figure=kind, sense="both", grid_ps=written / PS, note=note)
+            if math.isfinite(value):
+                row.update(direct_ps=value / PS, bound_ps=bound / PS, error_ps=abs(written - value) / PS,
+                           limit_ps=limit(value, pct, floor) / PS)
+            out.append(row)
+            probes.append((reset.ResetBench(context, kind, clock, slew), written))
+            probed.append((base, kind, written))
+    run_references(context, [bench for bench, _ in probes if bench.needs_reference], context.step, "reset")
+    for (base, kind, written), verdict in zip(probed, reset.single(context, probes, "offgrid reset")):
+        if isinstance(verdict, str):
+            out.append(dict(base, figure=f"{kind} release", sense="passes", status="fail", note=verdict))
+            continue
+        note = f"released {written / PS:.2f} ps {'before' if kind == 'recovery' else 'after'} the clock edge"
+        out.append(dict(base, figure=f"{kind} release", sense="passes", status="pass" if verdict.passed else "fail",
+                        note=note + (f": {verdict.note}" if verdict.note else "")))
     return out, expected
 
 
@@ -470,6 +540,13 @@ def _setting(results, lines, rule_name, edge, key, which):
     return results[edge, *key].bounds.get("knee", math.inf)
 
 
+def point_name(key):
+    """A check point's name from (cell, edge, clock, lead, trail, figure)."""
+    if key[1] == RESET_EDGE:
+        return "{} reset at clock {:g} ns, reset {:g} ns {}".format(key[0], key[2], key[3], key[5])
+    return "{} {} D at {:g}/{:g}/{:g} ns {}".format(*key)
+
+
 def judge_offgrid(rows, expected, pct, floor, bound_limit):
     """Outcomes of offgrid_check.csv rows, recomputed from their numbers; expected holds every
     (cell, edge, clock, lead, trail, figure) that must be there."""
@@ -484,7 +561,7 @@ def judge_offgrid(rows, expected, pct, floor, bound_limit):
         if key in seen:
             raise CheckError(f"{where}: check point {key} is there twice")
         seen.add(key)
-        name = "{} {} D at {:g}/{:g}/{:g} ns {}".format(*key)
+        name = point_name(key)
         sense = row.get("sense")
         if sense == "passes":
             if row.get("status") not in ("pass", "fail"):
@@ -510,7 +587,7 @@ def judge_offgrid(rows, expected, pct, floor, bound_limit):
             bound = 0.0
         outcomes.append(Outcome(name, error * PS, bound * PS, allowed * PS, passed, note))
     for key in sorted(set(expected) - seen, key=str):
-        outcomes.append(Outcome("{} {} D at {:g}/{:g}/{:g} ns {}".format(*key), math.inf, math.inf, math.nan, False,
+        outcomes.append(Outcome(point_name(key), math.inf, math.inf, math.nan, False,
                                 "the check point is missing from offgrid_check.csv"))
     return outcomes
 
@@ -596,6 +673,9 @@ def command(kind, run, config, workers=None, lib=None, netlists="build/extracted
         if outcome.name.endswith(" pair"):
             print(f"{kind} check: {outcome.name} simulated together: {verdict} ({outcome.note})")
             continue
+        if outcome.name.endswith(" release"):
+            print(f"{kind} check: {outcome.name} simulated at the table's value: {verdict} ({outcome.note})")
+            continue
         print(f"{kind} check: {outcome.name}: error {outcome.error / PS:.3f} ps, direct bound {outcome.bound / PS:.3f} ps, "
               f"limit {outcome.limit / PS:.3f} ps: {verdict}" + (f" ({outcome.note})" if outcome.note else ""))
     failed = [outcome for outcome in outcomes if not outcome.passed]
@@ -608,7 +688,7 @@ def command(kind, run, config, workers=None, lib=None, netlists="build/extracted
         if stale:
             failed.append(Outcome("refinement", math.inf, math.inf, math.nan, False, "unlisted or stale refinement rows"))
     top = worst(outcomes)
-    if math.isfinite(top.error) and top.limit and not top.name.endswith(" pair"):
+    if math.isfinite(top.error) and top.limit and not top.name.endswith((" pair", " release")):
         against = (f"error {top.error / PS:.3f} ps plus bound {top.bound / PS:.3f} ps against {top.limit / PS:.3f} ps")
     else:
         against = "passes" if top.passed else f"FAILS ({top.note})"

@@ -179,7 +179,8 @@ def command_check(arguments):
 
 def command_grid(arguments):
     from . import grid
-    return grid.command(arguments.run, arguments.config, arguments.workers, arguments.netlists, arguments.guard)
+    return grid.command(arguments.run, arguments.config, arguments.workers, arguments.netlists, arguments.guard,
+                        arguments.reset_only, arguments.reset_guard, arguments.passes)
 
 
 def command_rule_study(arguments):
@@ -325,6 +326,10 @@ def main(argv=None):
     grid.add_argument("--netlists", default="build/extracted")
     grid.add_argument("--guard", help="write the interpolation guard of the run's grid, from the study's first pass, "
                                       "into this file")
+    grid.add_argument("--passes", type=int, default=None, help="passes of the study, [check] grid_passes by default")
+    grid.add_argument("--reset-only", action="store_true", help="only the recovery and removal grid of a cell with a reset")
+    grid.add_argument("--reset-guard", help="write the interpolation guard of the run's recovery and removal grid, from "
+                                            "its study's first pass, into this file")
     grid.set_defaults(handler=command_grid)
 
     ruled = commands.add_parser("rule-study", help="each written-point rule's entries and their setup and hold "

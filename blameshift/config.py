@@ -24,7 +24,11 @@ SECTIONS = {
 
 
 # Keys that a configuration may leave out
-OPTIONAL = {"constraint": {"guard": str, "points": str, "left_out": str}, "check": {"study_slews_ns": list}}
+OPTIONAL = {"constraint": {"guard": str, "points": str, "left_out": str}, "check": {"study_slews_ns": list, "reset_offgrid": list}}
+# An optional section: the recovery and removal grid of a cell with a reset, (clock, reset slew) in ns, and its
+# interpolation guard. Without it recovery and removal take the constraint grid.
+RESET_SECTION = {"clock_slews_ns": list, "reset_slews_ns": list}
+RESET_OPTIONAL = {"guard": str}
 
 
 def load(path):
@@ -79,6 +83,10 @@ def load(path):
     if study is not None and (not study or not all(isinstance(item, (int, float)) and item > 0 for item in study)
                               or sorted(study) != study or len(set(study)) != len(study)):
         raise ConfigError(f"configuration {path}: [check] study_slews_ns must be positive numbers in rising order")
+    if "reset" in data:
+        _reset_section(path, data["reset"])
+    if "reset_offgrid" in data["check"]:
+        _reset_pairs(path, data["check"]["reset_offgrid"], data)
     if data["check"]["contour_passes"] < 0 or data["check"]["grid_passes"] < 0:
         raise ConfigError(f"configuration {path}: [check] passes can't be negative")
     if not 0 < data["constraint"]["pushout"] < 1:
@@ -102,3 +110,47 @@ def _triples(path, triples, constraint):
             raise ConfigError(f"configuration {path}: [check] offgrid entry {triple!r} lies on the constraint grid")
         if not (min(grid[0]) < clock < max(grid[0]) and all(min(grid[1]) < item < max(grid[1]) for item in (lead, trail))):
             raise ConfigError(f"configuration {path}: [check] offgrid entry {triple!r} lies outside the constraint grid")
+
+
+def _reset_pairs(path, pairs, settings):
+    """Off-grid check points of recovery and removal: [clock, reset slew] in ns, both inside their grid and off
+    its index points."""
+    if not pairs:
+        raise ConfigError(f"configuration {path}: [check] reset_offgrid names no pair")
+    grid = reset_grid(settings)
+    for pair in pairs:
+        if (not isinstance(pair, list) or len(pair) != 2
+                or not all(isinstance(item, (int, float)) and not isinstance(item, bool) and item > 0 for item in pair)):
+            raise ConfigError(f"configuration {path}: [check] reset_offgrid entry {pair!r} is not [clock, reset slew] in ns")
+        clock, slew = pair
+        if clock in grid[0] or slew in grid[1]:
+            raise ConfigError(f"configuration {path}: [check] reset_offgrid entry {pair!r} lies on the recovery and removal grid")
+        if not (min(grid[0]) < clock < max(grid[0]) and min(grid[1]) < slew < max(grid[1])):
+            raise ConfigError(f"configuration {path}: [check] reset_offgrid entry {pair!r} lies outside the recovery and "
+                              f"removal grid")
+
+
+def _reset_section(path, reset):
+    if not isinstance(reset, dict):
+        raise ConfigError(f"configuration {path}: reset must be a [reset] table, not {reset!r}")
+    unknown = set(reset) - set(RESET_SECTION) - set(RESET_OPTIONAL)
+    if unknown:
+        raise ConfigError(f"configuration {path}: [reset] has unknown keys {', '.join(sorted(unknown))}")
+    for key in RESET_SECTION:
+        value = reset.get(key)
+        if value is None:
+            raise ConfigError(f"configuration {path}: [reset] has no {key}")
+        if (not isinstance(value, list) or not value
+                or not all(isinstance(item, (int, float)) and not isinstance(item, bool) and item > 0 for item in value)
+                or sorted(value) != value or len(set(value)) != len(value)):
+            raise ConfigError(f"configuration {path}: [reset] {key} must be positive numbers in rising order")
+    if "guard" in reset and not isinstance(reset["guard"], str):
+        raise ConfigError(f"configuration {path}: [reset] guard must be a str")
+
+
+def reset_grid(settings):
+    """(clock slews, reset slews) in ns of the recovery and removal grid: [reset]'s, else the constraint grid."""
+    if settings.get("reset"):
+        return settings["reset"]["clock_slews_ns"], settings["reset"]["reset_slews_ns"]
+    constraint = settings.get("constraint", {})
+    return constraint.get("clock_slews_ns", []), constraint.get("data_slews_ns", [])

@@ -49,6 +49,9 @@ class Context:
         self.rule = constraint["rule"]
         self.constraint_clock_slews = [value * NS for value in constraint["clock_slews_ns"]]
         self.constraint_data_slews = [value * NS for value in constraint["data_slews_ns"]]
+        # Recovery and removal: (clock, reset slew) index points, the constraint grid's unless set apart
+        from .config import reset_grid
+        self.reset_clock_slews, self.reset_slews = ([value * NS for value in values] for values in reset_grid(settings))
         # Where whole contours and sensitivities are traced, a point of the constraint grid
         self.proof_pair = tuple(value * NS for value in constraint["proof_slews_ns"])
         # A CI sample traces each ray at the step that the full run's points file records for it.

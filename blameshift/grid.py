@@ -7,6 +7,8 @@ tests the new intervals. The grid's own points come from the run, and every furt
 rule reads is traced afresh.
 """
 
+import math
+
 from . import BlameshiftError, contour, guard, rule
 from .checks import FIGURES, CheckError, grid_figures, grid_guesses
 from .contour import NS, PS
@@ -37,6 +39,29 @@ def misses(interpolated, direct, share, floor):
     """Half the accuracy bound: the larger of floor and share of the direct value."""
     bound = max(floor, share * abs(direct))
     return abs(interpolated - direct) > bound, bound
+
+
+def judged(number, edge, entry, axis, ends, middle, other, direct, interpolated, share, floor, name, second):
+    """(grid.csv row, report line) of one interval middle; second names the other axis of a clock-axis middle."""
+    missed, limit = misses(interpolated, direct, share, floor)
+    row = {"pass": number, "edge": edge, "axis": axis, **ends, "middle_ns": middle / NS, "other_ns": other / NS,
+           "entry": entry, "direct_ps": direct / PS, "interpolated_ps": interpolated / PS,
+           "miss_ps": (interpolated - direct) / PS, "limit_ps": limit / PS, "joins": missed}
+    line = (f"pass {number}: {name} at the {axis} middle {middle / NS:g} ns "
+            f"({second if axis == 'clock' else 'clock'} {other / NS:g} ns): direct {direct / PS:.2f} ps, "
+            f"interpolated {interpolated / PS:.2f} ps, miss {(interpolated - direct) / PS:+.2f} ps "
+            f"against {limit / PS:.2f} ps" + (", joins" if missed else ""))
+    return row, line
+
+
+def keep(kept, middle, out, report, joined, unmet):
+    """Records one judged middle: its row, its line reported, and where it misses, the middle joining its axis."""
+    row, line = kept
+    out.append(row)
+    report(line)
+    if row["joins"]:
+        joined[row["axis"]].add(middle)
+        unmet.append(line)
 
 
 def study(context, folder, cell, passes, report=print):
@@ -157,19 +182,9 @@ def study(context, folder, cell, passes, report=print):
                         compared.append((figure, figure_at(edge, figure, clock, data), linear(datas, line, data)))
 
                 for entry, direct, interpolated in compared:
-                    missed, limit = misses(interpolated, direct, share, floor)
-                    out.append({"pass": number, "edge": edge, "axis": axis, **ends(axis, middle),
-                                "middle_ns": middle / NS, "other_ns": other / NS, "entry": entry, "direct_ps": direct / PS,
-                                "interpolated_ps": interpolated / PS, "miss_ps": (interpolated - direct) / PS,
-                                "limit_ps": limit / PS, "joins": missed})
-                    line = (f"pass {number}: {edge} D {entry} at the {axis} middle {middle / NS:g} ns "
-                            f"({'data' if axis == 'clock' else 'clock'} {other / NS:g} ns): direct {direct / PS:.2f} ps, "
-                            f"interpolated {interpolated / PS:.2f} ps, miss {(interpolated - direct) / PS:+.2f} ps "
-                            f"against {limit / PS:.2f} ps" + (", joins" if missed else ""))
-                    report(line)
-                    if missed:
-                        joined[axis].add(middle)
-                        unmet.append(line)
+                    kept = judged(number, edge, entry, axis, ends(axis, middle), middle, other, direct, interpolated,
+                                  share, floor, f"{edge} D {entry}", "data")
+                    keep(kept, middle, out, report, joined, unmet)
         if not joined["clock"] and not joined["data"]:
             break
         clocks = sorted(set(clocks) | joined["clock"])
@@ -177,6 +192,60 @@ def study(context, folder, cell, passes, report=print):
         report(f"pass {number}: clock slews {', '.join(f'{value / NS:g}' for value in clocks)} ns, "
                f"data slews {', '.join(f'{value / NS:g}' for value in datas)} ns")
     return clocks, datas, out, unmet
+
+
+RESET_TABLES = ("recovery_rising", "removal_rising")
+
+
+def reset_study(context, folder, cell, passes, report=print):
+    """Passes of refinement of a reset's recovery and removal grid from a full run's arcs.csv: the middle of
+    every interval of each axis bisected directly and compared with the straight line between the grid's own
+    entries, a middle that misses by more than half the accuracy bound joining the index, as study does for
+    setup and hold. Returns (clocks, reset slews, rows of grid.csv, unmet lines)."""
+    from . import reset
+    check = context.settings["check"]
+    share, floor = check["limit_pct"] / 200, check["limit_ps"] / 2 * PS
+    values = {}
+    for row in read_csv(folder / "arcs.csv"):
+        if row["cell"] == cell and row["table"] in RESET_TABLES:
+            try:
+                key = (row["table"].split("_")[0], float(row["index_1"]) * NS, float(row["index_2"]) * NS)
+                values[key] = float(row["value"]) * NS
+            except (KeyError, ValueError):
+                raise GridError(f"arcs.csv row {row!r} is garbled") from None
+    clocks, slews = sorted({key[1] for key in values}), sorted({key[2] for key in values})
+    if not values or len(values) != len(reset.KINDS) * len(clocks) * len(slews):
+        raise GridError(f"run {folder} holds {len(values)} recovery and removal points of {cell}, not a whole grid of each")
+
+    out, unmet = [], []
+    for number in range(1, passes + 1):
+        planned = tests(clocks, slews)
+        wanted = {(clock, slew) for clock in clocks for slew in slews}
+        wanted |= {(clock, slew) for _, _, _, clock, slew, _ in planned}
+        wanted = sorted(pair for pair in wanted if any((kind, *pair) not in values for kind in reset.KINDS))
+        for (kind, clock, slew), (value, bound, note, _) in (reset.characterize(context, wanted) if wanted else {}).items():
+            if not (math.isfinite(value) and bound <= context.bound_limit):
+                raise GridError(f"{kind} at clock {clock / NS:g} ns, reset {slew / NS:g} ns: {note or 'no zero'}")
+            values[kind, clock, slew] = value
+
+        joined, unmet = {"clock": set(), "data": set()}, []
+        for kind in reset.KINDS:
+            for axis, middle, other, clock, slew, _ in planned:
+                if axis == "clock":
+                    index, low_high = clocks, linear(clocks, [values[kind, grid, slew] for grid in clocks], clock)
+                else:
+                    index, low_high = slews, linear(slews, [values[kind, clock, grid] for grid in slews], slew)
+                low, high = next((a, b) for a, b in zip(index, index[1:]) if abs((a + b) / 2 - middle) < 1e-15)
+                kept = judged(number, "reset", kind, axis, {"low_ns": low / NS, "high_ns": high / NS}, middle, other,
+                              values[kind, clock, slew], low_high, share, floor, kind, "reset")
+                keep(kept, middle, out, report, joined, unmet)
+        if not joined["clock"] and not joined["data"]:
+            break
+        clocks = sorted(set(clocks) | joined["clock"])
+        slews = sorted(set(slews) | joined["data"])
+        report(f"pass {number}: recovery and removal clock slews {', '.join(f'{value / NS:g}' for value in clocks)} ns, "
+               f"reset slews {', '.join(f'{value / NS:g}' for value in slews)} ns")
+    return clocks, slews, out, unmet
 
 
 def intervals(rows):
@@ -189,7 +258,8 @@ def intervals(rows):
     return [(*key, max(mine, key=lambda row: abs(row["miss_ps"]) / row["limit_ps"])) for key, mine in sorted(groups.items())]
 
 
-def command(run, config, workers=None, netlists="build/extracted", guard_path=None):
+def command(run, config, workers=None, netlists="build/extracted", guard_path=None, reset_only=False,
+            reset_guard_path=None, passes=None):
     import json
     from .cache import Cache
     from .config import load
@@ -199,36 +269,66 @@ def command(run, config, workers=None, netlists="build/extracted", guard_path=No
     from .run import Stage
 
     settings = load(config)
+    passes = settings["check"]["grid_passes"] if passes is None else passes
+    if passes < 1:
+        raise GridError(f"a grid study needs at least one pass, not {passes}")
     folder = folder_of(run)
     manifest = json.loads((folder / "manifest.json").read_text())
     pool = Pool(workers=workers, cache=Cache(), spiceinit=spiceinit(settings))
     stages, rows, failed = [], [], 0
     for cell in [entry["cell"] for entry in manifest["cells"]]:
         context = Context(settings, cell, pool, f"{netlists}/{cell}.spice")
-        with Stage(pool, f"{cell} grid study", stages):
-            try:
-                clocks, datas, found, unmet = study(context, folder, cell, settings["check"]["grid_passes"])
-            except CheckError as error:
-                raise GridError(str(error)) from None
+        found, unmet, reset_index = [], [], None
+        if context.roles.ties:
+            # The recovery and removal grid is refined on its own index points.
+            with Stage(pool, f"{cell} recovery and removal grid study", stages):
+                *reset_index, found, unmet = reset_study(context, folder, cell, passes)
+            for key, values in zip(("clock_slews_ns", "reset_slews_ns"), reset_index):
+                print(f"{cell}: [reset] {key} = [{', '.join(f'{value / NS:g}' for value in values)}]")
+            if reset_guard_path:
+                grid = [sorted({float(row[column]) for row in read_csv(folder / "arcs.csv")
+                                if row["cell"] == cell and row["table"] in RESET_TABLES}) for column in ("index_1", "index_2")]
+                guard.write(reset_guard_path, guard.guards([row for row in found if row["pass"] == 1], *grid,
+                                                           guard.RESET_ENTRIES), *grid,
+                            f"by `blameshift grid --run {run} --reset-guard {reset_guard_path}` from the first pass of "
+                            f"the recovery and removal grid study of run {manifest['name']}")
+                print(f"{cell}: wrote the recovery and removal guard of the grid {grid} into {reset_guard_path}")
+        elif reset_only:
+            raise GridError(f"{cell} has no asynchronous reset, so it has no recovery and removal grid")
+        if not reset_only:
+            with Stage(pool, f"{cell} grid study", stages):
+                try:
+                    clocks, datas, constraint_found, constraint_unmet = study(context, folder, cell, passes)
+                except CheckError as error:
+                    raise GridError(str(error)) from None
+            found, unmet = constraint_found + found, constraint_unmet + unmet
+            if guard_path:
+                grid = [sorted({float(row[column]) for row in read_csv(folder / "constraints.csv") if row["cell"] == cell})
+                        for column in ("clock_slew_ns", "lead_slew_ns")]
+                guard.write(guard_path, guard.guards([row for row in constraint_found if row["pass"] == 1], *grid), *grid,
+                            f"by `blameshift grid --run {run} --guard {guard_path}` from the first pass of the grid study "
+                            f"of run {manifest['name']}")
+                print(f"{cell}: wrote the interpolation guard of the grid {grid} into {guard_path}")
+            print(f"{cell}: clock_slews_ns = [{', '.join(f'{value / NS:g}' for value in clocks)}]")
+            print(f"{cell}: data_slews_ns = [{', '.join(f'{value / NS:g}' for value in datas)}]")
         rows += found
-        if guard_path:
-            grid = [sorted({float(row[column]) for row in read_csv(folder / "constraints.csv") if row["cell"] == cell})
-                    for column in ("clock_slew_ns", "lead_slew_ns")]
-            guard.write(guard_path, guard.guards([row for row in found if row["pass"] == 1], *grid), *grid,
-                        f"by `blameshift grid --run {run} --guard {guard_path}` from the first pass of the grid study "
-                        f"of run {manifest['name']}")
-            print(f"{cell}: wrote the interpolation guard of the grid {grid} into {guard_path}")
-        print(f"{cell}: clock_slews_ns = [{', '.join(f'{value / NS:g}' for value in clocks)}]")
-        print(f"{cell}: data_slews_ns = [{', '.join(f'{value / NS:g}' for value in datas)}]")
         for line in unmet:
             print(f"still missing after the last pass: {line}")
         failed += len(unmet)
-        last = max((row["pass"] for row in found), default=0)
-        for axis, low, high, row in intervals([row for row in found if row["pass"] == last]):
-            print(f"blameshift:grid:{cell}/{axis}/{low:g}-{high:g}  not met: at its middle the {row['edge']} D "
-                  f"{row['entry']} ({'data' if axis == 'clock' else 'clock'} {row['other_ns']:g} ns) is interpolated "
-                  f"{row['miss_ps']:+.2f} ps from the direct {row['direct_ps']:.2f} ps, past half the bound "
-                  f"({row['limit_ps']:.2f} ps), in the grid study of run {manifest['name']}")
-    write_csv(folder / "grid.csv", rows, COLUMNS)
+        # Each study's own last pass: the setup and hold study and the reset's may end at different passes.
+        for reset_rows in (False, True):
+            mine = [row for row in found if (row["edge"] == "reset") is reset_rows]
+            last = max((row["pass"] for row in mine), default=0)
+            for axis, low, high, row in intervals([row for row in mine if row["pass"] == last]):
+                if reset_rows:
+                    key = f"blameshift:grid:{cell}/reset/{axis}/{low:g}-{high:g}"
+                    what = f"{row['entry']} ({'reset' if axis == 'clock' else 'clock'}"
+                else:
+                    key = f"blameshift:grid:{cell}/{axis}/{low:g}-{high:g}"
+                    what = f"{row['edge']} D {row['entry']} ({'data' if axis == 'clock' else 'clock'}"
+                print(f"{key}  not met: at its middle the {what} {row['other_ns']:g} ns) is interpolated "
+                      f"{row['miss_ps']:+.2f} ps from the direct {row['direct_ps']:.2f} ps, past half the bound "
+                      f"({row['limit_ps']:.2f} ps), in the grid study of run {manifest['name']}")
+    write_csv(folder / ("reset_grid.csv" if reset_only else "grid.csv"), rows, COLUMNS)
     print(f"grid study of {run}: {pool.stats.transients} transients, {pool.stats.cpu_seconds:.0f} CPU-s of ngspice")
     return 1 if failed else 0

@@ -14,6 +14,10 @@ from pathlib import Path
 from . import BlameshiftError
 
 ENTRIES = ("setup", "hold")
+EDGES = ("rise", "fall")
+# A reset's recovery and removal tables, studied on their own grid; their rows carry the edge "reset".
+RESET_ENTRIES = ("recovery", "removal")
+RESET_EDGES = ("reset",)
 
 
 class GuardError(BlameshiftError):
@@ -24,11 +28,11 @@ def _key(value):
     return round(float(value), 9)
 
 
-def guards(rows, clocks, datas):
+def guards(rows, clocks, datas, entries=ENTRIES):
     """{(edge, entry): rows of guards in ps over clocks x datas (ns)} from grid.csv rows of one pass."""
     shortfall = {}
     for row in rows:
-        if row["entry"] not in ENTRIES:
+        if row["entry"] not in entries:
             continue
         try:
             key = (row["edge"], row["entry"], row["axis"], _key(row["middle_ns"]), _key(row["other_ns"]))
@@ -44,14 +48,15 @@ def guards(rows, clocks, datas):
         for other in others:
             key = (edge, entry, axis, _key((low + high) / 2), _key(other))
             if key not in shortfall:
-                raise GuardError(f"the grid study has no {edge} D {entry} at the {axis} middle {(low + high) / 2:g} ns "
+                raise GuardError(f"the grid study has no {edge}{'' if edge == 'reset' else ' D'} {entry} at the {axis} "
+                                 f"middle {(low + high) / 2:g} ns "
                                  f"({'data' if axis == 'clock' else 'clock'} {other:g} ns)")
             found.append(shortfall[key])
         return max(found)
 
     found = {}
-    for edge in sorted({row["edge"] for row in rows}):
-        for entry in ENTRIES:
+    for edge in sorted({row["edge"] for row in rows if row["entry"] in entries}):
+        for entry in entries:
             cells = [[short(edge, entry, "clock", clocks[i], clocks[i + 1], datas[j:j + 2])
                       + short(edge, entry, "data", datas[j], datas[j + 1], clocks[i:i + 2])
                       for j in range(len(datas) - 1)] for i in range(len(clocks) - 1)]
@@ -67,7 +72,7 @@ def write(path, found, clocks, datas, source):
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
 
-def read(path, clocks, datas):
+def read(path, clocks, datas, kinds=ENTRIES, edges=EDGES):
     """{(edge, entry): rows of guards in ps} of a guard file made for exactly these index points (ns)."""
     path = Path(path)
     if not path.is_file():
@@ -80,10 +85,10 @@ def read(path, clocks, datas):
         raise GuardError(f"guard file {path} can't be read") from None
     if grid != ([_key(value) for value in clocks], [_key(value) for value in datas]):
         raise GuardError(f"guard file {path} was made for the grid {grid}, not this run's")
-    for key in [(edge, entry) for edge in ("rise", "fall") for entry in ENTRIES]:
+    for key in [(edge, entry) for edge in edges for entry in kinds]:
         values = entries.get(key)
         if (not isinstance(values, list) or len(values) != len(clocks)
                 or any(not isinstance(row, list) or len(row) != len(datas) for row in values)
                 or any(not isinstance(value, (int, float)) or not 0 <= value < math.inf for row in values for value in row)):
-            raise GuardError(f"guard file {path} has no usable {key[0]} D {key[1]} guards")
+            raise GuardError(f"guard file {path} has no usable {key[0]}{'' if key[0] == 'reset' else ' D'} {key[1]} guards")
     return entries

@@ -171,8 +171,9 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command, left_o
         reset_index = (sorted({float(row["index_1"]) for row in clear_rows}), sorted({float(row["index_2"]) for row in clear_rows}))
         # A recovery, removal or reset pulse point over its bound has no row in arcs.csv, and its whole
         # table is left out (the run lists the point as unmet).
-        timing_index = (manifest_grid(manifest, "constraint", "clock_slews_ns"),
-                        manifest_grid(manifest, "constraint", "data_slews_ns"))
+        own = bool(manifest.get("settings", {}).get("reset"))
+        timing_index = (manifest_grid(manifest, "reset" if own else "constraint", "clock_slews_ns"),
+                        manifest_grid(manifest, "reset" if own else "constraint", "reset_slews_ns" if own else "data_slews_ns"))
         timed = {}
         for kind in ("recovery_rising", "removal_rising"):
             found = {(round(float(row["index_1"]), 9), round(float(row["index_2"]), 9)) for row in rows if row["table"] == kind}
@@ -182,6 +183,18 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command, left_o
                                 f"unmet, the first at {missing[0][0]:g}/{missing[0][1]:g} ns")
             else:
                 timed[kind] = True
+        reset_guard_path = manifest.get("settings", {}).get("reset", {}).get("guard")
+        reset_guards = (guard.read(reset_guard_path, *timing_index, guard.RESET_ENTRIES, guard.RESET_EDGES)
+                        if reset_guard_path else None)
+
+        def reset_table(timing_type):
+            """A recovery or removal table, each entry raised by its interpolation guard where there is one."""
+            values = grid(timing_type, reset, roles.clock, timing_index)
+            if not reset_guards:
+                return values
+            extra = reset_guards["reset", timing_type.split("_")[0]]
+            return [[value + more / 1000 for value, more in zip(row, added)] for row, added in zip(values, extra)]
+
         reset_widths = sorted((round(float(row["index_1"]), 9), float(row["value"])) for row in rows
                               if row["table"] == "min_pulse_width_low" and row["pin"] == reset)
         width_slews = manifest_grid(manifest, "pulse", "clock_slews_ns")
@@ -215,6 +228,8 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command, left_o
         *([f"/* Each setup and hold entry is then raised by its interpolation guard ({guard_path}), the shortfall of "
            "bilinear interpolation that the grid study measured at the middles of the intervals around it. */"]
           if guard_path and constraints else []),
+        *([f"/* Each recovery and removal entry is raised by its interpolation guard ({reset_guard_path}), measured "
+           "the same way on their own grid. */"] if reset and reset_guard_path else []),
         f"library (\"{name}\") {{",
         "  delay_model : table_lookup;",
         "  technology (cmos);",
@@ -359,7 +374,7 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command, left_o
         for timing_type in [kind for kind in ("recovery_rising", "removal_rising") if kind in timed]:
             lines += ["      timing () {", f"        related_pin : \"{roles.clock}\";", f"        timing_type : {timing_type};",
                       *_table(8, "rise_constraint", f"reset_timing_{len(timing_index[0])}x{len(timing_index[1])}",
-                              *timing_index, grid(timing_type, reset, roles.clock, timing_index)),
+                              *timing_index, reset_table(timing_type)),
                       "      }"]
         if reset_widths:
             lines += ["      timing () {", f"        related_pin : \"{reset}\";", "        timing_type : min_pulse_width;",
@@ -450,8 +465,9 @@ def _floats_text(text):
         raise LibertyError(f"unparsed numbers in a table: {text[:60]}") from None
 
 
-def read_pin_tables(path, cell, pin):
-    """{(related_pin, timing_type, table): (index_1, index_2 or None, rows)} of one pin of a written file."""
+def read_pin_tables(path, cell, pin, templates=None):
+    """{(related_pin, timing_type, table): (index_1, index_2 or None, rows)} of one pin of a written file.
+    templates, a dict, receives each table's template name under the same key."""
     path = Path(path)
     text, start = cell_text(path, cell)
     begin = text.find(f"    pin (\"{pin}\") {{", start)
@@ -467,6 +483,8 @@ def read_pin_tables(path, cell, pin):
             raise LibertyError(f"{path}: a timing group of {cell} pin {pin} names no related pin or timing type")
         for table in re.finditer(r"(\w+)\s*\(\"([^\"]*)\"\)\s*\{(.*?)\}", body, re.S):
             found[related[1], kind[1], table[1]] = _parsed(table[3], f"{path}: {kind[1]} {table[1]} of {cell} pin {pin}")
+            if templates is not None:
+                templates[related[1], kind[1], table[1]] = table[2]
     return found
 
 

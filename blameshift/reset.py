@@ -138,11 +138,14 @@ class ResetBench(Stimulus):
         return removal(values, self.vdd)
 
 
-def characterize(context):
-    """{(kind, clock slew, reset slew): (value, bound, note, step)} of recovery and removal over the constraint
-    grid, each the zero of its ray moved out by its bound (bisection and time-step terms)."""
-    clocks, resets = context.constraint_clock_slews, context.constraint_data_slews
-    benches = [ResetBench(context, kind, clock, reset) for kind in KINDS for clock in clocks for reset in resets]
+def characterize(context, pairs=None):
+    """{(kind, clock slew, reset slew): (value, bound, note, step)} of recovery and removal over their grid
+    ([reset] clock_slews_ns and reset_slews_ns, else the constraint grid) or at the given (clock
+    slew, reset slew) pairs, each the zero of its ray moved out by its bound (bisection and time-step terms)."""
+    if pairs is None:
+        pairs = [(clock, reset) for clock in context.reset_clock_slews for reset in context.reset_slews]
+    clocks = sorted({clock for clock, _ in pairs})
+    benches = [ResetBench(context, kind, clock, reset) for kind in KINDS for clock, reset in pairs]
     run_references(context, [bench for bench in benches if bench.kind == "recovery"], context.step, "reset")
 
     def report(round_number, open_count):
@@ -323,18 +326,23 @@ def characterize_pulse(context, slews):
 
 
 def tight(context, lib_path, rows):
-    """Each recovery and removal entry must equal its run's value, and that value pulled 2 ps in past its
-    bound must fail. Returns (entries, problems)."""
-    from .contour import pair_instances
+    """Each recovery and removal entry must equal its run's value plus its interpolation guard where the
+    configuration names a guard file, and that value pulled 2 ps in past its bound must fail. Returns (entries,
+    problems)."""
+    from . import guard
     from .liberty import read_pin_tables
     reset = context.roles.ties[0][0]
     tables = read_pin_tables(lib_path, context.cell, reset)
+    guard_path = context.settings.get("reset", {}).get("guard")
+    guards = (guard.read(guard_path, [value / NS for value in context.reset_clock_slews],
+                         [value / NS for value in context.reset_slews], guard.RESET_ENTRIES, guard.RESET_EDGES)
+              if guard_path else None)
     problems, probes, keys = [], [], []
     measured = [row for row in rows if row["cell"] == context.cell and row["table"] in ("recovery_rising", "removal_rising")]
     if not measured:
         return 0, [f"arcs.csv has no recovery or removal rows of {context.cell}"]
     benches = {}
-    points = len(context.constraint_clock_slews) * len(context.constraint_data_slews)
+    points = len(context.reset_clock_slews) * len(context.reset_slews)
     for row in measured:
         kind = row["table"].split("_")[0]
         clock, slew = float(row["index_1"]) * NS, float(row["index_2"]) * NS
@@ -353,14 +361,17 @@ def tight(context, lib_path, rows):
             problems.append(f"{row['table']} at {row['index_1']}/{row['index_2']} ns is not on the table's index")
             continue
         written = values[first[0]][second[0]] * NS
-        if abs(written - value) > 1e-5 * max(abs(value), 1 * NS):
+        added = 0.0
+        if guards:
+            added = guards["reset", kind][first[0]][second[0]] * PS
+        if abs(written - value - added) > 1e-5 * max(abs(value), 1 * NS):
             problems.append(f"{row['table']} at clock {clock / NS:g} ns, {reset} {slew / NS:g} ns is {written / PS:.2f} ps, "
-                            f"but the run found {value / PS:.2f} ps")
+                            f"but the run found {value / PS:.2f} ps" + (f" and its guard is {added / PS:.2f} ps" if guards else ""))
         bench = benches.setdefault((kind, clock, slew), ResetBench(context, kind, clock, slew))
         probes.append((bench, value - bound - 2 * PS))
         keys.append(f"{row['table']} at clock {clock / NS:g} ns, {reset} {slew / NS:g} ns")
     run_references(context, [bench for bench in benches.values() if bench.needs_reference], context.step, "reset")
-    verdicts = _single(context, probes, "tight reset")
+    verdicts = single(context, probes, "tight reset")
     for key, verdict in zip(keys, verdicts):
         if isinstance(verdict, str):
             problems.append(f"{key}: pulled 2 ps in past its bound, did not run: {verdict}")
@@ -369,7 +380,7 @@ def tight(context, lib_path, rows):
     return len(keys), problems
 
 
-def _single(context, probes, tag):
+def single(context, probes, tag):
     """Verdicts of single reset probes [(bench, value)], in order."""
     from .decks import pack
     decks = pack(f"{context.cell} {tag}", context.head(context.step), list(enumerate(probes)), context.per_deck,

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 to D5 are the findings of the second round of "Design review of the architecture", on the model subset, the written-point rule and the budgets, in our words and with that review's figures, and rows L1 to L5 are cases met while the line rules and the rule study were built, with figures from the runs that row C4 names. Row T2 is the third round's finding on the sg13g2 budget, in our words, and rows N1 to N5 are cases met while sg13g2_dfrbp_1 and its reset arcs were built, with figures from run sg13g2_typ and the packing study. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. Rows T1, T6 and T7 are three findings of the third round of "Design review of the architecture", on the constraint grid, the whole contour and the search, in our words and with that review's figures, each answered by a run of ours that the row names. Rows K1 to K4 are cases met while the own accuracy checks were built. Rows T3 and T4 are two more findings of that third round, on the timed paths, in our words, and rows P1 to P5 are cases met while the timed paths were built, with figures from run sky130hd_tt. Row T5 is the third round's finding on the replay, in our words, and rows Y1 to Y4 are cases met while the readings at the cells' sizes and the replay were built. Rows Z1 to Z7 come from a review of the timed paths and the replay by a reviewer who saw only their two work orders and the code, tests and documents as built, and ran only the fast unit tests. Rows W1 to W11 come from a review of that work by a reviewer who saw only its work order and a page describing the design as built (refinement, both checks, the grid study and its guard, the search and the pool changes, the budget), with the reviewer's own experiments on synthetic tables and contours, quoted here. Rows F3 to F7 are findings of the fourth round of "Design review of the architecture", on the step per ray, the CI samples and the budgets, in our words and with that review's figures, and rows X1 to X4 are cases met while the step per ray and the CI samples were built, with figures from runs sky130hd_tt and sg13g2_typ as ``make library`` made them for this work. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point", "Decks and the job pool" and "Budgets".
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 to D5 are the findings of the second round of "Design review of the architecture", on the model subset, the written-point rule and the budgets, in our words and with that review's figures, and rows L1 to L5 are cases met while the line rules and the rule study were built, with figures from the runs that row C4 names. Row T2 is the third round's finding on the sg13g2 budget, in our words, and rows N1 to N5 are cases met while sg13g2_dfrbp_1 and its reset arcs were built, with figures from run sg13g2_typ and the packing study. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. Rows T1, T6 and T7 are three findings of the third round of "Design review of the architecture", on the constraint grid, the whole contour and the search, in our words and with that review's figures, each answered by a run of ours that the row names. Rows K1 to K4 are cases met while the own accuracy checks were built. Rows T3 and T4 are two more findings of that third round, on the timed paths, in our words, and rows P1 to P5 are cases met while the timed paths were built, with figures from run sky130hd_tt. Row T5 is the third round's finding on the replay, in our words, and rows Y1 to Y4 are cases met while the readings at the cells' sizes and the replay were built. Rows Z1 to Z7 come from a review of the timed paths and the replay by a reviewer who saw only their two work orders and the code, tests and documents as built, and ran only the fast unit tests. Rows W1 to W11 come from a review of that work by a reviewer who saw only its work order and a page describing the design as built (refinement, both checks, the grid study and its guard, the search and the pool changes, the budget), with the reviewer's own experiments on synthetic tables and contours, quoted here. Rows F3 to F7 are findings of the fourth round of "Design review of the architecture", on the step per ray, the CI samples and the budgets, in our words and with that review's figures, and rows X1 to X4 are cases met while the step per ray and the CI samples were built, with figures from runs sky130hd_tt and sg13g2_typ as ``make library`` made them for this work. Rows Q1 to Q3 are cases met while sg13g2_dfrbp_1's recovery and removal were checked off the grid and their grid refined, with figures from run sg13g2_typ as ``make library KIT=sg13g2`` and ``make reset-grid-study`` made it for that work. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point", "Decks and the job pool" and "Budgets".
 
 A test is named by its file and function under ``tests/``. ``make sample`` characterises the fixed CI sample of a kit's cells from a cold cache, writes ``build/lib/KIT_CORNER_ci``, simulates each written pair and compares every zero with the full run's points, and ``signoff run signoff/KIT.toml`` then judges the committed full library and ties the fresh sample to its committed copy. Rows written before the samples name ``make sample`` for the full grid that it built then, which ``make library`` builds now. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
 
@@ -283,7 +283,7 @@ A test is named by its file and function under ``tests/``. ``make sample`` chara
      - The removal rule has no time-like excess: Q's and Q_N's intrusion into their bands is a voltage, and interpolating a zero through it gave a time-step term of 1.2e7 ps.
      - Medium
      - A removal verdict carries no excess, so its ray bisects to the bracket and its time-step term is the bracket where both ends keep their verdicts at half the step. Where an end changes its verdict the term has no bound, and the ray is traced again at half its step (row X4): at RESET_B slew 18.6 ps and clock slews 516.36 and 2,507.4 ps, where the 2.5 ps step left the term unbounded, the rays at 1.25 ps have bounds of 0.47 ps and removal_rising is written.
-     - ``tests/test_reset.py::test_removal_intrusion_is_the_larger_in_either_order``, ``tests/test_reset.py::test_removal_holds_both_outputs``, ``tests/test_arcs.py::test_arc_whose_bracket_end_flips_is_halved`` and run sg13g2_typ (recovery and removal entries 32 of 32 tight).
+     - ``tests/test_reset.py::test_removal_intrusion_is_the_larger_in_either_order``, ``tests/test_reset.py::test_removal_holds_both_outputs``, ``tests/test_arcs.py::test_arc_whose_bracket_end_flips_is_halved``, and run sg13g2_typ as ``make library KIT=sg13g2`` made it for the reset grid's work (every removal ray met on the 9 by 8 grid, the 144 recovery and removal entries tight, and removal read off the grid at 2.35 ns clock and 0.3 ns RESET_B slew within 0.84 ps of a direct bisection).
    * - N3
      - A second output's tables written under the other transition's name (Q_N's fall where its rise belongs) would agree with nothing the project checks, since Q_N falls after the edge where Q rises.
      - Medium
@@ -512,8 +512,8 @@ A test is named by its file and function under ``tests/``. ``make sample`` chara
    * - T1
      - The constraint grid was never refined. At 0.25 ns clock and 10 ps data slew the falling-D knee is 109.8 ps where the 3 by 3 grid interpolates 125.8 ps, and at 0.25 ns data and 10 ps clock slew the rising-D knee lies 2.5 ps above its interpolation, so the entry there is short.
      - High
-     - ``blameshift grid`` recomputes the written rule, the asymptotes and the equal-slew knee at the middle of every interval of each axis from direct knees, and a middle that misses by more than half the bound joins the index in ``configs/``. Its first pass added 0.255 and 1 ns on both axes, its second 0.1325 ns on both; the intervals it still finds missing stand in ``signoff/pending``. Because interpolation runs below a concave rule even on a fine grid, each entry also carries the interpolation guard that the study measures (method page, "Constraint grid").
-     - ``blameshift check offgrid`` in CI (``make checks``, a gate) at four slew triples a D edge, ``tests/test_grid.py``, ``tests/test_guard.py``, ``tests/test_checks.py``, and the fault ``constraint_index_swapped``.
+     - ``blameshift grid`` recomputes the written rule, the asymptotes and the equal-slew knee at the middle of every interval of each axis from direct knees, and a middle that misses by more than half the bound joins the index in ``configs/``. Its first pass added 0.255 and 1 ns on both axes, its second 0.1325 ns on both; the intervals it still finds missing stand in ``signoff/pending``. Because interpolation runs below a concave rule even on a fine grid, each entry also carries the interpolation guard that the study measures (method page, "Constraint grid"). On sg13g2_dfrbp_1 the first pass on the kit's 4 by 4 grid (run sg13g2_typ) found every interval of both axes missing, by up to 40.85 ps; the 7 by 7 grid it proposes has not been run, so that cell's setup and hold stay out of its library and its six intervals are listed. Its recovery and removal are refined on a grid of their own to 9 by 8, where no middle misses (rows Q2 and Q3).
+     - ``blameshift check offgrid`` in CI (``make checks``, a gate) at four slew triples a D edge, ``tests/test_grid.py``, ``tests/test_guard.py``, ``tests/test_checks.py``, and the fault ``constraint_index_swapped``; on sg13g2_dfrbp_1 ``make grid-study KIT=sg13g2`` and ``make reset-grid-study KIT=sg13g2`` on run sg13g2_typ, and ``tests/test_reset_grid.py``.
    * - T6
      - Straight segments between the traced points of the whole contour missed direct runs at their middles by up to 4.8 ps on the falling-D hold side at the proof slew pair (3 of 8 middles past 5% or 2 ps).
      - High
@@ -728,7 +728,7 @@ A test is named by its file and function under ``tests/``. ``make sample`` chara
      - dfrbp_1's setup and hold tables on the kit's unrefined 4 by 4 grid had never met the off-grid check. Run in full it passed 34 of 56 points: 10 of the 16 entries were short of the rule recomputed there, the worst the rising-D setup at 2/1.8/1.8 ns by 36.3 ps, although every written pair at the four triples passed together.
      - High
      - The tables are left out of the written library (``[constraint] left_out`` in the sg13g2 configurations) and listed until the grid study refines that grid (row T1).
-     - ``make library-checks KIT=sg13g2`` on run sg13g2_typ, ``blameshift:cell:sg13g2_dfrbp_1`` in ``signoff/pending``, and ``tests/test_sta.py``'s sg13g2 cases as listed misses.
+     - ``make library-checks KIT=sg13g2`` on run sg13g2_typ, ``blameshift:table:sg13g2_dfrbp_1/setup_hold`` in ``signoff/pending``, and ``tests/test_sta.py``'s sg13g2 cases as listed misses.
    * - X3
      - The fault that writes the constraint tables with their indices exchanged was caught by the off-grid check of the full run, which CI no longer builds.
      - Medium
@@ -738,4 +738,19 @@ A test is named by its file and function under ``tests/``. ``make sample`` chara
      - At RESET_B slew 18.6 ps and clock slews 516.36 and 2,507.4 ps a bracket end of the bisected removal changed its verdict at half the 2.5 ps step, so the term had no bound and removal_rising was left out (row N2).
      - Medium
      - Bisected arcs halve their step like contour points. Traced again at 1.25 ps, both rays close with bounds of 0.47 ps, and removal_rising is written.
-     - ``tests/test_arcs.py::test_arc_whose_bracket_end_flips_is_halved`` and run sg13g2_typ (recovery and removal entries 32 of 32 tight).
+     - ``tests/test_arcs.py::test_arc_whose_bracket_end_flips_is_halved``, and run sg13g2_typ as ``make library KIT=sg13g2`` made it for the reset grid's work (every removal ray met on the 9 by 8 grid, the 144 recovery and removal entries tight, and removal read off the grid at 2.35 ns clock and 0.3 ns RESET_B slew within 0.84 ps of a direct bisection).
+   * - Q1
+     - Recovery and removal had never been checked off the grid. A probe of this work (``blameshift check offgrid`` on the CI sample run sg13g2_typ_ci against the committed library of 2aa0ce8, at 1.8 ns clock and 0.3 ns RESET_B slew) found the recovery entry 6.40 ps short of a direct bisection (103.28 against 109.68 ps, over its 5.48 ps limit), and the release at the table's value failed, Q settling 10.37 ps past the deadline; removal was 7.46 ps long.
+     - High
+     - The check reads recovery and removal at the pairs of ``[check] reset_offgrid`` as static timing reads the tables, bisects them directly there and simulates the release at the table's value. Their grid was refined by the study of row Q2, and each entry carries the guard of row Q3.
+     - ``tests/test_reset_offgrid.py``, ``make checks KIT=sg13g2`` in CI (a gate) and ``make library-checks KIT=sg13g2`` (``doc/checks_sg13g2_typ.md``).
+   * - Q2
+     - Recovery and removal shared the constraint grid's index points, so refining them would have added setup and hold knees at every new data slew. In the grid study's first pass on the kit's 4 by 4 points the recovery at 0.26748 ns clock and 18.6 ps RESET_B slew lay 22.03 ps under its interpolation, and the removal 11.32 ps above it.
+     - High
+     - Recovery and removal have a grid of their own (``[reset]`` in the configuration, the constraint grid where it is absent), which ``make reset-grid-study`` refines by passes until no middle misses half the bound. On run sg13g2_typ it took 9 clock by 8 RESET_B slews after three passes, and the fourth added none (method page, "Constraint grid").
+     - ``tests/test_reset_grid.py``, ``tests/test_config.py``, ``tests/test_liberty.py::test_reset_tables_take_their_own_grid``, and run sg13g2_typ.
+   * - Q3
+     - Recovery and removal are concave in the RESET_B slew, so interpolation between two entries runs below them. In the study's fourth pass the recovery still lay up to 6.77 ps above its interpolation (at the RESET_B middle 1.8852 ns and 80.82 ps clock, against 13.95 ps), within half the bound but enough for a release at the table's value to fail.
+     - Medium
+     - Each recovery and removal entry carries an interpolation guard made as for setup and hold, from the first pass of the study on the grid in force (``[reset] guard``), and the entry-tightness check requires each entry to equal its value plus its guard.
+     - ``tests/test_guard.py::test_reset_guards_come_from_the_reset_rows_alone``, ``tests/test_liberty.py::test_reset_entries_carry_their_guard``, ``tests/test_reset.py::test_entry_without_its_guard_fails``, and the release simulated at the table's value in the off-grid check.

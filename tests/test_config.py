@@ -129,3 +129,78 @@ def test_study_slews_must_rise(tmp_path, settings_path, line):
 
     with pytest.raises(ConfigError, match="study_slews_ns must be positive numbers in rising order"):
         load(path)
+
+
+def with_reset_pairs(tmp_path, settings_path, value):
+    """The project settings with a [check] reset_offgrid line after its offgrid line."""
+    line = next(text for text in settings_path.read_text().splitlines() if text.startswith("offgrid ="))
+    return edited(tmp_path, settings_path, "offgrid", f"{line}\nreset_offgrid = {value}")
+
+
+def test_reset_pair_off_the_grid_loads(tmp_path, settings_path):
+    assert load(with_reset_pairs(tmp_path, settings_path, "[[0.9, 1.2]]"))["check"]["reset_offgrid"] == [[0.9, 1.2]]
+
+
+@pytest.mark.parametrize("pair", ["[0.5, 0.2]", "[0.07, 0.255]"])
+def test_reset_pair_on_the_grid_fails(tmp_path, settings_path, pair):
+    with pytest.raises(ConfigError, match=re.escape(f"reset_offgrid entry {pair} lies on the recovery and removal grid")):
+        load(with_reset_pairs(tmp_path, settings_path, f"[[0.9, 1.2], {pair}]"))
+
+
+@pytest.mark.parametrize("pair", ["[2.0, 0.2]", "[0.07, 0.005]", "[0.07, 1.6]"])
+def test_reset_pair_outside_the_grid_fails(tmp_path, settings_path, pair):
+    with pytest.raises(ConfigError, match=re.escape(f"reset_offgrid entry {pair} lies outside the recovery and removal grid")):
+        load(with_reset_pairs(tmp_path, settings_path, f"[{pair}]"))
+
+
+@pytest.mark.parametrize("value, entry", [("[[0.07, 0.2, 0.2]]", "[0.07, 0.2, 0.2]"), ("[[0.07, 'fast']]", "[0.07, 'fast']"),
+                                          ("[[0.07, -0.2]]", "[0.07, -0.2]"), ("[0.07, 0.2]", "0.07")])
+def test_reset_pair_that_is_not_two_slews_fails(tmp_path, settings_path, value, entry):
+    with pytest.raises(ConfigError, match=re.escape(f"reset_offgrid entry {entry} is not [clock, reset slew] in ns")):
+        load(with_reset_pairs(tmp_path, settings_path, value))
+
+
+def test_empty_reset_pairs_fail(tmp_path, settings_path):
+    with pytest.raises(ConfigError, match="reset_offgrid names no pair"):
+        load(with_reset_pairs(tmp_path, settings_path, "[]"))
+
+
+def with_reset_grid(tmp_path, settings_path, lines, pairs=None):
+    """The project settings with a [reset] section of lines at the end, and reset pairs after its offgrid line."""
+    text = settings_path.read_text()
+    if pairs:
+        text = text.replace("\noffgrid = [", f"\nreset_offgrid = {pairs}\noffgrid = [", 1)
+    path = tmp_path / "settings.toml"
+    path.write_text(text + "\n[reset]\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def test_reset_grid_of_its_own_holds_the_reset_pairs(tmp_path, settings_path):
+    # 0.5 ns lies on the constraint grid but not on this reset grid, so the pair is off the reset grid.
+    path = with_reset_grid(tmp_path, settings_path, ["clock_slews_ns = [0.01, 0.4, 1.5]", "reset_slews_ns = [0.01, 0.3, 1.5]"],
+                           "[[0.5, 0.2]]")
+
+    settings = load(path)
+    assert settings["check"]["reset_offgrid"] == [[0.5, 0.2]]
+    assert settings["reset"]["clock_slews_ns"] == [0.01, 0.4, 1.5]
+
+
+def test_reset_pair_on_its_own_grid_fails(tmp_path, settings_path):
+    path = with_reset_grid(tmp_path, settings_path, ["clock_slews_ns = [0.01, 0.4, 1.5]", "reset_slews_ns = [0.01, 0.3, 1.5]"],
+                           "[[0.4, 0.2]]")
+
+    with pytest.raises(ConfigError, match=re.escape("reset_offgrid entry [0.4, 0.2] lies on the recovery and removal grid")):
+        load(path)
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["clock_slews_ns = [0.01, 1.5]"], "[reset] has no reset_slews_ns"),
+    (["reset_slews_ns = [0.01, 1.5]"], "[reset] has no clock_slews_ns"),
+    (["clock_slews_ns = [1.5, 0.01]", "reset_slews_ns = [0.01, 1.5]"], "[reset] clock_slews_ns must be positive numbers"),
+    (["clock_slews_ns = [0.01, 1.5]", "reset_slews_ns = [0.01, 0.01]"], "[reset] reset_slews_ns must be positive numbers"),
+    (["clock_slews_ns = [0.01, 1.5]", "reset_slews_ns = []"], "[reset] reset_slews_ns must be positive numbers"),
+    (["clock_slews_ns = [0.01, 1.5]", "reset_slews_ns = [0.01, 1.5]", "guard = 3"], "[reset] guard must be a str"),
+    (["clock_slews_ns = [0.01, 1.5]", "reset_slews_ns = [0.01, 1.5]", "slews = [0.1]"], "[reset] has unknown keys slews")])
+def test_garbled_reset_grid_fails(tmp_path, settings_path, lines, message):
+    with pytest.raises(ConfigError, match=re.escape(message)):
+        load(with_reset_grid(tmp_path, settings_path, lines))

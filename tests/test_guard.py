@@ -100,3 +100,33 @@ def test_unusable_guard_file_fails(tmp_path, change):
 def test_missing_guard_file_fails(tmp_path):
     with pytest.raises(GuardError, match="missing"):
         read(tmp_path / "guard.json", CLOCKS, DATAS)
+
+
+def reset_rows(shortfalls):
+    """Reset study rows of one pass, {(entry, axis, middle, other): shortfall ps}, beside setup rows of the same grid."""
+    rows = [row for row in middle_rows({}) if row["entry"] == "setup"]
+    for entry in ("recovery", "removal"):
+        for axis, index, others in (("clock", CLOCKS, DATAS), ("data", DATAS, CLOCKS)):
+            for low, high in zip(index, index[1:]):
+                middle = (low + high) / 2
+                for other in others:
+                    rows.append({"pass": 1, "edge": "reset", "axis": axis, "middle_ns": str(middle), "other_ns": str(other),
+                                 "entry": entry, "miss_ps": str(-shortfalls.get((entry, axis, middle, other), 0.0))})
+    return rows
+
+
+def test_reset_guards_come_from_the_reset_rows_alone(tmp_path):
+    from blameshift.guard import RESET_EDGES, RESET_ENTRIES
+    # Removal short by 1.5 ps at the clock middle 1 ns on the 1.5 ns reset line: the upper right cell and its nodes.
+    found = guards(reset_rows({("removal", "clock", 1.0, 1.5): 1.5}), CLOCKS, DATAS, RESET_ENTRIES)
+
+    assert set(found) == {("reset", "recovery"), ("reset", "removal")}
+    assert found["reset", "removal"] == [[0.0] * 3, [0.0, 1.5, 1.5], [0.0, 1.5, 1.5]]
+    assert found["reset", "recovery"] == [[0.0] * 3] * 3
+    path = tmp_path / "reset_guard.json"
+    write(path, found, CLOCKS, DATAS, "test")
+    assert read(path, CLOCKS, DATAS, RESET_ENTRIES, RESET_EDGES) == found
+    # A setup guard file is not a reset guard file.
+    with pytest.raises(GuardError, match="no usable reset recovery guards"):
+        write(path, guards(middle_rows({}), CLOCKS, DATAS), CLOCKS, DATAS, "test")
+        read(path, CLOCKS, DATAS, RESET_ENTRIES, RESET_EDGES)

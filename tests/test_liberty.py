@@ -253,3 +253,70 @@ def test_reset_table_with_an_unmet_point_is_left_out(cases, tmp_path):
     assert left_out == ["sg13g2_dfrbp_1 removal_rising: 1 of 4 points unmet, the first at 0.0186/0.0186 ns"]
     kinds = {key[1] for key in read_pin_tables(paths[0], "sg13g2_dfrbp_1", "RESET_B")}
     assert kinds == {"recovery_rising", "min_pulse_width"}
+
+
+def test_reset_tables_take_their_own_grid(cases, tmp_path):
+    import json
+    import shutil
+    from blameshift.liberty import read_pin_tables, write
+    folder = tmp_path / "run"
+    shutil.copytree(cases / "run_reset", folder)
+    manifest = json.loads((folder / "manifest.json").read_text())
+    # A RESET_B slew of its own between the constraint grid's two, with made-up values there
+    manifest["settings"]["reset"] = {"clock_slews_ns": [0.0186, 2.5074], "reset_slews_ns": [0.0186, 0.9, 2.5074]}
+    (folder / "manifest.json").write_text(json.dumps(manifest))
+    added = [f"sg13g2_dfrbp_1,{kind},RESET_B,CLK,{clock},0.9,{value},ns,0.0003"
+             for kind, clock, value in (("recovery_rising", 0.0186, 0.4), ("recovery_rising", 2.5074, 0.41),
+                                        ("removal_rising", 0.0186, 0.06), ("removal_rising", 2.5074, 0.07))]
+    (folder / "arcs.csv").write_text((folder / "arcs.csv").read_text() + "\n".join(added) + "\n")
+
+    paths, left_out = write(folder, tmp_path / "out", "test")
+
+    assert left_out == []
+    recovery = read_pin_tables(paths[0], "sg13g2_dfrbp_1", "RESET_B")["CLK", "recovery_rising", "rise_constraint"]
+    assert recovery[1] == [0.0186, 0.9, 2.5074]
+    assert recovery[2] == [[0.317, 0.4, 0.32], [0.323, 0.41, 0.326]]
+    assert 'lu_table_template ("reset_timing_2x3")' in paths[0].read_text()
+
+
+def test_reset_entries_carry_their_guard(cases, tmp_path):
+    import json
+    import shutil
+    from blameshift.guard import write as write_guard
+    from blameshift.liberty import read_pin_tables, write
+    folder = tmp_path / "run"
+    shutil.copytree(cases / "run_reset", folder)
+    grid = [0.0186, 2.5074]
+    guard_path = tmp_path / "reset_guard.json"
+    write_guard(guard_path, {("reset", "recovery"): [[1.0, 2.0], [3.0, 4.0]], ("reset", "removal"): [[0.0, 0.5], [0.0, 0.0]]},
+                grid, grid, "test")
+    manifest = json.loads((folder / "manifest.json").read_text())
+    manifest["settings"]["reset"] = {"clock_slews_ns": grid, "reset_slews_ns": grid, "guard": str(guard_path)}
+    (folder / "manifest.json").write_text(json.dumps(manifest))
+
+    paths, _ = write(folder, tmp_path / "out", "test")
+
+    tables = read_pin_tables(paths[0], "sg13g2_dfrbp_1", "RESET_B")
+    # Recovery at clock 2.5074 ns and RESET_B 0.0186 ns: 0.323 ns and 3 ps; removal at 0.0186/2.5074 ns: 0.052 ns and 0.5 ps
+    assert tables["CLK", "recovery_rising", "rise_constraint"][2][1][0] == pytest.approx(0.326)
+    assert tables["CLK", "removal_rising", "rise_constraint"][2][0][1] == pytest.approx(0.0525)
+    assert "raised by its interpolation guard" in paths[0].read_text()
+
+
+def test_reset_guard_of_another_grid_fails(cases, tmp_path):
+    import json
+    import shutil
+    from blameshift.guard import GuardError, write as write_guard
+    from blameshift.liberty import write
+    folder = tmp_path / "run"
+    shutil.copytree(cases / "run_reset", folder)
+    guard_path = tmp_path / "reset_guard.json"
+    write_guard(guard_path, {("reset", "recovery"): [[0.0] * 3] * 2, ("reset", "removal"): [[0.0] * 3] * 2},
+                [0.0186, 2.5074], [0.0186, 1.0, 2.5074], "test")
+    manifest = json.loads((folder / "manifest.json").read_text())
+    manifest["settings"]["reset"] = {"clock_slews_ns": [0.0186, 2.5074], "reset_slews_ns": [0.0186, 2.5074],
+                                     "guard": str(guard_path)}
+    (folder / "manifest.json").write_text(json.dumps(manifest))
+
+    with pytest.raises(GuardError, match="made for the grid"):
+        write(folder, tmp_path / "out", "test")

@@ -94,3 +94,52 @@ def test_clear_takes_the_slowest_side_state_in_either_order(monkeypatch, order):
     found = reset.simulate_clear(context, [(20e-12, 1e-15)], "test")
 
     assert found[(20e-12, 1e-15)]["Q"] == {"cell_fall": pytest.approx(260e-12), "fall_transition": pytest.approx(17e-12)}
+
+
+# Tightness of the written recovery and removal entries, with their guard
+
+def tight_case(tmp_path, cases, monkeypatch, recovery_guard):
+    """reset.tight on the library written from tests/cases/run_reset with a reset guard file, the probes passing
+    nowhere; returns its problems and the values probed."""
+    import json
+    import shutil
+    from types import SimpleNamespace
+    from blameshift import reset as reset_module
+    from blameshift.guard import write as write_guard
+    from blameshift.liberty import write
+    from blameshift.run import read_csv
+    folder = tmp_path / "run"
+    shutil.copytree(cases / "run_reset", folder)
+    grid = [0.0186, 2.5074]
+    guard_path = tmp_path / "reset_guard.json"
+    write_guard(guard_path, {("reset", "recovery"): [[1.0, 2.0], [3.0, 4.0]], ("reset", "removal"): [[0.0] * 2] * 2},
+                grid, grid, "test")
+    manifest = json.loads((folder / "manifest.json").read_text())
+    manifest["settings"]["reset"] = {"clock_slews_ns": grid, "reset_slews_ns": grid, "guard": str(guard_path)}
+    (folder / "manifest.json").write_text(json.dumps(manifest))
+    paths, _ = write(folder, tmp_path / "out", "test")
+    probed = []
+    monkeypatch.setattr(reset_module, "run_references", lambda *arguments: None)
+    monkeypatch.setattr(reset_module, "single", lambda context, probes, tag: [
+        probed.append(value) or reset_module.ResetVerdict(False) for _, value in probes])
+    write_guard(guard_path, {("reset", "recovery"): recovery_guard, ("reset", "removal"): [[0.0] * 2] * 2}, grid, grid, "test")
+    context = SimpleNamespace(cell="sg13g2_dfrbp_1", roles=SimpleNamespace(ties=[("RESET_B", 1)], clock="CLK"),
+                              settings={"reset": {"guard": str(guard_path)}}, step=2.5 * PS,
+                              reset_clock_slews=[value * 1e-9 for value in grid], reset_slews=[value * 1e-9 for value in grid])
+    return reset_module.tight(context, paths[0], read_csv(folder / "arcs.csv")), probed
+
+
+def test_entry_equal_to_its_value_and_guard_is_tight(tmp_path, cases, monkeypatch):
+    (entries, problems), probed = tight_case(tmp_path, cases, monkeypatch, [[1.0, 2.0], [3.0, 4.0]])
+
+    assert entries == 8 and problems == []
+    # The run's value is pulled in, not the guarded entry: recovery 0.323 ns less its 0.3 ps bound and 2 ps
+    assert any(abs(value - (0.323e-9 - 0.3 * PS - 2 * PS)) < 1e-15 for value in probed)
+
+
+def test_entry_without_its_guard_fails(tmp_path, cases, monkeypatch):
+    # The library was written with a 3 ps guard at clock 2.5074 ns and RESET_B 0.0186 ns; the file now says 0.
+    (_, problems), _ = tight_case(tmp_path, cases, monkeypatch, [[1.0, 2.0], [0.0, 4.0]])
+
+    assert problems == ["recovery_rising at clock 2.5074 ns, RESET_B 0.0186 ns is 326.00 ps, but the run found 323.00 ps "
+                        "and its guard is 0.00 ps"]

@@ -34,7 +34,7 @@ OFF_GRID = [
 
 
 # The committed sg13g2 library holds no setup or hold table while they miss the off-grid check.
-LEFT_OUT = pytest.mark.xfail(strict=True, reason="listed miss (blameshift:cell:sg13g2_dfrbp_1): "
+LEFT_OUT = pytest.mark.xfail(strict=True, reason="listed miss (blameshift:table:sg13g2_dfrbp_1/setup_hold): "
                              "lib/sg13g2_typ/sg13g2_dfrbp_1.lib leaves setup and hold out")
 
 

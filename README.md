@@ -204,8 +204,11 @@ of `configs/sg13g2_typ_ci.toml` beside the sky130hd one.
 The setup and hold tables are left out of this library (`[constraint] left_out`). On the kit's
 unrefined 4 by 4 grid our off-grid check found 10 of the 16 entries at its four slew triples short
 of the rule recomputed from direct knees, the worst by 36.3 ps (`make library-checks KIT=sg13g2` on
-run sg13g2_typ), and they stay out until the grid study refines that grid. The removal table is
-written, since its rays whose bracket end changed verdict at 2.5 ps close at 1.25 ps. What else is
+run sg13g2_typ), and the grid study's first pass found every interval of both axes missing; they
+stay out until a full run on the refined grid passes that check. Recovery and removal are written
+on a grid of their own (`[reset]`: 9 clock by 8 RESET_B slews, refined by `make
+reset-grid-study`), each entry raised by its interpolation guard, and our off-grid check reads them
+against a direct bisection and simulates the release at the table's value, in CI too. What else is
 not built for this cell and kit stands in `signoff/pending`.
 
 ## Monitor readings and candidates
@@ -306,7 +309,9 @@ same way, by `make grid-study` (`blameshift grid`), which recomputes the written
 middle of every interval of each axis from direct knees. The index it gave is fixed in
 `configs/`, its first pass on that index gives the interpolation guard, and `doc/method.md`
 gives the points added and the misses that needed them. Intervals that still miss stand in
-`signoff/pending` as `blameshift:grid:CELL/AXIS/LOW-HIGH`.
+`signoff/pending` as `blameshift:grid:CELL/AXIS/LOW-HIGH`. A cell with a reset has its recovery and
+removal grid refined the same way, alone by `make reset-grid-study KIT=sg13g2`, which also
+writes their guard (`[reset] guard`).
 
 ## Timed paths
 

@@ -349,17 +349,23 @@ knee bound 0.28 ps. At the smallest and largest slews (ps):
 | fall | 2507.4 | 18.6 | -149.0 | 83.7 | -32.7 | 200.0 | 100% |
 | fall | 2507.4 | 2507.4 | 410.2 | -266.8 | 1450.2 | 773.2 | 53% (runt) |
 
-All 32 written pairs at equal and 96 at unequal data slews passed together, the 64 setup and
-hold entries and the 16 recovery entries were tight, and every output table read back by
-transition. Two removal points (RESET_B slew 18.6 ps at clock slews 516.36 and 2507.4 ps) have a
-bracket end that changes its verdict at half the step, so their time-step term has no bound and
-the removal table is left out. `signoff run signoff/sg13g2.toml` passed on the written library
-(kit median 1.61%, 35 of 35 arcs items). Before the clear and preset arcs took the slowest side
-state, signoff found the clear delay 6.2% slower than the table between grid points (review
-row N4). The run took 1,548 transients and 7,587 CPU-s for the constraints (4.9 CPU-s a probe,
-with a CI run beside it), 450 and 3,207 for clock-to-Q and clock-to-Q_N, 1,256 and 4,262 for
-clear and preset, 478 and 1,511 for recovery and removal, and 260 and 1,288 for the pulse widths,
-on this 8-core machine.
+With every knee and asymptote met on the kit's 4 by 4 grid, all 32 written pairs at equal and 96
+at unequal data slews passed together and the 64 setup and hold entries were tight, but the
+off-grid check then found 10 of 16 entries short of the rule (review row X2), so setup and hold
+are left out of the written library until a refined grid passes it ("Constraint grid"). Two
+removal points (RESET_B slew 18.6 ps at clock slews 516.36 and 2507.4 ps) have a bracket end that
+changes its verdict at half the step; traced again at 1.25 ps they close (row X4), and removal is
+written. In run sg13g2_typ as `make library KIT=sg13g2` made it for the reset grid's work, the
+144 recovery and removal entries on their 9 by 8 grid equal their values plus their guards and
+fail 2 ps in past their bounds, every output table read back by transition, and `signoff run
+signoff/sg13g2.toml` passed on the written library (arcs 32 of 32). Before the clear and preset
+arcs took the slowest side state, signoff found the clear delay 6.2% slower than the table
+between grid points (review row N4). An earlier run of the same configuration took 1,548
+transients and 7,587 CPU-s for the constraints (4.9 CPU-s a probe, with a CI run beside it).
+This run took 454 transients and 1,347 CPU-s for clock-to-Q and clock-to-Q_N, 1,256 and 2,030
+for clear and preset, 219 and 610 for the clock pulse widths, 41 and 69 for the reset pulse,
+and 1,963 and 3,262 for recovery and removal on their 9 by 8 grid (8 workers, with a 4-worker
+grid study beside them), on this 8-core machine.
 
 ## Constraint grid
 
@@ -370,6 +376,34 @@ s_inf, h_inf and the equal-slew knee as well. Each is compared with the straight
 the grid's own values, and a middle that misses by more than half the accuracy bound (the
 larger of 1 ps and 2.5%) joins the index in `configs/`. The grid's own knees come from the run,
 and every other knee that the rule reads is traced afresh, each ray with its own time-step term.
+On sg13g2_dfrbp_1 the first pass on the kit's 4 by 4 grid (run sg13g2_typ; 3,450 transients and
+11,717 CPU-s of ngspice on 4 workers of this 8-core machine, beside the reset study) found 112 of
+its 288 comparisons past half the bound, in every interval of both axes. The largest were the
+rising-D knee h at the data middle 0.26748 ns and 2.5074 ns clock, 40.85 ps above the direct
+190.13 ps, and the rising-D setup at the data middle 1.8852 ns and the same clock, 39.21 ps short
+of 1,275.87 ps. The pass proposes the 7 by 7 grid of the kit's points and all their middles,
+which has not been run, so this cell's setup and hold stay out of the written library and its six
+intervals stand in `signoff/pending`.
+
+With an asynchronous reset the study also bisects recovery and removal at the middle of every
+interval of their grid and compares each with the straight line between the run's own entries;
+a middle that misses by more than half the bound joins that grid's index (`[reset]` in the
+configuration, which without that section is the constraint grid). `make reset-grid-study` runs
+this part alone. On sg13g2_dfrbp_1 (run sg13g2_typ, from the kit's 4 by 4 points):
+
+| Pass | Grid tested | Largest miss at a middle | Added |
+|---|---|---|---|
+| 1 | 4 by 4 | recovery at clock 0.26748 ns, RESET_B 18.6 ps: interpolated 22.03 ps above the direct 102.91 ps; removal there 11.32 ps below -73.24 ps; recovery at RESET_B 0.26748 ns, clock 2.5074 ns: 8.58 ps below 75.20 ps | clock 0.26748, 0.88968, 1.8852 ns; RESET_B 0.26748, 0.88968 ns |
+| 2 | 7 by 6 | recovery at clock 0.14304 ns, RESET_B 18.6 ps: 12.72 ps above 123.78 ps | clock 0.14304 ns; RESET_B 0.14304, 0.39192 ns |
+| 3 | 8 by 8 | recovery at clock 0.08082 ns, RESET_B 18.6 ps: 5.16 ps above 141.77 ps against 3.54 ps | clock 0.08082 ns |
+| 4 | 9 by 8 | none; nearest its limit the removal at clock 0.70302 ns, RESET_B 18.6 ps, 0.79 ps below -42.97 ps against 1.07 ps, and largest the recovery at RESET_B 1.8852 ns, clock 80.82 ps, 6.77 ps below 558.17 ps against 13.95 ps | none |
+
+Recovery and removal bend most at small clock slews, and both are concave in the RESET_B slew
+where interpolation runs below them, so each entry also carries an interpolation guard made as
+for setup and hold, from the first pass of the study on the grid in force
+(`configs/sg13g2_typ_reset_guard.json`). The four passes took 5,461 transients and 7,569 CPU-s
+of ngspice (8 workers, beside the setup and hold study on 4 and a proof run on 3, on this 8-core
+machine).
 
 | Pass | Grid tested | Largest miss at a middle | Added |
 |---|---|---|---|
@@ -438,6 +472,13 @@ each off the grid in both axes, for both D edges. At each it compares
   grid's data slews and the triple's own two: 0 <= entry - (k + b) <= max(2 ps, 5% of (k + b)),
   where k is the knee that sets the rule's value and b its bound,
 - and the written setup and hold there, simulated together, which must pass.
+
+For a cell with an asynchronous reset the check also reads recovery and removal at the pairs of
+`[check] reset_offgrid` (clock and RESET_B slews, off the grid in both axes): the written table,
+looked up bilinearly by its template's axes, against a direct bisection there, to the same limit
+with the direct bound counted, and the release at the table's value simulated, which must pass.
+Where the configuration leaves setup and hold out of the library only these points are checked,
+and the check prints that it did not check the others, with the reason.
 
 Every ray of the contour check and every ray of a triple's own asymptotes and knee measures its
 own time-step term. The knees that only the rule reads take the run's largest measured term of
