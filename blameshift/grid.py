@@ -248,6 +248,21 @@ def reset_study(context, folder, cell, passes, report=print):
     return clocks, slews, out, unmet
 
 
+def settled(rows):
+    """The first pass's rows, from which a guard is made, where no middle of that pass misses: a grid with a
+    missing interval leaves its tables out rather than guard them."""
+    first = [row for row in rows if row["pass"] == 1]
+    missing = [row for row in first if row["joins"]]
+    if missing:
+        row = max(missing, key=lambda row: abs(row["miss_ps"]) / row["limit_ps"])
+        raise GridError(f"the first pass misses at {len(missing)} middles (the worst the {row['entry']} at the {row['axis']} "
+                        f"middle {row['middle_ns']:g} ns, {row['miss_ps']:+.2f} ps against {row['limit_ps']:.2f} ps), so "
+                        f"no guard is written for this grid")
+    if not first:
+        raise GridError("the study has no first pass to make a guard from")
+    return first
+
+
 def intervals(rows):
     """[(axis, low ns, high ns, row)]: for each interval that the rows found missing, the row of its largest
     miss against its limit."""
@@ -288,8 +303,7 @@ def command(run, config, workers=None, netlists="build/extracted", guard_path=No
             if reset_guard_path:
                 grid = [sorted({float(row[column]) for row in read_csv(folder / "arcs.csv")
                                 if row["cell"] == cell and row["table"] in RESET_TABLES}) for column in ("index_1", "index_2")]
-                guard.write(reset_guard_path, guard.guards([row for row in found if row["pass"] == 1], *grid,
-                                                           guard.RESET_ENTRIES), *grid,
+                guard.write(reset_guard_path, guard.guards(settled(found), *grid, guard.RESET_ENTRIES), *grid,
                             f"by `blameshift grid --run {run} --reset-guard {reset_guard_path}` from the first pass of "
                             f"the recovery and removal grid study of run {manifest['name']}")
                 print(f"{cell}: wrote the recovery and removal guard of the grid {grid} into {reset_guard_path}")

@@ -230,6 +230,9 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command, left_o
           if guard_path and constraints else []),
         *([f"/* Each recovery and removal entry is raised by its interpolation guard ({reset_guard_path}), measured "
            "the same way on their own grid. */"] if reset and reset_guard_path else []),
+        *(["/* A CI sample of the full library: its tables hold a few of the full grid's slews and carry no "
+           "interpolation guard, so it serves to compare fresh builds with, not for timing. */"]
+          if manifest.get("settings", {}).get("constraint", {}).get("points") else []),
         f"library (\"{name}\") {{",
         "  delay_model : table_lookup;",
         "  technology (cmos);",

@@ -2,8 +2,8 @@
 
 `make library` writes lib/KIT_CORNER/CELL.points.csv with `python3 -m blameshift.points write`, so the
 file is generated and never edited by hand. It holds every contour ray that found a zero, every
-bisected arc with its bound and the time step that each was traced at, and each written setup and hold
-entry with its interpolation guard. CI traces a sample of the same grid at those time steps and
+bisected arc with its bound and the time step that each was traced at, and each written setup, hold,
+recovery and removal entry with its interpolation guard. CI traces a sample of the same grid at those time steps and
 `compare` judges it point by point, and the off-grid check reads the full run's figures from here when
 no full run folder is at hand.
 """
@@ -139,6 +139,9 @@ def write(run_folder, cell, lib_path, out_path):
             rows.append({"kind": "arc", **{column: row[column] for column in BOUNDED_COLUMNS}})
 
     rows += _entries(lib_path, cell, manifest.get("settings", {}).get("constraint", {}).get("guard"))
+    reset_pins = {row["pin"] for row in rows if row["kind"] == "arc" and row["table"] in RESET_TABLES}
+    for pin in sorted(reset_pins):
+        rows += _reset_entries(lib_path, cell, pin, manifest.get("settings", {}).get("reset", {}).get("guard"))
     write_csv(out_path, rows, COLUMNS)
 
     # The file as written must read back.
@@ -167,6 +170,39 @@ def _entries(lib_path, cell, guard_path):
                              "index_1": clock, "index_2": data, "value": values[i][j], "unit": "ns",
                              "guard_ps": float(guards[edge, entry][i][j]) if guards else 0.0})
     return rows
+
+
+RESET_TABLES = ("recovery_rising", "removal_rising")
+# Liberty and the points file keep six significant digits: an entry may differ from its arc's value plus its
+# guard by the rounding of both, 2 fs at the largest entries.
+RESET_ROUNDING = 2e-6
+
+
+def _reset_entries(lib_path, cell, pin, guard_path):
+    """entry rows of the written recovery and removal tables of a reset pin, each with its interpolation guard."""
+    try:
+        tables = read_reset_tables(lib_path, cell, pin)
+        guards = None
+        if guard_path and tables:
+            index_1, index_2, _ = next(iter(tables.values()))
+            guards = guard.read(guard_path, index_1, index_2, guard.RESET_ENTRIES, guard.RESET_EDGES)
+    except BlameshiftError as error:
+        raise PointsError(str(error)) from None
+    rows = []
+    for timing_type, (index_1, index_2, values) in sorted(tables.items()):
+        for i, clock in enumerate(index_1):
+            for j, slew in enumerate(index_2):
+                rows.append({"kind": "entry", "cell": cell, "edge": "reset", "pin": pin, "timing_type": timing_type,
+                             "table": "rise_constraint", "index_1": clock, "index_2": slew, "value": values[i][j],
+                             "unit": "ns", "guard_ps": float(guards["reset", timing_type.split("_")[0]][i][j]) if guards else 0.0})
+    return rows
+
+
+def read_reset_tables(lib_path, cell, pin):
+    """{timing_type: (index_1, index_2, values)} of the recovery and removal tables of a reset pin."""
+    found = liberty.read_pin_tables(lib_path, cell, pin)
+    return {timing_type: table for (_, timing_type, kind), table in found.items()
+            if timing_type in RESET_TABLES and kind == "rise_constraint"}
 
 
 # Reading
@@ -224,7 +260,7 @@ def _parsed(row, where):
         number("bound", least=0)
         number("step_ps", positive=True)
     else:
-        text("timing_type", ("setup_rising", "hold_rising"))
+        text("timing_type", ("setup_rising", "hold_rising", *RESET_TABLES))
         text("table", ("rise_constraint", "fall_constraint"))
         for column in ("index_1", "index_2"):
             number(column, positive=True)
@@ -356,10 +392,15 @@ def compare(points_path, full_lib_path, sample_folder, cell):
 
 
 def _same_entries(points, points_path, lib_path, cell):
-    """Fails unless the points file holds exactly the setup and hold entries of the Liberty file, so a
-    points file left from another library is never judged against this one."""
+    """Fails unless the points file holds exactly the setup, hold, recovery and removal entries of the Liberty
+    file, so a points file left from another library is never judged against this one, and unless each
+    recovery and removal entry is its arc's value plus its guard."""
     try:
         tables = liberty.read_constraints(lib_path, cell, optional=True)
+        reset_pins = {item["pin"] for item in points if item["kind"] == "arc" and item["table"] in RESET_TABLES}
+        for pin in reset_pins:
+            tables.update({(timing_type, "rise_constraint"): table
+                           for timing_type, table in read_reset_tables(lib_path, cell, pin).items()})
     except BlameshiftError as error:
         raise PointsError(str(error)) from None
     written = {("entry", timing_type, table, number_key(clock), number_key(data)): values[i][j]
@@ -372,6 +413,20 @@ def _same_entries(points, points_path, lib_path, cell):
             raise PointsError(f"{points_path} and {lib_path} differ at {timing_type} {table} {clock:g}/{data:g} ns "
                               f"({held.get(key)} against {written.get(key)} ns); write the points file again from the run "
                               f"that wrote the library")
+
+    # Recovery and removal entries against the run's values and their guards
+    arcs = {(item["table"], number_key(item["index_1"]), number_key(item["index_2"])): item
+            for item in points if item["kind"] == "arc" and item["table"] in RESET_TABLES}
+    for item in points:
+        if item["kind"] != "entry" or item["timing_type"] not in RESET_TABLES:
+            continue
+        key = (item["timing_type"], number_key(item["index_1"]), number_key(item["index_2"]))
+        arc = arcs.get(key)
+        if arc is None:
+            raise PointsError(f"{points_path}: the {key[0]} entry at {key[1]:g}/{key[2]:g} ns has no arc row")
+        if not math.isclose(item["value"], arc["value"] + item["guard_ps"] / 1000, rel_tol=0, abs_tol=RESET_ROUNDING):
+            raise PointsError(f"{points_path}: the {key[0]} entry at {key[1]:g}/{key[2]:g} ns is {item['value']:g} ns, not "
+                              f"its arc's {arc['value']:g} ns plus its {item['guard_ps']:g} ps guard")
 
 
 def _ray_checks(points, rows, cell, folder):

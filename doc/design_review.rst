@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 to D5 are the findings of the second round of "Design review of the architecture", on the model subset, the written-point rule and the budgets, in our words and with that review's figures, and rows L1 to L5 are cases met while the line rules and the rule study were built, with figures from the runs that row C4 names. Row T2 is the third round's finding on the sg13g2 budget, in our words, and rows N1 to N5 are cases met while sg13g2_dfrbp_1 and its reset arcs were built, with figures from run sg13g2_typ and the packing study. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. Rows T1, T6 and T7 are three findings of the third round of "Design review of the architecture", on the constraint grid, the whole contour and the search, in our words and with that review's figures, each answered by a run of ours that the row names. Rows K1 to K4 are cases met while the own accuracy checks were built. Rows T3 and T4 are two more findings of that third round, on the timed paths, in our words, and rows P1 to P5 are cases met while the timed paths were built, with figures from run sky130hd_tt. Row T5 is the third round's finding on the replay, in our words, and rows Y1 to Y4 are cases met while the readings at the cells' sizes and the replay were built. Rows Z1 to Z7 come from a review of the timed paths and the replay by a reviewer who saw only their two work orders and the code, tests and documents as built, and ran only the fast unit tests. Rows W1 to W11 come from a review of that work by a reviewer who saw only its work order and a page describing the design as built (refinement, both checks, the grid study and its guard, the search and the pool changes, the budget), with the reviewer's own experiments on synthetic tables and contours, quoted here. Rows F3 to F7 are findings of the fourth round of "Design review of the architecture", on the step per ray, the CI samples and the budgets, in our words and with that review's figures, and rows X1 to X4 are cases met while the step per ray and the CI samples were built, with figures from runs sky130hd_tt and sg13g2_typ as ``make library`` made them for this work. Rows Q1 to Q3 are cases met while sg13g2_dfrbp_1's recovery and removal were checked off the grid and their grid refined, with figures from run sg13g2_typ as ``make library KIT=sg13g2`` and ``make reset-grid-study`` made it for that work. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point", "Decks and the job pool" and "Budgets".
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 to D5 are the findings of the second round of "Design review of the architecture", on the model subset, the written-point rule and the budgets, in our words and with that review's figures, and rows L1 to L5 are cases met while the line rules and the rule study were built, with figures from the runs that row C4 names. Row T2 is the third round's finding on the sg13g2 budget, in our words, and rows N1 to N5 are cases met while sg13g2_dfrbp_1 and its reset arcs were built, with figures from run sg13g2_typ and the packing study. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. Rows T1, T6 and T7 are three findings of the third round of "Design review of the architecture", on the constraint grid, the whole contour and the search, in our words and with that review's figures, each answered by a run of ours that the row names. Rows K1 to K4 are cases met while the own accuracy checks were built. Rows T3 and T4 are two more findings of that third round, on the timed paths, in our words, and rows P1 to P5 are cases met while the timed paths were built, with figures from run sky130hd_tt. Row T5 is the third round's finding on the replay, in our words, and rows Y1 to Y4 are cases met while the readings at the cells' sizes and the replay were built. Rows Z1 to Z7 come from a review of the timed paths and the replay by a reviewer who saw only their two work orders and the code, tests and documents as built, and ran only the fast unit tests. Rows W1 to W11 come from a review of that work by a reviewer who saw only its work order and a page describing the design as built (refinement, both checks, the grid study and its guard, the search and the pool changes, the budget), with the reviewer's own experiments on synthetic tables and contours, quoted here. Rows F3 to F7 are findings of the fourth round of "Design review of the architecture", on the step per ray, the CI samples and the budgets, in our words and with that review's figures, and rows X1 to X4 are cases met while the step per ray and the CI samples were built, with figures from runs sky130hd_tt and sg13g2_typ as ``make library`` made them for this work. Rows Q1 to Q3 are cases met while sg13g2_dfrbp_1's recovery and removal were checked off the grid and their grid refined, with figures from run sg13g2_typ as ``make library KIT=sg13g2`` and ``make reset-grid-study`` made it for that work. Rows U1 to U8 come from a review of that work by a reviewer who saw only its work order and a page describing the plan as built, with the reviewer's own computations on the committed tables, guard file and study output, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point", "Decks and the job pool" and "Budgets".
 
 A test is named by its file and function under ``tests/``. ``make sample`` characterises the fixed CI sample of a kit's cells from a cold cache, writes ``build/lib/KIT_CORNER_ci``, simulates each written pair and compares every zero with the full run's points, and ``signoff run signoff/KIT.toml`` then judges the committed full library and ties the fresh sample to its committed copy. Rows written before the samples name ``make sample`` for the full grid that it built then, which ``make library`` builds now. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
 
@@ -742,7 +742,7 @@ A test is named by its file and function under ``tests/``. ``make sample`` chara
    * - Q1
      - Recovery and removal had never been checked off the grid. A probe of this work (``blameshift check offgrid`` on the CI sample run sg13g2_typ_ci against the committed library of 2aa0ce8, at 1.8 ns clock and 0.3 ns RESET_B slew) found the recovery entry 6.40 ps short of a direct bisection (103.28 against 109.68 ps, over its 5.48 ps limit), and the release at the table's value failed, Q settling 10.37 ps past the deadline; removal was 7.46 ps long.
      - High
-     - The check reads recovery and removal at the pairs of ``[check] reset_offgrid`` as static timing reads the tables, bisects them directly there and simulates the release at the table's value. Their grid was refined by the study of row Q2, and each entry carries the guard of row Q3.
+     - The check reads recovery and removal at the pairs of ``[check] reset_offgrid`` as static timing reads the tables, bisects them directly there and simulates the release at the table's value. Their grid was refined by the study of row Q2, and each entry carries the guard of row Q3. At three pairs the check passes 12 of 12 points (row U2).
      - ``tests/test_reset_offgrid.py``, ``make checks KIT=sg13g2`` in CI (a gate) and ``make library-checks KIT=sg13g2`` (``doc/checks_sg13g2_typ.md``).
    * - Q2
      - Recovery and removal shared the constraint grid's index points, so refining them would have added setup and hold knees at every new data slew. In the grid study's first pass on the kit's 4 by 4 points the recovery at 0.26748 ns clock and 18.6 ps RESET_B slew lay 22.03 ps under its interpolation, and the removal 11.32 ps above it.
@@ -754,3 +754,43 @@ A test is named by its file and function under ``tests/``. ``make sample`` chara
      - Medium
      - Each recovery and removal entry carries an interpolation guard made as for setup and hold, from the first pass of the study on the grid in force (``[reset] guard``), and the entry-tightness check requires each entry to equal its value plus its guard.
      - ``tests/test_guard.py::test_reset_guards_come_from_the_reset_rows_alone``, ``tests/test_liberty.py::test_reset_entries_carry_their_guard``, ``tests/test_reset.py::test_entry_without_its_guard_fails``, and the release simulated at the table's value in the off-grid check.
+   * - U1
+     - Between builds CI compared the committed recovery and removal entries with nothing but the off-grid pair: the points file held no entry rows for them, so a recovery entry lowered by 10 ps in a copy of the library passed the sample check.
+     - Medium
+     - The points file holds every recovery and removal entry with its guard, and the sample check requires the Liberty entries to equal them and each to be its arc's value plus its guard.
+     - ``tests/test_points.py::test_reset_entry_changed_in_the_library_fails``, ``tests/test_points.py::test_reset_entry_that_is_not_its_value_and_guard_fails``, and ``make sample-check`` in CI.
+   * - U2
+     - The one off-grid pair (2.35 ns clock, 0.3 ns RESET_B) has limits of 4.6 and 3.6 ps and guards under 0.9 ps. The corner of small values (clock at least 1.263 ns, RESET_B at most 0.143 ns), where the limit is the 2 ps floor, and the last RESET_B interval at fast clocks, where the recovery guard reaches 6.77 ps, went unchecked.
+     - Medium
+     - Two pairs were added there, (2.2, 0.08) and (0.05, 1.9) ns. All 12 points pass, the worst the removal at 2.2/0.08 ns with an error of 0.297 ps and a bound of 0.543 ps against 2.000 ps.
+     - ``make library-checks KIT=sg13g2`` on run sg13g2_typ (``doc/checks_sg13g2_typ.md``) and ``make checks KIT=sg13g2`` in CI.
+   * - U3
+     - A guard could be written from a first pass that still misses, so an interval still missing would be guarded and written instead of leaving its table out.
+     - Medium
+     - The reset guard is made only from a first pass without a miss, and the study refuses otherwise.
+     - ``tests/test_reset_grid.py::test_guard_comes_from_a_first_pass_without_misses``.
+   * - U4
+     - The committed CI sample holds unguarded 3 by 3 recovery and removal tables that run up to 8.3 ps below the full run's values between its nodes (removal at 1.263 ns clock and 18.6 ps RESET_B), and its header did not say that it is not for timing.
+     - Medium
+     - A sample's header now says that it serves to compare fresh builds with and not for timing. The sample is judged against the full run's points at its own nodes only.
+     - ``tests/test_liberty.py::test_a_ci_sample_says_it_is_not_for_timing``.
+   * - U5
+     - A guarded entry is no longer its zero plus its bound: the recovery at 18.6 ps clock and 2.5074 ns RESET_B is written as 681.06 ps where zero plus bound is 674.29 ps.
+     - Low
+     - No change. As for setup and hold, the guard is pessimism added for the points between grid nodes. The 1 ps bound applies to the measured zero, which the points file keeps, and the off-grid check holds the table within 5% or 2 ps of the direct value.
+     - ``tests/test_reset.py::test_entry_equal_to_its_value_and_guard_is_tight``.
+   * - U6
+     - The guard reads interval middles only, so it holds where each cell is convex along one axis. Recovery is convex in the clock slew at 56 of 56 interior nodes and concave in the RESET_B slew at 54 of 54, and removal the other way round, but a cell concave in both axes (f = r x(1-x) y(1-y)) would get no guard while its centre falls r/16 short.
+     - Low
+     - No change for this cell, whose shape the reviewer's second differences confirm. The weakness is listed as ``blameshift:guard:cell_centres`` for both guards.
+     - ``signoff/pending``.
+   * - U7
+     - Near the 1 ps floor the removal bracket (about 0.94 ps) makes a measured miss uncertain by up to 0.93 ps, so a true miss of -1.5 ps went unjoined in 11% of the reviewer's draws.
+     - Low
+     - No change. At a measured middle the guard makes the table equal to the direct value, which lies at or above the true one, so the noise can pass only a pessimistic miss of up to about 1.8 ps, and the off-grid pairs judge the points between.
+     - The off-grid pairs of row U2.
+   * - U8
+     - The tests mocked the bisection and the simulation throughout, so the sign of a release was never exercised. No test had a removal-only miss move the shared index, a guard made from a pass with misses, or the points file against the Liberty reset entries.
+     - Low
+     - Tests were added for each. A test on a curved shape checked on a dense interior grid was not written.
+     - ``tests/test_reset.py::test_release_lies_before_the_clock_for_recovery_and_after_it_for_removal``, ``tests/test_reset_grid.py::test_removal_alone_moves_the_shared_index``, and the tests of rows U1 and U3.

@@ -67,3 +67,22 @@ def assert_same_clock_to_q(plain, other):
     assert other_crossing == pytest.approx(crossing, abs=0.01e-12)
     assert other_settle == pytest.approx(settle, abs=0.01e-12)
 
+
+
+def guarded_reset_run(tmp_path, recovery_guard):
+    """tests/cases/run_reset copied with a 2 by 2 reset grid and a reset guard file, its Liberty written;
+    returns (run folder, Liberty path, guard path)."""
+    import json
+    import shutil
+    from blameshift.guard import write as write_guard
+    from blameshift.liberty import write
+    folder = tmp_path / "run"
+    shutil.copytree(TESTS / "cases" / "run_reset", folder)
+    grid = [0.0186, 2.5074]
+    guard_path = tmp_path / "reset_guard.json"
+    write_guard(guard_path, {("reset", "recovery"): recovery_guard, ("reset", "removal"): [[0.0] * 2] * 2}, grid, grid, "test")
+    manifest = json.loads((folder / "manifest.json").read_text())
+    manifest["settings"]["reset"] = {"clock_slews_ns": grid, "reset_slews_ns": grid, "guard": str(guard_path)}
+    (folder / "manifest.json").write_text(json.dumps(manifest))
+    paths, _ = write(folder, tmp_path / "out", "test")
+    return folder, paths[0], guard_path

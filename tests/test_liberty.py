@@ -320,3 +320,20 @@ def test_reset_guard_of_another_grid_fails(cases, tmp_path):
 
     with pytest.raises(GuardError, match="made for the grid"):
         write(folder, tmp_path / "out", "test")
+
+
+@pytest.mark.parametrize("sample", [True, False])
+def test_a_ci_sample_says_it_is_not_for_timing(cases, tmp_path, sample):
+    import json
+    import shutil
+    from blameshift.liberty import write
+    folder = tmp_path / "run"
+    shutil.copytree(cases / "run_reset", folder)
+    if sample:
+        manifest = json.loads((folder / "manifest.json").read_text())
+        manifest["settings"]["constraint"]["points"] = "lib/sg13g2_typ/{cell}.points.csv"
+        (folder / "manifest.json").write_text(json.dumps(manifest))
+
+    paths, _ = write(folder, tmp_path / "out", "test")
+
+    assert ("not for timing" in paths[0].read_text()) is sample

@@ -203,3 +203,43 @@ def test_steps_keys_meet_a_config(here):
     assert found[points.ray_key("fall", 1e-11 / NS, 0.5, 0.5, "knee")] == 2.5 * PS
     assert found[points.ray_key("rise", 0.5, 0.5, 0.5, "setup")] == 5 * PS
     assert found[points.arc_key("min_pulse_width_high", "CLK", "CLK", 0.5)] == 5 * PS
+
+
+# Recovery and removal entries of a reset pin against the Liberty file and the run's values
+
+@pytest.fixture
+def reset_points(tmp_path):
+    """(points items, Liberty path) of tests/cases/run_reset, every recovery entry carrying a 1.5 ps guard."""
+    from conftest import guarded_reset_run
+    folder, lib, guard_path = guarded_reset_run(tmp_path, [[1.5, 1.5], [1.5, 1.5]])
+    rows = [{"kind": "arc", **row, "step_ps": "2.5"} for row in read_csv(folder / "arcs.csv") if row["table"] in points.RESET_TABLES]
+    rows += points._entries(lib, "sg13g2_dfrbp_1", None)
+    rows += points._reset_entries(lib, "sg13g2_dfrbp_1", "RESET_B", str(guard_path))
+    items = [points._parsed({column: points._text(row.get(column, "")) for column in points.COLUMNS}, "test") for row in rows]
+    return items, lib
+
+
+def test_reset_entries_that_are_their_values_and_guards_pass(reset_points):
+    items, lib = reset_points
+
+    assert sum(item["kind"] == "entry" and item["timing_type"] in points.RESET_TABLES for item in items) == 8
+    points._same_entries(items, "points.csv", lib, "sg13g2_dfrbp_1")
+
+
+def test_reset_entry_changed_in_the_library_fails(reset_points):
+    items, lib = reset_points
+    # Recovery at 18.6/18.6 ps is 0.317 ns and its 1.5 ps guard; 10 ps less in the Liberty file
+    lib.write_text(lib.read_text().replace('values ("0.3185, ', 'values ("0.3085, ', 1))
+
+    with pytest.raises(PointsError, match="differ at recovery_rising rise_constraint 0.0186/0.0186 ns"):
+        points._same_entries(items, "points.csv", lib, "sg13g2_dfrbp_1")
+
+
+@pytest.mark.parametrize("guard_ps", [0.0, 3.0])
+def test_reset_entry_that_is_not_its_value_and_guard_fails(reset_points, guard_ps):
+    items, lib = reset_points
+    entry = next(item for item in items if item["kind"] == "entry" and item["timing_type"] == "recovery_rising")
+    entry["guard_ps"] = guard_ps
+
+    with pytest.raises(PointsError, match="not its arc's 0.317 ns plus its"):
+        points._same_entries(items, "points.csv", lib, "sg13g2_dfrbp_1")

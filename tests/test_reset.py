@@ -101,23 +101,13 @@ def test_clear_takes_the_slowest_side_state_in_either_order(monkeypatch, order):
 def tight_case(tmp_path, cases, monkeypatch, recovery_guard):
     """reset.tight on the library written from tests/cases/run_reset with a reset guard file, the probes passing
     nowhere; returns its problems and the values probed."""
-    import json
-    import shutil
     from types import SimpleNamespace
     from blameshift import reset as reset_module
     from blameshift.guard import write as write_guard
-    from blameshift.liberty import write
     from blameshift.run import read_csv
-    folder = tmp_path / "run"
-    shutil.copytree(cases / "run_reset", folder)
+    from conftest import guarded_reset_run
+    folder, lib, guard_path = guarded_reset_run(tmp_path, [[1.0, 2.0], [3.0, 4.0]])
     grid = [0.0186, 2.5074]
-    guard_path = tmp_path / "reset_guard.json"
-    write_guard(guard_path, {("reset", "recovery"): [[1.0, 2.0], [3.0, 4.0]], ("reset", "removal"): [[0.0] * 2] * 2},
-                grid, grid, "test")
-    manifest = json.loads((folder / "manifest.json").read_text())
-    manifest["settings"]["reset"] = {"clock_slews_ns": grid, "reset_slews_ns": grid, "guard": str(guard_path)}
-    (folder / "manifest.json").write_text(json.dumps(manifest))
-    paths, _ = write(folder, tmp_path / "out", "test")
     probed = []
     monkeypatch.setattr(reset_module, "run_references", lambda *arguments: None)
     monkeypatch.setattr(reset_module, "single", lambda context, probes, tag: [
@@ -126,7 +116,7 @@ def tight_case(tmp_path, cases, monkeypatch, recovery_guard):
     context = SimpleNamespace(cell="sg13g2_dfrbp_1", roles=SimpleNamespace(ties=[("RESET_B", 1)], clock="CLK"),
                               settings={"reset": {"guard": str(guard_path)}}, step=2.5 * PS,
                               reset_clock_slews=[value * 1e-9 for value in grid], reset_slews=[value * 1e-9 for value in grid])
-    return reset_module.tight(context, paths[0], read_csv(folder / "arcs.csv")), probed
+    return reset_module.tight(context, lib, read_csv(folder / "arcs.csv")), probed
 
 
 def test_entry_equal_to_its_value_and_guard_is_tight(tmp_path, cases, monkeypatch):
@@ -143,3 +133,16 @@ def test_entry_without_its_guard_fails(tmp_path, cases, monkeypatch):
 
     assert problems == ["recovery_rising at clock 2.5074 ns, RESET_B 0.0186 ns is 326.00 ps, but the run found 323.00 ps "
                         "and its guard is 0.00 ps"]
+
+
+@pytest.mark.parametrize("kind, sign", [("recovery", -1), ("removal", 1)])
+def test_release_lies_before_the_clock_for_recovery_and_after_it_for_removal(kind, sign):
+    from types import SimpleNamespace
+    from blameshift.reset import ResetBench
+    bench = ResetBench(SimpleNamespace(vdd=VDD), kind, 100 * PS, 300 * PS)
+
+    # A larger value is more pessimistic for both: the release moves away from the edge's safe side.
+    assert bench.release(80 * PS) - bench.clock_mid == pytest.approx(sign * 80 * PS, abs=1e-18)
+    assert bench.release(-20 * PS) - bench.clock_mid == pytest.approx(-sign * 20 * PS, abs=1e-18)
+    # The ray's far end is a release far on the passing side of the edge.
+    assert sign * (bench.release(bench.far) - bench.clock_mid) >= 2e-9

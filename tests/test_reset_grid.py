@@ -140,3 +140,27 @@ def test_missing_arcs_file_fails(tmp_path):
     context = types.SimpleNamespace(settings={"check": {"limit_pct": 5.0, "limit_ps": 2.0}}, bound_limit=1 * PS)
     with pytest.raises(Exception):
         reset_study(context, tmp_path, CELL, 1, print)
+
+
+def test_guard_comes_from_a_first_pass_without_misses(tmp_path, monkeypatch):
+    from blameshift.grid import settled
+    (_, _, rows, _), _, _ = run(tmp_path, monkeypatch, bent_in_clock, 1)
+
+    with pytest.raises(GridError, match=r"the first pass misses at \d+ middles .* so no guard is written"):
+        settled(rows)
+    for row in rows:
+        row["joins"] = False
+    assert settled(rows) == rows
+    with pytest.raises(GridError, match="no first pass"):
+        settled([])
+
+
+def test_removal_alone_moves_the_shared_index(tmp_path, monkeypatch):
+    def removal_bent(kind, clock, slew):
+        return bent_in_clock(kind, clock, slew) if kind == "removal" else 170 - 40 * clock + 130 * slew
+
+    (clocks, slews, rows, _), _, _ = run(tmp_path, monkeypatch, removal_bent, 1)
+
+    # The removal bends 8 ps at each corner: only the wider interval's middle misses half the bound.
+    assert clocks == seconds([0.02, 0.5, 1.5, 2.5]) and slews == seconds(GRID)
+    assert {row["entry"] for row in rows if row["joins"]} == {"removal"}

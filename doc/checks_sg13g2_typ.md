@@ -14,5 +14,5 @@ Run sg13g2_typ_proof:
 Run sg13g2_typ:
 
     offgrid check: sg13g2_dfrbp_1 setup and hold not checked, as the library leaves them out: left out while they miss the off-grid check on the kit's 4 by 4 grid (run sg13g2_typ: 10 of 16 entries short of the rule recomputed from direct knees, the worst the rising-D setup at 2/1.8/1.8 ns by 36.3 ps); signoff/pending, blameshift:table:sg13g2_dfrbp_1/setup_hold
-    offgrid check of sg13g2_typ: 4 of 4 points pass; worst sg13g2_dfrbp_1 reset at clock 2.35 ns, reset 0.3 ns removal, error 0.838 ps plus bound 0.633 ps against 3.609 ps
+    offgrid check of sg13g2_typ: 12 of 12 points pass; worst sg13g2_dfrbp_1 reset at clock 2.2 ns, reset 0.08 ns removal, error 0.297 ps plus bound 0.543 ps against 2.000 ps
 
