@@ -327,8 +327,8 @@ def characterize_pulse(context, slews):
 
 def tight(context, lib_path, rows):
     """Each recovery and removal entry must equal its run's value plus its interpolation guard where the
-    configuration names a guard file, and that value pulled 2 ps in past its bound must fail. Returns (entries,
-    problems)."""
+    configuration names a guard file, must pass when simulated at its written value, and that value pulled 2 ps
+    in past its bound must fail. Returns (entries, problems)."""
     from . import guard
     from .liberty import read_pin_tables
     reset = context.roles.ties[0][0]
@@ -337,7 +337,7 @@ def tight(context, lib_path, rows):
     guards = (guard.read(guard_path, [value / NS for value in context.reset_clock_slews],
                          [value / NS for value in context.reset_slews], guard.RESET_ENTRIES, guard.RESET_EDGES)
               if guard_path else None)
-    problems, probes, keys = [], [], []
+    problems, probes, keys, held = [], [], [], []
     measured = [row for row in rows if row["cell"] == context.cell and row["table"] in ("recovery_rising", "removal_rising")]
     if not measured:
         return 0, [f"arcs.csv has no recovery or removal rows of {context.cell}"]
@@ -369,14 +369,20 @@ def tight(context, lib_path, rows):
                             f"but the run found {value / PS:.2f} ps" + (f" and its guard is {added / PS:.2f} ps" if guards else ""))
         bench = benches.setdefault((kind, clock, slew), ResetBench(context, kind, clock, slew))
         probes.append((bench, value - bound - 2 * PS))
+        held.append((bench, written))
         keys.append(f"{row['table']} at clock {clock / NS:g} ns, {reset} {slew / NS:g} ns")
     run_references(context, [bench for bench in benches.values() if bench.needs_reference], context.step, "reset")
-    verdicts = single(context, probes, "tight reset")
-    for key, verdict in zip(keys, verdicts):
+    verdicts = single(context, probes + held, "tight reset")
+    for key, verdict in zip(keys, verdicts[:len(probes)]):
         if isinstance(verdict, str):
             problems.append(f"{key}: pulled 2 ps in past its bound, did not run: {verdict}")
         elif verdict.passed:
             problems.append(f"{key}: pulled 2 ps in past its bound, it still passes, so the entry is longer than it needs")
+    for key, verdict in zip(keys, verdicts[len(probes):]):
+        if isinstance(verdict, str):
+            problems.append(f"{key}: at its written value, did not run: {verdict}")
+        elif not verdict.passed:
+            problems.append(f"{key}: at its written value it fails ({verdict.note or 'no note'})")
     return len(keys), problems
 
 

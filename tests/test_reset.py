@@ -98,9 +98,10 @@ def test_clear_takes_the_slowest_side_state_in_either_order(monkeypatch, order):
 
 # Tightness of the written recovery and removal entries, with their guard
 
-def tight_case(tmp_path, cases, monkeypatch, recovery_guard):
-    """reset.tight on the library written from tests/cases/run_reset with a reset guard file, the probes passing
-    nowhere; returns its problems and the values probed."""
+def tight_case(tmp_path, cases, monkeypatch, recovery_guard, later=0.0):
+    """reset.tight on the library written from tests/cases/run_reset with a reset guard file; a probe passes
+    where it lies at or past its arc's zero (value less bound), which lies later by ps for the first recovery
+    entry. Returns its problems and the values probed."""
     from types import SimpleNamespace
     from blameshift import reset as reset_module
     from blameshift.guard import write as write_guard
@@ -108,10 +109,24 @@ def tight_case(tmp_path, cases, monkeypatch, recovery_guard):
     from conftest import guarded_reset_run
     folder, lib, guard_path = guarded_reset_run(tmp_path, [[1.0, 2.0], [3.0, 4.0]])
     grid = [0.0186, 2.5074]
+    zeros = {}
+    for row in read_csv(folder / "arcs.csv"):
+        if row["table"] in ("recovery_rising", "removal_rising"):
+            key = (row["table"].split("_")[0], round(float(row["index_1"]), 6), round(float(row["index_2"]), 6))
+            zeros[key] = (float(row["value"]) - float(row["bound"])) * 1e-9
+    zeros[("recovery", 0.0186, 0.0186)] += later * PS
     probed = []
+
+    def single(context, probes, tag):
+        found = []
+        for bench, value in probes:
+            probed.append(value)
+            zero = zeros[bench.kind, round(bench.clock_slew * 1e9, 6), round(bench.reset_slew * 1e9, 6)]
+            found.append(reset_module.ResetVerdict(value >= zero - 1e-18, note="" if value >= zero else "Q settled late"))
+        return found
+
     monkeypatch.setattr(reset_module, "run_references", lambda *arguments: None)
-    monkeypatch.setattr(reset_module, "single", lambda context, probes, tag: [
-        probed.append(value) or reset_module.ResetVerdict(False) for _, value in probes])
+    monkeypatch.setattr(reset_module, "single", single)
     write_guard(guard_path, {("reset", "recovery"): recovery_guard, ("reset", "removal"): [[0.0] * 2] * 2}, grid, grid, "test")
     context = SimpleNamespace(cell="sg13g2_dfrbp_1", roles=SimpleNamespace(ties=[("RESET_B", 1)], clock="CLK"),
                               settings={"reset": {"guard": str(guard_path)}}, step=2.5 * PS,
@@ -146,3 +161,13 @@ def test_release_lies_before_the_clock_for_recovery_and_after_it_for_removal(kin
     assert bench.release(-20 * PS) - bench.clock_mid == pytest.approx(-sign * 20 * PS, abs=1e-18)
     # The ray's far end is a release far on the passing side of the edge.
     assert sign * (bench.release(bench.far) - bench.clock_mid) >= 2e-9
+
+
+@pytest.mark.parametrize("later, passes", [(1.2, True), (1.4, False)])
+def test_entry_must_pass_at_its_written_value(tmp_path, cases, monkeypatch, later, passes):
+    # Recovery at 18.6/18.6 ps is 317 ps with a 0.3 ps bound and a 1 ps guard, so written at 318 ps: its zero may
+    # lie up to 1.3 ps later than the run found before the written value fails.
+    (_, problems), _ = tight_case(tmp_path, cases, monkeypatch, [[1.0, 2.0], [3.0, 4.0]], later=later)
+
+    failing = [problem for problem in problems if "at its written value it fails" in problem]
+    assert (failing == []) is passes

@@ -321,9 +321,10 @@ the reset's arcs comes from its own runs (`blameshift/reset.py`):
   stays low.
 - **Capacitance of RESET_B**: charge over swing, the clock and D held low, as for the other pins.
 
-Recovery and removal share the constraint grid (clock slew on index_1, RESET_B slew on
-index_2). After the file is written, `blameshift liberty` checks that each recovery and removal
-entry equals its run's value and that the value pulled 2 ps in past its bound fails, and reads
+Recovery and removal are tabled over the clock slew (index_1) and the RESET_B slew (index_2), on
+the grid of the configuration's `[reset]` section, or on the constraint grid where there is none. After the file is written, `blameshift liberty` checks that each recovery and removal
+entry equals its run's value plus its guard, that the release at the written value passes and that
+the value pulled 2 ps in past its bound fails, and reads
 every output's delay tables back against `arcs.csv` by transition, so a table written under the
 other transition's name fails.
 
@@ -356,8 +357,8 @@ are left out of the written library until a refined grid passes it ("Constraint 
 removal points (RESET_B slew 18.6 ps at clock slews 516.36 and 2507.4 ps) have a bracket end that
 changes its verdict at half the step; traced again at 1.25 ps they close (row X4), and removal is
 written. In run sg13g2_typ as `make library KIT=sg13g2` made it for the reset grid's work, the
-144 recovery and removal entries on their 9 by 8 grid equal their values plus their guards and
-fail 2 ps in past their bounds, every output table read back by transition, and `signoff run
+144 recovery and removal entries on their 9 by 8 grid equal their values plus their guards, pass
+at their written values and fail 2 ps in past their bounds, every output table read back by transition, and `signoff run
 signoff/sg13g2.toml` passed on the written library (arcs 32 of 32). Before the clear and preset
 arcs took the slowest side state, signoff found the clear delay 6.2% slower than the table
 between grid points (review row N4). An earlier run of the same configuration took 1,548
