@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 to D5 are the findings of the second round of "Design review of the architecture", on the model subset, the written-point rule and the budgets, in our words and with that review's figures, and rows L1 to L5 are cases met while the line rules and the rule study were built, with figures from the runs that row C4 names. Row T2 is the third round's finding on the sg13g2 budget, in our words, and rows N1 to N5 are cases met while sg13g2_dfrbp_1 and its reset arcs were built, with figures from run sg13g2_typ and the packing study. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. Rows T1, T6 and T7 are three findings of the third round of "Design review of the architecture", on the constraint grid, the whole contour and the search, in our words and with that review's figures, each answered by a run of ours that the row names. Rows K1 to K4 are cases met while the own accuracy checks were built. Rows T3 and T4 are two more findings of that third round, on the timed paths, in our words, and rows P1 to P5 are cases met while the timed paths were built, with figures from run sky130hd_tt. Row T5 is the third round's finding on the replay, in our words, and rows Y1 to Y4 are cases met while the readings at the cells' sizes and the replay were built. Rows Z1 to Z7 come from a review of the timed paths and the replay by a reviewer who saw only their two work orders and the code, tests and documents as built, and ran only the fast unit tests. Rows W1 to W11 come from a review of that work by a reviewer who saw only its work order and a page describing the design as built (refinement, both checks, the grid study and its guard, the search and the pool changes, the budget), with the reviewer's own experiments on synthetic tables and contours, quoted here. Rows F3 to F7 are findings of the fourth round of "Design review of the architecture", on the step per ray, the CI samples and the budgets, in our words and with that review's figures, and rows X1 to X4 are cases met while the step per ray and the CI samples were built, with figures from runs sky130hd_tt and sg13g2_typ as ``make library`` made them for this work. Rows Q1 to Q3 are cases met while sg13g2_dfrbp_1's recovery and removal were checked off the grid and their grid refined, with figures from run sg13g2_typ as ``make library KIT=sg13g2`` and ``make reset-grid-study`` made it for that work. Rows U1 to U8 come from a review of that work by a reviewer who saw only its work order and a page describing the plan as built, with the reviewer's own computations on the committed tables, guard file and study output, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point", "Decks and the job pool" and "Budgets".
+This table traces each failing case found against the blameshift architecture to its fix and to the test or run that covers it. Rows R1 to R15 are the findings of "Design review of the architecture", whose figures are that review's own measurements, quoted from it, and rows S1 to S5 are the cases of a second review that held for the plan. Rows C1 to C9 come from a review of the method as built (see "Method"), made by a reviewer who saw only the requirements, the architecture and that page. Rows M1 to M6 are cases met while the monitor readings, the wrappers and the candidate loader were built. Rows V1 to V6 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections "Model sets and candidates" and "Monitor readings", and the method page's sections on monitors and candidates. Their figures are the reviewer's own ngspice runs, quoted here. Rows D1 to D5 are the findings of the second round of "Design review of the architecture", on the model subset, the written-point rule and the budgets, in our words and with that review's figures, and rows L1 to L5 are cases met while the line rules and the rule study were built, with figures from the runs that row C4 names. Row T2 is the third round's finding on the sg13g2 budget, in our words, and rows N1 to N5 are cases met while sg13g2_dfrbp_1 and its reset arcs were built, with figures from run sg13g2_typ and the packing study. Rows B1 to B4 are cases met while the model subset and the search along a ray were built. Rows E1 to E9 come from a review of that part by a reviewer who saw only its requirements, the architecture's sections on the contour, the Liberty point, the job pool and the budgets, and the method page's sections "Search along a ray", "Error bound" and "Model subset". Their figures are the reviewer's own runs, on synthetic excess curves and on short ngspice decks, quoted here. Rows G1 to G5 are cases met while the blame stage (whole contours, sensitivities, the diff and the proof cases) was built, with figures from run sky130hd_tt_proof and its check run. Rows G6 to G17 come from a review of that stage by a reviewer who saw only its requirements, the architecture's sections "Blame" and "Verification" and the method page's sections from "Candidates and wrappers" on. Their figures are the reviewer's own runs in a clone (``make proof`` and nine more candidates traced from the proof baseline), quoted here. Rows T1, T6 and T7 are three findings of the third round of "Design review of the architecture", on the constraint grid, the whole contour and the search, in our words and with that review's figures, each answered by a run of ours that the row names. Rows K1 to K4 are cases met while the own accuracy checks were built. Rows T3 and T4 are two more findings of that third round, on the timed paths, in our words, and rows P1 to P5 are cases met while the timed paths were built, with figures from run sky130hd_tt. Row T5 is the third round's finding on the replay, in our words, and rows Y1 to Y4 are cases met while the readings at the cells' sizes and the replay were built. Rows Z1 to Z7 come from a review of the timed paths and the replay by a reviewer who saw only their two work orders and the code, tests and documents as built, and ran only the fast unit tests. Rows W1 to W11 come from a review of that work by a reviewer who saw only its work order and a page describing the design as built (refinement, both checks, the grid study and its guard, the search and the pool changes, the budget), with the reviewer's own experiments on synthetic tables and contours, quoted here. Rows F3 to F7 are findings of the fourth round of "Design review of the architecture", on the step per ray, the CI samples and the budgets, in our words and with that review's figures, and rows X1 to X4 are cases met while the step per ray and the CI samples were built, with figures from runs sky130hd_tt and sg13g2_typ as ``make library`` made them for this work. Rows Q1 to Q4 are cases met while sg13g2_dfrbp_1's recovery and removal were checked off the grid and their grid refined, with figures from run sg13g2_typ as ``make library KIT=sg13g2`` and ``make reset-grid-study`` made it for that work. Rows U1 to U8 come from a review of that work by a reviewer who saw only its work order and a page describing the plan as built, with the reviewer's own computations on the committed tables, guard file and study output, quoted here. The design behind the fixes is the blameshift architecture, mainly its sections "Setup-hold contour", "Liberty constraint point", "Decks and the job pool" and "Budgets".
 
 A test is named by its file and function under ``tests/``. ``make sample`` characterises the fixed CI sample of a kit's cells from a cold cache, writes ``build/lib/KIT_CORNER_ci``, simulates each written pair and compares every zero with the full run's points, and ``signoff run signoff/KIT.toml`` then judges the committed full library and ties the fresh sample to its committed copy. Rows written before the samples name ``make sample`` for the full grid that it built then, which ``make library`` builds now. Where the part that fixes a case is not built yet, the row names its key in ``signoff/pending``, which CI prints on each run.
 
@@ -754,6 +754,11 @@ A test is named by its file and function under ``tests/``. ``make sample`` chara
      - Medium
      - Each recovery and removal entry carries an interpolation guard made as for setup and hold, from the first pass of the study on the grid in force (``[reset] guard``), and the entry-tightness check requires each entry to equal its value plus its guard.
      - ``tests/test_guard.py::test_reset_guards_come_from_the_reset_rows_alone``, ``tests/test_liberty.py::test_reset_entries_carry_their_guard``, ``tests/test_reset.py::test_entry_without_its_guard_fails``, and the release simulated at the table's value in the off-grid check.
+   * - Q4
+     - No recovery or removal entry had been simulated at its written value: the tightness check pulled each run value 2 ps in past its bound and required a failure, but never required a release at the entry itself to pass.
+     - Medium
+     - The tightness check also simulates the release at each written entry, which must pass.
+     - ``tests/test_reset.py::test_entry_must_pass_at_its_written_value`` (a zero 1.2 ps and 1.4 ps later against a 1.3 ps margin), and run sg13g2_typ (144 of 144 entries pass at their written values).
    * - U1
      - Between builds CI compared the committed recovery and removal entries with nothing but the off-grid pair: the points file held no entry rows for them, so a recovery entry lowered by 10 ps in a copy of the library passed the sample check.
      - Medium
