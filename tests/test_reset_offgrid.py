@@ -13,7 +13,7 @@ from blameshift.contour import NS, PS
 CELL = "sg13g2_dfrbp_1"
 PCT, FLOOR, BOUND_LIMIT = 5.0, 2 * PS, 1 * PS
 # In the last interval of both axes of tests/cases/reset_tables.lib: half way along the clock slew and a
-# quarter along the reset slew, so by hand recovery is 3/8 * 230 + 1/8 * 560 + 3/8 * 140 + 1/8 * 460 = 266.25 ps
+# quarter along the reset slew, so worked out, recovery is 3/8 * 230 + 1/8 * 560 + 3/8 * 140 + 1/8 * 460 = 266.25 ps
 # and removal 3/8 * -200 + 1/8 * -510 + 3/8 * -120 + 1/8 * -430 = -237.5 ps.
 PAIR = (1.5 * NS, 1.0 * NS)
 BY_HAND = {"recovery": 266.25, "removal": -237.5}

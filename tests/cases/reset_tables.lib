@@ -1,4 +1,4 @@
-/* Written by hand for tests/test_reset_offgrid.py: recovery and removal tables of a flop with an
+/* Made up for tests/test_reset_offgrid.py: recovery and removal tables of a flop with an
    active-low reset, every corner of each table different. Not characterised. */
 library (reset_tables) {
   lu_table_template ("reset_timing_3x3") {
