@@ -62,8 +62,7 @@ def load(path):
                 continue
             if (section, key) == ("constraint", "proof_slews_ns"):
                 continue
-            if kind is list and (not value or not all(isinstance(item, (int, float)) and item > 0 for item in value)
-                                 or sorted(value) != value or len(set(value)) != len(value)):
+            if kind is list and not _rising(value):
                 raise ConfigError(f"configuration {path}: [{section}] {key} must be positive numbers in rising order")
         unknown = set(data[section]) - set(keys) - set(OPTIONAL.get(section, ()))
         if unknown:
@@ -80,8 +79,7 @@ def load(path):
             if key in data[section] and not isinstance(data[section][key], kind):
                 raise ConfigError(f"configuration {path}: [{section}] {key} must be a {kind.__name__}")
     study = data["check"].get("study_slews_ns")
-    if study is not None and (not study or not all(isinstance(item, (int, float)) and item > 0 for item in study)
-                              or sorted(study) != study or len(set(study)) != len(study)):
+    if study is not None and not _rising(study):
         raise ConfigError(f"configuration {path}: [check] study_slews_ns must be positive numbers in rising order")
     if "reset" in data:
         _reset_section(path, data["reset"])
@@ -94,6 +92,13 @@ def load(path):
     if not 1 <= data["sim"]["instances_per_deck"] <= 16:
         raise ConfigError(f"configuration {path}: instances_per_deck must be 1 to 16")
     return data
+
+
+def _rising(values):
+    """Whether values is a list of positive numbers in strictly rising order."""
+    return (isinstance(values, list) and bool(values)
+            and all(isinstance(item, (int, float)) and not isinstance(item, bool) and item > 0 for item in values)
+            and sorted(values) == values and len(set(values)) == len(values))
 
 
 def _triples(path, triples, constraint):
@@ -140,9 +145,7 @@ def _reset_section(path, reset):
         value = reset.get(key)
         if value is None:
             raise ConfigError(f"configuration {path}: [reset] has no {key}")
-        if (not isinstance(value, list) or not value
-                or not all(isinstance(item, (int, float)) and not isinstance(item, bool) and item > 0 for item in value)
-                or sorted(value) != value or len(set(value)) != len(value)):
+        if not _rising(value):
             raise ConfigError(f"configuration {path}: [reset] {key} must be positive numbers in rising order")
     if "guard" in reset and not isinstance(reset["guard"], str):
         raise ConfigError(f"configuration {path}: [reset] guard must be a str")

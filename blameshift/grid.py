@@ -14,6 +14,7 @@ from .checks import FIGURES, CheckError, grid_figures, grid_guesses
 from .contour import NS, PS
 from .folders import read_csv, write_csv
 from .interp import linear
+from .liberty import RESET_TABLES
 
 COLUMNS = ["pass", "edge", "axis", "low_ns", "high_ns", "middle_ns", "other_ns", "entry", "direct_ps", "interpolated_ps",
            "miss_ps", "limit_ps", "joins"]
@@ -194,9 +195,6 @@ def study(context, folder, cell, passes, report=print):
     return clocks, datas, out, unmet
 
 
-RESET_TABLES = ("recovery_rising", "removal_rising")
-
-
 def reset_study(context, folder, cell, passes, report=print):
     """Passes of refinement of a reset's recovery and removal grid from a full run's arcs.csv: the middle of
     every interval of each axis bisected directly and compared with the straight line between the grid's own
@@ -232,12 +230,12 @@ def reset_study(context, folder, cell, passes, report=print):
         for kind in reset.KINDS:
             for axis, middle, other, clock, slew, _ in planned:
                 if axis == "clock":
-                    index, low_high = clocks, linear(clocks, [values[kind, grid, slew] for grid in clocks], clock)
+                    index, interpolated = clocks, linear(clocks, [values[kind, grid, slew] for grid in clocks], clock)
                 else:
-                    index, low_high = slews, linear(slews, [values[kind, clock, grid] for grid in slews], slew)
+                    index, interpolated = slews, linear(slews, [values[kind, clock, grid] for grid in slews], slew)
                 low, high = next((a, b) for a, b in zip(index, index[1:]) if abs((a + b) / 2 - middle) < 1e-15)
                 kept = judged(number, "reset", kind, axis, {"low_ns": low / NS, "high_ns": high / NS}, middle, other,
-                              values[kind, clock, slew], low_high, share, floor, kind, "reset")
+                              values[kind, clock, slew], interpolated, share, floor, kind, "reset")
                 keep(kept, middle, out, report, joined, unmet)
         if not joined["clock"] and not joined["data"]:
             break

@@ -130,6 +130,10 @@ def _arc(rows, table):
     return [row for row in rows if row["table"] == table]
 
 
+# The timing types of an asynchronous reset against the clock
+RESET_TABLES = ("recovery_rising", "removal_rising")
+
+
 def manifest_grid(manifest, section, key):
     """A slew index of the run's settings, in ns rounded as the tables are compared."""
     values = manifest.get("settings", {}).get(section, {}).get(key)
@@ -175,7 +179,7 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command, left_o
         timing_index = (manifest_grid(manifest, "reset" if own else "constraint", "clock_slews_ns"),
                         manifest_grid(manifest, "reset" if own else "constraint", "reset_slews_ns" if own else "data_slews_ns"))
         timed = {}
-        for kind in ("recovery_rising", "removal_rising"):
+        for kind in RESET_TABLES:
             found = {(round(float(row["index_1"]), 9), round(float(row["index_2"]), 9)) for row in rows if row["table"] == kind}
             missing = [(c, r) for c in timing_index[0] for r in timing_index[1] if (c, r) not in found]
             if missing:
@@ -374,7 +378,7 @@ def cell_library(kit, corner, cell, manifest, constraints, rows, command, left_o
             f"      rise_capacitance : {tie_rise:.6g};",
             f"      fall_capacitance : {tie_fall:.6g};",
         ]
-        for timing_type in [kind for kind in ("recovery_rising", "removal_rising") if kind in timed]:
+        for timing_type in [kind for kind in RESET_TABLES if kind in timed]:
             lines += ["      timing () {", f"        related_pin : \"{roles.clock}\";", f"        timing_type : {timing_type};",
                       *_table(8, "rise_constraint", f"reset_timing_{len(timing_index[0])}x{len(timing_index[1])}",
                               *timing_index, reset_table(timing_type)),

@@ -172,7 +172,7 @@ def _entries(lib_path, cell, guard_path):
     return rows
 
 
-RESET_TABLES = ("recovery_rising", "removal_rising")
+RESET_TABLES = liberty.RESET_TABLES
 # Liberty and the points file keep six significant digits: an entry may differ from its arc's value plus its
 # guard by the rounding of both, 2 fs at the largest entries.
 RESET_ROUNDING = 2e-6

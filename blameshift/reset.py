@@ -330,7 +330,7 @@ def tight(context, lib_path, rows):
     configuration names a guard file, must pass when simulated at its written value, and that value pulled 2 ps
     in past its bound must fail. Returns (entries, problems)."""
     from . import guard
-    from .liberty import read_pin_tables
+    from .liberty import RESET_TABLES, read_pin_tables
     reset = context.roles.ties[0][0]
     tables = read_pin_tables(lib_path, context.cell, reset)
     guard_path = context.settings.get("reset", {}).get("guard")
@@ -338,7 +338,7 @@ def tight(context, lib_path, rows):
                          [value / NS for value in context.reset_slews], guard.RESET_ENTRIES, guard.RESET_EDGES)
               if guard_path else None)
     problems, probes, keys, held = [], [], [], []
-    measured = [row for row in rows if row["cell"] == context.cell and row["table"] in ("recovery_rising", "removal_rising")]
+    measured = [row for row in rows if row["cell"] == context.cell and row["table"] in RESET_TABLES]
     if not measured:
         return 0, [f"arcs.csv has no recovery or removal rows of {context.cell}"]
     benches = {}

@@ -361,7 +361,7 @@ written. In run sg13g2_typ as `make library KIT=sg13g2` made it for the reset gr
 at their written values and fail 2 ps in past their bounds, every output table read back by transition, and `signoff run
 signoff/sg13g2.toml` passed on the written library (arcs 32 of 32). Before the clear and preset
 arcs took the slowest side state, signoff found the clear delay 6.2% slower than the table
-between grid points (review row N4). An earlier run of the same configuration took 1,548
+between grid points (review row N4). Run sg13g2_typ as commit bf1eb53 made it took 1,548
 transients and 7,587 CPU-s for the constraints (4.9 CPU-s a probe, with a CI run beside it).
 This run took 454 transients and 1,347 CPU-s for clock-to-Q and clock-to-Q_N, 1,256 and 2,030
 for clear and preset, 219 and 610 for the clock pulse widths, 41 and 69 for the reset pulse,
